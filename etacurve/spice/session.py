@@ -1,0 +1,56 @@
+"""A testbench loaded once, with points applied by alter and answered from the cache where possible."""
+
+import time
+
+from .cache import point_key
+from .ngspice import instance
+
+
+class Session:
+    def __init__(self, deck, cache, model_digest):
+        self.deck = deck
+        self.cache = cache
+        self.model_digest = model_digest
+        self.loaded = False
+        self.runs = 0
+        self.load_seconds = 0.0
+        self.run_seconds = 0.0
+
+    def key(self, alters, analysis, measurement):
+        return point_key(
+            self.deck, list(alters), analysis, measurement.key, instance().version, self.model_digest
+        )
+
+    def run(self, alters, analysis, measurement):
+        key = self.key(alters, analysis, measurement)
+        cached = self.cache.get(key)
+        if cached is not None:
+            return cached
+
+        simulator = instance()
+        if not self.loaded:
+            start = time.monotonic()
+            simulator.load(self.deck)
+            self.load_seconds += time.monotonic() - start
+            self.loaded = True
+        start = time.monotonic()
+        for line in alters:
+            simulator.command(line)
+        simulator.command(analysis)
+        self.runs += 1
+        values = measurement(simulator)
+        self.run_seconds += time.monotonic() - start
+        self.cache.put(key, values)
+        simulator.command("destroy all")
+        return values
+
+    def close(self):
+        if self.loaded:
+            self.loaded = False
+            instance().remove_circuit()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
