@@ -43,7 +43,8 @@ class Arc:
 
     @property
     def name(self):
-        return f"{self.related_pin}->{self.output}"
+        condition = f" when {self.when}" if self.when else ""
+        return f"{self.related_pin}->{self.output} {self.timing_sense}{condition}"
 
     def states_for(self, output_rising):
         """Side states with the input edge that gives this output edge."""

@@ -1,13 +1,16 @@
 """The etacurve command line."""
 
 import argparse
+import datetime
 import os
+import subprocess
 import sys
 
 from .config import ConfigError
 from .grid import GridError
 from .kit import KitError
 from .nldm import CharacterisationError
+from .report.cost import ReportError
 
 
 def lib_command(arguments):
@@ -24,6 +27,15 @@ def lib_command(arguments):
     )
 
 
+def commit():
+    try:
+        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
 def grid_command(arguments):
     from .library import refine
 
@@ -35,7 +47,18 @@ def grid_command(arguments):
         cache=arguments.cache,
         runs=arguments.runs,
         rounds=arguments.rounds,
+        report=arguments.report,
+        command="etacurve " + " ".join(sys.argv[1:]),
+        commit=commit(),
+        date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
     )
+
+
+def report_command(arguments):
+    from .report import cost
+
+    cost.write(arguments.lib, arguments.output, arguments.commit, arguments.run, arguments.date)
+    return 0
 
 
 def add_common(parser):
@@ -60,13 +83,23 @@ def main(argv=None):
     refine = commands.add_parser("grid", help="add transition points where lookup between grid points misses, "
                                  "and rewrite etacurve/grid.toml")
     add_common(refine)
-    refine.add_argument("--rounds", type=int, default=3)
+    refine.add_argument("--rounds", type=int, default=5)
+    refine.add_argument("--report", default="reports/grid.md")
     refine.set_defaults(function=grid_command)
+
+    report = commands.add_parser("report", help="write reports/cost.md from a run's corner summaries")
+    report.add_argument("kind", choices=["cost"])
+    report.add_argument("--lib", default="build/lib", help="folder of the run's etacurve__CORNER.json files")
+    report.add_argument("--output", default="reports/cost.md")
+    report.add_argument("--commit", required=True)
+    report.add_argument("--run", required=True, help="the command that made the run")
+    report.add_argument("--date", required=True)
+    report.set_defaults(function=report_command)
 
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (ConfigError, KitError, GridError, CharacterisationError) as error:
+    except (ConfigError, KitError, GridError, CharacterisationError, ReportError) as error:
         print(f"etacurve: {error}", file=sys.stderr)
         return 2
 

@@ -31,12 +31,28 @@ def corner_of(entry):
     return corner
 
 
-def load(path):
-    path = Path(path)
+def read(path, root, seen=()):
+    """A configuration with its included files merged in; paths are relative to the project's root."""
+    if path in seen:
+        raise ConfigError(f"{path} includes itself")
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ConfigError(f"{path}: {error}") from None
+    included = data.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in read(root / name, root, seen + (path,)).items():
+            if key in data and not isinstance(value, list):
+                raise ConfigError(f"{path} and {name} both set {key}")
+            data[key] = data.get(key, []) + value if isinstance(value, list) else value
+    return data
+
+
+def load(path, root=None):
+    """A configuration in the project's signoff folder; its includes are relative to the project's root."""
+    path = Path(path)
+    root = Path(root) if root is not None else path.resolve().parent.parent
+    data = read(path, root)
     try:
         options = data["spice"]["options"]
         cells = list(data["library"]["cells"])

@@ -61,6 +61,38 @@ def midpoint(index, i):
     return float(f"{0.5 * (low + high):.4g}")
 
 
+def write_report(misses, corners, command, commit, date, path):
+    lines = [
+        "# Lookup between transition points",
+        "",
+        f"Written by `{command}` at commit {commit} on {date}, at the corners {', '.join(corners)}.",
+        "",
+        "At every corner we run each arc at the middle of every transition interval, at every load of",
+        "the kit's index, and compare the run with the bilinear lookup of the written table. Where a",
+        f"lookup misses {100 * SHARE:.1f} % or {FLOOR * 1e12:.1f} ps, the middle of that interval joins",
+        "etacurve/grid.toml for that cell and corner, and the check runs again, for a fixed number of rounds.",
+        "",
+    ]
+    if not misses:
+        lines.append("After the last round no lookup missed.")
+    else:
+        lines += [
+            "These lookups still missed after the last round. Where the table's values at the two ends of",
+            "the interval have opposite signs, the delay crosses zero inside it and a share of the delay",
+            "means little. The table lists the run and the lookup in ns.",
+            "",
+            "| cell | corner | arc | table | interval (x scale) | load (pF) | crosses zero | run | lookup | error |",
+            "|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        for miss in misses:
+            lines.append(
+                f"| {miss['cell']} | {miss['corner']} | {miss['arc']} | {miss['table']} | "
+                f"{miss['low']:.4g} to {miss['high']:.4g} | {miss['load']:.4g} | "
+                f"{'yes' if miss['crosses_zero'] else 'no'} | {miss['simulated']:.4g} | "
+                f"{miss['lookup']:.4g} | {miss['lookup'] - miss['simulated']:+.3g} |")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def interval(index, value):
     """Index of the interval that holds value, the first or last one outside the grid."""
     index = np.asarray(index, dtype=float)
@@ -80,6 +112,12 @@ def bilinear(index_1, index_2, values, x, y):
     v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
             + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def crosses_zero(measured, table, i, load):
+    j = list(measured["index_2"]).index(load)
+    values = measured["tables"][table]
+    return values[i][j] * values[i + 1][j] < 0
 
 
 def miss(table_value, simulated):
@@ -121,7 +159,9 @@ def check_midpoints(unit):
                                 relative = [value / unit.scale for value in slews]
                                 misses.append({"arc": arc.name, "table": table, "load": load, "share": share,
                                                "low": relative[i], "high": relative[i + 1],
-                                               "split": midpoint(relative, i)})
+                                               "split": midpoint(relative, i), "lookup": lookup[table],
+                                               "simulated": simulated / setup.time_unit,
+                                               "crosses_zero": crosses_zero(measured, table, i, load)})
         return {"cell": unit.cell, "corner": unit.corner.name, "misses": misses, "unchecked": False}
     finally:
         bench.close()

@@ -82,9 +82,14 @@ def _skip_to_group_end(text, open_brace):
     while position < length:
         character = text[position]
         if character == '"':
-            position = text.index('"', position + 1)
+            position = text.find('"', position + 1)
+            if position < 0:
+                raise KitError("a Liberty string is not closed")
         elif text.startswith("/*", position):
-            position = text.index("*/", position) + 1
+            position = text.find("*/", position)
+            if position < 0:
+                raise KitError("a Liberty comment is not closed")
+            position += 1
         elif character == "{":
             depth += 1
         elif character == "}":
@@ -98,7 +103,8 @@ def _skip_to_group_end(text, open_brace):
 def cut_liberty(text, cells):
     """Cut the header and the named cells' groups out of a Liberty file as text."""
     first_cell = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
-    if not text.lstrip().startswith("library") or first_cell is None:
+    opening = re.sub(r"^(\s|/\*.*?\*/)*", "", text[:4096], flags=re.DOTALL)
+    if not opening.startswith("library") or first_cell is None:
         raise KitError("not a Liberty library with cells")
     pieces = [text[: first_cell.start()]]
     for cell in cells:

@@ -128,6 +128,7 @@ def timing_group(kit_timing, arc, template):
 def cell_group(kit_cell, measured, scale, kit_header, extra_templates):
     name = measured["cell"]
     cell = Group("cell", [quoted(name)], copy_attributes(kit_cell, CELL_ATTRIBUTES))
+    written = []
     cell.groups += [copy.deepcopy(group) for group in kit_cell.get_groups("pg_pin")]
 
     for kit_pin in kit_cell.get_groups("pin"):
@@ -148,10 +149,13 @@ def cell_group(kit_cell, measured, scale, kit_header, extra_templates):
             for kit_timing in kit_pin.get_groups("timing"):
                 related = text(kit_timing.get("related_pin"))
                 when = text(kit_timing.get("when"))
+                sense = text(kit_timing.get("timing_sense"))
                 found = [arc for arc in measured["arcs"]
-                         if arc["output"] == pin_name and arc["related_pin"] == related and arc["when"] == when]
+                         if arc["output"] == pin_name and arc["related_pin"] == related and arc["when"] == when
+                         and arc["timing_sense"] == sense]
                 if len(found) != 1:
-                    raise LibertyError(f"{name} {related} to {pin_name}: {len(found)} measured arcs")
+                    raise LibertyError(f"{name} {related} to {pin_name} {sense}: {len(found)} measured arcs")
+                written.append(found[0])
                 template, extra = template_for(kit_header, found[0])
                 if extra is not None:
                     extra_templates[template] = extra
@@ -161,15 +165,27 @@ def cell_group(kit_cell, measured, scale, kit_header, extra_templates):
         if kit_pin.get("max_transition") is not None:
             pin.attributes.append(Attribute("max_transition", number(float(kit_pin["max_transition"]) * scale)))
         cell.groups.append(pin)
+    if len(written) != len(measured["arcs"]):
+        raise LibertyError(f"{name}: {len(measured['arcs'])} measured arcs but {len(written)} timing groups")
     return cell
 
 
 def write(kit_header, kit_cells, corner, scale, library, share, measured_cells, left_out):
-    """Liberty text for one corner. left_out maps a cell name to the reason it is written nowhere."""
+    """Liberty text for one corner, and the cells that could not be written.
+
+    left_out maps a cell name to the reason it is written nowhere; a cell whose group cannot be
+    built joins it.
+    """
     group = header(kit_header, corner, scale, library, share)
     extra_templates = {}
-    cells = [cell_group(kit_cells[measured["cell"]], measured, scale, kit_header, extra_templates)
-             for measured in measured_cells]
+    cells = []
+    unwritten = {}
+    for measured in measured_cells:
+        try:
+            cells.append(cell_group(kit_cells[measured["cell"]], measured, scale, kit_header, extra_templates))
+        except LibertyError as error:
+            unwritten[measured["cell"]] = f"not written: {error}"
+    left_out = {**left_out, **unwritten}
     template_at = max(index for index, child in enumerate(group.groups) if child.group_name == "lu_table_template")
     group.groups[template_at + 1: template_at + 1] = list(extra_templates.values())
     group.groups += cells
@@ -185,4 +201,4 @@ def write(kit_header, kit_cells, corner, scale, library, share, measured_cells, 
     else:
         comment.append("     No cell was left out at this corner.")
     comment[-1] += " */"
-    return "\n".join(lines[:1] + comment + lines[1:]) + "\n"
+    return "\n".join(lines[:1] + comment + lines[1:]) + "\n", unwritten

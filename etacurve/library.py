@@ -14,6 +14,8 @@ from .spice.pool import run_units
 KIT = "sky130A"
 SECTION = "tt"
 
+SUMMARY_KEYS = ("screen", "failures", "pin_capacitance", "runs", "load_seconds", "run_seconds", "unit_seconds")
+
 # Cells taken through the method so far. The configuration's other cells stand in signoff/pending.
 METHOD_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1")
 
@@ -81,7 +83,7 @@ def measure_scales(plan):
             skipped[corner] = f"slew scale not measured: {results[corner]}"
         else:
             scales[corner] = slew_scale(results[corner]["transition"], results[nominal]["transition"])
-    return scales, skipped
+    return scales, skipped, results
 
 
 def units_for(plan, scales, points):
@@ -115,7 +117,7 @@ def left_out_reason(result):
 
 def build(config, corners, cells, jobs, output, cache, runs):
     plan = prepare(config, corners, cells, cache, jobs, runs)
-    scales, skipped = measure_scales(plan)
+    scales, skipped, scale_runs = measure_scales(plan)
     units = units_for(plan, scales, grid.load())
     print(f"etacurve lib: {len(units)} cell-corner units on {jobs} workers", file=sys.stderr)
     results = run_units(nldm.characterise, units, jobs, runs)
@@ -126,9 +128,10 @@ def build(config, corners, cells, jobs, output, cache, runs):
     crashed = False
     for corner in plan.corners:
         name = f"etacurve__{corner.name}"
+        for stale in (output / f"{name}.lib", output / f"{name}.json"):
+            stale.unlink(missing_ok=True)
         if corner in skipped:
             print(f"etacurve lib: {corner.name} left out, {skipped[corner]}", file=sys.stderr)
-            (output / f"{name}.lib").unlink(missing_ok=True)
             (output / f"{name}.json").write_text(json.dumps(
                 {"corner": corner.name, "left_out": skipped[corner]}, indent=1) + "\n")
             continue
@@ -145,27 +148,36 @@ def build(config, corners, cells, jobs, output, cache, runs):
                 left_out[unit.cell] = reason
             summary[unit.cell] = {"left_out": reason}
             if not isinstance(result, Exception):
-                summary[unit.cell].update({key: result[key] for key in ("screen", "failures", "pin_capacitance", "runs", "load_seconds", "run_seconds",
-                                                       "unit_seconds")
-                                           if key in result})
+                summary[unit.cell].update({key: result[key] for key in SUMMARY_KEYS if key in result})
         for cell in plan.project.cells:
             if cell not in plan.cells:
                 left_out[cell] = "not characterised in this run"
+                summary[cell] = {"left_out": left_out[cell]}
 
-        text = liberty.write(plan.header, plan.kit_cells, corner, scales[corner], plan.kit.library, share,
-                             measured, left_out)
+        text, unwritten = liberty.write(plan.header, plan.kit_cells, corner, scales[corner], plan.kit.library,
+                                        share, measured, left_out)
+        crashed |= bool(unwritten)
+        for cell, reason in {**left_out, **unwritten}.items():
+            if cell in plan.cells:
+                summary[cell]["left_out"] = reason
+                print(f"etacurve lib: {corner.name} {cell} left out, {reason}", file=sys.stderr)
+        left_out.update(unwritten)
+        measured = [result for result in measured if result["cell"] not in unwritten]
         (output / f"{name}.lib").write_text(text)
+        scale_run = {key: scale_runs[corner][key] for key in ("transition", "runs", "unit_seconds")
+                     if key in scale_runs[corner]}
         (output / f"{name}.json").write_text(json.dumps(
-            {"corner": corner.name, "scale": scales[corner], "cells": summary}, indent=1) + "\n")
+            {"corner": corner.name, "scale": scales[corner], "scale_run": scale_run, "cells": summary},
+            indent=1) + "\n")
         print(f"etacurve lib: wrote {output / name}.lib with {len(measured)} cells, {len(left_out)} left out",
               file=sys.stderr)
     return 1 if crashed else 0
 
 
-def refine(config, corners, cells, jobs, cache, runs, rounds):
+def refine(config, corners, cells, jobs, cache, runs, rounds, report, command, commit, date):
     """Add the midpoint of every transition interval where lookup misses; the last of the rounds only checks."""
     plan = prepare(config, corners, cells, cache, jobs, runs)
-    scales, skipped = measure_scales(plan)
+    scales, skipped, _ = measure_scales(plan)
     for corner, reason in skipped.items():
         print(f"etacurve grid: {corner.name} not checked, {reason}", file=sys.stderr)
     points = grid.load()
@@ -194,4 +206,5 @@ def refine(config, corners, cells, jobs, cache, runs, rounds):
         print(f"etacurve grid: {miss['cell']} {miss['corner']} {miss['arc']} {miss['table']} between "
               f"{miss['low']:.4g} and {miss['high']:.4g} x scale at load {miss['load']:.4g}: "
               f"{miss['share']:.2f} of the bound", file=sys.stderr)
+    grid.write_report(remaining, [corner.name for corner in plan.corners], command, commit, date, report)
     return 0

@@ -21,15 +21,14 @@ def crossing(time, voltage, level, rising, after=0.0):
         candidates = np.nonzero(below[:-1] & ~below[1:])[0]
     else:
         candidates = np.nonzero(~below[:-1] & below[1:])[0]
-    candidates = candidates[time[candidates + 1] >= after]
-    if candidates.size == 0:
+    v0, v1 = voltage[candidates], voltage[candidates + 1]
+    t0, t1 = time[candidates], time[candidates + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    times = times[times >= after]
+    if times.size == 0:
         sense = "rising" if rising else "falling"
         raise MeasureError(f"no {sense} crossing of {level:.6g} V after {after:.6g} s")
-
-    index = candidates[0]
-    v0, v1 = voltage[index], voltage[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return float(times[0])
 
 
 def delay(time, input_voltage, output_voltage, vdd, input_rising, output_rising, thresholds, after=0.0):

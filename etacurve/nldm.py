@@ -125,8 +125,8 @@ class Edge:
             values["transition"] = transition(time, vout, self.vdd, self.output_rising, self.thresholds,
                                               after=self.start)
         except MeasureError as error:
-            values["error"] = str(error)
-            return values
+            # the output reached its level, so a missing crossing is a fault of the run, not of its length
+            raise MeasureError(f"output settled but {error}") from None
         values["settled"] = True
         return values
 
@@ -300,7 +300,9 @@ def characterise_on(bench, unit):
             result["failures"].append({"arc": arc.name, "reason": str(error)})
             continue
         result["arcs"].append(table)
-    for pin, edges in charges.items():
+    if result["failures"]:
+        result["pin_capacitance"] = {}
+    for pin, edges in ({} if result["failures"] else charges).items():
         result["pin_capacitance"][pin] = {
             edge: max(values) / unit.corner.vdd / setup.capacitance_unit for edge, values in edges.items()
         }

@@ -45,11 +45,14 @@ def run_units(function, units, jobs, runs_root, describe=str, stream=sys.stderr)
     runs_root = Path(runs_root).resolve()
     context = multiprocessing.get_context("spawn")
     counter = context.Value("i", 0)
+    # A fresh process per unit: libngspice loads the model library more slowly each time it is
+    # loaded again in one process (13 s, then 33 s, then 55 s for the same deck).
     with ProcessPoolExecutor(
         max_workers=max(1, min(jobs, len(units))),
         mp_context=context,
         initializer=_start_worker,
         initargs=(str(runs_root), counter),
+        max_tasks_per_child=1,
     ) as executor:
         futures = {executor.submit(_timed, function, unit): index for index, unit in enumerate(units)}
         for done, future in enumerate(as_completed(futures), start=1):

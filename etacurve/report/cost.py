@@ -1,0 +1,124 @@
+"""Run time of a characterisation run, and the CI and whole-grid times projected from it."""
+
+import json
+from pathlib import Path
+
+from ..arcs import ArcError, cell_arcs
+from ..corners import grid
+from ..kit import Kit
+
+# clock to Q, setup, hold and pulse width bisections of dfxtp_1 per corner, from the plan
+SEQUENTIAL_RUNS = 520
+OTHER_CELLS = [
+    "sky130_fd_sc_hd__a21oi_2",
+    "sky130_fd_sc_hd__mux2i_1",
+    "sky130_fd_sc_hd__xnor2_1",
+    "sky130_fd_sc_hd__buf_8",
+    "sky130_fd_sc_hd__dfxtp_1",
+]
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def transistors(kit, cell):
+    return sum(1 for line in kit.netlist(cell).splitlines()[1:-1] if line[:1] in "XxMm")
+
+
+def planned_runs(kit, cell, group, slews):
+    """Transients per corner: both edges of every arc and side state over the grid."""
+    try:
+        arcs = cell_arcs(cell, group)
+    except ArcError:
+        return SEQUENTIAL_RUNS
+    states = sum(len(arc.side_states) for arc in arcs)
+    return 2 * states * slews * len(arcs[0].load_index)
+
+
+def read_run(folder):
+    corners = {}
+    for path in sorted(Path(folder).glob("etacurve__*.json")):
+        data = json.loads(path.read_text())
+        if "cells" not in data:
+            continue
+        corners[data["corner"]] = data
+    if not corners:
+        raise ReportError(f"no corner summaries in {folder}")
+    return corners
+
+
+def write(folder, output, commit, command, date, cores_ci=2, cores_grid=8):
+    kit = Kit()
+    corners = read_run(folder)
+    rows = []
+    per_transistor = []
+    unit_seconds = {}
+    load_seconds = []
+    scale_seconds = []
+    for corner, data in corners.items():
+        if "unit_seconds" in data.get("scale_run", {}):
+            scale_seconds.append(data["scale_run"]["unit_seconds"])
+        for cell, summary in sorted(data["cells"].items()):
+            needed = ("runs", "run_seconds", "load_seconds", "unit_seconds")
+            if not all(key in summary for key in needed):
+                raise ReportError(f"{cell} at {corner} has no timing in its summary")
+            per_run = summary["run_seconds"] / summary["runs"]
+            per_transistor.append(per_run / transistors(kit, cell))
+            load_seconds.append(summary["load_seconds"])
+            unit_seconds[cell, corner] = summary["unit_seconds"]
+            rows.append(f"| {cell} | {corner} | {summary['runs']} | {1000 * per_run:.0f} | "
+                        f"{summary['load_seconds']:.1f} | {summary['unit_seconds']:.1f} |")
+
+    # seven cells at the CI corners, each weighted by its transistors and its transients
+    _, groups = kit.liberty_structure(sorted({cell for cell, _ in unit_seconds}) + OTHER_CELLS)
+    mean_per_transistor = sum(per_transistor) / len(per_transistor)
+    mean_load = sum(load_seconds) / len(load_seconds)
+    slews = max(1, round(sum(summary["runs"] for data in corners.values() for summary in data["cells"].values())
+                         / max(1, sum(planned_runs(kit, cell, groups[cell], 1) for cell, _ in unit_seconds))))
+    projected_cells = {}
+    for cell in OTHER_CELLS:
+        runs = planned_runs(kit, cell, groups[cell], slews)
+        projected_cells[cell] = runs * mean_per_transistor * transistors(kit, cell) + mean_load
+    measured_ci = sum(unit_seconds.values()) + sum(scale_seconds)
+    projected_ci = measured_ci + len(corners) * sum(projected_cells.values())
+    per_corner = projected_ci / len(corners)
+    whole_grid = per_corner * len(grid(1800))
+
+    lines = [
+        "# Characterisation cost",
+        "",
+        f"These figures come from commit {commit}, run on {date} with `{command}`.",
+        "The machine shares its cores with other work, so the times are upper bounds.",
+        "",
+        "## Measured units",
+        "",
+        "A unit is one cell at one corner on one worker. It loads the deck once and runs every",
+        "transient of the cell's arcs, side states and grid points.",
+        "",
+        "| cell | corner | transients | ms per transient | model load (s) | unit (s) |",
+        "|---|---|---|---|---|---|",
+        *rows,
+        "",
+        f"The slew-scale units, one per corner, took {sum(scale_seconds):.0f} s together.",
+        f"A model load took {min(load_seconds):.1f} to {max(load_seconds):.1f} s.",
+        "",
+        "## Projection",
+        "",
+        "We price the five cells not built yet by their transistors and their transients, with the",
+        f"measured mean of {1000 * mean_per_transistor:.1f} ms per transient and transistor, and",
+        f"{SEQUENTIAL_RUNS} runs per corner for dfxtp_1.",
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| measured CPU time of this run | {measured_ci / 60:.1f} min |",
+        f"| projected CPU time, seven cells at these {len(corners)} corners | {projected_ci / 60:.1f} min |",
+        f"| projected CI characterisation on {cores_ci} cores | {projected_ci / cores_ci / 60:.1f} min |",
+        f"| projected whole grid of {len(grid(1800))} corners on {cores_grid} cores | "
+        f"{whole_grid / cores_grid / 3600:.1f} h |",
+        "",
+        "The whole-grid figure assumes every corner costs the mean of the measured corners, with",
+        "the same number of added transition points.",
+        "",
+    ]
+    Path(output).write_text("\n".join(lines))

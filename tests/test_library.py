@@ -1,0 +1,45 @@
+from etacurve import nldm
+from etacurve.library import left_out_reason
+
+
+def screen(share):
+    """A nor3_1 screen in which Y at A=B=C=0 reaches the given share of the rail."""
+    passed = share >= 0.9
+    return {"passed": passed, "states": [
+        {"inputs": {"A": 0, "B": 0, "C": 0},
+         "outputs": {"Y": {"expected": 1, "volts": share * 0.25, "share": share, "passed": passed}}},
+        {"inputs": {"A": 1, "B": 0, "C": 0},
+         "outputs": {"Y": {"expected": 0, "volts": 0.001, "share": 0.004, "passed": True}}},
+    ]}
+
+
+def result(share=0.99, failures=()):
+    return {"cell": "sky130_fd_sc_hd__nor3_1", "corner": "tt_125C_0v25", "screen": screen(share),
+            "failures": list(failures), "arcs": [], "pin_capacitance": {}}
+
+
+def test_passing_result_goes_in():
+    assert left_out_reason(result()) is None
+
+
+def test_failed_screen_gives_the_measured_share():
+    reason = left_out_reason(result(share=0.4567))
+
+    assert "functional screen" in reason
+    assert "Y at A=0 B=0 C=0" in reason
+    assert "45.7%" in reason
+
+
+def test_one_failed_arc_leaves_the_cell_out_and_names_the_arc():
+    failure = {"arc": "B->Y", "reason": "did not settle after 10 doublings"}
+
+    reason = left_out_reason(result(failures=[failure]))
+
+    assert reason is not None
+    assert "B->Y: did not settle after 10 doublings" in reason
+
+
+def test_exception_gives_a_reason():
+    reason = left_out_reason(nldm.CharacterisationError("no slew at the nominal corner"))
+
+    assert "no slew at the nominal corner" in reason

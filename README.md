@@ -1,0 +1,75 @@
+# etacurve
+
+etacurve characterises sky130_fd_sc_hd cells from 1.8 V down to 250 mV. It simulates the kit's own
+transistor netlists with the kit's own device models in ngspice and writes Liberty NLDM that OpenSTA
+and Yosys read. Every table value comes from our own runs. The kit's Liberty gives only the header
+and the cells' structure (units, thresholds, index grids, pins, functions, arcs and areas).
+
+## Commands
+
+On a fresh machine these two commands do all the set-up. Both create the virtual environment in
+`.venv` and install the Python packages the project imports.
+
+| command | what it does |
+|---|---|
+| `make study` | characterises the whole grid of 51 corners into `build/lib` |
+| `make test` | runs the unit tests, characterises the CI sample from an empty cache and runs `signoff run signoff/etacurve.toml` on it |
+
+`make lib` characterises the CI sample alone, and `make grid` reruns the check between transition
+points that sets `etacurve/grid.toml`. The command line behind them is `python -m etacurve`
+(installed as `etacurve`), with the subcommands `lib` and `grid`. For example,
+
+    .venv/bin/python -m etacurve lib --corners tt_025C_0v30 --cells sky130_fd_sc_hd__inv_1 -j 2
+
+writes `build/lib/etacurve__tt_025C_0v30.lib` with inv_1 alone and names the other cells of the
+configuration in its opening comment as left out.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 with libngspice | every simulation, through ctypes |
+| the sky130A kit under `$PDK_ROOT` | cell netlists, device models and the Liberty structure |
+| `signoff` | the project's sign-off of the Liberty it builds |
+| Python 3.11 with venv, make, patch | the package, its tests and signoff's planted faults |
+
+signoff simulates the cells again and judges the Liberty (logic, liberty, arcs, reference, rebuilt
+and faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, which also lists every part of the plan that
+is not built yet.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `etacurve/kit.py` | kit paths from `$PDK_ROOT`, cell netlists read verbatim, the Liberty header and cell structure |
+| `etacurve/corners.py` | the corner grid, kit-style names and the slew scale |
+| `etacurve/spice/` | libngspice through ctypes, the deck cache and the worker pool |
+| `etacurve/decks/` | SPICE deck templates |
+| `etacurve/measure.py` | threshold crossings, delay, transition and charge |
+| `etacurve/arcs.py`, `etacurve/nldm.py` | arcs and side states, the functional screen and the sweeps |
+| `etacurve/grid.py`, `etacurve/grid.toml` | transition points added where lookup between points misses |
+| `etacurve/liberty.py` | the Liberty writer |
+| `signoff/` | `etacurve.toml` (CI sample), `etacurve-full.toml` (whole grid), `pending` |
+| `tests/` | unit tests, own inputs in `cases/`, planted faults in `faults/` |
+| `doc/`, `reports/`, `samples/` | method notes and the review table, short reports, two Liberty samples |
+
+## Method in brief
+
+A unit of work is one cell at one corner. Its worker loads the deck once, screens the cell at DC
+in every input state, and then applies each table point with `alter`. The input is a straight
+ramp lasting the table's transition divided by 0.6, as the header's driver waveform gives. The
+load is an ideal capacitor. A run stops a fixed multiple of the expected output transition after
+the end of the input edge, and one that has not settled is repeated with twice that time, up to
+ten times. A run that still fails leaves its arc out, and then the whole cell is left out of that
+corner's Liberty so that STA never skips paths through it.
+
+Below 1.8 V the kit's transition index would lie far below the slews the cells make, so each
+corner multiplies it by its slew scale. The scale is inv_1's mean output transition at the kit's
+fourth load point, with a near-step input, divided by the same at tt_025C_1v80, to three digits.
+Where lookup between transition points misses, `etacurve grid` adds points, which are committed
+per cell and corner in `etacurve/grid.toml`.
+
+Each measured point is cached in `build/cache/ngspice.sqlite` under the SHA-256 of everything that
+reaches ngspice (deck with the cell's netlist, alter lines, analysis, options, ngspice version and
+the digest of the model files), so a changed netlist or option always simulates again.
