@@ -291,6 +291,8 @@ def characterise_on(bench, unit):
     result["screen"] = bench.screen()
     if not result["screen"]["passed"]:
         result["runs"] = bench.session.runs
+        result["load_seconds"] = bench.session.load_seconds
+        result["run_seconds"] = bench.session.run_seconds
         return result
     charges = {}
     for arc in cell_arcs(unit.cell, bench.group):

@@ -3,6 +3,8 @@
 import json
 from pathlib import Path
 
+import numpy as np
+
 from ..arcs import ArcError, cell_arcs
 from ..corners import grid
 from ..kit import Kit
@@ -52,34 +54,42 @@ def write(folder, output, commit, command, date, cores_ci=2, cores_grid=8):
     kit = Kit()
     corners = read_run(folder)
     rows = []
-    per_transistor = []
+    per_run = {}
     unit_seconds = {}
+    runs = {}
     load_seconds = []
     scale_seconds = []
     for corner, data in corners.items():
         if "unit_seconds" in data.get("scale_run", {}):
             scale_seconds.append(data["scale_run"]["unit_seconds"])
         for cell, summary in sorted(data["cells"].items()):
+            if "runs" not in summary:
+                continue
             needed = ("runs", "run_seconds", "load_seconds", "unit_seconds")
             if not all(key in summary for key in needed):
                 raise ReportError(f"{cell} at {corner} has no timing in its summary")
-            per_run = summary["run_seconds"] / summary["runs"]
-            per_transistor.append(per_run / transistors(kit, cell))
+            per_run[cell, corner] = summary["run_seconds"] / summary["runs"]
             load_seconds.append(summary["load_seconds"])
             unit_seconds[cell, corner] = summary["unit_seconds"]
-            rows.append(f"| {cell} | {corner} | {summary['runs']} | {1000 * per_run:.0f} | "
+            runs[cell, corner] = summary["runs"]
+            rows.append(f"| {cell} | {corner} | {summary['runs']} | {1000 * per_run[cell, corner]:.0f} | "
                         f"{summary['load_seconds']:.1f} | {summary['unit_seconds']:.1f} |")
 
     # seven cells at the CI corners, each weighted by its transistors and its transients
-    _, groups = kit.liberty_structure(sorted({cell for cell, _ in unit_seconds}) + OTHER_CELLS)
-    mean_per_transistor = sum(per_transistor) / len(per_transistor)
+    measured_cells = sorted({cell for cell, _ in unit_seconds})
+    _, groups = kit.liberty_structure(measured_cells + OTHER_CELLS)
+    sizes = np.array([transistors(kit, cell) for cell, _ in per_run], dtype=float)
+    if len(set(sizes)) < 2:
+        raise ReportError("the projection needs measured cells of two sizes")
+    slope, intercept = np.polyfit(sizes, np.array(list(per_run.values())), 1)
     mean_load = sum(load_seconds) / len(load_seconds)
-    slews = max(1, round(sum(summary["runs"] for data in corners.values() for summary in data["cells"].values())
-                         / max(1, sum(planned_runs(kit, cell, groups[cell], 1) for cell, _ in unit_seconds))))
+    measured_runs = sum(runs.values())
+    runs_per_slew = sum(planned_runs(kit, cell, groups[cell], 1) for cell, _ in runs)
+    slews = max(1, round(measured_runs / runs_per_slew))
     projected_cells = {}
     for cell in OTHER_CELLS:
-        runs = planned_runs(kit, cell, groups[cell], slews)
-        projected_cells[cell] = runs * mean_per_transistor * transistors(kit, cell) + mean_load
+        planned = planned_runs(kit, cell, groups[cell], slews)
+        projected_cells[cell] = planned * (intercept + slope * transistors(kit, cell)) + mean_load
     measured_ci = sum(unit_seconds.values()) + sum(scale_seconds)
     projected_ci = measured_ci + len(corners) * sum(projected_cells.values())
     per_corner = projected_ci / len(corners)
@@ -89,7 +99,7 @@ def write(folder, output, commit, command, date, cores_ci=2, cores_grid=8):
         "# Characterisation cost",
         "",
         f"These figures come from commit {commit}, run on {date} with `{command}`.",
-        "The machine shares its cores with other work, so the times are upper bounds.",
+        "Other jobs ran on the machine's other cores during the run.",
         "",
         "## Measured units",
         "",
@@ -105,9 +115,14 @@ def write(folder, output, commit, command, date, cores_ci=2, cores_grid=8):
         "",
         "## Projection",
         "",
-        "We price the five cells not built yet by their transistors and their transients, with the",
-        f"measured mean of {1000 * mean_per_transistor:.1f} ms per transient and transistor, and",
-        f"{SEQUENTIAL_RUNS} runs per corner for dfxtp_1.",
+        "We price the five cells not built yet by their transients and by a time per transient that",
+        f"grows with the transistors, {1000 * intercept:.0f} ms plus {1000 * slope:.1f} ms per transistor, fitted to",
+        f"the measured units. Each cell gets the mean of {slews} transition points that the measured",
+        f"cells have per corner, and dfxtp_1 gets {SEQUENTIAL_RUNS} runs per corner.",
+        "",
+        "| cell | transistors | projected CPU time per corner (s) |",
+        "|---|---|---|",
+        *[f"| {cell} | {transistors(kit, cell)} | {seconds:.0f} |" for cell, seconds in projected_cells.items()],
         "",
         "| figure | value |",
         "|---|---|",
