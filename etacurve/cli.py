@@ -13,18 +13,14 @@ from .nldm import CharacterisationError
 from .report.cost import ReportError
 
 
+def common(arguments):
+    return {name: getattr(arguments, name) for name in ("config", "corners", "cells", "jobs", "cache", "runs")}
+
+
 def lib_command(arguments):
     from .library import build
 
-    return build(
-        config=arguments.config,
-        corners=arguments.corners,
-        cells=arguments.cells,
-        jobs=arguments.jobs,
-        output=arguments.output,
-        cache=arguments.cache,
-        runs=arguments.runs,
-    )
+    return build(output=arguments.output, **common(arguments))
 
 
 def commit():
@@ -40,17 +36,12 @@ def grid_command(arguments):
     from .library import refine
 
     return refine(
-        config=arguments.config,
-        corners=arguments.corners,
-        cells=arguments.cells,
-        jobs=arguments.jobs,
-        cache=arguments.cache,
-        runs=arguments.runs,
         rounds=arguments.rounds,
         report=arguments.report,
         command="etacurve " + " ".join(sys.argv[1:]),
         commit=commit(),
         date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
+        **common(arguments),
     )
 
 

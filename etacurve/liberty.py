@@ -6,6 +6,7 @@ import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
 from .arcs import text
+from .measure import significant as number
 
 GROUND_NAMES = ("VSS", "VGND", "VNB")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -21,10 +22,6 @@ class LibertyError(RuntimeError):
 
 def quoted(value):
     return EscapedString(value)
-
-
-def number(value):
-    return float(f"{value:.6g}")
 
 
 def row(values):

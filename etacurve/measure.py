@@ -7,6 +7,11 @@ class MeasureError(RuntimeError):
     pass
 
 
+def significant(value, digits=6):
+    """A number rounded to a few significant digits, so that decks, keys and tables print it alike."""
+    return float(f"{value:.{digits}g}")
+
+
 def crossing(time, voltage, level, rising, after=0.0):
     """Time of the first crossing of level in the given sense at or after a time, linearly interpolated."""
     time = np.asarray(time, dtype=float)

@@ -10,7 +10,7 @@ from . import decks
 from .arcs import ArcError, cell_arcs, evaluate, inputs, text
 from .corners import Corner
 from .kit import Kit
-from .measure import MeasureError, charge, delay, transition
+from .measure import MeasureError, charge, delay, significant as number, transition
 from .spice.cache import Cache
 from .spice.ngspice import NgspiceError
 from .spice.session import Session
@@ -73,10 +73,6 @@ def _cache(setup):
     if setup.cache not in _caches:
         _caches[setup.cache] = Cache(setup.cache)
     return _caches[setup.cache]
-
-
-def number(value):
-    return float(f"{value:.6g}")
 
 
 class OperatingPoint:
@@ -302,16 +298,27 @@ def characterise_on(bench, unit):
             result["failures"].append({"arc": arc.name, "reason": str(error)})
             continue
         result["arcs"].append(table)
-    if result["failures"]:
-        result["pin_capacitance"] = {}
-    for pin, edges in ({} if result["failures"] else charges).items():
-        result["pin_capacitance"][pin] = {
-            edge: max(values) / unit.corner.vdd / setup.capacitance_unit for edge, values in edges.items()
-        }
+    if not result["failures"]:
+        result["pin_capacitance"] = pin_capacitances(charges, unit.corner.vdd, setup.capacitance_unit)
     result["runs"] = bench.session.runs
     result["load_seconds"] = bench.session.load_seconds
     result["run_seconds"] = bench.session.run_seconds
     return result
+
+
+def slowest_tables(per_state):
+    """Each entry's greatest delay over the side states, with the transition of that same state."""
+    delays = np.stack([np.asarray(delay, dtype=float) for delay, _ in per_state])
+    transitions = np.stack([np.asarray(transition, dtype=float) for _, transition in per_state])
+    pick = np.argmax(delays, axis=0)
+    return (np.take_along_axis(delays, pick[None], axis=0)[0],
+            np.take_along_axis(transitions, pick[None], axis=0)[0], pick)
+
+
+def pin_capacitances(charges, vdd, unit):
+    """Rise and fall capacitance of each input: the greatest charge of its runs over the swing."""
+    return {pin: {edge: max(values) / vdd / unit for edge, values in edges.items()}
+            for pin, edges in charges.items()}
 
 
 def transition_points(arc, unit):
@@ -349,11 +356,8 @@ def sweep_arc(bench, arc, unit, charges):
                         charges.setdefault(arc.related_pin, {}).setdefault(edge, []).append(abs(values["charge"]))
             per_state.append((delays, transitions, state))
 
-        # each entry is the slowest side state's delay with that state's transition
-        stack = np.stack([delays for delays, _, _ in per_state])
-        pick = np.argmax(stack, axis=0)
-        delay_table = np.take_along_axis(stack, pick[None], axis=0)[0]
-        transition_table = np.take_along_axis(np.stack([t for _, t, _ in per_state]), pick[None], axis=0)[0]
+        delay_table, transition_table, pick = slowest_tables([(delays, transitions) for delays, transitions, _
+                                                              in per_state])
         edge = "rise" if output_rising else "fall"
         tables[f"cell_{edge}"] = (delay_table / setup.time_unit).tolist()
         tables[f"{edge}_transition"] = (transition_table / setup.time_unit).tolist()

@@ -73,3 +73,30 @@ def test_edge_that_never_settles_raises(repository, tmp_path, monkeypatch):
             bench.edge("A", "Y", {}, True, 0.01e-9, 0.0095206e-12, estimate=1e-15, retries=0)
     finally:
         bench.close()
+
+
+def test_pin_charge_agrees_with_an_independent_run(repository, cases, tmp_path, monkeypatch):
+    plan = prepare(repository, tmp_path, monkeypatch, NOMINAL)
+    folder = tmp_path / "charge"
+    folder.mkdir()
+    deck = Template((cases / "inv_1_charge.sp").read_text()).substitute(
+        pdk_root=plan.kit.root.parent, options=plan.project.options)
+    (folder / "inv_1_charge.sp").write_text(deck)
+    shutil.copy(cases / "spiceinit", folder / ".spiceinit")
+
+    with subprocess.Popen([shutil.which("ngspice"), "-b", "inv_1_charge.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as batch:
+        bench = nldm.Bench(plan.setup, Corner.parse(NOMINAL), nldm.SCALE_CELL)
+        try:
+            measured = {edge: bench.edge("A", "Y", {}, edge == "rise", 0.01e-9, 0.0005e-12, estimate=1e-11,
+                                         retries=4)["charge"] for edge in ("rise", "fall")}
+        finally:
+            bench.close()
+        output, _ = batch.communicate(timeout=600)
+
+    assert batch.returncode == 0, output
+    printed = {name: float(value) for name, value in re.findall(r"^(charge_\w+) = (\S+)$", output, re.MULTILINE)}
+    # the source's branch current flows into its positive node from outside, so the delivered charge is its negative
+    assert measured["rise"] == pytest.approx(-printed["charge_rise"], rel=0.02)
+    assert measured["fall"] == pytest.approx(-printed["charge_fall"], rel=0.02)
+    assert measured["rise"] > 0 > measured["fall"]

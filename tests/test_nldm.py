@@ -73,3 +73,24 @@ def test_settled_edge_without_its_crossing_raises_at_once(thresholds):
     # the output sits at its target from the start, so its falling crossing is missing
     with pytest.raises(nldm.MeasureError, match="output settled"):
         falling_edge(thresholds)(Waveforms([0.0, 0.0, 0.0, 0.0, 0.0, 0.0]))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_tables_keep_the_slower_state_and_its_transition(order):
+    slow = (np.array([[5.0, 1.0], [3.0, 8.0]]), np.array([[50.0, 10.0], [30.0, 80.0]]))
+    fast = (np.array([[4.0, 2.0], [3.5, 7.0]]), np.array([[40.0, 20.0], [35.0, 70.0]]))
+    states = [slow, fast]
+    per_state = [states[index] for index in order]
+
+    delays, transitions, _ = nldm.slowest_tables(per_state)
+
+    assert delays.tolist() == [[5.0, 2.0], [3.5, 8.0]]
+    assert transitions.tolist() == [[50.0, 20.0], [35.0, 80.0]]
+
+
+@pytest.mark.parametrize("charges", [[2e-15, 3e-15], [3e-15, 2e-15]])
+def test_pin_capacitance_takes_the_greatest_charge_over_the_swing(charges):
+    found = nldm.pin_capacitances({"A": {"rise": charges, "fall": [1e-15]}}, vdd=0.5, unit=1e-12)
+
+    assert found["A"]["rise"] == pytest.approx(0.006)
+    assert found["A"]["fall"] == pytest.approx(0.002)
