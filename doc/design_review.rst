@@ -217,7 +217,7 @@ Review of the whole-cell rule
      - A failed cell kept a partial pin capacitance in its summary.
      - low
      - A cell with a failed arc reports no pin capacitance.
-     - ``etacurve/nldm.py`` characterise_on.
+     - No test yet. The rule sits in characterise_on in ``etacurve/nldm.py``.
    * - C8
      - A run whose output settled but whose crossing could not be measured was repeated ten times
        and reported as unsettled.
