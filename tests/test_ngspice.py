@@ -17,8 +17,6 @@ LOW = "tt_025C_0v30"
 
 
 def prepare(repository, tmp_path, monkeypatch, corners):
-    # Load the configuration from the project's root, because its include is relative to it.
-    monkeypatch.chdir(repository)
     plan = library.prepare(repository / "signoff" / "etacurve.toml", corners, None,
                            tmp_path / "cache" / "ngspice.sqlite", 1, tmp_path / "runs")
     monkeypatch.chdir(tmp_path)
