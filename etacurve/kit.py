@@ -163,10 +163,14 @@ class Kit:
         if end is None or (following is not None and following.start() < end.start()):
             raise KitError(f"subcircuit {cell} in {self.netlist_path.name} has no .ends")
         body = text[match.start(): end.end()]
-        devices = [line for line in body.splitlines()[1:-1] if line.strip() and not line.startswith("*")]
-        if not devices or not all(line[0] in "XxMm+" for line in devices):
+        lines = [line for line in body.splitlines()[1:-1] if line.strip() and not line.startswith("*")]
+        if not lines or not all(line[0] in "XxMm+" for line in lines):
             raise KitError(f"subcircuit {cell} in {self.netlist_path.name} is garbled")
         return body
+
+    def devices(self, cell):
+        """The transistor lines of the cell's subcircuit."""
+        return [line for line in self.netlist(cell).splitlines()[1:-1] if line[:1] in "XxMm"]
 
     def ports(self, cell):
         return self.netlist(cell).splitlines()[0].split()[2:]

@@ -157,12 +157,12 @@ def build(config, corners, cells, jobs, output, cache, runs):
         text, unwritten = liberty.write(plan.header, plan.kit_cells, corner, scales[corner], plan.kit.library,
                                         share, measured, left_out)
         crashed |= bool(unwritten)
-        for cell, reason in {**left_out, **unwritten}.items():
+        left_out.update(unwritten)
+        measured = [result for result in measured if result["cell"] not in unwritten]
+        for cell, reason in left_out.items():
             if cell in plan.cells:
                 summary[cell]["left_out"] = reason
                 print(f"etacurve lib: {corner.name} {cell} left out, {reason}", file=sys.stderr)
-        left_out.update(unwritten)
-        measured = [result for result in measured if result["cell"] not in unwritten]
         (output / f"{name}.lib").write_text(text)
         scale_run = {key: scale_runs[corner][key] for key in ("transition", "runs", "unit_seconds")
                      if key in scale_runs[corner]}

@@ -6,18 +6,13 @@ from pathlib import Path
 import numpy as np
 
 from ..arcs import ArcError, cell_arcs
-from ..corners import grid
+from ..config import load
+from ..corners import grid, millivolts
 from ..kit import Kit
+from ..library import KIT, METHOD_CELLS
 
 # clock to Q, setup, hold and pulse width bisections of dfxtp_1 per corner, from the plan
 SEQUENTIAL_RUNS = 520
-OTHER_CELLS = [
-    "sky130_fd_sc_hd__a21oi_2",
-    "sky130_fd_sc_hd__mux2i_1",
-    "sky130_fd_sc_hd__xnor2_1",
-    "sky130_fd_sc_hd__buf_8",
-    "sky130_fd_sc_hd__dfxtp_1",
-]
 
 
 class ReportError(RuntimeError):
@@ -25,7 +20,7 @@ class ReportError(RuntimeError):
 
 
 def transistors(kit, cell):
-    return sum(1 for line in kit.netlist(cell).splitlines()[1:-1] if line[:1] in "XxMm")
+    return len(kit.devices(cell))
 
 
 def planned_runs(kit, cell, group, slews):
@@ -50,8 +45,9 @@ def read_run(folder):
     return corners
 
 
-def write(folder, output, commit, command, date, cores_ci=2, cores_grid=8):
-    kit = Kit()
+def write(folder, output, commit, command, date, config="signoff/etacurve.toml", cores_ci=2, cores_grid=8):
+    kit = Kit(KIT)
+    other_cells = [cell for cell in load(config).cells if cell not in METHOD_CELLS]
     corners = read_run(folder)
     rows = []
     per_run = {}
@@ -75,9 +71,9 @@ def write(folder, output, commit, command, date, cores_ci=2, cores_grid=8):
             rows.append(f"| {cell} | {corner} | {summary['runs']} | {1000 * per_run[cell, corner]:.0f} | "
                         f"{summary['load_seconds']:.1f} | {summary['unit_seconds']:.1f} |")
 
-    # seven cells at the CI corners, each weighted by its transistors and its transients
+    # every cell of the configuration at the measured corners, by its transistors and transients
     measured_cells = sorted({cell for cell, _ in unit_seconds})
-    _, groups = kit.liberty_structure(measured_cells + OTHER_CELLS)
+    header, groups = kit.liberty_structure(measured_cells + other_cells)
     sizes = np.array([transistors(kit, cell) for cell, _ in per_run], dtype=float)
     if len(set(sizes)) < 2:
         raise ReportError("the projection needs measured cells of two sizes")
@@ -87,13 +83,14 @@ def write(folder, output, commit, command, date, cores_ci=2, cores_grid=8):
     runs_per_slew = sum(planned_runs(kit, cell, groups[cell], 1) for cell, _ in runs)
     slews = max(1, round(measured_runs / runs_per_slew))
     projected_cells = {}
-    for cell in OTHER_CELLS:
+    for cell in other_cells:
         planned = planned_runs(kit, cell, groups[cell], slews)
         projected_cells[cell] = planned * (intercept + slope * transistors(kit, cell)) + mean_load
     measured_ci = sum(unit_seconds.values()) + sum(scale_seconds)
     projected_ci = measured_ci + len(corners) * sum(projected_cells.values())
     per_corner = projected_ci / len(corners)
-    whole_grid = per_corner * len(grid(1800))
+    full_grid = grid(millivolts(f"{header.nominal_voltage:.4f}"))
+    whole_grid = per_corner * len(full_grid)
 
     lines = [
         "# Characterisation cost",
@@ -115,7 +112,7 @@ def write(folder, output, commit, command, date, cores_ci=2, cores_grid=8):
         "",
         "## Projection",
         "",
-        "We price the five cells not built yet by their transients and by a time per transient that",
+        f"We price the {len(other_cells)} cells not built yet by their transients and by a time per transient that",
         f"grows with the transistors, {1000 * intercept:.0f} ms plus {1000 * slope:.1f} ms per transistor, fitted to",
         f"the measured units. Each cell gets the mean of {slews} transition points that the measured",
         f"cells have per corner, and dfxtp_1 gets {SEQUENTIAL_RUNS} runs per corner.",
@@ -127,9 +124,9 @@ def write(folder, output, commit, command, date, cores_ci=2, cores_grid=8):
         "| figure | value |",
         "|---|---|",
         f"| measured CPU time of this run | {measured_ci / 60:.1f} min |",
-        f"| projected CPU time, seven cells at these {len(corners)} corners | {projected_ci / 60:.1f} min |",
+        f"| projected CPU time, {len(measured_cells) + len(other_cells)} cells at these {len(corners)} corners | {projected_ci / 60:.1f} min |",
         f"| projected CI characterisation on {cores_ci} cores | {projected_ci / cores_ci / 60:.1f} min |",
-        f"| projected whole grid of {len(grid(1800))} corners on {cores_grid} cores | "
+        f"| projected whole grid of {len(full_grid)} corners on {cores_grid} cores | "
         f"{whole_grid / cores_grid / 3600:.1f} h |",
         "",
         "The whole-grid figure assumes every corner costs the mean of the measured corners, with",

@@ -24,7 +24,7 @@ A model load took 9.4 to 11.6 s.
 
 ## Projection
 
-We price the five cells not built yet by their transients and by a time per transient that
+We price the 5 cells not built yet by their transients and by a time per transient that
 grows with the transistors, 28 ms plus 17.7 ms per transistor, fitted to
 the measured units. Each cell gets the mean of 21 transition points that the measured
 cells have per corner, and dfxtp_1 gets 520 runs per corner.
@@ -40,7 +40,7 @@ cells have per corner, and dfxtp_1 gets 520 runs per corner.
 | figure | value |
 |---|---|
 | measured CPU time of this run | 11.3 min |
-| projected CPU time, seven cells at these 4 corners | 102.3 min |
+| projected CPU time, 7 cells at these 4 corners | 102.3 min |
 | projected CI characterisation on 2 cores | 51.2 min |
 | projected whole grid of 51 corners on 8 cores | 2.7 h |
 
