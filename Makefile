@@ -2,8 +2,10 @@ PYTHON ?= python3
 VENV := .venv
 RUN := $(VENV)/bin/python -m etacurve
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
+# The CI sample, in the order etacurve's commands take by default.
+CI_CONFIGS := signoff/etacurve.toml signoff/etacurve-hot-cold.toml
 
-.PHONY: study test unit lib signoff grid clean
+.PHONY: study test unit lib check signoff grid floor clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -11,15 +13,20 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# Whole grid of 51 corners.
+# Whole grid of 51 corners, one configuration per set of cells that pass the functional screen.
 study: $(VENV)/installed
-	$(RUN) lib --config signoff/etacurve-full.toml -j $(JOBS)
+	$(RUN) lib $(foreach config,$(wildcard signoff/etacurve-full*.toml),--config $(config)) -j $(JOBS)
 
-# What CI runs: unit tests, the CI sample from an empty cache, then signoff on it.
-test: unit
+# What CI runs: unit tests, the CI sample from an empty cache, our own checks and signoff on it.
+# build/ci-times gets the end of each step in seconds since the epoch, for reports/cost.md.
+test:
+	mkdir -p build && date +"%s start" > build/ci-times
+	$(MAKE) $(VENV)/installed && date +"%s installed" >> build/ci-times
+	$(MAKE) unit && date +"%s unit" >> build/ci-times
 	rm -rf build/cache build/lib build/runs
-	$(MAKE) lib
-	$(MAKE) signoff
+	$(MAKE) lib && date +"%s lib" >> build/ci-times
+	$(MAKE) check && date +"%s check" >> build/ci-times
+	$(MAKE) signoff && date +"%s signoff" >> build/ci-times
 
 unit: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
@@ -27,11 +34,18 @@ unit: $(VENV)/installed
 lib: $(VENV)/installed
 	$(RUN) lib -j $(JOBS)
 
+check: $(VENV)/installed
+	$(RUN) check between -j $(JOBS)
+
+# Each configuration is signed off even when another fails.
 signoff:
-	signoff run signoff/etacurve.toml
+	status=0; for config in $(CI_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 grid: $(VENV)/installed
 	$(RUN) grid -j $(JOBS)
+
+floor: $(VENV)/installed
+	$(RUN) floor -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -3,8 +3,10 @@ Design review
 
 This table keeps every case found against the plan, with its fix and the test or run that covers
 it. P1 to P3 are facts measured while planning. R1 to R11 come from the first review of the plan.
-S1 to S5 come from the second review, and C1 to C11 from the review of the change that S3 asked
-for. Where the part is not built yet, the covering entry is its row in ``signoff/pending``.
+S1 to S5 come from the second review, C1 to C11 from the review of the change that S3 asked for,
+and K1 to K14 from the review of the cost repair (the step fitted to the output edge, refinement on
+both axes, the fixed between-points cases and the two-part CI sample). Where the part is not built
+yet, the covering entry is its row in ``signoff/pending``.
 
 Cases measured while planning
 -----------------------------
@@ -61,9 +63,11 @@ First review
    * - R2
      - The characterisation budget priced every cell as inv_1.
      - high
-     - Each cell's run time is measured at a subthreshold corner and at 1.80 V, and the CI sample
-       is four corners.
-     - ``reports/cost.md``.
+     - Each cell's run time is measured at every CI corner, and the five cells not built yet are
+       priced by their transients and transistors. The step follows the output edge, so a
+       transient costs a fifth of what it did, and the CI sample is two configurations: seven
+       cells at tt_025C_1v80 and tt_025C_0v30, inv_1 and nor3_1 at the hot and cold corners.
+     - ``reports/cost.md``, from a named run of ``make test`` on 2 cores.
    * - R3
      - The device-table transform is 0/0 on the Vds = 0 row.
      - high
@@ -95,12 +99,13 @@ First review
    * - R8
      - Delays cross zero inside the scaled transition range.
      - medium
-     - The stop time counts from the end of the input edge. ``etacurve grid`` runs the middle of
-       every transition interval and adds points there until lookup holds, for a fixed number of
-       rounds, and the points are committed per cell and corner in ``etacurve/grid.toml``. An arc
-       that signoff still misses is left out with its cell.
+     - The stop time counts from the end of the input edge and the expected delay enters it only
+       when positive. ``etacurve grid`` runs between grid points on both axes and splits the
+       interval that misses, but never one in which the delay changes sign, and judges a delay
+       under a tenth of its input transition as a share of that transition. The points are
+       committed per cell and corner in ``etacurve/grid.toml``.
      - ``tests/test_grid.py``, signoff's arcs check at the CI corners, and ``reports/grid.md``,
-       which lists the intervals where our own midpoint runs still miss.
+       which lists every lookup of our own runs that still misses.
    * - R9
      - Log-magnitude interpolation between fitted supplies cannot pass through zero current.
      - medium
@@ -161,11 +166,14 @@ Each case was tried with the shortest run that shows it, on throw-away decks at 
      - Not built: ``todo:csm:side-states``.
    * - S5
      - The full configuration names every cell at every corner, so a cell below its functional
-       floor (inv_1 at tt_n40C_0v30) holds a pending row that no work can remove.
+       floor (inv_1 at tt_n40C_0v30, 82.3 % of the rail) holds a pending row that no work can
+       remove.
      - medium
-     - The full configuration is to be split by the cells that pass the screen at each corner, as
-       its opening comment says.
-     - Not built: ``todo:full:screen-corners``.
+     - ``etacurve floor`` screens every combinational cell at all 51 corners and writes one full
+       configuration per set of cells that pass, with the failing levels in ``reports/floor.md``.
+       The flip-flop's transient screen is not built, so it stays at every corner.
+     - ``tests/test_floor.py`` and the run named in ``reports/floor.md``. The flip-flop's screen is
+       ``todo:floor:sky130_fd_sc_hd__dfxtp_1``.
 
 Review of the whole-cell rule
 -----------------------------
@@ -240,3 +248,116 @@ Review of the whole-cell rule
      - None. Limits are counts, never seconds. ngspice ends a stuck transient itself with
        "timestep too small", which fails the arc.
      - ``tests/test_ngspice.py`` (a run that never settles raises).
+
+Review of the cost repair
+-------------------------
+
+A reviewer with no part in the change tried to break it with short ngspice runs in a copy of the
+project, comparing runs by the step rule with runs at a tenth of the step on 208 edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The grid file in the tree at the time left inv_1 and nor3_1 out at three CI corners, so
+       neither planted fault could be caught and the fixed-case gate ran no case and passed.
+     - high
+     - The grid file is written by one run of the final code. A cell that the grid file leaves
+       out must stand on the pending list, no planted fault's cell may be left out at its corner,
+       and the gate fails on a left-out cell that the pending list does not name.
+     - ``tests/test_pending.py``, ``tests/test_between.py`` and the run named in
+       ``reports/grid.md``.
+   * - K2
+     - Cells were left out at the refinement target of 3.5 %, not at the specification's 5 % or
+       2 ps (nor3_1 at tt_025C_0v30 for +4.8 %).
+     - high
+     - Refinement still splits at 3.5 % or 1.4 ps, but only a miss of 5 % or 2 ps keeps a cell out.
+     - ``tests/test_grid.py``.
+   * - K3
+     - An interval in which the delay changes sign is never split and never keeps a cell out, yet
+       its lookup can miss by far more than 5 % of the delay (nor3_1 C fall at tt_025C_0v30,
+       3.698e6 ns and 2.04 fF, run 5768 ns against lookup 2476 ns).
+     - high
+     - None to the rule, which the cost repair set because a share of a delay near zero cannot
+       converge. Such a miss is 0.09 % of its input transition. signoff passed near-zero lookups
+       6.9 % and 11.9 % away from its own runs at the first landing (inv_1 and nor3_1 at
+       tt_n40C_0v40), so it does not judge them by a share of the delay alone. Every such lookup
+       stays listed in ``reports/grid.md`` with its error as a share of the input transition.
+     - signoff's arcs check at the CI corners, and ``reports/grid.md``.
+   * - K4
+     - A slow input against a fast output (buf_8 at 1.80 V, 1.775 ns into 0.5 fF) needed over
+       5000 steps at a fortieth of the expected transition and raised at once.
+     - medium
+     - The step grows to a 5000th of the stop where the span would need more, and the run counts
+       only if its measured span still holds 20 steps. A refusal under the step cap of the input
+       edge counts as an attempt and doubles the expected transition.
+     - ``tests/test_nldm.py``.
+   * - K5
+     - The slew-scale run keeps the kit's 0.01 ns input at every corner, and the step cap of a
+       million input edges then holds a run to 83 ms. At tt_n40C_0v32 to 0v38 inv_1's transition
+       is longer (54.5 ms at 0v36), so those corners of the full grid get no scale.
+     - high for the full grid, none for CI
+     - Not fixed. The near-step input is to follow the corner's expected transition.
+     - ``todo:full:slew-scale-near-step``.
+   * - K6
+     - ``etacurve grid`` wrote the grid file after every round with no cell left out, so a run that
+       stopped early left a half-refined file.
+     - medium
+     - The grid file is written once, after the last round.
+     - ``etacurve/library.py`` (refine).
+   * - K7
+     - The fixed-case gate judged only the delay table, and passed a library whose fall transition
+       tables were doubled.
+     - medium
+     - The gate judges the transition table of each case too.
+     - ``tests/test_between.py``.
+   * - K8
+     - The gate judges a delay under a tenth of the input transition as a share of that
+       transition, which can be looser or tighter than a share of the delay.
+     - medium
+     - None. It is the plan's zero-crossing class, and signoff stays the judge of the same points.
+     - ``tests/test_between.py``.
+   * - K9
+     - The gate accepted a missing cell with any recorded reason, even "not characterised in this
+       run".
+     - medium
+     - A left-out cell must stand on the pending list as not present at that corner.
+     - ``tests/test_between.py``.
+   * - K10
+     - A miss between loads and between transitions always split the load interval, even where the
+       transition axis was to blame.
+     - low
+     - Where a run at the same transition middle on one of the two grid loads missed too, only
+       the transition interval is split.
+     - ``tests/test_grid.py``.
+   * - K11
+     - A delay much shorter than the output transition came out up to 1.1 % off (xnor2_1 at
+       1.80 V, delay -7 ps), 0.56 % for nor3_1 C rising at tt_125C_0v25.
+     - low
+     - The step resolves the delay where it is shorter than the transition, down to a tenth of
+       it, and a run counts only if the measured delay or transition holds 20 steps.
+     - ``tests/test_nldm.py`` and the tenfold test in ``tests/test_ngspice.py``, which holds
+       that nor3_1 point to 0.3 %.
+   * - K12
+     - The pin charge was integrated only to the stop, where the output lies within 10 % of its
+       level, and missed the Miller charge of the rest (5.5 % for nor3_1 C at 1.80 V).
+     - low
+     - The run that gives the charge goes on until the output lies within 1 % of its level.
+     - ``tests/test_ngspice.py`` (pin charge against an independent run).
+   * - K13
+     - ``etacurve lib --cells`` with a cell that only the first configuration holds stopped with an
+       error at the second.
+     - low
+     - Cells are chosen per configuration, as corners are.
+     - ``tests/test_library.py``.
+   * - K14
+     - ``reports/grid.md`` came from an older run than ``etacurve/grid.toml``.
+     - low
+     - Both are written by one run, which the report names.
+     - ``reports/grid.md``.

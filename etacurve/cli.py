@@ -6,11 +6,14 @@ import os
 import subprocess
 import sys
 
+from .checks.between import CheckError
 from .config import ConfigError
 from .grid import GridError
 from .kit import KitError
 from .nldm import CharacterisationError
 from .report.cost import ReportError
+
+CI_CONFIGS = ("signoff/etacurve.toml", "signoff/etacurve-hot-cold.toml")
 
 
 def common(arguments):
@@ -18,9 +21,14 @@ def common(arguments):
 
 
 def lib_command(arguments):
-    from .library import build
+    from .library import build, by_configuration
 
-    return build(output=arguments.output, **common(arguments))
+    settings = common(arguments)
+    status = 0
+    for config, corners, cells in by_configuration(settings.pop("config") or list(CI_CONFIGS), settings.pop("corners"),
+                                                   settings.pop("cells")):
+        status = max(status, build(config=config, corners=corners, cells=cells, output=arguments.output, **settings))
+    return status
 
 
 def commit():
@@ -35,26 +43,61 @@ def commit():
 def grid_command(arguments):
     from .library import refine
 
+    settings = common(arguments)
+    settings["configs"] = settings.pop("config") or list(CI_CONFIGS)
     return refine(
         rounds=arguments.rounds,
+        cases=arguments.cases,
         report=arguments.report,
         command="etacurve " + " ".join(sys.argv[1:]),
         commit=commit(),
         date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
-        **common(arguments),
+        **settings,
     )
+
+
+def floor_command(arguments):
+    from .floor import FloorError, run
+
+    try:
+        return run(
+            jobs=arguments.jobs,
+            cache=arguments.cache,
+            runs=arguments.runs,
+            report_path=arguments.report,
+            folder=arguments.signoff,
+            command="etacurve " + " ".join(sys.argv[1:]),
+            commit=commit(),
+            date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
+        )
+    except FloorError as error:
+        print(f"etacurve floor: {error}", file=sys.stderr)
+        return 1
+
+
+def check_command(arguments):
+    from .checks import between
+
+    return between.check(arguments.config or list(CI_CONFIGS), arguments.cases, arguments.lib, arguments.jobs,
+                         arguments.cache, arguments.runs, arguments.pending)
 
 
 def report_command(arguments):
     from .report import cost
 
-    cost.write(arguments.lib, arguments.output, arguments.commit, arguments.run, arguments.date)
+    cost.write(arguments.lib, arguments.output, arguments.commit, arguments.run, arguments.date, arguments.times,
+               arguments.speed, arguments.signoff)
     return 0
 
 
-def add_common(parser):
-    parser.add_argument("--config", default="signoff/etacurve.toml",
-                        help="signoff configuration to take corners, cells and [spice] options from")
+def add_common(parser, several=False):
+    if several:
+        parser.add_argument("--config", action="append",
+                            help="signoff configuration to take corners, cells and [spice] options from, "
+                                 f"once or more (default: {' and '.join(CI_CONFIGS)})")
+    else:
+        parser.add_argument("--config", default=CI_CONFIGS[0],
+                            help="signoff configuration to take corners, cells and [spice] options from")
     parser.add_argument("--corners", help="comma-separated corner names (default: the configuration's)")
     parser.add_argument("--cells", help="comma-separated cell names (default: the configuration's)")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
@@ -67,20 +110,48 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     lib = commands.add_parser("lib", help="characterise cells and write Liberty NLDM, one file per corner")
-    add_common(lib)
+    add_common(lib, several=True)
     lib.add_argument("--output", default="build/lib")
     lib.set_defaults(function=lib_command)
 
-    refine = commands.add_parser("grid", help="add transition points where lookup between grid points misses, "
-                                 "and rewrite etacurve/grid.toml")
-    add_common(refine)
-    refine.add_argument("--rounds", type=int, default=5)
+    refine = commands.add_parser("grid", help="add transition points and loads where lookup between grid points "
+                                 "misses, and rewrite etacurve/grid.toml")
+    add_common(refine, several=True)
+    refine.add_argument("--rounds", type=int, default=6)
+    refine.add_argument("--cases", default="tests/cases/between_points.toml",
+                        help="fixed points of the between-points check")
     refine.add_argument("--report", default="reports/grid.md")
     refine.set_defaults(function=grid_command)
+
+    screen = commands.add_parser("floor", help="screen every combinational cell at every corner of the grid, "
+                                 "write reports/floor.md and split the full configuration by the cells that pass")
+    screen.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    screen.add_argument("--cache", default="build/cache/floor.sqlite")
+    screen.add_argument("--runs", default="build/runs/floor")
+    screen.add_argument("--report", default="reports/floor.md")
+    screen.add_argument("--signoff", default="signoff",
+                        help="folder of the etacurve-full*.toml files to read and rewrite")
+    screen.set_defaults(function=floor_command)
+
+    checks = commands.add_parser("check", help="the project's own accuracy checks on what lib wrote")
+    checks.add_argument("kind", choices=["between"])
+    checks.add_argument("--config", action="append",
+                        help=f"configurations that hold the cases' corners (default: {' and '.join(CI_CONFIGS)})")
+    checks.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    checks.add_argument("--cache", default="build/cache/ngspice.sqlite")
+    checks.add_argument("--runs", default="build/runs")
+    checks.add_argument("--cases", default="tests/cases/between_points.toml")
+    checks.add_argument("--lib", default="build/lib", help="folder of the written Liberty and its summaries")
+    checks.add_argument("--pending", default="signoff/pending", help="the pending list that must name a left-out cell")
+    checks.set_defaults(function=check_command)
 
     report = commands.add_parser("report", help="write reports/cost.md from a run's corner summaries")
     report.add_argument("kind", choices=["cost"])
     report.add_argument("--lib", default="build/lib", help="folder of the run's etacurve__CORNER.json files")
+    report.add_argument("--times", default="build/ci-times", help="the step stamps that make test wrote")
+    report.add_argument("--speed", default="build/speed.json", help="figures of python -m etacurve.report.speed")
+    report.add_argument("--signoff", nargs="+", default=["build/signoff/etacurve/report.json",
+                                                         "build/signoff/etacurve-hot-cold/report.json"])
     report.add_argument("--output", default="reports/cost.md")
     report.add_argument("--commit", required=True)
     report.add_argument("--run", required=True, help="the command that made the run")
@@ -90,7 +161,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (ConfigError, KitError, GridError, CharacterisationError, ReportError) as error:
+    except (ConfigError, KitError, GridError, CharacterisationError, ReportError, CheckError) as error:
         print(f"etacurve: {error}", file=sys.stderr)
         return 2
 

@@ -1,6 +1,8 @@
-"""Transition points added to the kit's index where bilinear lookup between grid points misses."""
+"""Points added to the kit's index where bilinear lookup between grid points misses."""
 
+import math
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,19 +12,71 @@ from .arcs import cell_arcs, slowest
 
 GRID_FILE = Path(__file__).with_name("grid.toml")
 
-# Seven tenths of the specification's 5 % or 2 ps, leaving room for the difference between our
-# runs and signoff's.
+# Refinement aims at seven tenths of the specification's 5 % or 2 ps, leaving room for the
+# difference between our runs and signoff's. Only a miss of the specification's own bound keeps a
+# cell out.
 SHARE = 0.035
 FLOOR = 1.4e-12
+BOUND = 0.05
+BOUND_FLOOR = 2e-12
 NARROWEST = 1.1
+
+# A delay under a tenth of its input transition is near a zero crossing, where a share of the
+# delay means little, so its error counts as a share of the input transition instead.
+ZERO_CLASS = 0.1
+
+# Points added per cell and corner, on each axis. Each costs a row or column of every table.
+MOST_TRANSITIONS = 20
+MOST_LOADS = 24
 
 
 class GridError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Points:
+    """What refinement added for one cell at one corner, and why the cell stays out if it does."""
+
+    transitions: tuple = ()
+    loads: tuple = ()
+    left_out: str = ""
+
+
+@dataclass(frozen=True)
+class Probe:
+    """A point between grid points, with the rows and columns of the table cell that holds it."""
+
+    slew: float
+    load: float
+    rows: tuple
+    columns: tuple
+    axis: str
+    case: str = ""
+
+
+@dataclass
+class Case:
+    """A fixed point of the between-points check, in the Liberty's units at its own corner."""
+
+    name: str
+    cell: str
+    corner: str
+    related_pin: str
+    output: str
+    edge: str
+    transition: float
+    load: float
+
+
+def positive_list(path, name, values):
+    if not isinstance(values, list) or not all(isinstance(value, (int, float)) and value > 0 for value in values):
+        raise GridError(f"{path}: {name} needs a list of positive numbers")
+    return tuple(sorted(float(value) for value in values))
+
+
 def load(path=GRID_FILE):
-    """Kit-relative transition points to add, by cell and corner."""
+    """Added points by cell and corner: kit-relative transitions, loads, and a reason to leave out."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -30,67 +84,70 @@ def load(path=GRID_FILE):
     points = {}
     for cell, corners in data.items():
         if not isinstance(corners, dict):
-            raise GridError(f"{path}: [{cell}] needs one list of transition points per corner")
-        for corner, values in corners.items():
-            if not isinstance(values, list) or not all(
-                    isinstance(value, (int, float)) and value > 0 for value in values):
-                raise GridError(f"{path}: {cell} {corner} needs a list of positive transition points")
-            points[cell, corner] = tuple(sorted(float(value) for value in values))
+            raise GridError(f"{path}: [{cell}] needs a table per corner")
+        for corner, entry in corners.items():
+            if not isinstance(entry, dict) or set(entry) - {"transitions", "loads", "left_out"}:
+                raise GridError(f"{path}: [{cell}.{corner}] holds only transitions, loads and left_out")
+            left_out = entry.get("left_out", "")
+            if not isinstance(left_out, str):
+                raise GridError(f"{path}: {cell} {corner} left_out must be text")
+            points[cell, corner] = Points(positive_list(path, f"{cell} {corner} transitions", entry.get("transitions", [])),
+                                          positive_list(path, f"{cell} {corner} loads", entry.get("loads", [])),
+                                          left_out)
     return points
 
 
 def save(points, path=GRID_FILE):
     lines = [
-        "# Written by etacurve grid from its own runs at the middle of each transition interval.",
-        "# Each value is a transition in the kit's units at its own corner and is multiplied by the",
-        "# corner's slew scale like the kit's index_1.",
+        "# Written by etacurve grid from its own runs between grid points (reports/grid.md names the run).",
+        "# transitions are in the kit's units and are multiplied by the corner's slew scale like the kit's",
+        "# index_1. loads are in the kit's units and join its index_2. left_out names the miss that",
+        "# keeps a cell out of that corner's Liberty.",
     ]
-    for cell in sorted({cell for cell, _ in points}):
-        lines += ["", f"[{cell}]"]
-        for (name, corner), values in sorted(points.items()):
-            if name == cell and values:
-                lines.append(f"{corner} = [" + ", ".join(f"{value:.4g}" for value in values) + "]")
+    for (cell, corner), entry in sorted(points.items()):
+        if entry == Points():
+            continue
+        lines += ["", f"[{cell}.{corner}]"]
+        for name in ("transitions", "loads"):
+            values = getattr(entry, name)
+            if values:
+                lines.append(f"{name} = [" + ", ".join(f"{value:.4g}" for value in values) + "]")
+        if entry.left_out:
+            lines.append(f"left_out = {quoted(entry.left_out)}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def quoted(text):
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def load_cases(path):
+    """Fixed between-points cases; each names its arc, edge, input transition and load."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise GridError(f"{path}: {error}") from None
+    cases = []
+    for entry in data.get("case", []):
+        try:
+            case = Case(entry["name"], entry["cell"], entry["corner"], entry["related_pin"], entry["output"],
+                        entry["edge"], float(entry["transition"]), float(entry["load"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise GridError(f"{path}: case {entry.get('name')!r} is incomplete or garbled: {error}") from None
+        if case.edge not in ("rise", "fall") or case.transition <= 0 or case.load <= 0:
+            raise GridError(f"{path}: case {case.name} needs edge rise or fall and a positive transition and load")
+        cases.append(case)
+    if not cases:
+        raise GridError(f"{path} holds no [[case]]")
+    return cases
+
+
 def midpoint(index, i):
-    """The middle of an interval of the kit-relative index, or None when it is too narrow to split."""
+    """The middle of an interval of an index, or None when it is too narrow to split."""
     low, high = index[i], index[i + 1]
     if high / low < NARROWEST:
         return None
     return float(f"{0.5 * (low + high):.4g}")
-
-
-def write_report(misses, corners, command, commit, date, path):
-    lines = [
-        "# Lookup between transition points",
-        "",
-        f"Written by `{command}` at commit {commit} on {date}, at the corners {', '.join(corners)}.",
-        "",
-        "At every corner we run each arc at the middle of every transition interval, at every load of",
-        "the kit's index, and compare the run with the bilinear lookup of the written table. Where a",
-        f"lookup misses {100 * SHARE:.1f} % or {FLOOR * 1e12:.1f} ps, the middle of that interval joins",
-        "etacurve/grid.toml for that cell and corner, and the check runs again, for a fixed number of rounds.",
-        "",
-    ]
-    if not misses:
-        lines.append("After the last round no lookup missed.")
-    else:
-        lines += [
-            "These lookups still missed after the last round. Where the table's values at the two ends of",
-            "the interval have opposite signs, the delay crosses zero inside it and a share of the delay",
-            "means little. The table lists the run and the lookup in ns.",
-            "",
-            "| cell | corner | arc | table | interval (x scale) | load (pF) | crosses zero | run | lookup | error |",
-            "|---|---|---|---|---|---|---|---|---|---|",
-        ]
-        for miss in misses:
-            lines.append(
-                f"| {miss['cell']} | {miss['corner']} | {miss['arc']} | {miss['table']} | "
-                f"{miss['low']:.4g} to {miss['high']:.4g} | {miss['load']:.4g} | "
-                f"{'yes' if miss['crosses_zero'] else 'no'} | {miss['simulated']:.4g} | "
-                f"{miss['lookup']:.4g} | {miss['lookup'] - miss['simulated']:+.3g} |")
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def interval(index, value):
@@ -114,54 +171,235 @@ def bilinear(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
-def crosses_zero(measured, table, i, load):
-    j = list(measured["index_2"]).index(load)
-    values = measured["tables"][table]
-    return values[i][j] * values[i + 1][j] < 0
+def crosses_zero(values, rows, columns):
+    """Whether the table's values at the corners of a cell have both signs."""
+    corners = [values[i][j] for i in rows for j in columns]
+    return min(corners) < 0 < max(corners)
 
 
 def miss(table_value, simulated):
-    """Error of a lookup against a run, as a share of the bound (above 1 is a miss)."""
+    """Error of a lookup against a run, in seconds, as a share of the refinement target (above 1 is a miss)."""
     return abs(table_value - simulated) / max(SHARE * abs(simulated), FLOOR)
 
 
-def check_midpoints(unit):
-    """Runs at the middle of every transition interval at every load, against the lookup of the written table."""
+def shares(lookup, simulated, slew, time_unit, is_delay):
+    """A lookup's error as shares of the refinement target and of the specification's bound, and whether
+    it was judged against the input transition; values are in the Liberty's time unit."""
+    difference = abs(lookup - simulated)
+    if is_delay and abs(simulated) < ZERO_CLASS * slew:
+        return difference / (SHARE * slew), difference / (BOUND * slew), True
+    seconds = difference * time_unit
+    return (miss(lookup * time_unit, simulated * time_unit),
+            seconds / max(BOUND * abs(simulated) * time_unit, BOUND_FLOOR), False)
+
+
+def probes(index_1, index_2):
+    """The middle of every transition interval at every load, and the middle of every load interval at the
+    middle of every transition interval and at the last transition."""
+    found = []
+    last = len(index_1) - 1
+    middles = [0.5 * (index_1[i] + index_1[i + 1]) for i in range(last)]
+    for i, slew in enumerate(middles):
+        for j, load in enumerate(index_2):
+            found.append(Probe(slew, load, (i, i + 1), (j,), "transition"))
+    for j in range(len(index_2) - 1):
+        load = 0.5 * (index_2[j] + index_2[j + 1])
+        for i, slew in enumerate(middles):
+            found.append(Probe(slew, load, (i, i + 1), (j, j + 1), "load"))
+        found.append(Probe(index_1[last], load, (last,), (j, j + 1), "load"))
+    return found
+
+
+def case_probe(case, index_1, index_2):
+    i = interval(index_1, case.transition)
+    j = interval(index_2, case.load)
+    return Probe(case.transition, case.load, (i, i + 1), (j, j + 1), "both", case.name)
+
+
+def judge(probe, measured, edge, delay, transition, scale, time_unit):
+    """Misses of one probe's run against the lookup of both tables of its edge, all in the Liberty's time unit."""
+    index_1, index_2 = measured["index_1"], measured["index_2"]
+    delay_table = f"cell_{edge}"
+    zero = crosses_zero(measured["tables"][delay_table], probe.rows, probe.columns)
+    found = []
+    for table, simulated in ((delay_table, delay), (f"{edge}_transition", transition)):
+        lookup = bilinear(index_1, index_2, measured["tables"][table], probe.slew, probe.load)
+        share, over, near_zero = shares(lookup, simulated, probe.slew, time_unit, table == delay_table)
+        if share <= 1:
+            continue
+        relative = [value / scale for value in index_1]
+        found.append({
+            "table": table, "axis": probe.axis, "case": probe.case, "slew": probe.slew, "load": probe.load,
+            "share": share, "over_bound": over > 1, "near_zero": near_zero, "lookup": lookup, "simulated": simulated,
+            "rows": probe.rows, "columns": probe.columns,
+            "error": (lookup - simulated) / abs(simulated) if simulated else math.inf,
+            "of_transition": (lookup - simulated) / probe.slew,
+            "crosses_zero": zero and table == delay_table,
+            "low": relative[probe.rows[0]], "high": relative[probe.rows[-1]],
+            "transition_split": midpoint(relative, probe.rows[0]) if len(probe.rows) == 2
+            and probe.axis in ("transition", "both") else None,
+            "load_split": midpoint(index_2, probe.columns[0]) if len(probe.columns) == 2
+            and probe.axis in ("load", "both") else None,
+        })
+    return found
+
+
+def check_unit(unit, cases=()):
+    """Runs between grid points of every arc of one cell at one corner, against the lookup of its tables."""
     setup = unit.setup
     bench = nldm.Bench(setup, unit.corner, unit.cell)
     try:
         result = nldm.characterise_on(bench, unit)
         if not result["screen"]["passed"] or result["failures"]:
-            return {"cell": unit.cell, "corner": unit.corner.name, "misses": [], "unchecked": True}
-        misses = []
+            return {"cell": unit.cell, "corner": unit.corner.name, "misses": [], "cases": [], "unchecked": True}
+        misses, judged = [], []
         for arc in cell_arcs(unit.cell, bench.group):
             measured = next(table for table in result["arcs"]
-                            if table["related_pin"] == arc.related_pin and table["output"] == arc.output)
-            slews = measured["index_1"]
+                            if table["related_pin"] == arc.related_pin and table["output"] == arc.output
+                            and table["timing_sense"] == arc.timing_sense and table["when"] == arc.when)
             for output_rising in (True, False):
                 edge = "rise" if output_rising else "fall"
-                for i in range(len(slews) - 1):
-                    slew = 0.5 * (slews[i] + slews[i + 1])
-                    for load in measured["index_2"]:
-                        lookup = {table: bilinear(slews, measured["index_2"], measured["tables"][table], slew, load)
-                                  for table in (f"cell_{edge}", f"{edge}_transition")}
-                        estimate = max(abs(value) for value in lookup.values()) * setup.time_unit
-                        runs = []
-                        for state, input_rising in arc.states_for(output_rising):
-                            values = bench.edge(arc.related_pin, arc.output, state.as_dict(), input_rising,
-                                                slew * setup.time_unit, load * setup.capacitance_unit,
-                                                estimate=estimate, retries=nldm.CELL_RETRIES)
-                            runs.append((values["delay"], values))
-                        delay, values = slowest(runs)
-                        for table, simulated in ((f"cell_{edge}", delay), (f"{edge}_transition", values["transition"])):
-                            share = miss(lookup[table] * setup.time_unit, simulated)
-                            if share > 1:
-                                relative = [value / unit.scale for value in slews]
-                                misses.append({"arc": arc.name, "table": table, "load": load, "share": share,
-                                               "low": relative[i], "high": relative[i + 1],
-                                               "split": midpoint(relative, i), "lookup": lookup[table],
-                                               "simulated": simulated / setup.time_unit,
-                                               "crosses_zero": crosses_zero(measured, table, i, load)})
-        return {"cell": unit.cell, "corner": unit.corner.name, "misses": misses, "unchecked": False}
+                own = [case for case in cases if case.cell == unit.cell and case.corner == unit.corner.name
+                       and case.related_pin == arc.related_pin and case.output == arc.output and case.edge == edge]
+                chosen = probes(measured["index_1"], measured["index_2"]) + [
+                    case_probe(case, measured["index_1"], measured["index_2"]) for case in own]
+                for probe in chosen:
+                    delay, transition = run_probe(bench, arc, output_rising, probe, measured, setup)
+                    found = judge(probe, measured, edge, delay, transition, unit.scale, setup.time_unit)
+                    misses += [{"arc": arc.name, **entry} for entry in found]
+                    if probe.case:
+                        judged.append({"case": probe.case, "delay": delay, "transition": transition,
+                                       "missed": bool(found)})
+        return {"cell": unit.cell, "corner": unit.corner.name, "misses": misses, "cases": judged, "unchecked": False}
     finally:
         bench.close()
+
+
+def run_probe(bench, arc, output_rising, probe, measured, setup):
+    """The slowest side state's delay and its transition at a probe, in the Liberty's time unit."""
+    edge = "rise" if output_rising else "fall"
+    expected = nldm.Expected(
+        bilinear(measured["index_1"], measured["index_2"], measured["tables"][f"{edge}_transition"],
+                 probe.slew, probe.load) * setup.time_unit,
+        bilinear(measured["index_1"], measured["index_2"], measured["tables"][f"cell_{edge}"],
+                 probe.slew, probe.load) * setup.time_unit)
+    runs = []
+    for state, input_rising in arc.states_for(output_rising):
+        values = bench.edge(arc.related_pin, arc.output, state.as_dict(), input_rising,
+                            probe.slew * setup.time_unit, probe.load * setup.capacitance_unit, expected,
+                            retries=nldm.CELL_RETRIES)
+        runs.append((values["delay"], values))
+    delay, values = slowest(runs)
+    return delay / setup.time_unit, values["transition"] / setup.time_unit
+
+
+def splits(entry, misses):
+    """Points to add for one cell and corner, worst miss first, within the caps.
+
+    A miss between loads and between transitions splits its load interval unless a run at the same
+    transition middle on one of its two grid loads missed too, which blames the transition axis.
+    Returns the new entry and the misses that no added point answers: a delay whose sign changes
+    inside the table cell, an interval too narrow to split, or a cap already reached.
+    """
+    transitions, loads = set(entry.transitions), set(entry.loads)
+    on_grid_loads = {(found.get("arc"), found["table"], found["rows"][0], found["columns"][0])
+                     for found in misses if found["axis"] == "transition"}
+    unanswered = []
+    for found in sorted(misses, key=lambda item: -item["share"]):
+        if found["crosses_zero"]:
+            unanswered.append(found)
+            continue
+        blamed = found["axis"] == "load" and len(found["rows"]) == 2 and any(
+            (found.get("arc"), found["table"], found["rows"][0], column) in on_grid_loads for column in found["columns"])
+        wanted = [("transition", found["transition_split"])]
+        if not blamed:
+            wanted.append(("load", found["load_split"]))
+        wanted = [(axis, value) for axis, value in wanted if value is not None]
+        added = blamed
+        for axis, value in wanted:
+            chosen, cap = (transitions, MOST_TRANSITIONS) if axis == "transition" else (loads, MOST_LOADS)
+            if value in chosen:
+                added = True
+            elif len(chosen) < cap:
+                chosen.add(value)
+                added = True
+        if not added:
+            unanswered.append(found)
+    return Points(tuple(sorted(transitions)), tuple(sorted(loads)), entry.left_out), unanswered
+
+
+def left_out_reason(misses):
+    """Why a cell stays out after the last round: its worst miss of the specification's bound outside an
+    interval where the delay changes sign, or empty."""
+    outside = [found for found in misses if found["over_bound"] and not found["crosses_zero"]]
+    if not outside:
+        return ""
+    worst = max(outside, key=lambda item: item["share"])
+    where = f"case {worst['case']}" if worst["case"] else f"{worst['axis']} axis"
+    figure = (f"{100 * worst['of_transition']:+.2f} % of the input transition" if worst["near_zero"]
+              else f"{100 * worst['error']:+.1f} %")
+    return (f"between-points check misses 5 % in {len(outside)} lookups; worst {worst['arc']} {worst['table']} "
+            f"at {worst['slew']:.4g} ns, {worst['load']:.4g} pF ({where}): lookup {worst['lookup']:.4g} ns "
+            f"against run {worst['simulated']:.4g} ns, {figure}")
+
+
+def write_report(results, points, corners, command, commit, date, path):
+    """reports/grid.md: points added, cells left out, lookups that still miss and the fixed cases."""
+    lines = [
+        "# Lookup between grid points",
+        "",
+        f"Written by `{command}` at commit {commit} on {date}, at the corners {', '.join(corners)}.",
+        "",
+        "At every corner we run each arc between grid points and compare the run with the bilinear lookup",
+        "of the table we wrote. The runs sit at the middle of every transition interval at every load, and",
+        "at the middle of every load interval both at the middle of every transition interval and at the",
+        "last transition, together with the fixed cases of tests/cases/between_points.toml. Where a lookup",
+        f"misses {100 * SHARE:.1f} % or {FLOOR * 1e12:.1f} ps, the middle of that interval joins etacurve/grid.toml",
+        f"for that cell and corner, up to {MOST_TRANSITIONS} transitions and {MOST_LOADS} loads, and the check runs",
+        "again, for a fixed number of rounds. A delay under a tenth of its input transition is judged as a share",
+        "of that transition instead. An interval in which the delay changes sign is never split, because a share",
+        f"of a delay near zero cannot converge. A lookup that still misses the specification's {100 * BOUND:.0f} % or",
+        f"{BOUND_FLOOR * 1e12:.0f} ps outside such an interval keeps the cell out of that corner's Liberty.",
+        "",
+        "## Points added",
+        "",
+        "| cell | corner | transitions added | loads added | left out |",
+        "|---|---|---|---|---|",
+    ]
+    for result in results:
+        entry = points.get((result["cell"], result["corner"]), Points())
+        lines.append(f"| {result['cell']} | {result['corner']} | {len(entry.transitions)} | {len(entry.loads)} | "
+                     f"{entry.left_out or 'no'} |")
+    misses = [found | {"cell": result["cell"], "corner": result["corner"]} for result in results
+              for found in result["misses"]]
+    lines += ["", "## Lookups that still miss", ""]
+    if not misses:
+        lines.append("After the last round no lookup missed.")
+    else:
+        lines += [
+            "Each row is a run between grid points whose lookup misses the refinement target after the last",
+            "round. The error is the lookup's, as a share of the run and as a share of the input transition.",
+            "Near zero (a delay under a tenth of the input transition) only the second means much. The last",
+            "column says whether the row misses the specification's bound by the rule that applies to it.",
+            "",
+            "| cell | corner | arc | table | axis | transition (ns) | load (pF) | crosses zero | run (ns) | lookup (ns) "
+            "| error | of transition | misses 5 % |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        for found in misses:
+            lines.append(
+                f"| {found['cell']} | {found['corner']} | {found['arc']} | {found['table']} | "
+                f"{found['case'] or found['axis']} | {found['slew']:.5g} | {found['load']:.5g} | "
+                f"{'yes' if found['crosses_zero'] else 'no'} | {found['simulated']:.5g} | {found['lookup']:.5g} | "
+                f"{100 * found['error']:+.2f} % | {100 * found['of_transition']:+.3f} % | "
+                f"{'yes' if found['over_bound'] else 'no'} |")
+    cases = [case | {"cell": result["cell"], "corner": result["corner"]} for result in results
+             for case in result["cases"]]
+    lines += ["", "## Fixed cases", ""]
+    if cases:
+        lines += ["| case | cell | corner | run delay (ns) | run transition (ns) | missed |", "|---|---|---|---|---|---|"]
+        lines += [f"| {case['case']} | {case['cell']} | {case['corner']} | {case['delay']:.5g} | "
+                  f"{case['transition']:.5g} | {'yes' if case['missed'] else 'no'} |" for case in cases]
+    else:
+        lines.append("No fixed case names a cell and corner of this run.")
+    Path(path).write_text("\n".join(lines) + "\n")

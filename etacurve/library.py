@@ -2,7 +2,8 @@
 
 import json
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from functools import partial
 from pathlib import Path
 
 from . import grid, liberty, nldm
@@ -14,10 +15,35 @@ from .spice.pool import run_units
 KIT = "sky130A"
 SECTION = "tt"
 
-SUMMARY_KEYS = ("screen", "failures", "pin_capacitance", "runs", "load_seconds", "run_seconds", "unit_seconds")
+SUMMARY_KEYS = ("screen", "failures", "pin_capacitance", "runs", "load_seconds", "run_seconds", "analysis_seconds",
+                "timepoints", "unit_seconds")
 
 # Cells taken through the method so far. The configuration's other cells stand in signoff/pending.
 METHOD_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1")
+
+
+def by_configuration(configs, corners, cells=None):
+    """Each configuration with the requested corners and cells that it holds, as comma-separated names or
+    None for all of its own; a requested corner or cell that no configuration holds is an error."""
+    projects = [(config, load(config)) for config in configs]
+    wanted_corners = selected(corners, []) if corners else None
+    wanted_cells = selected(cells, []) if cells else None
+    for wanted, held, kind in ((wanted_corners, {corner.name for _, project in projects for corner in project.corners},
+                                "corner"),
+                               (wanted_cells, {cell for _, project in projects for cell in project.cells}, "cell")):
+        missing = [name for name in wanted or [] if name not in held]
+        if missing:
+            raise ConfigError(f"no configuration among {', '.join(map(str, configs))} holds the {kind} "
+                              f"{', '.join(missing)}")
+    triples = []
+    for config, project in projects:
+        own_corners = [corner.name for corner in project.corners if wanted_corners is None
+                       or corner.name in wanted_corners]
+        own_cells = [cell for cell in project.cells if wanted_cells is None or cell in wanted_cells]
+        if own_corners and own_cells:
+            triples.append((config, None if wanted_corners is None else ",".join(own_corners),
+                            None if wanted_cells is None else ",".join(own_cells)))
+    return triples
 
 
 def selected(names, default):
@@ -87,9 +113,16 @@ def measure_scales(plan):
 
 
 def units_for(plan, scales, points):
-    return [nldm.Unit(plan.setup, corner, cell, scale=scales[corner],
-                      extra_transitions=points.get((cell, corner.name), ()))
-            for corner in plan.corners if corner in scales for cell in plan.cells]
+    """Every cell at every corner with a slew scale, with the points refinement added to its index."""
+    units = []
+    for corner in plan.corners:
+        if corner not in scales:
+            continue
+        for cell in plan.cells:
+            added = points.get((cell, corner.name), grid.Points())
+            units.append(nldm.Unit(plan.setup, corner, cell, scale=scales[corner],
+                                   extra_transitions=added.transitions, extra_loads=added.loads))
+    return units
 
 
 def screen_summary(screen):
@@ -118,7 +151,9 @@ def left_out_reason(result):
 def build(config, corners, cells, jobs, output, cache, runs):
     plan = prepare(config, corners, cells, cache, jobs, runs)
     scales, skipped, scale_runs = measure_scales(plan)
-    units = units_for(plan, scales, grid.load())
+    points = grid.load()
+    units = [unit for unit in units_for(plan, scales, points)
+             if not points.get((unit.cell, unit.corner.name), grid.Points()).left_out]
     print(f"etacurve lib: {len(units)} cell-corner units on {jobs} workers", file=sys.stderr)
     results = run_units(nldm.characterise, units, jobs, runs)
 
@@ -150,9 +185,13 @@ def build(config, corners, cells, jobs, output, cache, runs):
             if not isinstance(result, Exception):
                 summary[unit.cell].update({key: result[key] for key in SUMMARY_KEYS if key in result})
         for cell in plan.project.cells:
+            refined = points.get((cell, corner.name), grid.Points())
             if cell not in plan.cells:
                 left_out[cell] = "not characterised in this run"
                 summary[cell] = {"left_out": left_out[cell]}
+            elif refined.left_out:
+                left_out[cell] = refined.left_out
+                summary[cell] = {"left_out": refined.left_out}
 
         text, unwritten = liberty.write(plan.header, plan.kit_cells, corner, scales[corner], plan.kit.library,
                                         share, measured, left_out)
@@ -164,7 +203,7 @@ def build(config, corners, cells, jobs, output, cache, runs):
                 summary[cell]["left_out"] = reason
                 print(f"etacurve lib: {corner.name} {cell} left out, {reason}", file=sys.stderr)
         (output / f"{name}.lib").write_text(text)
-        scale_run = {key: scale_runs[corner][key] for key in ("transition", "runs", "unit_seconds")
+        scale_run = {key: scale_runs[corner][key] for key in ("transition",) + SUMMARY_KEYS
                      if key in scale_runs[corner]}
         (output / f"{name}.json").write_text(json.dumps(
             {"corner": corner.name, "scale": scales[corner], "scale_run": scale_run, "cells": summary},
@@ -174,37 +213,50 @@ def build(config, corners, cells, jobs, output, cache, runs):
     return 1 if crashed else 0
 
 
-def refine(config, corners, cells, jobs, cache, runs, rounds, report, command, commit, date):
-    """Add the midpoint of every transition interval where lookup misses; the last of the rounds only checks."""
-    plan = prepare(config, corners, cells, cache, jobs, runs)
-    scales, skipped, _ = measure_scales(plan)
-    for corner, reason in skipped.items():
-        print(f"etacurve grid: {corner.name} not checked, {reason}", file=sys.stderr)
+def refine(configs, corners, cells, jobs, cache, runs, rounds, cases, report, command, commit, date):
+    """Refine the index of every cell and corner of the configurations from the kit's own, for a fixed
+    number of rounds, the last of which only checks; then rewrite the grid file and its report.
+    Nothing is written before the last round, so a run that stops early leaves the file as it was."""
+    fixed = grid.load_cases(cases)
     points = grid.load()
-    remaining = []
+    units, names = [], []
+    for config, own_corners, own_cells in by_configuration(configs, corners, cells):
+        plan = prepare(config, own_corners, own_cells, cache, jobs, runs)
+        scales, skipped, _ = measure_scales(plan)
+        for corner, reason in skipped.items():
+            raise nldm.CharacterisationError(f"{corner.name} cannot be refined, {reason}")
+        units += units_for(plan, scales, {})
+        names += [corner.name for corner in plan.corners]
+    for unit in units:
+        points[unit.cell, unit.corner.name] = grid.Points()
+
     for round_number in range(1, rounds + 1):
-        results = run_units(grid.check_midpoints, units_for(plan, scales, points), jobs, runs)
+        units = [replace(unit, extra_transitions=points[unit.cell, unit.corner.name].transitions,
+                         extra_loads=points[unit.cell, unit.corner.name].loads) for unit in units]
+        results = run_units(partial(grid.check_unit, cases=fixed), units, jobs, runs)
         failed = [result for result in results if isinstance(result, Exception)]
         if failed:
-            raise nldm.CharacterisationError(f"midpoint check failed: {failed[0]}")
-        remaining = [miss | {"cell": result["cell"], "corner": result["corner"]}
-                     for result in results for miss in result["misses"]]
+            raise nldm.CharacterisationError(f"between-points check failed: {failed[0]}")
+        misses = sum(len(result["misses"]) for result in results)
         if round_number == rounds:
-            print(f"etacurve grid: round {round_number}, {len(remaining)} misses", file=sys.stderr)
+            print(f"etacurve grid: round {round_number}, {misses} misses", file=sys.stderr)
             break
         added = 0
-        for miss in remaining:
-            key = miss["cell"], miss["corner"]
-            if miss["split"] is not None and miss["split"] not in points.get(key, ()):
-                points[key] = tuple(sorted(set(points.get(key, ())) | {miss["split"]}))
-                added += 1
-        print(f"etacurve grid: round {round_number}, {len(remaining)} misses, {added} points added", file=sys.stderr)
+        for result in results:
+            key = result["cell"], result["corner"]
+            entry, _ = grid.splits(points[key], result["misses"])
+            added += len(entry.transitions) + len(entry.loads) - len(points[key].transitions) - len(points[key].loads)
+            points[key] = entry
+        print(f"etacurve grid: round {round_number}, {misses} misses, {added} points added", file=sys.stderr)
         if not added:
             break
-        grid.save(points)
-    for miss in remaining:
-        print(f"etacurve grid: {miss['cell']} {miss['corner']} {miss['arc']} {miss['table']} between "
-              f"{miss['low']:.4g} and {miss['high']:.4g} x scale at load {miss['load']:.4g}: "
-              f"{miss['share']:.2f} of the bound", file=sys.stderr)
-    grid.write_report(remaining, [corner.name for corner in plan.corners], command, commit, date, report)
+
+    for result in results:
+        key = result["cell"], result["corner"]
+        points[key] = replace(points[key], left_out=grid.left_out_reason(result["misses"]))
+        if points[key].left_out:
+            print(f"etacurve grid: {result['cell']} {result['corner']} left out, {points[key].left_out}",
+                  file=sys.stderr)
+    grid.save(points)
+    grid.write_report(results, points, names, command, commit, date, report)
     return 0

@@ -1,6 +1,7 @@
 """Combinational NLDM sweeps: functional screen, slew scale, delay, transition and pin capacitance."""
 
 import itertools
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -16,16 +17,41 @@ from .spice.ngspice import NgspiceError
 from .spice.session import Session
 
 SCREEN_FRACTION = 0.10
-POINTS_PER_RUN = 2000
-STOP_MULTIPLE = 10
 CELL_RETRIES = 10
+# The input charge includes the Miller charge of the whole output swing, so its run goes on until
+# the output lies within 1 % of its level, doubling the stop up to CHARGE_RETRIES times.
+CHARGE_FRACTION = 0.01
+CHARGE_RETRIES = 6
 SCALE_RETRIES = 40
 SCALE_CELL = "sky130_fd_sc_hd__inv_1"
 SCALE_LOAD_POINT = 3
 SCALE_TRANSITION_POINT = 0
 START_FRACTION = 0.1
-# The input pulses last far beyond any stop time, so that no input returns during a run.
-PULSE_WIDTH = 1e6
+
+# The largest time step is the expected span over STEPS_PER_TRANSITION, and a run counts only where
+# its measured span holds FEWEST_STEPS steps or more. The span is the output transition, or the
+# delay where that is shorter, down to a tenth of the transition: xnor2_1's delay of -7 ps at
+# 1.80 V came out 1.1 % off while the transition alone set the step.
+STEPS_PER_TRANSITION = 40
+FEWEST_STEPS = 20
+SHORT_DELAY = 0.1
+SETTLE_TRANSITIONS = 3
+MOST_STEPS = 5000
+# ngspice's least step is 1e-11 of the largest. A step over 1e6 input edges left too little room
+# below it at the start of a near-step input (inv_1 at tt_n40C_0v40 stopped with "Timestep too
+# small" at 3e7 edges and ran at 2e6), so the step never exceeds that many edges.
+STEP_PER_EDGE = 1e6
+
+# The input ramp is drawn as collinear PWL segments. Each corner is a breakpoint, after which
+# ngspice cuts its step to a tenth of the next segment, so a fast edge gets steps of its own
+# however large the step is elsewhere. Without them inv_1's fall delay at 0.30 V came out 0.6 %
+# short with a step of a fortieth of the output transition. A segment is never shorter than a
+# quarter step: an edge shorter than a step is a step to the run, and every corner costs steps.
+RAMP_SEGMENTS = 10
+SEGMENTS_PER_STEP = 4
+PWL_POINTS = RAMP_SEGMENTS + 2
+# Held levels put their later PWL corners far beyond any stop time.
+FAR = 1e6
 
 
 class CharacterisationError(RuntimeError):
@@ -53,6 +79,7 @@ class Unit:
     cell: str
     scale: float = 1.0
     extra_transitions: tuple = ()
+    extra_loads: tuple = ()
 
     def __str__(self):
         return f"{self.cell} {self.corner.name}"
@@ -155,8 +182,7 @@ class Bench:
         return port.lower()
 
     def deck(self):
-        sources = "\n".join(f"v_{pin.lower()} {pin.lower()} 0 pulse(0 0 0 1e-12 1e-12 {PULSE_WIDTH:g} {2 * PULSE_WIDTH:g})"
-                            for pin in self.inputs)
+        sources = "\n".join(f"v_{pin.lower()} {pin.lower()} 0 pwl({pwl_text(held(0.0))})" for pin in self.inputs)
         loads = "\n".join(f"c_{pin.lower()} {pin.lower()} 0 1e-15" for pin in self.outputs)
         return decks.render(
             "cell",
@@ -174,14 +200,11 @@ class Bench:
         )
 
     def hold(self, pin, level):
-        volts = f"{level * self.corner.vdd:.4g}"
-        return f"alter @v_{pin.lower()}[pulse] = [ {volts} {volts} 0 1e-12 1e-12 {PULSE_WIDTH:g} {2 * PULSE_WIDTH:g} ]"
+        return f"alter @v_{pin.lower()}[pwl] = [ {pwl_text(held(level * self.corner.vdd))} ]"
 
-    def ramp(self, pin, rising, start, edge):
-        low, high = "0", f"{self.corner.vdd:.4g}"
-        first, second = (low, high) if rising else (high, low)
-        return (f"alter @v_{pin.lower()}[pulse] = [ {first} {second} {number(start)} {number(edge)} "
-                f"{number(edge)} {PULSE_WIDTH:g} {2 * PULSE_WIDTH:g} ]")
+    def ramp(self, pin, rising, start, edge, count):
+        first, second = (0.0, self.corner.vdd) if rising else (self.corner.vdd, 0.0)
+        return f"alter @v_{pin.lower()}[pwl] = [ {pwl_text(ramp_points(first, second, start, edge, count))} ]"
 
     def state_levels(self, state):
         key = tuple(sorted(state.items()))
@@ -209,35 +232,132 @@ class Bench:
             rows.append(row)
         return {"passed": passed, "states": rows}
 
-    def edge(self, related_pin, output, state, input_rising, slew, load, estimate, retries):
-        """Run one edge, doubling the time after the input edge until the output settles."""
-        vdd = self.corner.vdd
+    def edge(self, related_pin, output, state, input_rising, slew, load, expected, retries):
+        """One edge, with the step and stop fitted to the expected output transition and delay."""
         edge = slew / ramp_share(self.setup.thresholds)
-        start = START_FRACTION * edge
+        start = number(START_FRACTION * edge)
+        describe = f"{self.cell} {related_pin} to {output} ({'rise' if input_rising else 'fall'} input, {state})"
+
+        def run(step, stop):
+            return self.transient(related_pin, output, state, input_rising, slew, load, step, stop)
+
+        return settle(run, start, edge, expected, retries, describe)
+
+    def charge(self, related_pin, output, state, input_rising, slew, load, values, retries=CHARGE_RETRIES):
+        """Charge delivered by the input source once the output has settled within 1 % of its level."""
+        target = self.state_levels({**state, related_pin: int(input_rising)})[output]
+        stop = values["stop"]
+        for _ in range(retries + 1):
+            if abs(values["end"] - target) <= CHARGE_FRACTION * self.corner.vdd:
+                return values["charge"]
+            stop = number(2 * stop)
+            values = self.transient(related_pin, output, state, input_rising, slew, load, values["step"], stop)
+        raise CharacterisationError(f"{self.cell} {related_pin} to {output}: output at {values['end']:.4g} V is not "
+                                    f"within 1 % of {target:.4g} V by {stop:.4g} s, so its input charge is unknown")
+
+    def transient(self, related_pin, output, state, input_rising, slew, load, step, stop):
+        """One transient of an edge with a given largest step and stop time."""
+        edge = slew / ramp_share(self.setup.thresholds)
+        start = number(START_FRACTION * edge)
         final_inputs = {**state, related_pin: int(input_rising)}
         target = self.state_levels(final_inputs)[output]
         output_rising = evaluate(self.functions[output], final_inputs)
         alters = [self.hold(pin, level) for pin, level in state.items()]
-        alters.append(self.ramp(related_pin, input_rising, start, edge))
+        alters.append(self.ramp(related_pin, input_rising, start, edge, segments(edge, step)))
         alters.append(f"alter c_{output.lower()} = {number(load)}")
-
-        after_edge = STOP_MULTIPLE * estimate
-        for attempt in range(retries + 1):
-            stop = number(start + edge + after_edge)
-            measurement = Edge(related_pin, output, input_rising, output_rising, vdd, target, number(start), stop,
-                               self.setup.thresholds)
-            values = self.session.run(alters, f"tran {number(stop / POINTS_PER_RUN)} {stop}", measurement)
-            if values["settled"]:
-                values["stop"] = stop
-                return values
-            after_edge *= 2
-        raise CharacterisationError(
-            f"{self.cell} {related_pin} to {output} ({'rise' if input_rising else 'fall'} input, "
-            f"{state}) did not settle after {retries} doublings: output at {values['end']:.4g} V, "
-            f"target {target:.4g} V")
+        measurement = Edge(related_pin, output, input_rising, output_rising, self.corner.vdd, target, start, stop,
+                           self.setup.thresholds)
+        return self.session.run(alters, f"tran {step} {stop} 0 {step}", measurement)
 
     def close(self):
         self.session.close()
+
+
+def held(volts):
+    return [(0.0, volts)] + [(FAR * index, volts) for index in range(1, PWL_POINTS)]
+
+
+def segments(edge, step):
+    quarters = math.floor(SEGMENTS_PER_STEP * edge / step * (1 + 1e-9))
+    return min(RAMP_SEGMENTS, max(1, quarters))
+
+
+def ramp_points(first, second, start, edge, count):
+    """A straight ramp from first to second volts in count collinear segments, then held."""
+    corners = [(0.0, first)]
+    for index in range(count + 1):
+        share = index / count
+        corners.append((start + share * edge, first + share * (second - first)))
+    end = start + edge
+    corners += [(end + FAR * index, second) for index in range(1, PWL_POINTS - len(corners) + 1)]
+    return corners
+
+
+def pwl_text(points):
+    if len(points) != PWL_POINTS:
+        raise CharacterisationError(f"a PWL source holds {PWL_POINTS} points, not {len(points)}")
+    return " ".join(f"{number(time):g} {number(volts):g}" for time, volts in points)
+
+
+@dataclass(frozen=True)
+class Expected:
+    """What a run expects of its output edge, in seconds; the delay may be negative."""
+
+    transition: float
+    delay: float = 0.0
+
+
+class TooManySteps(CharacterisationError):
+    pass
+
+
+def span(transition, delay):
+    """The time the step must resolve: the transition, or a shorter delay down to a tenth of it."""
+    return min(transition, max(abs(delay), SHORT_DELAY * transition))
+
+
+def timing(start, edge, expected):
+    """Largest step and stop time of a run whose input edge lasts from start to start + edge.
+
+    The step grows to stop / MOST_STEPS where the span would need more; the acceptance test in
+    settle then decides whether that step still resolves the edge.
+    """
+    stop = number(start + edge + max(expected.delay, 0.0) + SETTLE_TRANSITIONS * expected.transition)
+    step = max(span(expected.transition, expected.delay) / STEPS_PER_TRANSITION, stop / MOST_STEPS)
+    step = number(min(step, STEP_PER_EDGE * edge))
+    if stop > MOST_STEPS * step * (1 + 1e-5):
+        raise TooManySteps(f"a run to {stop:.4g} s in steps of {step:.4g} s needs over {MOST_STEPS} steps")
+    return step, stop
+
+
+def settle(run, start, edge, expected, retries, describe):
+    """Run until the output settles with a step fine enough for its measured transition.
+
+    run(step, stop) returns the measured values. An unsettled output, or a run that would need more
+    than MOST_STEPS steps under the step cap of the input edge, doubles the expected transition,
+    which lengthens the stop and the step alike; a settled run whose span holds fewer than
+    FEWEST_STEPS steps is run again with the transition and delay it measured. Every attempt counts
+    against retries.
+    """
+    reason = "never ran"
+    for attempt in range(retries + 1):
+        try:
+            step, stop = timing(start, edge, expected)
+        except TooManySteps as error:
+            reason = str(error)
+            expected = Expected(2 * expected.transition, expected.delay)
+            continue
+        values = run(step, stop)
+        if not values["settled"]:
+            reason = f"did not settle by {stop:.4g} s: output at {values['end']:.4g} V"
+            expected = Expected(2 * expected.transition, expected.delay)
+        elif span(values["transition"], values["delay"]) < FEWEST_STEPS * step:
+            reason = (f"transition of {values['transition']:.4g} s and delay of {values['delay']:.4g} s hold "
+                      f"fewer than {FEWEST_STEPS} steps of {step:.4g} s")
+            expected = Expected(values["transition"], values["delay"])
+        else:
+            return {**values, "step": step, "stop": stop, "attempts": attempt + 1}
+    raise CharacterisationError(f"{describe} failed after {retries + 1} runs: {reason}")
 
 
 def ramp_share(thresholds):
@@ -263,21 +383,28 @@ def measure_scale_transition(unit):
         for output_rising in (True, False):
             for state, input_rising in arc.states_for(output_rising):
                 values = bench.edge(arc.related_pin, arc.output, state.as_dict(), input_rising, slew, load,
-                                    estimate=slew, retries=SCALE_RETRIES)
+                                    Expected(slew), retries=SCALE_RETRIES)
                 transitions.append(values["transition"])
-        return {"corner": unit.corner.name, "transition": float(np.mean(transitions)),
-                "rise_fall": transitions, "runs": bench.session.runs}
     finally:
         bench.close()
+    return {"corner": unit.corner.name, "transition": float(np.mean(transitions)), "rise_fall": transitions,
+            **session_figures(bench.session)}
+
+
+def session_figures(session):
+    """Run counts and times of a closed session, for the corner summary and the cost report."""
+    return {"runs": session.runs, "load_seconds": session.load_seconds, "run_seconds": session.run_seconds,
+            "analysis_seconds": session.analysis_seconds, "timepoints": session.timepoints}
 
 
 def characterise(unit):
     """Screen one cell at one corner and measure its arcs and pin capacitances."""
     bench = Bench(unit.setup, unit.corner, unit.cell)
     try:
-        return characterise_on(bench, unit)
+        result = characterise_on(bench, unit)
     finally:
         bench.close()
+    return result | session_figures(bench.session)
 
 
 def characterise_on(bench, unit):
@@ -286,9 +413,6 @@ def characterise_on(bench, unit):
               "pin_capacitance": {}}
     result["screen"] = bench.screen()
     if not result["screen"]["passed"]:
-        result["runs"] = bench.session.runs
-        result["load_seconds"] = bench.session.load_seconds
-        result["run_seconds"] = bench.session.run_seconds
         return result
     charges = {}
     for arc in cell_arcs(unit.cell, bench.group):
@@ -300,9 +424,6 @@ def characterise_on(bench, unit):
         result["arcs"].append(table)
     if not result["failures"]:
         result["pin_capacitance"] = pin_capacitances(charges, unit.corner.vdd, setup.capacitance_unit)
-    result["runs"] = bench.session.runs
-    result["load_seconds"] = bench.session.load_seconds
-    result["run_seconds"] = bench.session.run_seconds
     return result
 
 
@@ -327,10 +448,31 @@ def transition_points(arc, unit):
     return sorted(set(number(value) for value in base + extra))
 
 
+def expect(delays, transitions, loads, i, j, slew):
+    """Expected edge at point (i, j) of a table filled row by row, from the points already run."""
+    if i > 0:
+        return Expected(transitions[i - 1, j], delays[i - 1, j])
+    if j == 0:
+        return Expected(slew)
+    if j == 1:
+        ratio = loads[1] / loads[0]
+        return Expected(transitions[0, 0] * ratio, delays[0, 0] * ratio)
+
+    # straight on in load from the two points before
+    share = (loads[j] - loads[j - 1]) / (loads[j - 1] - loads[j - 2])
+    transition = transitions[0, j - 1] + share * (transitions[0, j - 1] - transitions[0, j - 2])
+    delay = delays[0, j - 1] + share * (delays[0, j - 1] - delays[0, j - 2])
+    return Expected(max(transition, transitions[0, j - 1]), delay)
+
+
+def load_points(arc, unit):
+    return sorted(set(number(value) for value in list(arc.load_index) + list(unit.extra_loads)))
+
+
 def sweep_arc(bench, arc, unit, charges):
     setup = unit.setup
     slews = transition_points(arc, unit)
-    loads = list(arc.load_index)
+    loads = load_points(arc, unit)
     slew_seconds = [slew * setup.time_unit for slew in slews]
     load_farads = [load * setup.capacitance_unit for load in loads]
     tables = {}
@@ -341,19 +483,15 @@ def sweep_arc(bench, arc, unit, charges):
             transitions = np.zeros_like(delays)
             for i, slew in enumerate(slew_seconds):
                 for j, load in enumerate(load_farads):
-                    if j > 0:
-                        estimate = max(transitions[i, j - 1] * load / load_farads[j - 1], abs(delays[i, j - 1]))
-                    elif i > 0:
-                        estimate = max(transitions[i - 1, 0], abs(delays[i - 1, 0]))
-                    else:
-                        estimate = slew_seconds[0]
                     values = bench.edge(arc.related_pin, arc.output, state.as_dict(), input_rising, slew, load,
-                                        estimate=estimate, retries=CELL_RETRIES)
+                                        expect(delays, transitions, load_farads, i, j, slew), retries=CELL_RETRIES)
                     delays[i, j] = values["delay"]
                     transitions[i, j] = values["transition"]
                     if i == 0 and j == 0:
                         edge = "rise" if input_rising else "fall"
-                        charges.setdefault(arc.related_pin, {}).setdefault(edge, []).append(abs(values["charge"]))
+                        charge = bench.charge(arc.related_pin, arc.output, state.as_dict(), input_rising, slew, load,
+                                              values)
+                        charges.setdefault(arc.related_pin, {}).setdefault(edge, []).append(abs(charge))
             per_state.append((delays, transitions, state))
 
         delay_table, transition_table, pick = slowest_tables([(delays, transitions) for delays, transitions, _

@@ -23,11 +23,18 @@ def edited_configuration(repository, root, line, replacement):
 def test_signoff_configuration(signoff_config, repository):
     project = load(signoff_config, root=repository)
 
-    assert [corner.name for corner in project.corners] == [
-        "tt_025C_1v80", "tt_025C_0v30", "tt_125C_0v25", "tt_n40C_0v40"]
+    assert [corner.name for corner in project.corners] == ["tt_025C_1v80", "tt_025C_0v30"]
     assert len(project.cells) == 7
     assert "sky130_fd_sc_hd__inv_1" in project.cells
     assert "gmin=1e-15" in project.options.split()
+
+
+def test_hot_and_cold_configuration(repository):
+    project = load(repository / "signoff" / "etacurve-hot-cold.toml", root=repository)
+
+    assert [corner.name for corner in project.corners] == ["tt_125C_0v25", "tt_n40C_0v40"]
+    assert project.cells == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1"]
+    assert project.options == load(repository / "signoff" / "etacurve.toml", root=repository).options
 
 
 def test_corner_name_that_disagrees_with_its_vdd_raises(repository, tmp_path):
@@ -59,4 +66,4 @@ def test_configuration_without_gmin_raises(tmp_path):
 def test_configuration_loads_from_another_folder(signoff_config, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
 
-    assert len(load(signoff_config).corners) == 4
+    assert len(load(signoff_config).corners) == 2

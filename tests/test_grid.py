@@ -57,17 +57,25 @@ def test_miss_is_a_share_of_the_bound():
 
 def test_load_of_a_garbled_file_raises(tmp_path):
     path = tmp_path / "grid.toml"
-    path.write_text("[sky130_fd_sc_hd__inv_1\ntt_025C_0v30 = [0.1\n")
+    path.write_text("[sky130_fd_sc_hd__inv_1.tt_025C_0v30\ntransitions = [0.1\n")
 
     with pytest.raises(GridError):
         grid.load(path)
 
 
-def test_load_of_a_negative_point_raises(tmp_path):
+def test_load_of_a_negative_load_raises(tmp_path):
     path = tmp_path / "grid.toml"
-    path.write_text("[sky130_fd_sc_hd__inv_1]\ntt_025C_0v30 = [0.1, -0.2]\n")
+    path.write_text("[sky130_fd_sc_hd__inv_1.tt_025C_0v30]\nloads = [0.1, -0.2]\n")
 
     with pytest.raises(GridError, match="positive"):
+        grid.load(path)
+
+
+def test_load_of_an_unknown_key_raises(tmp_path):
+    path = tmp_path / "grid.toml"
+    path.write_text("[sky130_fd_sc_hd__inv_1.tt_025C_0v30]\nslews = [0.1]\n")
+
+    with pytest.raises(GridError, match="only"):
         grid.load(path)
 
 
@@ -78,9 +86,9 @@ def test_load_of_a_missing_file_raises(tmp_path):
 
 def test_save_then_load_round_trips(tmp_path):
     points = {
-        ("sky130_fd_sc_hd__inv_1", "tt_025C_0v30"): (0.01653, 0.2024, 1.075),
-        ("sky130_fd_sc_hd__inv_1", "tt_n40C_0v40"): (0.0878,),
-        ("sky130_fd_sc_hd__nor3_1", "tt_125C_0v25"): (0.03809, 0.4665),
+        ("sky130_fd_sc_hd__inv_1", "tt_025C_0v30"): grid.Points((0.01653, 0.2024, 1.075), (0.002134,)),
+        ("sky130_fd_sc_hd__inv_1", "tt_n40C_0v40"): grid.Points((0.0878,)),
+        ("sky130_fd_sc_hd__nor3_1", "tt_n40C_0v40"): grid.Points((), (0.0131,), 'misses "C->Y" by -6.0 %'),
     }
     path = tmp_path / "grid.toml"
 
@@ -93,4 +101,212 @@ def test_shipped_grid_file_loads():
     points = grid.load()
 
     assert points
-    assert all(values == tuple(sorted(values)) for values in points.values())
+    for entry in points.values():
+        assert entry.transitions == tuple(sorted(entry.transitions))
+        assert len(entry.transitions) <= grid.MOST_TRANSITIONS and len(entry.loads) <= grid.MOST_LOADS
+
+
+def test_probes_cover_both_axes_between_grid_points():
+    found = grid.probes(TRANSITIONS, LOADS)
+    on_loads = [probe for probe in found if probe.axis == "transition"]
+    between_loads = [probe for probe in found if probe.axis == "load"]
+
+    # two transition intervals at four loads
+    assert len(on_loads) == 8
+    assert {(probe.slew, probe.load) for probe in on_loads} == {(slew, load) for slew in (1.5, 3.0) for load in LOADS}
+    # three load intervals, each at two transition middles and at the last transition
+    assert {(probe.slew, probe.load) for probe in between_loads} == {
+        (slew, load) for slew in (1.5, 3.0, 4.0) for load in (15.0, 30.0, 60.0)}
+    last = next(probe for probe in between_loads if probe.slew == 4.0 and probe.load == 60.0)
+    assert last.rows == (2,) and last.columns == (2, 3)
+
+
+def measured(delays):
+    return {"index_1": TRANSITIONS, "index_2": LOADS, "tables": {"cell_fall": delays, "fall_transition": TABLE}}
+
+
+def test_load_axis_miss_adds_the_middle_of_its_load_interval():
+    # in the last interval of both axes the lookup gives (23 + 29 + 61) / 4 + ... = bilinear at (3.0, 60.0)
+    probe = grid.Probe(3.0, 60.0, (1, 2), (2, 3), "load")
+    lookup = bilinear(TRANSITIONS, LOADS, TABLE, 3.0, 60.0)
+    assert lookup == pytest.approx((11.0 + 23.0 + 29.0 + 61.0) / 4)
+
+    found = grid.judge(probe, measured(TABLE), "fall", delay=1.1 * lookup, transition=lookup, scale=1.0, time_unit=1e-9)
+
+    assert [entry["table"] for entry in found] == ["cell_fall"]
+    assert found[0]["load_split"] == 60.0 and found[0]["transition_split"] is None
+    assert found[0]["crosses_zero"] is False
+    entry, unanswered = grid.splits(grid.Points(), found)
+    assert entry.loads == (60.0,) and entry.transitions == () and not unanswered
+
+
+def test_lookup_within_the_bound_is_no_miss():
+    probe = grid.Probe(3.0, 60.0, (1, 2), (2, 3), "load")
+    lookup = bilinear(TRANSITIONS, LOADS, TABLE, 3.0, 60.0)
+
+    assert grid.judge(probe, measured(TABLE), "fall", delay=lookup * 1.03, transition=lookup, scale=1.0, time_unit=1e-9) == []
+
+
+@pytest.mark.parametrize("rows, sign_row", [((0, 1), 0), ((1, 2), 2)])
+def test_interval_where_the_delay_changes_sign_is_not_split(rows, sign_row):
+    # the delay turns negative in the first or in the last transition row
+    delays = [list(row) for row in TABLE]
+    delays[sign_row] = [-value for value in delays[sign_row]]
+    probe = grid.Probe(0.5 * (TRANSITIONS[rows[0]] + TRANSITIONS[rows[1]]), 20.0, rows, (1,), "transition")
+
+    found = [{"arc": "A->Y", **entry}
+             for entry in grid.judge(probe, measured(delays), "fall", delay=50.0, transition=500.0, scale=1.0, time_unit=1e-9)]
+
+    delay_miss = next(entry for entry in found if entry["table"] == "cell_fall")
+    transition_miss = next(entry for entry in found if entry["table"] == "fall_transition")
+    assert delay_miss["crosses_zero"] is True and transition_miss["crosses_zero"] is False
+    entry, unanswered = grid.splits(grid.Points(), [delay_miss])
+    assert entry == grid.Points() and unanswered == [delay_miss]
+    assert grid.left_out_reason([delay_miss]) == ""
+    assert "fall_transition" in grid.left_out_reason([delay_miss, transition_miss])
+
+
+def miss_at(low, share):
+    return {"crosses_zero": False, "share": share, "over_bound": True, "near_zero": False, "of_transition": 0.01,
+            "transition_split": low + 0.05, "load_split": None, "rows": (0, 1), "columns": (0,),
+            "arc": "A->Y", "table": "cell_fall", "axis": "transition", "case": "", "slew": low, "load": 0.01,
+            "lookup": 1.0, "simulated": 1.0 + share / 10, "error": share / 10}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cap_keeps_the_worst_misses(order, monkeypatch):
+    monkeypatch.setattr(grid, "MOST_TRANSITIONS", 2)
+    misses = [miss_at(0.1, 1.5), miss_at(0.2, 4.0), miss_at(0.3, 2.5)][::order]
+
+    entry, unanswered = grid.splits(grid.Points(), misses)
+
+    assert entry.transitions == (0.25, 0.35)
+    assert [found["share"] for found in unanswered] == [1.5]
+    assert "cell_fall" in grid.left_out_reason(unanswered)
+
+
+def test_cap_counts_points_added_in_earlier_rounds(monkeypatch):
+    monkeypatch.setattr(grid, "MOST_TRANSITIONS", 2)
+
+    entry, unanswered = grid.splits(grid.Points((0.5, 0.6)), [miss_at(0.1, 3.0)])
+
+    assert entry.transitions == (0.5, 0.6) and len(unanswered) == 1
+
+
+def test_fixed_case_in_the_last_interval_splits_both_axes():
+    case = grid.Case("last", "sky130_fd_sc_hd__inv_1", "tt_n40C_0v40", "A", "Y", "fall", 3.0, 70.0)
+
+    probe = grid.case_probe(case, TRANSITIONS, LOADS)
+    found = grid.judge(probe, measured(TABLE), "fall", delay=100.0, transition=100.0, scale=1.0, time_unit=1e-9)
+
+    assert probe.rows == (1, 2) and probe.columns == (2, 3)
+    assert found[0]["transition_split"] == 3.0 and found[0]["load_split"] == 60.0
+
+
+def test_cases_file_of_the_project_loads(cases):
+    loaded = grid.load_cases(cases / "between_points.toml")
+
+    assert {case.cell for case in loaded} == {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1"}
+    assert all(case.corner == "tt_n40C_0v40" and case.edge == "fall" for case in loaded)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no"),
+    ('[[case]]\nname = "x"\ncell = "c"\n', "incomplete"),
+    ('[[case]]\nname = "x"\ncell = "c"\ncorner = "k"\nrelated_pin = "A"\noutput = "Y"\nedge = "up"\n'
+     'transition = 1.0\nload = 1.0\n', "edge"),
+    ('[[case]]\nname = "x"\ncell = "c"\ncorner = "k"\nrelated_pin = "A"\noutput = "Y"\nedge = "rise"\n'
+     'transition = "slow"\nload = 1.0\n', "garbled"),
+])
+def test_garbled_case_file_raises(tmp_path, text, message):
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+
+    with pytest.raises(GridError, match=message):
+        grid.load_cases(path)
+
+
+@pytest.mark.parametrize("run, missed", [(0.0198, False), (0.0196, True)])
+def test_short_delays_are_judged_against_the_floor_in_the_liberty_unit(run, missed):
+    # a lookup of 0.0211 ns against runs 1.3 ps and 1.5 ps away, both more than 3.5 % off and both
+    # above a tenth of the 0.015 ns input transition
+    table = {"index_1": [0.01, 0.02, 0.04], "index_2": LOADS,
+             "tables": {"cell_fall": [[0.0211] * 4] * 3, "fall_transition": [[0.0211] * 4] * 3}}
+    probe = grid.Probe(0.015, 15.0, (0, 1), (0, 1), "load")
+
+    found = grid.judge(probe, table, "fall", delay=run, transition=0.0211, scale=1.0, time_unit=1e-9)
+
+    assert bool(found) is missed
+
+
+# the transition table's own value at the probe (1.5, 15.0), so that only the delay can miss
+ON_TABLE = (1.0 + 3.0 + 2.0 + 5.0) / 4
+
+
+def test_near_zero_delay_far_off_in_share_but_close_in_time_is_no_miss():
+    # the run is 0.12 ns at a 1.5 ns input transition, under a tenth of it; the lookup of 0.15 ns is
+    # 25 % off the run but 2 % of the transition
+    table = measured([[0.15] * 4] * 3)
+    probe = grid.Probe(1.5, 15.0, (0, 1), (0, 1), "load")
+
+    found = grid.judge(probe, table, "fall", delay=0.12, transition=ON_TABLE, scale=1.0, time_unit=1e-9)
+
+    assert found == []
+
+
+@pytest.mark.parametrize("run, over", [(0.01, False), (0.0, True)])
+def test_near_zero_miss_keeps_the_cell_out_only_past_five_percent_of_the_transition(run, over):
+    # lookup 0.08 at a 1.5 ns transition: errors of 0.07 and 0.08 ns lie past 3.5 % of it (0.0525)
+    # and either side of 5 % (0.075)
+    table = measured([[0.08] * 4] * 3)
+    probe = grid.Probe(1.5, 15.0, (0, 1), (0, 1), "load")
+
+    found = [{"arc": "A->Y", **entry} for entry in
+             grid.judge(probe, table, "fall", delay=run, transition=ON_TABLE, scale=1.0, time_unit=1e-9)]
+
+    assert [entry["near_zero"] for entry in found] == [True]
+    assert bool(grid.left_out_reason(found)) is over
+
+
+@pytest.mark.parametrize("run, over", [(104.1, False), (106.0, True)])
+def test_miss_between_target_and_bound_is_split_but_keeps_the_cell(run, over):
+    # lookup 100 against runs 3.9 % and 5.7 % away
+    table = measured([[100.0] * 4] * 3)
+    probe = grid.Probe(1.5, 15.0, (0, 1), (0, 1), "load")
+
+    found = [{"arc": "A->Y", **entry} for entry in
+             grid.judge(probe, table, "fall", delay=run, transition=ON_TABLE, scale=1.0, time_unit=1e-9)]
+
+    assert len(found) == 1 and found[0]["load_split"] == 15.0
+    assert bool(grid.left_out_reason(found)) is over
+
+
+def load_probe_miss(share, columns=(1, 2)):
+    return {"arc": "A->Y", "table": "cell_fall", "axis": "load", "rows": (0, 1), "columns": columns,
+            "crosses_zero": False, "share": share, "transition_split": 1.5, "load_split": 30.0}
+
+
+def test_miss_between_loads_with_a_clean_grid_load_column_splits_the_load():
+    entry, unanswered = grid.splits(grid.Points(), [load_probe_miss(2.0)])
+
+    assert entry == grid.Points((1.5,), (30.0,)) and not unanswered
+
+
+@pytest.mark.parametrize("column", [1, 2])
+def test_miss_between_loads_blamed_on_the_transition_axis_adds_no_load(column):
+    # the run at the same transition middle on grid load 1 or 2 missed as well
+    neighbour = {"arc": "A->Y", "table": "cell_fall", "axis": "transition", "rows": (0, 1), "columns": (column,),
+                 "crosses_zero": False, "share": 1.5, "transition_split": 1.5, "load_split": None}
+
+    entry, unanswered = grid.splits(grid.Points(), [load_probe_miss(2.0), neighbour])
+
+    assert entry == grid.Points((1.5,), ()) and not unanswered
+
+
+def test_neighbour_of_another_arc_does_not_blame_the_transition_axis():
+    neighbour = {"arc": "B->Y", "table": "cell_fall", "axis": "transition", "rows": (0, 1), "columns": (1,),
+                 "crosses_zero": False, "share": 1.5, "transition_split": 1.5, "load_split": None}
+
+    entry, _ = grid.splits(grid.Points(), [load_probe_miss(2.0), neighbour])
+
+    assert entry.loads == (30.0,)

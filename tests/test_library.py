@@ -1,5 +1,8 @@
+import pytest
+
 from etacurve import nldm
-from etacurve.library import left_out_reason
+from etacurve.config import ConfigError
+from etacurve.library import by_configuration, left_out_reason
 
 
 def screen(share):
@@ -43,3 +46,30 @@ def test_exception_gives_a_reason():
     reason = left_out_reason(nldm.CharacterisationError("no slew at the nominal corner"))
 
     assert "no slew at the nominal corner" in reason
+
+
+CONFIGS = ["signoff/etacurve.toml", "signoff/etacurve-hot-cold.toml"]
+
+
+def test_corners_and_cells_go_to_the_configuration_that_holds_them(repository, monkeypatch):
+    monkeypatch.chdir(repository)
+
+    assert by_configuration(CONFIGS, None, None) == [(CONFIGS[0], None, None), (CONFIGS[1], None, None)]
+    assert by_configuration(CONFIGS, "tt_n40C_0v40,tt_025C_0v30", None) == [
+        (CONFIGS[0], "tt_025C_0v30", None), (CONFIGS[1], "tt_n40C_0v40", None)]
+    # a21oi_2 stands only in the first configuration
+    assert by_configuration(CONFIGS, None, "sky130_fd_sc_hd__a21oi_2") == [
+        (CONFIGS[0], None, "sky130_fd_sc_hd__a21oi_2")]
+    assert by_configuration(CONFIGS, "tt_125C_0v25", "sky130_fd_sc_hd__inv_1") == [
+        (CONFIGS[1], "tt_125C_0v25", "sky130_fd_sc_hd__inv_1")]
+
+
+@pytest.mark.parametrize("corners, cells, message", [
+    ("tt_025C_0v35", None, "corner tt_025C_0v35"),
+    (None, "sky130_fd_sc_hd__nand2_1", "cell sky130_fd_sc_hd__nand2_1"),
+])
+def test_corner_or_cell_that_no_configuration_holds_is_refused(repository, monkeypatch, corners, cells, message):
+    monkeypatch.chdir(repository)
+
+    with pytest.raises(ConfigError, match=message):
+        by_configuration(CONFIGS, corners, cells)

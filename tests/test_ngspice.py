@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from etacurve import library, nldm
+from etacurve.arcs import cell_arcs
 from etacurve.corners import Corner, slew_scale
 from etacurve.spice.pool import run_units
 
@@ -68,7 +69,7 @@ def test_edge_that_never_settles_raises(repository, tmp_path, monkeypatch):
 
     try:
         with pytest.raises(nldm.CharacterisationError, match="did not settle"):
-            bench.edge("A", "Y", {}, True, 0.01e-9, 0.0095206e-12, estimate=1e-15, retries=0)
+            bench.edge("A", "Y", {}, True, 0.01e-9, 0.0095206e-12, nldm.Expected(1e-15), retries=0)
     finally:
         bench.close()
 
@@ -86,7 +87,7 @@ def test_pin_charge_agrees_with_an_independent_run(repository, cases, tmp_path, 
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as batch:
         bench = nldm.Bench(plan.setup, Corner.parse(NOMINAL), nldm.SCALE_CELL)
         try:
-            measured = {edge: bench.edge("A", "Y", {}, edge == "rise", 0.01e-9, 0.0005e-12, estimate=1e-11,
+            measured = {edge: bench.edge("A", "Y", {}, edge == "rise", 0.01e-9, 0.0005e-12, nldm.Expected(1e-11),
                                          retries=4)["charge"] for edge in ("rise", "fall")}
         finally:
             bench.close()
@@ -98,3 +99,53 @@ def test_pin_charge_agrees_with_an_independent_run(repository, cases, tmp_path, 
     assert measured["rise"] == pytest.approx(-printed["charge_rise"], rel=0.02)
     assert measured["fall"] == pytest.approx(-printed["charge_fall"], rel=0.02)
     assert measured["rise"] > 0 > measured["fall"]
+
+
+# One point per cell and supply near the middle of its table, the kit's fourth transition (0.1225 ns,
+# times the slew scale of 3.13e6 at 0.30 V) into 7.5 fF, on the first arc. The last point is a
+# short delay under a long transition: nor3_1 C rising at tt_125C_0v25 from a 41.7 us input into
+# 0.5 fF, which came out 0.56 % off before the step followed short delays.
+TENFOLD_POINTS = [
+    (NOMINAL, "sky130_fd_sc_hd__inv_1", "A", 0.1225e-9, 7.5e-15),
+    (NOMINAL, "sky130_fd_sc_hd__nor3_1", "A", 0.1225e-9, 7.5e-15),
+    (LOW, "sky130_fd_sc_hd__inv_1", "A", 0.1225e-9 * 3.13e6, 7.5e-15),
+    (LOW, "sky130_fd_sc_hd__nor3_1", "A", 0.1225e-9 * 3.13e6, 7.5e-15),
+    ("tt_125C_0v25", "sky130_fd_sc_hd__nor3_1", "C", 41.7e-6, 0.5e-15),
+]
+
+
+def tenfold(job):
+    """Each edge of one arc by the step rule, and again with a tenth of its step."""
+    unit, related_pin, slew, load = job
+    bench = nldm.Bench(unit.setup, unit.corner, unit.cell)
+    try:
+        arc = next(arc for arc in cell_arcs(unit.cell, bench.group) if arc.related_pin == related_pin)
+        pairs = []
+        for output_rising in (True, False):
+            state, input_rising = next(arc.states_for(output_rising))
+            ruled = bench.edge(arc.related_pin, arc.output, state.as_dict(), input_rising, slew, load,
+                               nldm.Expected(slew), retries=nldm.CELL_RETRIES)
+            fine = bench.transient(arc.related_pin, arc.output, state.as_dict(), input_rising, slew, load,
+                                   nldm.number(ruled["step"] / 10), ruled["stop"])
+            pairs.append((output_rising, ruled, fine))
+        return pairs
+    finally:
+        bench.close()
+
+
+def test_step_rule_agrees_with_ten_times_the_points(repository, tmp_path, monkeypatch):
+    plans = {NOMINAL: prepare(repository, tmp_path, monkeypatch, f"{NOMINAL},{LOW}")}
+    plans["tt_125C_0v25"] = library.prepare(repository / "signoff" / "etacurve-hot-cold.toml", "tt_125C_0v25", None,
+                                            tmp_path / "cache" / "ngspice.sqlite", 1, tmp_path / "runs")
+    jobs = [(nldm.Unit(plans.get(corner, plans[NOMINAL]).setup, Corner.parse(corner), cell), pin, slew, load)
+            for corner, cell, pin, slew, load in TENFOLD_POINTS]
+
+    results = run_units(tenfold, jobs, 2, tmp_path / "runs", describe=lambda job: str(job[0]))
+
+    failed = [result for result in results if isinstance(result, Exception)]
+    assert not failed, failed
+    for job, pairs in zip(jobs, results):
+        for output_rising, ruled, fine in pairs:
+            assert fine["settled"], (job, output_rising)
+            for figure in ("delay", "transition"):
+                assert ruled[figure] == pytest.approx(fine[figure], rel=0.003), (job, output_rising, figure)

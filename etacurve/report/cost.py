@@ -5,14 +5,17 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import grid
 from ..arcs import ArcError, cell_arcs
 from ..config import load
-from ..corners import grid, millivolts
+from ..corners import grid as corner_grid, millivolts
 from ..kit import Kit
 from ..library import KIT, METHOD_CELLS
 
 # clock to Q, setup, hold and pulse width bisections of dfxtp_1 per corner, from the plan
 SEQUENTIAL_RUNS = 520
+CI_STEPS = ("installed", "unit", "lib", "check", "signoff")
+SIGNOFF_CHECKS = ("logic", "liberty", "arcs", "reference", "rebuilt")
 
 
 class ReportError(RuntimeError):
@@ -23,114 +26,196 @@ def transistors(kit, cell):
     return len(kit.devices(cell))
 
 
-def planned_runs(kit, cell, group, slews):
-    """Transients per corner: both edges of every arc and side state over the grid."""
+def read_json(path, what):
     try:
-        arcs = cell_arcs(cell, group)
-    except ArcError:
-        return SEQUENTIAL_RUNS
-    states = sum(len(arc.side_states) for arc in arcs)
-    return 2 * states * slews * len(arcs[0].load_index)
+        return json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ReportError(f"{what} {path}: {error}") from None
 
 
 def read_run(folder):
     corners = {}
     for path in sorted(Path(folder).glob("etacurve__*.json")):
-        data = json.loads(path.read_text())
-        if "cells" not in data:
-            continue
-        corners[data["corner"]] = data
+        data = read_json(path, "corner summary")
+        if "cells" in data:
+            corners[data["corner"]] = data
     if not corners:
         raise ReportError(f"no corner summaries in {folder}")
     return corners
 
 
-def write(folder, output, commit, command, date, config="signoff/etacurve.toml", cores_ci=2, cores_grid=8):
+def read_times(path):
+    """Seconds of each CI step from the stamps `make test` writes, one 'EPOCH STEP' per line."""
+    stamps = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) != 2 or not words[0].isdigit():
+            raise ReportError(f"{path}: unreadable line {line!r}")
+        stamps.append((words[1], int(words[0])))
+    names = [name for name, _ in stamps]
+    if names != ["start", *CI_STEPS]:
+        raise ReportError(f"{path} holds the steps {names}, not start and {', '.join(CI_STEPS)}")
+    return {name: stamps[index][1] - stamps[index - 1][1] for index, (name, _) in enumerate(stamps) if index}
+
+
+def signoff_seconds(path):
+    """Seconds of signoff's checks other than faults, and of its faults, from its report.json."""
+    report = read_json(path, "signoff report")
+    checks = report.get("checks", {})
+    missing = [name for name in ("faults",) + SIGNOFF_CHECKS if name not in checks]
+    if missing:
+        raise ReportError(f"{path} has no {', '.join(missing)} check")
+    return sum(checks[name].get("seconds", 0.0) for name in SIGNOFF_CHECKS), checks["faults"].get("seconds", 0.0)
+
+
+def planned_runs(cell, group, slews, loads):
+    """Transients per corner: both edges of every arc and side state over a table of the given size."""
+    try:
+        arcs = cell_arcs(cell, group)
+    except ArcError:
+        return SEQUENTIAL_RUNS
+    return 2 * sum(len(arc.side_states) for arc in arcs) * slews * loads
+
+
+def table_size(kit_group, cell, entry):
+    arc = cell_arcs(cell, kit_group)[0]
+    return len(arc.transition_index) + len(entry.transitions), len(arc.load_index) + len(entry.loads)
+
+
+def write(folder, output, commit, command, date, times, speed, signoff_reports, cores_ci=2, cores_grid=8,
+          configs=("signoff/etacurve.toml", "signoff/etacurve-hot-cold.toml")):
     kit = Kit(KIT)
-    other_cells = [cell for cell in load(config).cells if cell not in METHOD_CELLS]
+    projects = [load(config) for config in configs]
+    sample = {(corner.name, cell) for project in projects for corner in project.corners for cell in project.cells}
     corners = read_run(folder)
-    rows = []
-    per_run = {}
-    unit_seconds = {}
-    runs = {}
-    load_seconds = []
-    scale_seconds = []
-    for corner, data in corners.items():
-        if "unit_seconds" in data.get("scale_run", {}):
-            scale_seconds.append(data["scale_run"]["unit_seconds"])
+    points = grid.load()
+    header, groups = kit.liberty_structure(sorted({cell for _, cell in sample}))
+
+    rows, per_run, unit_seconds, loads, sizes = [], {}, {}, [], {}
+    for corner, data in sorted(corners.items()):
         for cell, summary in sorted(data["cells"].items()):
             if "runs" not in summary:
                 continue
-            needed = ("runs", "run_seconds", "load_seconds", "unit_seconds")
+            needed = ("runs", "run_seconds", "load_seconds", "unit_seconds", "analysis_seconds", "timepoints")
             if not all(key in summary for key in needed):
                 raise ReportError(f"{cell} at {corner} has no timing in its summary")
             per_run[cell, corner] = summary["run_seconds"] / summary["runs"]
-            load_seconds.append(summary["load_seconds"])
             unit_seconds[cell, corner] = summary["unit_seconds"]
-            runs[cell, corner] = summary["runs"]
-            rows.append(f"| {cell} | {corner} | {summary['runs']} | {1000 * per_run[cell, corner]:.0f} | "
-                        f"{summary['load_seconds']:.1f} | {summary['unit_seconds']:.1f} |")
-
-    # every cell of the configuration at the measured corners, by its transistors and transients
-    measured_cells = sorted({cell for cell, _ in unit_seconds})
-    header, groups = kit.liberty_structure(measured_cells + other_cells)
-    sizes = np.array([transistors(kit, cell) for cell, _ in per_run], dtype=float)
-    if len(set(sizes)) < 2:
+            loads.append(summary["load_seconds"])
+            sizes[cell, corner] = table_size(groups[cell], cell, points.get((cell, corner), grid.Points()))
+            rows.append(f"| {cell} | {corner} | {sizes[cell, corner][0]} x {sizes[cell, corner][1]} | "
+                        f"{summary['runs']} | {summary['timepoints'] / summary['runs']:.0f} | "
+                        f"{1000 * per_run[cell, corner]:.1f} | {summary['analysis_seconds']:.1f} | "
+                        f"{summary['load_seconds']:.1f} | {summary['unit_seconds']:.1f} | "
+                        f"{summary['unit_seconds'] / summary['analysis_seconds']:.1f} |")
+    scale_seconds = sum(data["scale_run"].get("unit_seconds", 0.0) for data in corners.values())
+    if len({transistors(kit, cell) for cell, _ in per_run}) < 2:
         raise ReportError("the projection needs measured cells of two sizes")
-    slope, intercept = np.polyfit(sizes, np.array(list(per_run.values())), 1)
-    mean_load = sum(load_seconds) / len(load_seconds)
-    measured_runs = sum(runs.values())
-    runs_per_slew = sum(planned_runs(kit, cell, groups[cell], 1) for cell, _ in runs)
-    slews = max(1, round(measured_runs / runs_per_slew))
-    projected_cells = {}
-    for cell in other_cells:
-        planned = planned_runs(kit, cell, groups[cell], slews)
-        projected_cells[cell] = planned * (intercept + slope * transistors(kit, cell)) + mean_load
-    measured_ci = sum(unit_seconds.values()) + sum(scale_seconds)
-    projected_ci = measured_ci + len(corners) * sum(projected_cells.values())
-    per_corner = projected_ci / len(corners)
-    full_grid = grid(millivolts(f"{header.nominal_voltage:.4f}"))
+
+    # time per transient grows with the transistors; the table grows like the measured cells' at that corner
+    slope, intercept = np.polyfit([transistors(kit, cell) for cell, _ in per_run], list(per_run.values()), 1)
+    mean_load = float(np.mean(loads))
+    projected = {}
+    for corner_name, cell in sorted(sample):
+        if (cell, corner_name) in unit_seconds:
+            continue
+        measured_sizes = [size for (_, corner), size in sizes.items() if corner == corner_name]
+        if not measured_sizes:
+            raise ReportError(f"no measured cell at {corner_name} to size {cell}'s tables from")
+        slews = round(np.mean([size[0] for size in measured_sizes]))
+        load_points = round(np.mean([size[1] for size in measured_sizes]))
+        runs = planned_runs(cell, groups[cell], slews, load_points)
+        projected[cell, corner_name] = (runs, runs * (intercept + slope * transistors(kit, cell)) + mean_load)
+
+    steps = read_times(times)
+    fast = read_json(speed, "speed figures")
+    checked, faults = zip(*[signoff_seconds(path) for path in signoff_reports])
+    signoff_per_cell = sum(checked) / max(1, len(unit_seconds))
+    projected_cpu = sum(seconds for _, seconds in projected.values())
+    projected_signoff = signoff_per_cell * len(projected)
+    measured_ci = sum(steps.values())
+    projected_ci = measured_ci + projected_cpu / cores_ci + projected_signoff
+
+    measured_cpu = sum(unit_seconds.values()) + scale_seconds
+    cells = sorted({cell for _, cell in sample})
+
+    def mean_unit(cell):
+        measured = [seconds for (name, _), seconds in unit_seconds.items() if name == cell]
+        return float(np.mean(measured or [seconds for (name, _), (_, seconds) in projected.items() if name == cell]))
+
+    per_corner = sum(mean_unit(cell) for cell in cells) + scale_seconds / len(corners)
+    full_grid = corner_grid(millivolts(f"{header.nominal_voltage:.4f}"))
     whole_grid = per_corner * len(full_grid)
 
     lines = [
         "# Characterisation cost",
         "",
         f"These figures come from commit {commit}, run on {date} with `{command}`.",
-        "Other jobs ran on the machine's other cores during the run.",
         "",
         "## Measured units",
         "",
-        "A unit is one cell at one corner on one worker. It loads the deck once and runs every",
-        "transient of the cell's arcs, side states and grid points.",
+        "A unit is one cell at one corner on one worker. It loads the deck once and runs every transient",
+        "of the cell's arcs, side states and table points. The table is the kit's index with the points",
+        "of etacurve/grid.toml. ngspice's own time is its transient analysis time summed over the unit.",
         "",
-        "| cell | corner | transients | ms per transient | model load (s) | unit (s) |",
-        "|---|---|---|---|---|---|",
+        "| cell | corner | table | transients | time points per transient | ms per transient | ngspice analysis (s) "
+        "| model load (s) | unit (s) | unit over analysis |",
+        "|---|---|---|---|---|---|---|---|---|---|",
         *rows,
         "",
-        f"The slew-scale units, one per corner, took {sum(scale_seconds):.0f} s together.",
-        f"A model load took {min(load_seconds):.1f} to {max(load_seconds):.1f} s.",
+        f"The slew-scale units, one per corner, took {scale_seconds:.0f} s together, and the units above "
+        f"{sum(unit_seconds.values()):.0f} s, {measured_cpu / 60:.1f} CPU-minutes in all.",
+        f"A model load took {min(loads):.1f} to {max(loads):.1f} s.",
         "",
-        "## Projection",
+        "## Against one batch process per point",
         "",
-        f"We price the {len(other_cells)} cells not built yet by their transients and by a time per transient that",
-        f"grows with the transistors, {1000 * intercept:.0f} ms plus {1000 * slope:.1f} ms per transistor, fitted to",
-        f"the measured units. Each cell gets the mean of {slews} transition points that the measured",
-        f"cells have per corner, and dfxtp_1 gets {SEQUENTIAL_RUNS} runs per corner.",
-        "",
-        "| cell | transistors | projected CPU time per corner (s) |",
-        "|---|---|---|",
-        *[f"| {cell} | {transistors(kit, cell)} | {seconds:.0f} |" for cell, seconds in projected_cells.items()],
+        f"The same {fast['points']} points of {fast['cell']} at {fast['corner']} ran through one of our workers and",
+        "through one `ngspice -b` process per point, which parses the model library again each time. Both",
+        "sides ran one process at a time, with the same steps, stops and ramps.",
         "",
         "| figure | value |",
         "|---|---|",
-        f"| measured CPU time of this run | {measured_ci / 60:.1f} min |",
-        f"| projected CPU time, {len(measured_cells) + len(other_cells)} cells at these {len(corners)} corners | {projected_ci / 60:.1f} min |",
-        f"| projected CI characterisation on {cores_ci} cores | {projected_ci / cores_ci / 60:.1f} min |",
-        f"| projected whole grid of {len(full_grid)} corners on {cores_grid} cores | "
-        f"{whole_grid / cores_grid / 3600:.1f} h |",
+        f"| our worker, with its start and one model load | {fast['pool_seconds']:.1f} s |",
+        f"| one batch process per point, summed | {fast['batch_seconds']:.1f} s |",
+        f"| ratio | {fast['ratio']:.1f} |",
+        f"| model load in our worker | {fast['pool_load_seconds']:.1f} s |",
+        f"| model load in one batch process | {fast['batch_load_seconds']:.1f} s |",
+        f"| largest difference between the sides, delay and transition | "
+        f"{max(max(point['delay']['difference'], point['transition']['difference']) for point in fast['per_point']):.1e} |",
         "",
-        "The whole-grid figure assumes every corner costs the mean of the measured corners, with",
-        "the same number of added transition points.",
+        "## CI on 2 cores",
+        "",
+        f"`make test` ran on {cores_ci} cores. Each step ends where the next begins.",
+        "",
+        "| step | seconds |",
+        "|---|---|",
+        *[f"| {name} | {seconds} |" for name, seconds in steps.items()],
+        f"| total after the virtual environment | {measured_ci} |",
+        "",
+        f"signoff's checks other than faults took {sum(checked):.0f} s and its faults {sum(faults):.0f} s.",
+        "",
+        "## Projection",
+        "",
+        f"We price each cell of the sample not built yet by its transients, with a time per transient that grows",
+        f"with the transistors ({1000 * intercept:.1f} ms plus {1000 * slope:.2f} ms per transistor, fitted to the",
+        "measured units), a table the mean size of the measured cells' at that corner, and one model load.",
+        f"dfxtp_1 gets {SEQUENTIAL_RUNS} runs per corner. signoff's checks are priced at "
+        f"{signoff_per_cell:.1f} s per cell and corner, as measured.",
+        "",
+        "| cell | corner | transistors | transients | projected CPU time (s) |",
+        "|---|---|---|---|---|",
+        *[f"| {cell} | {corner} | {transistors(kit, cell)} | {runs} | {seconds:.0f} |"
+          for (cell, corner), (runs, seconds) in sorted(projected.items())],
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| measured CI after the virtual environment, {cores_ci} cores | {measured_ci / 60:.1f} min |",
+        f"| projected CI with every cell of the sample, {cores_ci} cores | {projected_ci / 60:.1f} min |",
+        f"| projected whole grid of {len(full_grid)} corners with all {len(cells)} cells, {cores_grid} cores | "
+        f"{whole_grid / cores_grid / 60:.0f} min |",
+        "",
+        "The whole-grid figure prices every corner as the mean of the measured corners, with the same",
+        "number of added points.",
         "",
     ]
     Path(output).write_text("\n".join(lines))

@@ -1,9 +1,13 @@
 """A testbench loaded once, with points applied by alter and answered from the cache where possible."""
 
+import re
 import time
 
 from .cache import point_key
-from .ngspice import instance
+from .ngspice import NgspiceError, instance
+
+USAGE = {"analysis_seconds": ("trantime", "Transient analysis time"),
+         "timepoints": ("tranpoints", "Transient timepoints")}
 
 
 class Session:
@@ -15,6 +19,8 @@ class Session:
         self.runs = 0
         self.load_seconds = 0.0
         self.run_seconds = 0.0
+        self.analysis_seconds = 0.0
+        self.timepoints = 0
 
     def key(self, alters, analysis, measurement):
         return point_key(
@@ -44,8 +50,23 @@ class Session:
         simulator.command("destroy all")
         return values
 
+    def usage(self):
+        """ngspice's own count of transient time and time points over every run of the loaded deck."""
+        simulator = instance()
+        found = {}
+        for name, (keyword, label) in USAGE.items():
+            text = " ".join(simulator.command(f"rusage {keyword}"))
+            match = re.search(re.escape(label) + r"\s*=\s*(\S+)", text)
+            if match is None:
+                raise NgspiceError(f"rusage {keyword} printed no {label!r}: {text!r}")
+            found[name] = float(match.group(1))
+        return found
+
     def close(self):
         if self.loaded:
+            usage = self.usage()
+            self.analysis_seconds = usage["analysis_seconds"]
+            self.timepoints = int(usage["timepoints"])
             self.loaded = False
             instance().remove_circuit()
 

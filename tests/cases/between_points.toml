@@ -1,0 +1,37 @@
+# Fixed points of the between-points check, in the Liberty's units (ns, pF) at their own corner.
+# A random draw of off-grid points (log-uniform on both axes, six per table) at commit 6e5cf8e found
+# these three lookups of the written tt_n40C_0v40 library outside 5 % of our own runs, none of them
+# near a zero crossing. The draw itself is a score, not a gate; these points stay as cases.
+
+[[case]]
+name = "inv_1-a-fall-n40"
+cell = "sky130_fd_sc_hd__inv_1"
+corner = "tt_n40C_0v40"
+related_pin = "A"
+output = "Y"
+edge = "fall"
+transition = 4.8685e7
+load = 0.0019821
+# run 5.807 ms, lookup 5.434 ms (-6.4 %) at commit 6e5cf8e
+
+[[case]]
+name = "nor3_1-b-fall-n40"
+cell = "sky130_fd_sc_hd__nor3_1"
+corner = "tt_n40C_0v40"
+related_pin = "B"
+output = "Y"
+edge = "fall"
+transition = 1.4277e8
+load = 0.014694
+# run 23.07 ms, lookup 21.61 ms (-6.4 %) at commit 6e5cf8e
+
+[[case]]
+name = "nor3_1-c-fall-n40"
+cell = "sky130_fd_sc_hd__nor3_1"
+corner = "tt_n40C_0v40"
+related_pin = "C"
+output = "Y"
+edge = "fall"
+transition = 3.4049e7
+load = 0.0073190
+# run 8.128 ms, lookup 7.638 ms (-6.0 %) at commit 6e5cf8e

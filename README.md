@@ -13,11 +13,17 @@ On a fresh machine these two commands do all the set-up. Both create the virtual
 | command | what it does |
 |---|---|
 | `make study` | characterises the whole grid of 51 corners into `build/lib` |
-| `make test` | runs the unit tests, characterises the CI sample from an empty cache and runs `signoff run signoff/etacurve.toml` on it |
+| `make test` | runs the unit tests, characterises the CI sample from an empty cache, runs our own between-points check and then `signoff run` on both configurations of the sample |
 
-`make lib` characterises the CI sample alone, and `make grid` reruns the check between transition
-points that sets `etacurve/grid.toml`. The command line behind them is `python -m etacurve`
-(installed as `etacurve`), with the subcommands `lib` and `grid`. For example,
+The CI sample is two signoff configurations that share `signoff/common.toml`. `signoff/etacurve.toml`
+holds all seven cells at tt_025C_1v80 and tt_025C_0v30 with the planted faults, and
+`signoff/etacurve-hot-cold.toml` holds inv_1 and nor3_1 at tt_125C_0v25 and tt_n40C_0v40.
+`make lib` characterises the sample alone, `make check` runs the fixed cases of
+`tests/cases/between_points.toml` against what it wrote, and `make grid` reruns the check between
+grid points that sets `etacurve/grid.toml`. `make floor` screens every combinational cell at all 51
+corners, writes `reports/floor.md` and splits the full grid into `signoff/etacurve-full*.toml`, one
+configuration per set of cells that pass the screen. The command line behind them is `python -m etacurve`
+(installed as `etacurve`), with the subcommands `lib`, `grid`, `check`, `floor` and `report`. For example,
 
     .venv/bin/python -m etacurve lib --corners tt_025C_0v30 --cells sky130_fd_sc_hd__inv_1 -j 2
 
@@ -48,9 +54,11 @@ is not built yet.
 | `etacurve/decks/` | SPICE deck templates |
 | `etacurve/measure.py` | threshold crossings, delay, transition and charge |
 | `etacurve/arcs.py`, `etacurve/nldm.py` | arcs and side states, the functional screen and the sweeps |
-| `etacurve/grid.py`, `etacurve/grid.toml` | transition points added where lookup between points misses |
+| `etacurve/grid.py`, `etacurve/grid.toml` | transition points and loads added where lookup between points misses |
+| `etacurve/checks/` | our own accuracy checks on what `lib` wrote |
+| `etacurve/report/` | generators of the cost and speed figures in `reports/` |
 | `etacurve/liberty.py` | the Liberty writer |
-| `signoff/` | `etacurve.toml` (CI sample), `etacurve-full.toml` (whole grid), `pending` |
+| `signoff/` | `etacurve.toml` and `etacurve-hot-cold.toml` (CI sample), `etacurve-full*.toml` (whole grid), `pending` |
 | `tests/` | unit tests, own inputs in `cases/`, planted faults in `faults/` |
 | `doc/`, `reports/`, `samples/` | method notes and the review table, short reports, two Liberty samples |
 
@@ -58,17 +66,31 @@ is not built yet.
 
 A unit of work is one cell at one corner. Its worker loads the deck once, screens the cell at DC
 in every input state, and then applies each table point with `alter`. The input is a straight
-ramp lasting the table's transition divided by 0.6, as the header's driver waveform gives. The
-load is an ideal capacitor. A run stops a fixed multiple of the expected output transition after
-the end of the input edge, and one that has not settled is repeated with twice that time, up to
-ten times. A run that still fails leaves its arc out, and then the whole cell is left out of that
-corner's Liberty so that STA never skips paths through it.
+ramp lasting the table's transition divided by 0.6, as the header's driver waveform gives, drawn as
+up to ten collinear PWL segments so that ngspice steps finely across a fast edge. The load is an
+ideal capacitor.
+
+Each run is sized to the output edge it expects, which comes from the table points already run.
+The largest step is a fortieth of the expected output transition, and the run stops three
+expected transitions after the end of the input edge and the expected delay. A run whose output
+has not settled within 10 % of its rail is repeated with twice the expected transition, and one
+whose measured transition spans fewer than twenty steps is repeated with the transition it
+measured, up to ten runs in all. A run that still fails leaves its arc out, and then the whole
+cell is left out of that corner's Liberty so that STA never skips paths through it. A unit test
+holds one point of inv_1 and nor3_1 at 0.30 V and 1.80 V, both edges, to within 0.3 % of a run
+with a tenth of the step.
 
 Below 1.8 V the kit's transition index would lie far below the slews the cells make, so each
 corner multiplies it by its slew scale. The scale is inv_1's mean output transition at the kit's
 fourth load point, with a near-step input, divided by the same at tt_025C_1v80, to three digits.
-Where lookup between transition points misses, `etacurve grid` adds points, which are committed
-per cell and corner in `etacurve/grid.toml`.
+
+`etacurve grid` runs every arc between grid points, at the middle of every transition interval
+at every load and at the middle of every load interval, and compares each run with the bilinear
+lookup of the table. Where a lookup misses 3.5 % or 1.4 ps, the middle of that interval joins the
+cell's index at that corner, up to 14 transitions and 6 loads per cell and corner. An interval in
+which the delay changes sign is never split, because a share of a delay near zero cannot converge.
+A miss that remains elsewhere leaves the cell out of that corner, and `etacurve/grid.toml` names
+the miss. `reports/grid.md` lists every lookup that still misses.
 
 Each measured point is cached in `build/cache/ngspice.sqlite` under the SHA-256 of everything that
 reaches ngspice (deck with the cell's netlist, alter lines, analysis, options, ngspice version and
