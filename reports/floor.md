@@ -1,6 +1,6 @@
 # Functional floor
 
-Written by `etacurve floor -j 3` at commit 6e5cf8e with uncommitted changes on 2026-12-19, over the 51 corners of the grid.
+Written by `etacurve floor -j 2` at commit 2c0b136 on 2026-12-19, over the 51 corners of the grid.
 
 A cell can be characterised at a corner only where its static output lies within 10% of the right
 rail in every input state. We run this DC screen (Bench.screen in etacurve/nldm.py) for every
