@@ -40,20 +40,18 @@ def commit():
     return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
+def this_run():
+    """The command, commit and date that a generated report names."""
+    return {"command": "etacurve " + " ".join(sys.argv[1:]), "commit": commit(),
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")}
+
+
 def grid_command(arguments):
     from .library import refine
 
     settings = common(arguments)
     settings["configs"] = settings.pop("config") or list(CI_CONFIGS)
-    return refine(
-        rounds=arguments.rounds,
-        cases=arguments.cases,
-        report=arguments.report,
-        command="etacurve " + " ".join(sys.argv[1:]),
-        commit=commit(),
-        date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
-        **settings,
-    )
+    return refine(rounds=arguments.rounds, cases=arguments.cases, report=arguments.report, **this_run(), **settings)
 
 
 def floor_command(arguments):
@@ -66,9 +64,7 @@ def floor_command(arguments):
             runs=arguments.runs,
             report_path=arguments.report,
             folder=arguments.signoff,
-            command="etacurve " + " ".join(sys.argv[1:]),
-            commit=commit(),
-            date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
+            **this_run(),
         )
     except FloorError as error:
         print(f"etacurve floor: {error}", file=sys.stderr)

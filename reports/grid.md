@@ -1,22 +1,39 @@
-# Lookup between transition points
+# Lookup between grid points
 
-Written by `etacurve grid --rounds 1 -j 4` at commit ff47bc7 on 2026-12-19, at the corners tt_025C_1v80, tt_025C_0v30, tt_125C_0v25, tt_n40C_0v40.
+Written by `etacurve grid -j 6` at commit 2c0b136 on 2026-12-19, at the corners tt_025C_1v80, tt_025C_0v30, tt_125C_0v25, tt_n40C_0v40.
 
-At every corner we run each arc at the middle of every transition interval, at every load of
-the kit's index, and compare the run with the bilinear lookup of the written table. Where a
-lookup misses 3.5 % or 1.4 ps, the middle of that interval joins
-etacurve/grid.toml for that cell and corner, and the check runs again, for a fixed number of rounds.
+At every corner we run each arc between grid points and compare the run with the bilinear lookup
+of the table we wrote. The runs sit at the middle of every transition interval at every load, and
+at the middle of every load interval both at the middle of every transition interval and at the
+last transition, together with the fixed cases of tests/cases/between_points.toml. Where a lookup
+misses 3.5 % or 1.4 ps, the middle of that interval joins etacurve/grid.toml
+for that cell and corner, up to 20 transitions and 24 loads, and the check runs
+again, for a fixed number of rounds. A delay under a tenth of its input transition is judged as a share
+of that transition instead. An interval in which the delay changes sign is never split, because a share
+of a delay near zero cannot converge. A lookup that still misses the specification's 5 % or
+2 ps outside such an interval keeps the cell out of that corner's Liberty.
 
-These lookups still missed after the last round. Where the table's values at the two ends of
-the interval have opposite signs, the delay crosses zero inside it and a share of the delay
-means little. The table lists the run and the lookup in ns.
+## Points added
 
-| cell | corner | arc | table | interval (x scale) | load (pF) | crosses zero | run | lookup | error |
-|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | B->Y negative_unate | cell_fall | 0.2424 to 0.2624 | 0.0005 | yes | -4.866e+04 | -5.805e+04 | -9.39e+03 |
-| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | B->Y negative_unate | cell_fall | 0.4665 to 0.5126 | 0.002354 | yes | 7.695e+04 | 5.676e+04 | -2.02e+04 |
-| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | C->Y negative_unate | cell_fall | 0.1051 to 0.1138 | 0.0005 | yes | 8.141e+04 | 7.179e+04 | -9.63e+03 |
-| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | C->Y negative_unate | cell_fall | 0.1424 to 0.1524 | 0.001085 | yes | -2.056e+05 | -2.142e+05 | -8.54e+03 |
-| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | C->Y negative_unate | cell_fall | 0.2024 to 0.2224 | 0.002354 | yes | 2.573e+05 | 2.339e+05 | -2.34e+04 |
-| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | C->Y negative_unate | cell_fall | 0.7038 to 0.7568 | 0.01109 | yes | -9.364e+05 | -9.821e+05 | -4.57e+04 |
-| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | C->Y negative_unate | cell_fall | 1.394 to 1.5 | 0.02405 | yes | 4.903e+05 | 4.012e+05 | -8.91e+04 |
+| cell | corner | transitions added | loads added | left out |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 2 | 10 | no |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_1v80 | 3 | 6 | no |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v30 | 8 | 12 | no |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_0v30 | 8 | 10 | no |
+| sky130_fd_sc_hd__inv_1 | tt_125C_0v25 | 6 | 7 | no |
+| sky130_fd_sc_hd__nor3_1 | tt_125C_0v25 | 5 | 5 | no |
+| sky130_fd_sc_hd__inv_1 | tt_n40C_0v40 | 9 | 13 | no |
+| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | 18 | 23 | no |
+
+## Lookups that still miss
+
+After the last round no lookup missed.
+
+## Fixed cases
+
+| case | cell | corner | run delay (ns) | run transition (ns) | missed |
+|---|---|---|---|---|---|
+| inv_1-a-fall-n40 | sky130_fd_sc_hd__inv_1 | tt_n40C_0v40 | 5.8069e+06 | 1.2114e+07 | no |
+| nor3_1-b-fall-n40 | sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | 2.3074e+07 | 6.1485e+07 | no |
+| nor3_1-c-fall-n40 | sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | 8.1285e+06 | 1.7362e+07 | no |
