@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 RUN := $(VENV)/bin/python -m etacurve
-JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
+JOBS ?= $(shell nproc)
 # The CI sample, in the order etacurve's commands take by default.
 CI_CONFIGS := signoff/etacurve.toml signoff/etacurve-hot-cold.toml
 
