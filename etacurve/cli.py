@@ -82,7 +82,7 @@ def report_command(arguments):
     from .report import cost
 
     cost.write(arguments.lib, arguments.output, arguments.commit, arguments.run, arguments.date, arguments.times,
-               arguments.speed, arguments.signoff)
+               arguments.speed, arguments.speed_run, arguments.signoff)
     return 0
 
 
@@ -146,6 +146,7 @@ def main(argv=None):
     report.add_argument("--lib", default="build/lib", help="folder of the run's etacurve__CORNER.json files")
     report.add_argument("--times", default="build/ci-times", help="the step stamps that make test wrote")
     report.add_argument("--speed", default="build/speed.json", help="figures of python -m etacurve.report.speed")
+    report.add_argument("--speed-run", required=True, help="the command, commit and date that made the speed figures")
     report.add_argument("--signoff", nargs="+", default=["build/signoff/etacurve/report.json",
                                                          "build/signoff/etacurve-hot-cold/report.json"])
     report.add_argument("--output", default="reports/cost.md")

@@ -82,7 +82,7 @@ def table_size(kit_group, cell, entry):
     return len(arc.transition_index) + len(entry.transitions), len(arc.load_index) + len(entry.loads)
 
 
-def write(folder, output, commit, command, date, times, speed, signoff_reports, cores_ci=2, cores_grid=8,
+def write(folder, output, commit, command, date, times, speed, speed_run, signoff_reports, cores_ci=2, cores_grid=8,
           configs=("signoff/etacurve.toml", "signoff/etacurve-hot-cold.toml")):
     kit = Kit(KIT)
     projects = [load(config) for config in configs]
@@ -171,7 +171,8 @@ def write(folder, output, commit, command, date, times, speed, signoff_reports, 
         "",
         f"The same {fast['points']} points of {fast['cell']} at {fast['corner']} ran through one of our workers and",
         "through one `ngspice -b` process per point, which parses the model library again each time. Both",
-        "sides ran one process at a time, with the same steps, stops and ramps.",
+        "sides ran one process at a time, with the same steps, stops and ramps, while other jobs ran on the",
+        f"machine's other cores. These figures come from {speed_run}.",
         "",
         "| figure | value |",
         "|---|---|",
@@ -185,12 +186,13 @@ def write(folder, output, commit, command, date, times, speed, signoff_reports, 
         "",
         "## CI on 2 cores",
         "",
-        f"`make test` ran on {cores_ci} cores. Each step ends where the next begins.",
+        f"`make test` ran on {cores_ci} cores from a fresh clone, so the first step made the virtual environment.",
+        "Each step ends where the next begins.",
         "",
         "| step | seconds |",
         "|---|---|",
         *[f"| {name} | {seconds} |" for name, seconds in steps.items()],
-        f"| total after the virtual environment | {measured_ci} |",
+        f"| all of `make test` | {measured_ci} |",
         "",
         f"signoff's checks other than faults took {sum(checked):.0f} s and its faults {sum(faults):.0f} s.",
         "",
@@ -209,13 +211,15 @@ def write(folder, output, commit, command, date, times, speed, signoff_reports, 
         "",
         "| figure | value |",
         "|---|---|",
-        f"| measured CI after the virtual environment, {cores_ci} cores | {measured_ci / 60:.1f} min |",
+        f"| measured `make test`, {cores_ci} cores | {measured_ci / 60:.1f} min |",
         f"| projected CI with every cell of the sample, {cores_ci} cores | {projected_ci / 60:.1f} min |",
         f"| projected whole grid of {len(full_grid)} corners with all {len(cells)} cells, {cores_grid} cores | "
         f"{whole_grid / cores_grid / 60:.0f} min |",
         "",
-        "The whole-grid figure prices every corner as the mean of the measured corners, with the same",
-        "number of added points.",
+        "The projected CI adds the projected cells' CPU time shared over the cores, and their signoff checks,",
+        "to the measured run. Their planted faults rebuild from the cache, as today's do. The whole-grid",
+        "figure prices every corner as the mean of the measured corners, with the same number of added",
+        "points.",
         "",
     ]
     Path(output).write_text("\n".join(lines))
