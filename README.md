@@ -71,14 +71,16 @@ up to ten collinear PWL segments so that ngspice steps finely across a fast edge
 ideal capacitor.
 
 Each run is sized to the output edge it expects, which comes from the table points already run.
-The largest step is a fortieth of the expected output transition, and the run stops three
-expected transitions after the end of the input edge and the expected delay. A run whose output
-has not settled within 10 % of its rail is repeated with twice the expected transition, and one
-whose measured transition spans fewer than twenty steps is repeated with the transition it
-measured, up to ten runs in all. A run that still fails leaves its arc out, and then the whole
-cell is left out of that corner's Liberty so that STA never skips paths through it. A unit test
-holds one point of inv_1 and nor3_1 at 0.30 V and 1.80 V, both edges, to within 0.3 % of a run
-with a tenth of the step.
+The largest step is a fortieth of the expected output transition, or of the expected delay where
+that is shorter (down to a tenth of the transition), and never so small that a run needs more than
+5000 steps. The run stops three expected transitions after the end of the input edge and the
+expected delay. A run whose output has not settled within 10 % of its rail is repeated with twice
+the expected transition, and one whose measured transition or short delay holds fewer than twenty
+steps is repeated with what it measured, up to eleven runs in all. The run that gives an input's
+charge goes on until the output lies within 1 % of its rail. A run that still fails leaves its arc
+out, and then the whole cell is left out of that corner's Liberty so that STA never skips paths
+through it. A unit test holds one point of inv_1 and nor3_1 at 0.30 V and 1.80 V, both edges, and
+a short delay of nor3_1 at tt_125C_0v25, to within 0.3 % of a run with a tenth of the step.
 
 Below 1.8 V the kit's transition index would lie far below the slews the cells make, so each
 corner multiplies it by its slew scale. The scale is inv_1's mean output transition at the kit's
@@ -87,10 +89,11 @@ fourth load point, with a near-step input, divided by the same at tt_025C_1v80, 
 `etacurve grid` runs every arc between grid points, at the middle of every transition interval
 at every load and at the middle of every load interval, and compares each run with the bilinear
 lookup of the table. Where a lookup misses 3.5 % or 1.4 ps, the middle of that interval joins the
-cell's index at that corner, up to 14 transitions and 6 loads per cell and corner. An interval in
-which the delay changes sign is never split, because a share of a delay near zero cannot converge.
-A miss that remains elsewhere leaves the cell out of that corner, and `etacurve/grid.toml` names
-the miss. `reports/grid.md` lists every lookup that still misses.
+cell's index at that corner, up to 20 transitions and 24 loads per cell and corner. A delay under a
+tenth of its input transition is judged as a share of that transition, and an interval in which the
+delay changes sign is never split, because a share of a delay near zero cannot converge. A lookup
+that still misses the specification's 5 % or 2 ps elsewhere leaves the cell out of that corner, and
+`etacurve/grid.toml` names the miss. `reports/grid.md` lists every lookup that still misses.
 
 Each measured point is cached in `build/cache/ngspice.sqlite` under the SHA-256 of everything that
 reaches ngspice (deck with the cell's netlist, alter lines, analysis, options, ngspice version and
