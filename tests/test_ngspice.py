@@ -115,7 +115,11 @@ TENFOLD_POINTS = [
 
 
 def tenfold(job):
-    """Each edge of one arc by the step rule, and again with a tenth of its step."""
+    """Each edge of one arc by the step rule, and again with a tenth of its step.
+
+    The rule runs with the edge it expects from a first run, as a sweep expects from the points
+    before, so that the step under test is the one the tables are made with.
+    """
     unit, related_pin, slew, load = job
     bench = nldm.Bench(unit.setup, unit.corner, unit.cell)
     try:
@@ -123,8 +127,10 @@ def tenfold(job):
         pairs = []
         for output_rising in (True, False):
             state, input_rising = next(arc.states_for(output_rising))
-            ruled = bench.edge(arc.related_pin, arc.output, state.as_dict(), input_rising, slew, load,
+            first = bench.edge(arc.related_pin, arc.output, state.as_dict(), input_rising, slew, load,
                                nldm.Expected(slew), retries=nldm.CELL_RETRIES)
+            ruled = bench.edge(arc.related_pin, arc.output, state.as_dict(), input_rising, slew, load,
+                               nldm.Expected(first["transition"], first["delay"]), retries=0)
             fine = bench.transient(arc.related_pin, arc.output, state.as_dict(), input_rising, slew, load,
                                    nldm.number(ruled["step"] / 10), ruled["stop"])
             pairs.append((output_rising, ruled, fine))
