@@ -86,17 +86,13 @@ def report_command(arguments):
     return 0
 
 
-def add_common(parser, several=False):
-    if several:
-        parser.add_argument("--config", action="append",
-                            help="signoff configuration to take corners, cells and [spice] options from, "
-                                 f"once or more (default: {' and '.join(CI_CONFIGS)})")
-    else:
-        parser.add_argument("--config", default=CI_CONFIGS[0],
-                            help="signoff configuration to take corners, cells and [spice] options from")
+def add_common(parser):
+    parser.add_argument("--config", action="append",
+                        help="signoff configuration to take corners, cells and [spice] options from, "
+                             f"once or more (default: {' and '.join(CI_CONFIGS)})")
     parser.add_argument("--corners", help="comma-separated corner names (default: the configuration's)")
     parser.add_argument("--cells", help="comma-separated cell names (default: the configuration's)")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--cache", default="build/cache/ngspice.sqlite")
     parser.add_argument("--runs", default="build/runs")
 
@@ -106,13 +102,13 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     lib = commands.add_parser("lib", help="characterise cells and write Liberty NLDM, one file per corner")
-    add_common(lib, several=True)
+    add_common(lib)
     lib.add_argument("--output", default="build/lib")
     lib.set_defaults(function=lib_command)
 
     refine = commands.add_parser("grid", help="add transition points and loads where lookup between grid points "
                                  "misses, and rewrite etacurve/grid.toml")
-    add_common(refine, several=True)
+    add_common(refine)
     refine.add_argument("--rounds", type=int, default=6)
     refine.add_argument("--cases", default="tests/cases/between_points.toml",
                         help="fixed points of the between-points check")
@@ -121,7 +117,7 @@ def main(argv=None):
 
     screen = commands.add_parser("floor", help="screen every combinational cell at every corner of the grid, "
                                  "write reports/floor.md and split the full configuration by the cells that pass")
-    screen.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    screen.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     screen.add_argument("--cache", default="build/cache/floor.sqlite")
     screen.add_argument("--runs", default="build/runs/floor")
     screen.add_argument("--report", default="reports/floor.md")
@@ -133,7 +129,7 @@ def main(argv=None):
     checks.add_argument("kind", choices=["between"])
     checks.add_argument("--config", action="append",
                         help=f"configurations that hold the cases' corners (default: {' and '.join(CI_CONFIGS)})")
-    checks.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    checks.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     checks.add_argument("--cache", default="build/cache/ngspice.sqlite")
     checks.add_argument("--runs", default="build/runs")
     checks.add_argument("--cases", default="tests/cases/between_points.toml")

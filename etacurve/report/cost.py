@@ -10,7 +10,7 @@ from ..arcs import ArcError, cell_arcs
 from ..config import load
 from ..corners import grid as corner_grid, millivolts
 from ..kit import Kit
-from ..library import KIT, METHOD_CELLS
+from ..library import KIT
 
 # clock to Q, setup, hold and pulse width bisections of dfxtp_1 per corner, from the plan
 SEQUENTIAL_RUNS = 520
