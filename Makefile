@@ -2,10 +2,12 @@ PYTHON ?= python3
 VENV := .venv
 RUN := $(VENV)/bin/python -m etacurve
 JOBS ?= $(shell nproc)
-# The CI sample, in the order etacurve's commands take by default.
+# The CI sample, in the order etacurve's commands take by default, and the current-source models'
+# configuration that signoff runs after the Liberty ones.
 CI_CONFIGS := signoff/etacurve.toml signoff/etacurve-hot-cold.toml
+CSM_CONFIG := signoff/csm.toml
 
-.PHONY: study test unit lib check signoff grid floor clean
+.PHONY: study test unit lib check csm csm-full signoff grid floor clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,6 +28,8 @@ test:
 	rm -rf build/cache build/lib build/runs
 	$(MAKE) lib && date +"%s lib" >> build/ci-times
 	$(MAKE) check && date +"%s check" >> build/ci-times
+	rm -rf build/csm
+	$(MAKE) csm && date +"%s csm" >> build/ci-times
 	$(MAKE) signoff && date +"%s signoff" >> build/ci-times
 
 unit: $(VENV)/installed
@@ -37,9 +41,17 @@ lib: $(VENV)/installed
 check: $(VENV)/installed
 	$(RUN) check between -j $(JOBS)
 
+# Current-source models at the supplies the CI sample plays, into build/csm.
+csm: $(VENV)/installed
+	$(RUN) csm -j $(JOBS)
+
+# Every never-fitted supply above each floor, for signoff/csm-full.toml; hours on 8 cores.
+csm-full: $(VENV)/installed
+	$(RUN) csm --full -j $(JOBS)
+
 # Each configuration is signed off even when another fails.
 signoff:
-	status=0; for config in $(CI_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CI_CONFIGS) $(CSM_CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 grid: $(VENV)/installed
 	$(RUN) grid -j $(JOBS)

@@ -71,6 +71,32 @@ def floor_command(arguments):
         return 1
 
 
+def csm_command(arguments):
+    from .csm.build import CELLS, CI_PLAYED, CsmError, run
+    from .csm.supplies import SupplyError, TEMPERATURES, millivolts_list
+
+    try:
+        cells = selected_names(arguments.cells, CELLS)
+        temperatures = [int(value) for value in selected_names(arguments.temperatures, [str(t) for t in TEMPERATURES])]
+        if arguments.full:
+            played = None
+        elif arguments.supplies:
+            played = {temperature: millivolts_list(arguments.supplies) for temperature in temperatures}
+        else:
+            played = {temperature: CI_PLAYED[temperature] for temperature in temperatures}
+        return run(cells, temperatures, played, arguments.jobs, arguments.cache, arguments.runs, arguments.output,
+                   two_voltage=arguments.two_voltage, pending=arguments.pending, **this_run())
+    except (CsmError, SupplyError, ValueError) as error:
+        print(f"etacurve csm: {error}", file=sys.stderr)
+        return 2
+
+
+def selected_names(text, default):
+    if not text:
+        return list(default)
+    return [name.strip() for name in text.split(",") if name.strip()]
+
+
 def check_command(arguments):
     from .checks import between
 
@@ -124,6 +150,22 @@ def main(argv=None):
     screen.add_argument("--signoff", default="signoff",
                         help="folder of the etacurve-full*.toml files to read and rewrite")
     screen.set_defaults(function=floor_command)
+
+    csm = commands.add_parser("csm", help="fit, emit and play back current-source models into build/csm")
+    csm.add_argument("--cells", help="comma-separated cell names (default: inv_1 and nor3_1)")
+    csm.add_argument("--temperatures", help="comma-separated temperatures in C (default: -40, 25 and 125)")
+    csm.add_argument("--supplies", help="comma-separated supplies in volts to play at every temperature "
+                     "(default: the CI sample's)")
+    csm.add_argument("--full", action="store_true", help="fit every supply from each floor and play every "
+                     "never-fitted supply")
+    csm.add_argument("--two-voltage", action="store_true", help="fit every arc over its input and output "
+                     "alone, with no stack node as a state, to compare with the models that have one")
+    csm.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    csm.add_argument("--cache", default="build/cache/csm.sqlite")
+    csm.add_argument("--runs", default="build/runs")
+    csm.add_argument("--output", default="build/csm")
+    csm.add_argument("--pending", default="signoff/pending", help="the pending list that must name every cut")
+    csm.set_defaults(function=csm_command)
 
     checks = commands.add_parser("check", help="the project's own accuracy checks on what lib wrote")
     checks.add_argument("kind", choices=["between"])

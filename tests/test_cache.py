@@ -74,7 +74,7 @@ class Recorder:
     def load(self, deck):
         self.loads += 1
 
-    def command(self, text):
+    def command(self, text, tolerate=None):
         if text.startswith("tran"):
             self.analyses += 1
 

@@ -4,7 +4,7 @@ import pytest
 
 from etacurve.report.cost import ReportError, planned_runs, read_times, signoff_seconds
 
-STEPS = ["start", "installed", "unit", "lib", "check", "signoff"]
+STEPS = ["start", "installed", "unit", "lib", "check", "csm", "signoff"]
 
 
 def stamps(tmp_path, names, times=None):
@@ -15,9 +15,9 @@ def stamps(tmp_path, names, times=None):
 
 
 def test_step_seconds_from_the_stamps(tmp_path):
-    seconds = read_times(stamps(tmp_path, STEPS, [100, 130, 190, 790, 800, 1000]))
+    seconds = read_times(stamps(tmp_path, STEPS, [100, 130, 190, 790, 800, 1100, 1300]))
 
-    assert seconds == {"installed": 30, "unit": 60, "lib": 600, "check": 10, "signoff": 200}
+    assert seconds == {"installed": 30, "unit": 60, "lib": 600, "check": 10, "csm": 300, "signoff": 200}
 
 
 @pytest.mark.parametrize("names", [STEPS[:-1], STEPS[:2] + STEPS[3:] + ["unit"], ["start"]])

@@ -4,6 +4,6 @@ from importlib import resources
 from string import Template
 
 
-def render(name, **fields):
-    template = Template(resources.files(__package__).joinpath(f"{name}.sp").read_text())
-    return template.substitute(**fields)
+def render(template, **fields):
+    text = resources.files(__package__).joinpath(f"{template}.sp").read_text()
+    return Template(text).substitute(**fields)

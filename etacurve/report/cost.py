@@ -14,7 +14,7 @@ from ..library import KIT
 
 # clock to Q, setup, hold and pulse width bisections of dfxtp_1 per corner, from the plan
 SEQUENTIAL_RUNS = 520
-CI_STEPS = ("installed", "unit", "lib", "check", "signoff")
+CI_STEPS = ("installed", "unit", "lib", "check", "csm", "signoff")
 SIGNOFF_CHECKS = ("logic", "liberty", "arcs", "reference", "rebuilt")
 
 

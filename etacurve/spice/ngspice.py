@@ -19,6 +19,9 @@ BENIGN_STDERR = (
 )
 
 
+RECOVERED = re.compile(r"^stderr Note: Dynamic gmin stepping completed")
+
+
 class NgspiceError(RuntimeError):
     pass
 
@@ -88,12 +91,15 @@ class Ngspice:
         self._exited = status
         return 0
 
-    def _collect(self):
+    def _collect(self, tolerate=None):
         lines, self._output = self._output, []
         errors = []
+        recovered = any(RECOVERED.search(line) for line in lines)
         for line in lines:
             if line.startswith("stderr "):
                 message = line[len("stderr "):]
+                if tolerate is not None and recovered and tolerate.search(message):
+                    continue
                 if not any(pattern.search(message) for pattern in BENIGN_STDERR):
                     errors.append(message)
         if self._exited is not None:
@@ -101,10 +107,12 @@ class Ngspice:
             errors.append(f"ngspice exited with status {status}")
         return lines, errors
 
-    def command(self, text):
+    def command(self, text, tolerate=None):
+        """Run one command; a stderr line matching tolerate is let through only where gmin stepping then
+        completed the operating point."""
         self._output = []
         status = self._lib.ngSpice_Command(text.encode())
-        lines, errors = self._collect()
+        lines, errors = self._collect(tolerate)
         if status != 0 or errors:
             raise NgspiceError(f"{text!r} failed: " + "; ".join(errors or [f"status {status}"]))
         return [line.split(" ", 1)[-1] for line in lines]
@@ -126,6 +134,17 @@ class Ngspice:
         if not info.v_realdata:
             raise NgspiceError(f"vector {name!r} holds no real data")
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+
+    def complex_vector(self, name):
+        pointer = self._lib.ngGet_Vec_Info(name.encode())
+        if not pointer:
+            raise NgspiceError(f"no vector {name!r}")
+        info = pointer.contents
+        if not info.v_compdata:
+            raise NgspiceError(f"vector {name!r} holds no complex data")
+        pairs = ctypes.cast(info.v_compdata, ctypes.POINTER(ctypes.c_double))
+        values = np.ctypeslib.as_array(pairs, shape=(info.v_length, 2)).copy()
+        return values[:, 0] + 1j * values[:, 1]
 
     def remove_circuit(self):
         self.command("destroy all")

@@ -11,8 +11,9 @@ USAGE = {"analysis_seconds": ("trantime", "Transient analysis time"),
 
 
 class Session:
-    def __init__(self, deck, cache, model_digest):
+    def __init__(self, deck, cache, model_digest, tolerate=None):
         self.deck = deck
+        self.tolerate = tolerate
         self.cache = cache
         self.model_digest = model_digest
         self.loaded = False
@@ -41,8 +42,8 @@ class Session:
             self.loaded = True
         start = time.monotonic()
         for line in alters:
-            simulator.command(line)
-        simulator.command(analysis)
+            simulator.command(line, self.tolerate)
+        simulator.command(analysis, self.tolerate)
         self.runs += 1
         values = measurement(simulator)
         self.run_seconds += time.monotonic() - start

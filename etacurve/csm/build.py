@@ -1,0 +1,313 @@
+"""etacurve csm: fit, emit and play back the current-source models, and cut what misses."""
+
+import json
+import shutil
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..arcs import cell_arcs, inputs, text
+from ..config import load as load_config, read as read_config
+from ..corners import round_significant
+from ..kit import Kit
+from ..spice.pool import run_units
+from . import emit, playback, sweep
+from .supplies import NOMINAL_MV, around, intervals, fitted, name as supply_name, temperature_name
+
+KIT = "sky130A"
+SECTION = "tt"
+CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1")
+# The CI sample plays 0.30 and 0.90 V at 25 C with 0.875 V, the never-fitted supply below 0.90 V,
+# and one never-fitted supply above both cells' floors at each other temperature.
+CI_PLAYED = {25: (300, 875, 900), -40: (425,), 125: (260,)}
+
+
+class CsmError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class PlayUnit:
+    """One model of a cell at one supply: each model plays in a deck of its own, so that one whose
+    operating point fails cannot stop the others."""
+
+    setup: sweep.Setup
+    cell: str
+    temperature: int
+    mv: int
+    folder: str
+    model: str
+    ranges: dict  # related pin: playback.Ranges
+    header: str = None  # signoff's model header and netlist, for its bench
+    netlist: str = None
+
+    def __str__(self):
+        return f"playback {self.cell} {self.model} at {self.temperature} C and {self.mv / 1000:g} V"
+
+
+def project_options(root):
+    data = read_config(Path(root) / "signoff/common.toml", Path(root))
+    try:
+        return data["spice"]["options"]
+    except KeyError:
+        raise CsmError("signoff/common.toml has no [spice] options") from None
+
+
+def setup_for(cache, root="."):
+    kit = Kit(KIT)
+    header, _ = kit.liberty_structure([sweep_cell for sweep_cell in CELLS])
+    return sweep.Setup(kit=KIT, pdk_root=str(kit.root.parent), section=SECTION, options=project_options(root),
+                       cache=str(Path(cache).resolve()), thresholds=tuple(sorted(header.thresholds().items())),
+                       time_unit=header.time_unit, capacitance_unit=header.capacitance_unit)
+
+
+def model_key(arc):
+    return f"{arc.related_pin}_{arc.side_name}".lower()
+
+
+def cell_view(kit, cell):
+    """Ports, inputs, the output and its function, and each arc's kit index, of one cell."""
+    from liberty.boolean_functions import parse_boolean_function
+
+    _, groups = kit.liberty_structure([cell])
+    group = groups[cell]
+    pins = [pin for pin in group.get_groups("pin") if text(pin.get("direction")) == "output"]
+    if len(pins) != 1:
+        raise CsmError(f"{cell} has {len(pins)} outputs")
+    arcs = {arc.related_pin: arc for arc in cell_arcs(cell, group)}
+    return {"ports": kit.ports(cell), "inputs": inputs(group), "output": text(pins[0].args[0]),
+            "function": parse_boolean_function(text(pins[0].get("function"))), "arcs": arcs}
+
+
+def ranges_for(view, scale, setup):
+    ranges = {}
+    for pin, arc in view["arcs"].items():
+        ranges[pin] = playback.Ranges(
+            transitions=tuple(value * scale * setup.time_unit for value in arc.transition_index),
+            loads=tuple(value * setup.capacitance_unit for value in arc.load_index))
+    return ranges
+
+
+def playback_header(setup, kit, temperature):
+    return f".lib {kit.models_path} {setup.section}\n.option {setup.options}\n.temp {temperature}"
+
+
+def model_folder(folder, temperature):
+    return Path(folder) / temperature_name(temperature)
+
+
+def models_in(folder, cell, temperature):
+    found = sorted(model_folder(folder, temperature).glob(f"{cell}__*.sp"))
+    return {model_key_of(model): model for model in (emit.load(path) for path in found)}
+
+
+def model_key_of(model):
+    side = "_".join(f"{pin}_{level}" for pin, level in sorted(model.side.items())) or "none"
+    return f"{model.related_pin}_{side}".lower()
+
+
+def play_model(cell, view, model, mv, temperature, ranges, setup, header, netlist, reference):
+    """Every point of one model at one supply in a deck of its own; returns the rows."""
+    bench = playback.Playback(
+        cell, view["ports"], view["inputs"], view["output"], view["function"], {model_key_of(model): model},
+        mv / 1000, temperature, dict(setup.thresholds), header, netlist, setup.cache,
+        playback.digest([model], reference))
+    try:
+        points = playback.points_for(bench, {model_key_of(model): ranges[model.related_pin]}, temperature, mv)
+        return playback.play_all(bench, points)
+    finally:
+        bench.close()
+
+
+def play(unit):
+    """Our own playback of one model at one supply, from the kit's netlist and models."""
+    kit = Kit(unit.setup.kit, unit.setup.pdk_root)
+    view = cell_view(kit, unit.cell)
+    model = models_in(unit.folder, unit.cell, unit.temperature)[unit.model]
+    if unit.header is None:
+        header, netlist = playback_header(unit.setup, kit, unit.temperature), kit.netlist(unit.cell)
+        reference = kit.model_digest(unit.setup.section)
+    else:
+        header, netlist = f".include {unit.header}", f".include {unit.netlist}"
+        reference = Path(unit.header).read_text() + Path(unit.netlist).read_text()
+    rows = play_model(unit.cell, view, model, unit.mv, unit.temperature, unit.ranges, unit.setup, header, netlist,
+                      reference)
+    return {"cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv, "model": unit.model, "rows": rows}
+
+
+CUT_PREFIX = "todo:csm:cut:"
+
+
+def cut_key(model, temperature, mv):
+    return f"{CUT_PREFIX}{model}:{temperature_name(temperature)}:{supply_name(mv)}"
+
+
+def pending_cuts(text):
+    """The cut rows of the pending list, by key."""
+    keys = set()
+    for line in text.splitlines():
+        key = line.split(" ", 1)[0]
+        if key.startswith(CUT_PREFIX) and not line.startswith("#"):
+            keys.add(key)
+    return keys
+
+
+def unlisted(cuts, played, pending_text):
+    """Cuts this run made that the pending list lacks, and cut rows for a cell, temperature and supply
+    this run played that it did not cut. played holds (cell, temperature, mV) triples."""
+    made = {cut_key(cut["model"], cut["temperature"], cut["mv"]) for cut in cuts}
+    rows = pending_cuts(pending_text)
+    stale = []
+    for row in sorted(rows - made):
+        model, temperature, supply = row[len(CUT_PREFIX):].rsplit(":", 2)
+        if any(model.startswith(f"{cell}__") and temperature == temperature_name(degrees) and supply == supply_name(mv)
+               for cell, degrees, mv in played):
+            stale.append(row)
+    return sorted(made - rows), stale
+
+
+def write_model(folder, cell, ports, arc, temperature, per_supply, valid, stack):
+    if stack:
+        return emit.emit_stack(folder, cell, ports, arc, temperature, per_supply, valid, stack)
+    return emit.emit(folder, cell, ports, arc, temperature, per_supply, valid)
+
+
+def passing_ranges(floor, played, misses_by_mv):
+    """Valid (low, high) ranges: every fitted supply played, and every interval whose middle passed."""
+    spans = []
+    for low, middle, high in intervals(fitted(floor)):
+        if middle in played and not misses_by_mv.get(middle):
+            spans.append((low, high))
+    for mv in played:
+        if mv in fitted(floor) and not misses_by_mv.get(mv):
+            spans.append((mv, mv))
+    merged = []
+    for low, high in sorted(spans):
+        if merged and low <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(high, merged[-1][1]))
+        else:
+            merged.append((low, high))
+    return merged
+
+
+def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit, date, root=".", two_voltage=False,
+        pending="signoff/pending"):
+    setup = setup_for(cache, root)
+    kit = Kit(KIT)
+    folder = Path(folder)
+    reference_temperature = 25
+    runs = Path(runs) / "csm"
+
+    screens = []
+    for cell in cells:
+        for temperature in temperatures:
+            reference = temperature == reference_temperature and not any(unit.reference for unit in screens)
+            screens.append(sweep.FloorUnit(setup, cell, temperature, None if played is None else
+                                           tuple(played[temperature]), reference))
+    if not any(unit.reference for unit in screens):
+        screens.append(sweep.FloorUnit(setup, sweep.SCALE_CELL, reference_temperature, (), reference=True))
+    print(f"etacurve csm: {len(screens)} screen units on {jobs} workers", file=sys.stderr)
+    floors = run_units(sweep.screen_and_scale, screens, jobs, runs)
+    failed = [(unit, result) for unit, result in zip(screens, floors) if isinstance(result, Exception)]
+    if failed:
+        raise CsmError(f"{failed[0][0]} failed: {failed[0][1]}")
+    reference = next(result["scales"][NOMINAL_MV] for unit, result in zip(screens, floors) if unit.reference)
+
+    fits, plans = [], []
+    for unit, result in zip(screens, floors):
+        if unit.cell not in cells or unit.temperature not in temperatures or result["floor_mv"] is None:
+            continue
+        floor = result["floor_mv"]
+        needed = fitted(floor) if played is None else sorted({mv for played_mv in result["played_mv"]
+                                                              for mv in around(played_mv, floor)})
+        for fit_unit in sweep.fit_units(setup, unit.cell, unit.temperature, tuple(needed), two_voltage) if needed \
+                else ():
+            fits.append(fit_unit)
+            plans.append(result)
+    print(f"etacurve csm: {len(fits)} fit units on {jobs} workers", file=sys.stderr)
+    tables = run_units(sweep.fit, fits, jobs, runs)
+    failed = [(unit, result) for unit, result in zip(fits, tables) if isinstance(result, Exception)]
+    if failed:
+        raise CsmError(f"{failed[0][0]} failed: {failed[0][1]}")
+
+    for temperature in temperatures:
+        shutil.rmtree(model_folder(folder, temperature), ignore_errors=True)
+    scales, play_units = {}, []
+    for unit, plan, result in zip(fits, plans, tables):
+        view = cell_view(kit, unit.cell)
+        for arc, per_supply in result["tables"].items():
+            valid = [(low, high) for low, high in passing_ranges(plan["floor_mv"], plan["played_mv"], {})
+                     if low in per_supply]
+            write_model(model_folder(folder, unit.temperature), unit.cell, view["ports"], arc, unit.temperature,
+                        per_supply, valid, result["stack"])
+        for mv in plan["played_mv"]:
+            scale = round_significant(plan["scales"][mv] / reference)
+            scales.setdefault(unit.cell, {}).setdefault(str(unit.temperature), {})[str(mv)] = scale
+            for arc in result["tables"]:
+                play_units.append(PlayUnit(setup, unit.cell, unit.temperature, mv, str(folder.resolve()),
+                                           model_key(arc), ranges_for(view, scale, setup)))
+    (folder / "ranges.json").write_text(json.dumps({"reference_transition": reference, "scales": scales},
+                                                   indent=1) + "\n")
+
+    print(f"etacurve csm: {len(play_units)} playback units on {jobs} workers", file=sys.stderr)
+    played_results = run_units(play, play_units, jobs, runs)
+    return finish(play_units, played_results, fits, plans, tables, folder, kit, command, commit, date, pending)
+
+
+def finish(play_units, played_results, fits, plans, tables, folder, kit, command, commit, date,
+           pending="signoff/pending"):
+    """Write each supply's CSV and histogram, cut what missed or failed, and re-emit the models with what
+    passed. A model whose playback fails at a supply is cut there, never given a figure."""
+    misses, records, rows_by_supply = {}, [], {}
+    for unit, result in zip(play_units, played_results):
+        key = (unit.cell, unit.temperature, unit.model)
+        if isinstance(result, Exception):
+            print(f"etacurve csm: {unit} failed: {result}", file=sys.stderr)
+            records.append({"cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv, "model": unit.model,
+                            "missed": True, "failed": str(result)})
+            misses.setdefault(key, {})[unit.mv] = True
+            continue
+        rows_by_supply.setdefault((unit.cell, unit.temperature, unit.mv), []).extend(result["rows"])
+        figures = playback.summary(result["rows"])
+        missed = max(figures["delay_error_pct"], figures["slew_error_pct"]) > 100 * playback.BOUND_SHARE
+        misses.setdefault(key, {})[unit.mv] = missed
+        records.append({"cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv, "model": unit.model,
+                        "missed": missed, **{name: figures[name] for name in
+                                             ("delay_error_pct", "slew_error_pct", "points", "zero_class_points")}})
+    for (cell, temperature, mv), rows in sorted(rows_by_supply.items()):
+        name = f"{cell}__{temperature_name(temperature)}_{supply_name(mv)}"
+        playback.write_csv(rows, folder / "playback" / f"{name}.csv")
+        playback.write_histogram(rows, folder / "playback" / f"{name}.png",
+                                 f"{cell} at {temperature} C, {mv / 1000:g} V")
+
+    cuts = []
+    for unit, plan, result in zip(fits, plans, tables):
+        view = cell_view(kit, unit.cell)
+        for arc, per_supply in result["tables"].items():
+            missed = misses.get((unit.cell, unit.temperature, model_key(arc)), {})
+            valid = [(low, high) for low, high in passing_ranges(plan["floor_mv"], plan["played_mv"], missed)
+                     if low in per_supply]
+            path = model_folder(folder, unit.temperature) / f"{arc.model_name(unit.cell)}.sp"
+            cuts += [{"model": arc.model_name(unit.cell), "temperature": unit.temperature, "mv": mv}
+                     for mv, was_missed in sorted(missed.items()) if was_missed]
+            for stale in path.parent.glob(f"{arc.model_name(unit.cell)}.*"):
+                stale.unlink()
+            if valid:
+                write_model(path.parent, unit.cell, view["ports"], arc, unit.temperature, per_supply, valid,
+                            result["stack"])
+    summary = {"command": command, "commit": commit, "date": date,
+               "floors": {f"{plan['cell']} {plan['temperature']}": plan["floor_mv"] for plan in plans},
+               "stack": {unit.cell: result["stack"] for unit, result in zip(fits, tables) if result["stack"]},
+               "seconds": {str(unit): result.get("unit_seconds") for unit, result in zip(fits, tables)},
+               "records": records, "cuts": cuts}
+    (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    for cut in cuts:
+        print(f"etacurve csm: cut {cut['model']} at {cut['temperature']} C around {cut['mv'] / 1000:g} V",
+              file=sys.stderr)
+    missing, stale = unlisted(cuts, {(unit.cell, unit.temperature, unit.mv) for unit in play_units},
+                              Path(pending).read_text() if Path(pending).is_file() else "")
+    for row in missing:
+        print(f"etacurve csm: {pending} lacks the row {row}", file=sys.stderr)
+    for row in stale:
+        print(f"etacurve csm: {pending} holds {row}, which this run did not cut", file=sys.stderr)
+    return 1 if missing or stale else 0

@@ -1,0 +1,265 @@
+"""The ngspice subcircuit of one arc and side state, with its table files beside it."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import decks
+from .sweep import AXIS, CAPACITANCE_AXIS, STACK_AXIS
+from .supplies import name as supply_name
+from .tables import Table, TableError, asinh_scale, read, to_asinh
+
+# asinh(I / I0) is logarithmic down to I0, so I0 sits a decade below the smallest current
+# strictly inside the rails; at a rail the current passes through zero.
+SCALE_SHARE = 0.1
+CAPACITANCE_UNIT = 1e-15
+TABLES = ("up", "down", "ci", "co", "cm", "cd")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def capacitances(measured):
+    """Ci, Co, Cm and the non-reciprocal part Cd from the AC terms, in femtofarads.
+
+    caa and cyy are the input's and output's own capacitance, cay the input's current per output
+    swing and cya the output's current per input swing. The model's input current is
+    Ci dVa + Cm d(Va - Vy) and its output current Co dVy + Cm d(Vy - Va) - Cd dVa, which returns
+    all four terms.
+    """
+    miller = -measured["cay"]
+    return {
+        "ci": (measured["caa"] - miller) / CAPACITANCE_UNIT,
+        "co": (measured["cyy"] - miller) / CAPACITANCE_UNIT,
+        "cm": miller / CAPACITANCE_UNIT,
+        "cd": (measured["cay"] - measured["cya"]) / CAPACITANCE_UNIT,
+    }
+
+
+def inside_rails():
+    inside = (AXIS > 0) & (AXIS < 1)
+    return np.outer(inside, inside)
+
+
+def tables(per_supply):
+    """The six tables of one arc over its fitted supplies, and the asinh scales of the two currents."""
+    supplies = sorted(per_supply)
+    stacked = {name: np.stack([np.asarray(per_supply[mv][name]) for mv in supplies])
+               for name in ("pull_up", "pull_down", "caa", "cay", "cya", "cyy")}
+    inside = np.broadcast_to(inside_rails(), stacked["pull_up"].shape)
+    for name in ("pull_up", "pull_down"):
+        wrong = stacked[name][inside] <= 0
+        if np.any(wrong):
+            raise ModelError(f"the {name.replace('_', '-')} current changes sign inside the rails at "
+                             f"{int(np.count_nonzero(wrong))} points")
+    scales = {"up": asinh_scale(stacked["pull_up"], inside, SCALE_SHARE),
+              "down": asinh_scale(stacked["pull_down"], inside, SCALE_SHARE)}
+    z = np.array(supplies) / 1000
+    built = {"up": Table(AXIS, AXIS, z, to_asinh(stacked["pull_up"], scales["up"])),
+             "down": Table(AXIS, AXIS, z, to_asinh(stacked["pull_down"], scales["down"]))}
+    for name, values in capacitances(stacked).items():
+        built[name] = Table(CAPACITANCE_AXIS, CAPACITANCE_AXIS, z, values)
+    return built, scales
+
+
+def limit(table):
+    """Where sinh of a table value turns into its tangent, a little past the table's own values: Newton
+    steps of the operating point then neither overflow sinh nor meet a zero slope."""
+    return f"{float(np.abs(table.values).max()) + 1:.4g}"
+
+
+def valid_text(ranges):
+    return ", ".join(f"{low / 1000:.3g} to {high / 1000:.3g} V" if low != high else f"{low / 1000:.3g} V"
+                     for low, high in ranges)
+
+
+STACK_CAPACITANCES = ("caa", "cay", "cas", "cya", "cyy", "cys", "csa", "csy", "css")
+# The link current from the stack node towards the output changes sign where the two are level, so
+# its asinh scale sits at its median inside the rails over the fitted supplies, where asinh is
+# linear enough to carry the sign change between grid points.
+STACK_SCALE_PERCENTILE = 50
+
+
+def inside_cube():
+    inside = (AXIS > 0) & (AXIS < 1)
+    stack = (STACK_AXIS > 0) & (STACK_AXIS < 1)
+    return stack[:, None, None] & inside[None, :, None] & inside[None, None, :]
+
+
+def weight(supplies, index, vdd="v(s_vdd)"):
+    """A hat function of the supply that is 1 at one fitted supply and 0 at its neighbours."""
+    volts = [mv / 1000 for mv in supplies]
+    here = volts[index]
+    parts = []
+    if index > 0:
+        parts.append(f"({vdd} - {volts[index - 1]:g}) / {here - volts[index - 1]:g}")
+    if index + 1 < len(volts):
+        parts.append(f"({volts[index + 1]:g} - {vdd}) / {volts[index + 1] - here:g}")
+    if len(parts) == 1:
+        return f"max(0, min(1, {parts[0]}))"
+    return f"max(0, min({parts[0]}, {parts[1]}))"
+
+
+def emit_stack(folder, cell, ports, arc, temperature, per_supply, valid, stack):
+    """Write a model whose stack node is a state: one table3D per fitted supply for each static current,
+    blended in the supply, and capacitance tables over the input, the output and the supply."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    name = arc.model_name(cell)
+    supplies = sorted(per_supply)
+    if len(supplies) < 2:
+        raise ModelError(f"{name}: a model needs two fitted supplies or more, not {supplies}")
+    ranges = sorted(valid)
+    if not ranges or any(low not in per_supply or high not in per_supply or low > high for low, high in ranges):
+        raise ModelError(f"{name}: valid ranges {ranges} do not start and end at fitted supplies")
+
+    # The output takes the pull-down current less the link current, which leaves the stack node towards
+    # the output. Tabulating the link itself keeps the output's current from being the small difference
+    # of two large interpolated ones, whose slope then had the wrong sign and stalled Newton at 0.90 V.
+    for mv in supplies:
+        per_supply[mv] = dict(per_supply[mv])
+        per_supply[mv]["link_current"] = np.asarray(per_supply[mv]["pull_up"]) + \
+            np.asarray(per_supply[mv]["stack_current"])
+    stacked = {key: np.stack([np.asarray(per_supply[mv][key]) for mv in supplies])
+               for key in ("pull_up", "pull_down", "link_current")}
+    inside = np.broadcast_to(inside_cube(), stacked["pull_up"].shape)
+    for key in ("pull_up", "pull_down"):
+        wrong = stacked[key][inside] <= 0
+        if np.any(wrong):
+            raise ModelError(f"the {key.replace('_', '-')} current changes sign inside the rails at "
+                             f"{int(np.count_nonzero(wrong))} points")
+    scales = {"up": asinh_scale(stacked["pull_up"], inside, SCALE_SHARE),
+              "down": asinh_scale(stacked["pull_down"], inside, SCALE_SHARE),
+              "link": float(np.percentile(np.abs(stacked["link_current"][inside]), STACK_SCALE_PERCENTILE))}
+    if not scales["link"] > 0:
+        raise ModelError(f"{name}: no current links the stack node to the output inside the rails")
+
+    static, models, limits = [], [], {}
+    sources = {"up": "pull_up", "down": "pull_down", "link": "link_current"}
+    for key, source in sources.items():
+        limits[key] = 0.0
+        for index, mv in enumerate(supplies):
+            table = Table(AXIS, AXIS, STACK_AXIS, to_asinh(per_supply[mv][source], scales[key]))
+            limits[key] = max(limits[key], float(np.abs(table.values).max()) + 1)
+            path = folder / f"{name}.{key}.{supply_name(mv)}.table"
+            table.write(path, f"{name} {key} at {mv / 1000:g} V over Vin, Vout and the stack node: written by "
+                              f"etacurve csm")
+            static.append(f"a_{key}_{index} s_in s_out s_level %v(t_{key}_{index}) {name}__{key}_{index}")
+            models.append(f'.model {name}__{key}_{index} table3d (order=2 file="{path}")')
+    weights = [f"b_weight_{index} w_{index} 0 v = {weight(supplies, index)}" for index in range(len(supplies))]
+    blends = [f"b_{key} t_{key} 0 v = " + " + ".join(f"v(w_{index}) * v(t_{key}_{index})"
+                                                     for index in range(len(supplies))) for key in sources]
+
+    z = np.array(supplies) / 1000
+    capacitance = []
+    for key in STACK_CAPACITANCES:
+        values = np.stack([np.asarray(per_supply[mv][key]) for mv in supplies]) / CAPACITANCE_UNIT
+        path = folder / f"{name}.{key}.table"
+        Table(CAPACITANCE_AXIS, CAPACITANCE_AXIS, z, values).write(path, f"{name} {key} in fF: written by etacurve csm")
+        capacitance.append(f"a_{key} s_in s_out s_vdd %v(t_{key}) {name}__{key}")
+        models.append(f'.model {name}__{key} table3d (order=2 file="{path}")')
+
+    text = decks.render(
+        "csm_stack_model", name=name, cell=cell, related_pin=arc.related_pin, output=arc.output,
+        timing_sense=arc.timing_sense, temperature=temperature, stack=stack,
+        side_text=", ".join(f"{pin} = {'VPWR' if level else 'VGND'}" for pin, level in arc.side) or "(none)",
+        side_levels=" ".join(f"{pin}={level}" for pin, level in arc.side) or "none",
+        valid_text=valid_text(ranges), valid_mv=" ".join(f"{low}-{high}" for low, high in ranges),
+        ports=" ".join(ports), static_tables="\n".join(static + models[:len(static)]), weights="\n".join(weights),
+        blends="\n".join(blends), capacitance_tables="\n".join(capacitance + models[len(static):]),
+        up_scale=f"{scales['up']:.6e}", down_scale=f"{scales['down']:.6e}", link_scale=f"{scales['link']:.6e}",
+        up_limit=f"{limits['up']:.4g}", down_limit=f"{limits['down']:.4g}", link_limit=f"{limits['link']:.4g}",
+    )
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+@dataclass
+class Model:
+    """An emitted subcircuit as the playback reads it back from its opening lines."""
+
+    path: Path
+    name: str
+    related_pin: str
+    output: str
+    timing_sense: str
+    valid_mv: list
+    side: dict
+    temperature: int
+    stack: str = None
+
+    def covers(self, mv):
+        return any(low <= mv <= high for low, high in self.valid_mv)
+
+
+def emit(folder, cell, ports, arc, temperature, per_supply, valid):
+    """Write the subcircuit and its six tables, valid for the given (lowest, highest) supply ranges in mV."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    name = arc.model_name(cell)
+    if len(per_supply) < 2:
+        raise ModelError(f"{name}: a model needs two fitted supplies or more, not {sorted(per_supply)}")
+    built, scales = tables(per_supply)
+    files = {}
+    for key in TABLES:
+        path = folder / f"{name}.{key}.table"
+        built[key].write(path, f"{name} {key}: written by etacurve csm")
+        files[f"{key}_file"] = str(path)
+    ranges = sorted(valid)
+    outside = [(low, high) for low, high in ranges
+               if low not in per_supply or high not in per_supply or low > high]
+    if not ranges or outside:
+        raise ModelError(f"{name}: valid ranges {ranges} do not start and end at fitted supplies")
+    text = decks.render(
+        "csm_model", name=name, cell=cell, related_pin=arc.related_pin, output=arc.output,
+        timing_sense=arc.timing_sense, temperature=temperature,
+        side_text=", ".join(f"{pin} = {'VPWR' if level else 'VGND'}" for pin, level in arc.side) or "(none)",
+        side_levels=" ".join(f"{pin}={level}" for pin, level in arc.side) or "none",
+        valid_text=valid_text(ranges), valid_mv=" ".join(f"{low}-{high}" for low, high in ranges),
+        ports=" ".join(ports), up_scale=f"{scales['up']:.6e}", down_scale=f"{scales['down']:.6e}",
+        up_limit=limit(built["up"]), down_limit=limit(built["down"]), **files,
+    )
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+FIELD = re.compile(r"^\* (arc|valid-supplies-mV|side-inputs|temperature-C|stack-node): (.*)$")
+
+
+def load(path):
+    """Read a model's opening lines and check that every table it names parses."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read model {path}: {error}") from None
+    fields = {}
+    for line in lines[:16]:
+        match = FIELD.match(line)
+        if match:
+            fields[match.group(1)] = match.group(2).strip()
+    missing = [key for key in ("arc", "valid-supplies-mV", "side-inputs", "temperature-C") if key not in fields]
+    if missing or not lines or not lines[0].startswith("* "):
+        raise ModelError(f"{path} lacks its opening lines ({', '.join(missing) or 'name'})")
+    try:
+        valid = [tuple(int(part) for part in span.split("-")) for span in fields["valid-supplies-mV"].split()]
+        side = {} if fields["side-inputs"] == "none" else {
+            pin: int(level) for pin, level in (item.split("=") for item in fields["side-inputs"].split())}
+        temperature = int(fields["temperature-C"])
+        related_pin, output, timing_sense = fields["arc"].split()
+    except ValueError:
+        raise ModelError(f"{path}: unreadable opening lines {fields}") from None
+    if not valid or any(len(span) != 2 or span[0] > span[1] for span in valid):
+        raise ModelError(f"{path}: no valid supply range in {fields['valid-supplies-mV']!r}")
+    for file in re.findall(r'file="([^"]+)"', "\n".join(lines)):
+        try:
+            read(file)
+        except TableError as error:
+            raise ModelError(f"{path}: {error}") from None
+    return Model(path, lines[0][2:].strip(), related_pin, output, timing_sense, valid, side, temperature,
+                 fields.get("stack-node"))

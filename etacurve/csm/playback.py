@@ -1,0 +1,427 @@
+"""Playback: the current-source models and the kit's transistor cell on the same stimulus and load."""
+
+import csv
+import hashlib
+import math
+import re
+from dataclasses import dataclass, asdict
+from pathlib import Path
+
+import numpy as np
+
+from .. import decks
+from ..measure import MeasureError, crossing, significant as number
+from ..nldm import CharacterisationError, Expected, settle
+from ..spice.cache import Cache
+from ..spice.ngspice import NgspiceError
+from ..spice.session import Session
+from .emit import ModelError, load as load_model
+
+# The specification's bound: 5 % of the delay or slew, or 2 ps where that is larger. A point whose
+# transistor-level delay is under a tenth of its input transition is judged by its output crossing
+# time as a share of the input transition, against the same 5 %.
+BOUND_SHARE = 0.05
+BOUND_FLOOR = 2e-12
+ZERO_CLASS = 0.1
+# A threshold counts as crossed only where the output passes it by at least a tenth of the supply.
+MARGIN = 0.10
+SETTLED = 0.10
+# The exponential edge has the ramp's 20 % to 80 % time: ln(4) = 1.386 time constants.
+EXPONENTIAL_SHARE = 1.4
+EXPONENTIAL_SPAN = 7.0
+RAMP_SHARE = 0.6
+DRAWS = 4
+SEED = 20261219
+GRID_GAP = 0.01
+CROSSING_STEPS = 8
+RETRIES = 10
+STEPS_PER_INPUT = 10
+START_FRACTION = 0.1
+PWL_FAR = 1e6
+EXP_FAR = 1e6
+
+
+class PlaybackError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    """One played edge: which arc model, which input edge and shape, what transition and load."""
+
+    model: str
+    related_pin: str
+    input_rising: bool
+    shape: str  # ramp or exponential
+    slew: float
+    load: float
+    case: str = "drawn"  # drawn, or crossing for the case drawn at the delay's zero crossing
+
+    def label(self):
+        edge = "rise" if self.input_rising else "fall"
+        return f"{self.related_pin} {edge} {self.shape} {self.slew:.4g} s {self.load:.4g} F ({self.case})"
+
+
+def ramp_pwl(first, second, start, edge):
+    return f"0 {number(first):g} {number(start):g} {number(first):g} {number(start + edge):g} {number(second):g} " \
+           f"{PWL_FAR:g} {number(second):g}"
+
+
+def held_pwl(level):
+    return f"0 {number(level):g} {PWL_FAR:g} {number(level):g}"
+
+
+def exponential(first, second, start, constant):
+    return f"{number(first):g} {number(second):g} {number(start):g} {number(constant):g} {EXP_FAR:g} {number(constant):g}"
+
+
+def edge_duration(point):
+    if point.shape == "ramp":
+        return point.slew / RAMP_SHARE
+    if point.shape == "exponential":
+        return EXPONENTIAL_SPAN * point.slew / EXPONENTIAL_SHARE
+    raise PlaybackError(f"unknown stimulus shape {point.shape!r}")
+
+
+def threshold_levels(thresholds, rising):
+    edge = "rise" if rising else "fall"
+    return {"delay": thresholds[f"output_threshold_pct_{edge}"],
+            "lower": thresholds[f"slew_lower_threshold_pct_{edge}"],
+            "upper": thresholds[f"slew_upper_threshold_pct_{edge}"]}
+
+
+def passes(voltage, vdd, share, rising, margin=MARGIN):
+    """Whether an output passes a threshold, given as a share of the supply, by the margin in its sense."""
+    voltage = np.asarray(voltage, dtype=float)
+    if rising:
+        return float(voltage.max()) >= (share + margin) * vdd
+    return float(voltage.min()) <= (share - margin) * vdd
+
+
+def output_edge(time, vin, vout, vdd, point, output_rising, thresholds, start):
+    """Delay and transition of one output; every threshold must be passed by the margin."""
+    levels = threshold_levels(thresholds, output_rising)
+    short = [name for name, share in levels.items() if not passes(vout, vdd, share, output_rising)]
+    if short:
+        raise MeasureError(f"the output does not pass its {' and '.join(short)} threshold by {MARGIN:.0%} of "
+                           f"the supply, so it is a partial pulse")
+    input_level = thresholds["input_threshold_pct_rise" if point.input_rising else "input_threshold_pct_fall"] * vdd
+    input_time = crossing(time, vin, input_level, point.input_rising, start)
+    output_time = crossing(time, vout, levels["delay"] * vdd, output_rising, start)
+    lower = crossing(time, vout, levels["lower"] * vdd, output_rising, start)
+    upper = crossing(time, vout, levels["upper"] * vdd, output_rising, start)
+    span = upper - lower if output_rising else lower - upper
+    return {"delay": output_time - input_time, "transition": span / thresholds["slew_derate_from_library"]}
+
+
+class Measurement:
+    def __init__(self, point, nodes, vdd, output_rising, thresholds, start, stop):
+        self.point = point
+        self.nodes = nodes
+        self.vdd = vdd
+        self.output_rising = output_rising
+        self.thresholds = thresholds
+        self.start = start
+        self.stop = stop
+        self.key = "csm-playback/1:" + repr((asdict(point), nodes, vdd, output_rising, sorted(thresholds.items()),
+                                             start, stop, MARGIN, SETTLED))
+
+    def __call__(self, simulator):
+        time = simulator.vector("time")
+        if abs(time[-1] - self.stop) > 1e-6 * self.stop:
+            raise NgspiceError(f"transient stopped at {time[-1]:.6g} s of {self.stop:.6g} s")
+        vin = simulator.vector(self.nodes["input"])
+        values = {"settled": True}
+        target = self.vdd if self.output_rising else 0.0
+        for side in ("cell", "model"):
+            vout = simulator.vector(self.nodes[side])
+            values[f"{side}_end"] = float(vout[-1])
+            if abs(vout[-1] - target) > SETTLED * self.vdd:
+                values["settled"] = False
+                values["end"] = float(vout[-1])
+                continue
+            measured = output_edge(time, vin, vout, self.vdd, self.point, self.output_rising, self.thresholds,
+                                   self.start)
+            values[f"{side}_delay"] = measured["delay"]
+            values[f"{side}_transition"] = measured["transition"]
+        if values["settled"]:
+            # settle() sizes the step by the shorter of the two edges
+            spans = [(values[f"{side}_transition"], values[f"{side}_delay"]) for side in ("cell", "model")]
+            values["transition"], values["delay"] = min(spans, key=lambda pair: min(pair[0], max(abs(pair[1]), 0.1 * pair[0])))
+        return values
+
+
+def error(point, cell, model):
+    """The figure of one point in percent, its class, and the plain delay error beside it."""
+    delay_error = model["delay"] - cell["delay"]
+    zero_class = abs(cell["delay"]) < ZERO_CLASS * point.slew
+    if zero_class:
+        delay_figure = abs(delay_error) / point.slew
+    else:
+        delay_figure = abs(delay_error) / max(abs(cell["delay"]), BOUND_FLOOR / BOUND_SHARE)
+    slew_figure = abs(model["transition"] - cell["transition"]) / max(cell["transition"], BOUND_FLOOR / BOUND_SHARE)
+    plain = delay_error / cell["delay"] if cell["delay"] else math.inf
+    return {"zero_class": zero_class, "delay_pct": 100 * delay_figure, "slew_pct": 100 * slew_figure,
+            "delay_error_pct": 100 * plain}
+
+
+def worst(rows, key):
+    """The row with the greatest figure under key; an empty set of rows has no worst."""
+    rows = list(rows)
+    if not rows:
+        raise PlaybackError(f"no point was played, so there is no worst {key}")
+    return max(rows, key=lambda row: row[key])
+
+
+def draw(rng, low, high, grid, count):
+    """Log-uniform values inside [low, high], each at least 1 % away from every grid point."""
+    values = []
+    grid = np.asarray(grid, dtype=float)
+    for _ in range(1000 * count):
+        if len(values) == count:
+            return values
+        value = float(np.exp(rng.uniform(np.log(low), np.log(high))))
+        if np.all(np.abs(value / grid - 1) > GRID_GAP):
+            values.append(number(value))
+    raise PlaybackError(f"cannot draw {count} values off the grid between {low:.4g} and {high:.4g}")
+
+
+def seed_for(*parts):
+    digest = hashlib.sha256(repr((SEED,) + parts).encode()).digest()
+    return int.from_bytes(digest[:8], "little")
+
+
+@dataclass
+class Ranges:
+    """The NLDM index of one supply: the kit's transitions times the slew scale, and the kit's loads, in SI."""
+
+    transitions: tuple
+    loads: tuple
+
+    @property
+    def transition_range(self):
+        return self.transitions[0], self.transitions[-1]
+
+    @property
+    def load_range(self):
+        return self.loads[0], self.loads[-1]
+
+
+class Playback:
+    """One cell at one supply and temperature with every arc model of it, loaded once."""
+
+    def __init__(self, cell, ports, inputs, output, functions, models, vdd, temperature, thresholds, header, netlist,
+                 cache_path, digest):
+        self.cell = cell
+        self.ports = ports
+        self.inputs = inputs
+        self.output = output
+        self.function = functions
+        self.models = models
+        self.vdd = vdd
+        self.temperature = temperature
+        self.thresholds = thresholds
+        for model in models.values():
+            if not model.covers(round(vdd * 1000)):
+                spans = ", ".join(f"{low} to {high} mV" for low, high in model.valid_mv)
+                raise PlaybackError(f"{model.name} is valid for {spans}, not for {vdd * 1000:.0f} mV")
+            if model.temperature != temperature:
+                raise PlaybackError(f"{model.name} is fitted at {model.temperature} C, not at {temperature} C")
+        self.deck = self.render(header, netlist)
+        # An operating point with a model's output at 0 V has no pivot in that output's row until the
+        # table models have loaded their derivatives, so ngspice warns and completes it by gmin stepping.
+        self.session = Session(self.deck, Cache(cache_path), digest,
+                               tolerate=re.compile(r"^Warning: singular matrix:\s+check node "
+                                                  r"(out_[a-z0-9_]+|x_[a-z0-9_]+\.stack)\s*$"))
+
+    def instance_ports(self, model_name, supply):
+        nodes = []
+        for port in self.ports:
+            if port in ("VPWR", "VPB"):
+                nodes.append(supply)
+            elif port in ("VGND", "VNB"):
+                nodes.append("0")
+            elif port == self.output:
+                nodes.append(f"out_{model_name}" if model_name else "out_cell")
+            else:
+                nodes.append(f"in_{port.lower()}")
+        return " ".join(nodes)
+
+    def render(self, header, netlist):
+        sources = []
+        for pin in self.inputs:
+            sources.append(f"v_{pin.lower()} in_{pin.lower()} mid_{pin.lower()} pwl({held_pwl(0.0)})")
+            sources.append(f"v_exp_{pin.lower()} mid_{pin.lower()} 0 exp({exponential(0, 0, 1, 1)})")
+        instances = []
+        for key, model in self.models.items():
+            instances.append(f"x_{key} {self.instance_ports(key, 'vpwr_model')} {model.name}")
+            instances.append(f"c_{key} out_{key} 0 1e-15")
+        return decks.render(
+            "csm_playback", cell=self.cell, vdd=f"{number(self.vdd):g}", temperature=self.temperature, header=header,
+            netlist=netlist, models="\n".join(f".include {model.path}" for model in self.models.values()),
+            sources="\n".join(sources), cell_ports=self.instance_ports(None, "vpwr_cell"),
+            instances="\n".join(instances), nodesets=self.nodesets())
+
+    def nodesets(self):
+        """Each model's output and stack node at half the supply as the operating point's first guess.
+
+        Started from 0 V, the first iteration of a deck with several stack models met a singular matrix
+        that gmin and source stepping could not leave.
+        """
+        half = f"{number(self.vdd / 2):g}"
+        guesses = [f"v(out_{key})={half}" for key in self.models]
+        guesses += [f"v(x_{key}.stack)={half}" for key, model in self.models.items() if model.stack]
+        return ".nodeset " + " ".join(guesses)
+
+    def alters(self, point, step, side):
+        alters = []
+        for pin in self.inputs:
+            if pin == point.related_pin:
+                continue
+            level = side[pin] * self.vdd
+            alters.append(f"alter @v_{pin.lower()}[pwl] = [ {held_pwl(level)} ]")
+            alters.append(f"alter @v_exp_{pin.lower()}[exp] = [ {exponential(0, 0, 1, 1)} ]")
+        edge = edge_duration(point)
+        start = number(START_FRACTION * edge)
+        first, second = (0.0, self.vdd) if point.input_rising else (self.vdd, 0.0)
+        name = point.related_pin.lower()
+        if point.shape == "ramp":
+            alters.append(f"alter @v_{name}[pwl] = [ {ramp_pwl(first, second, start, edge)} ]")
+            alters.append(f"alter @v_exp_{name}[exp] = [ {exponential(0, 0, 1, 1)} ]")
+        else:
+            alters.append(f"alter @v_{name}[pwl] = [ {held_pwl(0.0)} ]")
+            alters.append(f"alter @v_exp_{name}[exp] = [ {exponential(first, second, start, point.slew / EXPONENTIAL_SHARE)} ]")
+        alters.append(f"alter c_cell = {number(point.load)}")
+        alters.append(f"alter c_{point.model} = {number(point.load)}")
+        return alters, start, edge
+
+    def play(self, point):
+        """Both outputs of one point, with the step fitted to the faster of the two edges."""
+        model = self.models[point.model]
+        side = model.side
+        state = {**side, point.related_pin: int(point.input_rising)}
+        from ..arcs import evaluate
+        output_rising = evaluate(self.function, state)
+        _, start, edge = self.alters(point, 1.0, side)
+        nodes = {"input": f"in_{point.related_pin.lower()}", "cell": "out_cell", "model": f"out_{point.model}"}
+
+        def run(step, stop):
+            step = number(min(step, point.slew / STEPS_PER_INPUT))
+            alters, _, _ = self.alters(point, step, side)
+            measurement = Measurement(point, nodes, self.vdd, output_rising, self.thresholds, start, stop)
+            values = self.session.run(alters, f"tran {step} {stop} 0 {step}", measurement)
+            return values
+
+        try:
+            values = settle(run, start, edge, Expected(point.slew), RETRIES, f"{self.cell} {point.label()}")
+        except NgspiceError as error:
+            raise NgspiceError(f"{self.cell} {point.label()}: {error}") from None
+        cell = {"delay": values["cell_delay"], "transition": values["cell_transition"]}
+        model_values = {"delay": values["model_delay"], "transition": values["model_transition"]}
+        return {"cell": cell, "model": model_values, "output_rising": output_rising, "runs": values["attempts"]}
+
+    def zero_crossing(self, model_key, related_pin, input_rising, load, ranges):
+        """The input transition at which the cell's delay crosses zero at this load, or None inside the range."""
+        low, high = ranges.transition_range
+
+        def delay(slew):
+            point = Point(model_key, related_pin, input_rising, "ramp", number(slew), load, "crossing")
+            return self.play(point)["cell"]["delay"]
+
+        at_low, at_high = delay(low), delay(high)
+        if (at_low > 0) == (at_high > 0):
+            return None
+        for _ in range(CROSSING_STEPS):
+            middle = math.sqrt(low * high)
+            at_middle = delay(middle)
+            if (at_middle > 0) == (at_low > 0):
+                low, at_low = middle, at_middle
+            else:
+                high, at_high = middle, at_middle
+        return number(math.sqrt(low * high))
+
+    def close(self):
+        self.session.close()
+        self.session.cache.close()
+
+
+def digest(models, model_digest):
+    """What the cache key needs beyond the deck text: the model files, their tables and the device models."""
+    import re
+
+    text = hashlib.sha256(model_digest.encode())
+    for model in models:
+        body = Path(model.path).read_text()
+        text.update(body.encode())
+        for table in re.findall(r'file="([^"]+)"', body):
+            text.update(Path(table).read_bytes())
+    return text.hexdigest()
+
+
+def points_for(playback, ranges, temperature, mv):
+    """Seeded draws for every arc model and input edge, ramps and exponential edges alike, and the
+    case at each zero crossing inside the range. ranges holds the Ranges of each model key."""
+    points = []
+    for key, model in playback.models.items():
+        related_pin = model.related_pin
+        for input_rising in (True, False):
+            own = ranges[key]
+            rng = np.random.default_rng(seed_for(playback.cell, key, temperature, mv, input_rising))
+            slews = draw(rng, *own.transition_range, own.transitions, DRAWS)
+            loads = draw(rng, *own.load_range, own.loads, DRAWS)
+            crossing_slew = playback.zero_crossing(key, related_pin, input_rising, own.loads[0], own)
+            for slew, load in zip(slews, loads):
+                for shape in ("ramp", "exponential"):
+                    points.append(Point(key, related_pin, input_rising, shape, slew, load))
+            if crossing_slew is not None:
+                points.append(Point(key, related_pin, input_rising, "ramp", crossing_slew, own.loads[0], "crossing"))
+    return points
+
+
+def play_all(playback, points):
+    rows = []
+    for point in points:
+        played = playback.play(point)
+        figures = error(point, played["cell"], played["model"])
+        rows.append({**asdict(point), "output_rising": played["output_rising"],
+                     "cell_delay": played["cell"]["delay"], "model_delay": played["model"]["delay"],
+                     "cell_transition": played["cell"]["transition"],
+                     "model_transition": played["model"]["transition"], **figures})
+    return rows
+
+
+def summary(rows):
+    delay = worst(rows, "delay_pct")
+    slew = worst(rows, "slew_pct")
+    return {"delay_error_pct": delay["delay_pct"], "slew_error_pct": slew["slew_pct"], "points": len(rows),
+            "zero_class_points": sum(row["zero_class"] for row in rows), "worst_delay_point": delay,
+            "worst_slew_point": slew}
+
+
+def write_csv(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def write_histogram(rows, path, title):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5, 3))
+    bins = np.linspace(0, max(10.0, max(max(row["delay_pct"], row["slew_pct"]) for row in rows)), 41)
+    axes.hist([row["delay_pct"] for row in rows], bins=bins, alpha=0.6, label="delay")
+    axes.hist([row["slew_pct"] for row in rows], bins=bins, alpha=0.6, label="slew")
+    axes.axvline(100 * BOUND_SHARE, color="black", linewidth=1)
+    axes.set_xlabel("error, % (zero-crossing class: % of input transition)")
+    axes.set_ylabel("points")
+    axes.set_title(title, fontsize=9)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+    pyplot.close(figure)

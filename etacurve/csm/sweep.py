@@ -1,0 +1,500 @@
+"""Static currents and capacitances of a cell over Vin, Vout and the supply, one model load per temperature."""
+
+import itertools
+import math
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import decks
+from liberty.boolean_functions import parse_boolean_function
+
+from ..arcs import cell_arcs, evaluate, inputs, text
+from ..kit import Kit
+from ..measure import significant as number
+from ..spice.cache import Cache, point_key
+from ..spice.ngspice import NgspiceError, instance
+from ..nldm import SCALE_CELL, SCALE_LOAD_POINT, SCALE_RETRIES, SCALE_TRANSITION_POINT, START_FRACTION, Edge, \
+    Expected, held, pwl_text, ramp_points, ramp_share, segments, settle
+from .supplies import NOMINAL_MV, middles, name as supply_name
+
+# The screen runs at the grid's supplies, so the floor is the one reports/floor.md gives.
+SCREEN_MV = tuple(range(250, 401, 10)) + (NOMINAL_MV,)
+
+# Axes run from -0.2 VDD to 1.2 VDD in steps of VDD / 40, because a 10 ps edge into 0.5 fF at
+# 1.80 V overshoots to 2.16 V and undershoots to -0.30 V.
+STEPS_PER_SUPPLY = 40
+LOWEST = -8
+HIGHEST = 48
+AXIS = np.arange(LOWEST, HIGHEST + 1) / STEPS_PER_SUPPLY
+# Capacitances are tabulated between the rails and held beyond them, which halves the AC runs.
+CAPACITANCE_AXIS = AXIS[(AXIS >= 0) & (AXIS <= 1)]
+# A stack node rests between the rails, so its axis runs from -0.1 VDD to 1.1 VDD in steps of VDD / 20.
+STACK_AXIS = np.arange(-2, 23) / 20
+# The AC analysis runs at 1 Hz, so that internal nodes reached only through subthreshold channels
+# follow quasi-statically: at 1 MHz nor3_1's output capacitance at 0.30 V came out 1.21 fF where
+# 1 Hz gives 1.44 fF.
+AC_FREQUENCY = 1.0
+SCREEN_FRACTION = 0.10
+SWEEP_VERSION = "csm-sweep/3"
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Setup:
+    kit: str
+    pdk_root: str
+    section: str
+    options: str
+    cache: str
+    thresholds: tuple  # sorted (name, share) pairs of the Liberty header
+    time_unit: float
+    capacitance_unit: float
+
+
+@dataclass(frozen=True)
+class ArcState:
+    """One arc with one side state: the related pin, the output, the sense and the side-input levels."""
+
+    related_pin: str
+    output: str
+    timing_sense: str
+    side: tuple  # ((pin, level), ...)
+
+    @property
+    def side_name(self):
+        return "_".join(f"{pin}_{level}" for pin, level in self.side) or "none"
+
+    def model_name(self, cell):
+        return f"{cell}__{self.related_pin}_{self.output}_{self.timing_sense}__{self.side_name}"
+
+
+@dataclass(frozen=True)
+class FloorUnit:
+    """The functional screen of one cell at one temperature and inv_1's slew at the supplies it will play.
+    played_mv None plays every never-fitted supply above the floor; reference adds the nominal corner."""
+
+    setup: Setup
+    cell: str
+    temperature: int
+    played_mv: tuple = None
+    reference: bool = False
+
+    def __str__(self):
+        return f"screen and slew scale of {self.cell} at {self.temperature} C"
+
+
+# Arcs whose model holds the pull-up stack node nearest the output as a state. The two-voltage
+# model of nor3_1 missed by up to 19 % in delay for A and 10 % for B at 0.30 and 1.80 V, and kept
+# within 2.3 % for C, whose switching pfet is the one next to the output (reports/csm.md).
+STACK_ARCS = {"sky130_fd_sc_hd__nor3_1": ("A", "B")}
+
+
+@dataclass(frozen=True)
+class FitUnit:
+    """The tables of some arcs of one cell at one temperature and the given fitted supplies, with the
+    stack node as a state or without."""
+
+    setup: Setup
+    cell: str
+    temperature: int
+    supplies_mv: tuple
+    related_pins: tuple
+    stack: bool = False
+
+    def __str__(self):
+        form = "stack-state" if self.stack else "two-voltage"
+        return (f"{self.cell} {', '.join(self.related_pins)} at {self.temperature} C ({form}), fitted at "
+                f"{', '.join(supply_name(mv) for mv in self.supplies_mv)}")
+
+
+def fit_units(setup, cell, temperature, supplies_mv, two_voltage=False):
+    """One unit for the arcs with a stack state and one for the others, each in its own process."""
+    pins = [arc.related_pin for arc in arc_states(Kit(setup.kit, setup.pdk_root), cell)]
+    stacked = () if two_voltage else tuple(pin for pin in pins if pin in STACK_ARCS.get(cell, ()))
+    plain = tuple(pin for pin in dict.fromkeys(pins) if pin not in stacked)
+    units = []
+    if stacked:
+        units.append(FitUnit(setup, cell, temperature, supplies_mv, stacked, True))
+    if plain:
+        units.append(FitUnit(setup, cell, temperature, supplies_mv, plain, False))
+    return units
+
+
+def stack_node(netlist, ports, output):
+    """The internal node of the pull-up stack nearest the output, or None for a cell without one.
+
+    A pfet with one channel terminal on the output and the other on an internal node marks it.
+    """
+    found = set()
+    for line in netlist.splitlines()[1:-1]:
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or "pfet" not in " ".join(words[5:6]):
+            continue
+        drain, source = words[1], words[3]
+        for near, far in ((drain, source), (source, drain)):
+            if near == output and far not in ports:
+                found.add(far)
+    if len(found) > 1:
+        raise SweepError(f"the pull-up network has {len(found)} internal nodes next to the output: {sorted(found)}")
+    return found.pop() if found else None
+
+
+def exposed(netlist, node):
+    """The cell's subcircuit renamed with an internal node added as its last port, so a source can hold it."""
+    lines = netlist.splitlines()
+    head = lines[0].split()
+    head[1] = f"{head[1]}__exposed"
+    return "\n".join([" ".join(head + [node])] + lines[1:])
+
+
+def arc_states(kit, cell):
+    """Every arc and side state of a cell, from the kit's Liberty structure."""
+    _, groups = kit.liberty_structure([cell])
+    states = []
+    for arc in cell_arcs(cell, groups[cell]):
+        for side in arc.side_states:
+            states.append(ArcState(arc.related_pin, arc.output, arc.timing_sense, side.levels))
+    return states
+
+
+class Deck:
+    """A deck of one cell at one temperature, loaded once, with points applied by alter."""
+
+    def __init__(self, setup, cell, temperature):
+        self.setup = setup
+        self.cell = cell
+        self.temperature = temperature
+        self.kit = Kit(setup.kit, setup.pdk_root)
+        self.netlist = self.kit.netlist(cell)
+        self.ports = self.kit.ports(cell)
+        _, groups = self.kit.liberty_structure([cell])
+        self.group = groups[cell]
+        self.inputs = inputs(self.group)
+        outputs = [pin for pin in self.group.get_groups("pin") if text(pin.get("direction")) == "output"]
+        if len(outputs) != 1:
+            raise SweepError(f"{cell} has {len(outputs)} outputs; one-stage models take one")
+        self.output = text(outputs[0].args[0])
+        self.function = parse_boolean_function(text(outputs[0].get("function")))
+        self.cache = Cache(setup.cache)
+        self.model_digest = self.kit.model_digest(setup.section)
+        self.loaded = False
+        self.seconds = 0.0
+
+    def command(self, line):
+        simulator = instance()
+        if not self.loaded:
+            simulator.load(self.deck)
+            self.loaded = True
+        return simulator.command(line)
+
+    def bias(self, levels):
+        for pin, volts in levels.items():
+            self.command(f"alter v_bias_{pin.lower()} dc = {number(volts)}")
+
+    def key(self, *parts):
+        return point_key(SWEEP_VERSION, self.deck, parts, instance().version, self.model_digest)
+
+    def close(self):
+        if self.loaded:
+            instance().remove_circuit()
+            self.loaded = False
+        self.cache.close()
+
+
+class FreeDeck(Deck):
+    """The cell with a free output for the functional screen, and inv_1 for the slew scale."""
+
+    def __init__(self, setup, cell, temperature):
+        super().__init__(setup, cell, temperature)
+        self.scale_arc = cell_arcs(SCALE_CELL, self.kit.liberty_structure([SCALE_CELL])[1][SCALE_CELL])[0]
+        netlist = self.netlist if cell == SCALE_CELL else self.netlist + "\n" + self.kit.netlist(SCALE_CELL)
+        cell_ports = []
+        for port in self.ports:
+            if port in ("VPWR", "VPB"):
+                cell_ports.append("vpwr")
+            elif port in ("VGND", "VNB"):
+                cell_ports.append("0")
+            else:
+                cell_ports.append("free_out" if port == self.output else f"bias_{port.lower()}")
+        scale_ports = []
+        for port in self.kit.ports(SCALE_CELL):
+            if port in ("VPWR", "VPB"):
+                scale_ports.append("vpwr")
+            elif port in ("VGND", "VNB"):
+                scale_ports.append("0")
+            else:
+                scale_ports.append("scale_y" if port == self.scale_arc.output else "scale_a")
+        self.deck = decks.render(
+            "csm_free", cell=cell, scale_cell=SCALE_CELL, temperature=temperature, models=self.kit.models_path,
+            section=setup.section, netlist=netlist, options=setup.options, vdd=f"{NOMINAL_MV / 1000:.4g}",
+            bias="\n".join(f"v_bias_{pin.lower()} bias_{pin.lower()} 0 0" for pin in self.inputs),
+            cell_ports=" ".join(cell_ports), scale_ports=" ".join(scale_ports), scale_source=pwl_text(held(0.0)))
+
+    def supply(self, vdd):
+        self.command(f"alter v_vpwr dc = {number(vdd)}")
+
+    def screen(self, vdd):
+        """Static output in every input state, each within 10 % of its rail."""
+        key = self.key("screen", vdd)
+        cached = self.cache.get(key)
+        if cached is not None:
+            return cached
+        self.supply(vdd)
+        passed = True
+        worst = None
+        for levels in itertools.product((0, 1), repeat=len(self.inputs)):
+            state = dict(zip(self.inputs, levels))
+            self.bias({pin: level * vdd for pin, level in state.items()})
+            self.command("op")
+            volts = float(instance().vector("free_out")[0])
+            self.command("destroy all")
+            share = volts / vdd
+            good = share >= 1 - SCREEN_FRACTION if evaluate(self.function, state) else share <= SCREEN_FRACTION
+            passed &= good
+            if not good and worst is None:
+                worst = {"inputs": state, "share": share}
+        result = {"passed": passed, "first_failure": worst}
+        self.cache.put(key, result)
+        return result
+
+    def scale_transition(self, vdd):
+        """inv_1's mean output transition at the kit's fourth load with its first input transition, as the
+        slew scale of the Liberty takes it."""
+        key = self.key("scale", vdd)
+        cached = self.cache.get(key)
+        if cached is not None:
+            return cached
+        thresholds = dict(self.setup.thresholds)
+        slew = self.scale_arc.transition_index[SCALE_TRANSITION_POINT] * self.setup.time_unit
+        load = self.scale_arc.load_index[SCALE_LOAD_POINT] * self.setup.capacitance_unit
+        edge = slew / ramp_share(thresholds)
+        start = number(START_FRACTION * edge)
+        self.supply(vdd)
+        self.command(f"alter c_scale = {number(load)}")
+        transitions = []
+        for input_rising in (True, False):
+            first, second = (0.0, vdd) if input_rising else (vdd, 0.0)
+            target = 0.0 if input_rising else vdd
+
+            def run(step, stop):
+                points = ramp_points(first, second, start, edge, segments(edge, step))
+                self.command(f"alter @v_scale_a[pwl] = [ {pwl_text(points)} ]")
+                self.command(f"tran {step} {stop} 0 {step}")
+                measurement = Edge("scale_a", "scale_y", input_rising, not input_rising, vdd, target, start, stop,
+                                   thresholds)
+                values = measurement(instance())
+                self.command("destroy all")
+                return values
+
+            values = settle(run, start, edge, Expected(slew), SCALE_RETRIES,
+                            f"{SCALE_CELL} slew scale at {vdd:.4g} V and {self.temperature} C")
+            transitions.append(values["transition"])
+        self.command(f"alter @v_scale_a[pwl] = [ {pwl_text(ramp_points(0.0, 0.0, start, edge, 1))} ]")
+        result = float(np.mean(transitions))
+        self.cache.put(key, result)
+        return result
+
+
+
+class HeldDeck(Deck):
+    """One copy of the cell with every input, the output and any stack node held by a source, each in
+    series with an AC source: DC sweeps read the currents and AC runs the capacitances."""
+
+    def __init__(self, setup, cell, temperature, stack=False):
+        super().__init__(setup, cell, temperature)
+        self.stack = stack_node(self.netlist, self.ports, self.output) if stack else None
+        if stack and self.stack is None:
+            raise SweepError(f"{cell} has no pull-up stack node next to its output")
+        nodes = []
+        for port in self.ports:
+            if port in ("VPWR", "VPB"):
+                nodes.append("vpwr")
+            elif port in ("VGND", "VNB"):
+                nodes.append("vgnd")
+            else:
+                nodes.append(f"{port.lower()}_held")
+        drives = [f"v_ac_{pin.lower()} {pin.lower()}_held bias_{pin.lower()} dc 0 ac 0" for pin in self.inputs]
+        drives.append(f"v_ac_out {self.output.lower()}_held bias_out dc 0 ac 0")
+        bias = [f"v_bias_{pin.lower()} bias_{pin.lower()} 0 0" for pin in self.inputs] + ["v_bias_out bias_out 0 0"]
+        netlist = self.netlist
+        if self.stack:
+            bias.append("v_bias_stack bias_stack 0 0")
+            drives.append("v_ac_stack stack_held bias_stack dc 0 ac 0")
+            nodes.append("stack_held")
+            netlist += "\n" + exposed(self.netlist, self.stack)
+        self.deck = decks.render(
+            "csm_held", cell=cell, temperature=temperature, models=self.kit.models_path, section=setup.section,
+            netlist=netlist, options=setup.options, vdd=f"{NOMINAL_MV / 1000:.4g}", bias="\n".join(bias),
+            drives="\n".join(drives), ports=" ".join(nodes),
+            instance=f"{cell}__exposed" if self.stack else cell)
+        self.tables_folder = Path(setup.cache).parent / "csm_tables"
+
+    def supply(self, vdd):
+        self.command(f"alter v_vpwr dc = {number(vdd)}")
+
+    def stored(self, key):
+        path = self.tables_folder / f"{key}.npz"
+        if not path.is_file():
+            return None
+        with np.load(path) as data:
+            return {name: data[name] for name in data.files}
+
+    def store(self, key, result):
+        self.tables_folder.mkdir(parents=True, exist_ok=True)
+        partial = self.tables_folder / f"{key}.partial.npz"
+        np.savez_compressed(partial, **result)
+        partial.replace(self.tables_folder / f"{key}.npz")
+
+    def sweep_grid(self, arc, vdd):
+        """One nested DC sweep of the related input and the output over the grid; returns a reader."""
+        grid = AXIS * vdd
+        step = vdd / STEPS_PER_SUPPLY
+        related = f"v_bias_{arc.related_pin.lower()}"
+        self.command(f"dc {related} {number(grid[0])} {number(grid[-1] + step / 2)} {number(step)} "
+                     f"v_bias_out {number(grid[0])} {number(grid[-1] + step / 2)} {number(step)}")
+        simulator = instance()
+        size = AXIS.size
+        swept_in = simulator.vector(f"bias_{arc.related_pin.lower()}")
+        swept_out = simulator.vector("bias_out")
+        if swept_in.size != size * size:
+            raise SweepError(f"{self.cell} {arc.related_pin}: the DC sweep gave {swept_in.size} points, not {size ** 2}")
+        if np.max(np.abs(swept_in - np.tile(grid, size))) > 1e-6 * vdd or \
+                np.max(np.abs(swept_out - np.repeat(grid, size))) > 1e-6 * vdd:
+            raise SweepError(f"{self.cell} {arc.related_pin}: the DC sweep's points are not the grid's")
+
+        def read(name, sign=1.0):
+            return sign * simulator.vector(name).reshape(size, size)
+
+        return read
+
+    def measure(self, arc, vdd):
+        """Static currents and the capacitance matrix of one arc over the grid at one supply.
+
+        Every current is read where a source holds its node. Every capacitance is the imaginary part of
+        the current into a held node per volt of AC on another held node, over the angular frequency.
+        """
+        key = self.key("tables", arc.related_pin, arc.output, arc.side, vdd)
+        cached = self.stored(key)
+        if cached is not None:
+            return cached
+        start = time.monotonic()
+        self.supply(vdd)
+        self.bias({pin: level * vdd for pin, level in arc.side})
+        self.bias({arc.related_pin: 0.0})
+        result = {}
+
+        # a source's branch current flows from its positive node through it, so what it delivers is -i
+        if self.stack:
+            shape = (STACK_AXIS.size, AXIS.size, AXIS.size)
+            for name in ("pull_up", "pull_down", "stack_current"):
+                result[name] = np.zeros(shape)
+            for k, level in enumerate(STACK_AXIS * vdd):
+                self.command(f"alter v_bias_stack dc = {number(level)}")
+                read = self.sweep_grid(arc, vdd)
+                result["pull_up"][k] = read("v_vpwr#branch", -1.0)
+                result["pull_down"][k] = read("v_vgnd#branch")
+                result["stack_current"][k] = read("v_ac_stack#branch", -1.0)
+                self.command("destroy all")
+            result["stack_level"] = resting_level(result["stack_current"])
+        else:
+            read = self.sweep_grid(arc, vdd)
+            result["pull_up"] = read("v_vpwr#branch", -1.0)
+            result["pull_down"] = read("v_vgnd#branch")
+            self.command("destroy all")
+
+        simulator = instance()
+        omega = 2 * math.pi * AC_FREQUENCY
+        sources = {"a": f"v_ac_{arc.related_pin.lower()}", "y": "v_ac_out"}
+        if self.stack:
+            sources["s"] = "v_ac_stack"
+        size = CAPACITANCE_AXIS.size
+        for held in sources:
+            for driven in sources:
+                result[f"c{held}{driven}"] = np.zeros((size, size))
+        offset = -LOWEST
+        for j, vout in enumerate(CAPACITANCE_AXIS * vdd):
+            self.command(f"alter v_bias_out dc = {number(vout)}")
+            for i, vin in enumerate(CAPACITANCE_AXIS * vdd):
+                self.command(f"alter v_bias_{arc.related_pin.lower()} dc = {number(vin)}")
+                if self.stack:
+                    level = result["stack_level"][j + offset, i + offset]
+                    self.command(f"alter v_bias_stack dc = {number(level * vdd)}")
+                for driven, source in sources.items():
+                    self.command(f"alter @{source}[acmag] = 1")
+                    self.command(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
+                    for held, branch in sources.items():
+                        # current into the cell's pin is minus the series source's branch current
+                        current = simulator.complex_vector(f"{branch}#branch")[0]
+                        result[f"c{held}{driven}"][j, i] = -current.imag / omega
+                    self.command("destroy all")
+                    self.command(f"alter @{source}[acmag] = 0")
+        for name, values in result.items():
+            if not np.all(np.isfinite(values)):
+                raise SweepError(f"{self.cell} {arc.related_pin} at {vdd:.4g} V: {name} holds a non-finite value")
+        self.store(key, result)
+        self.seconds += time.monotonic() - start
+        return result
+
+
+def resting_level(stack_current):
+    """Where the held stack node's current crosses zero along the stack axis, at each input and output
+    point, as a share of the supply; the nearest end of the axis where it never crosses."""
+    _, rows, columns = stack_current.shape
+    level = np.zeros((rows, columns))
+    for j in range(rows):
+        for i in range(columns):
+            current = stack_current[:, j, i]
+            signs = np.sign(current)
+            change = np.nonzero(signs[:-1] * signs[1:] <= 0)[0]
+            if change.size:
+                k = int(change[0])
+                low, high = current[k], current[k + 1]
+                share = 0.0 if high == low else low / (low - high)
+                level[j, i] = STACK_AXIS[k] + share * (STACK_AXIS[k + 1] - STACK_AXIS[k])
+            else:
+                level[j, i] = STACK_AXIS[0] if current[0] < 0 else STACK_AXIS[-1]
+    return level
+
+
+def floor_of(screens):
+    """The lowest screened supply at and above which the cell passes at every screened supply."""
+    floor = None
+    for mv in sorted(screens, reverse=True):
+        if not screens[mv]["passed"]:
+            break
+        floor = mv
+    return floor
+
+
+def screen_and_scale(unit):
+    """Floor of one cell at one temperature, the supplies it will play there and inv_1's slew at each."""
+    deck = FreeDeck(unit.setup, unit.cell, unit.temperature)
+    try:
+        screens = {mv: deck.screen(mv / 1000) for mv in SCREEN_MV}
+        floor = floor_of(screens)
+        requested = list(unit.played_mv) if unit.played_mv is not None else (middles(floor) if floor else [])
+        played = [mv for mv in requested if floor is not None and mv >= floor]
+        scaled = played + ([NOMINAL_MV] if unit.reference else [])
+        scales = {mv: deck.scale_transition(mv / 1000) for mv in scaled}
+    finally:
+        deck.close()
+    return {"cell": unit.cell, "temperature": unit.temperature, "screens": screens, "floor_mv": floor,
+            "played_mv": played, "below_floor_mv": [mv for mv in requested if mv not in played], "scales": scales}
+
+
+def fit(unit):
+    """Tables of every arc and side state of one cell at one temperature and its fitted supplies."""
+    deck = HeldDeck(unit.setup, unit.cell, unit.temperature, unit.stack)
+    try:
+        tables = {arc: {mv: deck.measure(arc, mv / 1000) for mv in unit.supplies_mv}
+                  for arc in arc_states(deck.kit, unit.cell) if arc.related_pin in unit.related_pins}
+    finally:
+        deck.close()
+    return {"cell": unit.cell, "temperature": unit.temperature, "stack": deck.stack, "tables": tables,
+            "seconds": deck.seconds}

@@ -1,0 +1,123 @@
+"""reports/csm.md: the worst playback error of each current-source model, from etacurve csm's summaries."""
+
+import argparse
+import json
+import shutil
+import sys
+from pathlib import Path
+
+BOUND_PCT = 5.0
+FIGURES = ((25, 300), (25, 900))
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def read(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ReportError(f"cannot read {path}: {error}") from None
+    for key in ("command", "commit", "date", "records", "cuts", "floors"):
+        if key not in data:
+            raise ReportError(f"{path} has no {key}")
+    return data
+
+
+def short(cell):
+    return cell.replace("sky130_fd_sc_hd__", "")
+
+
+def volts(mv):
+    return f"{mv / 1000:g} V"
+
+
+def rows(summary):
+    """One row per cell, model, temperature and supply; a failed playback is a row of its own."""
+    found = []
+    for record in summary["records"]:
+        if "failed" in record:
+            found.append(f"| {short(record['cell'])} | all | {record['temperature']} C | {volts(record['mv'])} | "
+                         f"failed: {record['failed'][:80]} | | | |")
+            continue
+        verdict = "misses" if record["missed"] else "passes"
+        found.append(f"| {short(record['cell'])} | {record['model']} | {record['temperature']} C | "
+                     f"{volts(record['mv'])} | {record['delay_error_pct']:.2f} % | {record['slew_error_pct']:.2f} % | "
+                     f"{record['points']} ({record['zero_class_points']}) | {verdict} |")
+    return found
+
+
+def run_line(summary):
+    return f"`{summary['command']}` at commit {summary['commit']} on {summary['date']}"
+
+
+def write(summary_path, output, figures, two_voltage_path=None):
+    summary = read(summary_path)
+    lines = ["# Current-source models", "",
+             f"Written by `python -m etacurve.report.csm` from the run {run_line(summary)}.", "",
+             "Each model is played back against the kit's transistor netlist on the same stimulus and load, at "
+             "input transitions and loads drawn with a fixed seed inside the supply's NLDM index ranges and off "
+             "their grid points, as ramps and as exponential edges. A figure is the worst error over every point: "
+             "a delay or slew error as a share of the transistor-level value or of 40 ps where that is larger "
+             "(the specification's 5 % or 2 ps), and for a point whose delay is under a tenth of its input "
+             "transition, the error in output crossing time as a share of that transition. The bound is "
+             f"{BOUND_PCT:g} %.", "",
+             "## Worst errors", "",
+             "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
+             "|---|---|---|---|---|---|---|---|"]
+    lines += rows(summary)
+    lines += ["", "The model column names the related pin and the side-input levels. nor3_1's A and B models hold "
+              "the pull-up stack node nearest the output as a state; every other model holds the input and the "
+              "output alone.", ""]
+    if summary["cuts"]:
+        lines += ["## Cut from the delivered models", "",
+                  "A model is delivered only for the supply intervals whose never-fitted middle passed. These "
+                  "missed and stand in signoff/pending by name.", "",
+                  "| model | temperature | played supply |", "|---|---|---|"]
+        lines += [f"| {cut['model']} | {cut['temperature']} C | {volts(cut['mv'])} |" for cut in summary["cuts"]]
+        lines.append("")
+    if two_voltage_path:
+        other = read(two_voltage_path)
+        lines += ["## The two-voltage model of nor3_1", "",
+                  f"The same playback of models that hold the input and the output alone, from the run "
+                  f"{run_line(other)}.", "",
+                  "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
+                  "|---|---|---|---|---|---|---|---|"]
+        lines += rows(other)
+        lines.append("")
+    lines += ["## Functional floors", "", "The lowest fitted supply at each temperature is the cell's floor.", "",
+              "| cell and temperature | floor |", "|---|---|"]
+    lines += [f"| {short(key.split()[0])} at {key.split()[1]} C | {volts(value)} |"
+              for key, value in sorted(summary["floors"].items())]
+    lines += ["", "## Histograms", ""]
+    figures = Path(figures)
+    figures.mkdir(parents=True, exist_ok=True)
+    source = Path(summary_path).parent / "playback"
+    for temperature, mv in FIGURES:
+        for record in sorted({record["cell"] for record in summary["records"]}):
+            name = f"{record}__{temperature:03d}C_{mv // 1000}v{mv % 1000 // 10:02d}.png"
+            if not (source / name).is_file():
+                raise ReportError(f"no histogram {source / name}")
+            shutil.copyfile(source / name, figures / name)
+            lines.append(f"![{short(record)} at {temperature} C and {volts(mv)}]({figures.name}/{name})")
+    Path(output).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m etacurve.report.csm")
+    parser.add_argument("--summary", default="build/csm/summary.json")
+    parser.add_argument("--two-voltage", help="summary.json of a run with --two-voltage, for the comparison")
+    parser.add_argument("--output", default="reports/csm.md")
+    parser.add_argument("--figures", default="reports/csm")
+    arguments = parser.parse_args(argv)
+    try:
+        write(arguments.summary, arguments.output, arguments.figures, arguments.two_voltage)
+    except ReportError as error:
+        print(f"etacurve report csm: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,128 @@
+import math
+from string import Template
+
+import numpy as np
+import pytest
+
+from etacurve.csm import build, emit, sweep
+from etacurve.csm.tables import from_asinh, read
+from etacurve.kit import Kit
+from etacurve.spice.ngspice import instance
+from etacurve.spice.pool import run_units
+
+pytestmark = pytest.mark.ngspice
+
+INVERTER = "sky130_fd_sc_hd__inv_1"
+# 1.80 V with the fitted supply below it, since a table needs two
+SUPPLIES_MV = (1750, 1800)
+VDD = 1.8
+AXIS = list(sweep.AXIS)
+
+
+@pytest.fixture(scope="module")
+def fitted(repository, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("csm")
+    setup = build.setup_for(folder / "cache" / "csm.sqlite", repository)
+
+    # The fit loads the models in a worker, so that this process loads them once, for its own deck.
+    unit = sweep.FitUnit(setup, INVERTER, 25, SUPPLIES_MV, ("A",))
+    [result] = run_units(sweep.fit, [unit], 1, folder / "runs")
+    assert not isinstance(result, Exception), result
+    arc, per_supply = next(iter(result["tables"].items()))
+    kit = Kit(setup.kit, setup.pdk_root)
+    path = emit.emit(folder / "models", INVERTER, kit.ports(INVERTER), arc, 25, per_supply, [(1750, 1800)])
+    return {"setup": setup, "kit": kit, "tables": per_supply[1800], "model": path}
+
+
+@pytest.fixture(scope="module")
+def held(cases, fitted):
+    """The kit's inv_1 with its input and output held by sources, in a deck of our own."""
+    kit = fitted["kit"]
+    simulator = instance()
+    simulator.load(Template((cases / "inv_1_held.sp").read_text()).substitute(
+        models=kit.models_path, netlist=kit.netlist(INVERTER), options=fitted["setup"].options, vdd=VDD,
+        vin=0, vout=0))
+    yield simulator
+    simulator.remove_circuit()
+
+
+def direct(simulator, vin, vout):
+    """Supply and ground currents at one operating point."""
+    simulator.command(f"alter v_in dc = {vin}")
+    simulator.command(f"alter v_out dc = {vout}")
+    simulator.command("op")
+    currents = -float(simulator.vector("v_vpwr#branch")[0]), float(simulator.vector("v_vgnd#branch")[0])
+    simulator.command("destroy all")
+    return currents
+
+
+def test_table_currents_match_a_direct_operating_point(fitted, held):
+    i, j = AXIS.index(0.5), AXIS.index(0.75)
+
+    pull_up, pull_down = direct(held, 0.5 * VDD, 0.75 * VDD)
+
+    assert fitted["tables"]["pull_up"][j, i] == pytest.approx(pull_up, rel=1e-6)
+    assert fitted["tables"]["pull_down"][j, i] == pytest.approx(pull_down, rel=1e-6)
+
+
+def charge_capacitance(simulator, vout, step=1e-3):
+    """The output's capacitance as the slope of the plain sum of the BSIM4 charges on its terminals."""
+    charges = []
+    for level in (vout - step, vout + step):
+        simulator.command(f"alter v_out dc = {level}")
+        simulator.command("op")
+        total = 0.0
+        for device in ("m.x_inv.x0.msky130_fd_pr__nfet_01v8", "m.x_inv.x1.msky130_fd_pr__pfet_01v8_hvt"):
+            # the output is the source terminal of both devices
+            total += float(simulator.command(f"print @{device}[qs]")[0].split("=")[1])
+        charges.append(total)
+        simulator.command("destroy all")
+    return (charges[1] - charges[0]) / (2 * step)
+
+
+# The fit's AC runs at 1 Hz and these at 1 MHz, where inv_1, with no internal node, is still
+# quasi-static.
+@pytest.mark.parametrize("vin, vout", [(0.5, 0.5), (0.0, 0.25), (1.0, 0.75)])
+def test_stored_capacitances_match_an_ac_run(fitted, held, vin, vout):
+    capacitance_axis = list(sweep.CAPACITANCE_AXIS)
+    i, j = capacitance_axis.index(vin), capacitance_axis.index(vout)
+    stored = emit.capacitances({name: fitted["tables"][name][j, i] for name in ("caa", "cay", "cya", "cyy")})
+    simulator = held
+    simulator.command(f"alter v_in dc = {vin * VDD}")
+    simulator.command(f"alter v_out dc = {vout * VDD}")
+    omega = 2 * math.pi * 1e6
+    terms = {}
+    for source, other in (("v_in", "v_out"), ("v_out", "v_in")):
+        simulator.command(f"alter @{source}[acmag] = 1")
+        simulator.command("ac lin 1 1e6 1e6")
+        terms[source] = -simulator.complex_vector(f"{source}#branch")[0].imag / omega / 1e-15
+        terms[f"{other} per {source}"] = -simulator.complex_vector(f"{other}#branch")[0].imag / omega / 1e-15
+        simulator.command("destroy all")
+        simulator.command(f"alter @{source}[acmag] = 0")
+    summed = charge_capacitance(simulator, vout * VDD) / 1e-15
+
+    assert stored["ci"] + stored["cm"] == pytest.approx(terms["v_in"], rel=0.02)
+    assert stored["co"] + stored["cm"] == pytest.approx(terms["v_out"], rel=0.02)
+    assert -stored["cm"] == pytest.approx(terms["v_in per v_out"], rel=0.02)
+    assert -(stored["cm"] + stored["cd"]) == pytest.approx(terms["v_out per v_in"], rel=0.02)
+    print(f"Vin {vin} VDD, Vout {vout} VDD: AC output {terms['v_out']:.4f} fF, summed charges {summed:.4f} fF")
+    if (vin, vout) == (0.5, 0.5):
+        # the plain sum of terminal charges is no output capacitance at the switching point
+        assert abs(summed) < 0.5 * terms["v_out"] or abs(summed) > 2 * terms["v_out"]
+
+
+def test_model_current_at_the_switching_point(fitted, held):
+    vin, vout = 0.7875, 0.9
+    table = {name: read(fitted["model"].with_suffix(f".{name}.table")) for name in ("up", "down")}
+    text = fitted["model"].read_text()
+    scales = {name: float(text.split(f"b_{label} ")[1].split("i = ")[1].split(" ")[0])
+              for name, label in (("up", "pull_up"), ("down", "net"))}
+    modelled = {name: float(from_asinh(table[name](vin / VDD, vout / VDD, VDD), scales[name]))
+                for name in ("up", "down")}
+
+    pull_up, pull_down = direct(held, vin, vout)
+
+    print(f"switching point: pull-up {modelled['up']:.6e} A against {pull_up:.6e} A, pull-down "
+          f"{modelled['down']:.6e} A against {pull_down:.6e} A")
+    assert modelled["up"] == pytest.approx(pull_up, rel=0.02)
+    assert modelled["down"] == pytest.approx(pull_down, rel=0.02)

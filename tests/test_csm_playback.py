@@ -1,0 +1,204 @@
+import numpy as np
+import pytest
+
+from etacurve.csm import playback, supplies
+from etacurve.csm.playback import PlaybackError, Point
+from etacurve.csm.supplies import SupplyError
+from etacurve.measure import MeasureError
+
+PS = 1e-12
+NS = 1e-9
+VDD = 1.8
+TIME = np.linspace(0.0, 1.0, 1001) * NS
+START = 0.05 * NS
+# The seven input transitions of inv_1 in the sky130 hd Liberty.
+TRANSITIONS = np.array([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]) * NS
+
+
+def point(slew=100 * PS, input_rising=True):
+    return Point("a_none", "A", input_rising, "ramp", slew, 5e-15)
+
+
+def edge(delay, transition=50 * PS):
+    return {"delay": delay, "transition": transition}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_is_the_greatest_whichever_comes_first(order):
+    rows = [{"delay_pct": 4.9, "slew_pct": 3.2, "case": "first"}, {"delay_pct": 5.1, "slew_pct": 1.0, "case": "second"}]
+    ordered = [rows[index] for index in order]
+
+    assert playback.worst(ordered, "delay_pct")["case"] == "second"
+    assert playback.worst(ordered, "slew_pct")["case"] == "first"
+
+
+def test_worst_of_no_rows_raises():
+    with pytest.raises(PlaybackError, match="no point was played"):
+        playback.worst(iter([]), "delay_pct")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, zero_class, delay_pct", [(1 - 1e-6, True, 0.5), (1 + 1e-6, False, 2.5)])
+def test_zero_crossing_class_ends_at_a_tenth_of_the_input_transition(sign, share, zero_class, delay_pct):
+    # A 200 ps input and a cell delay of about 20 ps, which is under the 40 ps of the 2 ps floor.
+    delay = sign * 0.1 * 200 * PS * share
+
+    figures = playback.error(point(200 * PS), edge(delay), edge(delay + PS))
+
+    assert figures["zero_class"] is zero_class
+    assert figures["delay_pct"] == pytest.approx(delay_pct, rel=1e-5)
+
+
+@pytest.mark.parametrize("cell_delay, miss, pct", [
+    (40 * PS, 1.9 * PS, 4.75), (40 * PS, 2.1 * PS, 5.25), (20 * PS, 1.9 * PS, 4.75), (20 * PS, 2.1 * PS, 5.25)])
+def test_two_picosecond_floor(cell_delay, miss, pct):
+    cell = edge(cell_delay, transition=cell_delay)
+    model = edge(cell_delay + miss, transition=cell_delay - miss)
+
+    figures = playback.error(point(100 * PS), cell, model)
+
+    assert figures["zero_class"] is False
+    assert figures["delay_pct"] == pytest.approx(pct)
+    assert figures["slew_pct"] == pytest.approx(pct)
+
+
+def test_plain_relative_error_above_the_floor():
+    figures = playback.error(point(200 * PS), edge(100 * PS, 80 * PS), edge(97 * PS, 84 * PS))
+
+    assert figures["delay_pct"] == pytest.approx(3.0)
+    assert figures["delay_error_pct"] == pytest.approx(-3.0)
+    assert figures["slew_pct"] == pytest.approx(5.0)
+
+
+def ramp(start, top):
+    """A rise of one supply per 100 ps from start that stops at top, as a share of the supply."""
+    return VDD * np.clip((TIME - start) / (0.1 * NS), 0.0, top)
+
+
+def output(rising, reach):
+    """An output that runs from its rail to reach, a share of the supply, from 0.2 ns."""
+    return ramp(0.2 * NS, reach) if rising else VDD - ramp(0.2 * NS, 1 - reach)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("share", [0.2, 0.5, 0.8])
+@pytest.mark.parametrize("beyond, passed", [(1e-6, True), (-1e-6, False)])
+def test_threshold_is_passed_by_a_tenth_of_the_supply(rising, share, beyond, passed):
+    reach = share + 0.1 + beyond if rising else share - 0.1 - beyond
+
+    assert playback.passes(output(rising, reach), VDD, share, rising) is passed
+
+
+@pytest.mark.parametrize("output_rising, reach", [(True, 0.9 + 1e-6), (False, 0.1 - 1e-6)])
+def test_full_output_edge_is_measured(thresholds, output_rising, reach):
+    input_rising = not output_rising
+    vin = ramp(0.1 * NS, 1.0) if input_rising else VDD - ramp(0.1 * NS, 1.0)
+
+    measured = playback.output_edge(TIME, vin, output(output_rising, reach), VDD, point(input_rising=input_rising),
+                                    output_rising, thresholds, START)
+
+    # input at 50 % at 0.15 ns, output at 50 % at 0.25 ns, 20 % and 80 % 60 ps apart
+    assert measured["delay"] == pytest.approx(0.1 * NS, rel=1e-6)
+    assert measured["transition"] == pytest.approx(0.06 * NS, rel=1e-6)
+
+
+@pytest.mark.parametrize("output_rising, reach, short", [(True, 0.9 - 1e-6, "upper"), (False, 0.1 + 1e-6, "lower")])
+def test_partial_output_pulse_raises(thresholds, output_rising, reach, short):
+    vin = ramp(0.1 * NS, 1.0) if not output_rising else VDD - ramp(0.1 * NS, 1.0)
+
+    with pytest.raises(MeasureError, match=f"its {short} threshold"):
+        playback.output_edge(TIME, vin, output(output_rising, reach), VDD, point(input_rising=not output_rising),
+                             output_rising, thresholds, START)
+
+
+def test_draws_lie_inside_the_range_and_off_the_grid():
+    values = np.array(playback.draw(np.random.default_rng(11), TRANSITIONS[0], TRANSITIONS[-1], TRANSITIONS, 200))
+
+    assert values.size == 200
+    assert np.all((values >= TRANSITIONS[0]) & (values <= TRANSITIONS[-1]))
+    assert np.all(np.abs(values[:, np.newaxis] / TRANSITIONS - 1) > 0.01)
+
+
+def test_same_seed_gives_the_same_draws():
+    first = playback.draw(np.random.default_rng(11), TRANSITIONS[0], TRANSITIONS[-1], TRANSITIONS, 6)
+    second = playback.draw(np.random.default_rng(11), TRANSITIONS[0], TRANSITIONS[-1], TRANSITIONS, 6)
+
+    assert first == second
+
+
+# Between two grid points a ratio r apart, a value 1 % from both needs r above 1.01 squared.
+@pytest.mark.parametrize("ratio, room", [(1.025, True), (1.02, False)])
+def test_draw_needs_room_between_grid_points(ratio, room):
+    grid = [1.0, ratio]
+    rng = np.random.default_rng(3)
+
+    if room:
+        assert all(1.01 < value < ratio / 1.01 for value in playback.draw(rng, 1.0, ratio, grid, 6))
+    else:
+        with pytest.raises(PlaybackError, match="cannot draw"):
+            playback.draw(rng, 1.0, ratio, grid, 6)
+
+
+def test_dense_grid_leaves_no_room():
+    grid = np.geomspace(TRANSITIONS[0], 2 * TRANSITIONS[0], 50)
+
+    with pytest.raises(PlaybackError, match="cannot draw"):
+        playback.draw(np.random.default_rng(3), grid[0], grid[-1], grid, 1)
+
+
+@pytest.mark.parametrize("floor_mv, opening", [(250, (250, 270, 290)), (300, (300, 310, 330)), (390, (390, 400, 450)),
+                                                (400, (400, 450, 500))])
+def test_fitted_supplies_start_at_the_floor(floor_mv, opening):
+    fitted = supplies.fitted(floor_mv)
+
+    assert fitted[:3] == opening
+    assert fitted[-1] == 1800
+
+
+def test_fitted_supplies_from_the_nominal_floor():
+    assert supplies.fitted(1800) == (1800,)
+
+
+@pytest.mark.parametrize("floor_mv", [0, 1801])
+def test_floor_outside_the_supplies_is_refused(floor_mv):
+    with pytest.raises(SupplyError, match="outside"):
+        supplies.fitted(floor_mv)
+
+
+def test_middles_above_the_lowest_floor():
+    expected = list(range(260, 381, 20)) + [395] + list(range(425, 1776, 50))
+
+    assert supplies.middles(250) == expected
+
+
+@pytest.mark.parametrize("played_mv, needed", [(875, (850, 900)), (395, (390, 400)), (305, (300, 310)),
+                                               (900, (850, 900)), (300, (300, 310)), (1800, (1750, 1800))])
+def test_around_a_played_supply(played_mv, needed):
+    assert supplies.around(played_mv, 300) == needed
+
+
+@pytest.mark.parametrize("played_mv", [299, 1801, 250])
+def test_around_outside_the_fitted_range_raises(played_mv):
+    with pytest.raises(SupplyError, match="outside the fitted range"):
+        supplies.around(played_mv, 300)
+
+
+@pytest.mark.parametrize("mv, spelled", [(300, "0v30"), (875, "0v875"), (1800, "1v80"), (395, "0v395"),
+                                         (250, "0v25")])
+def test_supply_names(mv, spelled):
+    assert supplies.name(mv) == spelled
+
+
+def test_supply_list_in_volts():
+    assert supplies.millivolts_list("0.3, 0.875,1.8") == (300, 875, 1800)
+
+
+@pytest.mark.parametrize("text", ["0.3001", "-1", "0", "0.3,,0.9", "0v30", "nan"])
+def test_supply_list_refuses_what_is_not_whole_positive_millivolts(text):
+    with pytest.raises(SupplyError):
+        supplies.millivolts_list(text)
+
+
+def test_supply_list_refuses_an_infinite_supply():
+    with pytest.raises(SupplyError):
+        supplies.millivolts_list("inf")

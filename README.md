@@ -13,7 +13,7 @@ On a fresh machine these two commands do all the set-up. Both create the virtual
 | command | what it does |
 |---|---|
 | `make study` | characterises the whole grid of 51 corners into `build/lib` |
-| `make test` | runs the unit tests, characterises the CI sample from an empty cache, runs our own between-points check and then `signoff run` on both configurations of the sample |
+| `make test` | runs the unit tests, characterises the CI sample from an empty cache, runs our own between-points check, fits and plays back the current-source models of the CI sample, and then `signoff run` on both Liberty configurations of the sample and on `signoff/csm.toml` |
 
 The CI sample is two signoff configurations that share `signoff/common.toml`. `signoff/etacurve.toml`
 holds all seven cells at tt_025C_1v80 and tt_025C_0v30 with the planted faults, and
@@ -22,8 +22,11 @@ holds all seven cells at tt_025C_1v80 and tt_025C_0v30 with the planted faults, 
 `tests/cases/between_points.toml` against what it wrote, and `make grid` reruns the check between
 grid points that sets `etacurve/grid.toml`. `make floor` screens every combinational cell at all 51
 corners, writes `reports/floor.md` and splits the full grid into `signoff/etacurve-full*.toml`, one
-configuration per set of cells that pass the screen. The command line behind them is `python -m etacurve`
-(installed as `etacurve`), with the subcommands `lib`, `grid`, `check`, `floor` and `report`. For example,
+configuration per set of cells that pass the screen. `make csm` fits, writes and plays back the
+current-source models of inv_1 and nor3_1 at the supplies CI plays, into `build/csm`, and
+`make csm-full` does so at every never-fitted supply for `signoff/csm-full.toml`. The command line
+behind them is `python -m etacurve` (installed as `etacurve`), with the subcommands `lib`, `grid`,
+`check`, `floor`, `csm` and `report`. For example,
 
     .venv/bin/python -m etacurve lib --corners tt_025C_0v30 --cells sky130_fd_sc_hd__inv_1 -j 2
 
@@ -36,8 +39,9 @@ configuration in its opening comment as left out.
 |---|---|
 | ngspice 45 with libngspice | every simulation, through ctypes |
 | the sky130A kit under `$PDK_ROOT` | cell netlists, device models and the Liberty structure |
-| `signoff` | the project's sign-off of the Liberty it builds |
-| Python 3.11 with venv, make, patch | the package, its tests and signoff's planted faults |
+| `signoff` | the project's sign-off of the Liberty and the current-source models it builds |
+| Python 3.11 with venv, make, patch | the package, its tests and signoff's planted faults; `make` installs numpy, liberty-parser, matplotlib and pytest into `.venv` |
+| ngspice's XSPICE code model `table.cm` | the table3D models that the current-source models read |
 
 signoff simulates the cells again and judges the Liberty (logic, liberty, arcs, reference, rebuilt
 and faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -58,7 +62,8 @@ is not built yet.
 | `etacurve/checks/` | our own accuracy checks on what `lib` wrote |
 | `etacurve/report/` | generators of the cost and speed figures in `reports/` |
 | `etacurve/liberty.py` | the Liberty writer |
-| `signoff/` | `etacurve.toml` and `etacurve-hot-cold.toml` (CI sample), `etacurve-full*.toml` (whole grid), `pending` |
+| `etacurve/csm/` | current-source models: supplies, DC and AC sweeps, tables, the emitter, playback and signoff's bench |
+| `signoff/` | `etacurve.toml` and `etacurve-hot-cold.toml` (CI sample), `etacurve-full*.toml` (whole grid), `csm.toml` and `csm-full.toml` (current-source models), `pending` |
 | `tests/` | unit tests, own inputs in `cases/`, planted faults in `faults/` |
 | `doc/`, `reports/`, `samples/` | method notes and the review table, short reports, two Liberty samples |
 
@@ -94,6 +99,38 @@ tenth of its input transition is judged as a share of that transition, and an in
 delay changes sign is never split, because a share of a delay near zero cannot converge. A lookup
 that still misses the specification's 5 % or 2 ps elsewhere leaves the cell out of that corner, and
 `etacurve/grid.toml` names the miss. `reports/grid.md` lists every lookup that still misses.
+
+## Current-source models
+
+`etacurve csm` builds a model per timing arc and side state at one temperature, valid over a range
+of supplies, for inv_1 and nor3_1 so far. A unit of work first screens the cell at the grid's
+supplies for its functional floor and measures inv_1's slew scale at each supply it will play. A
+second unit loads the cell once with every node of the arc held by a source and, at each fitted
+supply, sweeps the input and the output from -0.2 VDD to 1.2 VDD in steps of VDD / 40 with one
+nested `.dc`, reading the pull-up current from VPWR and the pull-down current into VGND. AC runs
+at 1 Hz at every grid point between the rails give the capacitance matrix. Fitted supplies are
+250, 270, ..., 390 and 400 mV and then every 50 mV to 1.80 V, from the floor up, and the supply
+in the middle of each interval is never fitted.
+
+The emitter writes `build/csm/TEMP/CELL__PIN_OUT_SENSE__SIDE.sp`, an ngspice subcircuit with the
+cell's own ports whose opening lines give the arc, the side-input levels, the valid supplies and
+the temperature. XSPICE table3D models read asinh(I / I0) of each current over (Vin / VDD,
+Vout / VDD, VDD) from files beside it, and B-sources turn them back into currents on VPWR, VGND and
+the output. The capacitive currents are the tabulated capacitances times the rates of change that
+unit capacitors sense. A circuit holding a model needs `.option pivrel=1e-15`. nor3_1's A and B
+models also hold the pull-up stack node next to the output as a state, with one table3D per fitted
+supply over the input, the output and that node, blended in the supply.
+
+Playback drives the model and the kit's cell with the same ramp or exponential edge into the same
+load, at four input transitions and loads drawn with a fixed seed per arc and edge inside the
+supply's NLDM index ranges and off their grid points, plus the case at the delay's zero crossing
+where one lies in the range. Each model plays in a deck of its own. A model is delivered only for
+the supply intervals whose never-fitted middle passes within 5 % or 2 ps; a miss or a playback
+that fails cuts it there, and `signoff/pending` must name every cut as
+`todo:csm:cut:MODEL:TEMP:SUPPLY`, which `etacurve csm` checks. signoff's bench
+(`python -m etacurve.csm.bench`) plays the delivered models again against the netlist and model
+header signoff hands it, and prints the worst delay and slew errors that the rows of
+`signoff/csm.toml` bound. `reports/csm.md` gives the figures of a named run.
 
 Each measured point is cached in `build/cache/ngspice.sqlite` under the SHA-256 of everything that
 reaches ngspice (deck with the cell's netlist, alter lines, analysis, options, ngspice version and
