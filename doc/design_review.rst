@@ -5,8 +5,10 @@ This table keeps every case found against the plan, with its fix and the test or
 it. P1 to P3 are facts measured while planning. R1 to R11 come from the first review of the plan.
 S1 to S5 come from the second review, C1 to C11 from the review of the change that S3 asked for,
 and K1 to K14 from the review of the cost repair (the step fitted to the output edge, refinement on
-both axes, the fixed between-points cases and the two-part CI sample). Where the part is not built
-yet, the covering entry is its row in ``signoff/pending``.
+both axes, the fixed between-points cases and the two-part CI sample). R12 to R16 come from the
+review of the plan's current-source models, M1 to M11 were found while building them, and the V
+cases come from the review of that build. Where the part is not built yet, the covering entry is
+its row in ``signoff/pending``.
 
 Cases measured while planning
 -----------------------------
@@ -109,8 +111,9 @@ First review
    * - R9
      - Log-magnitude interpolation between fitted supplies cannot pass through zero current.
      - medium
-     - asinh(I / I0) in tables and between supplies.
-     - Not built: ``todo:csm:*``.
+     - asinh(I / I0) in tables and between supplies, with the pull-up and pull-down currents
+       tabulated apart (R16).
+     - ``tests/test_csm_tables.py`` (round trip through zero) and R16.
    * - R10
      - Crossings of a partial glitch are ill-conditioned.
      - medium
@@ -361,3 +364,127 @@ project, comparing runs by the step rule with runs at a tenth of the step on 208
      - low
      - Both are written by one run, which the report names.
      - ``reports/grid.md``.
+
+Review of the current-source models
+-----------------------------------
+
+R12 to R16 are the plan review's cases, with what the build did about each. M1 to M11 were met
+while building ``etacurve csm`` for inv_1 and nor3_1, each shown by a short ngspice run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Summed BSIM4 terminal charges give 0.005 fF where AC gives 0.50 fF on inv_1's output at
+       1.80 V.
+     - high
+     - Capacitances come from AC at every grid point between the rails, four terms per point
+       (each node's own and each node's current per volt on the other), held beyond the rails.
+     - ``tests/test_csm_ngspice.py``: the stored terms against an AC run of our own deck at three
+       bias points within 2 %, and the summed charges at 0.0048 fF against 0.50 fF.
+   * - R13
+     - The supply grid was too coarse above threshold and no run played the never-fitted supplies.
+     - high
+     - Fits at 250 to 390 mV every 20 mV, 400 mV, then every 50 mV to 1.80 V from the floor up.
+       Every interval's middle is never fitted, and a model covers only intervals whose middle
+       passed playback.
+     - ``tests/test_csm_playback.py`` (middles, neighbours), ``signoff/csm.toml`` rows at 0.30 and
+       0.875 V with ``at``, and ``reports/csm.md``.
+   * - R14
+     - A stack state needs four table axes, and table3D has three.
+     - high
+     - nor3_1's A and B models keep one table3D per fitted supply over the input, the output and
+       the stack node, blended by hat weights in V(VPWR).
+     - ``tests/test_csm_emit.py`` (weights), ``reports/csm.md``.
+   * - R15
+     - Seeded draws at subthreshold land near a delay that crosses zero.
+     - high
+     - Each arc's crossing is found by bisection at the smallest load before the draws and kept as
+       a case of every run. A point whose delay is under a tenth of its input transition is judged
+       by its crossing time as a share of that transition.
+     - ``tests/test_csm_playback.py`` (the class just inside and outside its limit).
+   * - R16
+     - asinh of the net current collapses at inv_1's switching point at 1.80 V.
+     - high
+     - Pull-up and pull-down currents are tabulated apart, each of one sign inside the rails, and
+       a B-source subtracts them.
+     - ``tests/test_csm_ngspice.py``: at Vin 0.7875 V and Vout 0.90 V the model's pull-up current is
+       0.77 % and its pull-down current 1.2 % from a direct operating point.
+   * - M1
+     - ngspice's ddt() in a B-source keeps its history from one transient to the next in a loaded
+       circuit: the third of three runs gave 0 A where the first gave 2 nA.
+     - high
+     - The capacitive currents use the rate of change that a 1 fF capacitor senses through a
+       0 V source.
+     - ``tests/test_csm_emit.py`` (a repeated transient).
+   * - M2
+     - table3D's AC gain for its y input is overwritten by the z one, so an AC run of a model is
+       wrong.
+     - low
+     - None in the model. We judge models by transients only and note it in the README.
+     - Nothing runs AC on a model.
+   * - M3
+     - At 1 MHz nor3_1's output capacitance at 0.30 V came out 1.21 fF where 1 Hz gives 1.44 fF,
+       because internal nodes behind subthreshold channels do not follow.
+     - high
+     - AC at 1 Hz.
+     - ``etacurve/csm/sweep.py``; the inv_1 terms at 1 Hz agree with 1 MHz in
+       ``tests/test_csm_ngspice.py``.
+   * - M4
+     - Capacitances on a grid of VDD / 20 missed those on VDD / 40 by up to 29 % in Cm at 0.31 V
+       and 83 % at 0.90 V between the rails.
+     - medium
+     - AC at every VDD / 40 point between the rails.
+     - ``etacurve/csm/sweep.py`` (CAPACITANCE_AXIS).
+   * - M5
+     - An operating point of a model from all nodes at 0 V meets a singular matrix at the output,
+       and ngspice's relative pivot threshold of 1e-3 rejects the output row's small derivatives.
+     - high
+     - ``.option pivrel=1e-15`` in every deck that holds a model. Playback lets through only a
+       singular-matrix warning on a model's output or stack node when dynamic gmin stepping then
+       completes; any other message fails the run.
+     - ``tests/test_csm_emit.py`` (a model switching in ngspice) and every playback.
+   * - M6
+     - Outside its axes table3D holds the edge value with no slope, so a Newton step beyond the
+       range strands a node, and sinh of a large step overflowed.
+     - medium
+     - 1 uS pulls the output and stack node back beyond the range, and sinh turns into its tangent
+       a little past the table's values.
+     - Every playback.
+   * - M7
+     - Linear interpolation of asinh between a rail, where a current is zero, and the next grid
+       point underestimates it: inv_1's model rests at 0.2954 V where the cell rests at 0.2998 V at
+       0.30 V, and nor3_1's stack model at 0.286 V.
+     - medium
+     - None yet. Delay and slew thresholds lie well inside the rails and the figures pass.
+     - Open, named in ``reports/csm.md``.
+   * - M8
+     - nor3_1's two-voltage models missed by up to 19.0 % (A) and 8.9 % (B) at 0.30 V, and 17.7 %
+       and 10.3 % at 1.80 V, and kept C within 2.3 %.
+     - high
+     - A and B hold the stack node next to the output as a state.
+     - ``reports/csm.md`` gives both forms' errors.
+   * - M9
+     - nor3_1's stack-state models meet no operating point at 0.875 and 0.90 V, where gmin and
+       source stepping fail.
+     - high
+     - None yet. Their playback fails there and they are cut.
+     - ``todo:csm:stack-operating-point`` and the cut rows in ``signoff/pending``.
+   * - M10
+     - With the output current formed as the pull-down current less the supply and stack-source
+       currents, two large interpolated currents nearly cancel and the slope had the wrong sign.
+     - medium
+     - The link current from the stack node towards the output is tabulated instead.
+     - ``etacurve/csm/emit.py`` (emit_stack).
+   * - M11
+     - With every model of a cell in one deck, one model's failed operating point stopped the
+       playback of the others.
+     - medium
+     - Each model plays in a deck and process of its own, in the build and in signoff's bench.
+     - ``reports/csm.md`` (C delivered where A and B are cut).

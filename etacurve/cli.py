@@ -108,7 +108,8 @@ def report_command(arguments):
     from .report import cost
 
     cost.write(arguments.lib, arguments.output, arguments.commit, arguments.run, arguments.date, arguments.times,
-               arguments.speed, arguments.speed_run, arguments.signoff)
+               arguments.speed, arguments.speed_run, arguments.signoff, csm_summary=arguments.csm,
+               csm_signoff=arguments.csm_signoff)
     return 0
 
 
@@ -187,6 +188,8 @@ def main(argv=None):
     report.add_argument("--speed-run", required=True, help="the command, commit and date that made the speed figures")
     report.add_argument("--signoff", nargs="+", default=["build/signoff/etacurve/report.json",
                                                          "build/signoff/etacurve-hot-cold/report.json"])
+    report.add_argument("--csm", default="build/csm/summary.json", help="etacurve csm's summary of the same run")
+    report.add_argument("--csm-signoff", default="build/signoff/csm/report.json")
     report.add_argument("--output", default="reports/cost.md")
     report.add_argument("--commit", required=True)
     report.add_argument("--run", required=True, help="the command that made the run")

@@ -55,3 +55,32 @@ def test_planned_transients_of_nor3_1(kit_structure):
 
     # three arcs, one side state each, both edges over a 9 by 8 table
     assert planned_runs("sky130_fd_sc_hd__nor3_1", groups["sky130_fd_sc_hd__nor3_1"], 9, 8) == 2 * 3 * 9 * 8
+
+
+def test_csm_part_prices_screens_fits_and_playback(tmp_path):
+    from etacurve.report.cost import csm_lines
+
+    summary = tmp_path / "summary.json"
+    summary.write_text(json.dumps({
+        "seconds": {"inv_1 fit": 12.0, "nor3_1 fit": 80.0}, "screen_seconds": {"inv_1": 9.0},
+        "records": [{"unit_seconds": 20.0}, {"unit_seconds": 30.0}, {"failed": "no operating point"}]}))
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"spec": {"seconds": 140.0}}}))
+
+    text = "\n".join(csm_lines(summary, report, {"csm": 300}))
+
+    assert "1 screen units (9 s), 2 fit units (92 s) and 3 playback units" in text
+    assert "The 2 that played took 50 s; 1 failed" in text
+    assert "took 300 s, and signoff's spec rows, which play the delivered models again, 140 s" in text
+
+
+def test_csm_part_fails_on_a_summary_without_screen_times(tmp_path):
+    from etacurve.report.cost import csm_lines
+
+    summary = tmp_path / "summary.json"
+    summary.write_text(json.dumps({"seconds": {}, "records": []}))
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"spec": {"seconds": 1.0}}}))
+
+    with pytest.raises(ReportError, match="lacks"):
+        csm_lines(summary, report, {"csm": 1})

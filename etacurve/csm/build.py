@@ -251,11 +251,13 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
 
     print(f"etacurve csm: {len(play_units)} playback units on {jobs} workers", file=sys.stderr)
     played_results = run_units(play, play_units, jobs, runs)
-    return finish(play_units, played_results, fits, plans, tables, folder, kit, command, commit, date, pending)
+    screen_seconds = {str(unit): result.get("unit_seconds") for unit, result in zip(screens, floors)}
+    return finish(play_units, played_results, fits, plans, tables, folder, kit, command, commit, date, pending,
+                  screen_seconds)
 
 
 def finish(play_units, played_results, fits, plans, tables, folder, kit, command, commit, date,
-           pending="signoff/pending"):
+           pending="signoff/pending", screen_seconds=None):
     """Write each supply's CSV and histogram, cut what missed or failed, and re-emit the models with what
     passed. A model whose playback fails at a supply is cut there, never given a figure."""
     misses, records, rows_by_supply = {}, [], {}
@@ -272,8 +274,9 @@ def finish(play_units, played_results, fits, plans, tables, folder, kit, command
         missed = max(figures["delay_error_pct"], figures["slew_error_pct"]) > 100 * playback.BOUND_SHARE
         misses.setdefault(key, {})[unit.mv] = missed
         records.append({"cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv, "model": unit.model,
-                        "missed": missed, **{name: figures[name] for name in
-                                             ("delay_error_pct", "slew_error_pct", "points", "zero_class_points")}})
+                        "missed": missed, "unit_seconds": result.get("unit_seconds"),
+                        **{name: figures[name] for name in
+                           ("delay_error_pct", "slew_error_pct", "points", "zero_class_points")}})
     for (cell, temperature, mv), rows in sorted(rows_by_supply.items()):
         name = f"{cell}__{temperature_name(temperature)}_{supply_name(mv)}"
         playback.write_csv(rows, folder / "playback" / f"{name}.csv")
@@ -299,6 +302,7 @@ def finish(play_units, played_results, fits, plans, tables, folder, kit, command
                "floors": {f"{plan['cell']} {plan['temperature']}": plan["floor_mv"] for plan in plans},
                "stack": {unit.cell: result["stack"] for unit, result in zip(fits, tables) if result["stack"]},
                "seconds": {str(unit): result.get("unit_seconds") for unit, result in zip(fits, tables)},
+               "screen_seconds": screen_seconds,
                "records": records, "cuts": cuts}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     for cut in cuts:

@@ -82,8 +82,38 @@ def table_size(kit_group, cell, entry):
     return len(arc.transition_index) + len(entry.transitions), len(arc.load_index) + len(entry.loads)
 
 
+def csm_lines(summary_path, signoff_path, steps):
+    """The current-source models' part: fit, screen and playback units, and signoff's bench rows."""
+    summary = read_json(summary_path, "csm summary")
+    report = read_json(signoff_path, "signoff csm report")
+    try:
+        fits = summary["seconds"]
+        screens = summary["screen_seconds"]
+        played = [record for record in summary["records"] if "failed" not in record]
+        spec_seconds = report["checks"]["spec"]["seconds"]
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{summary_path} or {signoff_path} lacks {error}") from None
+    failed = len(summary["records"]) - len(played)
+    rows = [f"| {name} | {seconds:.0f} |" for name, seconds in sorted(fits.items())]
+    playback_cpu = sum(record["unit_seconds"] for record in played)
+    return [
+        "## Current-source models",
+        "",
+        f"`etacurve csm` ran {len(screens)} screen units ({sum(screens.values()):.0f} s), {len(fits)} fit units "
+        f"({sum(fits.values()):.0f} s) and {len(summary['records'])} playback units, one per model and supply. "
+        f"The {len(played)} that played took {playback_cpu:.0f} s; {failed} failed at their operating point and "
+        f"were cut. The csm step of `make test` took {steps['csm']} s, and signoff's spec rows, which play the "
+        f"delivered models again, {spec_seconds:.0f} s.",
+        "",
+        "| fit unit | seconds |",
+        "|---|---|",
+        *rows,
+        "",
+    ]
+
+
 def write(folder, output, commit, command, date, times, speed, speed_run, signoff_reports, cores_ci=2, cores_grid=8,
-          configs=("signoff/etacurve.toml", "signoff/etacurve-hot-cold.toml")):
+          configs=("signoff/etacurve.toml", "signoff/etacurve-hot-cold.toml"), csm_summary=None, csm_signoff=None):
     kit = Kit(KIT)
     projects = [load(config) for config in configs]
     sample = {(corner.name, cell) for project in projects for corner in project.corners for cell in project.cells}
@@ -222,4 +252,6 @@ def write(folder, output, commit, command, date, times, speed, speed_run, signof
         "points.",
         "",
     ]
+    if csm_summary:
+        lines += csm_lines(csm_summary, csm_signoff, steps)
     Path(output).write_text("\n".join(lines))

@@ -1,0 +1,106 @@
+import json
+
+import pytest
+
+from etacurve.csm import build
+from etacurve.csm.build import cut_key, passing_ranges, unlisted
+from etacurve.report import csm as csm_report
+
+NOR = "sky130_fd_sc_hd__nor3_1"
+MODEL_A = f"{NOR}__A_Y_negative_unate__B_0_C_0"
+MODEL_C = f"{NOR}__C_Y_negative_unate__A_0_B_0"
+
+
+def test_cut_key_spells_temperature_and_supply_like_the_kit():
+    assert cut_key(MODEL_A, -40, 425) == f"todo:csm:cut:{MODEL_A}:n40C:0v425"
+    assert cut_key(MODEL_A, 25, 900) == f"todo:csm:cut:{MODEL_A}:025C:0v90"
+
+
+def test_every_cut_must_stand_in_the_pending_list():
+    cuts = [{"model": MODEL_A, "temperature": 25, "mv": 875}, {"model": MODEL_C, "temperature": -40, "mv": 425}]
+    played = {(NOR, 25, 875), (NOR, -40, 425)}
+    pending = f"{cut_key(MODEL_A, 25, 875)}  playback failed\n"
+
+    missing, stale = unlisted(cuts, played, pending)
+
+    assert missing == [cut_key(MODEL_C, -40, 425)]
+    assert stale == []
+
+
+def test_a_listed_cut_that_the_run_did_not_make_is_stale():
+    played = {(NOR, 25, 300)}
+    pending = f"{cut_key(MODEL_A, 25, 300)}  delay 6 %\n{cut_key(MODEL_A, 25, 900)}  not played in this run\n"
+
+    missing, stale = unlisted([], played, pending)
+
+    assert (missing, stale) == ([], [cut_key(MODEL_A, 25, 300)])
+
+
+def test_a_commented_row_lists_nothing():
+    cuts = [{"model": MODEL_A, "temperature": 25, "mv": 300}]
+
+    missing, _ = unlisted(cuts, {(NOR, 25, 300)}, f"# {cut_key(MODEL_A, 25, 300)}  old\n")
+
+    assert missing == [cut_key(MODEL_A, 25, 300)]
+
+
+def test_valid_ranges_hold_the_intervals_whose_middle_passed():
+    played = [300, 875, 900]
+
+    assert passing_ranges(250, played, {}) == [(290, 310), (850, 900)]
+    assert passing_ranges(250, played, {875: True}) == [(290, 310), (900, 900)]
+    assert passing_ranges(250, played, {300: True, 875: True, 900: True}) == []
+
+
+def summary(tmp_path, records, cuts=()):
+    folder = tmp_path / "csm"
+    (folder / "playback").mkdir(parents=True)
+    for name in (f"{NOR}__025C_0v30.png", f"{NOR}__025C_0v90.png"):
+        (folder / "playback" / name).write_bytes(b"png")
+    path = folder / "summary.json"
+    path.write_text(json.dumps({"command": "etacurve csm", "commit": "abc1234", "date": "2026-12-20",
+                                "floors": {f"{NOR} 25": 250}, "records": records, "cuts": list(cuts)}))
+    return path
+
+
+RECORD = {"cell": NOR, "temperature": 25, "mv": 300, "model": "c_a_0_b_0", "missed": False,
+          "delay_error_pct": 1.62, "slew_error_pct": 1.54, "points": 17, "zero_class_points": 1}
+
+
+def test_report_names_its_run_and_copies_the_histograms(tmp_path):
+    path = summary(tmp_path, [RECORD])
+
+    csm_report.write(path, tmp_path / "csm.md", tmp_path / "figures")
+
+    text = (tmp_path / "csm.md").read_text()
+    assert "`etacurve csm` at commit abc1234 on 2026-12-20" in text
+    assert "| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 1.62 % | 1.54 % | 17 (1) | passes |" in text
+    assert (tmp_path / "figures" / f"{NOR}__025C_0v90.png").is_file()
+
+
+def test_report_fails_without_a_histogram_or_a_key(tmp_path):
+    path = summary(tmp_path, [RECORD])
+    (path.parent / "playback" / f"{NOR}__025C_0v90.png").unlink()
+
+    with pytest.raises(csm_report.ReportError, match="no histogram"):
+        csm_report.write(path, tmp_path / "csm.md", tmp_path / "figures")
+
+    path.write_text(json.dumps({"command": "etacurve csm"}))
+    with pytest.raises(csm_report.ReportError, match="has no"):
+        csm_report.write(path, tmp_path / "csm.md", tmp_path / "figures")
+
+
+def test_playback_refuses_a_supply_outside_the_model(tmp_path):
+    from etacurve.csm import playback
+    from etacurve.csm.emit import Model
+
+    model = Model(tmp_path / "m.sp", MODEL_C, "C", "Y", "negative_unate", [(290, 310)], {"A": 0, "B": 0}, 25)
+    arguments = (NOR, ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B", "C"], "Y", None,
+                 {"c_a_0_b_0": model})
+    common = ({}, "* header", "* netlist", tmp_path / "cache.sqlite", "digest")
+
+    with pytest.raises(playback.PlaybackError, match="valid for 290 to 310 mV, not for 320 mV"):
+        playback.Playback(*arguments, 0.32, 25, *common)
+    with pytest.raises(playback.PlaybackError, match="fitted at 25 C, not at 125 C"):
+        playback.Playback(*arguments, 0.30, 125, *common)
+    assert playback.Playback(*arguments, 0.31, 25, *common).vdd == 0.31

@@ -117,7 +117,9 @@ cell's own ports whose opening lines give the arc, the side-input levels, the va
 the temperature. XSPICE table3D models read asinh(I / I0) of each current over (Vin / VDD,
 Vout / VDD, VDD) from files beside it, and B-sources turn them back into currents on VPWR, VGND and
 the output. The capacitive currents are the tabulated capacitances times the rates of change that
-unit capacitors sense. A circuit holding a model needs `.option pivrel=1e-15`. nor3_1's A and B
+unit capacitors sense. A circuit holding a model needs `.option pivrel=1e-15`. In ngspice 45 the
+table3D model's AC gain for its y input is overwritten by the z one, so an AC analysis of a model is
+wrong; we judge the models by transients only. nor3_1's A and B
 models also hold the pull-up stack node next to the output as a state, with one table3D per fitted
 supply over the input, the output and that node, blended in the supply.
 
