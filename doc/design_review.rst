@@ -465,14 +465,14 @@ while building ``etacurve csm`` for inv_1 and nor3_1, each shown by a short ngsp
      - None yet. Delay and slew thresholds lie well inside the rails and the figures pass.
      - Open, named in ``reports/csm.md``.
    * - M8
-     - nor3_1's two-voltage models missed by up to 19.0 % (A) and 8.9 % (B) at 0.30 V, and 17.7 %
-       and 10.3 % at 1.80 V, and kept C within 2.3 %.
+     - nor3_1's two-voltage models missed in delay by 7.9 % (A) and 5.8 % (B) at 0.30 V and by
+       21.6 % and 7.0 % at 1.80 V, and kept C within 1.7 % in delay and 3.1 % in slew.
      - high
      - A and B hold the stack node next to the output as a state.
      - ``reports/csm.md`` gives both forms' errors.
    * - M9
-     - nor3_1's stack-state models meet no operating point at 0.875 and 0.90 V, where gmin and
-       source stepping fail.
+     - nor3_1's stack-state models meet no operating point at 0.875, 0.90 and 1.80 V, where gmin
+       and source stepping fail.
      - high
      - None yet. Their playback fails there and they are cut.
      - ``todo:csm:stack-operating-point`` and the cut rows in ``signoff/pending``.

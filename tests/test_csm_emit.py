@@ -151,21 +151,26 @@ def inverter_tables():
             "cya": -1e-15 * FLAT, "cyy": 2e-15 * FLAT}
 
 
-@pytest.mark.ngspice
-def test_emitted_model_switches_in_ngspice(tmp_path):
+def inverter_deck(tmp_path, load):
+    """A made-up inverter model driven by a 0.1 ns ramp into a load."""
     cell = "sky130_fd_sc_hd__inv_1"
     arc = ArcState("A", "Y", "negative_unate", ())
     path = emit.emit(tmp_path, cell, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], arc, 25,
                      {1700: inverter_tables(), 1800: inverter_tables()}, [(1700, 1800)])
-    deck = f"""* made-up inverter model on a 10 fF load
+    return f"""* made-up inverter model on {load}
 .include {path}
 .option pivrel=1e-15
 v_vpwr vpwr 0 1.8
 v_a a 0 pwl(0 0 1n 0 1.1n 1.8 10n 1.8)
 x_model a 0 0 vpwr vpwr y {arc.model_name(cell)}
-c_load y 0 10f
+c_load y 0 {load}
 .end
 """
+
+
+@pytest.mark.ngspice
+def test_emitted_model_switches_in_ngspice(tmp_path):
+    deck = inverter_deck(tmp_path, "10f")
     simulator = instance()
 
     simulator.load(deck)
@@ -183,19 +188,7 @@ c_load y 0 10f
 def test_a_second_transient_repeats_the_first(tmp_path):
     # ngspice's ddt() in a B-source keeps its history from one transient to the next, which made a
     # repeated run lose the capacitive current; the model's unit-capacitor rate sensors must not.
-    cell = "sky130_fd_sc_hd__inv_1"
-    arc = ArcState("A", "Y", "negative_unate", ())
-    path = emit.emit(tmp_path, cell, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], arc, 25,
-                     {1700: inverter_tables(), 1800: inverter_tables()}, [(1700, 1800)])
-    deck = f"""* made-up inverter model on 1 fF, run twice with a slow edge between
-.include {path}
-.option pivrel=1e-15
-v_vpwr vpwr 0 1.8
-v_a a 0 pwl(0 0 1n 0 1.1n 1.8 10n 1.8)
-x_model a 0 0 vpwr vpwr y {arc.model_name(cell)}
-c_load y 0 1f
-.end
-"""
+    deck = inverter_deck(tmp_path, "1f")
     simulator = instance()
     simulator.load(deck)
     outputs = []

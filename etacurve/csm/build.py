@@ -9,6 +9,7 @@ from pathlib import Path
 from ..arcs import cell_arcs, inputs, text
 from ..config import load as load_config, read as read_config
 from ..corners import round_significant
+from .. import nldm
 from ..kit import Kit
 from ..spice.pool import run_units
 from . import emit, playback, sweep
@@ -31,7 +32,7 @@ class PlayUnit:
     """One model of a cell at one supply: each model plays in a deck of its own, so that one whose
     operating point fails cannot stop the others."""
 
-    setup: sweep.Setup
+    setup: nldm.Setup
     cell: str
     temperature: int
     mv: int
@@ -56,9 +57,9 @@ def project_options(root):
 def setup_for(cache, root="."):
     kit = Kit(KIT)
     header, _ = kit.liberty_structure([sweep_cell for sweep_cell in CELLS])
-    return sweep.Setup(kit=KIT, pdk_root=str(kit.root.parent), section=SECTION, options=project_options(root),
-                       cache=str(Path(cache).resolve()), thresholds=tuple(sorted(header.thresholds().items())),
-                       time_unit=header.time_unit, capacitance_unit=header.capacitance_unit)
+    return nldm.Setup(kit=KIT, pdk_root=str(kit.root.parent), section=SECTION, options=project_options(root),
+                      cache=str(Path(cache).resolve()), thresholds=header.thresholds(), time_unit=header.time_unit,
+                      capacitance_unit=header.capacitance_unit)
 
 
 def model_key(arc):

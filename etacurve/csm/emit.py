@@ -44,19 +44,23 @@ def inside_rails():
     return np.outer(inside, inside)
 
 
-def tables(per_supply):
-    """The six tables of one arc over its fitted supplies, and the asinh scales of the two currents."""
-    supplies = sorted(per_supply)
-    stacked = {name: np.stack([np.asarray(per_supply[mv][name]) for mv in supplies])
-               for name in ("pull_up", "pull_down", "caa", "cay", "cya", "cyy")}
-    inside = np.broadcast_to(inside_rails(), stacked["pull_up"].shape)
+def current_scales(stacked, inside):
+    """asinh scales of the pull-up and pull-down currents, each of one sign strictly inside the rails."""
     for name in ("pull_up", "pull_down"):
         wrong = stacked[name][inside] <= 0
         if np.any(wrong):
             raise ModelError(f"the {name.replace('_', '-')} current changes sign inside the rails at "
                              f"{int(np.count_nonzero(wrong))} points")
-    scales = {"up": asinh_scale(stacked["pull_up"], inside, SCALE_SHARE),
-              "down": asinh_scale(stacked["pull_down"], inside, SCALE_SHARE)}
+    return {"up": asinh_scale(stacked["pull_up"], inside, SCALE_SHARE),
+            "down": asinh_scale(stacked["pull_down"], inside, SCALE_SHARE)}
+
+
+def tables(per_supply):
+    """The six tables of one arc over its fitted supplies, and the asinh scales of the two currents."""
+    supplies = sorted(per_supply)
+    stacked = {name: np.stack([np.asarray(per_supply[mv][name]) for mv in supplies])
+               for name in ("pull_up", "pull_down", "caa", "cay", "cya", "cyy")}
+    scales = current_scales(stacked, np.broadcast_to(inside_rails(), stacked["pull_up"].shape))
     z = np.array(supplies) / 1000
     built = {"up": Table(AXIS, AXIS, z, to_asinh(stacked["pull_up"], scales["up"])),
              "down": Table(AXIS, AXIS, z, to_asinh(stacked["pull_down"], scales["down"]))}
@@ -126,14 +130,8 @@ def emit_stack(folder, cell, ports, arc, temperature, per_supply, valid, stack):
     stacked = {key: np.stack([np.asarray(per_supply[mv][key]) for mv in supplies])
                for key in ("pull_up", "pull_down", "link_current")}
     inside = np.broadcast_to(inside_cube(), stacked["pull_up"].shape)
-    for key in ("pull_up", "pull_down"):
-        wrong = stacked[key][inside] <= 0
-        if np.any(wrong):
-            raise ModelError(f"the {key.replace('_', '-')} current changes sign inside the rails at "
-                             f"{int(np.count_nonzero(wrong))} points")
-    scales = {"up": asinh_scale(stacked["pull_up"], inside, SCALE_SHARE),
-              "down": asinh_scale(stacked["pull_down"], inside, SCALE_SHARE),
-              "link": float(np.percentile(np.abs(stacked["link_current"][inside]), STACK_SCALE_PERCENTILE))}
+    scales = current_scales(stacked, inside)
+    scales["link"] = float(np.percentile(np.abs(stacked["link_current"][inside]), STACK_SCALE_PERCENTILE))
     if not scales["link"] > 0:
         raise ModelError(f"{name}: no current links the stack node to the output inside the rails")
 

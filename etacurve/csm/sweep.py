@@ -16,7 +16,7 @@ from ..kit import Kit
 from ..measure import significant as number
 from ..spice.cache import Cache, point_key
 from ..spice.ngspice import NgspiceError, instance
-from ..nldm import SCALE_CELL, SCALE_LOAD_POINT, SCALE_RETRIES, SCALE_TRANSITION_POINT, START_FRACTION, Edge, \
+from ..nldm import Setup, SCALE_CELL, SCALE_LOAD_POINT, SCALE_RETRIES, SCALE_TRANSITION_POINT, START_FRACTION, Edge, \
     Expected, held, pwl_text, ramp_points, ramp_share, segments, settle
 from .supplies import NOMINAL_MV, middles, name as supply_name
 
@@ -43,18 +43,6 @@ SWEEP_VERSION = "csm-sweep/3"
 
 class SweepError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Setup:
-    kit: str
-    pdk_root: str
-    section: str
-    options: str
-    cache: str
-    thresholds: tuple  # sorted (name, share) pairs of the Liberty header
-    time_unit: float
-    capacitance_unit: float
 
 
 @dataclass(frozen=True)
@@ -89,9 +77,10 @@ class FloorUnit:
         return f"screen and slew scale of {self.cell} at {self.temperature} C"
 
 
-# Arcs whose model holds the pull-up stack node nearest the output as a state. The two-voltage
-# model of nor3_1 missed by up to 19 % in delay for A and 10 % for B at 0.30 and 1.80 V, and kept
-# within 2.3 % for C, whose switching pfet is the one next to the output (reports/csm.md).
+# Arcs whose model holds the pull-up stack node nearest the output as a state. nor3_1's
+# two-voltage models missed by 21.6 % in delay for A and 7.0 % for B at 1.80 V (7.9 % and 5.8 % at
+# 0.30 V), and kept C within 1.7 % in delay and 3.1 % in slew, since C's pfet is the one next to the
+# output (reports/csm.md).
 STACK_ARCS = {"sky130_fd_sc_hd__nor3_1": ("A", "B")}
 
 
@@ -163,6 +152,20 @@ def arc_states(kit, cell):
     return states
 
 
+def port_nodes(ports, ground, signal):
+    """Nodes for a cell's ports: supply and well to vpwr, ground and substrate to ground, and each signal
+    port to what signal gives for it."""
+    nodes = []
+    for port in ports:
+        if port in ("VPWR", "VPB"):
+            nodes.append("vpwr")
+        elif port in ("VGND", "VNB"):
+            nodes.append(ground)
+        else:
+            nodes.append(signal(port))
+    return " ".join(nodes)
+
+
 class Deck:
     """A deck of one cell at one temperature, loaded once, with points applied by alter."""
 
@@ -214,27 +217,15 @@ class FreeDeck(Deck):
         super().__init__(setup, cell, temperature)
         self.scale_arc = cell_arcs(SCALE_CELL, self.kit.liberty_structure([SCALE_CELL])[1][SCALE_CELL])[0]
         netlist = self.netlist if cell == SCALE_CELL else self.netlist + "\n" + self.kit.netlist(SCALE_CELL)
-        cell_ports = []
-        for port in self.ports:
-            if port in ("VPWR", "VPB"):
-                cell_ports.append("vpwr")
-            elif port in ("VGND", "VNB"):
-                cell_ports.append("0")
-            else:
-                cell_ports.append("free_out" if port == self.output else f"bias_{port.lower()}")
-        scale_ports = []
-        for port in self.kit.ports(SCALE_CELL):
-            if port in ("VPWR", "VPB"):
-                scale_ports.append("vpwr")
-            elif port in ("VGND", "VNB"):
-                scale_ports.append("0")
-            else:
-                scale_ports.append("scale_y" if port == self.scale_arc.output else "scale_a")
+        cell_ports = port_nodes(self.ports, "0",
+                                lambda port: "free_out" if port == self.output else f"bias_{port.lower()}")
+        scale_ports = port_nodes(self.kit.ports(SCALE_CELL), "0",
+                                 lambda port: "scale_y" if port == self.scale_arc.output else "scale_a")
         self.deck = decks.render(
             "csm_free", cell=cell, scale_cell=SCALE_CELL, temperature=temperature, models=self.kit.models_path,
             section=setup.section, netlist=netlist, options=setup.options, vdd=f"{NOMINAL_MV / 1000:.4g}",
             bias="\n".join(f"v_bias_{pin.lower()} bias_{pin.lower()} 0 0" for pin in self.inputs),
-            cell_ports=" ".join(cell_ports), scale_ports=" ".join(scale_ports), scale_source=pwl_text(held(0.0)))
+            cell_ports=cell_ports, scale_ports=scale_ports, scale_source=pwl_text(held(0.0)))
 
     def supply(self, vdd):
         self.command(f"alter v_vpwr dc = {number(vdd)}")
@@ -266,7 +257,7 @@ class FreeDeck(Deck):
     def scale_transition(self, vdd):
         """inv_1's mean output transition at the kit's fourth load with its first input transition, as the
         slew scale of the Liberty takes it."""
-        key = self.key("scale", vdd)
+        key = self.key("scale", vdd, sorted(self.setup.thresholds.items()))
         cached = self.cache.get(key)
         if cached is not None:
             return cached
@@ -311,14 +302,7 @@ class HeldDeck(Deck):
         self.stack = stack_node(self.netlist, self.ports, self.output) if stack else None
         if stack and self.stack is None:
             raise SweepError(f"{cell} has no pull-up stack node next to its output")
-        nodes = []
-        for port in self.ports:
-            if port in ("VPWR", "VPB"):
-                nodes.append("vpwr")
-            elif port in ("VGND", "VNB"):
-                nodes.append("vgnd")
-            else:
-                nodes.append(f"{port.lower()}_held")
+        nodes = port_nodes(self.ports, "vgnd", lambda port: f"{port.lower()}_held")
         drives = [f"v_ac_{pin.lower()} {pin.lower()}_held bias_{pin.lower()} dc 0 ac 0" for pin in self.inputs]
         drives.append(f"v_ac_out {self.output.lower()}_held bias_out dc 0 ac 0")
         bias = [f"v_bias_{pin.lower()} bias_{pin.lower()} 0 0" for pin in self.inputs] + ["v_bias_out bias_out 0 0"]
@@ -326,12 +310,12 @@ class HeldDeck(Deck):
         if self.stack:
             bias.append("v_bias_stack bias_stack 0 0")
             drives.append("v_ac_stack stack_held bias_stack dc 0 ac 0")
-            nodes.append("stack_held")
+            nodes += " stack_held"
             netlist += "\n" + exposed(self.netlist, self.stack)
         self.deck = decks.render(
             "csm_held", cell=cell, temperature=temperature, models=self.kit.models_path, section=setup.section,
             netlist=netlist, options=setup.options, vdd=f"{NOMINAL_MV / 1000:.4g}", bias="\n".join(bias),
-            drives="\n".join(drives), ports=" ".join(nodes),
+            drives="\n".join(drives), ports=nodes,
             instance=f"{cell}__exposed" if self.stack else cell)
         self.tables_folder = Path(setup.cache).parent / "csm_tables"
 
@@ -379,7 +363,8 @@ class HeldDeck(Deck):
         Every current is read where a source holds its node. Every capacitance is the imaginary part of
         the current into a held node per volt of AC on another held node, over the angular frequency.
         """
-        key = self.key("tables", arc.related_pin, arc.output, arc.side, vdd)
+        key = self.key("tables", arc.related_pin, arc.output, arc.side, vdd, AXIS.tolist(),
+                       CAPACITANCE_AXIS.tolist(), STACK_AXIS.tolist() if self.stack else None, AC_FREQUENCY)
         cached = self.stored(key)
         if cached is not None:
             return cached

@@ -38,8 +38,9 @@ def rows(summary):
     found = []
     for record in summary["records"]:
         if "failed" in record:
-            found.append(f"| {short(record['cell'])} | all | {record['temperature']} C | {volts(record['mv'])} | "
-                         f"failed: {record['failed'][:80]} | | | |")
+            reason = "no operating point" if "gmin stepping failed" in record["failed"] else record["failed"][:60]
+            found.append(f"| {short(record['cell'])} | {record.get('model', 'all')} | {record['temperature']} C | "
+                         f"{volts(record['mv'])} | | | | playback failed ({reason}) |")
             continue
         verdict = "misses" if record["missed"] else "passes"
         found.append(f"| {short(record['cell'])} | {record['model']} | {record['temperature']} C | "
@@ -52,7 +53,7 @@ def run_line(summary):
     return f"`{summary['command']}` at commit {summary['commit']} on {summary['date']}"
 
 
-def write(summary_path, output, figures, two_voltage_path=None):
+def write(summary_path, output, figures, two_voltage_path=None, stack_path=None):
     summary = read(summary_path)
     lines = ["# Current-source models", "",
              f"Written by `python -m etacurve.report.csm` from the run {run_line(summary)}.", "",
@@ -77,11 +78,16 @@ def write(summary_path, output, figures, two_voltage_path=None):
                   "| model | temperature | played supply |", "|---|---|---|"]
         lines += [f"| {cut['model']} | {cut['temperature']} C | {volts(cut['mv'])} |" for cut in summary["cuts"]]
         lines.append("")
-    if two_voltage_path:
-        other = read(two_voltage_path)
-        lines += ["## The two-voltage model of nor3_1", "",
-                  f"The same playback of models that hold the input and the output alone, from the run "
-                  f"{run_line(other)}.", "",
+    comparisons = [(two_voltage_path, "The two-voltage models of nor3_1", "models that hold the input and the "
+                    "output alone"),
+                   (stack_path, "The stack-state models of nor3_1 at 0.30 and 1.80 V", "nor3_1's models as "
+                    "delivered, A and B with the stack node as a state")]
+    for path, heading, what in comparisons:
+        if not path:
+            continue
+        other = read(path)
+        lines += [f"## {heading}", "",
+                  f"The same playback of {what}, from the run {run_line(other)}.", "",
                   "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
                   "|---|---|---|---|---|---|---|---|"]
         lines += rows(other)
@@ -108,11 +114,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m etacurve.report.csm")
     parser.add_argument("--summary", default="build/csm/summary.json")
     parser.add_argument("--two-voltage", help="summary.json of a run with --two-voltage, for the comparison")
+    parser.add_argument("--stack", help="summary.json of a run of the delivered forms at other supplies")
     parser.add_argument("--output", default="reports/csm.md")
     parser.add_argument("--figures", default="reports/csm")
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.summary, arguments.output, arguments.figures, arguments.two_voltage)
+        write(arguments.summary, arguments.output, arguments.figures, arguments.two_voltage, arguments.stack)
     except ReportError as error:
         print(f"etacurve report csm: {error}", file=sys.stderr)
         return 1

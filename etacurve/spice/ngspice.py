@@ -126,22 +126,22 @@ class Ngspice:
         if status != 0 or errors:
             raise NgspiceError("deck did not load: " + "; ".join(errors or [f"status {status}"]))
 
-    def vector(self, name):
+    def _info(self, name, data):
         pointer = self._lib.ngGet_Vec_Info(name.encode())
         if not pointer:
             raise NgspiceError(f"no vector {name!r}")
         info = pointer.contents
-        if not info.v_realdata:
-            raise NgspiceError(f"vector {name!r} holds no real data")
+        if not getattr(info, data):
+            kind = "real" if data == "v_realdata" else "complex"
+            raise NgspiceError(f"vector {name!r} holds no {kind} data")
+        return info
+
+    def vector(self, name):
+        info = self._info(name, "v_realdata")
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
 
     def complex_vector(self, name):
-        pointer = self._lib.ngGet_Vec_Info(name.encode())
-        if not pointer:
-            raise NgspiceError(f"no vector {name!r}")
-        info = pointer.contents
-        if not info.v_compdata:
-            raise NgspiceError(f"vector {name!r} holds no complex data")
+        info = self._info(name, "v_compdata")
         pairs = ctypes.cast(info.v_compdata, ctypes.POINTER(ctypes.c_double))
         values = np.ctypeslib.as_array(pairs, shape=(info.v_length, 2)).copy()
         return values[:, 0] + 1j * values[:, 1]
