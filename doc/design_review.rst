@@ -488,3 +488,106 @@ while building ``etacurve csm`` for inv_1 and nor3_1, each shown by a short ngsp
      - medium
      - Each model plays in a deck and process of its own, in the build and in signoff's bench.
      - ``reports/csm.md`` (C delivered where A and B are cut).
+
+Review of the current-source models as built
+--------------------------------------------
+
+A reviewer with no part in the build tried to break it in a copy of the project at commit 26a4ed5,
+with short ngspice runs of inv_1 and nor3_1 and signoff's bench run by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The bench judged whatever models it found. With nor3_1's A and B cut at 0.90 V it printed
+       C's figures alone and signoff passed the cell there.
+     - high
+     - The bench prints ``models_missing``, the arcs and side states of the cell that have no
+       delivered model at the supply, and a models row per cell and temperature bounds it at 0.
+       Missing models stand in ``signoff/pending`` as ``csm:spec:*_models_*`` rows, so signoff reads
+       OPEN while they are missing. CI still fails on any delay or slew row there.
+     - ``signoff/csm.toml`` and every CI run of it.
+   * - V2
+     - At -40 C inv_1's slew scale cannot be measured at 0.34 to 0.38 V, which stopped
+       ``etacurve csm --full`` before it built anything.
+     - high
+     - A supply without a slew scale is left out with the reason, the rest go on, and the run exits
+       non-zero. The near-step input is the Liberty's open case K5.
+     - ``todo:csm:slew-scale-near-step``.
+   * - V3
+     - A run with ``--cells`` deleted other cells' models and their scales.
+     - medium
+     - Only the run's own cells and temperatures are removed, and ``ranges.json`` is merged.
+     - ``etacurve/csm/build.py``.
+   * - V4
+     - The models rest 1 to 3 % of the supply off the cell's levels (M7), which playback never
+       compares.
+     - medium
+     - None yet.
+     - Open (M7).
+   * - V5
+     - Every capacitive current returns to VGND, so the cell's coupling to VPWR (about 0.5 fF from
+       inv_1's input) is missing when the supply moves.
+     - medium
+     - Stated in each model's opening lines and in the README.
+     - The model template.
+   * - V6
+     - A supply below the floor was dropped in silence, the run exited 0 with nothing built, and an
+       earlier run's histograms stayed behind.
+     - medium
+     - Such supplies are left out with the reason and the run exits non-zero. The run removes its
+       own cells' earlier playback files.
+     - ``etacurve/csm/build.py``.
+   * - V7
+     - Draws kept clear of the kit's index points but not of those ``etacurve/grid.toml`` adds.
+     - low
+     - The index of a supply with a Liberty corner includes the added points.
+     - ``tests/test_csm_build.py``.
+   * - V8
+     - The exponential edge's 20 to 80 % time is 0.990 of the ramp's, since 1.4 stands for
+       ln 4 = 1.386, and the ramp's share was a fixed 0.6.
+     - low
+     - The time constant stays the specification's transition / 1.4. The ramp's share comes from the
+       header's thresholds.
+     - ``etacurve/csm/playback.py``.
+   * - V9
+     - ``--supplies 0.255`` ended in a traceback after the fit, and ``around`` at a floor of 1.80 V
+       raised IndexError.
+     - low
+     - A played supply must be fitted or a middle, checked before any fit.
+     - ``tests/test_csm_build.py``.
+   * - V10
+     - A garbled ``ranges.json`` and a pending row ``todo:csm:cut:*`` ended in tracebacks.
+     - low
+     - Both are read strictly and refused with a message.
+     - ``tests/test_csm_build.py``.
+   * - V11
+     - The pending check kept misspelled cut rows and never compares a row's quoted figure with the
+       miss.
+     - low
+     - A cut row must be spelled as a cut key. The quoted figures are not compared.
+     - ``tests/test_csm_build.py``; the comparison is open.
+   * - V12
+     - The table cache key left out the AC frequency and the axes, and the slew key the thresholds
+       and index points.
+     - low
+     - All of them are in the keys, and the README names the CSM caches.
+     - ``etacurve/csm/sweep.py``.
+   * - V13
+     - The tolerated singular-matrix warning also matched the transistor cell's output, and one
+       completed gmin stepping excused warnings after it too.
+     - low
+     - The pattern leaves ``out_cell`` out, and a warning is excused only where a completed gmin
+       stepping follows it.
+     - ``etacurve/spice/ngspice.py``, ``etacurve/csm/playback.py``.
+   * - V14
+     - ``reports/csm.md`` was cited but not committed, and three helpers were unused.
+     - low
+     - The report of a named run is committed and the helpers are gone.
+     - ``reports/csm.md``.

@@ -104,3 +104,68 @@ def test_playback_refuses_a_supply_outside_the_model(tmp_path):
     with pytest.raises(playback.PlaybackError, match="fitted at 25 C, not at 125 C"):
         playback.Playback(*arguments, 0.30, 125, *common)
     assert playback.Playback(*arguments, 0.31, 25, *common).vdd == 0.31
+
+
+@pytest.mark.parametrize("row", [f"todo:csm:cut:{MODEL_A}:25C:0v30", f"todo:csm:cut:{MODEL_A}:025C:0v300",
+                                 "todo:csm:cut:*"])
+def test_a_misspelled_cut_row_is_refused(row):
+    with pytest.raises(build.CsmError, match="not spelled"):
+        build.pending_cuts(f"{row}  delay 6 %\n")
+
+
+def test_garbled_ranges_are_refused(tmp_path):
+    path = tmp_path / "ranges.json"
+    path.write_text(json.dumps({"reference_transition": 1e-9, "scales": {NOR: {"25": {"300": "fast"}}}}))
+
+    with pytest.raises(build.CsmError, match="has the scale 'fast'"):
+        build.read_ranges(path)
+    with pytest.raises(build.CsmError, match="cannot read"):
+        build.read_ranges(tmp_path / "missing.json")
+
+
+def test_played_supplies_are_fitted_ones_or_middles():
+    from etacurve.csm import supplies
+
+    assert supplies.playable(300, 250) == 300
+    assert supplies.playable(290, 250) == 290
+    with pytest.raises(supplies.SupplyError, match="neither"):
+        supplies.playable(255, 250)
+    with pytest.raises(supplies.SupplyError, match="one fitted supply"):
+        supplies.around(1800, 1800)
+
+
+def test_draws_keep_off_the_points_grid_toml_adds(repository):
+    from etacurve.kit import Kit
+
+    kit = Kit("sky130A")
+    setup = build.setup_for(repository / "build" / "unused.sqlite", repository)
+    view = build.cell_view(kit, NOR)
+
+    plain = build.ranges_for(view, 3.13e6, setup)
+    refined = build.ranges_for(view, 3.13e6, setup, NOR, 25, 300)
+
+    assert len(refined["C"].loads) > len(plain["C"].loads)
+    assert refined["C"].transition_range == plain["C"].transition_range
+
+
+@pytest.mark.parametrize("lines, tolerated", [
+    (["stderr Warning: singular matrix:  check node out_a_none",
+      "stderr Note: Dynamic gmin stepping completed"], True),
+    (["stderr Note: Dynamic gmin stepping completed",
+      "stderr Warning: singular matrix:  check node out_a_none"], False),
+    (["stderr Warning: singular matrix:  check node out_cell",
+      "stderr Note: Dynamic gmin stepping completed"], False),
+    (["stderr Warning: singular matrix:  check node out_a_none",
+      "stderr Warning: Dynamic gmin stepping failed"], False),
+])
+def test_a_singular_matrix_is_let_through_only_before_completed_gmin_stepping(lines, tolerated):
+    from etacurve.spice.ngspice import Ngspice
+
+    from etacurve.csm.playback import TOLERATED
+
+    simulator = Ngspice.__new__(Ngspice)
+    simulator._output, simulator._exited = list(lines), None
+
+    _, errors = simulator._collect(TOLERATED)
+
+    assert (errors == []) == tolerated

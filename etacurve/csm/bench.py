@@ -1,7 +1,6 @@
 """signoff's playback bench: our models against the netlist and model header that signoff hands over."""
 
 import argparse
-import json
 import os
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ from ..measure import MeasureError
 from ..nldm import CharacterisationError
 from ..spice.ngspice import NgspiceError
 from ..spice.pool import run_units
-from . import build, playback
+from . import build, playback, sweep
 from .emit import ModelError
 
 
@@ -23,15 +22,12 @@ def environment(name):
 
 
 def scale_of(folder, cell, temperature, mv):
-    path = Path(folder) / "ranges.json"
+    scales = build.read_ranges(Path(folder) / "ranges.json")["scales"]
     try:
-        scales = json.loads(path.read_text())["scales"]
         return scales[cell][str(temperature)][str(mv)]
-    except OSError as error:
-        raise playback.PlaybackError(f"cannot read {path}: {error}") from None
-    except (KeyError, ValueError, TypeError):
-        raise playback.PlaybackError(f"{path} has no slew scale of {cell} at {temperature} C and {mv} mV; "
-                                     f"etacurve csm did not play that supply") from None
+    except KeyError:
+        raise playback.PlaybackError(f"{folder}/ranges.json has no slew scale of {cell} at {temperature} C and "
+                                     f"{mv} mV; etacurve csm did not play that supply") from None
 
 
 def main(argv=None):
@@ -45,16 +41,22 @@ def main(argv=None):
         folder = Path(environment("SIGNOFF_DIR"))
         header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
         mv = round(vdd * 1000)
+        if f".subckt {arguments.cell} ".lower() not in netlist.read_text().lower() or not header.read_text().strip():
+            raise playback.PlaybackError(f"{netlist} holds no {arguments.cell}, or {header} is empty")
         setup = build.setup_for(folder / "cache.sqlite")
         kit = Kit(setup.kit, setup.pdk_root)
         view = build.cell_view(kit, arguments.cell)
         found = build.models_in(arguments.models, arguments.cell, temperature)
         models = {key: model for key, model in found.items() if model.covers(mv)}
-        for key in sorted(set(found) - set(models)):
-            print(f"csm bench: {found[key].name} is not delivered at {mv} mV", file=sys.stderr)
+
+        # every arc and side state of the cell owes a model; the count of those missing is a figure
+        expected = [arc.model_name(arguments.cell) for arc in sweep.arc_states(kit, arguments.cell)]
+        missing = sorted(set(expected) - {model.name for model in models.values()})
+        for name in missing:
+            print(f"csm bench: {name} is not delivered at {mv} mV and {temperature} C", file=sys.stderr)
         if not models:
-            raise playback.PlaybackError(f"no model of {arguments.cell} at {temperature} C in {arguments.models} "
-                                         f"covers {mv} mV")
+            print(f"models_missing = {len(missing)}")
+            return 0
         ranges = build.ranges_for(view, scale_of(arguments.models, arguments.cell, temperature, mv), setup)
         # each model plays in a fresh process of its own, as etacurve csm played it
         units = [build.PlayUnit(setup, arguments.cell, temperature, mv, str(Path(arguments.models).resolve()), key,
@@ -64,7 +66,7 @@ def main(argv=None):
         if failed:
             raise playback.PlaybackError(str(failed[0]))
         rows = [row for result in results for row in result["rows"]]
-    except (playback.PlaybackError, ModelError, KitError, CharacterisationError, NgspiceError, MeasureError,
+    except (build.CsmError, playback.PlaybackError, ModelError, KitError, CharacterisationError, NgspiceError, MeasureError,
             OSError, ValueError) as error:
         print(f"csm bench: {error}", file=sys.stderr)
         return 1
@@ -74,6 +76,7 @@ def main(argv=None):
     print(f"delay_error_pct = {figures['delay_error_pct']:.4g}")
     print(f"slew_error_pct = {figures['slew_error_pct']:.4g}")
     print(f"points = {figures['points']}")
+    print(f"models_missing = {len(missing)}")
     return 0
 
 

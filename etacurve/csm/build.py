@@ -1,7 +1,7 @@
 """etacurve csm: fit, emit and play back the current-source models, and cut what misses."""
 
 import json
-import shutil
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,11 +9,12 @@ from pathlib import Path
 from ..arcs import cell_arcs, inputs, text
 from ..config import load as load_config, read as read_config
 from ..corners import round_significant
-from .. import nldm
+from .. import grid, nldm
+from ..corners import GRID_PROCESS, Corner
 from ..kit import Kit
 from ..spice.pool import run_units
 from . import emit, playback, sweep
-from .supplies import NOMINAL_MV, around, intervals, fitted, name as supply_name, temperature_name
+from .supplies import NOMINAL_MV, around, fitted, intervals, name as supply_name, playable, temperature_name
 
 KIT = "sky130A"
 SECTION = "tt"
@@ -80,13 +81,37 @@ def cell_view(kit, cell):
             "function": parse_boolean_function(text(pins[0].get("function"))), "arcs": arcs}
 
 
-def ranges_for(view, scale, setup):
+def ranges_for(view, scale, setup, cell=None, temperature=None, mv=None):
+    """Each arc's NLDM index at a supply: the kit's transitions times the slew scale and the kit's loads,
+    with the points etacurve/grid.toml adds at that corner where the supply has one."""
+    added = grid.Points()
+    if cell is not None and mv % 10 == 0:
+        added = grid.load().get((cell, Corner(GRID_PROCESS, temperature, mv).name), grid.Points())
     ranges = {}
     for pin, arc in view["arcs"].items():
-        ranges[pin] = playback.Ranges(
-            transitions=tuple(value * scale * setup.time_unit for value in arc.transition_index),
-            loads=tuple(value * setup.capacitance_unit for value in arc.load_index))
+        transitions = sorted(set(arc.transition_index) | set(added.transitions))
+        loads = sorted(set(arc.load_index) | set(added.loads))
+        ranges[pin] = playback.Ranges(transitions=tuple(value * scale * setup.time_unit for value in transitions),
+                                      loads=tuple(value * setup.capacitance_unit for value in loads))
     return ranges
+
+
+def read_ranges(path):
+    """ranges.json as etacurve csm wrote it, every scale a positive number."""
+    try:
+        data = json.loads(Path(path).read_text())
+        scales = data["scales"]
+        for cell, temperatures in scales.items():
+            for temperature, supplies in temperatures.items():
+                for mv, scale in supplies.items():
+                    if not isinstance(scale, (int, float)) or not scale > 0:
+                        raise ValueError(f"{cell} at {temperature} C and {mv} mV has the scale {scale!r}")
+        float(data["reference_transition"])
+    except OSError as error:
+        raise CsmError(f"cannot read {path}: {error}") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise CsmError(f"{path} is not as etacurve csm writes it: {error}") from None
+    return data
 
 
 def playback_header(setup, kit, temperature):
@@ -143,12 +168,20 @@ def cut_key(model, temperature, mv):
     return f"{CUT_PREFIX}{model}:{temperature_name(temperature)}:{supply_name(mv)}"
 
 
+CUT_ROW = re.compile(r"^todo:csm:cut:(sky130_fd_sc_hd__\w+?__\w+?__\w+):(n\d{2}C|\d{3}C):(\dv\d\d[1-9]?)$")
+
+
 def pending_cuts(text):
-    """The cut rows of the pending list, by key."""
+    """The cut rows of the pending list, by key; a row under the cut prefix that is not spelled as a cut
+    key is an error, so that a misspelled row cannot stand for a cut."""
     keys = set()
     for line in text.splitlines():
-        key = line.split(" ", 1)[0]
-        if key.startswith(CUT_PREFIX) and not line.startswith("#"):
+        if line.startswith("#"):
+            continue
+        key = line.split(None, 1)[0] if line.strip() else ""
+        if key.startswith(CUT_PREFIX):
+            if not CUT_ROW.match(key):
+                raise CsmError(f"pending row {key!r} is not spelled todo:csm:cut:MODEL:TEMP:SUPPLY")
             keys.add(key)
     return keys
 
@@ -212,13 +245,25 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     failed = [(unit, result) for unit, result in zip(screens, floors) if isinstance(result, Exception)]
     if failed:
         raise CsmError(f"{failed[0][0]} failed: {failed[0][1]}")
-    reference = next(result["scales"][NOMINAL_MV] for unit, result in zip(screens, floors) if unit.reference)
+    reference_unit = next(result for unit, result in zip(screens, floors) if unit.reference)
+    if NOMINAL_MV not in reference_unit["scales"]:
+        raise CsmError(f"no slew at the nominal supply: {reference_unit['left_out'].get(NOMINAL_MV)}")
+    reference = reference_unit["scales"][NOMINAL_MV]
 
+    left_out = []
     fits, plans = [], []
     for unit, result in zip(screens, floors):
-        if unit.cell not in cells or unit.temperature not in temperatures or result["floor_mv"] is None:
+        if unit.cell not in cells or unit.temperature not in temperatures:
+            continue
+        for mv, reason in sorted(result["left_out"].items()):
+            left_out.append({"cell": unit.cell, "temperature": unit.temperature, "mv": mv, "reason": reason})
+            print(f"etacurve csm: {unit.cell} at {unit.temperature} C and {mv / 1000:g} V left out, {reason}",
+                  file=sys.stderr)
+        if result["floor_mv"] is None:
             continue
         floor = result["floor_mv"]
+        for mv in result["played_mv"]:
+            playable(mv, floor)
         needed = fitted(floor) if played is None else sorted({mv for played_mv in result["played_mv"]
                                                               for mv in around(played_mv, floor)})
         for fit_unit in sweep.fit_units(setup, unit.cell, unit.temperature, tuple(needed), two_voltage) if needed \
@@ -231,9 +276,19 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     if failed:
         raise CsmError(f"{failed[0][0]} failed: {failed[0][1]}")
 
+    # only this run's cells and temperatures are rebuilt; other cells' models and scales stay
     for temperature in temperatures:
-        shutil.rmtree(model_folder(folder, temperature), ignore_errors=True)
-    scales, play_units = {}, []
+        for cell in cells:
+            for stale in model_folder(folder, temperature).glob(f"{cell}__*"):
+                stale.unlink()
+            for stale in (folder / "playback").glob(f"{cell}__{temperature_name(temperature)}_*"):
+                stale.unlink()
+    ranges_path = folder / "ranges.json"
+    scales = read_ranges(ranges_path)["scales"] if ranges_path.is_file() else {}
+    for cell in cells:
+        for temperature in temperatures:
+            scales.get(cell, {}).pop(str(temperature), None)
+    play_units = []
     for unit, plan, result in zip(fits, plans, tables):
         view = cell_view(kit, unit.cell)
         for arc, per_supply in result["tables"].items():
@@ -246,19 +301,25 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
             scales.setdefault(unit.cell, {}).setdefault(str(unit.temperature), {})[str(mv)] = scale
             for arc in result["tables"]:
                 play_units.append(PlayUnit(setup, unit.cell, unit.temperature, mv, str(folder.resolve()),
-                                           model_key(arc), ranges_for(view, scale, setup)))
-    (folder / "ranges.json").write_text(json.dumps({"reference_transition": reference, "scales": scales},
-                                                   indent=1) + "\n")
+                                           model_key(arc), ranges_for(view, scale, setup, unit.cell,
+                                                                      unit.temperature, mv)))
+    folder.mkdir(parents=True, exist_ok=True)
+    ranges_path.write_text(json.dumps({"reference_transition": reference, "scales": scales}, indent=1) + "\n")
 
     print(f"etacurve csm: {len(play_units)} playback units on {jobs} workers", file=sys.stderr)
     played_results = run_units(play, play_units, jobs, runs)
     screen_seconds = {str(unit): result.get("unit_seconds") for unit, result in zip(screens, floors)}
-    return finish(play_units, played_results, fits, plans, tables, folder, kit, command, commit, date, pending,
-                  screen_seconds)
+    status = finish(play_units, played_results, fits, plans, tables, folder, kit, command, commit, date, pending,
+                    screen_seconds, left_out)
+    if left_out or not play_units:
+        print(f"etacurve csm: {len(left_out)} requested supplies left out and {len(play_units)} playback units",
+              file=sys.stderr)
+        return 1
+    return status
 
 
 def finish(play_units, played_results, fits, plans, tables, folder, kit, command, commit, date,
-           pending="signoff/pending", screen_seconds=None):
+           pending="signoff/pending", screen_seconds=None, left_out=()):
     """Write each supply's CSV and histogram, cut what missed or failed, and re-emit the models with what
     passed. A model whose playback fails at a supply is cut there, never given a figure."""
     misses, records, rows_by_supply = {}, [], {}
@@ -304,7 +365,7 @@ def finish(play_units, played_results, fits, plans, tables, folder, kit, command
                "stack": {unit.cell: result["stack"] for unit, result in zip(fits, tables) if result["stack"]},
                "seconds": {str(unit): result.get("unit_seconds") for unit, result in zip(fits, tables)},
                "screen_seconds": screen_seconds,
-               "records": records, "cuts": cuts}
+               "records": records, "cuts": cuts, "left_out": list(left_out)}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     for cut in cuts:
         print(f"etacurve csm: cut {cut['model']} at {cut['temperature']} C around {cut['mv'] / 1000:g} V",

@@ -11,7 +11,7 @@ import numpy as np
 
 from .. import decks
 from ..measure import MeasureError, crossing, significant as number
-from ..nldm import CharacterisationError, Expected, settle
+from ..nldm import CharacterisationError, Expected, ramp_share, settle
 from ..spice.cache import Cache
 from ..spice.ngspice import NgspiceError
 from ..spice.session import Session
@@ -29,7 +29,6 @@ SETTLED = 0.10
 # The exponential edge has the ramp's 20 % to 80 % time: ln(4) = 1.386 time constants.
 EXPONENTIAL_SHARE = 1.4
 EXPONENTIAL_SPAN = 7.0
-RAMP_SHARE = 0.6
 DRAWS = 4
 SEED = 20261219
 GRID_GAP = 0.01
@@ -39,6 +38,12 @@ STEPS_PER_INPUT = 10
 START_FRACTION = 0.1
 PWL_FAR = 1e6
 EXP_FAR = 1e6
+
+
+# An operating point with a model's output or stack node at 0 V has no pivot in that node's row until
+# the table models have loaded their derivatives, so ngspice warns and completes it by gmin stepping.
+# Only that warning, on a model's node and before a completed gmin stepping, is let through.
+TOLERATED = re.compile(r"^Warning: singular matrix:\s+check node (out_(?!cell\b)[a-z0-9_]+|x_[a-z0-9_]+\.stack)\s*$")
 
 
 class PlaybackError(RuntimeError):
@@ -75,9 +80,9 @@ def exponential(first, second, start, constant):
     return f"{number(first):g} {number(second):g} {number(start):g} {number(constant):g} {EXP_FAR:g} {number(constant):g}"
 
 
-def edge_duration(point):
+def edge_duration(point, thresholds):
     if point.shape == "ramp":
-        return point.slew / RAMP_SHARE
+        return point.slew / ramp_share(thresholds)
     if point.shape == "exponential":
         return EXPONENTIAL_SPAN * point.slew / EXPONENTIAL_SHARE
     raise PlaybackError(f"unknown stimulus shape {point.shape!r}")
@@ -228,11 +233,7 @@ class Playback:
             if model.temperature != temperature:
                 raise PlaybackError(f"{model.name} is fitted at {model.temperature} C, not at {temperature} C")
         self.deck = self.render(header, netlist)
-        # An operating point with a model's output at 0 V has no pivot in that output's row until the
-        # table models have loaded their derivatives, so ngspice warns and completes it by gmin stepping.
-        self.session = Session(self.deck, Cache(cache_path), digest,
-                               tolerate=re.compile(r"^Warning: singular matrix:\s+check node "
-                                                  r"(out_[a-z0-9_]+|x_[a-z0-9_]+\.stack)\s*$"))
+        self.session = Session(self.deck, Cache(cache_path), digest, tolerate=TOLERATED)
 
     def instance_ports(self, model_name, supply):
         nodes = []
@@ -281,7 +282,7 @@ class Playback:
             level = side[pin] * self.vdd
             alters.append(f"alter @v_{pin.lower()}[pwl] = [ {held_pwl(level)} ]")
             alters.append(f"alter @v_exp_{pin.lower()}[exp] = [ {exponential(0, 0, 1, 1)} ]")
-        edge = edge_duration(point)
+        edge = edge_duration(point, self.thresholds)
         start = number(START_FRACTION * edge)
         first, second = (0.0, self.vdd) if point.input_rising else (self.vdd, 0.0)
         name = point.related_pin.lower()

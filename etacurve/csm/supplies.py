@@ -32,6 +32,15 @@ def intervals(supplies_mv):
     return [(low, middle(low, high), high) for low, high in zip(ordered, ordered[1:])]
 
 
+def playable(played_mv, floor_mv):
+    """A played supply is a fitted one or the middle of an interval; any other would judge a model
+    between two fitted supplies at a point the plan never names."""
+    if played_mv not in fitted(floor_mv) and played_mv not in middles(floor_mv):
+        raise SupplyError(f"{played_mv} mV is neither a fitted supply nor the middle of an interval above a "
+                          f"floor of {floor_mv} mV")
+    return played_mv
+
+
 def middles(floor_mv):
     return [mid for _, mid, _ in intervals(fitted(floor_mv))]
 
@@ -41,6 +50,8 @@ def around(played_mv, floor_mv):
     one below it (above it at the floor), since a table needs two supplies."""
     supplies = fitted(floor_mv)
     if played_mv in supplies:
+        if len(supplies) < 2:
+            raise SupplyError(f"a floor of {floor_mv} mV leaves one fitted supply, and a table needs two")
         index = supplies.index(played_mv)
         neighbour = supplies[index - 1] if index > 0 else supplies[index + 1]
         return tuple(sorted((played_mv, neighbour)))
@@ -48,26 +59,6 @@ def around(played_mv, floor_mv):
         if low < played_mv < high:
             return (low, high)
     raise SupplyError(f"{played_mv} mV lies outside the fitted range {supplies[0]} to {supplies[-1]} mV")
-
-
-def is_never_fitted(played_mv, floor_mv):
-    return played_mv in middles(floor_mv)
-
-
-def ranges(supplies_mv, full_floor_mv):
-    """Runs of supplies that are consecutive in the full fitted list: each is one valid range of a model."""
-    full = fitted(full_floor_mv)
-    position = {mv: index for index, mv in enumerate(full)}
-    missing = [mv for mv in supplies_mv if mv not in position]
-    if missing:
-        raise SupplyError(f"{missing} mV are not fitted supplies above a floor of {full_floor_mv} mV")
-    runs = []
-    for mv in sorted(supplies_mv):
-        if runs and position[mv] == position[runs[-1][-1]] + 1:
-            runs[-1].append(mv)
-        else:
-            runs.append([mv])
-    return [(run[0], run[-1]) for run in runs]
 
 
 def millivolts_list(text):

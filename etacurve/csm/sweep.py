@@ -16,7 +16,7 @@ from ..kit import Kit
 from ..measure import significant as number
 from ..spice.cache import Cache, point_key
 from ..spice.ngspice import NgspiceError, instance
-from ..nldm import Setup, SCALE_CELL, SCALE_LOAD_POINT, SCALE_RETRIES, SCALE_TRANSITION_POINT, START_FRACTION, Edge, \
+from ..nldm import CharacterisationError, Setup, SCALE_CELL, SCALE_LOAD_POINT, SCALE_RETRIES, SCALE_TRANSITION_POINT, START_FRACTION, Edge, \
     Expected, held, pwl_text, ramp_points, ramp_share, segments, settle
 from .supplies import NOMINAL_MV, middles, name as supply_name
 
@@ -257,7 +257,8 @@ class FreeDeck(Deck):
     def scale_transition(self, vdd):
         """inv_1's mean output transition at the kit's fourth load with its first input transition, as the
         slew scale of the Liberty takes it."""
-        key = self.key("scale", vdd, sorted(self.setup.thresholds.items()))
+        key = self.key("scale", vdd, sorted(self.setup.thresholds.items()), self.scale_arc.transition_index,
+                       self.scale_arc.load_index, SCALE_TRANSITION_POINT, SCALE_LOAD_POINT, SCALE_RETRIES)
         cached = self.cache.get(key)
         if cached is not None:
             return cached
@@ -458,19 +459,30 @@ def floor_of(screens):
 
 
 def screen_and_scale(unit):
-    """Floor of one cell at one temperature, the supplies it will play there and inv_1's slew at each."""
+    """Floor of one cell at one temperature, the supplies it will play there and inv_1's slew at each.
+
+    A supply whose slew cannot be measured is left out with the reason, and the others go on.
+    """
     deck = FreeDeck(unit.setup, unit.cell, unit.temperature)
+    left_out = {}
     try:
         screens = {mv: deck.screen(mv / 1000) for mv in SCREEN_MV}
         floor = floor_of(screens)
         requested = list(unit.played_mv) if unit.played_mv is not None else (middles(floor) if floor else [])
-        played = [mv for mv in requested if floor is not None and mv >= floor]
-        scaled = played + ([NOMINAL_MV] if unit.reference else [])
-        scales = {mv: deck.scale_transition(mv / 1000) for mv in scaled}
+        for mv in requested:
+            if floor is None or mv < floor:
+                left_out[mv] = f"below the functional floor ({'none' if floor is None else floor} mV)"
+        scales = {}
+        for mv in [mv for mv in requested if mv not in left_out] + ([NOMINAL_MV] if unit.reference else []):
+            try:
+                scales[mv] = deck.scale_transition(mv / 1000)
+            except CharacterisationError as error:
+                left_out[mv] = f"no slew scale: {error}"
     finally:
         deck.close()
+    played = [mv for mv in requested if mv not in left_out]
     return {"cell": unit.cell, "temperature": unit.temperature, "screens": screens, "floor_mv": floor,
-            "played_mv": played, "below_floor_mv": [mv for mv in requested if mv not in played], "scales": scales}
+            "played_mv": played, "left_out": left_out, "scales": scales}
 
 
 def fit(unit):

@@ -113,17 +113,3 @@ def read(path):
         raise TableError(f"{path}: {len(rows)} table rows where {ny} by {nz} are needed")
     values = np.array([_numbers(row, nx, f"row {index + 1}", path) for index, row in enumerate(rows)])
     return Table(x, y, z, values.reshape(nz, ny, nx))
-
-
-def blend(tables, supply):
-    """Weights of one table per fitted supply at a supply between them, linear in the supply."""
-    supplies = np.asarray(sorted(tables), dtype=float)
-    if not supplies[0] <= supply <= supplies[-1]:
-        raise TableError(f"{supply:.4g} V lies outside the fitted supplies {supplies[0]:.4g} to {supplies[-1]:.4g} V")
-    weights = {}
-    for low, high in zip(supplies, supplies[1:]):
-        if low <= supply <= high:
-            share = (supply - low) / (high - low)
-            weights = {low: 1 - share, high: share}
-            break
-    return weights

@@ -8,6 +8,8 @@
 * temperature-C: ${temperature}
 * stack-node: ${stack}
 * Written by etacurve csm from ngspice runs of the kit's netlist; the tables sit beside this file.
+* The static currents follow V(VPWR) as it moves, but the capacitive currents all return to VGND:
+* the cell's coupling to VPWR (about 0.5 fF from inv_1's input) is not modelled.
 * A circuit holding this model needs .option pivrel=1e-15, because the output's and the stack's rows
 * hold only the small derivatives of their currents. Its operating point from all nodes at 0 V then
 * warns of a singular matrix once and is completed by gmin stepping.

@@ -71,6 +71,11 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None)
     lines += ["", "The model column names the related pin and the side-input levels. nor3_1's A and B models hold "
               "the pull-up stack node nearest the output as a state; every other model holds the input and the "
               "output alone.", ""]
+    if summary.get("left_out"):
+        lines += ["## Supplies left out", "", "| cell | temperature | supply | reason |", "|---|---|---|---|"]
+        lines += [f"| {short(item['cell'])} | {item['temperature']} C | {volts(item['mv'])} | {item['reason'][:90]} |"
+                  for item in summary["left_out"]]
+        lines.append("")
     if summary["cuts"]:
         lines += ["## Cut from the delivered models", "",
                   "A model is delivered only for the supply intervals whose never-fitted middle passed. These "

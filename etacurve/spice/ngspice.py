@@ -94,11 +94,16 @@ class Ngspice:
     def _collect(self, tolerate=None):
         lines, self._output = self._output, []
         errors = []
-        recovered = any(RECOVERED.search(line) for line in lines)
-        for line in lines:
+        # a tolerated warning counts only where a completed gmin stepping follows it
+        recovered_after = [False] * len(lines)
+        recovered = False
+        for index in range(len(lines) - 1, -1, -1):
+            recovered_after[index] = recovered
+            recovered |= bool(RECOVERED.search(lines[index]))
+        for index, line in enumerate(lines):
             if line.startswith("stderr "):
                 message = line[len("stderr "):]
-                if tolerate is not None and recovered and tolerate.search(message):
+                if tolerate is not None and recovered_after[index] and tolerate.search(message):
                     continue
                 if not any(pattern.search(message) for pattern in BENIGN_STDERR):
                     errors.append(message)

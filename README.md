@@ -119,7 +119,9 @@ Vout / VDD, VDD) from files beside it, and B-sources turn them back into current
 the output. The capacitive currents are the tabulated capacitances times the rates of change that
 unit capacitors sense. A circuit holding a model needs `.option pivrel=1e-15`. In ngspice 45 the
 table3D model's AC gain for its y input is overwritten by the z one, so an AC analysis of a model is
-wrong; we judge the models by transients only. nor3_1's A and B
+wrong; we judge the models by transients only. The static currents follow the subcircuit's own
+VPWR as it moves, but every capacitive current returns to VGND, so the cell's capacitive coupling
+to VPWR is not modelled. nor3_1's A and B
 models also hold the pull-up stack node next to the output as a state, with one table3D per fitted
 supply over the input, the output and that node, blended in the supply.
 
@@ -133,6 +135,9 @@ that fails cuts it there, and `signoff/pending` must name every cut as
 (`python -m etacurve.csm.bench`) plays the delivered models again against the netlist and model
 header signoff hands it, and prints the worst delay and slew errors that the rows of
 `signoff/csm.toml` bound. `reports/csm.md` gives the figures of a named run.
+
+`etacurve csm` keeps its screens and slew scales in `build/cache/csm.sqlite` and its tables in
+`build/cache/csm_tables`, keyed the same way with the axes and the AC frequency added.
 
 Each measured point is cached in `build/cache/ngspice.sqlite` under the SHA-256 of everything that
 reaches ngspice (deck with the cell's netlist, alter lines, analysis, options, ngspice version and
