@@ -463,7 +463,7 @@ while building ``etacurve csm`` for inv_1 and nor3_1, each shown by a short ngsp
        0.30 V, and nor3_1's stack model at 0.286 V.
      - medium
      - None yet. Delay and slew thresholds lie well inside the rails and the figures pass.
-     - Open, named in ``reports/csm.md``.
+     - Open, stated in the README.
    * - M8
      - nor3_1's two-voltage models missed in delay by 7.9 % (A) and 5.8 % (B) at 0.30 V and by
        21.6 % and 7.0 % at 1.80 V, and kept C within 1.7 % in delay and 3.1 % in slew.
@@ -493,7 +493,8 @@ Review of the current-source models as built
 --------------------------------------------
 
 A reviewer with no part in the build tried to break it in a copy of the project at commit 26a4ed5,
-with short ngspice runs of inv_1 and nor3_1 and signoff's bench run by hand.
+with short ngspice runs of inv_1 and nor3_1, and with signoff's bench started from a script that
+sets the variables signoff sets.
 
 .. list-table::
    :header-rows: 1
@@ -587,7 +588,7 @@ with short ngspice runs of inv_1 and nor3_1 and signoff's bench run by hand.
        stepping follows it.
      - ``etacurve/spice/ngspice.py``, ``etacurve/csm/playback.py``.
    * - V14
-     - ``reports/csm.md`` was cited but not committed, and three helpers were unused.
+     - ``reports/csm.md`` was cited before any run had written it, and three helpers were unused.
      - low
-     - The report of a named run is committed and the helpers are gone.
+     - ``reports/csm.md`` comes from the CI run at commit 4a8a5ac, and the helpers are gone.
      - ``reports/csm.md``.

@@ -6,7 +6,7 @@ import pytest
 from etacurve.csm import emit
 from etacurve.csm.emit import ModelError
 from etacurve.csm.sweep import AXIS, CAPACITANCE_AXIS, ArcState
-from etacurve.csm.tables import TableError, from_asinh, read
+from etacurve.csm.tables import from_asinh, read
 from etacurve.spice.ngspice import instance
 
 CELL = "sky130_fd_sc_hd__nor2_1"

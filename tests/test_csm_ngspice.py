@@ -1,7 +1,6 @@
 import math
 from string import Template
 
-import numpy as np
 import pytest
 
 from etacurve.csm import build, emit, sweep

@@ -6,11 +6,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..arcs import cell_arcs, inputs, text
-from ..config import load as load_config, read as read_config
-from ..corners import round_significant
 from .. import grid, nldm
-from ..corners import GRID_PROCESS, Corner
+from ..arcs import cell_arcs, inputs, text
+from ..config import read as read_config
+from ..corners import GRID_PROCESS, Corner, round_significant
 from ..kit import Kit
 from ..spice.pool import run_units
 from . import emit, playback, sweep
@@ -57,7 +56,7 @@ def project_options(root):
 
 def setup_for(cache, root="."):
     kit = Kit(KIT)
-    header, _ = kit.liberty_structure([sweep_cell for sweep_cell in CELLS])
+    header, _ = kit.liberty_structure(list(CELLS))
     return nldm.Setup(kit=KIT, pdk_root=str(kit.root.parent), section=SECTION, options=project_options(root),
                       cache=str(Path(cache).resolve()), thresholds=header.thresholds(), time_unit=header.time_unit,
                       capacitance_unit=header.capacitance_unit)
@@ -128,7 +127,7 @@ def models_in(folder, cell, temperature):
 
 
 def model_key_of(model):
-    side = "_".join(f"{pin}_{level}" for pin, level in sorted(model.side.items())) or "none"
+    side = "_".join(f"{pin}_{level}" for pin, level in model.side.items()) or "none"
     return f"{model.related_pin}_{side}".lower()
 
 

@@ -201,17 +201,17 @@ def emit(folder, cell, ports, arc, temperature, per_supply, valid):
     name = arc.model_name(cell)
     if len(per_supply) < 2:
         raise ModelError(f"{name}: a model needs two fitted supplies or more, not {sorted(per_supply)}")
+    ranges = sorted(valid)
+    outside = [(low, high) for low, high in ranges
+               if low not in per_supply or high not in per_supply or low > high]
+    if not ranges or outside:
+        raise ModelError(f"{name}: valid ranges {ranges} do not start and end at fitted supplies")
     built, scales = tables(per_supply)
     files = {}
     for key in TABLES:
         path = folder / f"{name}.{key}.table"
         built[key].write(path, f"{name} {key}: written by etacurve csm")
         files[f"{key}_file"] = str(path)
-    ranges = sorted(valid)
-    outside = [(low, high) for low, high in ranges
-               if low not in per_supply or high not in per_supply or low > high]
-    if not ranges or outside:
-        raise ModelError(f"{name}: valid ranges {ranges} do not start and end at fitted supplies")
     text = decks.render(
         "csm_model", name=name, cell=cell, related_pin=arc.related_pin, output=arc.output,
         timing_sense=arc.timing_sense, temperature=temperature,

@@ -10,12 +10,12 @@ from pathlib import Path
 import numpy as np
 
 from .. import decks
+from ..arcs import evaluate
 from ..measure import MeasureError, crossing, significant as number
-from ..nldm import CharacterisationError, Expected, ramp_share, settle
+from ..nldm import Expected, ramp_share, settle
 from ..spice.cache import Cache
 from ..spice.ngspice import NgspiceError
 from ..spice.session import Session
-from .emit import ModelError, load as load_model
 
 # The specification's bound: 5 % of the delay or slew, or 2 ps where that is larger. A point whose
 # transistor-level delay is under a tenth of its input transition is judged by its output crossing
@@ -26,7 +26,8 @@ ZERO_CLASS = 0.1
 # A threshold counts as crossed only where the output passes it by at least a tenth of the supply.
 MARGIN = 0.10
 SETTLED = 0.10
-# The exponential edge has the ramp's 20 % to 80 % time: ln(4) = 1.386 time constants.
+# The specification's exponential edge has a time constant of the ramp's transition over 1.4, near
+# ln 4 = 1.386, so its 20 % to 80 % time is 0.99 of the ramp's.
 EXPONENTIAL_SHARE = 1.4
 EXPONENTIAL_SPAN = 7.0
 DRAWS = 4
@@ -198,7 +199,7 @@ def seed_for(*parts):
 
 @dataclass
 class Ranges:
-    """The NLDM index of one supply: the kit's transitions times the slew scale, and the kit's loads, in SI."""
+    """The NLDM index of one supply in SI: transitions times the slew scale, and loads."""
 
     transitions: tuple
     loads: tuple
@@ -215,13 +216,13 @@ class Ranges:
 class Playback:
     """One cell at one supply and temperature with every arc model of it, loaded once."""
 
-    def __init__(self, cell, ports, inputs, output, functions, models, vdd, temperature, thresholds, header, netlist,
+    def __init__(self, cell, ports, inputs, output, function, models, vdd, temperature, thresholds, header, netlist,
                  cache_path, digest):
         self.cell = cell
         self.ports = ports
         self.inputs = inputs
         self.output = output
-        self.function = functions
+        self.function = function
         self.models = models
         self.vdd = vdd
         self.temperature = temperature
@@ -264,17 +265,13 @@ class Playback:
             instances="\n".join(instances), nodesets=self.nodesets())
 
     def nodesets(self):
-        """Each model's output and stack node at half the supply as the operating point's first guess.
-
-        Started from 0 V, the first iteration of a deck with several stack models met a singular matrix
-        that gmin and source stepping could not leave.
-        """
+        """Each model's output and stack node at half the supply as the operating point's first guess."""
         half = f"{number(self.vdd / 2):g}"
         guesses = [f"v(out_{key})={half}" for key in self.models]
         guesses += [f"v(x_{key}.stack)={half}" for key, model in self.models.items() if model.stack]
         return ".nodeset " + " ".join(guesses)
 
-    def alters(self, point, step, side):
+    def alters(self, point, side):
         alters = []
         for pin in self.inputs:
             if pin == point.related_pin:
@@ -301,14 +298,13 @@ class Playback:
         model = self.models[point.model]
         side = model.side
         state = {**side, point.related_pin: int(point.input_rising)}
-        from ..arcs import evaluate
         output_rising = evaluate(self.function, state)
-        _, start, edge = self.alters(point, 1.0, side)
+        _, start, edge = self.alters(point, side)
         nodes = {"input": f"in_{point.related_pin.lower()}", "cell": "out_cell", "model": f"out_{point.model}"}
 
         def run(step, stop):
             step = number(min(step, point.slew / STEPS_PER_INPUT))
-            alters, _, _ = self.alters(point, step, side)
+            alters, _, _ = self.alters(point, side)
             measurement = Measurement(point, nodes, self.vdd, output_rising, self.thresholds, start, stop)
             values = self.session.run(alters, f"tran {step} {stop} 0 {step}", measurement)
             return values
@@ -348,8 +344,6 @@ class Playback:
 
 def digest(models, model_digest):
     """What the cache key needs beyond the deck text: the model files, their tables and the device models."""
-    import re
-
     text = hashlib.sha256(model_digest.encode())
     for model in models:
         body = Path(model.path).read_text()

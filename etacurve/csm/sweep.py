@@ -15,7 +15,7 @@ from ..arcs import cell_arcs, evaluate, inputs, text
 from ..kit import Kit
 from ..measure import significant as number
 from ..spice.cache import Cache, point_key
-from ..spice.ngspice import NgspiceError, instance
+from ..spice.ngspice import instance
 from ..nldm import CharacterisationError, Setup, SCALE_CELL, SCALE_LOAD_POINT, SCALE_RETRIES, SCALE_TRANSITION_POINT, START_FRACTION, Edge, \
     Expected, held, pwl_text, ramp_points, ramp_share, segments, settle
 from .supplies import NOMINAL_MV, middles, name as supply_name

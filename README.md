@@ -121,7 +121,9 @@ unit capacitors sense. A circuit holding a model needs `.option pivrel=1e-15`. I
 table3D model's AC gain for its y input is overwritten by the z one, so an AC analysis of a model is
 wrong; we judge the models by transients only. The static currents follow the subcircuit's own
 VPWR as it moves, but every capacitive current returns to VGND, so the cell's capacitive coupling
-to VPWR is not modelled. nor3_1's A and B
+to VPWR is not modelled. The models also rest 1 to 3 % of the supply off the cell's static levels
+(inv_1 at 0.2954 V where the cell rests at 0.2998 V, at 0.30 V), because asinh interpolated across
+the grid step next to a rail, where a current passes through zero, underestimates that current. nor3_1's A and B
 models also hold the pull-up stack node next to the output as a state, with one table3D per fitted
 supply over the input, the output and that node, blended in the supply.
 
@@ -134,7 +136,10 @@ that fails cuts it there, and `signoff/pending` must name every cut as
 `todo:csm:cut:MODEL:TEMP:SUPPLY`, which `etacurve csm` checks. signoff's bench
 (`python -m etacurve.csm.bench`) plays the delivered models again against the netlist and model
 header signoff hands it, and prints the worst delay and slew errors that the rows of
-`signoff/csm.toml` bound. `reports/csm.md` gives the figures of a named run.
+`signoff/csm.toml` bound, with the number of the cell's arcs that have no delivered model at that
+supply. A models row holds that number to 0, and where models are cut it stands in
+`signoff/pending`, so signoff reads OPEN until they pass. `reports/csm.md` gives the figures of a
+named run.
 
 `etacurve csm` keeps its screens and slew scales in `build/cache/csm.sqlite` and its tables in
 `build/cache/csm_tables`, keyed the same way with the axes and the AC frequency added.
