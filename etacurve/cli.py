@@ -78,6 +78,9 @@ def csm_command(arguments):
     try:
         cells = selected_names(arguments.cells, CELLS)
         temperatures = [int(value) for value in selected_names(arguments.temperatures, [str(t) for t in TEMPERATURES])]
+        unknown = [temperature for temperature in temperatures if temperature not in TEMPERATURES]
+        if unknown:
+            raise SupplyError(f"temperatures {unknown} are not among the grid's {list(TEMPERATURES)}")
         if arguments.full:
             played = None
         elif arguments.supplies:
