@@ -74,6 +74,7 @@ def floor_command(arguments):
 def csm_command(arguments):
     from .csm.build import CELLS, CI_PLAYED, CsmError, run
     from .csm.supplies import SupplyError, TEMPERATURES, millivolts_list
+    from .csm.sweep import SweepError
 
     try:
         cells = selected_names(arguments.cells, CELLS)
@@ -89,7 +90,7 @@ def csm_command(arguments):
             played = {temperature: CI_PLAYED[temperature] for temperature in temperatures}
         return run(cells, temperatures, played, arguments.jobs, arguments.cache, arguments.runs, arguments.output,
                    two_voltage=arguments.two_voltage, pending=arguments.pending, **this_run())
-    except (CsmError, SupplyError, ValueError) as error:
+    except (CsmError, SupplyError, SweepError, ValueError) as error:
         print(f"etacurve csm: {error}", file=sys.stderr)
         return 2
 

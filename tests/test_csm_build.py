@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from etacurve.csm import build
+from etacurve.csm import build, sweep
 from etacurve.csm.build import cut_key, passing_ranges, unlisted
 from etacurve.report import csm as csm_report
 
@@ -139,7 +139,7 @@ def test_draws_keep_off_the_points_grid_toml_adds(repository):
 
     kit = Kit("sky130A")
     setup = build.setup_for(repository / "build" / "unused.sqlite", repository)
-    view = build.cell_view(kit, NOR)
+    view = sweep.cell_view(kit, NOR)
 
     plain = build.ranges_for(view, 3.13e6, setup)
     refined = build.ranges_for(view, 3.13e6, setup, NOR, 25, 300)

@@ -45,7 +45,7 @@ def main(argv=None):
             raise playback.PlaybackError(f"{netlist} holds no {arguments.cell}, or {header} is empty")
         setup = build.setup_for(folder / "cache.sqlite")
         kit = Kit(setup.kit, setup.pdk_root)
-        view = build.cell_view(kit, arguments.cell)
+        view = sweep.cell_view(kit, arguments.cell)
         found = build.models_in(arguments.models, arguments.cell, temperature)
         models = {key: model for key, model in found.items() if model.covers(mv)}
 
@@ -66,7 +66,7 @@ def main(argv=None):
         if failed:
             raise playback.PlaybackError(str(failed[0]))
         rows = [row for result in results for row in result["rows"]]
-    except (build.CsmError, playback.PlaybackError, ModelError, KitError, CharacterisationError, NgspiceError, MeasureError,
+    except (build.CsmError, sweep.SweepError, playback.PlaybackError, ModelError, KitError, CharacterisationError, NgspiceError, MeasureError,
             OSError, ValueError) as error:
         print(f"csm bench: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import grid, nldm
-from ..arcs import cell_arcs, inputs, text
 from ..config import read as read_config
 from ..corners import GRID_PROCESS, Corner, round_significant
 from ..kit import Kit
@@ -62,22 +61,9 @@ def setup_for(cache, root="."):
                       capacitance_unit=header.capacitance_unit)
 
 
-def model_key(arc):
-    return f"{arc.related_pin}_{arc.side_name}".lower()
-
-
-def cell_view(kit, cell):
-    """Ports, inputs, the output and its function, and each arc's kit index, of one cell."""
-    from liberty.boolean_functions import parse_boolean_function
-
-    _, groups = kit.liberty_structure([cell])
-    group = groups[cell]
-    pins = [pin for pin in group.get_groups("pin") if text(pin.get("direction")) == "output"]
-    if len(pins) != 1:
-        raise CsmError(f"{cell} has {len(pins)} outputs")
-    arcs = {arc.related_pin: arc for arc in cell_arcs(cell, group)}
-    return {"ports": kit.ports(cell), "inputs": inputs(group), "output": text(pins[0].args[0]),
-            "function": parse_boolean_function(text(pins[0].get("function"))), "arcs": arcs}
+def model_key(related_pin, side):
+    """The key of an arc and side state's model within a cell, from the side levels in Liberty order."""
+    return f"{related_pin}_{'_'.join(f'{pin}_{level}' for pin, level in side) or 'none'}".lower()
 
 
 def ranges_for(view, scale, setup, cell=None, temperature=None, mv=None):
@@ -123,22 +109,17 @@ def model_folder(folder, temperature):
 
 def models_in(folder, cell, temperature):
     found = sorted(model_folder(folder, temperature).glob(f"{cell}__*.sp"))
-    return {model_key_of(model): model for model in (emit.load(path) for path in found)}
-
-
-def model_key_of(model):
-    side = "_".join(f"{pin}_{level}" for pin, level in model.side.items()) or "none"
-    return f"{model.related_pin}_{side}".lower()
+    return {model_key(model.related_pin, model.side.items()): model for model in (emit.load(path) for path in found)}
 
 
 def play_model(cell, view, model, mv, temperature, ranges, setup, header, netlist, reference):
     """Every point of one model at one supply in a deck of its own; returns the rows."""
     bench = playback.Playback(
-        cell, view["ports"], view["inputs"], view["output"], view["function"], {model_key_of(model): model},
+        cell, view["ports"], view["inputs"], view["output"], view["function"], {model_key(model.related_pin, model.side.items()): model},
         mv / 1000, temperature, dict(setup.thresholds), header, netlist, setup.cache,
         playback.digest([model], reference))
     try:
-        points = playback.points_for(bench, {model_key_of(model): ranges[model.related_pin]}, temperature, mv)
+        points = playback.points_for(bench, {model_key(model.related_pin, model.side.items()): ranges[model.related_pin]}, temperature, mv)
         return playback.play_all(bench, points)
     finally:
         bench.close()
@@ -147,7 +128,7 @@ def play_model(cell, view, model, mv, temperature, ranges, setup, header, netlis
 def play(unit):
     """Our own playback of one model at one supply, from the kit's netlist and models."""
     kit = Kit(unit.setup.kit, unit.setup.pdk_root)
-    view = cell_view(kit, unit.cell)
+    view = sweep.cell_view(kit, unit.cell)
     model = models_in(unit.folder, unit.cell, unit.temperature)[unit.model]
     if unit.header is None:
         header, netlist = playback_header(unit.setup, kit, unit.temperature), kit.netlist(unit.cell)
@@ -289,7 +270,7 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
             scales.get(cell, {}).pop(str(temperature), None)
     play_units = []
     for unit, plan, result in zip(fits, plans, tables):
-        view = cell_view(kit, unit.cell)
+        view = sweep.cell_view(kit, unit.cell)
         for arc, per_supply in result["tables"].items():
             valid = [(low, high) for low, high in passing_ranges(plan["floor_mv"], plan["played_mv"], {})
                      if low in per_supply]
@@ -300,7 +281,7 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
             scales.setdefault(unit.cell, {}).setdefault(str(unit.temperature), {})[str(mv)] = scale
             for arc in result["tables"]:
                 play_units.append(PlayUnit(setup, unit.cell, unit.temperature, mv, str(folder.resolve()),
-                                           model_key(arc), ranges_for(view, scale, setup, unit.cell,
+                                           model_key(arc.related_pin, arc.side), ranges_for(view, scale, setup, unit.cell,
                                                                       unit.temperature, mv)))
     folder.mkdir(parents=True, exist_ok=True)
     ranges_path.write_text(json.dumps({"reference_transition": reference, "scales": scales}, indent=1) + "\n")
@@ -346,9 +327,9 @@ def finish(play_units, played_results, fits, plans, tables, folder, kit, command
 
     cuts = []
     for unit, plan, result in zip(fits, plans, tables):
-        view = cell_view(kit, unit.cell)
+        view = sweep.cell_view(kit, unit.cell)
         for arc, per_supply in result["tables"].items():
-            missed = misses.get((unit.cell, unit.temperature, model_key(arc)), {})
+            missed = misses.get((unit.cell, unit.temperature, model_key(arc.related_pin, arc.side)), {})
             valid = [(low, high) for low, high in passing_ranges(plan["floor_mv"], plan["played_mv"], missed)
                      if low in per_supply]
             path = model_folder(folder, unit.temperature) / f"{arc.model_name(unit.cell)}.sp"

@@ -12,10 +12,11 @@ import numpy as np
 from .. import decks
 from ..arcs import evaluate
 from ..measure import MeasureError, crossing, significant as number
-from ..nldm import Expected, ramp_share, settle
+from ..nldm import SCREEN_FRACTION, Expected, ramp_share, settle
 from ..spice.cache import Cache
 from ..spice.ngspice import NgspiceError
 from ..spice.session import Session
+from .sweep import port_nodes
 
 # The specification's bound: 5 % of the delay or slew, or 2 ps where that is larger. A point whose
 # transistor-level delay is under a tenth of its input transition is judged by its output crossing
@@ -25,7 +26,6 @@ BOUND_FLOOR = 2e-12
 ZERO_CLASS = 0.1
 # A threshold counts as crossed only where the output passes it by at least a tenth of the supply.
 MARGIN = 0.10
-SETTLED = 0.10
 # The specification's exponential edge has a time constant of the ramp's transition over 1.4, near
 # ln 4 = 1.386, so its 20 % to 80 % time is 0.99 of the ramp's.
 EXPONENTIAL_SHARE = 1.4
@@ -130,7 +130,7 @@ class Measurement:
         self.start = start
         self.stop = stop
         self.key = "csm-playback/1:" + repr((asdict(point), nodes, vdd, output_rising, sorted(thresholds.items()),
-                                             start, stop, MARGIN, SETTLED))
+                                             start, stop, MARGIN, SCREEN_FRACTION))
 
     def __call__(self, simulator):
         time = simulator.vector("time")
@@ -142,7 +142,7 @@ class Measurement:
         for side in ("cell", "model"):
             vout = simulator.vector(self.nodes[side])
             values[f"{side}_end"] = float(vout[-1])
-            if abs(vout[-1] - target) > SETTLED * self.vdd:
+            if abs(vout[-1] - target) > SCREEN_FRACTION * self.vdd:
                 values["settled"] = False
                 values["end"] = float(vout[-1])
                 continue
@@ -236,18 +236,10 @@ class Playback:
         self.deck = self.render(header, netlist)
         self.session = Session(self.deck, Cache(cache_path), digest, tolerate=TOLERATED)
 
-    def instance_ports(self, model_name, supply):
-        nodes = []
-        for port in self.ports:
-            if port in ("VPWR", "VPB"):
-                nodes.append(supply)
-            elif port in ("VGND", "VNB"):
-                nodes.append("0")
-            elif port == self.output:
-                nodes.append(f"out_{model_name}" if model_name else "out_cell")
-            else:
-                nodes.append(f"in_{port.lower()}")
-        return " ".join(nodes)
+    def instance_ports(self, key, supply):
+        output = f"out_{key}" if key else "out_cell"
+        return port_nodes(self.ports, supply, "0",
+                          lambda port: output if port == self.output else f"in_{port.lower()}")
 
     def render(self, header, netlist):
         sources = []

@@ -8,16 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import decks
 from liberty.boolean_functions import parse_boolean_function
 
+from .. import decks
 from ..arcs import cell_arcs, evaluate, inputs, text
+from ..floor import floor
 from ..kit import Kit
 from ..measure import significant as number
+from ..nldm import (SCALE_CELL, SCALE_LOAD_POINT, SCALE_RETRIES, SCALE_TRANSITION_POINT, SCREEN_FRACTION,
+                    START_FRACTION, CharacterisationError, Edge, Expected, Setup, held, pwl_text, ramp_points,
+                    ramp_share, segments, settle)
 from ..spice.cache import Cache, point_key
 from ..spice.ngspice import instance
-from ..nldm import CharacterisationError, Setup, SCALE_CELL, SCALE_LOAD_POINT, SCALE_RETRIES, SCALE_TRANSITION_POINT, START_FRACTION, Edge, \
-    Expected, held, pwl_text, ramp_points, ramp_share, segments, settle
 from .supplies import NOMINAL_MV, middles, name as supply_name
 
 # The screen runs at the grid's supplies, so the floor is the one reports/floor.md gives.
@@ -37,7 +39,6 @@ STACK_AXIS = np.arange(-2, 23) / 20
 # follow quasi-statically: at 1 MHz nor3_1's output capacitance at 0.30 V came out 1.21 fF where
 # 1 Hz gives 1.44 fF.
 AC_FREQUENCY = 1.0
-SCREEN_FRACTION = 0.10
 SWEEP_VERSION = "csm-sweep/3"
 
 
@@ -104,9 +105,9 @@ class FitUnit:
 
 def fit_units(setup, cell, temperature, supplies_mv, two_voltage=False):
     """One unit for the arcs with a stack state and one for the others, each in its own process."""
-    pins = [arc.related_pin for arc in arc_states(Kit(setup.kit, setup.pdk_root), cell)]
+    pins = tuple(dict.fromkeys(arc.related_pin for arc in arc_states(Kit(setup.kit, setup.pdk_root), cell)))
     stacked = () if two_voltage else tuple(pin for pin in pins if pin in STACK_ARCS.get(cell, ()))
-    plain = tuple(pin for pin in dict.fromkeys(pins) if pin not in stacked)
+    plain = tuple(pin for pin in pins if pin not in stacked)
     units = []
     if stacked:
         units.append(FitUnit(setup, cell, temperature, supplies_mv, stacked, True))
@@ -123,7 +124,7 @@ def stack_node(netlist, ports, output):
     found = set()
     for line in netlist.splitlines()[1:-1]:
         words = line.split()
-        if not words or words[0][0] not in "Xx" or "pfet" not in " ".join(words[5:6]):
+        if len(words) < 6 or words[0][0] not in "Xx" or "pfet" not in words[5]:
             continue
         drain, source = words[1], words[3]
         for near, far in ((drain, source), (source, drain)):
@@ -152,13 +153,25 @@ def arc_states(kit, cell):
     return states
 
 
-def port_nodes(ports, ground, signal):
-    """Nodes for a cell's ports: supply and well to vpwr, ground and substrate to ground, and each signal
+def cell_view(kit, cell):
+    """Ports, inputs, the output and its function, and each arc's kit index, of a one-output cell."""
+    _, groups = kit.liberty_structure([cell])
+    group = groups[cell]
+    pins = [pin for pin in group.get_groups("pin") if text(pin.get("direction")) == "output"]
+    if len(pins) != 1:
+        raise SweepError(f"{cell} has {len(pins)} outputs; one-stage models take one")
+    return {"ports": kit.ports(cell), "inputs": inputs(group), "output": text(pins[0].args[0]),
+            "function": parse_boolean_function(text(pins[0].get("function"))),
+            "arcs": {arc.related_pin: arc for arc in cell_arcs(cell, group)}}
+
+
+def port_nodes(ports, supply, ground, signal):
+    """Nodes for a cell's ports: supply and well to supply, ground and substrate to ground, and each signal
     port to what signal gives for it."""
     nodes = []
     for port in ports:
         if port in ("VPWR", "VPB"):
-            nodes.append("vpwr")
+            nodes.append(supply)
         elif port in ("VGND", "VNB"):
             nodes.append(ground)
         else:
@@ -175,15 +188,9 @@ class Deck:
         self.temperature = temperature
         self.kit = Kit(setup.kit, setup.pdk_root)
         self.netlist = self.kit.netlist(cell)
-        self.ports = self.kit.ports(cell)
-        _, groups = self.kit.liberty_structure([cell])
-        self.group = groups[cell]
-        self.inputs = inputs(self.group)
-        outputs = [pin for pin in self.group.get_groups("pin") if text(pin.get("direction")) == "output"]
-        if len(outputs) != 1:
-            raise SweepError(f"{cell} has {len(outputs)} outputs; one-stage models take one")
-        self.output = text(outputs[0].args[0])
-        self.function = parse_boolean_function(text(outputs[0].get("function")))
+        view = cell_view(self.kit, cell)
+        self.ports, self.inputs, self.output, self.function = (view[key] for key in
+                                                                ("ports", "inputs", "output", "function"))
         self.cache = Cache(setup.cache)
         self.model_digest = self.kit.model_digest(setup.section)
         self.loaded = False
@@ -217,9 +224,9 @@ class FreeDeck(Deck):
         super().__init__(setup, cell, temperature)
         self.scale_arc = cell_arcs(SCALE_CELL, self.kit.liberty_structure([SCALE_CELL])[1][SCALE_CELL])[0]
         netlist = self.netlist if cell == SCALE_CELL else self.netlist + "\n" + self.kit.netlist(SCALE_CELL)
-        cell_ports = port_nodes(self.ports, "0",
+        cell_ports = port_nodes(self.ports, "vpwr", "0",
                                 lambda port: "free_out" if port == self.output else f"bias_{port.lower()}")
-        scale_ports = port_nodes(self.kit.ports(SCALE_CELL), "0",
+        scale_ports = port_nodes(self.kit.ports(SCALE_CELL), "vpwr", "0",
                                  lambda port: "scale_y" if port == self.scale_arc.output else "scale_a")
         self.deck = decks.render(
             "csm_free", cell=cell, scale_cell=SCALE_CELL, temperature=temperature, models=self.kit.models_path,
@@ -287,11 +294,10 @@ class FreeDeck(Deck):
             values = settle(run, start, edge, Expected(slew), SCALE_RETRIES,
                             f"{SCALE_CELL} slew scale at {vdd:.4g} V and {self.temperature} C")
             transitions.append(values["transition"])
-        self.command(f"alter @v_scale_a[pwl] = [ {pwl_text(ramp_points(0.0, 0.0, start, edge, 1))} ]")
+        self.command(f"alter @v_scale_a[pwl] = [ {pwl_text(held(0.0))} ]")
         result = float(np.mean(transitions))
         self.cache.put(key, result)
         return result
-
 
 
 class HeldDeck(Deck):
@@ -303,7 +309,7 @@ class HeldDeck(Deck):
         self.stack = stack_node(self.netlist, self.ports, self.output) if stack else None
         if stack and self.stack is None:
             raise SweepError(f"{cell} has no pull-up stack node next to its output")
-        nodes = port_nodes(self.ports, "vgnd", lambda port: f"{port.lower()}_held")
+        nodes = port_nodes(self.ports, "vpwr", "vgnd", lambda port: f"{port.lower()}_held")
         drives = [f"v_ac_{pin.lower()} {pin.lower()}_held bias_{pin.lower()} dc 0 ac 0" for pin in self.inputs]
         drives.append(f"v_ac_out {self.output.lower()}_held bias_out dc 0 ac 0")
         bias = [f"v_bias_{pin.lower()} bias_{pin.lower()} 0 0" for pin in self.inputs] + ["v_bias_out bias_out 0 0"]
@@ -448,16 +454,6 @@ def resting_level(stack_current):
     return level
 
 
-def floor_of(screens):
-    """The lowest screened supply at and above which the cell passes at every screened supply."""
-    floor = None
-    for mv in sorted(screens, reverse=True):
-        if not screens[mv]["passed"]:
-            break
-        floor = mv
-    return floor
-
-
 def screen_and_scale(unit):
     """Floor of one cell at one temperature, the supplies it will play there and inv_1's slew at each.
 
@@ -467,11 +463,11 @@ def screen_and_scale(unit):
     left_out = {}
     try:
         screens = {mv: deck.screen(mv / 1000) for mv in SCREEN_MV}
-        floor = floor_of(screens)
-        requested = list(unit.played_mv) if unit.played_mv is not None else (middles(floor) if floor else [])
+        lowest = floor({mv: screen["passed"] for mv, screen in screens.items()})
+        requested = list(unit.played_mv) if unit.played_mv is not None else (middles(lowest) if lowest else [])
         for mv in requested:
-            if floor is None or mv < floor:
-                left_out[mv] = f"below the functional floor ({'none' if floor is None else floor} mV)"
+            if lowest is None or mv < lowest:
+                left_out[mv] = f"below the functional floor ({'none' if lowest is None else lowest} mV)"
         scales = {}
         for mv in [mv for mv in requested if mv not in left_out] + ([NOMINAL_MV] if unit.reference else []):
             try:
@@ -481,7 +477,7 @@ def screen_and_scale(unit):
     finally:
         deck.close()
     played = [mv for mv in requested if mv not in left_out]
-    return {"cell": unit.cell, "temperature": unit.temperature, "screens": screens, "floor_mv": floor,
+    return {"cell": unit.cell, "temperature": unit.temperature, "screens": screens, "floor_mv": lowest,
             "played_mv": played, "left_out": left_out, "scales": scales}
 
 
