@@ -117,15 +117,17 @@ cell's own ports whose opening lines give the arc, the side-input levels, the va
 the temperature. XSPICE table3D models read asinh(I / I0) of each current over (Vin / VDD,
 Vout / VDD, VDD) from files beside it, and B-sources turn them back into currents on VPWR, VGND and
 the output. The capacitive currents are the tabulated capacitances times the rates of change that
-unit capacitors sense. A circuit holding a model needs `.option pivrel=1e-15`. In ngspice 45 the
-table3D model's AC gain for its y input is overwritten by the z one, so an AC analysis of a model is
-wrong; we judge the models by transients only. The static currents follow the subcircuit's own
-VPWR as it moves, but every capacitive current returns to VGND, so the cell's capacitive coupling
-to VPWR is not modelled. The models also rest 1 to 3 % of the supply off the cell's static levels
-(inv_1 at 0.2954 V where the cell rests at 0.2998 V, at 0.30 V), because asinh interpolated across
-the grid step next to a rail, where a current passes through zero, underestimates that current. nor3_1's A and B
-models also hold the pull-up stack node next to the output as a state, with one table3D per fitted
-supply over the input, the output and that node, blended in the supply.
+unit capacitors sense. nor3_1's A and B models also hold the pull-up stack node next to the output
+as a state, with one table3D per fitted supply over the input, the output and that node, blended
+in the supply. A circuit holding a model needs `.option pivrel=1e-15`.
+
+The models have known limits. In ngspice 45 the table3D model's AC gain for its y input is
+overwritten by the z one, so an AC analysis of a model is wrong, and we judge the models by
+transients only. The static currents follow the subcircuit's own VPWR as it moves, but every
+capacitive current returns to VGND, so the cell's capacitive coupling to VPWR is not modelled. The
+models also rest 1 to 3 % of the supply off the cell's static levels (inv_1 at 0.2954 V where the
+cell rests at 0.2998 V, at 0.30 V), because asinh interpolated across the grid step next to a rail,
+where a current passes through zero, underestimates that current.
 
 Playback drives the model and the kit's cell with the same ramp or exponential edge into the same
 load, at four input transitions and loads drawn with a fixed seed per arc and edge inside the
@@ -141,9 +143,9 @@ supply. A models row holds that number to 0, and where models are cut it stands 
 `signoff/pending`, so signoff reads OPEN until they pass. `reports/csm.md` gives the figures of a
 named run.
 
-`etacurve csm` keeps its screens and slew scales in `build/cache/csm.sqlite` and its tables in
-`build/cache/csm_tables`, keyed the same way with the axes and the AC frequency added.
-
 Each measured point is cached in `build/cache/ngspice.sqlite` under the SHA-256 of everything that
 reaches ngspice (deck with the cell's netlist, alter lines, analysis, options, ngspice version and
 the digest of the model files), so a changed netlist or option always simulates again.
+
+`etacurve csm` keeps its screens and slew scales in `build/cache/csm.sqlite` and its tables in
+`build/cache/csm_tables`, keyed the same way with the axes and the AC frequency added.
