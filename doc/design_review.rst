@@ -7,7 +7,8 @@ S1 to S5 come from the second review, C1 to C11 from the review of the change th
 and K1 to K14 from the review of the cost repair (the step fitted to the output edge, refinement on
 both axes, the fixed between-points cases and the two-part CI sample). R12 to R16 come from the
 review of the plan's current-source models, M1 to M11 were found while building them, and the V
-cases come from the review of that build. Where the part is not built yet, the covering entry is
+cases come from the review of that build. N1 to N4 were found while adding a21oi_2, the glitch cases
+and the chains, and the G cases come from the review of that change. Where the part is not built yet, the covering entry is
 its row in ``signoff/pending``.
 
 Cases measured while planning
@@ -462,8 +463,12 @@ while building ``etacurve csm`` for inv_1 and nor3_1, each shown by a short ngsp
        point underestimates it: inv_1's model rests at 0.2954 V where the cell rests at 0.2998 V at
        0.30 V, and nor3_1's stack model at 0.286 V.
      - medium
-     - None yet. Delay and slew thresholds lie well inside the rails and the figures pass.
-     - Open, stated in the README.
+     - Each static current is stored as asinh(g / I0) with g = I / (1 - exp(-Vds / vT)), the drop
+       across its network, and the B-source multiplies the factor back. g is smooth at the rail, and
+       inv_1's model at 1.80 V rests within 1 uV of the cell. inv_1's worst playback error at
+       0.30 V, 25 C fell from 2.00 % in delay and 2.82 % in slew to 0.03 % and 0.02 %.
+     - ``tests/test_csm_emit.py`` (the stored quotient and the rail row) and
+       ``tests/test_csm_ngspice.py`` (the model's rest levels against the cell's at 1.80 V).
    * - M8
      - nor3_1's two-voltage models missed in delay by 7.9 % (A) and 5.8 % (B) at 0.30 V and by
        21.6 % and 7.0 % at 1.80 V, and kept C within 1.7 % in delay and 3.1 % in slew.
@@ -474,8 +479,10 @@ while building ``etacurve csm`` for inv_1 and nor3_1, each shown by a short ngsp
      - nor3_1's stack-state models meet no operating point at 0.875, 0.90 and 1.80 V, where gmin
        and source stepping fail.
      - high
-     - None yet. Their playback fails there and they are cut.
-     - ``todo:csm:stack-operating-point`` and the cut rows in ``signoff/pending``.
+     - With the rail factor of M7 and the held drop of N2 the operating point is found. The
+       stack-state models then miss in delay above threshold (nor3_1 A by 31.6 % at 0.90 V, with
+       its slew within 1.9 %) and are cut there.
+     - ``todo:csm:stack-above-threshold`` and the cut rows in ``signoff/pending``.
    * - M10
      - With the output current formed as the pull-down current less the supply and stack-source
        currents, two large interpolated currents nearly cancel and the slope had the wrong sign.
@@ -530,8 +537,8 @@ sets the variables signoff sets.
      - The models rest 1 to 3 % of the supply off the cell's levels (M7), which playback never
        compares.
      - medium
-     - None yet.
-     - Open (M7).
+     - The rail factor of M7.
+     - ``tests/test_csm_ngspice.py`` compares the model's rest levels with the cell's.
    * - V5
      - Every capacitive current returns to VGND, so the cell's coupling to VPWR (about 0.5 fF from
        inv_1's input) is missing when the supply moves.
@@ -592,3 +599,116 @@ sets the variables signoff sets.
      - low
      - ``reports/csm.md`` comes from the CI run at commit 4a8a5ac, and the helpers are gone.
      - ``reports/csm.md``.
+
+
+Side states, glitch cases and chains
+------------------------------------
+
+N1 to N4 were met while adding a21oi_2, the glitch cases and the chains, each shown by a short
+ngspice run at 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - In a chain at 0.90 V, inv_1's model drove nor3_1's C model 6.4 % late in delay and 9.2 % in
+       slew, where each passes alone. The first model's low level sat above the cell's (M7), and
+       nor3_1's pull-up current depends steeply on that level.
+     - high
+     - The rail factor of M7.
+     - The chains in ``reports/csm.md``.
+   * - N2
+     - With the rail factor, nor3_1's A model at 0.90 V found its operating point with the stack
+       node at -0.54 V where the cell's rests at 0.266 V. Past the table's range the factor of the
+       actual drop grew to 1e9 while the table held a quotient of the wrong sign.
+     - high
+     - The factor takes its drop from the node voltages held to the table's range, as table3D
+       holds its inputs, and the model then rests its stack node at 0.262 V. Its delay still misses
+       by 31.6 % at 0.90 V, because a falling input drives the stack node to -0.14 V
+       (``todo:csm:stack-above-threshold``).
+     - A transient of the model and the cell at 0.90 V, 25 C, printing both stack nodes.
+   * - N3
+     - a21oi_2's A2 model and its B1 model with A1 = 1 and A2 = 0 miss at 25 C (A2 by 7.0 % in slew
+       at 0.30 V), because their nfet stack nodes a_114_47# and a_285_47# float and are no state of
+       the model.
+     - high
+     - None yet. They are cut where they miss.
+     - ``todo:csm:pull-down-stack`` and the cut rows in ``signoff/pending``.
+   * - N4
+     - a21oi_2 fails the screen at every grid supply up to 0.40 V at -40 C, so no fitted supply of
+       the CI sample lies above its floor there.
+     - medium
+     - The build lists such supplies as below the floor and fails only on other left-out supplies.
+     - ``todo:csm:floor-above-grid`` and ``reports/csm.md``.
+
+Review of the side states, glitch cases and chains
+--------------------------------------------------
+
+A reviewer with no part in the change read the glitch measurement, the chain deck, the benches
+and the rail factor, and tried them with synthetic waveforms, made-up searches and one short
+ngspice run of xnor2_1 driving nor3_1. No model was built or played in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - signoff's bench drew its points from the kit's index alone, where the build adds the points
+       of ``etacurve/grid.toml``, so at nor3_1, 25 C and 0.30 V the glitch case played 14.40 ps and
+       0.668 fF in signoff against 12.45 ps and 0.594 fF in the build.
+     - high
+     - The bench asks for the ranges with the cell, temperature and supply, as the build does.
+     - Every CI run of ``signoff/csm.toml`` against ``reports/csm.md``.
+   * - G2
+     - The chain bench scaled inv_1's transitions by nor3_1's entry in ``ranges.json``.
+     - high
+     - The first stage's ranges take inv_1's own entry.
+     - ``etacurve/csm/bench.py``.
+   * - G3
+     - A pulse that rises to 0.7, dips to 0.3 and rises to 1.0 of the supply gave a leading
+       transition of 1.71 ns where each edge takes 0.6 ns.
+     - medium
+     - Each level must be crossed once on each edge of a pulse, or the measurement fails.
+     - ``tests/test_csm_glitch.py``.
+   * - G4
+     - The separation search never checked that its runs bracket their targets, so a hazard that
+       lifts the peak past the threshold at every separation returned a below-threshold case that
+       clears it.
+     - medium
+     - Each partial case takes the run nearest its target among the runs inside its class, and a
+       search with none fails.
+     - ``tests/test_csm_glitch.py``.
+   * - G5
+     - A peak that jumps from 0.05 to 0.95 of the supply within one step left a below-threshold case
+       with no pulse to measure, and a model that made no pulse where the cell made one under the
+       threshold failed the unit.
+     - medium
+     - Such a search fails with its reason, and a model without a pulse there is scored with a width
+       of zero.
+     - ``tests/test_csm_glitch.py``.
+   * - G6
+     - The chain figure runs from inv_1's input to nor3_1's output, so a last-stage error of 5 % of
+       its own delay shows as about 2.5 % where the stages are equal.
+     - medium
+     - None. The issue asks for the chain's delay and final slew, and the README and the report
+       say so.
+     - ``reports/csm.md``.
+   * - G7
+     - A zero drop at a table's edge took one neighbour, and where a quotient lies well below I0
+       asinh interpolates it linearly while the factor grows exponentially, 1.41 times the current
+       midway between rows at 1.80 V and 25 C for a saturated reverse current.
+     - low
+     - A zero drop without a neighbour on both sides fails. The interpolation between rows past a
+       rail stays as it is.
+     - ``tests/test_csm_emit.py`` for the edge; the interpolation is open.

@@ -72,7 +72,7 @@ def floor_command(arguments):
 
 
 def csm_command(arguments):
-    from .csm.build import CELLS, CI_PLAYED, CsmError, run
+    from .csm.build import CELLS, CI_GLITCH, CI_PLAYED, CsmError, run
     from .csm.supplies import SupplyError, TEMPERATURES, millivolts_list
     from .csm.sweep import SweepError
 
@@ -83,13 +83,16 @@ def csm_command(arguments):
         if unknown:
             raise SupplyError(f"temperatures {unknown} are not among the grid's {list(TEMPERATURES)}")
         if arguments.full:
-            played = None
+            played, glitches = None, None
         elif arguments.supplies:
             played = {temperature: millivolts_list(arguments.supplies) for temperature in temperatures}
+            glitches = {25: played[25]} if 25 in played else {}
         else:
             played = {temperature: CI_PLAYED[temperature] for temperature in temperatures}
+            glitches = CI_GLITCH
         return run(cells, temperatures, played, arguments.jobs, arguments.cache, arguments.runs, arguments.output,
-                   two_voltage=arguments.two_voltage, pending=arguments.pending, **this_run())
+                   two_voltage=arguments.two_voltage, pending=arguments.pending, glitches=glitches,
+                   sides=arguments.sides, **this_run())
     except (CsmError, SupplyError, SweepError, ValueError) as error:
         print(f"etacurve csm: {error}", file=sys.stderr)
         return 2
@@ -157,14 +160,16 @@ def main(argv=None):
     screen.set_defaults(function=floor_command)
 
     csm = commands.add_parser("csm", help="fit, emit and play back current-source models into build/csm")
-    csm.add_argument("--cells", help="comma-separated cell names (default: inv_1 and nor3_1)")
+    csm.add_argument("--cells", help="comma-separated cell names (default: inv_1, nor3_1 and a21oi_2)")
     csm.add_argument("--temperatures", help="comma-separated temperatures in C (default: -40, 25 and 125)")
-    csm.add_argument("--supplies", help="comma-separated supplies in volts to play at every temperature "
-                     "(default: the CI sample's)")
+    csm.add_argument("--supplies", help="comma-separated supplies in volts to play at every temperature, with "
+                     "the glitch cases at 25 C (default: the CI sample's)")
     csm.add_argument("--full", action="store_true", help="fit every supply from each floor and play every "
                      "never-fitted supply")
     csm.add_argument("--two-voltage", action="store_true", help="fit every arc over its input and output "
                      "alone, with no stack node as a state, to compare with the models that have one")
+    csm.add_argument("--sides", action="store_true", help="also play each model against the cell held in the "
+                     "other side states of its arc, for the report")
     csm.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     csm.add_argument("--cache", default="build/cache/csm.sqlite")
     csm.add_argument("--runs", default="build/runs")

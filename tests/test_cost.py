@@ -63,14 +63,19 @@ def test_csm_part_prices_screens_fits_and_playback(tmp_path):
     summary = tmp_path / "summary.json"
     summary.write_text(json.dumps({
         "seconds": {"inv_1 fit": 12.0, "nor3_1 fit": 80.0}, "screen_seconds": {"inv_1": 9.0},
-        "records": [{"unit_seconds": 20.0}, {"unit_seconds": 30.0}, {"failed": "no operating point"}]}))
+        "records": [{"unit_seconds": 20.0}, {"unit_seconds": 30.0, "kind": "glitch"},
+                    {"unit_seconds": 5.0, "kind": "edges"}, {"failed": "no operating point"}],
+        "chains": [{"unit_seconds": 7.0}, {"failed": "no model", "missing": True}]}))
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"checks": {"spec": {"seconds": 140.0}}}))
 
     text = "\n".join(csm_lines(summary, report, {"csm": 300}))
 
-    assert "1 screen units (9 s), 2 fit units (92 s) and 3 playback units" in text
-    assert "The 2 that played took 50 s; 1 failed" in text
+    assert "1 screen units (9 s), 2 fit units (92 s), 4 playback units" in text
+    assert "and 2 chain units. 1 playback units failed" in text
+    assert "| ramps and exponential edges | 2 | 25 |" in text
+    assert "| glitch cases | 1 | 30 |" in text
+    assert "| chains | 1 | 7 |" in text
     assert "took 300 s, and signoff's spec rows, which play the delivered models again, 140 s" in text
 
 

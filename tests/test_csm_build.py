@@ -52,6 +52,12 @@ def test_valid_ranges_hold_the_intervals_whose_middle_passed():
     assert passing_ranges(250, played, {300: True, 875: True, 900: True}) == []
 
 
+def test_a_missed_fitted_supply_cuts_the_intervals_it_ends():
+    # 0.90 V is fitted and ends the interval whose middle is 0.875 V
+    assert passing_ranges(250, [300, 875, 900], {900: True}) == [(290, 310)]
+    assert passing_ranges(250, [875, 900], {875: False, 900: True}) == []
+
+
 def summary(tmp_path, records, cuts=()):
     folder = tmp_path / "csm"
     (folder / "playback").mkdir(parents=True)
@@ -169,3 +175,32 @@ def test_a_singular_matrix_is_let_through_only_before_completed_gmin_stepping(li
     _, errors = simulator._collect(TOLERATED)
 
     assert (errors == []) == tolerated
+
+
+def glitch_record(cell, temperature, mv, model, fraction):
+    rows = [{"pulse": pulse, "case": case, "fraction": fraction} for pulse in ("low", "high")
+            for case in ("full", "clearing", "below")]
+    return {"cell": cell, "temperature": temperature, "mv": mv, "model": model, "rows": rows}
+
+
+def test_glitch_separations_are_merged_and_read_back(tmp_path):
+    build.write_fractions(tmp_path, [glitch_record(NOR, 25, 300, "a_b_0_c_0", 1.5),
+                                     glitch_record(NOR, 125, 260, "a_b_0_c_0", 2.0)], [NOR], [25, 125])
+    # a later run of 25 C alone replaces that temperature's entries and keeps the others
+    build.write_fractions(tmp_path, [glitch_record(NOR, 25, 900, "c_a_0_b_0", 0.7)], [NOR], [25])
+
+    found = build.read_fractions(tmp_path / "glitch.json")
+
+    assert found[NOR]["25"] == {"900": {"c_a_0_b_0": {"low": {"full": 0.7, "clearing": 0.7, "below": 0.7},
+                                                     "high": {"full": 0.7, "clearing": 0.7, "below": 0.7}}}}
+    assert found[NOR]["125"]["260"]["a_b_0_c_0"]["high"]["below"] == 2.0
+
+
+@pytest.mark.parametrize("text", ['{"cell": {"25": {"300": {"a": {"low": {"full": 1.0, "clearing": 0.5}}}}}}',
+                                  '{"cell": {"25": {"300": {"a": {"low": {"full": 1, "clearing": 0.5, "below": 0}}}}}}',
+                                  'not json'])
+def test_garbled_glitch_separations_fail(tmp_path, text):
+    (tmp_path / "glitch.json").write_text(text)
+
+    with pytest.raises(build.CsmError):
+        build.read_fractions(tmp_path / "glitch.json")

@@ -78,10 +78,19 @@ def test_pull_up_table_returns_the_currents_through_its_scale(model_path):
     scale = float(re.search(r"^b_pull_up VPWR VGND i = (\S+) \*", model_path.read_text(), re.MULTILINE).group(1))
     table = read(model_path.parent / f"{NAME}.up.table")
 
-    # the smallest pull-up inside the rails is at 0.3 V, Vin = 0.975 VDD and Vout = 0.975 VDD
-    assert scale == pytest.approx(0.1 * 0.3e-6 * 0.275 * 0.025, rel=1e-6)
+    # The table holds g = I / (1 - exp(-(VDD - Vout) / vT)). At -40 C vT is 20.09 mV, and the smallest g
+    # inside the rails is at 0.3 V, Vin = 0.975 VDD and Vout = 0.975 VDD, where the drop of 7.5 mV gives
+    # the factor 1 - exp(-0.3733) = 0.3116.
+    assert scale == pytest.approx(0.1 * 0.3e-6 * 0.275 * 0.025 / 0.3116, rel=1e-3)
+    rail = int(np.nonzero(AXIS == 1)[0][0])
     for k, mv in enumerate(FITTED_MV):
-        assert from_asinh(table.values[k], scale) == pytest.approx(made_up(mv)["pull_up"], rel=1e-6, abs=1e-20)
+        drop = mv / 1000 * (1 - VOUT)
+        stored = from_asinh(table.values[k], scale)
+        rows = np.arange(AXIS.size) != rail
+        assert stored[rows] * emit.rail_factor(drop[rows], emit.thermal_voltage(-40)) == \
+            pytest.approx(made_up(mv)["pull_up"][rows], rel=1e-6, abs=1e-20)
+        # at the rail the current and the factor are both zero, and the row takes its neighbours' mean
+        assert stored[rail] == pytest.approx((stored[rail - 1] + stored[rail + 1]) / 2, rel=1e-6)
 
 
 def test_capacitance_tables_are_in_femtofarads(model_path):
@@ -168,6 +177,11 @@ c_load y 0 {load}
 """
 
 
+# As in playback, the operating point from all nodes at 0 V warns once of a singular matrix at the
+# model's output and completes by gmin stepping.
+OUTPUT_PIVOT = re.compile(r"^Warning: singular matrix:\s+check node y\s*$")
+
+
 @pytest.mark.ngspice
 def test_emitted_model_switches_in_ngspice(tmp_path):
     deck = inverter_deck(tmp_path, "10f")
@@ -175,7 +189,7 @@ def test_emitted_model_switches_in_ngspice(tmp_path):
 
     simulator.load(deck)
     try:
-        simulator.command("tran 1p 3n")
+        simulator.command("tran 1p 3n", OUTPUT_PIVOT)
         time, output = simulator.vector("time"), simulator.vector("y")
     finally:
         simulator.remove_circuit()
@@ -195,7 +209,7 @@ def test_a_second_transient_repeats_the_first(tmp_path):
     try:
         for edge in ("1.1n", "500n", "1.1n"):
             simulator.command(f"alter @v_a[pwl] = [ 0 0 1n 0 {edge} 1.8 1000n 1.8 ]")
-            simulator.command("tran 1p 3n 0 1p")
+            simulator.command("tran 1p 3n 0 1p", OUTPUT_PIVOT)
             outputs.append(np.interp(1.5e-9, simulator.vector("time"), simulator.vector("y")))
             simulator.command("destroy all")
     finally:
@@ -216,3 +230,30 @@ def test_supply_weights_are_hats_between_neighbours():
     assert rows[3] == pytest.approx([0, 0, 0.5, 0.5])
     assert rows[0] == pytest.approx([1, 0, 0, 0])
     assert rows[4] == pytest.approx([0, 0, 0, 1])
+
+
+def test_zero_drop_at_a_table_edge_is_refused():
+    # the rail row takes the mean of its two neighbours, and at the edge of an axis one is missing
+    with pytest.raises(ModelError, match="lacks a neighbour"):
+        emit.divided(np.array([5.0, 1.0, 2.0]), np.array([0.0, 0.1, 0.2]), 0.0257, axis=0)
+
+
+def test_emitting_a_stack_model_twice_writes_the_same_tables(tmp_path):
+    # the build emits each model again after its cuts, from the same measured tables
+    stack_axis = emit.STACK_AXIS[:, None, None]
+    measured = {}
+    for mv in (290, 310):
+        volts = mv / 1000
+        shape = (emit.STACK_AXIS.size, AXIS.size, AXIS.size)
+        measured[mv] = {"pull_up": np.broadcast_to(1e-9 * volts * (1.2 - stack_axis), shape).copy(),
+                        "pull_down": np.broadcast_to(2e-9 * volts * (VOUT + 0.3), shape).copy(),
+                        "stack_current": np.broadcast_to(1e-9 * (stack_axis - VOUT) - 1e-9 * volts * (1.2 - stack_axis),
+                                                         shape).copy(),
+                        **{key: 1e-15 * FLAT for key in emit.STACK_CAPACITANCES}}
+    arc = ArcState("A", "Y", "negative_unate", (("B", 0),))
+    first = emit.emit_stack(tmp_path / "first", CELL, PORTS, arc, 25, measured, [(290, 310)], "stack_node")
+    second = emit.emit_stack(tmp_path / "second", CELL, PORTS, arc, 25, measured, [(290, 310)], "stack_node")
+
+    for key in ("up", "down", "link"):
+        assert read(first.parent / f"{NAME}.{key}.0v29.table").values == \
+            pytest.approx(read(second.parent / f"{NAME}.{key}.0v29.table").values, rel=1e-12)

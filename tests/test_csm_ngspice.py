@@ -1,4 +1,5 @@
 import math
+import re
 from string import Template
 
 import pytest
@@ -116,7 +117,9 @@ def test_model_current_at_the_switching_point(fitted, held):
     text = fitted["model"].read_text()
     scales = {name: float(text.split(f"b_{label} ")[1].split("i = ")[1].split(" ")[0])
               for name, label in (("up", "pull_up"), ("down", "net"))}
-    modelled = {name: float(from_asinh(table[name](vin / VDD, vout / VDD, VDD), scales[name]))
+    drops = {"up": VDD - vout, "down": vout}
+    modelled = {name: float(from_asinh(table[name](vin / VDD, vout / VDD, VDD), scales[name]) *
+                            emit.rail_factor(drops[name], emit.thermal_voltage(25)))
                 for name in ("up", "down")}
 
     pull_up, pull_down = direct(held, vin, vout)
@@ -125,3 +128,27 @@ def test_model_current_at_the_switching_point(fitted, held):
           f"{modelled['down']:.6e} A against {pull_down:.6e} A")
     assert modelled["up"] == pytest.approx(pull_up, rel=0.02)
     assert modelled["down"] == pytest.approx(pull_down, rel=0.02)
+
+
+@pytest.mark.parametrize("vin", [0.0, VDD])
+def test_model_rests_where_the_cell_rests(fitted, vin):
+    # Before the currents were divided by the rail factor, the models rested 1 to 3 % of the supply
+    # off the cell's levels at 0.30 V. This runs at 1.80 V, the module's fitted supplies, and its
+    # bound of 0.1 % of the supply was not tried on the earlier models.
+    kit = fitted["kit"]
+    ports = " ".join({"A": "in", "Y": "{out}", "VGND": "0", "VNB": "0"}.get(port, "vpwr") for port in kit.ports(INVERTER))
+    deck = "\n".join([
+        "* inv_1 and its model at rest", f".lib {kit.models_path} tt", f".option {fitted['setup'].options}", ".temp 25",
+        kit.netlist(INVERTER), f".include {fitted['model']}", ".option pivrel=1e-15", f"v_vpwr vpwr 0 {VDD}",
+        f"v_in in 0 {vin}", f"x_cell {ports.format(out='out_cell')} {INVERTER}",
+        f"x_model {ports.format(out='out_model')} {emit.load(fitted['model']).name}", ".end"])
+    simulator = instance()
+    simulator.load(deck)
+    try:
+        simulator.command("op", re.compile(r"^Warning: singular matrix:\s+check node out_model\s*$"))
+        cell, model = float(simulator.vector("out_cell")[0]), float(simulator.vector("out_model")[0])
+    finally:
+        simulator.remove_circuit()
+
+    print(f"Vin {vin} V: cell rests at {cell:.6f} V, model at {model:.6f} V")
+    assert abs(model - cell) < 1e-3 * VDD

@@ -10,7 +10,7 @@ from ..measure import MeasureError
 from ..nldm import CharacterisationError
 from ..spice.ngspice import NgspiceError
 from ..spice.pool import run_units
-from . import build, playback, sweep
+from . import build, glitch, playback, sweep
 from .emit import ModelError
 
 
@@ -30,10 +30,49 @@ def scale_of(folder, cell, temperature, mv):
                                      f"{mv} mV; etacurve csm did not play that supply") from None
 
 
+FAILURES = (build.CsmError, sweep.SweepError, playback.PlaybackError, ModelError, KitError, CharacterisationError,
+            NgspiceError, MeasureError, OSError, ValueError)
+
+
+def chains(arguments, setup, kit, temperature, mv, scale, header, netlist, folder):
+    """inv_1's model driving each model of the cell; a chain whose models are not both delivered is
+    counted as missing and plays nothing."""
+    first, last = build.CHAIN
+    if arguments.cell != last:
+        raise playback.PlaybackError(f"the chain ends in {last}, not in {arguments.cell}")
+    first_arc = sweep.arc_states(kit, first)[0]
+    first_scale = scale_of(arguments.models, first, temperature, mv)
+    first_ranges = build.ranges_for(sweep.cell_view(kit, first), first_scale, setup, first, temperature,
+                                    mv)[first_arc.related_pin]
+    last_ranges = build.ranges_for(sweep.cell_view(kit, last), scale, setup, last, temperature, mv)
+    units = [build.ChainUnit(setup, temperature, mv, str(Path(arguments.models).resolve()),
+                             ((first, first_arc.related_pin, first_arc.side), (last, arc.related_pin, arc.side)),
+                             (first_ranges, last_ranges[arc.related_pin]), str(header), str(netlist))
+             for arc in sweep.arc_states(kit, last)]
+    results = run_units(build.play_chain, units, 1, folder / "runs")
+    missing = [result for result in results if isinstance(result, build.NotDelivered)]
+    failed = [result for result in results if isinstance(result, Exception) and result not in missing]
+    for result in missing:
+        print(f"csm bench: {result}", file=sys.stderr)
+    if failed:
+        raise playback.PlaybackError(str(failed[0]))
+    rows = [row for result in results if not isinstance(result, Exception) for row in result["rows"]]
+    if rows:
+        playback.write_csv(rows, folder / "chains.csv")
+        figures = playback.summary(rows)
+        print(f"chain_delay_error_pct = {figures['delay_error_pct']:.4g}")
+        print(f"chain_slew_error_pct = {figures['slew_error_pct']:.4g}")
+    print(f"chains_missing = {len(missing)}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m etacurve.csm.bench")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--models", default="build/csm", help="the folder etacurve csm wrote")
+    kind = parser.add_mutually_exclusive_group()
+    kind.add_argument("--glitch", action="store_true", help="the glitch cases of the cell's delivered models")
+    kind.add_argument("--chain", action="store_true", help="inv_1's model driving each of the cell's models")
     arguments = parser.parse_args(argv)
     try:
         vdd = float(environment("SIGNOFF_VDD"))
@@ -54,20 +93,38 @@ def main(argv=None):
         missing = sorted(set(expected) - {model.name for model in models.values()})
         for name in missing:
             print(f"csm bench: {name} is not delivered at {mv} mV and {temperature} C", file=sys.stderr)
-        if not models:
-            print(f"models_missing = {len(missing)}")
+        if not models and not arguments.chain:
+            # no figure but the count: the figures' spec rows then fail as unmeasured
+            print(f"{'glitch_cases = 0' if arguments.glitch else f'models_missing = {len(missing)}'}")
             return 0
-        ranges = build.ranges_for(view, scale_of(arguments.models, arguments.cell, temperature, mv), setup)
+        scale = scale_of(arguments.models, arguments.cell, temperature, mv)
+        if arguments.chain:
+            return chains(arguments, setup, kit, temperature, mv, scale, header, netlist, folder)
+        ranges = build.ranges_for(view, scale, setup, arguments.cell, temperature, mv)
         # each model plays in a fresh process of its own, as etacurve csm played it
+        kind = "glitch" if arguments.glitch else "edges"
+        fractions = {key: None for key in models}
+        if arguments.glitch:
+            # the bench plays the separations etacurve csm found, on signoff's netlist
+            found = build.read_fractions(Path(arguments.models) / "glitch.json")
+            try:
+                fractions = {key: found[arguments.cell][str(temperature)][str(mv)][key] for key in models}
+            except KeyError as error:
+                raise playback.PlaybackError(f"{arguments.models}/glitch.json has no glitch cases for {error} of "
+                                             f"{arguments.cell} at {temperature} C and {mv} mV") from None
         units = [build.PlayUnit(setup, arguments.cell, temperature, mv, str(Path(arguments.models).resolve()), key,
-                                ranges, str(header), str(netlist)) for key in models]
+                                ranges, str(header), str(netlist), kind, fractions[key]) for key in models]
         results = run_units(build.play, units, 1, folder / "runs")
         failed = [result for result in results if isinstance(result, Exception)]
         if failed:
             raise playback.PlaybackError(str(failed[0]))
         rows = [row for result in results for row in result["rows"]]
-    except (build.CsmError, sweep.SweepError, playback.PlaybackError, ModelError, KitError, CharacterisationError, NgspiceError, MeasureError,
-            OSError, ValueError) as error:
+        if arguments.glitch:
+            playback.write_csv(rows, folder / "glitch.csv")
+            for name, value in glitch.summary(rows).items():
+                print(f"{name} = {value:.4g}")
+            return 0
+    except FAILURES as error:
         print(f"csm bench: {error}", file=sys.stderr)
         return 1
 

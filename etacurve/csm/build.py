@@ -11,18 +11,26 @@ from ..config import read as read_config
 from ..corners import GRID_PROCESS, Corner, round_significant
 from ..kit import Kit
 from ..spice.pool import run_units
-from . import emit, playback, sweep
+from . import chain, emit, glitch, playback, sweep
 from .supplies import NOMINAL_MV, around, fitted, intervals, name as supply_name, playable, temperature_name
 
 KIT = "sky130A"
 SECTION = "tt"
-CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1")
+CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__a21oi_2")
 # The CI sample plays 0.30 and 0.90 V at 25 C with 0.875 V, the never-fitted supply below 0.90 V,
-# and one never-fitted supply above both cells' floors at each other temperature.
+# and one never-fitted supply at each other temperature.
 CI_PLAYED = {25: (300, 875, 900), -40: (425,), 125: (260,)}
+# The glitch cases play at 0.30 and 0.90 V at 25 C in CI, and at every played supply in the full run.
+CI_GLITCH = {25: (300, 900)}
+# The chain: inv_1's model drives each of nor3_1's models, the other inputs at their side levels.
+CHAIN = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1")
 
 
 class CsmError(RuntimeError):
+    pass
+
+
+class NotDelivered(RuntimeError):
     pass
 
 
@@ -40,9 +48,37 @@ class PlayUnit:
     ranges: dict  # related pin: playback.Ranges
     header: str = None  # signoff's model header and netlist, for its bench
     netlist: str = None
+    kind: str = "edges"  # edges, glitch, or sides (the model against the cell in its arc's other side states)
+    fractions: dict = None  # the glitch cases' separations as etacurve csm found them, for signoff's bench
 
     def __str__(self):
-        return f"playback {self.cell} {self.model} at {self.temperature} C and {self.mv / 1000:g} V"
+        what = {"edges": "playback", "glitch": "glitch", "sides": "other side states of"}[self.kind]
+        return f"{what} {self.cell} {self.model} at {self.temperature} C and {self.mv / 1000:g} V"
+
+
+@dataclass(frozen=True)
+class ChainUnit:
+    """One chain of models at one supply against the same chain of kit cells."""
+
+    setup: nldm.Setup
+    temperature: int
+    mv: int
+    folder: str
+    stages: tuple  # (cell, related pin, side levels) of each stage
+    ranges: tuple  # playback.Ranges of the first stage's related pin and of the last stage's
+    header: str = None
+    netlist: str = None
+
+    @property
+    def name(self):
+        return chain_name((cell, model_key(pin, side)) for cell, pin, side in self.stages)
+
+    def __str__(self):
+        return f"chain {self.name} at {self.temperature} C and {self.mv / 1000:g} V"
+
+
+def chain_name(models):
+    return "-".join(f"{cell.replace('sky130_fd_sc_hd__', '')}_{key}" for cell, key in models)
 
 
 def project_options(root):
@@ -125,20 +161,149 @@ def play_model(cell, view, model, mv, temperature, ranges, setup, header, netlis
         bench.close()
 
 
+def reference_side(unit, kit, cells, own):
+    """The header, the netlist of the given cells and the digest of the kit side: ours, or the files
+    signoff hands its bench. signoff's netlist holds only the bench's own cell, so any other cell of a
+    chain comes from the kit's files through etacurve.kit."""
+    others = "\n".join(kit.netlist(cell) for cell in cells if cell != own)
+    if unit.header is None:
+        return (playback_header(unit.setup, kit, unit.temperature), "\n".join(kit.netlist(cell) for cell in cells),
+                kit.model_digest(unit.setup.section))
+    return (f".include {unit.header}", f".include {unit.netlist}\n{others}",
+            Path(unit.header).read_text() + Path(unit.netlist).read_text() + others)
+
+
+def play_sides(cell, view, model, mv, temperature, ranges, setup, header, netlist, reference, others):
+    """The drawn points of one model with the cell held in each of the other side states of its arc."""
+    key = model_key(model.related_pin, model.side.items())
+    bench = playback.Playback(cell, view["ports"], view["inputs"], view["output"], view["function"], {key: model},
+                              mv / 1000, temperature, dict(setup.thresholds), header, netlist, setup.cache,
+                              playback.digest([model], reference))
+    rows = []
+    try:
+        for other in others:
+            for point in playback.points_for(bench, {key: ranges[model.related_pin]}, temperature, mv, crossing=False):
+                played = bench.play(point, dict(other))
+                rows.append({"model": key, "cell_side": "_".join(f"{pin}_{level}" for pin, level in other),
+                             "input_rising": point.input_rising, "shape": point.shape, "slew": point.slew,
+                             "load": point.load, "cell_delay": played["cell"]["delay"],
+                             "model_delay": played["model"]["delay"], "cell_transition": played["cell"]["transition"],
+                             "model_transition": played["model"]["transition"],
+                             **playback.error(point, played["cell"], played["model"])})
+    finally:
+        bench.close()
+    return rows
+
+
+def glitch_chain(kit, cell, model, mv, temperature, setup, header, netlist, reference, sides=("cell", "model")):
+    """The kit's xnor2_1 driving one model's related pin, its other inputs at the model's side levels."""
+    upstream = sweep.cell_view(kit, glitch.UPSTREAM)
+    view = sweep.cell_view(kit, cell)
+    stages = [chain.stage(upstream, glitch.UPSTREAM, (("A", "a"), ("B", "b"))),
+              chain.stage(view, cell, tuple(model.side.items()) + ((model.related_pin, chain.PREVIOUS),), model)]
+    return chain.Chain(chain_name(((glitch.UPSTREAM, "ab"), (cell, model_key(model.related_pin, model.side.items())))),
+                       stages, mv / 1000, temperature, dict(setup.thresholds), header, netlist, setup.cache,
+                       playback.digest([model], reference), sides)
+
+
+def read_fractions(path):
+    """glitch.json as etacurve csm wrote it: the separation of each glitch case in upstream delays."""
+    try:
+        data = json.loads(Path(path).read_text())
+        for cell in data.values():
+            for temperature in cell.values():
+                for supply in temperature.values():
+                    for model in supply.values():
+                        for kind, cases in model.items():
+                            if set(cases) != set(glitch.CASES) or not all(value > 0 for value in cases.values()):
+                                raise ValueError(f"cases {cases!r} of a {kind} pulse")
+    except OSError as error:
+        raise CsmError(f"cannot read {path}: {error}") from None
+    except (AttributeError, TypeError, ValueError) as error:
+        raise CsmError(f"{path} is not as etacurve csm writes it: {error}") from None
+    return data
+
+
+def write_fractions(folder, records, cells, temperatures):
+    """Merge this run's glitch separations into glitch.json, replacing its own cells and temperatures."""
+    path = Path(folder) / "glitch.json"
+    data = read_fractions(path) if path.is_file() else {}
+    for cell in cells:
+        for temperature in temperatures:
+            data.get(cell, {}).pop(str(temperature), None)
+    for record in records:
+        for row in record["rows"]:
+            (data.setdefault(record["cell"], {}).setdefault(str(record["temperature"]), {})
+             .setdefault(str(record["mv"]), {}).setdefault(record["model"], {})
+             .setdefault(row["pulse"], {}))[row["case"]] = row["fraction"]
+    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
 def play(unit):
     """Our own playback of one model at one supply, from the kit's netlist and models."""
     kit = Kit(unit.setup.kit, unit.setup.pdk_root)
     view = sweep.cell_view(kit, unit.cell)
     model = models_in(unit.folder, unit.cell, unit.temperature)[unit.model]
-    if unit.header is None:
-        header, netlist = playback_header(unit.setup, kit, unit.temperature), kit.netlist(unit.cell)
-        reference = kit.model_digest(unit.setup.section)
-    else:
-        header, netlist = f".include {unit.header}", f".include {unit.netlist}"
-        reference = Path(unit.header).read_text() + Path(unit.netlist).read_text()
-    rows = play_model(unit.cell, view, model, unit.mv, unit.temperature, unit.ranges, unit.setup, header, netlist,
-                      reference)
-    return {"cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv, "model": unit.model, "rows": rows}
+    result = {"cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv, "model": unit.model,
+              "kind": unit.kind}
+    if unit.kind == "glitch":
+        header, netlist, reference = reference_side(unit, kit, (glitch.UPSTREAM, unit.cell), unit.cell)
+        played, search = (glitch_chain(kit, unit.cell, model, unit.mv, unit.temperature, unit.setup, header, netlist,
+                                       reference, sides) for sides in (("cell", "model"), ("cell",)))
+        try:
+            result["rows"] = glitch.play_glitch(played, search, unit.ranges[model.related_pin], unit.temperature,
+                                                unit.mv, unit.model, unit.fractions)
+        finally:
+            played.close()
+            search.close()
+        return result
+    header, netlist, reference = reference_side(unit, kit, (unit.cell,), unit.cell)
+    if unit.kind == "sides":
+        others = [arc.side for arc in sweep.arc_states(kit, unit.cell)
+                  if arc.related_pin == model.related_pin and dict(arc.side) != model.side]
+        result["rows"] = play_sides(unit.cell, view, model, unit.mv, unit.temperature, unit.ranges, unit.setup,
+                                    header, netlist, reference, others)
+        return result
+    result["rows"] = play_model(unit.cell, view, model, unit.mv, unit.temperature, unit.ranges, unit.setup, header,
+                                netlist, reference)
+    return result
+
+
+def model_for(folder, cell, temperature, related_pin, side):
+    """The delivered model of an arc with the given side-input levels; levels no model covers fail."""
+    models = [model for model in models_in(folder, cell, temperature).values() if model.related_pin == related_pin]
+    for model in models:
+        if model.side == dict(side):
+            return model
+    covered = "; ".join(" ".join(f"{pin}={level}" for pin, level in model.side.items()) or "none" for model in models)
+    asked = " ".join(f"{pin}={level}" for pin, level in dict(side).items()) or "none"
+    raise NotDelivered(f"{cell} {related_pin} at {temperature} C has no model with side inputs {asked}; "
+                       f"the delivered ones cover {covered or 'nothing'}")
+
+
+def play_chain(unit):
+    """One chain of delivered models at one supply; a stage whose model is not delivered there fails it."""
+    kit = Kit(unit.setup.kit, unit.setup.pdk_root)
+    cells = [cell for cell, _, _ in unit.stages]
+    header, netlist, reference = reference_side(unit, kit, tuple(dict.fromkeys(cells)), cells[-1])
+    stages, models = [], []
+    for index, (cell, related_pin, side) in enumerate(unit.stages):
+        model = model_for(unit.folder, cell, unit.temperature, related_pin, side)
+        if not model.covers(unit.mv):
+            raise NotDelivered(f"chain {unit.name}: {model.name} is not delivered at {unit.temperature} C and "
+                               f"{unit.mv} mV")
+        models.append(model)
+        view = sweep.cell_view(kit, cell)
+        related = "a" if index == 0 else chain.PREVIOUS
+        stages.append(chain.stage(view, cell, tuple(model.side.items()) + ((model.related_pin, related),), model))
+    played = chain.Chain(unit.name, stages, unit.mv / 1000, unit.temperature, dict(unit.setup.thresholds), header,
+                         netlist, unit.setup.cache, playback.digest(models, reference))
+    try:
+        points = chain.chain_points(played, "a", unit.ranges[0], unit.ranges[1], unit.temperature, unit.mv)
+        rows = chain.play_chain(played, points)
+    finally:
+        played.close()
+    return {"chain": unit.name, "temperature": unit.temperature, "mv": unit.mv, "rows": rows}
 
 
 CUT_PREFIX = "todo:csm:cut:"
@@ -187,10 +352,11 @@ def write_model(folder, cell, ports, arc, temperature, per_supply, valid, stack)
 
 
 def passing_ranges(floor, played, misses_by_mv):
-    """Valid (low, high) ranges: every fitted supply played, and every interval whose middle passed."""
+    """Valid (low, high) ranges: every fitted supply played, and every interval whose middle passed,
+    unless a fitted supply at either end of it was played and missed."""
     spans = []
     for low, middle, high in intervals(fitted(floor)):
-        if middle in played and not misses_by_mv.get(middle):
+        if middle in played and not any(misses_by_mv.get(mv) for mv in (low, middle, high)):
             spans.append((low, high))
     for mv in played:
         if mv in fitted(floor) and not misses_by_mv.get(mv):
@@ -205,7 +371,9 @@ def passing_ranges(floor, played, misses_by_mv):
 
 
 def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit, date, root=".", two_voltage=False,
-        pending="signoff/pending"):
+        pending="signoff/pending", glitches=None, sides=False):
+    """glitches maps a temperature to the supplies whose glitch cases play (None: every played supply);
+    sides plays each model against the cell in its arc's other side states as well, for the report."""
     setup = setup_for(cache, root)
     kit = Kit(KIT)
     folder = Path(folder)
@@ -230,26 +398,31 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
         raise CsmError(f"no slew at the nominal supply: {reference_unit['left_out'].get(NOMINAL_MV)}")
     reference = reference_unit["scales"][NOMINAL_MV]
 
-    left_out = []
+    # a supply below a cell's floor is a fact of the kit and is listed; any other supply left out fails the run
+    left_out, below_floor = [], []
     fits, plans = [], []
     for unit, result in zip(screens, floors):
         if unit.cell not in cells or unit.temperature not in temperatures:
             continue
+        for mv, reason in sorted(result["below_floor"].items()):
+            below_floor.append({"cell": unit.cell, "temperature": unit.temperature, "mv": mv, "reason": reason})
         for mv, reason in sorted(result["left_out"].items()):
             left_out.append({"cell": unit.cell, "temperature": unit.temperature, "mv": mv, "reason": reason})
             print(f"etacurve csm: {unit.cell} at {unit.temperature} C and {mv / 1000:g} V left out, {reason}",
                   file=sys.stderr)
-        if result["floor_mv"] is None:
+        if result["floor_mv"] is None or not result["played_mv"]:
             continue
         floor = result["floor_mv"]
         for mv in result["played_mv"]:
             playable(mv, floor)
         needed = fitted(floor) if played is None else sorted({mv for played_mv in result["played_mv"]
                                                               for mv in around(played_mv, floor)})
-        for fit_unit in sweep.fit_units(setup, unit.cell, unit.temperature, tuple(needed), two_voltage) if needed \
-                else ():
+        for fit_unit in sweep.fit_units(setup, unit.cell, unit.temperature, tuple(needed), two_voltage):
             fits.append(fit_unit)
             plans.append(result)
+    for item in below_floor:
+        print(f"etacurve csm: {item['cell']} at {item['temperature']} C and {item['mv'] / 1000:g} V is "
+              f"{item['reason']}", file=sys.stderr)
     print(f"etacurve csm: {len(fits)} fit units on {jobs} workers", file=sys.stderr)
     tables = run_units(sweep.fit, fits, jobs, runs)
     failed = [(unit, result) for unit, result in zip(fits, tables) if isinstance(result, Exception)]
@@ -262,6 +435,9 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
             for stale in model_folder(folder, temperature).glob(f"{cell}__*"):
                 stale.unlink()
             for stale in (folder / "playback").glob(f"{cell}__{temperature_name(temperature)}_*"):
+                stale.unlink()
+        if set(CHAIN) & set(cells):
+            for stale in (folder / "playback").glob(f"chains__{temperature_name(temperature)}_*"):
                 stale.unlink()
     ranges_path = folder / "ranges.json"
     scales = read_ranges(ranges_path)["scales"] if ranges_path.is_file() else {}
@@ -276,21 +452,41 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
                      if low in per_supply]
             write_model(model_folder(folder, unit.temperature), unit.cell, view["ports"], arc, unit.temperature,
                         per_supply, valid, result["stack"])
+        states = sweep.arc_states(kit, unit.cell)
         for mv in plan["played_mv"]:
             scale = round_significant(plan["scales"][mv] / reference)
             scales.setdefault(unit.cell, {}).setdefault(str(unit.temperature), {})[str(mv)] = scale
+            ranges = ranges_for(view, scale, setup, unit.cell, unit.temperature, mv)
             for arc in result["tables"]:
-                play_units.append(PlayUnit(setup, unit.cell, unit.temperature, mv, str(folder.resolve()),
-                                           model_key(arc.related_pin, arc.side), ranges_for(view, scale, setup, unit.cell,
-                                                                      unit.temperature, mv)))
+                key = model_key(arc.related_pin, arc.side)
+                kinds = ["edges"]
+                if glitches is None or mv in glitches.get(unit.temperature, ()):
+                    kinds.append("glitch")
+                if sides and sum(other.related_pin == arc.related_pin for other in states) > 1:
+                    kinds.append("sides")
+                for kind in kinds:
+                    play_units.append(PlayUnit(setup, unit.cell, unit.temperature, mv, str(folder.resolve()), key,
+                                               ranges, kind=kind))
     folder.mkdir(parents=True, exist_ok=True)
     ranges_path.write_text(json.dumps({"reference_transition": reference, "scales": scales}, indent=1) + "\n")
 
     print(f"etacurve csm: {len(play_units)} playback units on {jobs} workers", file=sys.stderr)
     played_results = run_units(play, play_units, jobs, runs)
+    records, misses = collect(play_units, played_results, folder)
+    write_fractions(folder, [{**result, "cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv}
+                             for unit, result in zip(play_units, played_results)
+                             if unit.kind == "glitch" and not isinstance(result, Exception)], cells, temperatures)
+    emit_delivered(fits, plans, tables, misses, folder, kit)
+
+    chain_units = chains_for(fits, plans, scales, setup, folder, kit)
+    print(f"etacurve csm: {len(chain_units)} chain units on {jobs} workers", file=sys.stderr)
+    chain_results = run_units(play_chain, chain_units, jobs, runs)
+    chain_records = collect_chains(chain_units, chain_results, misses, folder)
+    cuts = emit_delivered(fits, plans, tables, misses, folder, kit)
+
     screen_seconds = {str(unit): result.get("unit_seconds") for unit, result in zip(screens, floors)}
-    status = finish(play_units, played_results, fits, plans, tables, folder, kit, command, commit, date, pending,
-                    screen_seconds, left_out)
+    status = finish(records, chain_records, cuts, play_units, fits, plans, tables, folder, command, commit, date,
+                    pending, screen_seconds, left_out, below_floor)
     if left_out or not play_units:
         print(f"etacurve csm: {len(left_out)} requested supplies left out and {len(play_units)} playback units",
               file=sys.stderr)
@@ -298,33 +494,105 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     return status
 
 
-def finish(play_units, played_results, fits, plans, tables, folder, kit, command, commit, date,
-           pending="signoff/pending", screen_seconds=None, left_out=()):
-    """Write each supply's CSV and histogram, cut what missed or failed, and re-emit the models with what
-    passed. A model whose playback fails at a supply is cut there, never given a figure."""
-    misses, records, rows_by_supply = {}, [], {}
+def judged(kind, rows):
+    """The figures of one unit's rows and whether they miss the bound; the other side states' rows are
+    reported and judge nothing."""
+    if kind == "glitch":
+        figures = glitch.summary(rows)
+        worst = max(figures[name] for name in figures if name.endswith("_error_pct"))
+    else:
+        figures = playback.summary(rows)
+        worst = max(figures["delay_error_pct"], figures["slew_error_pct"])
+    return figures, kind != "sides" and worst > 100 * playback.BOUND_SHARE
+
+
+def collect(play_units, played_results, folder):
+    """Records of every playback unit and the misses by model and supply, with each supply's CSV and
+    histogram written. A unit that fails is a miss, never given a figure."""
+    misses, records, rows_by_file = {}, [], {}
     for unit, result in zip(play_units, played_results):
         key = (unit.cell, unit.temperature, unit.model)
+        record = {"cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv, "model": unit.model,
+                  "kind": unit.kind}
         if isinstance(result, Exception):
             print(f"etacurve csm: {unit} failed: {result}", file=sys.stderr)
-            records.append({"cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv, "model": unit.model,
-                            "missed": True, "failed": str(result)})
-            misses.setdefault(key, {})[unit.mv] = True
+            records.append({**record, "missed": unit.kind != "sides", "failed": str(result)})
+            if unit.kind != "sides":
+                misses.setdefault(key, {})[unit.mv] = True
             continue
-        rows_by_supply.setdefault((unit.cell, unit.temperature, unit.mv), []).extend(result["rows"])
+        figures, missed = judged(unit.kind, result["rows"])
+        suffix = {"edges": "", "glitch": "_glitch", "sides": "_sides"}[unit.kind]
+        name = f"{unit.cell}__{temperature_name(unit.temperature)}_{supply_name(unit.mv)}{suffix}"
+        rows_by_file.setdefault(name, []).extend(result["rows"])
+        if unit.kind != "sides":
+            misses.setdefault(key, {})[unit.mv] = misses.get(key, {}).get(unit.mv, False) or missed
+        if unit.kind == "sides":
+            record["by_side"] = {side: {name: playback.summary([row for row in result["rows"]
+                                                                if row["cell_side"] == side])[name]
+                                        for name in ("delay_error_pct", "slew_error_pct")}
+                                 for side in sorted({row["cell_side"] for row in result["rows"]})}
+        records.append({**record, "missed": missed, "unit_seconds": result.get("unit_seconds"),
+                        **{name: value for name, value in figures.items() if not name.startswith("worst_")}})
+    for name, rows in sorted(rows_by_file.items()):
+        playback.write_csv(rows, folder / "playback" / f"{name}.csv")
+        if not name.endswith(("_glitch", "_sides")):
+            cell, rest = name.rsplit("__", 1)
+            playback.write_histogram(rows, folder / "playback" / f"{name}.png", f"{cell} at {rest.replace('_', ', ')}")
+    return records, misses
+
+
+def chains_for(fits, plans, scales, setup, folder, kit):
+    """A chain unit for each model of the chain's last cell at each supply both cells played."""
+    first, last = CHAIN
+    played = {}
+    for unit, plan in zip(fits, plans):
+        played.setdefault((unit.cell, unit.temperature), set()).update(plan["played_mv"])
+    units = []
+    temperatures = sorted({temperature for _, temperature in played})
+    for temperature in temperatures:
+        both = sorted(played.get((first, temperature), set()) & played.get((last, temperature), set()))
+        for mv in both:
+            scale = scales[first][str(temperature)][str(mv)]
+            first_ranges = ranges_for(sweep.cell_view(kit, first), scale, setup, first, temperature, mv)
+            last_ranges = ranges_for(sweep.cell_view(kit, last), scale, setup, last, temperature, mv)
+            first_arc = sweep.arc_states(kit, first)[0]
+            for arc in sweep.arc_states(kit, last):
+                stages = ((first, first_arc.related_pin, first_arc.side), (last, arc.related_pin, arc.side))
+                units.append(ChainUnit(setup, temperature, mv, str(Path(folder).resolve()), stages,
+                                       (first_ranges[first_arc.related_pin], last_ranges[arc.related_pin])))
+    return units
+
+
+def collect_chains(chain_units, chain_results, misses, folder):
+    """Records of every chain. A chain that misses cuts its last model at that supply, since that model
+    is the one driven by another; a chain whose model is not delivered is recorded as missing."""
+    records, rows_by_file = [], {}
+    for unit, result in zip(chain_units, chain_results):
+        record = {"chain": unit.name, "temperature": unit.temperature, "mv": unit.mv}
+        if isinstance(result, Exception):
+            undelivered = isinstance(result, NotDelivered)
+            print(f"etacurve csm: {unit} {'not played' if undelivered else 'failed'}: {result}", file=sys.stderr)
+            records.append({**record, "missing": undelivered, "missed": not undelivered, "failed": str(result)})
+            if not undelivered:
+                cell, pin, side = unit.stages[-1]
+                misses.setdefault((cell, unit.temperature, model_key(pin, side)), {})[unit.mv] = True
+            continue
         figures = playback.summary(result["rows"])
         missed = max(figures["delay_error_pct"], figures["slew_error_pct"]) > 100 * playback.BOUND_SHARE
-        misses.setdefault(key, {})[unit.mv] = missed
-        records.append({"cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv, "model": unit.model,
-                        "missed": missed, "unit_seconds": result.get("unit_seconds"),
-                        **{name: figures[name] for name in
-                           ("delay_error_pct", "slew_error_pct", "points", "zero_class_points")}})
-    for (cell, temperature, mv), rows in sorted(rows_by_supply.items()):
-        name = f"{cell}__{temperature_name(temperature)}_{supply_name(mv)}"
+        if missed:
+            cell, pin, side = unit.stages[-1]
+            misses.setdefault((cell, unit.temperature, model_key(pin, side)), {})[unit.mv] = True
+        rows_by_file.setdefault(f"chains__{temperature_name(unit.temperature)}_{supply_name(unit.mv)}", []).extend(
+            result["rows"])
+        records.append({**record, "missing": False, "missed": missed, "unit_seconds": result.get("unit_seconds"),
+                        **{name: figures[name] for name in ("delay_error_pct", "slew_error_pct", "points")}})
+    for name, rows in sorted(rows_by_file.items()):
         playback.write_csv(rows, folder / "playback" / f"{name}.csv")
-        playback.write_histogram(rows, folder / "playback" / f"{name}.png",
-                                 f"{cell} at {temperature} C, {mv / 1000:g} V")
+    return records
 
+
+def emit_delivered(fits, plans, tables, misses, folder, kit):
+    """Write each model again over the supply ranges that passed, and return the cuts."""
     cuts = []
     for unit, plan, result in zip(fits, plans, tables):
         view = sweep.cell_view(kit, unit.cell)
@@ -340,12 +608,19 @@ def finish(play_units, played_results, fits, plans, tables, folder, kit, command
             if valid:
                 write_model(path.parent, unit.cell, view["ports"], arc, unit.temperature, per_supply, valid,
                             result["stack"])
+    return cuts
+
+
+def finish(records, chain_records, cuts, play_units, fits, plans, tables, folder, command, commit, date,
+           pending="signoff/pending", screen_seconds=None, left_out=(), below_floor=()):
+    """Write the summary and check that the pending list names every cut and no stale one."""
     summary = {"command": command, "commit": commit, "date": date,
                "floors": {f"{plan['cell']} {plan['temperature']}": plan["floor_mv"] for plan in plans},
                "stack": {unit.cell: result["stack"] for unit, result in zip(fits, tables) if result["stack"]},
                "seconds": {str(unit): result.get("unit_seconds") for unit, result in zip(fits, tables)},
                "screen_seconds": screen_seconds,
-               "records": records, "cuts": cuts, "left_out": list(left_out)}
+               "records": records, "chains": chain_records, "cuts": cuts, "left_out": list(left_out),
+               "below_floor": list(below_floor)}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     for cut in cuts:
         print(f"etacurve csm: cut {cut['model']} at {cut['temperature']} C around {cut['mv'] / 1000:g} V",

@@ -11,9 +11,15 @@ from .sweep import AXIS, CAPACITANCE_AXIS, STACK_AXIS
 from .supplies import name as supply_name
 from .tables import Table, TableError, asinh_scale, read, to_asinh
 
-# asinh(I / I0) is logarithmic down to I0, so I0 sits a decade below the smallest current
-# strictly inside the rails; at a rail the current passes through zero.
+# asinh(g / I0) is logarithmic down to I0, so I0 sits a decade below the smallest g strictly
+# inside the rails.
 SCALE_SHARE = 0.1
+# Each static current is stored as g = I / (1 - exp(-Vds / vT)), where Vds is the drop across its
+# network. I itself vanishes at its rail like the subthreshold factor, and asinh(I / I0) interpolated
+# across the grid step next to the rail carried far too little current there: the models rested 1 to
+# 3 % of the supply off the cell's levels, which cost a driven model 8 % in slew at 0.90 V.
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+EXPONENT_LIMIT = 40
 CAPACITANCE_UNIT = 1e-15
 TABLES = ("up", "down", "ci", "co", "cm", "cd")
 
@@ -39,6 +45,56 @@ def capacitances(measured):
     }
 
 
+def thermal_voltage(temperature):
+    return BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+
+
+def rail_factor(drop, vt):
+    """1 - exp(-Vds / vT), with the exponent held below EXPONENT_LIMIT far past a rail."""
+    return 1 - np.exp(np.minimum(-np.asarray(drop, dtype=float) / vt, EXPONENT_LIMIT))
+
+
+def divided(current, drop, vt, axis):
+    """current / rail_factor(drop). Where the drop is zero the quotient is 0 / 0, and there it takes
+    the mean of its two neighbours along axis, which lie on either side of the rail."""
+    current = np.asarray(current, dtype=float)
+    drop = np.broadcast_to(np.asarray(drop, dtype=float), current.shape)
+    scale = float(np.abs(drop).max())
+    zero = np.abs(drop) <= 1e-9 * scale
+    factor = np.where(zero, 1.0, rail_factor(drop, vt))
+    quotient = np.where(zero, np.nan, current / factor)
+    before = np.roll(quotient, 1, axis=axis)
+    after = np.roll(quotient, -1, axis=axis)
+    edges = [slice(None)] * quotient.ndim
+    edges[axis] = 0
+    before[tuple(edges)] = np.nan
+    edges[axis] = -1
+    after[tuple(edges)] = np.nan
+    if np.any(zero & ~(np.isfinite(before) & np.isfinite(after))):
+        raise ModelError("a zero drop lacks a neighbour on one side, so its current cannot be divided there")
+    filled = np.where(zero, (before + after) / 2, quotient)
+    if not np.all(np.isfinite(filled)):
+        raise ModelError("a divided current holds a non-finite value")
+    return filled
+
+
+def held(node, axis):
+    """A normalised node voltage held to a table axis's range, as table3D holds its inputs."""
+    return f"max(min(v({node}), {float(axis[-1]):g}), {float(axis[0]):g})"
+
+
+def current_expression(scale, table, limit, drop, vt):
+    """The B-source text of one static current: sinh of the table value (turning into its tangent past
+    the limit) times the scale and the rail factor of the drop across its network. The drop is formed
+    from the held node voltages, so that past the table's range the current keeps its edge value: with
+    the actual drop, a stack node below the range met a rail factor of 1e9 times a quotient of the
+    wrong sign, and nor3_1's model at 0.90 V rested its stack node at -0.54 V."""
+    value = f"v({table})"
+    sinh = (f"(sinh(max(min({value}, {limit}), -{limit})) + cosh({limit}) * (max({value} - {limit}, 0) + "
+            f"min({value} + {limit}, 0)))")
+    return f"{scale} * {sinh} * (1 - exp(min(-({drop}) / {vt:.6e}, {EXPONENT_LIMIT})))"
+
+
 def inside_rails():
     inside = (AXIS > 0) & (AXIS < 1)
     return np.outer(inside, inside)
@@ -55,11 +111,16 @@ def current_scales(stacked, inside):
             "down": asinh_scale(stacked["pull_down"], inside, SCALE_SHARE)}
 
 
-def tables(per_supply):
+def tables(per_supply, temperature):
     """The six tables of one arc over its fitted supplies, and the asinh scales of the two currents."""
     supplies = sorted(per_supply)
     stacked = {name: np.stack([np.asarray(per_supply[mv][name]) for mv in supplies])
                for name in ("pull_up", "pull_down", "caa", "cay", "cya", "cyy")}
+    vt = thermal_voltage(temperature)
+    vdd = (np.array(supplies) / 1000)[:, None, None]
+    output = AXIS[None, :, None]
+    stacked["pull_up"] = divided(stacked["pull_up"], vdd * (1 - output), vt, axis=1)
+    stacked["pull_down"] = divided(stacked["pull_down"], vdd * output, vt, axis=1)
     scales = current_scales(stacked, np.broadcast_to(inside_rails(), stacked["pull_up"].shape))
     z = np.array(supplies) / 1000
     built = {"up": Table(AXIS, AXIS, z, to_asinh(stacked["pull_up"], scales["up"])),
@@ -81,9 +142,10 @@ def valid_text(ranges):
 
 
 STACK_CAPACITANCES = ("caa", "cay", "cas", "cya", "cyy", "cys", "csa", "csy", "css")
-# The link current from the stack node towards the output changes sign where the two are level, so
-# its asinh scale sits at its median inside the rails over the fitted supplies, where asinh is
-# linear enough to carry the sign change between grid points.
+# The link current from the stack node towards the output is divided by the rail factor of the drop
+# between the two. Leakage into the well can still give the quotient either sign near a zero drop, so
+# its asinh scale sits at its median inside the rails over the fitted supplies, where asinh is linear
+# enough to carry a sign change between grid points.
 STACK_SCALE_PERCENTILE = 50
 
 
@@ -123,10 +185,19 @@ def emit_stack(folder, cell, ports, arc, temperature, per_supply, valid, stack):
     # The output takes the pull-down current less the link current, which leaves the stack node towards
     # the output. Tabulating the link itself keeps the output's current from being the small difference
     # of two large interpolated ones, whose slope then had the wrong sign and stalled Newton at 0.90 V.
+    # the caller's tables stay as measured, since each emission of a model starts from them
+    per_supply = {mv: dict(per_supply[mv]) for mv in supplies}
     for mv in supplies:
-        per_supply[mv] = dict(per_supply[mv])
         per_supply[mv]["link_current"] = np.asarray(per_supply[mv]["pull_up"]) + \
             np.asarray(per_supply[mv]["stack_current"])
+    vt = thermal_voltage(temperature)
+    level = STACK_AXIS[:, None, None]
+    output = AXIS[None, :, None]
+    drops = {"pull_up": lambda vdd: vdd * (1 - level), "pull_down": lambda vdd: vdd * output,
+             "link_current": lambda vdd: vdd * (level - output)}
+    for mv in supplies:
+        for key, drop in drops.items():
+            per_supply[mv][key] = divided(per_supply[mv][key], drop(mv / 1000), vt, axis=0 if key == "pull_up" else 1)
     stacked = {key: np.stack([np.asarray(per_supply[mv][key]) for mv in supplies])
                for key in ("pull_up", "pull_down", "link_current")}
     inside = np.broadcast_to(inside_cube(), stacked["pull_up"].shape)
@@ -168,8 +239,12 @@ def emit_stack(folder, cell, ports, arc, temperature, per_supply, valid, stack):
         valid_text=valid_text(ranges), valid_mv=" ".join(f"{low}-{high}" for low, high in ranges),
         ports=" ".join(ports), static_tables="\n".join(static + models[:len(static)]), weights="\n".join(weights),
         blends="\n".join(blends), capacitance_tables="\n".join(capacitance + models[len(static):]),
-        up_scale=f"{scales['up']:.6e}", down_scale=f"{scales['down']:.6e}", link_scale=f"{scales['link']:.6e}",
-        up_limit=f"{limits['up']:.4g}", down_limit=f"{limits['down']:.4g}", link_limit=f"{limits['link']:.4g}",
+        up_current=current_expression(f"{scales['up']:.6e}", "t_up", f"{limits['up']:.4g}",
+                                      f"v(s_vdd) * (1 - {held('s_level', STACK_AXIS)})", vt),
+        down_current=current_expression(f"{scales['down']:.6e}", "t_down", f"{limits['down']:.4g}",
+                                        f"v(s_vdd) * {held('s_out', AXIS)}", vt),
+        link_current=current_expression(f"{scales['link']:.6e}", "t_link", f"{limits['link']:.4g}",
+                                        f"v(s_vdd) * ({held('s_level', STACK_AXIS)} - {held('s_out', AXIS)})", vt),
     )
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -206,7 +281,8 @@ def emit(folder, cell, ports, arc, temperature, per_supply, valid):
                if low not in per_supply or high not in per_supply or low > high]
     if not ranges or outside:
         raise ModelError(f"{name}: valid ranges {ranges} do not start and end at fitted supplies")
-    built, scales = tables(per_supply)
+    built, scales = tables(per_supply, temperature)
+    vt = thermal_voltage(temperature)
     files = {}
     for key in TABLES:
         path = folder / f"{name}.{key}.table"
@@ -218,8 +294,12 @@ def emit(folder, cell, ports, arc, temperature, per_supply, valid):
         side_text=", ".join(f"{pin} = {'VPWR' if level else 'VGND'}" for pin, level in arc.side) or "(none)",
         side_levels=" ".join(f"{pin}={level}" for pin, level in arc.side) or "none",
         valid_text=valid_text(ranges), valid_mv=" ".join(f"{low}-{high}" for low, high in ranges),
-        ports=" ".join(ports), up_scale=f"{scales['up']:.6e}", down_scale=f"{scales['down']:.6e}",
-        up_limit=limit(built["up"]), down_limit=limit(built["down"]), **files,
+        ports=" ".join(ports),
+        up_current=current_expression(f"{scales['up']:.6e}", "t_up", limit(built["up"]),
+                                      f"v(s_vdd) * (1 - {held('s_out', AXIS)})", vt),
+        down_current=current_expression(f"{scales['down']:.6e}", "t_down", limit(built["down"]),
+                                        f"v(s_vdd) * {held('s_out', AXIS)}", vt),
+        **files,
     )
     path = folder / f"{name}.sp"
     path.write_text(text)

@@ -129,7 +129,7 @@ class Measurement:
         self.thresholds = thresholds
         self.start = start
         self.stop = stop
-        self.key = "csm-playback/1:" + repr((asdict(point), nodes, vdd, output_rising, sorted(thresholds.items()),
+        self.key = "csm-playback/2:" + repr((asdict(point), nodes, vdd, output_rising, sorted(thresholds.items()),
                                              start, stop, MARGIN, SCREEN_FRACTION))
 
     def __call__(self, simulator):
@@ -151,24 +151,38 @@ class Measurement:
             values[f"{side}_delay"] = measured["delay"]
             values[f"{side}_transition"] = measured["transition"]
         if values["settled"]:
-            # settle() sizes the step by the shorter of the two edges
-            spans = [(values[f"{side}_transition"], values[f"{side}_delay"]) for side in ("cell", "model")]
+            # settle() sizes the step by the shorter of the two edges. A delay in the zero-crossing class is
+            # judged as a share of the input transition, so it needs no finer step than a tenth of that:
+            # resolving it to a tenth of the output transition took over 5000 steps under an exponential
+            # edge of 34 us (a21oi_2 B1 at 125 C, 0.26 V).
+            least = ZERO_CLASS * self.point.slew
+            spans = [(values[f"{side}_transition"], math.copysign(max(abs(values[f"{side}_delay"]), least),
+                                                                   values[f"{side}_delay"]))
+                     for side in ("cell", "model")]
             values["transition"], values["delay"] = min(spans, key=lambda pair: min(pair[0], max(abs(pair[1]), 0.1 * pair[0])))
         return values
 
 
+def delay_figure(slew, cell_delay, model_delay):
+    """A delay's error in percent, and whether it falls in the zero-crossing class, where the error is a
+    share of the input transition."""
+    zero_class = abs(cell_delay) < ZERO_CLASS * slew
+    scale = slew if zero_class else max(abs(cell_delay), BOUND_FLOOR / BOUND_SHARE)
+    return 100 * abs(model_delay - cell_delay) / scale, zero_class
+
+
+def share_figure(cell_value, model_value):
+    """A transition's or width's error in percent of the cell's, or of 40 ps where that is larger, so
+    that the bound of 5 % meets the 2 ps floor."""
+    return 100 * abs(model_value - cell_value) / max(cell_value, BOUND_FLOOR / BOUND_SHARE)
+
+
 def error(point, cell, model):
     """The figure of one point in percent, its class, and the plain delay error beside it."""
-    delay_error = model["delay"] - cell["delay"]
-    zero_class = abs(cell["delay"]) < ZERO_CLASS * point.slew
-    if zero_class:
-        delay_figure = abs(delay_error) / point.slew
-    else:
-        delay_figure = abs(delay_error) / max(abs(cell["delay"]), BOUND_FLOOR / BOUND_SHARE)
-    slew_figure = abs(model["transition"] - cell["transition"]) / max(cell["transition"], BOUND_FLOOR / BOUND_SHARE)
-    plain = delay_error / cell["delay"] if cell["delay"] else math.inf
-    return {"zero_class": zero_class, "delay_pct": 100 * delay_figure, "slew_pct": 100 * slew_figure,
-            "delay_error_pct": 100 * plain}
+    delay_pct, zero_class = delay_figure(point.slew, cell["delay"], model["delay"])
+    plain = (model["delay"] - cell["delay"]) / cell["delay"] if cell["delay"] else math.inf
+    return {"zero_class": zero_class, "delay_pct": delay_pct,
+            "slew_pct": share_figure(cell["transition"], model["transition"]), "delay_error_pct": 100 * plain}
 
 
 def worst(rows, key):
@@ -285,10 +299,11 @@ class Playback:
         alters.append(f"alter c_{point.model} = {number(point.load)}")
         return alters, start, edge
 
-    def play(self, point):
-        """Both outputs of one point, with the step fitted to the faster of the two edges."""
+    def play(self, point, side=None):
+        """Both outputs of one point, with the step fitted to the faster of the two edges. side holds the
+        cell's side-input levels where they are not the model's own."""
         model = self.models[point.model]
-        side = model.side
+        side = model.side if side is None else side
         state = {**side, point.related_pin: int(point.input_rising)}
         output_rising = evaluate(self.function, state)
         _, start, edge = self.alters(point, side)
@@ -345,7 +360,7 @@ def digest(models, model_digest):
     return text.hexdigest()
 
 
-def points_for(playback, ranges, temperature, mv):
+def points_for(playback, ranges, temperature, mv, crossing=True):
     """Seeded draws for every arc model and input edge, ramps and exponential edges alike, and the
     case at each zero crossing inside the range. ranges holds the Ranges of each model key."""
     points = []
@@ -356,7 +371,8 @@ def points_for(playback, ranges, temperature, mv):
             rng = np.random.default_rng(seed_for(playback.cell, key, temperature, mv, input_rising))
             slews = draw(rng, *own.transition_range, own.transitions, DRAWS)
             loads = draw(rng, *own.load_range, own.loads, DRAWS)
-            crossing_slew = playback.zero_crossing(key, related_pin, input_rising, own.loads[0], own)
+            crossing_slew = playback.zero_crossing(key, related_pin, input_rising, own.loads[0], own) \
+                if crossing else None
             for slew, load in zip(slews, loads):
                 for shape in ("ramp", "exponential"):
                     points.append(Point(key, related_pin, input_rising, shape, slew, load))

@@ -82,7 +82,7 @@ class FloorUnit:
 # two-voltage models missed by 21.6 % in delay for A and 7.0 % for B at 1.80 V (7.9 % and 5.8 % at
 # 0.30 V), and kept C within 1.7 % in delay and 3.1 % in slew, since C's pfet is the one next to the
 # output (reports/csm.md).
-STACK_ARCS = {"sky130_fd_sc_hd__nor3_1": ("A", "B")}
+STACK_ARCS = {"sky130_fd_sc_hd__nor3_1": ("A", "B"), "sky130_fd_sc_hd__a21oi_2": ("A1", "A2")}
 
 
 @dataclass(frozen=True)
@@ -460,25 +460,25 @@ def screen_and_scale(unit):
     A supply whose slew cannot be measured is left out with the reason, and the others go on.
     """
     deck = FreeDeck(unit.setup, unit.cell, unit.temperature)
-    left_out = {}
+    below_floor, left_out = {}, {}
     try:
         screens = {mv: deck.screen(mv / 1000) for mv in SCREEN_MV}
         lowest = floor({mv: screen["passed"] for mv, screen in screens.items()})
         requested = list(unit.played_mv) if unit.played_mv is not None else (middles(lowest) if lowest else [])
         for mv in requested:
             if lowest is None or mv < lowest:
-                left_out[mv] = f"below the functional floor ({'none' if lowest is None else lowest} mV)"
+                below_floor[mv] = f"below the functional floor ({'none' if lowest is None else lowest} mV)"
         scales = {}
-        for mv in [mv for mv in requested if mv not in left_out] + ([NOMINAL_MV] if unit.reference else []):
+        for mv in [mv for mv in requested if mv not in below_floor] + ([NOMINAL_MV] if unit.reference else []):
             try:
                 scales[mv] = deck.scale_transition(mv / 1000)
             except CharacterisationError as error:
                 left_out[mv] = f"no slew scale: {error}"
     finally:
         deck.close()
-    played = [mv for mv in requested if mv not in left_out]
+    played = [mv for mv in requested if mv not in left_out and mv not in below_floor]
     return {"cell": unit.cell, "temperature": unit.temperature, "screens": screens, "floor_mv": lowest,
-            "played_mv": played, "left_out": left_out, "scales": scales}
+            "played_mv": played, "below_floor": below_floor, "left_out": left_out, "scales": scales}
 
 
 def fit(unit):

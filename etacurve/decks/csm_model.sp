@@ -27,8 +27,8 @@ a_cd s_in s_out s_vdd %v(t_cd) ${name}__cd
 .model ${name}__co table3d (order=2 file="${co_file}")
 .model ${name}__cm table3d (order=2 file="${cm_file}")
 .model ${name}__cd table3d (order=2 file="${cd_file}")
-b_pull_up VPWR VGND i = ${up_scale} * (sinh(max(min(v(t_up), ${up_limit}), -${up_limit})) + cosh(${up_limit}) * (max(v(t_up) - ${up_limit}, 0) + min(v(t_up) + ${up_limit}, 0)))
-b_net ${output} VGND i = ${down_scale} * (sinh(max(min(v(t_down), ${down_limit}), -${down_limit})) + cosh(${down_limit}) * (max(v(t_down) - ${down_limit}, 0) + min(v(t_down) + ${down_limit}, 0))) - ${up_scale} * (sinh(max(min(v(t_up), ${up_limit}), -${up_limit})) + cosh(${up_limit}) * (max(v(t_up) - ${up_limit}, 0) + min(v(t_up) + ${up_limit}, 0)))
+b_pull_up VPWR VGND i = ${up_current}
+b_net ${output} VGND i = ${down_current} - ${up_current}
 * Rates of change through unit capacitors and their sense sources: a B-source's ddt() keeps its
 * history from one transient to the next in a loaded circuit, so it is not used.
 e_input_copy s_input 0 ${related_pin} VGND 1

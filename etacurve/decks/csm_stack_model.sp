@@ -25,8 +25,8 @@ ${weights}
 ${blends}
 * capacitances over the input, the output and the supply, with the stack node at its static level
 ${capacitance_tables}
-b_pull_up VPWR VGND i = ${up_scale} * (sinh(max(min(v(t_up), ${up_limit}), -${up_limit})) + cosh(${up_limit}) * (max(v(t_up) - ${up_limit}, 0) + min(v(t_up) + ${up_limit}, 0)))
-b_net ${output} VGND i = ${down_scale} * (sinh(max(min(v(t_down), ${down_limit}), -${down_limit})) + cosh(${down_limit}) * (max(v(t_down) - ${down_limit}, 0) + min(v(t_down) + ${down_limit}, 0))) - ${link_scale} * (sinh(max(min(v(t_link), ${link_limit}), -${link_limit})) + cosh(${link_limit}) * (max(v(t_link) - ${link_limit}, 0) + min(v(t_link) + ${link_limit}, 0)))
+b_pull_up VPWR VGND i = ${up_current}
+b_net ${output} VGND i = ${down_current} - ${link_current}
 * Rates of change through unit capacitors and their sense sources: a B-source's ddt() keeps its
 * history from one transient to the next in a loaded circuit, so it is not used.
 e_input_copy s_input 0 ${related_pin} VGND 1
@@ -40,7 +40,7 @@ c_stack_rate s_stack s_stack_sense 1e-15
 v_stack_rate s_stack_sense 0 0
 b_input ${related_pin} VGND i = v(t_caa) * i(v_input_rate) + v(t_cay) * i(v_output_rate) + v(t_cas) * i(v_stack_rate)
 b_output ${output} VGND i = v(t_cya) * i(v_input_rate) + v(t_cyy) * i(v_output_rate) + v(t_cys) * i(v_stack_rate)
-b_state stack VGND i = ${link_scale} * (sinh(max(min(v(t_link), ${link_limit}), -${link_limit})) + cosh(${link_limit}) * (max(v(t_link) - ${link_limit}, 0) + min(v(t_link) + ${link_limit}, 0))) - ${up_scale} * (sinh(max(min(v(t_up), ${up_limit}), -${up_limit})) + cosh(${up_limit}) * (max(v(t_up) - ${up_limit}, 0) + min(v(t_up) + ${up_limit}, 0))) + v(t_csa) * i(v_input_rate) + v(t_csy) * i(v_output_rate) + v(t_css) * i(v_stack_rate)
+b_state stack VGND i = ${link_current} - ${up_current} + v(t_csa) * i(v_input_rate) + v(t_csy) * i(v_output_rate) + v(t_css) * i(v_stack_rate)
 * Beyond the tables' range, where table3D holds its edge value with no slope, 1 uS pulls a node back
 * so that Newton steps cannot strand it; within the range the guard carries nothing.
 b_guard_output ${output} VGND i = 1e-6 * (max(v(${output}) - v(VGND) - 1.2 * v(s_vdd), 0) + min(v(${output}) - v(VGND) + 0.2 * v(s_vdd), 0))

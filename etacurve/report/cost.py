@@ -95,15 +95,29 @@ def csm_lines(summary_path, signoff_path, steps):
         raise ReportError(f"{summary_path} or {signoff_path} lacks {error}") from None
     failed = len(summary["records"]) - len(played)
     rows = [f"| {name} | {seconds:.0f} |" for name, seconds in sorted(fits.items())]
-    playback_cpu = sum(record["unit_seconds"] for record in played)
+    kinds = {}
+    for record in played:
+        kind = record.get("kind", "edges")
+        count, seconds = kinds.get(kind, (0, 0.0))
+        kinds[kind] = (count + 1, seconds + record["unit_seconds"])
+    chains = [record for record in summary.get("chains", []) if "failed" not in record]
+    if chains:
+        kinds["chains"] = (len(chains), sum(record["unit_seconds"] for record in chains))
+    names = {"edges": "ramps and exponential edges", "glitch": "glitch cases", "sides": "other side states",
+             "chains": "chains"}
+    unit_rows = [f"| {names[kind]} | {count} | {seconds:.0f} |" for kind, (count, seconds) in kinds.items()]
     return [
         "## Current-source models",
         "",
         f"`etacurve csm` ran {len(screens)} screen units ({sum(screens.values()):.0f} s), {len(fits)} fit units "
-        f"({sum(fits.values()):.0f} s) and {len(summary['records'])} playback units, one per model and supply. "
-        f"The {len(played)} that played took {playback_cpu:.0f} s; {failed} failed at their operating point and "
-        f"were cut. The csm step of `make test` took {steps['csm']} s, and signoff's spec rows, which play the "
+        f"({sum(fits.values()):.0f} s), {len(summary['records'])} playback units, one per model, supply and "
+        f"stimulus, and {len(summary.get('chains', []))} chain units. {failed} playback units failed and cut "
+        f"their model. The csm step of `make test` took {steps['csm']} s, and signoff's spec rows, which play the "
         f"delivered models again, {spec_seconds:.0f} s.",
+        "",
+        "| playback units | count | CPU seconds |",
+        "|---|---|---|",
+        *unit_rows,
         "",
         "| fit unit | seconds |",
         "|---|---|",

@@ -33,12 +33,18 @@ def volts(mv):
     return f"{mv / 1000:g} V"
 
 
+def failure(record):
+    return "no operating point" if "gmin stepping failed" in record["failed"] else record["failed"][:60]
+
+
 def rows(summary):
     """One row per cell, model, temperature and supply; a failed playback is a row of its own."""
     found = []
     for record in summary["records"]:
+        if record.get("kind", "edges") != "edges":
+            continue
         if "failed" in record:
-            reason = "no operating point" if "gmin stepping failed" in record["failed"] else record["failed"][:60]
+            reason = failure(record)
             found.append(f"| {short(record['cell'])} | {record.get('model', 'all')} | {record['temperature']} C | "
                          f"{volts(record['mv'])} | | | | playback failed ({reason}) |")
             continue
@@ -49,11 +55,55 @@ def rows(summary):
     return found
 
 
+def glitch_rows(summary):
+    found = []
+    for record in summary["records"]:
+        if record.get("kind") != "glitch":
+            continue
+        head = f"| {short(record['cell'])} | {record['model']} | {record['temperature']} C | {volts(record['mv'])} |"
+        if "failed" in record:
+            found.append(f"{head} | | | | | glitch failed ({failure(record)}) |")
+            continue
+        verdict = "misses" if record["missed"] else "passes"
+        found.append(f"{head} {record['glitch_delay_error_pct']:.2f} % | {record['glitch_slew_error_pct']:.2f} % | "
+                     f"{record['glitch_peak_error_pct']:.2f} % | {record['glitch_width_error_pct']:.2f} % | {verdict} |")
+    return found
+
+
+def chain_rows(summary):
+    found = []
+    for record in summary.get("chains", []):
+        head = f"| {record['chain']} | {record['temperature']} C | {volts(record['mv'])} |"
+        if record.get("missing"):
+            found.append(f"{head} | | | not played: a model of the chain is cut at this supply |")
+        elif "failed" in record:
+            found.append(f"{head} | | | chain failed ({failure(record)}) |")
+        else:
+            verdict = "misses" if record["missed"] else "passes"
+            found.append(f"{head} {record['delay_error_pct']:.2f} % | {record['slew_error_pct']:.2f} % | "
+                         f"{record['points']} | {verdict} |")
+    return found
+
+
+def side_rows(summary):
+    found = []
+    for record in summary["records"]:
+        if record.get("kind") != "sides":
+            continue
+        if "failed" in record:
+            found.append(f"| {record['model']} | {volts(record['mv'])} | | | | failed ({failure(record)}) |")
+            continue
+        for side, figures in record["by_side"].items():
+            found.append(f"| {record['model']} | {volts(record['mv'])} | {side} | {figures['delay_error_pct']:.2f} % | "
+                         f"{figures['slew_error_pct']:.2f} % |")
+    return found
+
+
 def run_line(summary):
     return f"`{summary['command']}` at commit {summary['commit']} on {summary['date']}"
 
 
-def write(summary_path, output, figures, two_voltage_path=None, stack_path=None):
+def write(summary_path, output, figures, two_voltage_path=None, stack_path=None, sides_path=None):
     summary = read(summary_path)
     lines = ["# Current-source models", "",
              f"Written by `python -m etacurve.report.csm` from the run {run_line(summary)}.", "",
@@ -68,9 +118,41 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None)
              "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
              "|---|---|---|---|---|---|---|---|"]
     lines += rows(summary)
-    lines += ["", "The model column names the related pin and the side-input levels. nor3_1's A and B models hold "
-              "the pull-up stack node nearest the output as a state; every other model holds the input and the "
-              "output alone.", ""]
+    lines += ["", "The model column names the related pin and the side-input levels. nor3_1's A and B models and "
+              "a21oi_2's A1 and A2 models hold the pull-up stack node nearest the output as a state; every other "
+              "model holds the input and the output alone.", ""]
+    glitches = glitch_rows(summary)
+    if glitches:
+        lines += ["## Glitch cases", "",
+                  "The kit's xnor2_1 drives each model's related pin on one side and the cell's on the other, its "
+                  "inputs A and B rising, or A rising and B falling, a fraction of its own delay apart. Each model "
+                  "plays three separations for each pulse: a full pulse, a partial pulse whose peak passes the "
+                  "driven output's threshold by 20 % of the supply, and one that peaks at the threshold. Delays are "
+                  "counted from A's edge for the pulse's leading edge and from B's for its trailing edge. Where the "
+                  "cell's pulse passes the threshold by 10 % of the supply the crossings are judged, elsewhere the "
+                  "peak (in percent of the supply) and the width at half the peak.", "",
+                  "| cell | model | temperature | supply | delay | slew | peak | width | verdict |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        lines += glitches
+        lines.append("")
+    chains = chain_rows(summary)
+    if chains:
+        lines += ["## Chains", "",
+                  "inv_1's model drives the related pin of each of nor3_1's models, which drives the load, against "
+                  "the same chain of kit cells. The input transition is drawn from inv_1's range and the load from "
+                  "nor3_1's, four of each for each input edge, as ramps and exponential edges. The figures are the "
+                  "chain's delay from inv_1's input to nor3_1's output and nor3_1's output transition. A chain that "
+                  "misses cuts nor3_1's model at that supply.", "",
+                  "| chain | temperature | supply | delay | slew | points | verdict |", "|---|---|---|---|---|---|---|"]
+        lines += chains
+        lines.append("")
+    if summary.get("below_floor"):
+        lines += ["## Supplies below a cell's floor", "",
+                  "These are facts of the kit's transistors at the grid's supplies, not accuracy misses.", "",
+                  "| cell | temperature | supply | reason |", "|---|---|---|---|"]
+        lines += [f"| {short(item['cell'])} | {item['temperature']} C | {volts(item['mv'])} | {item['reason']} |"
+                  for item in summary["below_floor"]]
+        lines.append("")
     if summary.get("left_out"):
         lines += ["## Supplies left out", "", "| cell | temperature | supply | reason |", "|---|---|---|---|"]
         lines += [f"| {short(item['cell'])} | {item['temperature']} C | {volts(item['mv'])} | {item['reason'][:90]} |"
@@ -83,10 +165,20 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None)
                   "| model | temperature | played supply |", "|---|---|---|"]
         lines += [f"| {cut['model']} | {cut['temperature']} C | {volts(cut['mv'])} |" for cut in summary["cuts"]]
         lines.append("")
-    comparisons = [(two_voltage_path, "The two-voltage models of nor3_1", "models that hold the input and the "
-                    "output alone"),
-                   (stack_path, "The stack-state models of nor3_1 at 0.30 and 1.80 V", "nor3_1's models as "
-                    "delivered, A and B with the stack node as a state")]
+    if sides_path:
+        other = read(sides_path)
+        lines += ["## One side state's model in another", "",
+                  f"Each model of an arc with several side states, played against the cell held in each other side "
+                  f"state of the arc, on the same draws, from the run {run_line(other)}. Its own state's figures "
+                  f"stand in the table below it.", "",
+                  "| model | supply | cell's side state | delay | slew |", "|---|---|---|---|---|"]
+        lines += side_rows(other)
+        lines += ["", "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
+                  "|---|---|---|---|---|---|---|---|"]
+        lines += rows(other)
+        lines.append("")
+    comparisons = [(two_voltage_path, "The two-voltage models", "models that hold the input and the output alone"),
+                   (stack_path, "The delivered forms at other supplies", "the models as delivered")]
     for path, heading, what in comparisons:
         if not path:
             continue
@@ -120,11 +212,13 @@ def main(argv=None):
     parser.add_argument("--summary", default="build/csm/summary.json")
     parser.add_argument("--two-voltage", help="summary.json of a run with --two-voltage, for the comparison")
     parser.add_argument("--stack", help="summary.json of a run of the delivered forms at other supplies")
+    parser.add_argument("--sides", help="summary.json of a run with --sides, for the table of side states")
     parser.add_argument("--output", default="reports/csm.md")
     parser.add_argument("--figures", default="reports/csm")
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.summary, arguments.output, arguments.figures, arguments.two_voltage, arguments.stack)
+        write(arguments.summary, arguments.output, arguments.figures, arguments.two_voltage, arguments.stack,
+              arguments.sides)
     except ReportError as error:
         print(f"etacurve report csm: {error}", file=sys.stderr)
         return 1

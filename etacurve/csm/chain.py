@@ -1,0 +1,221 @@
+"""Chains of kit cells against the same chains with current-source models in place of some of them."""
+
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from .. import decks
+from ..arcs import evaluate
+from ..measure import significant as number
+from ..nldm import Expected, settle
+from ..spice.cache import Cache
+from ..spice.ngspice import NgspiceError
+from ..spice.session import Session
+from .playback import (EXPONENTIAL_SHARE, RETRIES, START_FRACTION, STEPS_PER_INPUT, DRAWS, Measurement,
+                       PlaybackError, Point, draw, edge_duration, error, exponential, held_pwl, ramp_pwl, seed_for)
+from .sweep import port_nodes
+
+# As in playback, only the singular-matrix warning on a model's own output or stack node is let through.
+TOLERATED = re.compile(r"^Warning: singular matrix:\s+check node (csm_n\d+|x_model_\d+\.stack)\s*$")
+PREVIOUS = "previous"
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One cell of a chain. pins gives each input's source: a primary input's name, PREVIOUS for the
+    output of the stage before, or a level 0 or 1. With a model, the model side plays it in the cell's place."""
+
+    cell: str
+    ports: tuple
+    output: str
+    function: object
+    pins: tuple  # ((pin, source), ...)
+    model: object = None
+
+
+def stage(view, cell, pins, model=None):
+    """A stage from a cell view of etacurve.csm.sweep; every input needs a source."""
+    missing = [pin for pin in view["inputs"] if pin not in dict(pins)]
+    if missing:
+        raise PlaybackError(f"{cell} in a chain has no source for {', '.join(missing)}")
+    return Stage(cell, tuple(view["ports"]), view["output"], view["function"], tuple(pins), model)
+
+
+class Chain:
+    """Both sides of a chain in one deck: the kit's cells on one side, and on the other the same chain
+    with each stage that has a model played by it. The sides share only the ideal primary sources."""
+
+    def __init__(self, name, stages, vdd, temperature, thresholds, header, netlist, cache_path, digest,
+                 sides=("cell", "model")):
+        self.name = name
+        self.sides = tuple(sides)
+        self.stages = list(stages)
+        self.vdd = vdd
+        self.temperature = temperature
+        self.thresholds = thresholds
+        mv = round(vdd * 1000)
+        for index, item in enumerate(self.stages):
+            sources = dict(item.pins)
+            if index == 0 and PREVIOUS in sources.values():
+                raise PlaybackError(f"{name}: the first stage has no stage before it")
+            if item.model is None:
+                continue
+            if not item.model.covers(mv):
+                spans = ", ".join(f"{low} to {high} mV" for low, high in item.model.valid_mv)
+                raise PlaybackError(f"{name}: {item.model.name} is valid for {spans}, not for {mv} mV")
+            if item.model.temperature != temperature:
+                raise PlaybackError(f"{name}: {item.model.name} is fitted at {item.model.temperature} C, "
+                                    f"not at {temperature} C")
+            for pin, level in item.model.side.items():
+                if sources.get(pin) != level:
+                    raise PlaybackError(f"{name}: {item.model.name} is valid with {pin} = {level}, but the chain "
+                                        f"feeds {pin} from {sources.get(pin)!r}")
+        self.primaries = sorted({source for item in self.stages for _, source in item.pins
+                                 if isinstance(source, str) and source != PREVIOUS})
+        self.deck = self.render(header, netlist)
+        self.session = Session(self.deck, Cache(cache_path), digest, tolerate=TOLERATED)
+
+    def output_node(self, side, index):
+        if side == "model" and self.stages[index].model is not None:
+            return f"csm_n{index}"
+        return f"{side}_n{index}"
+
+    def last(self, side):
+        return self.output_node(side, len(self.stages) - 1)
+
+    def signal(self, side, index, pin):
+        source = dict(self.stages[index].pins)[pin]
+        if source == PREVIOUS:
+            return self.output_node(side, index - 1)
+        if isinstance(source, str):
+            return f"in_{source}"
+        return f"vpwr_{side}" if source else "0"
+
+    def render(self, header, netlist):
+        sources = []
+        for name in self.primaries:
+            sources.append(f"v_{name} in_{name} mid_{name} pwl({held_pwl(0.0)})")
+            sources.append(f"v_exp_{name} mid_{name} 0 exp({exponential(0, 0, 1, 1)})")
+        instances = []
+        for side in self.sides:
+            for index, item in enumerate(self.stages):
+                name = item.model.name if side == "model" and item.model is not None else item.cell
+                nodes = port_nodes(item.ports, f"vpwr_{side}", "0",
+                                   lambda port, index=index, item=item, side=side:
+                                   self.output_node(side, index) if port == item.output else
+                                   self.signal(side, index, port))
+                instances.append(f"x_{side}_{index} {nodes} {name}")
+        modelled = "model" in self.sides
+        models = sorted({str(item.model.path) for item in self.stages if item.model is not None}) if modelled else []
+        half = f"{number(self.vdd / 2):g}"
+        guesses = [f"v(csm_n{index})={half}" for index, item in enumerate(self.stages)
+                   if item.model is not None and modelled]
+        guesses += [f"v(x_model_{index}.stack)={half}" for index, item in enumerate(self.stages)
+                    if item.model is not None and item.model.stack and modelled]
+        return decks.render(
+            "csm_chain", name=self.name, vdd=f"{number(self.vdd):g}", temperature=self.temperature, header=header,
+            netlist=netlist, models="\n".join(f".include {path}" for path in models), sources="\n".join(sources),
+            instances="\n".join(instances), loads="\n".join(f"c_{side} {self.last(side)} 0 1e-15" for side in self.sides),
+            nodesets=".nodeset " + " ".join(guesses) if guesses else "")
+
+    def outputs(self, levels):
+        """Each stage's output level for primary input levels, in stage order."""
+        found = []
+        for index, item in enumerate(self.stages):
+            state = {}
+            for pin, source in item.pins:
+                if source == PREVIOUS:
+                    state[pin] = found[index - 1]
+                elif isinstance(source, str):
+                    state[pin] = levels[source]
+                else:
+                    state[pin] = source
+            found.append(int(evaluate(item.function, state)))
+        return found
+
+    def edges(self, edges, load):
+        """Alter lines for primary edges: each primary maps to a level, or to (shape, first, second, start,
+        length), where length is a ramp's duration or an exponential edge's time constant."""
+        alters = []
+        for name in self.primaries:
+            edge = edges[name]
+            if isinstance(edge, (int, float)):
+                alters.append(f"alter @v_{name}[pwl] = [ {held_pwl(edge * self.vdd)} ]")
+                alters.append(f"alter @v_exp_{name}[exp] = [ {exponential(0, 0, 1, 1)} ]")
+                continue
+            shape, first, second, start, length = edge
+            if shape == "ramp":
+                alters.append(f"alter @v_{name}[pwl] = [ {ramp_pwl(first, second, start, length)} ]")
+                alters.append(f"alter @v_exp_{name}[exp] = [ {exponential(0, 0, 1, 1)} ]")
+            elif shape == "exponential":
+                alters.append(f"alter @v_{name}[pwl] = [ {held_pwl(0.0)} ]")
+                alters.append(f"alter @v_exp_{name}[exp] = [ {exponential(first, second, start, length)} ]")
+            else:
+                raise PlaybackError(f"unknown stimulus shape {shape!r}")
+        alters += [f"alter c_{side} = {number(load)}" for side in self.sides]
+        return alters
+
+    def run(self, alters, step, stop, measurement):
+        return self.session.run(alters, f"tran {step} {stop} 0 {step}", measurement)
+
+    def play(self, point, held=None):
+        """Delay from a primary input's edge to the last stage's output, and that output's transition, on
+        both sides; the other primaries stay at the levels held gives (0 where it gives none)."""
+        held = dict(held or {})
+        levels = {name: held.get(name, 0) for name in self.primaries}
+        before = self.outputs({**levels, point.related_pin: int(not point.input_rising)})[-1]
+        after = self.outputs({**levels, point.related_pin: int(point.input_rising)})[-1]
+        if before == after:
+            raise PlaybackError(f"{self.name}: an edge on {point.related_pin} does not switch the last output")
+        edge = edge_duration(point, self.thresholds)
+        start = number(START_FRACTION * edge)
+        first, second = (0.0, self.vdd) if point.input_rising else (self.vdd, 0.0)
+        length = edge if point.shape == "ramp" else point.slew / EXPONENTIAL_SHARE
+        edges = {**levels, point.related_pin: (point.shape, first, second, start, length)}
+        alters = self.edges(edges, point.load)
+        nodes = {"input": f"in_{point.related_pin}", "cell": self.last("cell"), "model": self.last("model")}
+
+        def run(step, stop):
+            step = number(min(step, point.slew / STEPS_PER_INPUT))
+            measurement = Measurement(point, nodes, self.vdd, bool(after), self.thresholds, start, stop)
+            return self.run(alters, step, stop, measurement)
+
+        try:
+            values = settle(run, start, edge, Expected(point.slew), RETRIES, f"{self.name} {point.label()}")
+        except NgspiceError as failure:
+            raise NgspiceError(f"{self.name} {point.label()}: {failure}") from None
+        return {"cell": {"delay": values["cell_delay"], "transition": values["cell_transition"]},
+                "model": {"delay": values["model_delay"], "transition": values["model_transition"]},
+                "output_rising": bool(after)}
+
+    def close(self):
+        self.session.close()
+        self.session.cache.close()
+
+
+def chain_points(chain, primary, first_ranges, last_ranges, temperature, mv):
+    """Seeded draws for each edge of the primary input, ramps and exponential edges alike: the input
+    transition from the first stage's range and the load from the last stage's."""
+    points = []
+    for input_rising in (True, False):
+        rng = np.random.default_rng(seed_for(chain.name, temperature, mv, input_rising))
+        slews = draw(rng, *first_ranges.transition_range, first_ranges.transitions, DRAWS)
+        loads = draw(rng, *last_ranges.load_range, last_ranges.loads, DRAWS)
+        for slew, load in zip(slews, loads):
+            for shape in ("ramp", "exponential"):
+                points.append(Point(chain.name, primary, input_rising, shape, slew, load))
+    return points
+
+
+def play_chain(chain, points):
+    rows = []
+    for point in points:
+        played = chain.play(point)
+        figures = error(point, played["cell"], played["model"])
+        rows.append({"chain": chain.name, "input_rising": point.input_rising, "shape": point.shape,
+                     "slew": point.slew, "load": point.load, "output_rising": played["output_rising"],
+                     "cell_delay": played["cell"]["delay"], "model_delay": played["model"]["delay"],
+                     "cell_transition": played["cell"]["transition"],
+                     "model_transition": played["model"]["transition"], **figures})
+    return rows

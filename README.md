@@ -23,7 +23,7 @@ holds all seven cells at tt_025C_1v80 and tt_025C_0v30 with the planted faults, 
 grid points that sets `etacurve/grid.toml`. `make floor` screens every combinational cell at all 51
 corners, writes `reports/floor.md` and splits the full grid into `signoff/etacurve-full*.toml`, one
 configuration per set of cells that pass the screen. `make csm` fits, writes and plays back the
-current-source models of inv_1 and nor3_1 at the supplies CI plays, into `build/csm`, and
+current-source models of inv_1, nor3_1 and a21oi_2 at the supplies CI plays, into `build/csm`, and
 `make csm-full` does so at every never-fitted supply for `signoff/csm-full.toml`. The command line
 behind them is `python -m etacurve` (installed as `etacurve`), with the subcommands `lib`, `grid`,
 `check`, `floor`, `csm` and `report`. For example,
@@ -62,7 +62,7 @@ is not built yet.
 | `etacurve/checks/` | our own accuracy checks on what `lib` wrote |
 | `etacurve/report/` | generators of the cost and speed figures in `reports/` |
 | `etacurve/liberty.py` | the Liberty writer |
-| `etacurve/csm/` | current-source models: supplies, DC and AC sweeps, tables, the emitter, playback and signoff's bench |
+| `etacurve/csm/` | current-source models: supplies, DC and AC sweeps, tables, the emitter, playback, the glitch cases and chains, and signoff's benches |
 | `signoff/` | `etacurve.toml` and `etacurve-hot-cold.toml` (CI sample), `etacurve-full*.toml` (whole grid), `csm.toml` and `csm-full.toml` (current-source models), `pending` |
 | `tests/` | unit tests, own inputs in `cases/`, planted faults in `faults/` |
 | `doc/`, `reports/`, `samples/` | method notes and the review table, short reports, two Liberty samples |
@@ -103,7 +103,7 @@ that still misses the specification's 5 % or 2 ps elsewhere leaves the cell out 
 ## Current-source models
 
 `etacurve csm` builds a model per timing arc and side state at one temperature, valid over a range
-of supplies, for inv_1 and nor3_1 so far. A unit of work first screens the cell at the grid's
+of supplies, for inv_1, nor3_1 and a21oi_2 so far. A unit of work first screens the cell at the grid's
 supplies for its functional floor and measures inv_1's slew scale at each supply it will play. A
 second unit loads the cell once with every node of the arc held by a source and, at each fitted
 supply, sweeps the input and the output from -0.2 VDD to 1.2 VDD in steps of VDD / 40 with one
@@ -114,20 +114,24 @@ in the middle of each interval is never fitted.
 
 The emitter writes `build/csm/TEMP/CELL__PIN_OUT_SENSE__SIDE.sp`, an ngspice subcircuit with the
 cell's own ports whose opening lines give the arc, the side-input levels, the valid supplies and
-the temperature. XSPICE table3D models read asinh(I / I0) of each current over (Vin / VDD,
-Vout / VDD, VDD) from files beside it, and B-sources turn them back into currents on VPWR, VGND and
-the output. The capacitive currents are the tabulated capacitances times the rates of change that
-unit capacitors sense. nor3_1's A and B models also hold the pull-up stack node next to the output
-as a state, with one table3D per fitted supply over the input, the output and that node, blended
-in the supply. A circuit holding a model needs `.option pivrel=1e-15`.
+the temperature. For example, a21oi_2's B1 arc has three models, `..._B1_Y_negative_unate__A1_0_A2_0`,
+`..._A1_0_A2_1` and `..._A1_1_A2_0`. Each static current I is stored as asinh(g / I0) with
+g = I / (1 - exp(-Vds / vT)), where Vds is the drop across its network (VDD - Vout for the pull-up,
+Vout for the pull-down). I vanishes at its rail as that factor does, so g stays smooth there, and the
+models rest where the cell does (inv_1 at 1.79985 V of 1.80 V). XSPICE table3D models read these
+tables over (Vin / VDD, Vout / VDD, VDD) from files beside the subcircuit, and B-sources multiply
+them back by the factor of the actual drop into currents on VPWR, VGND and the output. The
+capacitive currents are the tabulated capacitances times the rates of change that unit capacitors
+sense. nor3_1's A and B models and a21oi_2's A1 and A2 models also hold the pull-up stack node next
+to the output as a state, with one table3D per fitted supply over the input, the output and that
+node, blended in the supply. A circuit holding a model needs `.option pivrel=1e-15`.
 
 The models have known limits. In ngspice 45 the table3D model's AC gain for its y input is
 overwritten by the z one, so an AC analysis of a model is wrong, and we judge the models by
 transients only. The static currents follow the subcircuit's own VPWR as it moves, but every
-capacitive current returns to VGND, so the cell's capacitive coupling to VPWR is not modelled. The
-models also rest 1 to 3 % of the supply off the cell's static levels (inv_1 at 0.2954 V where the
-cell rests at 0.2998 V, at 0.30 V), because asinh interpolated across the grid step next to a rail,
-where a current passes through zero, underestimates that current.
+capacitive current returns to VGND, so the cell's capacitive coupling to VPWR is not modelled. Only
+the pull-up stack node can be a state, so a21oi_2's A2 model and its B1 model with A1 = 1 and A2 = 0,
+whose pull-down stack nodes float, miss at 25 C and are cut there.
 
 Playback drives the model and the kit's cell with the same ramp or exponential edge into the same
 load, at four input transitions and loads drawn with a fixed seed per arc and edge inside the
@@ -142,6 +146,21 @@ header signoff hands it, and prints the worst delay and slew errors that the row
 supply. A models row holds that number to 0, and where models are cut it stands in
 `signoff/pending`, so signoff reads OPEN until they pass. `reports/csm.md` gives the figures of a
 named run.
+
+Two more stimuli play at 0.30 and 0.90 V at 25 C. In the glitch cases the kit's xnor2_1 drives each
+model's related pin on one side and the cell's on the other, its inputs switching a fraction of its
+own delay apart, so that the model's input capacitance loads the upstream gate as the cell's does.
+For each pulse we find three separations on the cell's side: a full pulse, a partial pulse whose
+peak passes the driven output's threshold by 20 % of the supply, and one that peaks at the
+threshold. Where the cell's pulse passes the threshold by 10 % of the supply we judge the crossing
+delays, counted from A's edge for the leading edge and from B's for the trailing one. Elsewhere we
+judge the peak in percent of the supply and the width at half the peak. In the chains inv_1's model
+drives each of nor3_1's models into a load, against the same chain of kit cells, at every supply of
+the CI sample. A glitch miss cuts the driven model, and a chain miss cuts nor3_1's model at that
+supply. signoff hands a command bench the netlist of its own cell only, so the benches
+`--glitch` and `--chain` take the xnor2_1 and the chain's inv_1 from the kit's files. `etacurve csm
+--sides` also plays every model against the cell held in its arc's other side states, for the
+table in `reports/csm.md`.
 
 Each measured point is cached in `build/cache/ngspice.sqlite` under the SHA-256 of everything that
 reaches ngspice (deck with the cell's netlist, alter lines, analysis, options, ngspice version and
