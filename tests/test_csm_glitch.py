@@ -221,3 +221,13 @@ def test_given_fractions_play_both_sides_without_a_search(thresholds):
     assert [(name, fraction) for name, fraction, _, _ in cases] == [("full", 3.0), ("clearing", 1.4), ("below", 1.0)]
     assert item.runs == {}
     assert sorted(item.played) == [("low", 1.0), ("low", 1.4), ("low", 3.0)]
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_rest_time_is_the_last_moment_away_from_the_rail(up):
+    # a pulse whose tail decays from 0.8 of the supply with a time constant of 1 ns from 2 ns on
+    share = np.where(TIME < 2 * NS, np.interp(TIME / NS, [0, 1, 2], [0, 0, 0.8]), 0.8 * np.exp(-(TIME - 2 * NS) / NS))
+    volts = 1.8 * (share if up else 1 - share)
+
+    # 0.8 exp(-t / 1 ns) falls to 0.1 at t = ln 8 ns after 2 ns
+    assert glitch.rest_time(TIME, volts, 1.8, up, 0.0) == pytest.approx((2 + np.log(8)) * NS, abs=0.002 * NS)

@@ -527,9 +527,9 @@ def collect(play_units, played_results, folder):
         if unit.kind != "sides":
             misses.setdefault(key, {})[unit.mv] = misses.get(key, {}).get(unit.mv, False) or missed
         if unit.kind == "sides":
-            record["by_side"] = {side: {name: playback.summary([row for row in result["rows"]
-                                                                if row["cell_side"] == side])[name]
-                                        for name in ("delay_error_pct", "slew_error_pct")}
+            record["by_side"] = {side: {figure: playback.summary([row for row in result["rows"]
+                                                                  if row["cell_side"] == side])[figure]
+                                        for figure in ("delay_error_pct", "slew_error_pct")}
                                  for side in sorted({row["cell_side"] for row in result["rows"]})}
         records.append({**record, "missed": missed, "unit_seconds": result.get("unit_seconds"),
                         **{name: value for name, value in figures.items() if not name.startswith("worst_")}})

@@ -17,7 +17,8 @@ SCALE_SHARE = 0.1
 # Each static current is stored as g = I / (1 - exp(-Vds / vT)), where Vds is the drop across its
 # network. I itself vanishes at its rail like the subthreshold factor, and asinh(I / I0) interpolated
 # across the grid step next to the rail carried far too little current there: the models rested 1 to
-# 3 % of the supply off the cell's levels, which cost a driven model 8 % in slew at 0.90 V.
+# 3 % of the supply off the cell's levels, which cost nor3_1's model 9.2 % in slew when inv_1's model
+# drove it at 0.90 V.
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 EXPONENT_LIMIT = 40
 CAPACITANCE_UNIT = 1e-15

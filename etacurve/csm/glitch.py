@@ -83,6 +83,14 @@ def pulse(time, volts, vdd, thresholds, up, start=0.0):
     return measured
 
 
+def rest_time(time, volts, vdd, up, start):
+    """When an output that has come to rest by the end of a run last stood more than SCREEN_FRACTION of
+    the supply away from its rail, after start."""
+    share = excursion(volts, vdd, up)
+    away = np.nonzero((np.asarray(time) >= start) & (np.abs(share) > SCREEN_FRACTION))[0]
+    return float(time[away[-1]]) if away.size else start
+
+
 class GlitchMeasurement:
     """Both sides' driven outputs and the primary inputs' crossings of one glitch run."""
 
@@ -95,7 +103,7 @@ class GlitchMeasurement:
         self.stop = stop
         self.slew = slew
         self.stimulus_end = stimulus_end
-        self.key = "csm-glitch/1:" + repr((nodes, vdd, up, sorted(thresholds.items()), start, stop, slew,
+        self.key = "csm-glitch/2:" + repr((nodes, vdd, up, sorted(thresholds.items()), start, stop, slew,
                                             stimulus_end, MARGIN, SCREEN_FRACTION, LEAST_PEAK))
 
     def __call__(self, simulator):
@@ -127,12 +135,15 @@ class GlitchMeasurement:
             if values[side]["transitions"]:
                 shortest.extend(values[side]["transitions"])
         if values["settled"]:
-            # settle() resolves the shortest feature of either pulse with its least count of steps, and
-            # its stop time reaches past the later pulse's end
+            # settle() resolves the shortest feature of either pulse with its least count of steps. Its
+            # stop time reaches half as far again past the stimulus as the later output's return to
+            # rest, since a stop at the pulse's end alone left the slow tail short of its rail and the
+            # runs alternated between two stop times (nor3_1 at 0.30 V).
             span = min(shortest) if shortest else self.slew
-            ends = [values[side]["trailing"] for side in ("cell", "model") if side in values]
+            rests = [rest_time(time, simulator.vector(self.nodes[side]), self.vdd, self.up, self.start)
+                     for side in ("cell", "model") if side in self.nodes]
             values["transition"] = span
-            values["delay"] = max(max(ends, default=self.stimulus_end) - self.stimulus_end, span)
+            values["delay"] = max(1.5 * (max(rests) - self.stimulus_end), span)
         return values
 
 
@@ -157,6 +168,7 @@ class Glitch:
         self.start = number(START_FRACTION * self.edge)
         self.runs = {}
         self.played = {}
+        self.delays = {}
 
     def levels(self, pulse_kind):
         """Primary levels before A's edge and after B's, and the driven output's direction."""
@@ -189,6 +201,7 @@ class Glitch:
         if not delay > 0:
             raise PlaybackError(f"{self.chain.name}: the upstream delay is {delay:.4g} s, so no fraction of it "
                                 f"separates the inputs")
+        self.delays[pulse_kind] = delay
         return delay
 
     def run(self, pulse_kind, separation, both=False):
@@ -211,7 +224,9 @@ class Glitch:
                                             number(self.start + separation + self.edge))
             return chain.run(alters, step, stop, measurement)
 
-        values = settle(run, self.start, separation + self.edge, Expected(self.slew), RETRIES,
+        # the pulse ends about two stage delays after B's edge, so the first run's stop reaches there
+        expected = Expected(self.slew, 2 * self.delays.get(pulse_kind, 0.0))
+        values = settle(run, self.start, separation + self.edge, expected, RETRIES,
                         f"{chain.name} {pulse_kind} pulse {separation:.4g} s apart")
         values["up"] = up
         found[key] = values

@@ -118,7 +118,7 @@ the temperature. For example, a21oi_2's B1 arc has three models, `..._B1_Y_negat
 `..._A1_0_A2_1` and `..._A1_1_A2_0`. Each static current I is stored as asinh(g / I0) with
 g = I / (1 - exp(-Vds / vT)), where Vds is the drop across its network (VDD - Vout for the pull-up,
 Vout for the pull-down). I vanishes at its rail as that factor does, so g stays smooth there, and the
-models rest where the cell does (inv_1 at 1.79985 V of 1.80 V). XSPICE table3D models read these
+models rest where the cell does (inv_1's model within 1 uV of the cell at 1.80 V). XSPICE table3D models read these
 tables over (Vin / VDD, Vout / VDD, VDD) from files beside the subcircuit, and B-sources multiply
 them back by the factor of the actual drop into currents on VPWR, VGND and the output. The
 capacitive currents are the tabulated capacitances times the rates of change that unit capacitors
