@@ -7,7 +7,7 @@ S1 to S5 come from the second review, C1 to C11 from the review of the change th
 and K1 to K14 from the review of the cost repair (the step fitted to the output edge, refinement on
 both axes, the fixed between-points cases and the two-part CI sample). R12 to R16 come from the
 review of the plan's current-source models, M1 to M11 were found while building them, and the V
-cases come from the review of that build. N1 to N4 were found while adding a21oi_2, the glitch cases
+cases come from the review of that build. N1 to N5 were found while adding a21oi_2, the glitch cases
 and the chains, and the G cases come from the review of that change. Where the part is not built yet, the covering entry is
 its row in ``signoff/pending``.
 
@@ -604,7 +604,7 @@ sets the variables signoff sets.
 Side states, glitch cases and chains
 ------------------------------------
 
-N1 to N4 were met while adding a21oi_2, the glitch cases and the chains, each shown by a short
+N1 to N5 were met while adding a21oi_2, the glitch cases and the chains, each shown by a short
 ngspice run at 25 C.
 
 .. list-table::
@@ -646,6 +646,15 @@ ngspice run at 25 C.
      - medium
      - The build lists such supplies as below the floor and fails only on other left-out supplies.
      - ``todo:csm:floor-above-grid`` and ``reports/csm.md``.
+   * - N5
+     - A glitch run of nor3_1's A model at 0.30 V alternated between two stop times and failed after
+       11 runs: a settled run set the next stop at the pulse's half-peak end, where the cell's
+       output still stood 11 % of the supply below its rail.
+     - medium
+     - The next stop reaches half as far again past the stimulus as the output's return to rest,
+       and the first run's stop starts two upstream delays past B's edge, which halved inv_1's
+       glitch unit at 0.90 V from 54 s to 27 s.
+     - ``tests/test_csm_glitch.py`` (the rest time) and every CI run of the glitch cases.
 
 Review of the side states, glitch cases and chains
 --------------------------------------------------

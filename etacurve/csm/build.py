@@ -183,13 +183,9 @@ def play_sides(cell, view, model, mv, temperature, ranges, setup, header, netlis
     try:
         for other in others:
             for point in playback.points_for(bench, {key: ranges[model.related_pin]}, temperature, mv, crossing=False):
-                played = bench.play(point, dict(other))
                 rows.append({"model": key, "cell_side": "_".join(f"{pin}_{level}" for pin, level in other),
                              "input_rising": point.input_rising, "shape": point.shape, "slew": point.slew,
-                             "load": point.load, "cell_delay": played["cell"]["delay"],
-                             "model_delay": played["model"]["delay"], "cell_transition": played["cell"]["transition"],
-                             "model_transition": played["model"]["transition"],
-                             **playback.error(point, played["cell"], played["model"])})
+                             "load": point.load, **playback.played_row(point, bench.play(point, dict(other)))})
     finally:
         bench.close()
     return rows

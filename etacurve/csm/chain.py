@@ -13,7 +13,8 @@ from ..spice.cache import Cache
 from ..spice.ngspice import NgspiceError
 from ..spice.session import Session
 from .playback import (EXPONENTIAL_SHARE, RETRIES, START_FRACTION, STEPS_PER_INPUT, DRAWS, Measurement,
-                       PlaybackError, Point, draw, edge_duration, error, exponential, held_pwl, ramp_pwl, seed_for)
+                       PlaybackError, Point, draw, edge_duration, exponential, held_pwl, input_sources, played_row,
+                       ramp_pwl, seed_for)
 from .sweep import port_nodes
 
 # As in playback, only the singular-matrix warning on a model's own output or stack node is let through.
@@ -93,10 +94,7 @@ class Chain:
         return f"vpwr_{side}" if source else "0"
 
     def render(self, header, netlist):
-        sources = []
-        for name in self.primaries:
-            sources.append(f"v_{name} in_{name} mid_{name} pwl({held_pwl(0.0)})")
-            sources.append(f"v_exp_{name} mid_{name} 0 exp({exponential(0, 0, 1, 1)})")
+        sources = input_sources(self.primaries)
         instances = []
         for side in self.sides:
             for index, item in enumerate(self.stages):
@@ -209,13 +207,5 @@ def chain_points(chain, primary, first_ranges, last_ranges, temperature, mv):
 
 
 def play_chain(chain, points):
-    rows = []
-    for point in points:
-        played = chain.play(point)
-        figures = error(point, played["cell"], played["model"])
-        rows.append({"chain": chain.name, "input_rising": point.input_rising, "shape": point.shape,
-                     "slew": point.slew, "load": point.load, "output_rising": played["output_rising"],
-                     "cell_delay": played["cell"]["delay"], "model_delay": played["model"]["delay"],
-                     "cell_transition": played["cell"]["transition"],
-                     "model_transition": played["model"]["transition"], **figures})
-    return rows
+    return [{"chain": chain.name, "input_rising": point.input_rising, "shape": point.shape, "slew": point.slew,
+             "load": point.load, **played_row(point, chain.play(point))} for point in points]

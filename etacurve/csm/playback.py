@@ -81,6 +81,16 @@ def exponential(first, second, start, constant):
     return f"{number(first):g} {number(second):g} {number(start):g} {number(constant):g} {EXP_FAR:g} {number(constant):g}"
 
 
+def input_sources(names):
+    """A held PWL source in series with an idle exponential one for each input node in_NAME, so that
+    alter lines can give it a ramp or an exponential edge."""
+    sources = []
+    for name in names:
+        sources.append(f"v_{name} in_{name} mid_{name} pwl({held_pwl(0.0)})")
+        sources.append(f"v_exp_{name} mid_{name} 0 exp({exponential(0, 0, 1, 1)})")
+    return sources
+
+
 def edge_duration(point, thresholds):
     if point.shape == "ramp":
         return point.slew / ramp_share(thresholds)
@@ -256,10 +266,7 @@ class Playback:
                           lambda port: output if port == self.output else f"in_{port.lower()}")
 
     def render(self, header, netlist):
-        sources = []
-        for pin in self.inputs:
-            sources.append(f"v_{pin.lower()} in_{pin.lower()} mid_{pin.lower()} pwl({held_pwl(0.0)})")
-            sources.append(f"v_exp_{pin.lower()} mid_{pin.lower()} 0 exp({exponential(0, 0, 1, 1)})")
+        sources = input_sources(pin.lower() for pin in self.inputs)
         instances = []
         for key, model in self.models.items():
             instances.append(f"x_{key} {self.instance_ports(key, 'vpwr_model')} {model.name}")
@@ -381,16 +388,15 @@ def points_for(playback, ranges, temperature, mv, crossing=True):
     return points
 
 
+def played_row(point, played):
+    """The measured values of one played point and its figures."""
+    return {"output_rising": played["output_rising"], "cell_delay": played["cell"]["delay"],
+            "model_delay": played["model"]["delay"], "cell_transition": played["cell"]["transition"],
+            "model_transition": played["model"]["transition"], **error(point, played["cell"], played["model"])}
+
+
 def play_all(playback, points):
-    rows = []
-    for point in points:
-        played = playback.play(point)
-        figures = error(point, played["cell"], played["model"])
-        rows.append({**asdict(point), "output_rising": played["output_rising"],
-                     "cell_delay": played["cell"]["delay"], "model_delay": played["model"]["delay"],
-                     "cell_transition": played["cell"]["transition"],
-                     "model_transition": played["model"]["transition"], **figures})
-    return rows
+    return [{**asdict(point), **played_row(point, playback.play(point))} for point in points]
 
 
 def summary(rows):

@@ -34,40 +34,48 @@ def volts(mv):
 
 
 def failure(record):
-    return "no operating point" if "gmin stepping failed" in record["failed"] else record["failed"][:60]
+    """A failed unit's reason, without the chain name that opens a glitch failure."""
+    text = record["failed"]
+    if "gmin stepping failed" in text:
+        return "no operating point"
+    first, _, rest = text.partition(" ")
+    return (rest if first.startswith("xnor2_1_ab-") else text)[:110]
+
+
+def record_rows(summary, kind, columns, figures):
+    """One row per cell, model, temperature and supply of one kind of playback unit; a failed unit is a
+    row of its own."""
+    found = []
+    for record in summary["records"]:
+        if record.get("kind", "edges") != kind:
+            continue
+        head = (f"| {short(record['cell'])} | {record.get('model', 'all')} | {record['temperature']} C | "
+                f"{volts(record['mv'])} |")
+        if "failed" in record:
+            found.append(f"{head}{' |' * columns} {kind} failed ({failure(record)}) |")
+            continue
+        verdict = "misses" if record["missed"] else "passes"
+        found.append(f"{head} {figures(record)} | {verdict} |")
+    return found
 
 
 def rows(summary):
-    """One row per cell, model, temperature and supply; a failed playback is a row of its own."""
-    found = []
-    for record in summary["records"]:
-        if record.get("kind", "edges") != "edges":
-            continue
-        if "failed" in record:
-            reason = failure(record)
-            found.append(f"| {short(record['cell'])} | {record.get('model', 'all')} | {record['temperature']} C | "
-                         f"{volts(record['mv'])} | | | | playback failed ({reason}) |")
-            continue
-        verdict = "misses" if record["missed"] else "passes"
-        found.append(f"| {short(record['cell'])} | {record['model']} | {record['temperature']} C | "
-                     f"{volts(record['mv'])} | {record['delay_error_pct']:.2f} % | {record['slew_error_pct']:.2f} % | "
-                     f"{record['points']} ({record['zero_class_points']}) | {verdict} |")
-    return found
+    return record_rows(summary, "edges", 3, lambda record: f"{record['delay_error_pct']:.2f} % | "
+                       f"{record['slew_error_pct']:.2f} % | {record['points']} ({record['zero_class_points']})")
 
 
 def glitch_rows(summary):
-    found = []
-    for record in summary["records"]:
-        if record.get("kind") != "glitch":
-            continue
-        head = f"| {short(record['cell'])} | {record['model']} | {record['temperature']} C | {volts(record['mv'])} |"
-        if "failed" in record:
-            found.append(f"{head} | | | | | glitch failed ({failure(record)}) |")
-            continue
-        verdict = "misses" if record["missed"] else "passes"
-        found.append(f"{head} {record['glitch_delay_error_pct']:.2f} % | {record['glitch_slew_error_pct']:.2f} % | "
-                     f"{record['glitch_peak_error_pct']:.2f} % | {record['glitch_width_error_pct']:.2f} % | {verdict} |")
-    return found
+    return record_rows(summary, "glitch", 4, lambda record: " | ".join(
+        f"{record[f'glitch_{name}_error_pct']:.2f} %" for name in ("delay", "slew", "peak", "width")))
+
+
+def glitch_table(summary):
+    """The glitch cases of a comparison run, under the same heads as the main table."""
+    found = glitch_rows(summary)
+    if not found:
+        return []
+    return ["", "| cell | model | temperature | supply | glitch delay | glitch slew | peak | width | verdict |",
+            "|---|---|---|---|---|---|---|---|---|", *found]
 
 
 def chain_rows(summary):
@@ -176,6 +184,7 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None,
         lines += ["", "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
                   "|---|---|---|---|---|---|---|---|"]
         lines += rows(other)
+        lines += glitch_table(other)
         lines.append("")
     comparisons = [(two_voltage_path, "The two-voltage models", "models that hold the input and the output alone"),
                    (stack_path, "The delivered forms at other supplies", "the models as delivered")]
@@ -188,6 +197,7 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None,
                   "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
                   "|---|---|---|---|---|---|---|---|"]
         lines += rows(other)
+        lines += glitch_table(other)
         lines.append("")
     lines += ["## Functional floors", "", "The lowest fitted supply at each temperature is the cell's floor.", "",
               "| cell and temperature | floor |", "|---|---|"]
