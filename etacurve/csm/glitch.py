@@ -67,7 +67,7 @@ def pulse(time, volts, vdd, thresholds, up, start=0.0):
     end = float(time[-1])
     leading = edge_crossing(time, share, peak / 2, True, start, peak_time)
     trailing = edge_crossing(time, share, peak / 2, False, peak_time, end)
-    measured = {"peak": peak, "width": trailing - leading, "trailing": trailing, "crossings": {}, "transitions": None}
+    measured = {"peak": peak, "width": trailing - leading, "crossings": {}, "transitions": None}
     lead_levels = threshold_levels(thresholds, up)
     trail_levels = threshold_levels(thresholds, not up)
     for name in ("delay", "lower", "upper"):

@@ -135,7 +135,9 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None,
                   "The kit's xnor2_1 drives each model's related pin on one side and the cell's on the other, its "
                   "inputs A and B rising, or A rising and B falling, a fraction of its own delay apart. Each model "
                   "plays three separations for each pulse: a full pulse, a partial pulse whose peak passes the "
-                  "driven output's threshold by 20 % of the supply, and one that peaks at the threshold. Delays are "
+                  "driven output's threshold by 20 % of the supply, and one that peaks at the threshold. The input "
+                  "transition and the load are drawn once per model with a fixed seed between the two lowest points "
+                  "of the supply's index ranges. Delays are "
                   "counted from A's edge for the pulse's leading edge and from B's for its trailing edge. Where the "
                   "cell's pulse passes the threshold by 10 % of the supply the crossings are judged, elsewhere the "
                   "peak (in percent of the supply) and the width at half the peak.", "",
