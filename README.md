@@ -157,7 +157,8 @@ delays, counted from A's edge for the leading edge and from B's for the trailing
 judge the peak in percent of the supply and the width at half the peak. In the chains inv_1's model
 drives each of nor3_1's models into a load, against the same chain of kit cells, at every supply of
 the CI sample. A glitch miss cuts the driven model, and a chain miss cuts nor3_1's model at that
-supply. signoff hands a command bench the netlist of its own cell only, so the benches
+supply. `etacurve csm` writes the separations it found into `build/csm/glitch.json`, and signoff's
+glitch bench plays those same separations on signoff's netlist without searching again. signoff hands a command bench the netlist of its own cell only, so the benches
 `--glitch` and `--chain` take the xnor2_1 and the chain's inv_1 from the kit's files. `etacurve csm
 --sides` also plays every model against the cell held in its arc's other side states, for the
 table in `reports/csm.md`.
