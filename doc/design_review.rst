@@ -622,7 +622,8 @@ ngspice run at 25 C.
        nor3_1's pull-up current depends steeply on that level.
      - high
      - The rail factor of M7.
-     - The chains in ``reports/csm.md``.
+     - The chains at 0.30 V and 0.26 V in ``reports/csm.md``. At 0.90 V no chain plays now, since
+       nor3_1's C model is cut there by its glitch cases.
    * - N2
      - With the rail factor, nor3_1's A model at 0.90 V found its operating point with the stack
        node at -0.54 V where the cell's rests at 0.266 V. Past the table's range the factor of the

@@ -78,10 +78,11 @@ class FloorUnit:
         return f"screen and slew scale of {self.cell} at {self.temperature} C"
 
 
-# Arcs whose model holds the pull-up stack node nearest the output as a state. nor3_1's
-# two-voltage models missed by 21.6 % in delay for A and 7.0 % for B at 1.80 V (7.9 % and 5.8 % at
-# 0.30 V), and kept C within 1.7 % in delay and 3.1 % in slew, since C's pfet is the one next to the
-# output (reports/csm.md).
+# Arcs whose model holds the pull-up stack node nearest the output as a state, where the switching
+# pfet lies away from the output. At 0.30 V and 25 C the two-voltage models missed in delay by 8.95 %
+# for nor3_1 A, 6.75 % for B and 11.5 % for a21oi_2 A1, and the stack-state ones kept within 0.7 %
+# (reports/csm.md). a21oi_2 A2 misses in both forms (7.5 % and 7.0 % in slew), and at 125 C only its
+# stack-state model passes.
 STACK_ARCS = {"sky130_fd_sc_hd__nor3_1": ("A", "B"), "sky130_fd_sc_hd__a21oi_2": ("A1", "A2")}
 
 

@@ -103,28 +103,29 @@ that still misses the specification's 5 % or 2 ps elsewhere leaves the cell out 
 ## Current-source models
 
 `etacurve csm` builds a model per timing arc and side state at one temperature, valid over a range
-of supplies, for inv_1, nor3_1 and a21oi_2 so far. A unit of work first screens the cell at the grid's
-supplies for its functional floor and measures inv_1's slew scale at each supply it will play. A
-second unit loads the cell once with every node of the arc held by a source and, at each fitted
-supply, sweeps the input and the output from -0.2 VDD to 1.2 VDD in steps of VDD / 40 with one
-nested `.dc`, reading the pull-up current from VPWR and the pull-down current into VGND. AC runs
+of supplies, for inv_1, nor3_1 and a21oi_2 so far. A unit of work first screens the cell at the
+grid's supplies for its functional floor and measures inv_1's slew scale at each supply it will
+play. A second unit loads the cell once with every node of the arc held by a source and, at each
+fitted supply, sweeps the input and the output from -0.2 VDD to 1.2 VDD in steps of VDD / 40 with
+one nested `.dc`, reading the pull-up current from VPWR and the pull-down current into VGND. AC runs
 at 1 Hz at every grid point between the rails give the capacitance matrix. Fitted supplies are
 250, 270, ..., 390 and 400 mV and then every 50 mV to 1.80 V, from the floor up, and the supply
 in the middle of each interval is never fitted.
 
 The emitter writes `build/csm/TEMP/CELL__PIN_OUT_SENSE__SIDE.sp`, an ngspice subcircuit with the
-cell's own ports whose opening lines give the arc, the side-input levels, the valid supplies and
-the temperature. For example, a21oi_2's B1 arc has three models, `..._B1_Y_negative_unate__A1_0_A2_0`,
-`..._A1_0_A2_1` and `..._A1_1_A2_0`. Each static current I is stored as asinh(g / I0) with
-g = I / (1 - exp(-Vds / vT)), where Vds is the drop across its network (VDD - Vout for the pull-up,
-Vout for the pull-down). I vanishes at its rail as that factor does, so g stays smooth there, and the
-models rest where the cell does (inv_1's model within 1 uV of the cell at 1.80 V). XSPICE table3D models read these
-tables over (Vin / VDD, Vout / VDD, VDD) from files beside the subcircuit, and B-sources multiply
-them back by the factor of the actual drop into currents on VPWR, VGND and the output. The
-capacitive currents are the tabulated capacitances times the rates of change that unit capacitors
-sense. nor3_1's A and B models and a21oi_2's A1 and A2 models also hold the pull-up stack node next
-to the output as a state, with one table3D per fitted supply over the input, the output and that
-node, blended in the supply. A circuit holding a model needs `.option pivrel=1e-15`.
+cell's own ports whose opening lines give the arc, the side-input levels, the valid supplies and the
+temperature. For example, a21oi_2's B1 arc has three models, `..._B1_Y_negative_unate__A1_0_A2_0`,
+`..._A1_0_A2_1` and `..._A1_1_A2_0`. Each static current I is stored as asinh(g / I0) with g = I /
+(1 - exp(-Vds / vT)), where Vds is the drop across its network (VDD - Vout for the pull-up, Vout for
+the pull-down). I vanishes at its rail as that factor does, so g stays smooth there, and the models
+rest where the cell does (inv_1's model within 1 uV of the cell at 1.80 V). XSPICE table3D models
+read these tables over (Vin / VDD, Vout / VDD, VDD) from files beside the subcircuit, and B-sources
+multiply them back by the factor of the drop into currents on VPWR, VGND and the output. Past a
+table's range the drop is held at the range's edge, as table3D holds its inputs. The capacitive
+currents are the tabulated capacitances times the rates of change that unit capacitors sense.
+nor3_1's A and B models and a21oi_2's A1 and A2 models also hold the pull-up stack node next to the
+output as a state, with one table3D per fitted supply over the input, the output and that node,
+blended in the supply. A circuit holding a model needs `.option pivrel=1e-15`.
 
 The models have known limits. In ngspice 45 the table3D model's AC gain for its y input is
 overwritten by the z one, so an AC analysis of a model is wrong, and we judge the models by
@@ -158,10 +159,10 @@ judge the peak in percent of the supply and the width at half the peak. In the c
 drives each of nor3_1's models into a load, against the same chain of kit cells, at every supply of
 the CI sample. A glitch miss cuts the driven model, and a chain miss cuts nor3_1's model at that
 supply. `etacurve csm` writes the separations it found into `build/csm/glitch.json`, and signoff's
-glitch bench plays those same separations on signoff's netlist without searching again. signoff hands a command bench the netlist of its own cell only, so the benches
-`--glitch` and `--chain` take the xnor2_1 and the chain's inv_1 from the kit's files. `etacurve csm
---sides` also plays every model against the cell held in its arc's other side states, for the
-table in `reports/csm.md`.
+glitch bench plays those same separations on signoff's netlist without searching again. signoff
+hands a command bench the netlist of its own cell only, so the benches `--glitch` and `--chain` take
+the xnor2_1 and the chain's inv_1 from the kit's files. `etacurve csm --sides` also plays every
+model against the cell held in its arc's other side states, for the table in `reports/csm.md`.
 
 Each measured point is cached in `build/cache/ngspice.sqlite` under the SHA-256 of everything that
 reaches ngspice (deck with the cell's netlist, alter lines, analysis, options, ngspice version and
