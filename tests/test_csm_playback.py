@@ -202,3 +202,29 @@ def test_supply_list_refuses_what_is_not_whole_positive_millivolts(text):
 def test_supply_list_refuses_an_infinite_supply():
     with pytest.raises(SupplyError):
         supplies.millivolts_list("inf")
+
+
+class Waveforms:
+    """A stand-in for the simulator that hands back fixed vectors by name."""
+
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+@pytest.mark.parametrize("input_slew, expected_delay", [(1.0 * NS, 0.1 * NS), (0.1 * NS, 0.05 * NS)])
+def test_step_of_a_zero_crossing_delay_follows_the_input_transition(thresholds, input_slew, expected_delay):
+    # input at 50 % at 0.15 ns, output at 50 % at 0.20 ns: a delay of 50 ps, which under a 1 ns input
+    # transition is in the zero-crossing class and needs steps no finer than a tenth of that transition
+    vin = VDD - ramp(0.1 * NS, 1.0)
+    vout = np.clip((TIME - 0.17 * NS) / (0.06 * NS), 0.0, 1.0) * VDD
+    slow = Point("a_none", "A", False, "ramp", input_slew, 5e-15)
+    nodes = {"input": "in", "cell": "cell", "model": "model"}
+    measurement = playback.Measurement(slow, nodes, VDD, True, thresholds, START, TIME[-1])
+
+    values = measurement(Waveforms({"time": TIME, "in": vin, "cell": vout, "model": vout}))
+
+    assert values["cell_delay"] == pytest.approx(0.05 * NS, rel=1e-6)
+    assert values["delay"] == pytest.approx(expected_delay, rel=1e-6)
