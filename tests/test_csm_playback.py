@@ -228,3 +228,11 @@ def test_step_of_a_zero_crossing_delay_follows_the_input_transition(thresholds, 
 
     assert values["cell_delay"] == pytest.approx(0.05 * NS, rel=1e-6)
     assert values["delay"] == pytest.approx(expected_delay, rel=1e-6)
+
+
+def test_source_alters_hold_ramp_and_refuse_an_unknown_shape():
+    assert playback.source_alters("a", 0.3)[0] == "alter @v_a[pwl] = [ 0 0.3 1e+06 0.3 ]"
+    assert playback.source_alters("a", ("ramp", 0.0, 0.3, 1e-9, 2e-9))[0] == \
+        "alter @v_a[pwl] = [ 0 0 1e-09 0 3e-09 0.3 1e+06 0.3 ]"
+    with pytest.raises(PlaybackError, match="unknown stimulus shape 'step'"):
+        playback.source_alters("a", ("step", 0.0, 0.3, 1e-9, 2e-9))

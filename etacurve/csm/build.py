@@ -148,14 +148,20 @@ def models_in(folder, cell, temperature):
     return {model_key(model.related_pin, model.side.items()): model for model in (emit.load(path) for path in found)}
 
 
+def model_bench(cell, view, model, mv, temperature, setup, header, netlist, reference):
+    """One model and the kit's cell in a deck of their own, with the model's key."""
+    key = model_key(model.related_pin, model.side.items())
+    bench = playback.Playback(cell, view["ports"], view["inputs"], view["output"], view["function"], {key: model},
+                              mv / 1000, temperature, dict(setup.thresholds), header, netlist, setup.cache,
+                              playback.digest([model], reference))
+    return key, bench
+
+
 def play_model(cell, view, model, mv, temperature, ranges, setup, header, netlist, reference):
     """Every point of one model at one supply in a deck of its own; returns the rows."""
-    bench = playback.Playback(
-        cell, view["ports"], view["inputs"], view["output"], view["function"], {model_key(model.related_pin, model.side.items()): model},
-        mv / 1000, temperature, dict(setup.thresholds), header, netlist, setup.cache,
-        playback.digest([model], reference))
+    key, bench = model_bench(cell, view, model, mv, temperature, setup, header, netlist, reference)
     try:
-        points = playback.points_for(bench, {model_key(model.related_pin, model.side.items()): ranges[model.related_pin]}, temperature, mv)
+        points = playback.points_for(bench, {key: ranges[model.related_pin]}, temperature, mv)
         return playback.play_all(bench, points)
     finally:
         bench.close()
@@ -175,10 +181,7 @@ def reference_side(unit, kit, cells, own):
 
 def play_sides(cell, view, model, mv, temperature, ranges, setup, header, netlist, reference, others):
     """The drawn points of one model with the cell held in each of the other side states of its arc."""
-    key = model_key(model.related_pin, model.side.items())
-    bench = playback.Playback(cell, view["ports"], view["inputs"], view["output"], view["function"], {key: model},
-                              mv / 1000, temperature, dict(setup.thresholds), header, netlist, setup.cache,
-                              playback.digest([model], reference))
+    key, bench = model_bench(cell, view, model, mv, temperature, setup, header, netlist, reference)
     rows = []
     try:
         for other in others:
@@ -491,8 +494,8 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
 
 
 def judged(kind, rows):
-    """The figures of one unit's rows and whether they miss the bound; the other side states' rows are
-    reported and judge nothing."""
+    """The figures of one unit's rows (edges, glitch, sides or chain) and whether they miss the bound;
+    the other side states' rows are reported and judge nothing."""
     if kind == "glitch":
         figures = glitch.summary(rows)
         worst = max(figures[name] for name in figures if name.endswith("_error_pct"))
@@ -573,8 +576,7 @@ def collect_chains(chain_units, chain_results, misses, folder):
                 cell, pin, side = unit.stages[-1]
                 misses.setdefault((cell, unit.temperature, model_key(pin, side)), {})[unit.mv] = True
             continue
-        figures = playback.summary(result["rows"])
-        missed = max(figures["delay_error_pct"], figures["slew_error_pct"]) > 100 * playback.BOUND_SHARE
+        figures, missed = judged("chain", result["rows"])
         if missed:
             cell, pin, side = unit.stages[-1]
             misses.setdefault((cell, unit.temperature, model_key(pin, side)), {})[unit.mv] = True

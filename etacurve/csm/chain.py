@@ -13,8 +13,8 @@ from ..spice.cache import Cache
 from ..spice.ngspice import NgspiceError
 from ..spice.session import Session
 from .playback import (EXPONENTIAL_SHARE, RETRIES, START_FRACTION, STEPS_PER_INPUT, DRAWS, Measurement,
-                       PlaybackError, Point, draw, edge_duration, exponential, held_pwl, input_sources, played_row,
-                       ramp_pwl, seed_for)
+                       PlaybackError, Point, check_model, draw, edge_duration, input_sources, played_row,
+                       seed_for, source_alters)
 from .sweep import port_nodes
 
 # As in playback, only the singular-matrix warning on a model's own output or stack node is let through.
@@ -62,12 +62,10 @@ class Chain:
                 raise PlaybackError(f"{name}: the first stage has no stage before it")
             if item.model is None:
                 continue
-            if not item.model.covers(mv):
-                spans = ", ".join(f"{low} to {high} mV" for low, high in item.model.valid_mv)
-                raise PlaybackError(f"{name}: {item.model.name} is valid for {spans}, not for {mv} mV")
-            if item.model.temperature != temperature:
-                raise PlaybackError(f"{name}: {item.model.name} is fitted at {item.model.temperature} C, "
-                                    f"not at {temperature} C")
+            try:
+                check_model(item.model, vdd, temperature)
+            except PlaybackError as error:
+                raise PlaybackError(f"{name}: {error}") from None
             for pin, level in item.model.side.items():
                 if sources.get(pin) != level:
                     raise PlaybackError(f"{name}: {item.model.name} is valid with {pin} = {level}, but the chain "
@@ -138,19 +136,7 @@ class Chain:
         alters = []
         for name in self.primaries:
             edge = edges[name]
-            if isinstance(edge, (int, float)):
-                alters.append(f"alter @v_{name}[pwl] = [ {held_pwl(edge * self.vdd)} ]")
-                alters.append(f"alter @v_exp_{name}[exp] = [ {exponential(0, 0, 1, 1)} ]")
-                continue
-            shape, first, second, start, length = edge
-            if shape == "ramp":
-                alters.append(f"alter @v_{name}[pwl] = [ {ramp_pwl(first, second, start, length)} ]")
-                alters.append(f"alter @v_exp_{name}[exp] = [ {exponential(0, 0, 1, 1)} ]")
-            elif shape == "exponential":
-                alters.append(f"alter @v_{name}[pwl] = [ {held_pwl(0.0)} ]")
-                alters.append(f"alter @v_exp_{name}[exp] = [ {exponential(first, second, start, length)} ]")
-            else:
-                raise PlaybackError(f"unknown stimulus shape {shape!r}")
+            alters += source_alters(name, edge * self.vdd if isinstance(edge, (int, float)) else edge)
         alters += [f"alter c_{side} = {number(load)}" for side in self.sides]
         return alters
 

@@ -298,15 +298,13 @@ def compare(values):
         raise PlaybackError(f"the cell's output has no pulse to measure: "
                             f"{values.get('cell_failure', 'it did not return to rest')}")
     cell = values["cell"]
-    if "model" not in values:
+    model = values.get("model")
+    if model is None:
         # a model that makes no pulse where the cell's stays under the threshold has a width of zero
         if "delay" in cell["crossings"] or not values.get("model_failure", "").startswith("no pulse"):
             raise PlaybackError(f"the model's output has no pulse to measure: "
                                 f"{values.get('model_failure', 'it did not return to rest')}")
-        return {"cell_peak": cell["peak"], "model_peak": values["model_peak"], "cell_width": cell["width"],
-                "model_width": 0.0, "peak_pct": 100 * abs(values["model_peak"] - cell["peak"]), "width_pct": 100.0,
-                "judged": "peak", "delay_pct": None, "slew_pct": None}
-    model = values["model"]
+        model = {"peak": values["model_peak"], "width": 0.0, "crossings": {}, "transitions": None}
     row = {"cell_peak": cell["peak"], "model_peak": model["peak"], "cell_width": cell["width"],
            "model_width": model["width"], "peak_pct": 100 * abs(model["peak"] - cell["peak"]),
            "width_pct": share_figure(cell["width"], model["width"]), "judged": "peak",

@@ -91,6 +91,30 @@ def input_sources(names):
     return sources
 
 
+def source_alters(name, edge):
+    """Alter lines for the sources of input in_NAME: a level in volts held, or (shape, first, second,
+    start, length), where length is a ramp's duration or an exponential edge's time constant."""
+    idle = f"alter @v_exp_{name}[exp] = [ {exponential(0, 0, 1, 1)} ]"
+    if isinstance(edge, (int, float)):
+        return [f"alter @v_{name}[pwl] = [ {held_pwl(edge)} ]", idle]
+    shape, first, second, start, length = edge
+    if shape == "ramp":
+        return [f"alter @v_{name}[pwl] = [ {ramp_pwl(first, second, start, length)} ]", idle]
+    if shape == "exponential":
+        return [f"alter @v_{name}[pwl] = [ {held_pwl(0.0)} ]",
+                f"alter @v_exp_{name}[exp] = [ {exponential(first, second, start, length)} ]"]
+    raise PlaybackError(f"unknown stimulus shape {shape!r}")
+
+
+def check_model(model, vdd, temperature):
+    """A model played at a supply and temperature it is not valid for fails."""
+    if not model.covers(round(vdd * 1000)):
+        spans = ", ".join(f"{low} to {high} mV" for low, high in model.valid_mv)
+        raise PlaybackError(f"{model.name} is valid for {spans}, not for {vdd * 1000:.0f} mV")
+    if model.temperature != temperature:
+        raise PlaybackError(f"{model.name} is fitted at {model.temperature} C, not at {temperature} C")
+
+
 def edge_duration(point, thresholds):
     if point.shape == "ramp":
         return point.slew / ramp_share(thresholds)
@@ -252,11 +276,7 @@ class Playback:
         self.temperature = temperature
         self.thresholds = thresholds
         for model in models.values():
-            if not model.covers(round(vdd * 1000)):
-                spans = ", ".join(f"{low} to {high} mV" for low, high in model.valid_mv)
-                raise PlaybackError(f"{model.name} is valid for {spans}, not for {vdd * 1000:.0f} mV")
-            if model.temperature != temperature:
-                raise PlaybackError(f"{model.name} is fitted at {model.temperature} C, not at {temperature} C")
+            check_model(model, vdd, temperature)
         self.deck = self.render(header, netlist)
         self.session = Session(self.deck, Cache(cache_path), digest, tolerate=TOLERATED)
 
@@ -289,19 +309,12 @@ class Playback:
         for pin in self.inputs:
             if pin == point.related_pin:
                 continue
-            level = side[pin] * self.vdd
-            alters.append(f"alter @v_{pin.lower()}[pwl] = [ {held_pwl(level)} ]")
-            alters.append(f"alter @v_exp_{pin.lower()}[exp] = [ {exponential(0, 0, 1, 1)} ]")
+            alters += source_alters(pin.lower(), side[pin] * self.vdd)
         edge = edge_duration(point, self.thresholds)
         start = number(START_FRACTION * edge)
         first, second = (0.0, self.vdd) if point.input_rising else (self.vdd, 0.0)
-        name = point.related_pin.lower()
-        if point.shape == "ramp":
-            alters.append(f"alter @v_{name}[pwl] = [ {ramp_pwl(first, second, start, edge)} ]")
-            alters.append(f"alter @v_exp_{name}[exp] = [ {exponential(0, 0, 1, 1)} ]")
-        else:
-            alters.append(f"alter @v_{name}[pwl] = [ {held_pwl(0.0)} ]")
-            alters.append(f"alter @v_exp_{name}[exp] = [ {exponential(first, second, start, point.slew / EXPONENTIAL_SHARE)} ]")
+        length = edge if point.shape == "ramp" else point.slew / EXPONENTIAL_SHARE
+        alters += source_alters(point.related_pin.lower(), (point.shape, first, second, start, length))
         alters.append(f"alter c_cell = {number(point.load)}")
         alters.append(f"alter c_{point.model} = {number(point.load)}")
         return alters, start, edge
