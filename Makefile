@@ -33,7 +33,7 @@ test:
 	$(MAKE) signoff && date +"%s signoff" >> build/ci-times
 
 unit: $(VENV)/installed
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -n $(JOBS) --dist loadfile
 
 lib: $(VENV)/installed
 	$(RUN) lib -j $(JOBS)

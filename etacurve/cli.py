@@ -72,8 +72,10 @@ def floor_command(arguments):
 
 
 def csm_command(arguments):
-    from .csm.build import CELLS, CI_GLITCH, CI_PLAYED, CsmError, run
+    from .csm.build import CELLS, CI_GLITCH, CsmError, ci_sample, run
     from .csm.supplies import SupplyError, TEMPERATURES, millivolts_list
+    from .csm.emit import ModelError
+    from .csm.stages import StageError
     from .csm.sweep import SweepError
 
     try:
@@ -85,15 +87,16 @@ def csm_command(arguments):
         if arguments.full:
             played, glitches = None, None
         elif arguments.supplies:
-            played = {temperature: millivolts_list(arguments.supplies) for temperature in temperatures}
-            glitches = {25: played[25]} if 25 in played else {}
+            supplies = millivolts_list(arguments.supplies)
+            played = {cell: {temperature: supplies for temperature in temperatures} for cell in cells}
+            glitches = {25: supplies} if 25 in temperatures else {}
         else:
-            played = {temperature: CI_PLAYED[temperature] for temperature in temperatures}
+            played = ci_sample(cells, temperatures, arguments.whole_sample)
             glitches = CI_GLITCH
         return run(cells, temperatures, played, arguments.jobs, arguments.cache, arguments.runs, arguments.output,
                    two_voltage=arguments.two_voltage, pending=arguments.pending, glitches=glitches,
                    sides=arguments.sides, **this_run())
-    except (CsmError, SupplyError, SweepError, ValueError) as error:
+    except (CsmError, SupplyError, SweepError, StageError, ModelError, ValueError) as error:
         print(f"etacurve csm: {error}", file=sys.stderr)
         return 2
 
@@ -160,7 +163,7 @@ def main(argv=None):
     screen.set_defaults(function=floor_command)
 
     csm = commands.add_parser("csm", help="fit, emit and play back current-source models into build/csm")
-    csm.add_argument("--cells", help="comma-separated cell names (default: inv_1, nor3_1 and a21oi_2)")
+    csm.add_argument("--cells", help="comma-separated cell names (default: the six CSM cells)")
     csm.add_argument("--temperatures", help="comma-separated temperatures in C (default: -40, 25 and 125)")
     csm.add_argument("--supplies", help="comma-separated supplies in volts to play at every temperature, with "
                      "the glitch cases at 25 C (default: the CI sample's)")
@@ -170,6 +173,8 @@ def main(argv=None):
                      "alone, with no stack node as a state, to compare with the models that have one")
     csm.add_argument("--sides", action="store_true", help="also play each model against the cell held in the "
                      "other side states of its arc, for the report")
+    csm.add_argument("--whole-sample", action="store_true", help="play the two-stage cells at every supply of the "
+                     "CI sample, as the other cells play, where CI plays them at 0.30 V and 25 C only")
     csm.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     csm.add_argument("--cache", default="build/cache/csm.sqlite")
     csm.add_argument("--runs", default="build/runs")

@@ -89,3 +89,34 @@ def test_csm_part_fails_on_a_summary_without_screen_times(tmp_path):
 
     with pytest.raises(ReportError, match="lacks"):
         csm_lines(summary, report, {"csm": 1})
+
+
+def test_csm_part_prices_each_three_voltage_sweep(tmp_path):
+    from etacurve.report.cost import csm_lines
+
+    summary = tmp_path / "summary.json"
+    summary.write_text(json.dumps({
+        "seconds": {"xnor2_1 fit": 200.0}, "screen_seconds": {"xnor2_1": 9.0}, "records": [],
+        "three_voltage": [{"model": "xnor2_1__A_Y_positive_unate__B_1", "temperature": 25, "supplies": 4,
+                           "dc_points": 4 * 29 * 49 * 49, "ac_points": 4 * 3 * 11 ** 3, "seconds": 150.0}]}))
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"spec": {"seconds": 1.0}}}))
+
+    text = "\n".join(csm_lines(summary, report, {"csm": 300}))
+
+    assert "| xnor2_1__A_Y_positive_unate__B_1 | 25 | 4 | 278516 | 15972 | 150 | 37.5 |" in text
+
+
+def test_csm_part_fails_on_a_three_voltage_sweep_without_seconds(tmp_path):
+    from etacurve.report.cost import csm_lines
+
+    summary = tmp_path / "summary.json"
+    summary.write_text(json.dumps({
+        "seconds": {}, "screen_seconds": {}, "records": [],
+        "three_voltage": [{"model": "xnor2_1__A_Y_positive_unate__B_1", "temperature": 25, "supplies": 4,
+                           "dc_points": 1, "ac_points": 1}]}))
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"spec": {"seconds": 1.0}}}))
+
+    with pytest.raises(ReportError, match="three-voltage sweep lacks 'seconds'"):
+        csm_lines(summary, report, {"csm": 1})

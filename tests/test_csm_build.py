@@ -61,7 +61,7 @@ def test_a_missed_fitted_supply_cuts_the_intervals_it_ends():
 def summary(tmp_path, records, cuts=()):
     folder = tmp_path / "csm"
     (folder / "playback").mkdir(parents=True)
-    for name in (f"{NOR}__025C_0v30.png", f"{NOR}__025C_0v90.png"):
+    for name in (f"{NOR}__025C_0v30.png", f"{NOR}__025C_0v875.png"):
         (folder / "playback" / name).write_bytes(b"png")
     path = folder / "summary.json"
     path.write_text(json.dumps({"command": "etacurve csm", "commit": "abc1234", "date": "2026-12-20",
@@ -81,12 +81,12 @@ def test_report_names_its_run_and_copies_the_histograms(tmp_path):
     text = (tmp_path / "csm.md").read_text()
     assert "`etacurve csm` at commit abc1234 on 2026-12-20" in text
     assert "| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 1.62 % | 1.54 % | 17 (1) | passes |" in text
-    assert (tmp_path / "figures" / f"{NOR}__025C_0v90.png").is_file()
+    assert (tmp_path / "figures" / f"{NOR}__025C_0v875.png").is_file()
 
 
 def test_report_fails_without_a_histogram_or_a_key(tmp_path):
     path = summary(tmp_path, [RECORD])
-    (path.parent / "playback" / f"{NOR}__025C_0v90.png").unlink()
+    (path.parent / "playback" / f"{NOR}__025C_0v875.png").unlink()
 
     with pytest.raises(csm_report.ReportError, match="no histogram"):
         csm_report.write(path, tmp_path / "csm.md", tmp_path / "figures")
@@ -163,6 +163,10 @@ def test_draws_keep_off_the_points_grid_toml_adds(repository):
       "stderr Note: Dynamic gmin stepping completed"], False),
     (["stderr Warning: singular matrix:  check node out_a_none",
       "stderr Warning: Dynamic gmin stepping failed"], False),
+    (["stderr Warning: singular matrix:  check node x_a_b_1.internal",
+      "stderr Note: Dynamic gmin stepping completed"], True),
+    (["stderr Warning: singular matrix:  check node x_a_b_1.x_output.s_vdd",
+      "stderr Note: Dynamic gmin stepping completed"], False),
 ])
 def test_a_singular_matrix_is_let_through_only_before_completed_gmin_stepping(lines, tolerated):
     from etacurve.spice.ngspice import Ngspice
@@ -204,3 +208,43 @@ def test_garbled_glitch_separations_fail(tmp_path, text):
 
     with pytest.raises(build.CsmError):
         build.read_fractions(tmp_path / "glitch.json")
+
+
+XNOR = "sky130_fd_sc_hd__xnor2_1"
+XNOR_A = sweep.ArcState("A", "Y", "positive_unate", (("B", 1),))
+
+
+def stage_unit(stage, pins=("A",)):
+    return sweep.FitUnit(None, XNOR, 25, (290, 310), pins, stage=stage)
+
+
+def stage_result(role, arcs=(XNOR_A,)):
+    return {"tables": {arc: {mv: {role: {"tables": f"{role} {mv}"}} for mv in (290, 310)} for arc in arcs}}
+
+
+def test_first_stage_tables_join_their_output_stage():
+    units = [stage_unit("first"), stage_unit("output")]
+
+    fits, plans, tables = build.joined_stages(units, ["plan first", "plan output"],
+                                              [stage_result("first"), stage_result("output")])
+
+    assert fits == [units[1]] and plans == ["plan output"]
+    assert tables[0]["tables"][XNOR_A][310] == {"output": {"tables": "output 310"}, "first": {"tables": "first 310"}}
+
+
+def test_output_stage_without_its_first_stage_fails():
+    with pytest.raises(build.CsmError, match="no first stage fitted"):
+        build.joined_stages([stage_unit("output")], [None], [stage_result("output")])
+
+
+def test_first_stage_without_its_output_stage_fails():
+    with pytest.raises(build.CsmError, match="first stages without an output stage"):
+        build.joined_stages([stage_unit("first")], [None], [stage_result("first")])
+
+
+def test_ci_sample_plays_the_two_stage_cells_at_025C_and_0v30_only():
+    sample = build.ci_sample([NOR, XNOR], [25, -40, 125])
+
+    assert sample[NOR] == {25: (300, 875), -40: (425,), 125: (260,)}
+    assert sample[XNOR] == {25: (300,), -40: (), 125: ()}
+    assert build.ci_sample([XNOR], [25, -40], whole=True)[XNOR] == {25: (300, 875), -40: (425,)}

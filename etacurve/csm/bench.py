@@ -12,6 +12,7 @@ from ..spice.ngspice import NgspiceError
 from ..spice.pool import run_units
 from . import build, glitch, playback, sweep
 from .emit import ModelError
+from .stages import StageError
 
 
 def environment(name):
@@ -31,7 +32,7 @@ def scale_of(folder, cell, temperature, mv):
 
 
 FAILURES = (build.CsmError, sweep.SweepError, playback.PlaybackError, ModelError, KitError, CharacterisationError,
-            NgspiceError, MeasureError, OSError, ValueError)
+            NgspiceError, MeasureError, StageError, OSError, ValueError)
 
 
 def chains(arguments, setup, kit, temperature, mv, scale, header, netlist, folder):

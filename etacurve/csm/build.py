@@ -16,12 +16,16 @@ from .supplies import NOMINAL_MV, around, fitted, intervals, name as supply_name
 
 KIT = "sky130A"
 SECTION = "tt"
-CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__a21oi_2")
-# The CI sample plays 0.30 and 0.90 V at 25 C with 0.875 V, the never-fitted supply below 0.90 V,
-# and one never-fitted supply at each other temperature.
-CI_PLAYED = {25: (300, 875, 900), -40: (425,), 125: (260,)}
-# The glitch cases play at 0.30 and 0.90 V at 25 C in CI, and at every played supply in the full run.
-CI_GLITCH = {25: (300, 900)}
+CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__xnor2_1",
+         "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2i_1")
+# The CI sample plays only supplies the fit never saw: 0.30 and 0.875 V at 25 C, and one supply at each
+# other temperature. The glitch cases and the chains play at 0.30 and 0.875 V at 25 C.
+CI_PLAYED = {25: (300, 875), -40: (425,), 125: (260,)}
+CI_GLITCH = {25: (300, 875)}
+# The two-stage cells play at 0.30 V and 25 C only in CI, where their fits and playback fit the CI
+# step's time; etacurve csm --supplies plays the rest of the sample for the report.
+TWO_STAGE_CELLS = ("sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2i_1")
+CI_TWO_STAGE_PLAYED = {25: (300,)}
 # The chain: inv_1's model drives each of nor3_1's models, the other inputs at their side levels.
 CHAIN = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1")
 
@@ -75,6 +79,12 @@ class ChainUnit:
 
     def __str__(self):
         return f"chain {self.name} at {self.temperature} C and {self.mv / 1000:g} V"
+
+
+def ci_sample(cells, temperatures, whole=False):
+    """The supplies each cell plays at each temperature in CI, or with whole, the CI sample for every cell."""
+    return {cell: {temperature: (CI_TWO_STAGE_PLAYED if cell in TWO_STAGE_CELLS and not whole else CI_PLAYED)
+                   .get(temperature, ()) for temperature in temperatures} for cell in cells}
 
 
 def chain_name(models):
@@ -170,7 +180,9 @@ def play_model(cell, view, model, mv, temperature, ranges, setup, header, netlis
 def reference_side(unit, kit, cells, own):
     """The header, the netlist of the given cells and the digest of the kit side: ours, or the files
     signoff hands its bench. signoff's netlist holds only the bench's own cell, so any other cell of a
-    chain comes from the kit's files through etacurve.kit."""
+    chain comes from the kit's files through etacurve.kit. A cell named twice, as xnor2_1 is in its own
+    glitch cases, is written once."""
+    cells = tuple(dict.fromkeys(cells))
     others = "\n".join(kit.netlist(cell) for cell in cells if cell != own)
     if unit.header is None:
         return (playback_header(unit.setup, kit, unit.temperature), "\n".join(kit.netlist(cell) for cell in cells),
@@ -344,7 +356,34 @@ def unlisted(cuts, played, pending_text):
     return sorted(made - rows), stale
 
 
-def write_model(folder, cell, ports, arc, temperature, per_supply, valid, stack):
+def joined_stages(fits, plans, tables):
+    """Each two-stage arc's first-stage tables joined to its output stage's, so that every arc of the
+    run has one result; the first-stage units leave the lists."""
+    firsts = {}
+    for unit, result in zip(fits, tables):
+        if unit.stage == "first":
+            for arc, per_supply in result["tables"].items():
+                firsts[(unit.cell, unit.temperature, arc)] = per_supply
+    kept = []
+    for unit, plan, result in zip(fits, plans, tables):
+        if unit.stage == "first":
+            continue
+        if unit.stage == "output":
+            for arc, per_supply in result["tables"].items():
+                first = firsts.pop((unit.cell, unit.temperature, arc), None)
+                if first is None:
+                    raise CsmError(f"{unit} has no first stage fitted for {arc.model_name(unit.cell)}")
+                for mv in per_supply:
+                    per_supply[mv]["first"] = first[mv]["first"]
+        kept.append((unit, plan, result))
+    if firsts:
+        raise CsmError(f"first stages without an output stage: {sorted(arc.model_name(cell) for cell, _, arc in firsts)}")
+    return tuple(list(items) for items in zip(*kept)) if kept else ([], [], [])
+
+
+def write_model(folder, cell, ports, arc, temperature, per_supply, valid, stack, internal=None):
+    if internal:
+        return emit.emit_two_stage(folder, cell, ports, arc, temperature, per_supply, valid, internal)
     if stack:
         return emit.emit_stack(folder, cell, ports, arc, temperature, per_supply, valid, stack)
     return emit.emit(folder, cell, ports, arc, temperature, per_supply, valid)
@@ -371,8 +410,9 @@ def passing_ranges(floor, played, misses_by_mv):
 
 def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit, date, root=".", two_voltage=False,
         pending="signoff/pending", glitches=None, sides=False):
-    """glitches maps a temperature to the supplies whose glitch cases play (None: every played supply);
-    sides plays each model against the cell in its arc's other side states as well, for the report."""
+    """played maps each cell to its supplies at each temperature (None: every never-fitted supply above
+    its floor); glitches maps a temperature to the supplies whose glitch cases play (None: every played
+    supply); sides plays each model against the cell in its arc's other side states as well, for the report."""
     setup = setup_for(cache, root)
     kit = Kit(KIT)
     folder = Path(folder)
@@ -382,9 +422,11 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     screens = []
     for cell in cells:
         for temperature in temperatures:
+            if played is not None and not played[cell].get(temperature):
+                continue
             reference = temperature == reference_temperature and not any(unit.reference for unit in screens)
             screens.append(sweep.FloorUnit(setup, cell, temperature, None if played is None else
-                                           tuple(played[temperature]), reference))
+                                           tuple(played[cell][temperature]), reference))
     if not any(unit.reference for unit in screens):
         screens.append(sweep.FloorUnit(setup, sweep.SCALE_CELL, reference_temperature, (), reference=True))
     print(f"etacurve csm: {len(screens)} screen units on {jobs} workers", file=sys.stderr)
@@ -427,6 +469,8 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     failed = [(unit, result) for unit, result in zip(fits, tables) if isinstance(result, Exception)]
     if failed:
         raise CsmError(f"{failed[0][0]} failed: {failed[0][1]}")
+    fit_seconds = {str(unit): result.get("unit_seconds") for unit, result in zip(fits, tables)}
+    fits, plans, tables = joined_stages(fits, plans, tables)
 
     # only this run's cells and temperatures are rebuilt; other cells' models and scales stay
     for temperature in temperatures:
@@ -450,7 +494,7 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
             valid = [(low, high) for low, high in passing_ranges(plan["floor_mv"], plan["played_mv"], {})
                      if low in per_supply]
             write_model(model_folder(folder, unit.temperature), unit.cell, view["ports"], arc, unit.temperature,
-                        per_supply, valid, result["stack"])
+                        per_supply, valid, result["stack"], result.get("internal", {}).get(arc))
         states = sweep.arc_states(kit, unit.cell)
         for mv in plan["played_mv"]:
             scale = round_significant(plan["scales"][mv] / reference)
@@ -469,6 +513,8 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     folder.mkdir(parents=True, exist_ok=True)
     ranges_path.write_text(json.dumps({"reference_transition": reference, "scales": scales}, indent=1) + "\n")
 
+    # the longest kinds go first, so that no long unit starts last while the other workers stand idle
+    play_units.sort(key=lambda unit: ("glitch", "sides", "edges").index(unit.kind))
     print(f"etacurve csm: {len(play_units)} playback units on {jobs} workers", file=sys.stderr)
     played_results = run_units(play, play_units, jobs, runs)
     records, misses = collect(play_units, played_results, folder)
@@ -485,7 +531,7 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
 
     screen_seconds = {str(unit): result.get("unit_seconds") for unit, result in zip(screens, floors)}
     status = finish(records, chain_records, cuts, play_units, fits, plans, tables, folder, command, commit, date,
-                    pending, screen_seconds, left_out, below_floor)
+                    pending, screen_seconds, left_out, below_floor, fit_seconds)
     if left_out or not play_units:
         print(f"etacurve csm: {len(left_out)} requested supplies left out and {len(play_units)} playback units",
               file=sys.stderr)
@@ -605,17 +651,21 @@ def emit_delivered(fits, plans, tables, misses, folder, kit):
                 stale.unlink()
             if valid:
                 write_model(path.parent, unit.cell, view["ports"], arc, unit.temperature, per_supply, valid,
-                            result["stack"])
+                            result["stack"], result.get("internal", {}).get(arc))
     return cuts
 
 
 def finish(records, chain_records, cuts, play_units, fits, plans, tables, folder, command, commit, date,
-           pending="signoff/pending", screen_seconds=None, left_out=(), below_floor=()):
+           pending="signoff/pending", screen_seconds=None, left_out=(), below_floor=(), fit_seconds=None):
     """Write the summary and check that the pending list names every cut and no stale one."""
     summary = {"command": command, "commit": commit, "date": date,
                "floors": {f"{plan['cell']} {plan['temperature']}": plan["floor_mv"] for plan in plans},
                "stack": {unit.cell: result["stack"] for unit, result in zip(fits, tables) if result["stack"]},
-               "seconds": {str(unit): result.get("unit_seconds") for unit, result in zip(fits, tables)},
+               "seconds": fit_seconds if fit_seconds is not None else
+               {str(unit): result.get("unit_seconds") for unit, result in zip(fits, tables)},
+               "three_voltage": [{"model": model, "temperature": unit.temperature, **cost}
+                                 for unit, result in zip(fits, tables)
+                                 for model, cost in sorted(result.get("three_voltage", {}).items())],
                "screen_seconds": screen_seconds,
                "records": records, "chains": chain_records, "cuts": cuts, "left_out": list(left_out),
                "below_floor": list(below_floor)}

@@ -18,7 +18,7 @@ from .playback import (EXPONENTIAL_SHARE, RETRIES, START_FRACTION, STEPS_PER_INP
 from .sweep import port_nodes
 
 # As in playback, only the singular-matrix warning on a model's own output or stack node is let through.
-TOLERATED = re.compile(r"^Warning: singular matrix:\s+check node (csm_n\d+|x_model_\d+\.stack)\s*$")
+TOLERATED = re.compile(r"^Warning: singular matrix:\s+check node (csm_n\d+|x_model_\d+\.(stack|internal))\s*$")
 PREVIOUS = "previous"
 
 
@@ -107,8 +107,9 @@ class Chain:
         half = f"{number(self.vdd / 2):g}"
         guesses = [f"v(csm_n{index})={half}" for index, item in enumerate(self.stages)
                    if item.model is not None and modelled]
-        guesses += [f"v(x_model_{index}.stack)={half}" for index, item in enumerate(self.stages)
-                    if item.model is not None and item.model.stack and modelled]
+        for state in ("stack", "internal"):
+            guesses += [f"v(x_model_{index}.{state})={half}" for index, item in enumerate(self.stages)
+                        if item.model is not None and getattr(item.model, state) and modelled]
         return decks.render(
             "csm_chain", name=self.name, vdd=f"{number(self.vdd):g}", temperature=self.temperature, header=header,
             netlist=netlist, models="\n".join(f".include {path}" for path in models), sources="\n".join(sources),

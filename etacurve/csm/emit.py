@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import decks
-from .sweep import AXIS, CAPACITANCE_AXIS, STACK_AXIS
+from .sweep import AXIS, CAPACITANCE_AXIS, CUBE_AXIS, GATE_AXIS, OUTPUT_AXIS, STACK_AXIS
 from .supplies import name as supply_name
 from .tables import Table, TableError, asinh_scale, read, to_asinh
 
@@ -177,11 +177,7 @@ def emit_stack(folder, cell, ports, arc, temperature, per_supply, valid, stack):
     folder.mkdir(parents=True, exist_ok=True)
     name = arc.model_name(cell)
     supplies = sorted(per_supply)
-    if len(supplies) < 2:
-        raise ModelError(f"{name}: a model needs two fitted supplies or more, not {supplies}")
-    ranges = sorted(valid)
-    if not ranges or any(low not in per_supply or high not in per_supply or low > high for low, high in ranges):
-        raise ModelError(f"{name}: valid ranges {ranges} do not start and end at fitted supplies")
+    ranges = checked_ranges(name, per_supply, valid)
 
     # The output takes the pull-down current less the link current, which leaves the stack node towards
     # the output. Tabulating the link itself keeps the output's current from being the small difference
@@ -265,16 +261,13 @@ class Model:
     side: dict
     temperature: int
     stack: str = None
+    internal: str = None
 
     def covers(self, mv):
         return any(low <= mv <= high for low, high in self.valid_mv)
 
 
-def emit(folder, cell, ports, arc, temperature, per_supply, valid):
-    """Write the subcircuit and its six tables, valid for the given (lowest, highest) supply ranges in mV."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    name = arc.model_name(cell)
+def checked_ranges(name, per_supply, valid):
     if len(per_supply) < 2:
         raise ModelError(f"{name}: a model needs two fitted supplies or more, not {sorted(per_supply)}")
     ranges = sorted(valid)
@@ -282,6 +275,11 @@ def emit(folder, cell, ports, arc, temperature, per_supply, valid):
                if low not in per_supply or high not in per_supply or low > high]
     if not ranges or outside:
         raise ModelError(f"{name}: valid ranges {ranges} do not start and end at fitted supplies")
+    return ranges
+
+
+def two_port(folder, name, ports, related_pin, output, temperature, per_supply):
+    """The subcircuit of one input driving one output, with its six tables written beside it."""
     built, scales = tables(per_supply, temperature)
     vt = thermal_voltage(temperature)
     files = {}
@@ -289,25 +287,149 @@ def emit(folder, cell, ports, arc, temperature, per_supply, valid):
         path = folder / f"{name}.{key}.table"
         built[key].write(path, f"{name} {key}: written by etacurve csm")
         files[f"{key}_file"] = str(path)
-    text = decks.render(
-        "csm_model", name=name, cell=cell, related_pin=arc.related_pin, output=arc.output,
-        timing_sense=arc.timing_sense, temperature=temperature,
-        side_text=", ".join(f"{pin} = {'VPWR' if level else 'VGND'}" for pin, level in arc.side) or "(none)",
-        side_levels=" ".join(f"{pin}={level}" for pin, level in arc.side) or "none",
-        valid_text=valid_text(ranges), valid_mv=" ".join(f"{low}-{high}" for low, high in ranges),
-        ports=" ".join(ports),
+    return decks.render(
+        "csm_two_port", name=name, ports=" ".join(ports), related_pin=related_pin, output=output,
         up_current=current_expression(f"{scales['up']:.6e}", "t_up", limit(built["up"]),
                                       f"v(s_vdd) * (1 - {held('s_out', AXIS)})", vt),
         down_current=current_expression(f"{scales['down']:.6e}", "t_down", limit(built["down"]),
                                         f"v(s_vdd) * {held('s_out', AXIS)}", vt),
-        **files,
-    )
+        **files)
+
+
+def header_fields(cell, arc, temperature, ranges):
+    return dict(cell=cell, related_pin=arc.related_pin, output=arc.output, timing_sense=arc.timing_sense,
+                temperature=temperature,
+                side_text=", ".join(f"{pin} = {'VPWR' if level else 'VGND'}" for pin, level in arc.side) or "(none)",
+                side_levels=" ".join(f"{pin}={level}" for pin, level in arc.side) or "none",
+                valid_text=valid_text(ranges), valid_mv=" ".join(f"{low}-{high}" for low, high in ranges))
+
+
+def emit(folder, cell, ports, arc, temperature, per_supply, valid):
+    """Write the subcircuit and its six tables, valid for the given (lowest, highest) supply ranges in mV."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    name = arc.model_name(cell)
+    ranges = checked_ranges(name, per_supply, valid)
+    subcircuit = two_port(folder, name, ports, arc.related_pin, arc.output, temperature, per_supply)
+    text = decks.render("csm_model", name=name, subcircuit=subcircuit, **header_fields(cell, arc, temperature, ranges))
     path = folder / f"{name}.sp"
     path.write_text(text)
     return path
 
 
-FIELD = re.compile(r"^\* (arc|valid-supplies-mV|side-inputs|temperature-C|stack-node): (.*)$")
+THREE_PORT_CAPACITANCES = ("caa", "can", "cay", "cna", "cnn", "cny", "cya", "cyn", "cyy")
+INTERNAL_NODE = "internal"
+
+
+@dataclass
+class Blend:
+    """One table per fitted supply, weighted by hat functions of the supply as the model's B-sources
+    weight them. A supply outside the fitted ones has no weights and fails."""
+
+    supplies_mv: tuple
+    tables: tuple
+
+    def weights(self, vdd):
+        volts = [mv / 1000 for mv in self.supplies_mv]
+        if not volts[0] - 1e-9 <= vdd <= volts[-1] + 1e-9:
+            raise ModelError(f"a stage fitted from {volts[0]:g} to {volts[-1]:g} V is asked for at {vdd:g} V")
+        weights = []
+        for index, here in enumerate(volts):
+            below = (vdd - volts[index - 1]) / (here - volts[index - 1]) if index > 0 else 1.0
+            above = (volts[index + 1] - vdd) / (volts[index + 1] - here) if index + 1 < len(volts) else 1.0
+            weights.append(max(0.0, min(below, above, 1.0)))
+        return weights
+
+    def __call__(self, x, y, z, vdd):
+        return sum(weight * table(x, y, z) for weight, table in zip(self.weights(vdd), self.tables) if weight)
+
+
+def three_port_tables(per_supply, temperature):
+    """Per fitted supply, the two static currents as asinh of g over both gates and the output, and the
+    nine capacitances on the cube, each a Blend; with the two currents' asinh scales."""
+    supplies = tuple(sorted(per_supply))
+    vt = thermal_voltage(temperature)
+    output = OUTPUT_AXIS[:, None, None]
+    divided_currents = {"pull_up": [], "pull_down": []}
+    for mv in supplies:
+        vdd = mv / 1000
+        divided_currents["pull_up"].append(divided(per_supply[mv]["pull_up"], vdd * (1 - output), vt, axis=0))
+        divided_currents["pull_down"].append(divided(per_supply[mv]["pull_down"], vdd * output, vt, axis=0))
+    stacked = {name: np.stack(values) for name, values in divided_currents.items()}
+    inside_output = (OUTPUT_AXIS > 0) & (OUTPUT_AXIS < 1)
+    inside_gate = (GATE_AXIS > 0) & (GATE_AXIS < 1)
+    inside = inside_output[:, None, None] & inside_gate[None, :, None] & inside_gate[None, None, :]
+    scales = current_scales(stacked, np.broadcast_to(inside, stacked["pull_up"].shape))
+    labels = ("related input / VDD", "internal net / VDD", "output / VDD")
+    blends = {key: Blend(supplies, tuple(Table(GATE_AXIS, GATE_AXIS, OUTPUT_AXIS, to_asinh(values, scales[key]),
+                                               labels) for values in stacked[source]))
+              for key, source in (("up", "pull_up"), ("down", "pull_down"))}
+    for key in THREE_PORT_CAPACITANCES:
+        blends[key] = Blend(supplies, tuple(Table(CUBE_AXIS, CUBE_AXIS, CUBE_AXIS,
+                                                  np.asarray(per_supply[mv][key]) / CAPACITANCE_UNIT, labels)
+                                            for mv in supplies))
+    return blends, scales
+
+
+def three_port(folder, name, related_pin, second, output, temperature, per_supply):
+    """The subcircuit of a stage driven by two moving gates: one table3D per fitted supply for each
+    current and capacitance, blended in the supply."""
+    blends, scales = three_port_tables(per_supply, temperature)
+    supplies = next(iter(blends.values())).supplies_mv
+    lines, models, limits = [], [], {}
+    for key, blend in blends.items():
+        limits[key] = max(float(np.abs(table.values).max()) for table in blend.tables) + 1
+        for index, (mv, table) in enumerate(zip(supplies, blend.tables)):
+            path = folder / f"{name}.{key}.{supply_name(mv)}.table"
+            table.write(path, f"{name} {key} at {mv / 1000:g} V: written by etacurve csm")
+            lines.append(f"a_{key}_{index} s_in s_second s_out %v(t_{key}_{index}) {name}__{key}_{index}")
+            models.append(f'.model {name}__{key}_{index} table3d (order=2 file="{path}")')
+    weights = [f"b_weight_{index} w_{index} 0 v = {weight(supplies, index)}" for index in range(len(supplies))]
+    sums = [f"b_{key} t_{key} 0 v = " + " + ".join(f"v(w_{index}) * v(t_{key}_{index})"
+                                                   for index in range(len(supplies))) for key in blends]
+    vt = thermal_voltage(temperature)
+    return decks.render(
+        "csm_three_port", name=name, related_pin=related_pin, second=second, output=output,
+        tables="\n".join(lines + models), weights="\n".join(weights), blends="\n".join(sums),
+        up_current=current_expression(f"{scales['up']:.6e}", "t_up", f"{limits['up']:.4g}",
+                                      f"v(s_vdd) * (1 - {held('s_out', OUTPUT_AXIS)})", vt),
+        down_current=current_expression(f"{scales['down']:.6e}", "t_down", f"{limits['down']:.4g}",
+                                        f"v(s_vdd) * {held('s_out', OUTPUT_AXIS)}", vt))
+
+
+def emit_two_stage(folder, cell, ports, arc, temperature, per_supply, valid, internal):
+    """Write a model in two stages joined at the internal net: the first stage drives the net from the
+    related input, the output stage drives the output from the net, and from the related input as well
+    where that reaches its gates."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    name = arc.model_name(cell)
+    ranges = checked_ranges(name, per_supply, valid)
+    supplies = sorted(per_supply)
+    first = {mv: per_supply[mv]["first"]["tables"] for mv in supplies}
+    last = {mv: per_supply[mv]["output"]["tables"] for mv in supplies}
+    output_arc = per_supply[supplies[0]]["output"]
+    node = INTERNAL_NODE
+    subcircuits = [two_port(folder, f"{name}__first", (arc.related_pin, node, "VPWR", "VGND"), arc.related_pin,
+                            node, temperature, first)]
+    instances = [f"x_first {arc.related_pin} {node} VPWR VGND {name}__first"]
+    if output_arc["second"] is None:
+        subcircuits.append(two_port(folder, f"{name}__output", (node, arc.output, "VPWR", "VGND"), node, arc.output,
+                                    temperature, last))
+        instances.append(f"x_output {node} {arc.output} VPWR VGND {name}__output")
+    else:
+        subcircuits.append(three_port(folder, f"{name}__output", arc.related_pin, node, arc.output, temperature,
+                                      last))
+        instances.append(f"x_output {arc.related_pin} {node} {arc.output} VPWR VGND {name}__output")
+    text = decks.render("csm_two_stage_model", name=name, ports=" ".join(ports), internal=internal,
+                        stages="\n".join(instances), subcircuits="".join(subcircuits),
+                        **header_fields(cell, arc, temperature, ranges))
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+FIELD = re.compile(r"^\* (arc|valid-supplies-mV|side-inputs|temperature-C|stack-node|internal-net): (.*)$")
 
 
 def load(path):
@@ -341,4 +463,4 @@ def load(path):
         except TableError as error:
             raise ModelError(f"{path}: {error}") from None
     return Model(path, lines[0][2:].strip(), related_pin, output, timing_sense, valid, side, temperature,
-                 fields.get("stack-node"))
+                 fields.get("stack-node"), fields.get("internal-net"))

@@ -44,7 +44,8 @@ EXP_FAR = 1e6
 # An operating point with a model's output or stack node at 0 V has no pivot in that node's row until
 # the table models have loaded their derivatives, so ngspice warns and completes it by gmin stepping.
 # Only that warning, on a model's node and before a completed gmin stepping, is let through.
-TOLERATED = re.compile(r"^Warning: singular matrix:\s+check node (out_(?!cell\b)[a-z0-9_]+|x_[a-z0-9_]+\.stack)\s*$")
+TOLERATED = re.compile(r"^Warning: singular matrix:\s+check node "
+                       r"(out_(?!cell\b)[a-z0-9_]+|x_[a-z0-9_]+\.(stack|internal))\s*$")
 
 
 class PlaybackError(RuntimeError):
@@ -298,10 +299,12 @@ class Playback:
             instances="\n".join(instances), nodesets=self.nodesets())
 
     def nodesets(self):
-        """Each model's output and stack node at half the supply as the operating point's first guess."""
+        """Each model's output, stack node and internal net at half the supply as the operating point's
+        first guess."""
         half = f"{number(self.vdd / 2):g}"
         guesses = [f"v(out_{key})={half}" for key in self.models]
         guesses += [f"v(x_{key}.stack)={half}" for key, model in self.models.items() if model.stack]
+        guesses += [f"v(x_{key}.internal)={half}" for key, model in self.models.items() if model.internal]
         return ".nodeset " + " ".join(guesses)
 
     def alters(self, point, side):

@@ -20,6 +20,7 @@ from ..nldm import (SCALE_CELL, SCALE_LOAD_POINT, SCALE_RETRIES, SCALE_TRANSITIO
                     ramp_share, segments, settle)
 from ..spice.cache import Cache, point_key
 from ..spice.ngspice import instance
+from .stages import node_name, path as stage_path
 from .supplies import NOMINAL_MV, middles, name as supply_name
 
 # The screen runs at the grid's supplies, so the floor is the one reports/floor.md gives.
@@ -35,6 +36,16 @@ AXIS = np.arange(LOWEST, HIGHEST + 1) / STEPS_PER_SUPPLY
 CAPACITANCE_AXIS = AXIS[(AXIS >= 0) & (AXIS <= 1)]
 # A stack node rests between the rails, so its axis runs from -0.1 VDD to 1.1 VDD in steps of VDD / 20.
 STACK_AXIS = np.arange(-2, 23) / 20
+# A stage driven by two moving gates, the related pin and the internal net, keeps both gates on steps of
+# VDD / 20 from -0.1 VDD to 1.1 VDD and its output on steps of VDD / 20 over the full range. The output
+# enters the currents through the rail factor, which leaves a smooth quotient. At 0.30 V and 25 C the
+# gates on steps of VDD / 40 moved no playback figure of xnor2_1 or mux2i_1 by more than 0.3 % of the
+# delay or slew, and cost three times the sweep.
+GATE_AXIS = np.arange(-2, 23) / 20
+OUTPUT_AXIS = np.arange(-4, 25) / 20
+# Its capacitances are tabulated on a cube of VDD / 10 steps between the rails.
+CUBE_AXIS = np.arange(0, 11) / 10
+THREE_NODES = ("a", "n", "y")
 # The AC analysis runs at 1 Hz, so that internal nodes reached only through subthreshold channels
 # follow quasi-statically: at 1 MHz nor3_1's output capacitance at 0.30 V came out 1.21 fF where
 # 1 Hz gives 1.44 fF.
@@ -97,21 +108,32 @@ class FitUnit:
     supplies_mv: tuple
     related_pins: tuple
     stack: bool = False
+    stage: str = None  # first or output, for the two-stage arcs
 
     def __str__(self):
-        form = "stack-state" if self.stack else "two-voltage"
+        form = "stack-state" if self.stack else f"{self.stage} stage" if self.stage else "two-voltage"
         return (f"{self.cell} {', '.join(self.related_pins)} at {self.temperature} C ({form}), fitted at "
                 f"{', '.join(supply_name(mv) for mv in self.supplies_mv)}")
 
 
 def fit_units(setup, cell, temperature, supplies_mv, two_voltage=False):
-    """One unit for the arcs with a stack state and one for the others, each in its own process."""
-    pins = tuple(dict.fromkeys(arc.related_pin for arc in arc_states(Kit(setup.kit, setup.pdk_root), cell)))
+    """One unit for the arcs with a stack state, one for the first stages of the two-stage arcs and one
+    for each of their output stages, whose sweeps take longest, and one for the others, each in its own
+    process: libngspice loads the models more slowly each time it loads them again in one process."""
+    kit = Kit(setup.kit, setup.pdk_root)
+    view = cell_view(kit, cell)
+    pins = tuple(dict.fromkeys(arc.related_pin for arc in arc_states(kit, cell)))
+    staged = tuple(pin for pin in pins
+                   if stage_path(cell, kit.netlist(cell), view["ports"], view["output"], pin).first is not None)
     stacked = () if two_voltage else tuple(pin for pin in pins if pin in STACK_ARCS.get(cell, ()))
-    plain = tuple(pin for pin in pins if pin not in stacked)
+    plain = tuple(pin for pin in pins if pin not in stacked and pin not in staged)
     units = []
     if stacked:
         units.append(FitUnit(setup, cell, temperature, supplies_mv, stacked, True))
+    if staged:
+        units.append(FitUnit(setup, cell, temperature, supplies_mv, staged, stage="first"))
+    for pin in staged:
+        units.append(FitUnit(setup, cell, temperature, supplies_mv, (pin,), stage="output"))
     if plain:
         units.append(FitUnit(setup, cell, temperature, supplies_mv, plain, False))
     return units
@@ -183,6 +205,8 @@ def port_nodes(ports, supply, ground, signal):
 class Deck:
     """A deck of one cell at one temperature, loaded once, with points applied by alter."""
 
+    current = None
+
     def __init__(self, setup, cell, temperature):
         self.setup = setup
         self.cell = cell
@@ -200,13 +224,17 @@ class Deck:
     def command(self, line):
         simulator = instance()
         if not self.loaded:
+            # alter and dc act on the circuit loaded last, so a second deck would take the first one's lines
+            if Deck.current is not None:
+                raise SweepError(f"a deck of {Deck.current.cell} is still loaded, so one of {self.cell} cannot be")
             simulator.load(self.deck)
             self.loaded = True
+            Deck.current = self
         return simulator.command(line)
 
     def bias(self, levels):
         for pin, volts in levels.items():
-            self.command(f"alter v_bias_{pin.lower()} dc = {number(volts)}")
+            self.command(f"alter v_bias_{node_name(pin)} dc = {number(volts)}")
 
     def key(self, *parts):
         return point_key(SWEEP_VERSION, self.deck, parts, instance().version, self.model_digest)
@@ -215,6 +243,7 @@ class Deck:
         if self.loaded:
             instance().remove_circuit()
             self.loaded = False
+            Deck.current = None
         self.cache.close()
 
 
@@ -226,13 +255,13 @@ class FreeDeck(Deck):
         self.scale_arc = cell_arcs(SCALE_CELL, self.kit.liberty_structure([SCALE_CELL])[1][SCALE_CELL])[0]
         netlist = self.netlist if cell == SCALE_CELL else self.netlist + "\n" + self.kit.netlist(SCALE_CELL)
         cell_ports = port_nodes(self.ports, "vpwr", "0",
-                                lambda port: "free_out" if port == self.output else f"bias_{port.lower()}")
+                                lambda port: "free_out" if port == self.output else f"bias_{node_name(port)}")
         scale_ports = port_nodes(self.kit.ports(SCALE_CELL), "vpwr", "0",
                                  lambda port: "scale_y" if port == self.scale_arc.output else "scale_a")
         self.deck = decks.render(
             "csm_free", cell=cell, scale_cell=SCALE_CELL, temperature=temperature, models=self.kit.models_path,
             section=setup.section, netlist=netlist, options=setup.options, vdd=f"{NOMINAL_MV / 1000:.4g}",
-            bias="\n".join(f"v_bias_{pin.lower()} bias_{pin.lower()} 0 0" for pin in self.inputs),
+            bias="\n".join(f"v_bias_{node_name(pin)} bias_{node_name(pin)} 0 0" for pin in self.inputs),
             cell_ports=cell_ports, scale_ports=scale_ports, scale_source=pwl_text(held(0.0)))
 
     def supply(self, vdd):
@@ -302,18 +331,25 @@ class FreeDeck(Deck):
 
 
 class HeldDeck(Deck):
-    """One copy of the cell with every input, the output and any stack node held by a source, each in
-    series with an AC source: DC sweeps read the currents and AC runs the capacitances."""
+    """One copy of the cell, or of one of its stages, with every input, the output and any stack node
+    held by a source, each in series with an AC source: DC sweeps read the currents and AC runs the
+    capacitances."""
 
-    def __init__(self, setup, cell, temperature, stack=False):
+    def __init__(self, setup, cell, temperature, stack=False, stage=None):
         super().__init__(setup, cell, temperature)
+        self.stage = stage
+        if stage is not None:
+            self.netlist, self.ports, self.inputs, self.output = (stage.subcircuit(), stage.ports, list(stage.gates),
+                                                                  stage.output)
         self.stack = stack_node(self.netlist, self.ports, self.output) if stack else None
         if stack and self.stack is None:
             raise SweepError(f"{cell} has no pull-up stack node next to its output")
-        nodes = port_nodes(self.ports, "vpwr", "vgnd", lambda port: f"{port.lower()}_held")
-        drives = [f"v_ac_{pin.lower()} {pin.lower()}_held bias_{pin.lower()} dc 0 ac 0" for pin in self.inputs]
-        drives.append(f"v_ac_out {self.output.lower()}_held bias_out dc 0 ac 0")
-        bias = [f"v_bias_{pin.lower()} bias_{pin.lower()} 0 0" for pin in self.inputs] + ["v_bias_out bias_out 0 0"]
+        nodes = port_nodes(self.ports, "vpwr", "vgnd", lambda port: f"{node_name(port)}_held")
+        drives = [f"v_ac_{node_name(pin)} {node_name(pin)}_held bias_{node_name(pin)} dc 0 ac 0"
+                  for pin in self.inputs]
+        drives.append(f"v_ac_out {node_name(self.output)}_held bias_out dc 0 ac 0")
+        bias = [f"v_bias_{node_name(pin)} bias_{node_name(pin)} 0 0" for pin in self.inputs]
+        bias.append("v_bias_out bias_out 0 0")
         netlist = self.netlist
         if self.stack:
             bias.append("v_bias_stack bias_stack 0 0")
@@ -324,7 +360,7 @@ class HeldDeck(Deck):
             "csm_held", cell=cell, temperature=temperature, models=self.kit.models_path, section=setup.section,
             netlist=netlist, options=setup.options, vdd=f"{NOMINAL_MV / 1000:.4g}", bias="\n".join(bias),
             drives="\n".join(drives), ports=nodes,
-            instance=f"{cell}__exposed" if self.stack else cell)
+            instance=stage.name if stage is not None else f"{cell}__exposed" if self.stack else cell)
         self.tables_folder = Path(setup.cache).parent / "csm_tables"
 
     def supply(self, vdd):
@@ -343,25 +379,29 @@ class HeldDeck(Deck):
         np.savez_compressed(partial, **result)
         partial.replace(self.tables_folder / f"{key}.npz")
 
-    def sweep_grid(self, arc, vdd):
-        """One nested DC sweep of the related input and the output over the grid; returns a reader."""
-        grid = AXIS * vdd
-        step = vdd / STEPS_PER_SUPPLY
-        related = f"v_bias_{arc.related_pin.lower()}"
-        self.command(f"dc {related} {number(grid[0])} {number(grid[-1] + step / 2)} {number(step)} "
-                     f"v_bias_out {number(grid[0])} {number(grid[-1] + step / 2)} {number(step)}")
+    def sweep_grid(self, arc, vdd, second=None, axes=(AXIS, AXIS)):
+        """One nested DC sweep of the related input and of the output, or of the second moving gate where
+        one is given, over the grid; returns a reader."""
+        first_axis, second_axis = (axis * vdd for axis in axes)
+        first_step, second_step = (axis[1] - axis[0] for axis in (first_axis, second_axis))
+        related = node_name(arc.related_pin)
+        inner = "out" if second is None else node_name(second)
+        self.command(f"dc v_bias_{related} {number(first_axis[0])} {number(first_axis[-1] + first_step / 2)} "
+                     f"{number(first_step)} v_bias_{inner} {number(second_axis[0])} "
+                     f"{number(second_axis[-1] + second_step / 2)} {number(second_step)}")
         simulator = instance()
-        size = AXIS.size
-        swept_in = simulator.vector(f"bias_{arc.related_pin.lower()}")
-        swept_out = simulator.vector("bias_out")
-        if swept_in.size != size * size:
-            raise SweepError(f"{self.cell} {arc.related_pin}: the DC sweep gave {swept_in.size} points, not {size ** 2}")
-        if np.max(np.abs(swept_in - np.tile(grid, size))) > 1e-6 * vdd or \
-                np.max(np.abs(swept_out - np.repeat(grid, size))) > 1e-6 * vdd:
+        rows, columns = second_axis.size, first_axis.size
+        swept_in = simulator.vector(f"bias_{related}")
+        swept_out = simulator.vector(f"bias_{inner}")
+        if swept_in.size != rows * columns:
+            raise SweepError(f"{self.cell} {arc.related_pin}: the DC sweep gave {swept_in.size} points, "
+                             f"not {rows * columns}")
+        if np.max(np.abs(swept_in - np.tile(first_axis, rows))) > 1e-6 * vdd or \
+                np.max(np.abs(swept_out - np.repeat(second_axis, columns))) > 1e-6 * vdd:
             raise SweepError(f"{self.cell} {arc.related_pin}: the DC sweep's points are not the grid's")
 
         def read(name, sign=1.0):
-            return sign * simulator.vector(name).reshape(size, size)
+            return sign * simulator.vector(name).reshape(rows, columns)
 
         return read
 
@@ -403,7 +443,7 @@ class HeldDeck(Deck):
 
         simulator = instance()
         omega = 2 * math.pi * AC_FREQUENCY
-        sources = {"a": f"v_ac_{arc.related_pin.lower()}", "y": "v_ac_out"}
+        sources = {"a": f"v_ac_{node_name(arc.related_pin)}", "y": "v_ac_out"}
         if self.stack:
             sources["s"] = "v_ac_stack"
         size = CAPACITANCE_AXIS.size
@@ -414,7 +454,7 @@ class HeldDeck(Deck):
         for j, vout in enumerate(CAPACITANCE_AXIS * vdd):
             self.command(f"alter v_bias_out dc = {number(vout)}")
             for i, vin in enumerate(CAPACITANCE_AXIS * vdd):
-                self.command(f"alter v_bias_{arc.related_pin.lower()} dc = {number(vin)}")
+                self.command(f"alter v_bias_{node_name(arc.related_pin)} dc = {number(vin)}")
                 if self.stack:
                     level = result["stack_level"][j + offset, i + offset]
                     self.command(f"alter v_bias_stack dc = {number(level * vdd)}")
@@ -434,6 +474,58 @@ class HeldDeck(Deck):
         self.seconds += time.monotonic() - start
         return result
 
+
+    def measure_three(self, arc, second, vdd):
+        """Static currents and capacitances of a stage whose related input and second gate both move,
+        over both gates and the output at one supply: the currents on a nested DC sweep of the gates at
+        each output level, the capacitances among the three nodes on a coarser cube."""
+        key = self.key("cube", arc.related_pin, second, arc.output, arc.side, vdd, GATE_AXIS.tolist(),
+                       OUTPUT_AXIS.tolist(), CUBE_AXIS.tolist(), AC_FREQUENCY)
+        cached = self.stored(key)
+        if cached is not None:
+            return cached
+        start = time.monotonic()
+        self.supply(vdd)
+        self.bias({pin: level * vdd for pin, level in arc.side})
+        shape = (OUTPUT_AXIS.size, GATE_AXIS.size, GATE_AXIS.size)
+        result = {"pull_up": np.zeros(shape), "pull_down": np.zeros(shape)}
+
+        # a source's branch current flows from its positive node through it, so what it delivers is -i
+        for k, level in enumerate(OUTPUT_AXIS * vdd):
+            self.command(f"alter v_bias_out dc = {number(level)}")
+            read = self.sweep_grid(arc, vdd, second, (GATE_AXIS, GATE_AXIS))
+            result["pull_up"][k] = read("v_vpwr#branch", -1.0)
+            result["pull_down"][k] = read("v_vgnd#branch")
+            self.command("destroy all")
+
+        simulator = instance()
+        omega = 2 * math.pi * AC_FREQUENCY
+        sources = dict(zip(THREE_NODES, (f"v_ac_{node_name(arc.related_pin)}", f"v_ac_{node_name(second)}",
+                                         "v_ac_out")))
+        size = CUBE_AXIS.size
+        for held in sources:
+            for driven in sources:
+                result[f"c{held}{driven}"] = np.zeros((size, size, size))
+        for k, vout in enumerate(CUBE_AXIS * vdd):
+            self.command(f"alter v_bias_out dc = {number(vout)}")
+            for j, vsecond in enumerate(CUBE_AXIS * vdd):
+                self.command(f"alter v_bias_{node_name(second)} dc = {number(vsecond)}")
+                for i, vin in enumerate(CUBE_AXIS * vdd):
+                    self.command(f"alter v_bias_{node_name(arc.related_pin)} dc = {number(vin)}")
+                    for driven, source in sources.items():
+                        self.command(f"alter @{source}[acmag] = 1")
+                        self.command(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
+                        for held, branch in sources.items():
+                            current = simulator.complex_vector(f"{branch}#branch")[0]
+                            result[f"c{held}{driven}"][k, j, i] = -current.imag / omega
+                        self.command("destroy all")
+                        self.command(f"alter @{source}[acmag] = 0")
+        for name, values in result.items():
+            if not np.all(np.isfinite(values)):
+                raise SweepError(f"{self.cell} {arc.related_pin} at {vdd:.4g} V: {name} holds a non-finite value")
+        self.store(key, result)
+        self.seconds += time.monotonic() - start
+        return result
 
 def resting_level(stack_current):
     """Where the held stack node's current crosses zero along the stack axis, at each input and output
@@ -484,6 +576,8 @@ def screen_and_scale(unit):
 
 def fit(unit):
     """Tables of every arc and side state of one cell at one temperature and its fitted supplies."""
+    if unit.stage:
+        return fit_stages(unit)
     deck = HeldDeck(unit.setup, unit.cell, unit.temperature, unit.stack)
     try:
         tables = {arc: {mv: deck.measure(arc, mv / 1000) for mv in unit.supplies_mv}
@@ -492,3 +586,60 @@ def fit(unit):
         deck.close()
     return {"cell": unit.cell, "temperature": unit.temperature, "stack": deck.stack, "tables": tables,
             "seconds": deck.seconds}
+
+
+def stage_arcs(path, arc):
+    """What each stage of a two-stage arc sweeps: the first its related input against the internal net,
+    the output stage the internal net, and the related input too where it reaches that stage's gates.
+    Each is (stage, ArcState of the stage, second moving gate or None)."""
+    first, last, internal = path.first, path.output, path.internal
+    side = dict(arc.side)
+    first_arc = ArcState(arc.related_pin, internal, arc.timing_sense,
+                         tuple((gate, side[gate]) for gate in first.gates if gate != arc.related_pin))
+    fixed = tuple((gate, side[gate]) for gate in last.gates if gate not in (arc.related_pin, internal))
+    if arc.related_pin in last.gates:
+        last_arc = ArcState(arc.related_pin, last.output, arc.timing_sense, fixed)
+        return (first, first_arc, None), (last, last_arc, internal)
+    return (first, first_arc, None), (last, ArcState(internal, last.output, arc.timing_sense, fixed), None)
+
+
+def fit_stages(unit):
+    """The unit's stage of every two-stage arc of its related pins, at every fitted supply. A cell whose
+    arcs drive the output through two first stages loads one deck after the other."""
+    kit = Kit(unit.setup.kit, unit.setup.pdk_root)
+    view = cell_view(kit, unit.cell)
+    netlist = kit.netlist(unit.cell)
+    asked, internal = {}, {}
+    for arc in arc_states(kit, unit.cell):
+        if arc.related_pin not in unit.related_pins:
+            continue
+        path = stage_path(unit.cell, netlist, view["ports"], view["output"], arc.related_pin)
+        internal[arc] = path.internal
+        for role, (stage, stage_arc, second) in zip(("first", "output"), stage_arcs(path, arc)):
+            if role == unit.stage:
+                asked.setdefault(stage.output, (stage, []))[1].append((arc, role, stage_arc, second))
+
+    tables = {arc: {mv: {} for mv in unit.supplies_mv} for arc in internal}
+    costs, seconds = {}, 0.0
+    for stage, items in asked.values():
+        deck = HeldDeck(unit.setup, unit.cell, unit.temperature, stage=stage)
+        try:
+            for arc, role, stage_arc, second in items:
+                before = deck.seconds
+                for mv in unit.supplies_mv:
+                    if second is None:
+                        measured = deck.measure(stage_arc, mv / 1000)
+                    else:
+                        measured = deck.measure_three(stage_arc, second, mv / 1000)
+                    tables[arc][mv][role] = {"arc": stage_arc, "second": second, "tables": measured}
+                if second is not None:
+                    count = len(unit.supplies_mv)
+                    costs[arc.model_name(unit.cell)] = {
+                        "supplies": count, "seconds": deck.seconds - before,
+                        "dc_points": count * OUTPUT_AXIS.size * GATE_AXIS.size ** 2,
+                        "ac_points": count * len(THREE_NODES) * CUBE_AXIS.size ** 3}
+        finally:
+            deck.close()
+        seconds += deck.seconds
+    return {"cell": unit.cell, "temperature": unit.temperature, "stack": None, "internal": internal,
+            "tables": tables, "seconds": seconds, "three_voltage": costs}

@@ -38,6 +38,7 @@ class Table:
     y: np.ndarray
     z: np.ndarray
     values: np.ndarray
+    labels: tuple = ("Vin / VDD", "Vout / VDD", "VDD")
 
     def __post_init__(self):
         self.x, self.y, self.z = (np.asarray(axis, dtype=float) for axis in (self.x, self.y, self.z))
@@ -66,9 +67,10 @@ class Table:
     def text(self, title):
         lines = [f"* {title}", "* x, y and z counts"]
         lines += [str(self.x.size), str(self.y.size), str(self.z.size)]
-        lines += ["* x: Vin / VDD", _row(self.x), "* y: Vout / VDD", _row(self.y), "* z: VDD", _row(self.z)]
-        for k, supply in enumerate(self.z):
-            lines.append(f"* VDD = {supply:.4g} V")
+        lines += [f"* x: {self.labels[0]}", _row(self.x), f"* y: {self.labels[1]}", _row(self.y),
+                  f"* z: {self.labels[2]}", _row(self.z)]
+        for k, level in enumerate(self.z):
+            lines.append(f"* VDD = {level:.4g} V" if self.labels[2] == "VDD" else f"* {self.labels[2]} = {level:.4g}")
             lines += [_row(row) for row in self.values[k]]
         return "\n".join(lines) + "\n"
 

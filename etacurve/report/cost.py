@@ -106,6 +106,7 @@ def csm_lines(summary_path, signoff_path, steps):
     names = {"edges": "ramps and exponential edges", "glitch": "glitch cases", "sides": "other side states",
              "chains": "chains"}
     unit_rows = [f"| {names[kind]} | {count} | {seconds:.0f} |" for kind, (count, seconds) in kinds.items()]
+    sweeps = three_voltage_lines(summary.get("three_voltage", []), summary_path)
     return [
         "## Current-source models",
         "",
@@ -121,6 +122,30 @@ def csm_lines(summary_path, signoff_path, steps):
         "",
         "| fit unit | seconds |",
         "|---|---|",
+        *rows,
+        "",
+        *sweeps,
+    ]
+
+
+def three_voltage_lines(sweeps, summary_path):
+    """The output stages swept over two moving gates and the output, one row per model and temperature."""
+    if not sweeps:
+        return []
+    rows = []
+    for sweep in sweeps:
+        try:
+            supplies, seconds = sweep["supplies"], sweep["seconds"]
+            rows.append(f"| {sweep['model']} | {sweep['temperature']} | {supplies} | {sweep['dc_points']} | "
+                        f"{sweep['ac_points']} | {seconds:.0f} | {seconds / supplies:.1f} |")
+        except (KeyError, TypeError, ZeroDivisionError) as error:
+            raise ReportError(f"{summary_path}: a three-voltage sweep lacks {error}") from None
+    return [
+        "The output stages of xnor2_1 and of mux2i_1's S arc are swept over the related input, the internal net",
+        "and the output: a nested DC sweep of the two gates at each output level, and AC on a coarser cube.",
+        "",
+        "| model | temperature (C) | fitted supplies | DC points | AC points | seconds | seconds per supply |",
+        "|---|---|---|---|---|---|---|",
         *rows,
         "",
     ]

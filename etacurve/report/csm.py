@@ -6,8 +6,10 @@ import shutil
 import sys
 from pathlib import Path
 
+from ..csm.supplies import name as supply_name, temperature_name
+
 BOUND_PCT = 5.0
-FIGURES = ((25, 300), (25, 900))
+FIGURES = ((25, 300), (25, 875))
 
 
 class ReportError(RuntimeError):
@@ -211,7 +213,7 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None,
     source = Path(summary_path).parent / "playback"
     for temperature, mv in FIGURES:
         for record in sorted({record["cell"] for record in summary["records"]}):
-            name = f"{record}__{temperature:03d}C_{mv // 1000}v{mv % 1000 // 10:02d}.png"
+            name = f"{record}__{temperature_name(temperature)}_{supply_name(mv)}.png"
             if not (source / name).is_file():
                 raise ReportError(f"no histogram {source / name}")
             shutil.copyfile(source / name, figures / name)

@@ -23,7 +23,7 @@ holds all seven cells at tt_025C_1v80 and tt_025C_0v30 with the planted faults, 
 grid points that sets `etacurve/grid.toml`. `make floor` screens every combinational cell at all 51
 corners, writes `reports/floor.md` and splits the full grid into `signoff/etacurve-full*.toml`, one
 configuration per set of cells that pass the screen. `make csm` fits, writes and plays back the
-current-source models of inv_1, nor3_1 and a21oi_2 at the supplies CI plays, into `build/csm`, and
+current-source models of the six CSM cells at the supplies CI plays, into `build/csm`, and
 `make csm-full` does so at every never-fitted supply for `signoff/csm-full.toml`. The command line
 behind them is `python -m etacurve` (installed as `etacurve`), with the subcommands `lib`, `grid`,
 `check`, `floor`, `csm` and `report`. For example,
@@ -103,7 +103,7 @@ that still misses the specification's 5 % or 2 ps elsewhere leaves the cell out 
 ## Current-source models
 
 `etacurve csm` builds a model per timing arc and side state at one temperature, valid over a range
-of supplies, for inv_1, nor3_1 and a21oi_2 so far. A unit of work first screens the cell at the
+of supplies, for inv_1, nor3_1, a21oi_2, xnor2_1, buf_8 and mux2i_1. A unit of work first screens the cell at the
 grid's supplies for its functional floor and measures inv_1's slew scale at each supply it will
 play. A second unit loads the cell once with every node of the arc held by a source and, at each
 fitted supply, sweeps the input and the output from -0.2 VDD to 1.2 VDD in steps of VDD / 40 with
@@ -127,6 +127,23 @@ nor3_1's A and B models and a21oi_2's A1 and A2 models also hold the pull-up sta
 output as a state, with one table3D per fitted supply over the input, the output and that node,
 blended in the supply. A circuit holding a model needs `.option pivrel=1e-15`.
 
+xnor2_1's A and B arcs, buf_8's A arc and mux2i_1's S arc pass through two stages. We read the
+stages from the kit's netlist: devices whose channels share a net other than a rail form one stage,
+and the stage drives the one net that is a port or the gate of another stage
+(`etacurve/csm/stages.py`). An arc is two-stage where its related pin is a gate of the stage that
+drives an internal gate net of the output stage, for example xnor2_1's a_47_47#, buf_8's a_27_47#
+and mux2i_1's a_283_205#. Each stage's devices, copied from the kit's lines, sit in a deck of their
+own, and each stage is its own model over the voltages that control it, joined at the internal net
+inside one subcircuit with the cell's ports (`* internal-net:` in its opening lines). The first
+stage has the one-stage form over the related input and the net. An output stage driven by the net
+alone has it too (buf_8). Where the related pin also reaches the output stage's gates (xnor2_1, and
+mux2i_1's S), that stage depends on the related input, the net and the output, so it keeps one
+table3D per fitted supply for each current and capacitance, blended in V(VPWR). Its gates and its
+output run in steps of VDD / 20, and its nine capacitances sit on a cube of
+VDD / 10 steps between the rails. mux2i_1's A0 and A1 arcs keep the one-stage form, since S holds
+the internal net still. CI plays the two-stage cells at 0.30 V and 25 C only, and `etacurve csm
+--whole-sample` plays them at every supply of the CI sample, as the other cells play.
+
 The models have known limits. In ngspice 45 the table3D model's AC gain for its y input is
 overwritten by the z one, so an AC analysis of a model is wrong, and we judge the models by
 transients only. The static currents follow the subcircuit's own VPWR as it moves, but every
@@ -148,7 +165,7 @@ supply. A models row holds that number to 0, and where models are cut it stands 
 `signoff/pending`, so signoff reads OPEN until they pass. `reports/csm.md` gives the figures of a
 named run.
 
-Two more stimuli play at 0.30 and 0.90 V at 25 C. In the glitch cases the kit's xnor2_1 drives each
+Two more stimuli play at 0.30 and 0.875 V at 25 C. In the glitch cases the kit's xnor2_1 drives each
 model's related pin on one side and the cell's on the other, its inputs switching a fraction of its
 own delay apart, so that the model's input capacitance loads the upstream gate as the cell's does.
 For each pulse we find three separations on the cell's side: a full pulse, a partial pulse whose
