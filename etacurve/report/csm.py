@@ -129,7 +129,9 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None,
              "|---|---|---|---|---|---|---|---|"]
     lines += rows(summary)
     lines += ["", "The model column names the related pin and the side-input levels. nor3_1's A and B models and "
-              "a21oi_2's A1 and A2 models hold the pull-up stack node nearest the output as a state; every other "
+              "a21oi_2's A1 and A2 models hold the pull-up stack node nearest the output as a state. xnor2_1's "
+              "models, buf_8's and mux2i_1's S models are two stages joined at the cell's internal net, and the "
+              "output stages of xnor2_1 and of mux2i_1's S arc depend on the related input as well. Every other "
               "model holds the input and the output alone.", ""]
     glitches = glitch_rows(summary)
     if glitches:
