@@ -8,8 +8,9 @@ and K1 to K14 from the review of the cost repair (the step fitted to the output 
 both axes, the fixed between-points cases and the two-part CI sample). R12 to R16 come from the
 review of the plan's current-source models, M1 to M11 were found while building them, and the V
 cases come from the review of that build. N1 to N5 were found while adding a21oi_2, the glitch cases
-and the chains, and the G cases come from the review of that change. Where the part is not built yet, the covering entry is
-its row in ``signoff/pending``.
+and the chains, and the G cases come from the review of that change. T1 to T6 were found while
+adding the two-stage cells, and the U cases come from the review of that change. Where the part is
+not built yet, the covering entry is its row in ``signoff/pending``.
 
 Cases measured while planning
 -----------------------------
@@ -722,3 +723,151 @@ ngspice run of xnor2_1 driving nor3_1. No model was built or played in that revi
      - A zero drop without a neighbour on both sides fails. The interpolation between rows past a
        rail stays as it is.
      - ``tests/test_csm_emit.py`` for the edge; the interpolation is open.
+
+
+Two-stage cells
+---------------
+
+T1 to T6 were met while adding xnor2_1, buf_8 and mux2i_1, each shown by a short ngspice run at
+25 C. The runs named E1 to E3 below are ``etacurve csm --cells
+sky130_fd_sc_hd__xnor2_1,sky130_fd_sc_hd__mux2i_1 --temperatures 25 --supplies 0.3,0.875`` (E3 with
+xnor2_1 alone at 0.875 V) on the working tree before commit 9de3d48, with the output stage's steps
+that T4 names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - xnor2_1's first-stage tables came out flat at 0.30 V, a pull-up of 2.1e-14 A at every level
+       of A, where a deck of the stage alone gives 2.5e-11 A at A = -0.06 V. Both stages' decks were
+       loaded in one ngspice, and alter and dc act on the circuit loaded last, so the output
+       stage's deck took the first stage's lines and the models held the internal net at VDD.
+     - high
+     - Each stage fits in a process of its own, and a deck refuses to load while another one is
+       loaded.
+     - ``tests/test_csm_stages.py`` (the refusal) and ``tests/test_csm_stage_ngspice.py`` (both
+       stages' tables sum to the whole buf_8's currents at one point).
+   * - T2
+     - xnor2_1 drives its own glitch cases, so the deck named its subcircuit twice and ngspice
+       refused it with a redefinition warning.
+     - medium
+     - The reference side writes each cell once.
+     - The xnor2_1 glitch units of every CI run.
+   * - T3
+     - The three-port template named the internal net's normaliser and its capacitive current
+       both ``b_second``, and ngspice refused the deck.
+     - low
+     - The normaliser is ``b_gate``.
+     - ``tests/test_csm_two_stage.py``, which holds an output stage in ngspice at four points.
+   * - T4
+     - The output stage's grids might set the misses. Against gates on VDD / 20 steps and a
+       capacitance cube on VDD / 10 steps (E1), gates on VDD / 40 with a cube on VDD / 20 (E2) moved
+       no figure by more than 0.54 % at 0.30 V (xnor2_1's B model with A = 0, glitch width 7.39 %
+       against 6.85 %) and 1.21 % at 0.875 V (mux2i_1's S model with A0 = 1, glitch width 18.26 %
+       against 19.47 %), and an output on VDD / 40 steps (E3, xnor2_1 only) moved none by more
+       than 0.12 %. E2's sweeps took three times E1's (506 s against 166 s for xnor2_1's B output
+       stage at four supplies).
+     - medium
+     - The gates and the output run in VDD / 20 steps and the capacitances in VDD / 10 steps.
+     - E1 to E3, and the three-voltage rows of ``reports/cost.md``.
+   * - T5
+     - At 0.875 V and 25 C every model of xnor2_1 and mux2i_1 misses (xnor2_1's A model with B = 0
+       by 9.6 % in slew on ramps, its B model with A = 0 by 45.3 % in glitch width), and mux2i_1's
+       one-stage A0 and A1 models miss at every supply played (A1 with A0 = 1 by 11.1 % in delay
+       at -40 C and 0.425 V). Their output stages hold series pairs whose middle nodes float
+       (xnor2_1's a_377_297# and a_285_47#, mux2i_1's a_27_297#, a_204_297#, a_193_47# and
+       a_27_47#), as nor3_1's A arc does, and T4 rules out the grids.
+     - high
+     - None in this change. The plan makes every internal node of the output's channel-connected
+       part a state where the two-voltage model misses.
+     - ``todo:csm:two-stage-internal-nodes`` and the cut rows in ``signoff/pending``.
+   * - T6
+     - buf_8, whose stages hold no series pairs, passes its ramps and exponential edges at every
+       supply of the sample (worst 3.48 % in delay and 4.19 % in slew at -40 C and 0.425 V), but
+       misses its glitch cases at 0.875 V (10.1 % in slew, 9.5 % in width), as nor3_1's C model and
+       a21oi_2's B1 models with A1 = 0 do now that the glitch cases play at 0.875 V.
+     - medium
+     - None. Each is cut at 0.875 V.
+     - ``todo:csm:glitch-near-threshold``.
+
+Review of the two-stage cells
+-----------------------------
+
+A reviewer with no part in the change fitted the two-stage models with the project's own sweeps and
+emitter at 25 C, played them with the project's playback at fixed ramps of its own at 0.30, 0.875
+and 1.80 V, ran each stage model against the kit's devices of the other stage, and read the stage
+reader over every one-output cell of the kit. The output and gate steps, the cube's interior, the
+capacitance at the internal net (neither counted twice nor missing), the asinh scales, the supply
+blend, the deck guard and the playback of the internal net held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At 0.875 V, fitted at 0.85 and 0.90 V, xnor2_1's A model with B = 0 missed a falling 0.4 ns
+       ramp into 0.6 fF by 20.3 % in delay and 32.0 % in slew, and mux2i_1's S model with A0 = 0
+       by 16.1 % and 23.2 % on a rising one. The kit's first stage driving the output-stage model
+       missed as much, the first-stage model driving the kit's output stage within 0.1 %, and a
+       one-stage model of the whole xnor2_1 missed by 16.3 % and 21.8 %, so the two-stage split is
+       not the cause. xnor2_1's first stage with B = 1 runs its net 8.5 % late through a_129_47#.
+       The drawn loads had not reached the index's 0.5 fF floor, where the misses are largest.
+     - high
+     - None in this change (T5). The pending row takes these figures and a_129_47#, and a fixed
+       case at each arc's smallest load is listed.
+     - ``todo:csm:two-stage-internal-nodes`` and ``todo:csm:smallest-load-case``.
+   * - U2
+     - CI plays the two-stage cells at 0.30 V and 25 C only, so it cannot see U1.
+     - high
+     - None while the CI step is over its budget line. CI fits these cells at 0.29 and 0.31 V only,
+       so it delivers none of their models at 0.875 V, and ``etacurve csm --whole-sample`` plays the
+       whole sample for the report.
+     - ``todo:csm:two-stage-ci-sample``.
+   * - U3
+     - No test compares a model's internal net with the cell's. For xnor2_1's A model with B = 1, a
+       falling 0.4 ns ramp into 0.6 fF at 0.875 V, the model's net crossed half the supply 109 ps
+       (8.0 %) late and stood 7.5 % of the supply from the cell's a_47_47#.
+     - medium
+     - None yet. The plan's 2 % state test is to cover the internal net as well.
+     - ``todo:csm:internal-net-check``.
+   * - U4
+     - The capacitance tables' rows with the output on a rail sit on BSIM4's exchange of source and
+       drain (R20): cyy of xnor2_1's output stage at Y = VDD was 0.839 fF at 0.30 V against 1.039 fF
+       1e-5 VDD below, and 1.073 against 1.586 fF at 1.80 V. Measuring those rows inside the rail
+       moved delays by 0.1 to 1.0 %.
+     - low
+     - None yet, the effect being a fifth of the bound at most.
+     - ``todo:csm:capacitance-rail-planes``.
+   * - U5
+     - A three-port output stage emitted with all 37 fitted supplies ran one transient in 3.94 s
+       against 0.34 s with two, because ngspice evaluates every table3D at every step, and wrote
+       28.7 MB of tables per model and temperature.
+     - medium
+     - None yet. ``etacurve csm --full`` has not run.
+     - ``todo:csm:three-port-full-size``.
+   * - U6
+     - A three-port sweep takes 8.5 to 11.1 s per supply on the built axes, so 5.2 to 6.8 minutes
+       per model and temperature over 37 supplies, over the plan's estimate of about 4 minutes.
+     - low
+     - The measured cost stands in ``reports/cost.md``.
+     - ``reports/cost.md``.
+   * - U7
+     - Over the kit's other one-output cells, a second internal net off the arc's path (nand4bb's
+       A_N and B_N, nor4bb's C_N and D_N) stopped the stage sweep with a KeyError, and cells such as
+       and4b_4 are refused by the stage reader. None of the six cells is affected.
+     - low
+     - Such a net fails with a StageError that names it. The refusal stays, since those cells are
+       not built.
+     - ``tests/test_csm_stages.py``.
+

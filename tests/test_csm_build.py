@@ -154,6 +154,19 @@ def test_draws_keep_off_the_points_grid_toml_adds(repository):
     assert refined["C"].transition_range == plain["C"].transition_range
 
 
+def test_buffer_draws_its_loads_from_its_own_index(repository):
+    from etacurve.kit import Kit
+
+    kit = Kit("sky130A")
+    setup = build.setup_for(repository / "build" / "unused.sqlite", repository)
+    buffer = build.ranges_for(sweep.cell_view(kit, "sky130_fd_sc_hd__buf_8"), 1.0, setup)["A"]
+    inverter = build.ranges_for(sweep.cell_view(kit, "sky130_fd_sc_hd__inv_1"), 1.0, setup)["A"]
+
+    # the kit's indices top out at 5 pF for buf_8 and at 0.18 pF for inv_1
+    assert buffer.load_range[1] == pytest.approx(5e-12)
+    assert inverter.load_range[1] == pytest.approx(0.181284e-12)
+
+
 @pytest.mark.parametrize("lines, tolerated", [
     (["stderr Warning: singular matrix:  check node out_a_none",
       "stderr Note: Dynamic gmin stepping completed"], True),

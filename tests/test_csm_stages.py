@@ -147,3 +147,24 @@ def test_a_second_deck_cannot_load_while_one_is_loaded(kit, repository, tmp_path
     second.close()
 
     assert simulator.loaded == []
+
+
+def test_second_internal_net_off_the_path_fails():
+    # both inputs reach the output through inverters of their own, as in nand4bb's A_N and B_N
+    netlist = "\n".join([
+        ".subckt cell A B Y VGND VNB VPB VPWR",
+        "X0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1",
+        "X1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1",
+        "X2 n2 B VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1",
+        "X3 n2 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1",
+        "X4 Y n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1",
+        "X5 Y n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1",
+        "X6 Y n1 m VNB sky130_fd_pr__nfet_01v8 w=1 l=1",
+        "X7 m n2 VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1",
+        ".ends"])
+    path = stages.path("cell", netlist, ["A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"], "Y", "A")
+    arc = sweep.ArcState("A", "Y", "positive_unate", (("B", 1),))
+
+    assert path.internal == "n1"
+    with pytest.raises(StageError, match=r"gates \['n2'\] are internal nets off the arc's path"):
+        sweep.stage_arcs(path, arc)

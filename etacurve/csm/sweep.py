@@ -20,7 +20,7 @@ from ..nldm import (SCALE_CELL, SCALE_LOAD_POINT, SCALE_RETRIES, SCALE_TRANSITIO
                     ramp_share, segments, settle)
 from ..spice.cache import Cache, point_key
 from ..spice.ngspice import instance
-from .stages import node_name, path as stage_path
+from .stages import StageError, node_name, path as stage_path
 from .supplies import NOMINAL_MV, middles, name as supply_name
 
 # The screen runs at the grid's supplies, so the floor is the one reports/floor.md gives.
@@ -37,13 +37,11 @@ CAPACITANCE_AXIS = AXIS[(AXIS >= 0) & (AXIS <= 1)]
 # A stack node rests between the rails, so its axis runs from -0.1 VDD to 1.1 VDD in steps of VDD / 20.
 STACK_AXIS = np.arange(-2, 23) / 20
 # A stage driven by two moving gates, the related pin and the internal net, keeps both gates on steps of
-# VDD / 20 from -0.1 VDD to 1.1 VDD and its output on steps of VDD / 20 over the full range. The output
-# enters the currents through the rail factor, which leaves a smooth quotient. At 0.30 V and 25 C the
-# gates on steps of VDD / 40 moved no playback figure of xnor2_1 or mux2i_1 by more than 0.3 % of the
-# delay or slew, and cost three times the sweep.
+# VDD / 20 from -0.1 VDD to 1.1 VDD, its output on steps of VDD / 20 over the full range and its
+# capacitances on a cube of VDD / 10 steps between the rails. Finer steps moved no playback figure of
+# xnor2_1 or mux2i_1 by more than 1.2 % at 25 C and took over twice as long (doc/design_review.rst, T4).
 GATE_AXIS = np.arange(-2, 23) / 20
 OUTPUT_AXIS = np.arange(-4, 25) / 20
-# Its capacitances are tabulated on a cube of VDD / 10 steps between the rails.
 CUBE_AXIS = np.arange(0, 11) / 10
 THREE_NODES = ("a", "n", "y")
 # The AC analysis runs at 1 Hz, so that internal nodes reached only through subthreshold channels
@@ -406,11 +404,8 @@ class HeldDeck(Deck):
         return read
 
     def measure(self, arc, vdd):
-        """Static currents and the capacitance matrix of one arc over the grid at one supply.
-
-        Every current is read where a source holds its node. Every capacitance is the imaginary part of
-        the current into a held node per volt of AC on another held node, over the angular frequency.
-        """
+        """Static currents and the capacitance matrix of one arc over the grid at one supply, every
+        current read where a source holds its node."""
         key = self.key("tables", arc.related_pin, arc.output, arc.side, vdd, AXIS.tolist(),
                        CAPACITANCE_AXIS.tolist(), STACK_AXIS.tolist() if self.stack else None, AC_FREQUENCY)
         cached = self.stored(key)
@@ -441,8 +436,6 @@ class HeldDeck(Deck):
             result["pull_down"] = read("v_vgnd#branch")
             self.command("destroy all")
 
-        simulator = instance()
-        omega = 2 * math.pi * AC_FREQUENCY
         sources = {"a": f"v_ac_{node_name(arc.related_pin)}", "y": "v_ac_out"}
         if self.stack:
             sources["s"] = "v_ac_stack"
@@ -458,22 +451,31 @@ class HeldDeck(Deck):
                 if self.stack:
                     level = result["stack_level"][j + offset, i + offset]
                     self.command(f"alter v_bias_stack dc = {number(level * vdd)}")
-                for driven, source in sources.items():
-                    self.command(f"alter @{source}[acmag] = 1")
-                    self.command(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
-                    for held, branch in sources.items():
-                        # current into the cell's pin is minus the series source's branch current
-                        current = simulator.complex_vector(f"{branch}#branch")[0]
-                        result[f"c{held}{driven}"][j, i] = -current.imag / omega
-                    self.command("destroy all")
-                    self.command(f"alter @{source}[acmag] = 0")
+                self.capacitances(sources, result, (j, i))
+        return self.finished(key, result, start, arc, vdd)
+
+    def capacitances(self, sources, result, index):
+        """Each capacitance among the held nodes at one point: the imaginary part of the current into a
+        held node per volt of AC on another held node, over the angular frequency."""
+        simulator = instance()
+        omega = 2 * math.pi * AC_FREQUENCY
+        for driven, source in sources.items():
+            self.command(f"alter @{source}[acmag] = 1")
+            self.command(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
+            for held, branch in sources.items():
+                # current into the cell's pin is minus the series source's branch current
+                current = simulator.complex_vector(f"{branch}#branch")[0]
+                result[f"c{held}{driven}"][index] = -current.imag / omega
+            self.command("destroy all")
+            self.command(f"alter @{source}[acmag] = 0")
+
+    def finished(self, key, result, start, arc, vdd):
         for name, values in result.items():
             if not np.all(np.isfinite(values)):
                 raise SweepError(f"{self.cell} {arc.related_pin} at {vdd:.4g} V: {name} holds a non-finite value")
         self.store(key, result)
         self.seconds += time.monotonic() - start
         return result
-
 
     def measure_three(self, arc, second, vdd):
         """Static currents and capacitances of a stage whose related input and second gate both move,
@@ -498,8 +500,6 @@ class HeldDeck(Deck):
             result["pull_down"][k] = read("v_vgnd#branch")
             self.command("destroy all")
 
-        simulator = instance()
-        omega = 2 * math.pi * AC_FREQUENCY
         sources = dict(zip(THREE_NODES, (f"v_ac_{node_name(arc.related_pin)}", f"v_ac_{node_name(second)}",
                                          "v_ac_out")))
         size = CUBE_AXIS.size
@@ -512,20 +512,9 @@ class HeldDeck(Deck):
                 self.command(f"alter v_bias_{node_name(second)} dc = {number(vsecond)}")
                 for i, vin in enumerate(CUBE_AXIS * vdd):
                     self.command(f"alter v_bias_{node_name(arc.related_pin)} dc = {number(vin)}")
-                    for driven, source in sources.items():
-                        self.command(f"alter @{source}[acmag] = 1")
-                        self.command(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
-                        for held, branch in sources.items():
-                            current = simulator.complex_vector(f"{branch}#branch")[0]
-                            result[f"c{held}{driven}"][k, j, i] = -current.imag / omega
-                        self.command("destroy all")
-                        self.command(f"alter @{source}[acmag] = 0")
-        for name, values in result.items():
-            if not np.all(np.isfinite(values)):
-                raise SweepError(f"{self.cell} {arc.related_pin} at {vdd:.4g} V: {name} holds a non-finite value")
-        self.store(key, result)
-        self.seconds += time.monotonic() - start
-        return result
+                    self.capacitances(sources, result, (k, j, i))
+        return self.finished(key, result, start, arc, vdd)
+
 
 def resting_level(stack_current):
     """Where the held stack node's current crosses zero along the stack axis, at each input and output
@@ -594,6 +583,10 @@ def stage_arcs(path, arc):
     Each is (stage, ArcState of the stage, second moving gate or None)."""
     first, last, internal = path.first, path.output, path.internal
     side = dict(arc.side)
+    unset = [gate for gate in first.gates + last.gates if gate not in side and gate not in (arc.related_pin, internal)]
+    if unset:
+        raise StageError(f"{arc.model_name(last.cell)}: the stages' gates {sorted(set(unset))} are internal nets "
+                         f"off the arc's path, whose levels are not built")
     first_arc = ArcState(arc.related_pin, internal, arc.timing_sense,
                          tuple((gate, side[gate]) for gate in first.gates if gate != arc.related_pin))
     fixed = tuple((gate, side[gate]) for gate in last.gates if gate not in (arc.related_pin, internal))
