@@ -270,8 +270,10 @@ def play(unit):
         return result
     header, netlist, reference = reference_side(unit, kit, (unit.cell,), unit.cell)
     if unit.kind == "sides":
+        # a side state of the other sense turns the output's edge around, so only the same sense compares
         others = [arc.side for arc in sweep.arc_states(kit, unit.cell)
-                  if arc.related_pin == model.related_pin and dict(arc.side) != model.side]
+                  if arc.related_pin == model.related_pin and arc.timing_sense == model.timing_sense
+                  and dict(arc.side) != model.side]
         result["rows"] = play_sides(unit.cell, view, model, unit.mv, unit.temperature, unit.ranges, unit.setup,
                                     header, netlist, reference, others)
         return result
@@ -505,7 +507,8 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
                 kinds = ["edges"]
                 if glitches is None or mv in glitches.get(unit.temperature, ()):
                     kinds.append("glitch")
-                if sides and sum(other.related_pin == arc.related_pin for other in states) > 1:
+                if sides and sum(other.related_pin == arc.related_pin and other.timing_sense == arc.timing_sense
+                                 for other in states) > 1:
                     kinds.append("sides")
                 for kind in kinds:
                     play_units.append(PlayUnit(setup, unit.cell, unit.temperature, mv, str(folder.resolve()), key,

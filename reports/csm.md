@@ -1,6 +1,6 @@
 # Current-source models
 
-Written by `python -m etacurve.report.csm` from the run `etacurve csm -j 2` at commit 2688a06 on 2026-12-20.
+Written by `python -m etacurve.report.csm` from the run `etacurve csm --whole-sample -j 6 --cache /tmp/ws/build/cache/csm.sqlite --runs /tmp/ws/build/runs --output /tmp/ws/build/csm --pending /tmp/ws/nopending` at commit 9de3d48 on 2026-12-20.
 
 Each model is played back against the kit's transistor netlist on the same stimulus and load, at input transitions and loads drawn with a fixed seed inside the supply's NLDM index ranges and off their grid points, as ramps and as exponential edges. A figure is the worst error over every point: a delay or slew error as a share of the transistor-level value or of 40 ps where that is larger (the specification's 5 % or 2 ps), and for a point whose delay is under a tenth of its input transition, the error in output crossing time as a share of that transition. The bound is 5 %.
 
@@ -11,7 +11,6 @@ Each model is played back against the kit's transistor netlist on the same stimu
 | inv_1 | a_none | -40 C | 0.425 V | 1.47 % | 1.64 % | 17 (1) | passes |
 | inv_1 | a_none | 25 C | 0.3 V | 0.03 % | 0.02 % | 17 (1) | passes |
 | inv_1 | a_none | 25 C | 0.875 V | 1.23 % | 1.40 % | 16 (0) | passes |
-| inv_1 | a_none | 25 C | 0.9 V | 0.08 % | 0.12 % | 16 (0) | passes |
 | inv_1 | a_none | 125 C | 0.26 V | 0.14 % | 0.17 % | 17 (5) | passes |
 | nor3_1 | a_b_0_c_0 | -40 C | 0.425 V | 11.19 % | 11.96 % | 16 (0) | misses |
 | nor3_1 | b_a_0_c_0 | -40 C | 0.425 V | 11.35 % | 11.98 % | 17 (5) | misses |
@@ -20,11 +19,8 @@ Each model is played back against the kit's transistor netlist on the same stimu
 | nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.58 % | 0.17 % | 17 (1) | passes |
 | nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | 25.75 % | 9.58 % | 16 (0) | misses |
 | nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | 15.55 % | 2.59 % | 16 (0) | misses |
-| nor3_1 | a_b_0_c_0 | 25 C | 0.9 V | 31.64 % | 1.83 % | 16 (0) | misses |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.9 V | 10.94 % | 1.89 % | 16 (0) | misses |
 | nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.30 % | 0.23 % | 17 (2) | passes |
 | nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 0.89 % | 1.40 % | 16 (0) | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.9 V | 0.20 % | 0.42 % | 16 (0) | passes |
 | nor3_1 | a_b_0_c_0 | 125 C | 0.26 V | 1.17 % | 0.53 % | 16 (2) | passes |
 | nor3_1 | b_a_0_c_0 | 125 C | 0.26 V | 0.47 % | 1.67 % | 16 (0) | passes |
 | nor3_1 | c_a_0_b_0 | 125 C | 0.26 V | 0.08 % | 0.15 % | 16 (2) | passes |
@@ -32,24 +28,63 @@ Each model is played back against the kit's transistor netlist on the same stimu
 | a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 2.81 % | 6.99 % | 17 (1) | misses |
 | a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | 25.11 % | 2.91 % | 16 (0) | misses |
 | a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | 6.64 % | 11.63 % | 16 (0) | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.9 V | 15.28 % | 2.66 % | 16 (0) | misses |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.9 V | 5.85 % | 3.13 % | 16 (0) | misses |
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.17 % | 0.15 % | 17 (1) | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.52 % | 0.32 % | 17 (1) | passes |
 | a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 4.08 % | 6.01 % | 17 (1) | misses |
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.875 V | 0.75 % | 1.55 % | 16 (0) | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.875 V | 0.76 % | 1.28 % | 16 (0) | passes |
 | a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 7.76 % | 26.83 % | 16 (0) | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.9 V | 0.33 % | 1.59 % | 16 (0) | passes |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.9 V | 0.58 % | 0.72 % | 16 (0) | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.9 V | 4.95 % | 21.44 % | 16 (0) | misses |
 | a21oi_2 | a1_a2_1_b1_0 | 125 C | 0.26 V | 0.68 % | 2.77 % | 17 (1) | passes |
 | a21oi_2 | a2_a1_1_b1_0 | 125 C | 0.26 V | 4.70 % | 4.26 % | 17 (1) | passes |
 | a21oi_2 | b1_a1_0_a2_0 | 125 C | 0.26 V | 2.43 % | 1.70 % | 17 (3) | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 125 C | 0.26 V | 0.15 % | 0.12 % | 17 (1) | passes |
 | a21oi_2 | b1_a1_1_a2_0 | 125 C | 0.26 V | 4.42 % | 3.10 % | 17 (1) | passes |
+| xnor2_1 | a_b_0 | -40 C | 0.425 V | 8.59 % | 9.63 % | 17 (1) | misses |
+| xnor2_1 | a_b_1 | -40 C | 0.425 V | 3.85 % | 4.36 % | 16 (0) | passes |
+| xnor2_1 | b_a_0 | -40 C | 0.425 V | 8.55 % | 9.61 % | 17 (1) | misses |
+| xnor2_1 | b_a_1 | -40 C | 0.425 V | 3.00 % | 5.70 % | 16 (0) | misses |
+| xnor2_1 | a_b_0 | 25 C | 0.3 V | 3.01 % | 3.20 % | 17 (1) | passes |
+| xnor2_1 | a_b_1 | 25 C | 0.3 V | 2.48 % | 0.90 % | 16 (0) | passes |
+| xnor2_1 | a_b_0 | 25 C | 0.875 V | 6.57 % | 9.62 % | 16 (0) | misses |
+| xnor2_1 | a_b_1 | 25 C | 0.875 V | 2.60 % | 5.08 % | 16 (0) | misses |
+| xnor2_1 | b_a_0 | 25 C | 0.3 V | 2.15 % | 3.71 % | 17 (1) | passes |
+| xnor2_1 | b_a_1 | 25 C | 0.3 V | 1.43 % | 1.37 % | 16 (0) | passes |
+| xnor2_1 | b_a_0 | 25 C | 0.875 V | 5.07 % | 9.22 % | 16 (0) | misses |
+| xnor2_1 | b_a_1 | 25 C | 0.875 V | 3.33 % | 7.13 % | 16 (0) | misses |
+| xnor2_1 | a_b_0 | 125 C | 0.26 V | 9.42 % | 9.87 % | 16 (0) | misses |
+| xnor2_1 | a_b_1 | 125 C | 0.26 V | 3.11 % | 1.85 % | 16 (0) | passes |
+| xnor2_1 | b_a_0 | 125 C | 0.26 V | 1.13 % | 1.91 % | 17 (5) | passes |
+| xnor2_1 | b_a_1 | 125 C | 0.26 V | 1.63 % | 3.61 % | 16 (0) | passes |
+| buf_8 | a_none | -40 C | 0.425 V | 3.48 % | 4.19 % | 17 (3) | passes |
+| buf_8 | a_none | 25 C | 0.3 V | 0.03 % | 0.13 % | 17 (1) | passes |
+| buf_8 | a_none | 25 C | 0.875 V | 0.91 % | 1.56 % | 16 (0) | passes |
+| buf_8 | a_none | 125 C | 0.26 V | 0.06 % | 0.08 % | 17 (1) | passes |
+| mux2i_1 | s_a0_0_a1_1 | -40 C | 0.425 V | 8.38 % | 9.63 % | 17 (1) | misses |
+| mux2i_1 | s_a0_1_a1_0 | -40 C | 0.425 V | 8.26 % | 9.63 % | 16 (0) | misses |
+| mux2i_1 | a0_a1_0_s_0 | -40 C | 0.425 V | 9.96 % | 10.12 % | 16 (0) | misses |
+| mux2i_1 | a0_a1_1_s_0 | -40 C | 0.425 V | 9.77 % | 12.22 % | 17 (4) | misses |
+| mux2i_1 | a1_a0_0_s_1 | -40 C | 0.425 V | 8.13 % | 10.12 % | 16 (0) | misses |
+| mux2i_1 | a1_a0_1_s_1 | -40 C | 0.425 V | 11.06 % | 12.21 % | 17 (2) | misses |
+| mux2i_1 | s_a0_0_a1_1 | 25 C | 0.3 V | 2.75 % | 6.09 % | 17 (3) | misses |
+| mux2i_1 | s_a0_1_a1_0 | 25 C | 0.3 V | 1.89 % | 4.71 % | 16 (0) | passes |
+| mux2i_1 | s_a0_0_a1_1 | 25 C | 0.875 V | 3.54 % | 19.23 % | 16 (0) | misses |
+| mux2i_1 | s_a0_1_a1_0 | 25 C | 0.875 V | 5.41 % | 10.00 % | 16 (0) | misses |
+| mux2i_1 | a0_a1_0_s_0 | 25 C | 0.3 V | 7.77 % | 8.12 % | 17 (1) | misses |
+| mux2i_1 | a0_a1_1_s_0 | 25 C | 0.3 V | 4.62 % | 5.28 % | 17 (1) | misses |
+| mux2i_1 | a1_a0_0_s_1 | 25 C | 0.3 V | 1.58 % | 5.56 % | 17 (3) | misses |
+| mux2i_1 | a1_a0_1_s_1 | 25 C | 0.3 V | 5.18 % | 6.02 % | 17 (1) | misses |
+| mux2i_1 | a0_a1_0_s_0 | 25 C | 0.875 V | 5.38 % | 14.50 % | 16 (0) | misses |
+| mux2i_1 | a0_a1_1_s_0 | 25 C | 0.875 V | 4.36 % | 25.51 % | 16 (0) | misses |
+| mux2i_1 | a1_a0_0_s_1 | 25 C | 0.875 V | 9.00 % | 26.35 % | 16 (0) | misses |
+| mux2i_1 | a1_a0_1_s_1 | 25 C | 0.875 V | 4.08 % | 17.78 % | 16 (0) | misses |
+| mux2i_1 | s_a0_0_a1_1 | 125 C | 0.26 V | 2.51 % | 6.54 % | 16 (0) | misses |
+| mux2i_1 | s_a0_1_a1_0 | 125 C | 0.26 V | 5.14 % | 8.91 % | 16 (0) | misses |
+| mux2i_1 | a0_a1_0_s_0 | 125 C | 0.26 V | 9.80 % | 3.35 % | 17 (1) | misses |
+| mux2i_1 | a0_a1_1_s_0 | 125 C | 0.26 V | 8.52 % | 3.20 % | 16 (2) | misses |
+| mux2i_1 | a1_a0_0_s_1 | 125 C | 0.26 V | 5.22 % | 4.31 % | 17 (3) | misses |
+| mux2i_1 | a1_a0_1_s_1 | 125 C | 0.26 V | 10.10 % | 2.57 % | 16 (0) | misses |
 
-The model column names the related pin and the side-input levels. nor3_1's A and B models and a21oi_2's A1 and A2 models hold the pull-up stack node nearest the output as a state; every other model holds the input and the output alone.
+The model column names the related pin and the side-input levels. nor3_1's A and B models and a21oi_2's A1 and A2 models hold the pull-up stack node nearest the output as a state. xnor2_1's models, buf_8's and mux2i_1's S models are two stages joined at the cell's internal net, and the output stages of xnor2_1 and of mux2i_1's S arc depend on the related input as well. Every other model holds the input and the output alone.
 
 ## Glitch cases
 
@@ -58,23 +93,45 @@ The kit's xnor2_1 drives each model's related pin on one side and the cell's on 
 | cell | model | temperature | supply | delay | slew | peak | width | verdict |
 |---|---|---|---|---|---|---|---|---|
 | inv_1 | a_none | 25 C | 0.3 V | 0.04 % | 0.13 % | 0.03 % | 0.06 % | passes |
-| inv_1 | a_none | 25 C | 0.9 V | 1.61 % | 0.33 % | 2.99 % | 2.57 % | passes |
+| inv_1 | a_none | 25 C | 0.875 V | 1.14 % | 1.05 % | 2.17 % | 2.10 % | passes |
 | nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 3.09 % | 0.67 % | 1.00 % | 2.91 % | passes |
 | nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 1.85 % | 0.35 % | 1.42 % | 2.13 % | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 0.9 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.9 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
 | nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.69 % | 0.12 % | 0.82 % | 1.12 % | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.9 V | 7.19 % | 1.01 % | 5.01 % | 7.70 % | misses |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 7.32 % | 1.47 % | 4.35 % | 7.39 % | misses |
 | a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.68 % | 0.17 % | 0.85 % | 0.64 % | passes |
 | a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 3.91 % | 7.94 % | 4.77 % | 3.90 % | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.9 V | | | | | glitch failed (low full pulse: the model's pulse does not pass both slew thresholds where the cell's does) |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.9 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.39 % | 0.49 % | 0.36 % | 0.12 % | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.27 % | 0.23 % | 0.37 % | 0.40 % | passes |
 | a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 6.24 % | 7.56 % | 3.16 % | 6.29 % | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.9 V | 3.70 % | 0.77 % | 5.31 % | 5.90 % | misses |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.9 V | 6.19 % | 0.59 % | 9.35 % | 10.71 % | misses |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.9 V | 8.02 % | 26.40 % | 5.61 % | 23.63 % | misses |
+| a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.875 V | 4.82 % | 1.70 % | 5.57 % | 6.79 % | misses |
+| a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.875 V | 4.67 % | 1.18 % | 8.13 % | 10.20 % | misses |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 8.90 % | 26.18 % | 6.34 % | 21.04 % | misses |
+| xnor2_1 | a_b_0 | 25 C | 0.3 V | 5.53 % | 5.67 % | 6.38 % | 6.31 % | misses |
+| xnor2_1 | a_b_1 | 25 C | 0.3 V | 2.36 % | 1.51 % | 3.46 % | 4.47 % | passes |
+| xnor2_1 | a_b_0 | 25 C | 0.875 V | 17.08 % | 25.36 % | 15.71 % | 10.88 % | misses |
+| xnor2_1 | a_b_1 | 25 C | 0.875 V | 8.29 % | 15.71 % | 13.94 % | 21.05 % | misses |
+| xnor2_1 | b_a_0 | 25 C | 0.3 V | 7.49 % | 6.82 % | 7.89 % | 7.39 % | misses |
+| xnor2_1 | b_a_1 | 25 C | 0.3 V | 3.36 % | 6.21 % | 9.39 % | 5.48 % | misses |
+| xnor2_1 | b_a_0 | 25 C | 0.875 V | 32.23 % | 29.95 % | 25.02 % | 45.31 % | misses |
+| xnor2_1 | b_a_1 | 25 C | 0.875 V | 6.09 % | 12.33 % | 13.49 % | 20.71 % | misses |
+| buf_8 | a_none | 25 C | 0.3 V | 0.06 % | 0.14 % | 0.08 % | 0.06 % | passes |
+| buf_8 | a_none | 25 C | 0.875 V | 5.37 % | 10.11 % | 6.74 % | 9.50 % | misses |
+| mux2i_1 | s_a0_0_a1_1 | 25 C | 0.3 V | 3.41 % | 5.24 % | 6.22 % | 4.60 % | misses |
+| mux2i_1 | s_a0_1_a1_0 | 25 C | 0.3 V | 4.57 % | 4.94 % | 7.04 % | 8.13 % | misses |
+| mux2i_1 | s_a0_0_a1_1 | 25 C | 0.875 V | 11.28 % | 17.93 % | 13.65 % | 8.65 % | misses |
+| mux2i_1 | s_a0_1_a1_0 | 25 C | 0.875 V | 21.03 % | 19.19 % | 26.30 % | 18.26 % | misses |
+| mux2i_1 | a0_a1_0_s_0 | 25 C | 0.3 V | 3.13 % | 10.49 % | 2.82 % | 8.54 % | misses |
+| mux2i_1 | a0_a1_1_s_0 | 25 C | 0.3 V | | | | | glitch failed (low full pulse: the model's pulse does not pass both slew thresholds where the cell's does) |
+| mux2i_1 | a1_a0_0_s_1 | 25 C | 0.3 V | 3.12 % | 12.75 % | 3.22 % | 9.43 % | misses |
+| mux2i_1 | a1_a0_1_s_1 | 25 C | 0.3 V | | | | | glitch failed (low full pulse: the model's pulse does not pass both slew thresholds where the cell's does) |
+| mux2i_1 | a0_a1_0_s_0 | 25 C | 0.875 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
+| mux2i_1 | a0_a1_1_s_0 | 25 C | 0.875 V | 5.60 % | 21.27 % | 4.83 % | 11.42 % | misses |
+| mux2i_1 | a1_a0_0_s_1 | 25 C | 0.875 V | 6.90 % | 28.85 % | 5.84 % | 16.59 % | misses |
+| mux2i_1 | a1_a0_1_s_1 | 25 C | 0.875 V | 5.96 % | 20.20 % | 5.51 % | 15.07 % | misses |
 
 ## Chains
 
@@ -91,9 +148,6 @@ inv_1's model drives the related pin of each of nor3_1's models, which drives th
 | inv_1_a_none-nor3_1_a_b_0_c_0 | 25 C | 0.875 V | | | | not played: a model of the chain is cut at this supply |
 | inv_1_a_none-nor3_1_b_a_0_c_0 | 25 C | 0.875 V | | | | not played: a model of the chain is cut at this supply |
 | inv_1_a_none-nor3_1_c_a_0_b_0 | 25 C | 0.875 V | | | | not played: a model of the chain is cut at this supply |
-| inv_1_a_none-nor3_1_a_b_0_c_0 | 25 C | 0.9 V | | | | not played: a model of the chain is cut at this supply |
-| inv_1_a_none-nor3_1_b_a_0_c_0 | 25 C | 0.9 V | | | | not played: a model of the chain is cut at this supply |
-| inv_1_a_none-nor3_1_c_a_0_b_0 | 25 C | 0.9 V | | | | not played: a model of the chain is cut at this supply |
 | inv_1_a_none-nor3_1_a_b_0_c_0 | 125 C | 0.26 V | 0.50 % | 3.09 % | 16 | passes |
 | inv_1_a_none-nor3_1_b_a_0_c_0 | 125 C | 0.26 V | 0.55 % | 0.97 % | 16 | passes |
 | inv_1_a_none-nor3_1_c_a_0_b_0 | 125 C | 0.26 V | 0.11 % | 0.99 % | 16 | passes |
@@ -116,24 +170,55 @@ A model is delivered only for the supply intervals whose never-fitted middle pas
 | sky130_fd_sc_hd__nor3_1__B_Y_negative_unate__A_0_C_0 | -40 C | 0.425 V |
 | sky130_fd_sc_hd__nor3_1__C_Y_negative_unate__A_0_B_0 | -40 C | 0.425 V |
 | sky130_fd_sc_hd__nor3_1__A_Y_negative_unate__B_0_C_0 | 25 C | 0.875 V |
-| sky130_fd_sc_hd__nor3_1__A_Y_negative_unate__B_0_C_0 | 25 C | 0.9 V |
 | sky130_fd_sc_hd__nor3_1__B_Y_negative_unate__A_0_C_0 | 25 C | 0.875 V |
-| sky130_fd_sc_hd__nor3_1__B_Y_negative_unate__A_0_C_0 | 25 C | 0.9 V |
-| sky130_fd_sc_hd__nor3_1__C_Y_negative_unate__A_0_B_0 | 25 C | 0.9 V |
+| sky130_fd_sc_hd__nor3_1__C_Y_negative_unate__A_0_B_0 | 25 C | 0.875 V |
 | sky130_fd_sc_hd__a21oi_2__A1_Y_negative_unate__A2_1_B1_0 | 25 C | 0.875 V |
-| sky130_fd_sc_hd__a21oi_2__A1_Y_negative_unate__A2_1_B1_0 | 25 C | 0.9 V |
 | sky130_fd_sc_hd__a21oi_2__A2_Y_negative_unate__A1_1_B1_0 | 25 C | 0.3 V |
 | sky130_fd_sc_hd__a21oi_2__A2_Y_negative_unate__A1_1_B1_0 | 25 C | 0.875 V |
-| sky130_fd_sc_hd__a21oi_2__A2_Y_negative_unate__A1_1_B1_0 | 25 C | 0.9 V |
-| sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_0_A2_0 | 25 C | 0.9 V |
-| sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_0_A2_1 | 25 C | 0.9 V |
+| sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_0_A2_0 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_0_A2_1 | 25 C | 0.875 V |
 | sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 25 C | 0.3 V |
 | sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 25 C | 0.875 V |
-| sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 25 C | 0.9 V |
+| sky130_fd_sc_hd__xnor2_1__A_Y_negative_unate__B_0 | -40 C | 0.425 V |
+| sky130_fd_sc_hd__xnor2_1__B_Y_negative_unate__A_0 | -40 C | 0.425 V |
+| sky130_fd_sc_hd__xnor2_1__B_Y_positive_unate__A_1 | -40 C | 0.425 V |
+| sky130_fd_sc_hd__xnor2_1__A_Y_negative_unate__B_0 | 25 C | 0.3 V |
+| sky130_fd_sc_hd__xnor2_1__A_Y_negative_unate__B_0 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__xnor2_1__A_Y_positive_unate__B_1 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__xnor2_1__B_Y_negative_unate__A_0 | 25 C | 0.3 V |
+| sky130_fd_sc_hd__xnor2_1__B_Y_negative_unate__A_0 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__xnor2_1__B_Y_positive_unate__A_1 | 25 C | 0.3 V |
+| sky130_fd_sc_hd__xnor2_1__B_Y_positive_unate__A_1 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__xnor2_1__A_Y_negative_unate__B_0 | 125 C | 0.26 V |
+| sky130_fd_sc_hd__buf_8__A_X_positive_unate__none | 25 C | 0.875 V |
+| sky130_fd_sc_hd__mux2i_1__S_Y_negative_unate__A0_0_A1_1 | -40 C | 0.425 V |
+| sky130_fd_sc_hd__mux2i_1__S_Y_positive_unate__A0_1_A1_0 | -40 C | 0.425 V |
+| sky130_fd_sc_hd__mux2i_1__A0_Y_negative_unate__A1_0_S_0 | -40 C | 0.425 V |
+| sky130_fd_sc_hd__mux2i_1__A0_Y_negative_unate__A1_1_S_0 | -40 C | 0.425 V |
+| sky130_fd_sc_hd__mux2i_1__A1_Y_negative_unate__A0_0_S_1 | -40 C | 0.425 V |
+| sky130_fd_sc_hd__mux2i_1__A1_Y_negative_unate__A0_1_S_1 | -40 C | 0.425 V |
+| sky130_fd_sc_hd__mux2i_1__S_Y_negative_unate__A0_0_A1_1 | 25 C | 0.3 V |
+| sky130_fd_sc_hd__mux2i_1__S_Y_negative_unate__A0_0_A1_1 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__mux2i_1__S_Y_positive_unate__A0_1_A1_0 | 25 C | 0.3 V |
+| sky130_fd_sc_hd__mux2i_1__S_Y_positive_unate__A0_1_A1_0 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__mux2i_1__A0_Y_negative_unate__A1_0_S_0 | 25 C | 0.3 V |
+| sky130_fd_sc_hd__mux2i_1__A0_Y_negative_unate__A1_0_S_0 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__mux2i_1__A0_Y_negative_unate__A1_1_S_0 | 25 C | 0.3 V |
+| sky130_fd_sc_hd__mux2i_1__A0_Y_negative_unate__A1_1_S_0 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__mux2i_1__A1_Y_negative_unate__A0_0_S_1 | 25 C | 0.3 V |
+| sky130_fd_sc_hd__mux2i_1__A1_Y_negative_unate__A0_0_S_1 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__mux2i_1__A1_Y_negative_unate__A0_1_S_1 | 25 C | 0.3 V |
+| sky130_fd_sc_hd__mux2i_1__A1_Y_negative_unate__A0_1_S_1 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__mux2i_1__S_Y_negative_unate__A0_0_A1_1 | 125 C | 0.26 V |
+| sky130_fd_sc_hd__mux2i_1__S_Y_positive_unate__A0_1_A1_0 | 125 C | 0.26 V |
+| sky130_fd_sc_hd__mux2i_1__A0_Y_negative_unate__A1_0_S_0 | 125 C | 0.26 V |
+| sky130_fd_sc_hd__mux2i_1__A0_Y_negative_unate__A1_1_S_0 | 125 C | 0.26 V |
+| sky130_fd_sc_hd__mux2i_1__A1_Y_negative_unate__A0_0_S_1 | 125 C | 0.26 V |
+| sky130_fd_sc_hd__mux2i_1__A1_Y_negative_unate__A0_1_S_1 | 125 C | 0.26 V |
 
 ## One side state's model in another
 
-Each model of an arc with several side states, played against the cell held in each other side state of the arc, on the same draws, from the run `etacurve csm --cells sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__a21oi_2 --temperatures 25 --supplies 0.3,1.8 --sides -j 3 --output /tmp/exp/r1/csm --cache /tmp/exp/full/cache.sqlite --runs /tmp/exp/r1/runs --pending /dev/null` at commit 77282a3 on 2026-12-20. Its own state's figures stand in the table below it.
+Each model of an arc with several side states, played against the cell held in each other side state of the arc, on the same draws, from the run `etacurve csm --cells sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__a21oi_2,sky130_fd_sc_hd__mux2i_1 --temperatures 25 --supplies 0.3,1.8 --sides -j 3 --output /tmp/ws/r1/csm --cache /tmp/ws/r1/cache.sqlite --runs /tmp/ws/r1/runs --pending /dev/null` at commit a9d53e2 on 2026-12-20. Its own state's figures stand in the table below it.
 
 | model | supply | cell's side state | delay | slew |
 |---|---|---|---|---|
@@ -149,6 +234,18 @@ Each model of an arc with several side states, played against the cell held in e
 | b1_a1_0_a2_1 | 1.8 V | A1_1_A2_0 | 14.27 % | 28.93 % |
 | b1_a1_1_a2_0 | 1.8 V | A1_0_A2_0 | 48.43 % | 44.97 % |
 | b1_a1_1_a2_0 | 1.8 V | A1_0_A2_1 | 37.45 % | 33.38 % |
+| s_a0_0_a1_1 | 0.3 V | | | | failed (sky130_fd_sc_hd__mux2i_1 S rise ramp 5.659e-05 s 4.237e-14 F (drawn) failed after 11 runs: did not settle by 0) |
+| s_a0_1_a1_0 | 0.3 V | | | | failed (sky130_fd_sc_hd__mux2i_1 S rise ramp 0.001693 s 3.112e-15 F (drawn) failed after 11 runs: did not settle by 5.) |
+| s_a0_0_a1_1 | 1.8 V | | | | failed (sky130_fd_sc_hd__mux2i_1 S rise ramp 8.106e-11 s 2.005e-15 F (drawn) failed after 11 runs: did not settle by 2) |
+| s_a0_1_a1_0 | 1.8 V | | | | failed (sky130_fd_sc_hd__mux2i_1 S rise ramp 5.083e-10 s 3.512e-15 F (drawn) failed after 11 runs: did not settle by 1) |
+| a0_a1_0_s_0 | 0.3 V | A1_1_S_0 | 12.49 % | 8.85 % |
+| a0_a1_1_s_0 | 0.3 V | A1_0_S_0 | 11.30 % | 17.39 % |
+| a1_a0_0_s_1 | 0.3 V | A0_1_S_1 | 13.77 % | 15.50 % |
+| a1_a0_1_s_1 | 0.3 V | A0_0_S_1 | 14.27 % | 18.41 % |
+| a0_a1_0_s_0 | 1.8 V | A1_1_S_0 | 63.64 % | 28.24 % |
+| a0_a1_1_s_0 | 1.8 V | A1_0_S_0 | 26.05 % | 25.27 % |
+| a1_a0_0_s_1 | 1.8 V | A0_1_S_1 | 34.92 % | 33.10 % |
+| a1_a0_1_s_1 | 1.8 V | A0_0_S_1 | 11.66 % | 9.54 % |
 
 | cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |
 |---|---|---|---|---|---|---|---|
@@ -168,29 +265,53 @@ Each model of an arc with several side states, played against the cell held in e
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 1.8 V | 0.43 % | 0.43 % | 17 (1) | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 25 C | 1.8 V | 0.44 % | 0.34 % | 17 (3) | passes |
 | a21oi_2 | b1_a1_1_a2_0 | 25 C | 1.8 V | 3.60 % | 11.55 % | 17 (3) | misses |
+| mux2i_1 | s_a0_0_a1_1 | 25 C | 0.3 V | 2.76 % | 6.09 % | 17 (3) | misses |
+| mux2i_1 | s_a0_1_a1_0 | 25 C | 0.3 V | 1.89 % | 4.71 % | 16 (0) | passes |
+| mux2i_1 | s_a0_0_a1_1 | 25 C | 1.8 V | 6.08 % | 8.17 % | 16 (0) | misses |
+| mux2i_1 | s_a0_1_a1_0 | 25 C | 1.8 V | 3.97 % | 6.79 % | 16 (0) | misses |
+| mux2i_1 | a0_a1_0_s_0 | 25 C | 0.3 V | 7.77 % | 8.12 % | 17 (1) | misses |
+| mux2i_1 | a0_a1_1_s_0 | 25 C | 0.3 V | 4.62 % | 5.28 % | 17 (1) | misses |
+| mux2i_1 | a1_a0_0_s_1 | 25 C | 0.3 V | 1.58 % | 5.56 % | 17 (3) | misses |
+| mux2i_1 | a1_a0_1_s_1 | 25 C | 0.3 V | 5.18 % | 6.02 % | 17 (1) | misses |
+| mux2i_1 | a0_a1_0_s_0 | 25 C | 1.8 V | 7.80 % | 11.93 % | 16 (0) | misses |
+| mux2i_1 | a0_a1_1_s_0 | 25 C | 1.8 V | 18.26 % | 5.40 % | 17 (1) | misses |
+| mux2i_1 | a1_a0_0_s_1 | 25 C | 1.8 V | 9.35 % | 7.59 % | 16 (0) | misses |
+| mux2i_1 | a1_a0_1_s_1 | 25 C | 1.8 V | 4.91 % | 2.88 % | 17 (1) | passes |
 
 | cell | model | temperature | supply | glitch delay | glitch slew | peak | width | verdict |
 |---|---|---|---|---|---|---|---|---|
-| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 3.09 % | 0.67 % | 0.99 % | 2.91 % | passes |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 1.85 % | 0.34 % | 1.42 % | 2.14 % | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 3.09 % | 0.67 % | 1.00 % | 2.91 % | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 1.85 % | 0.35 % | 1.41 % | 2.13 % | passes |
 | nor3_1 | a_b_0_c_0 | 25 C | 1.8 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
 | nor3_1 | b_a_0_c_0 | 25 C | 1.8 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.69 % | 0.13 % | 0.82 % | 1.12 % | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 1.8 V | 13.86 % | 5.78 % | 12.11 % | 12.16 % | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.69 % | 0.18 % | 0.85 % | 0.64 % | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 3.90 % | 7.94 % | 4.76 % | 3.92 % | misses |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.69 % | 0.12 % | 0.82 % | 1.12 % | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 1.8 V | 13.87 % | 5.78 % | 12.11 % | 12.16 % | misses |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.68 % | 0.17 % | 0.85 % | 0.64 % | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 3.91 % | 7.94 % | 4.77 % | 3.90 % | misses |
 | a21oi_2 | a1_a2_1_b1_0 | 25 C | 1.8 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
 | a21oi_2 | a2_a1_1_b1_0 | 25 C | 1.8 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.39 % | 0.49 % | 0.35 % | 0.11 % | passes |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.27 % | 0.25 % | 0.37 % | 0.41 % | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 6.24 % | 7.58 % | 3.16 % | 6.29 % | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 1.8 V | 4.40 % | 1.93 % | 7.71 % | 4.88 % | misses |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 1.8 V | 4.80 % | 3.38 % | 5.93 % | 3.29 % | misses |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 1.8 V | 8.89 % | 15.34 % | 1.51 % | 21.43 % | misses |
+| a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.39 % | 0.49 % | 0.36 % | 0.12 % | passes |
+| a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.27 % | 0.23 % | 0.37 % | 0.40 % | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 6.24 % | 7.56 % | 3.16 % | 6.29 % | misses |
+| a21oi_2 | b1_a1_0_a2_0 | 25 C | 1.8 V | 4.39 % | 1.93 % | 7.70 % | 4.88 % | misses |
+| a21oi_2 | b1_a1_0_a2_1 | 25 C | 1.8 V | 4.79 % | 3.38 % | 5.92 % | 3.29 % | misses |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 1.8 V | 8.90 % | 15.34 % | 1.51 % | 21.44 % | misses |
+| mux2i_1 | s_a0_0_a1_1 | 25 C | 0.3 V | 3.41 % | 5.24 % | 6.22 % | 4.60 % | misses |
+| mux2i_1 | s_a0_1_a1_0 | 25 C | 0.3 V | 4.57 % | 4.94 % | 7.04 % | 8.13 % | misses |
+| mux2i_1 | s_a0_0_a1_1 | 25 C | 1.8 V | 5.51 % | 11.42 % | 8.99 % | 7.17 % | misses |
+| mux2i_1 | s_a0_1_a1_0 | 25 C | 1.8 V | 6.52 % | 9.03 % | 8.88 % | 1.34 % | misses |
+| mux2i_1 | a0_a1_0_s_0 | 25 C | 0.3 V | 3.13 % | 10.49 % | 2.82 % | 8.54 % | misses |
+| mux2i_1 | a0_a1_1_s_0 | 25 C | 0.3 V | | | | | glitch failed (low full pulse: the model's pulse does not pass both slew thresholds where the cell's does) |
+| mux2i_1 | a1_a0_0_s_1 | 25 C | 0.3 V | 3.12 % | 12.75 % | 3.22 % | 9.43 % | misses |
+| mux2i_1 | a1_a0_1_s_1 | 25 C | 0.3 V | | | | | glitch failed (low full pulse: the model's pulse does not pass both slew thresholds where the cell's does) |
+| mux2i_1 | a0_a1_0_s_0 | 25 C | 1.8 V | 5.61 % | 11.45 % | 3.97 % | 16.86 % | misses |
+| mux2i_1 | a0_a1_1_s_0 | 25 C | 1.8 V | 10.73 % | 11.56 % | 1.54 % | 24.66 % | misses |
+| mux2i_1 | a1_a0_0_s_1 | 25 C | 1.8 V | 5.21 % | 9.97 % | 4.42 % | 10.17 % | misses |
+| mux2i_1 | a1_a0_1_s_1 | 25 C | 1.8 V | 9.14 % | 9.76 % | 1.35 % | 18.36 % | misses |
 
 ## The two-voltage models
 
-The same playback of models that hold the input and the output alone, from the run `etacurve csm --two-voltage --cells sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__a21oi_2 --temperatures 25 --supplies 0.3,1.8 -j 3 --output /tmp/exp/r2/csm --cache /tmp/exp/r2/cache.sqlite --runs /tmp/exp/r2/runs --pending /dev/null` at commit 77282a3 on 2026-12-20.
+The same playback of models that hold the input and the output alone, from the run `etacurve csm --two-voltage --cells sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__a21oi_2 --temperatures 25 --supplies 0.3,1.8 -j 3 --output /tmp/ws/r2/csm --cache /tmp/ws/r2/cache.sqlite --runs /tmp/ws/r2/runs --pending /dev/null` at commit a9d53e2 on 2026-12-20.
 
 | cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |
 |---|---|---|---|---|---|---|---|
@@ -213,22 +334,22 @@ The same playback of models that hold the input and the output alone, from the r
 
 | cell | model | temperature | supply | glitch delay | glitch slew | peak | width | verdict |
 |---|---|---|---|---|---|---|---|---|
-| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 8.68 % | 3.17 % | 8.62 % | 11.19 % | misses |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 4.11 % | 1.75 % | 5.18 % | 6.41 % | misses |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.69 % | 0.13 % | 0.82 % | 1.12 % | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 1.8 V | 16.98 % | 8.53 % | 21.67 % | 34.99 % | misses |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 8.67 % | 3.16 % | 8.61 % | 11.20 % | misses |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 4.12 % | 1.75 % | 5.18 % | 6.41 % | misses |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.69 % | 0.12 % | 0.82 % | 1.12 % | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 1.8 V | 16.96 % | 8.52 % | 21.67 % | 34.99 % | misses |
 | nor3_1 | b_a_0_c_0 | 25 C | 1.8 V | 8.00 % | 3.19 % | 15.65 % | 19.78 % | misses |
-| nor3_1 | c_a_0_b_0 | 25 C | 1.8 V | 13.86 % | 5.78 % | 12.11 % | 12.16 % | misses |
+| nor3_1 | c_a_0_b_0 | 25 C | 1.8 V | 13.87 % | 5.78 % | 12.11 % | 12.16 % | misses |
 | a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 6.28 % | 1.15 % | 8.78 % | 13.46 % | misses |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 5.54 % | 7.86 % | 8.78 % | 8.57 % | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.39 % | 0.49 % | 0.35 % | 0.11 % | passes |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.27 % | 0.25 % | 0.37 % | 0.41 % | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 6.24 % | 7.58 % | 3.16 % | 6.29 % | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 1.8 V | 14.61 % | 8.25 % | 19.76 % | 47.45 % | misses |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 1.8 V | 9.69 % | 14.47 % | 16.13 % | 12.53 % | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 1.8 V | 4.40 % | 1.93 % | 7.71 % | 4.88 % | misses |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 1.8 V | 4.80 % | 3.38 % | 5.93 % | 3.29 % | misses |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 1.8 V | 8.89 % | 15.34 % | 1.51 % | 21.43 % | misses |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 5.54 % | 7.87 % | 8.78 % | 8.59 % | misses |
+| a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.39 % | 0.49 % | 0.36 % | 0.12 % | passes |
+| a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.27 % | 0.23 % | 0.37 % | 0.40 % | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 6.24 % | 7.56 % | 3.16 % | 6.29 % | misses |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 1.8 V | 14.61 % | 8.23 % | 19.77 % | 47.45 % | misses |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 1.8 V | 9.69 % | 14.46 % | 16.13 % | 12.52 % | misses |
+| a21oi_2 | b1_a1_0_a2_0 | 25 C | 1.8 V | 4.39 % | 1.93 % | 7.70 % | 4.88 % | misses |
+| a21oi_2 | b1_a1_0_a2_1 | 25 C | 1.8 V | 4.79 % | 3.38 % | 5.92 % | 3.29 % | misses |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 1.8 V | 8.90 % | 15.34 % | 1.51 % | 21.44 % | misses |
 
 ## Functional floors
 
@@ -238,18 +359,33 @@ The lowest fitted supply at each temperature is the cell's floor.
 |---|---|
 | a21oi_2 at 125 C | 0.25 V |
 | a21oi_2 at 25 C | 0.25 V |
+| buf_8 at -40 C | 0.33 V |
+| buf_8 at 125 C | 0.25 V |
+| buf_8 at 25 C | 0.25 V |
 | inv_1 at -40 C | 0.33 V |
 | inv_1 at 125 C | 0.25 V |
 | inv_1 at 25 C | 0.25 V |
+| mux2i_1 at -40 C | 0.4 V |
+| mux2i_1 at 125 C | 0.25 V |
+| mux2i_1 at 25 C | 0.25 V |
 | nor3_1 at -40 C | 0.4 V |
 | nor3_1 at 125 C | 0.25 V |
 | nor3_1 at 25 C | 0.25 V |
+| xnor2_1 at -40 C | 0.4 V |
+| xnor2_1 at 125 C | 0.25 V |
+| xnor2_1 at 25 C | 0.25 V |
 
 ## Histograms
 
 ![a21oi_2 at 25 C and 0.3 V](csm/sky130_fd_sc_hd__a21oi_2__025C_0v30.png)
+![buf_8 at 25 C and 0.3 V](csm/sky130_fd_sc_hd__buf_8__025C_0v30.png)
 ![inv_1 at 25 C and 0.3 V](csm/sky130_fd_sc_hd__inv_1__025C_0v30.png)
+![mux2i_1 at 25 C and 0.3 V](csm/sky130_fd_sc_hd__mux2i_1__025C_0v30.png)
 ![nor3_1 at 25 C and 0.3 V](csm/sky130_fd_sc_hd__nor3_1__025C_0v30.png)
-![a21oi_2 at 25 C and 0.9 V](csm/sky130_fd_sc_hd__a21oi_2__025C_0v90.png)
-![inv_1 at 25 C and 0.9 V](csm/sky130_fd_sc_hd__inv_1__025C_0v90.png)
-![nor3_1 at 25 C and 0.9 V](csm/sky130_fd_sc_hd__nor3_1__025C_0v90.png)
+![xnor2_1 at 25 C and 0.3 V](csm/sky130_fd_sc_hd__xnor2_1__025C_0v30.png)
+![a21oi_2 at 25 C and 0.875 V](csm/sky130_fd_sc_hd__a21oi_2__025C_0v875.png)
+![buf_8 at 25 C and 0.875 V](csm/sky130_fd_sc_hd__buf_8__025C_0v875.png)
+![inv_1 at 25 C and 0.875 V](csm/sky130_fd_sc_hd__inv_1__025C_0v875.png)
+![mux2i_1 at 25 C and 0.875 V](csm/sky130_fd_sc_hd__mux2i_1__025C_0v875.png)
+![nor3_1 at 25 C and 0.875 V](csm/sky130_fd_sc_hd__nor3_1__025C_0v875.png)
+![xnor2_1 at 25 C and 0.875 V](csm/sky130_fd_sc_hd__xnor2_1__025C_0v875.png)
