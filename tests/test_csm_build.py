@@ -261,3 +261,15 @@ def test_ci_sample_plays_the_two_stage_cells_at_025C_and_0v30_only():
     assert sample[NOR] == {25: (300, 875), -40: (425,), 125: (260,)}
     assert sample[XNOR] == {25: (300,), -40: (), 125: ()}
     assert build.ci_sample([XNOR], [25, -40], whole=True)[XNOR] == {25: (300, 875), -40: (425,)}
+
+
+def test_other_side_states_keep_to_the_same_sense():
+    from etacurve.kit import Kit
+
+    kit = Kit("sky130A")
+    mux = sweep.arc_states(kit, "sky130_fd_sc_hd__mux2i_1")
+    aoi = sweep.arc_states(kit, "sky130_fd_sc_hd__a21oi_2")
+
+    assert build.other_sides(mux, "S", "negative_unate", {"A0": 0, "A1": 1}) == []
+    assert build.other_sides(mux, "A0", "negative_unate", {"A1": 0, "S": 0}) == [(("A1", 1), ("S", 0))]
+    assert len(build.other_sides(aoi, "B1", "negative_unate", {"A1": 0, "A2": 0})) == 2

@@ -270,16 +270,20 @@ def play(unit):
         return result
     header, netlist, reference = reference_side(unit, kit, (unit.cell,), unit.cell)
     if unit.kind == "sides":
-        # a side state of the other sense turns the output's edge around, so only the same sense compares
-        others = [arc.side for arc in sweep.arc_states(kit, unit.cell)
-                  if arc.related_pin == model.related_pin and arc.timing_sense == model.timing_sense
-                  and dict(arc.side) != model.side]
+        others = other_sides(sweep.arc_states(kit, unit.cell), model.related_pin, model.timing_sense, model.side)
         result["rows"] = play_sides(unit.cell, view, model, unit.mv, unit.temperature, unit.ranges, unit.setup,
                                     header, netlist, reference, others)
         return result
     result["rows"] = play_model(unit.cell, view, model, unit.mv, unit.temperature, unit.ranges, unit.setup, header,
                                 netlist, reference)
     return result
+
+
+def other_sides(states, related_pin, timing_sense, side):
+    """The side states of an arc besides the given one. A side state of the other sense turns the
+    output's edge around, so only those of the same sense compare."""
+    return [state.side for state in states if state.related_pin == related_pin
+            and state.timing_sense == timing_sense and dict(state.side) != side]
 
 
 def model_for(folder, cell, temperature, related_pin, side):
@@ -507,8 +511,7 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
                 kinds = ["edges"]
                 if glitches is None or mv in glitches.get(unit.temperature, ()):
                     kinds.append("glitch")
-                if sides and sum(other.related_pin == arc.related_pin and other.timing_sense == arc.timing_sense
-                                 for other in states) > 1:
+                if sides and other_sides(states, arc.related_pin, arc.timing_sense, dict(arc.side)):
                     kinds.append("sides")
                 for kind in kinds:
                     play_units.append(PlayUnit(setup, unit.cell, unit.temperature, mv, str(folder.resolve()), key,
