@@ -256,11 +256,13 @@ def test_first_stage_without_its_output_stage_fails():
 
 
 def test_ci_sample_plays_the_two_stage_cells_at_025C_and_0v30_only():
-    sample = build.ci_sample([NOR, XNOR], [25, -40, 125])
+    mux = "sky130_fd_sc_hd__mux2i_1"
+    sample = build.ci_sample([NOR, XNOR, mux], [25, -40, 125])
 
     assert sample[NOR] == {25: (300, 875), -40: (425,), 125: (260,)}
     assert sample[XNOR] == {25: (300,), -40: (), 125: ()}
-    assert build.ci_sample([XNOR], [25, -40], whole=True)[XNOR] == {25: (300, 875), -40: (425,)}
+    assert sample[mux] == {25: (), -40: (), 125: ()}
+    assert build.ci_sample([XNOR, mux], [25, -40], whole=True)[mux] == {25: (300, 875), -40: (425,)}
 
 
 def test_other_side_states_keep_to_the_same_sense():

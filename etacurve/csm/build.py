@@ -22,10 +22,11 @@ CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__
 # other temperature. The glitch cases and the chains play at 0.30 and 0.875 V at 25 C.
 CI_PLAYED = {25: (300, 875), -40: (425,), 125: (260,)}
 CI_GLITCH = {25: (300, 875)}
-# The two-stage cells play at 0.30 V and 25 C only in CI, where their fits and playback fit the CI
-# step's time; etacurve csm --supplies plays the rest of the sample for the report.
-TWO_STAGE_CELLS = ("sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2i_1")
-CI_TWO_STAGE_PLAYED = {25: (300,)}
+# CI plays xnor2_1 and buf_8 at 0.30 V and 25 C only, and mux2i_1, none of whose models passes at
+# 0.30 V, not at all, so that the CSM step keeps within the CI's time; etacurve csm --whole-sample
+# plays all three over the whole sample for the report.
+CI_TWO_STAGE_PLAYED = {"sky130_fd_sc_hd__xnor2_1": {25: (300,)}, "sky130_fd_sc_hd__buf_8": {25: (300,)},
+                       "sky130_fd_sc_hd__mux2i_1": {}}
 # The chain: inv_1's model drives each of nor3_1's models, the other inputs at their side levels.
 CHAIN = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1")
 
@@ -83,8 +84,8 @@ class ChainUnit:
 
 def ci_sample(cells, temperatures, whole=False):
     """The supplies each cell plays at each temperature in CI, or with whole, the CI sample for every cell."""
-    return {cell: {temperature: (CI_TWO_STAGE_PLAYED if cell in TWO_STAGE_CELLS and not whole else CI_PLAYED)
-                   .get(temperature, ()) for temperature in temperatures} for cell in cells}
+    return {cell: {temperature: (CI_TWO_STAGE_PLAYED[cell] if cell in CI_TWO_STAGE_PLAYED and not whole else
+                                 CI_PLAYED).get(temperature, ()) for temperature in temperatures} for cell in cells}
 
 
 def chain_name(models):
@@ -470,6 +471,9 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     for item in below_floor:
         print(f"etacurve csm: {item['cell']} at {item['temperature']} C and {item['mv'] / 1000:g} V is "
               f"{item['reason']}", file=sys.stderr)
+    # the stack-state units and the output stages take longest, so they start first
+    order = sorted(range(len(fits)), key=lambda index: (not fits[index].stack, fits[index].stage != "output"))
+    fits, plans = [fits[index] for index in order], [plans[index] for index in order]
     print(f"etacurve csm: {len(fits)} fit units on {jobs} workers", file=sys.stderr)
     tables = run_units(sweep.fit, fits, jobs, runs)
     failed = [(unit, result) for unit, result in zip(fits, tables) if isinstance(result, Exception)]
