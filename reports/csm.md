@@ -218,7 +218,7 @@ A model is delivered only for the supply intervals whose never-fitted middle pas
 
 ## One side state's model in another
 
-Each model of an arc with several side states, played against the cell held in each other side state of the arc, on the same draws, from the run `etacurve csm --cells sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__a21oi_2,sky130_fd_sc_hd__mux2i_1 --temperatures 25 --supplies 0.3,1.8 --sides -j 3 --output /tmp/ws/r1/csm --cache /tmp/ws/r1/cache.sqlite --runs /tmp/ws/r1/runs --pending /dev/null` at commit a9d53e2 on 2026-12-20. Its own state's figures stand in the table below it.
+Each model of an arc with several side states, played against the cell held in each other side state of the arc, on the same draws, from the run `etacurve csm --cells sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__a21oi_2,sky130_fd_sc_hd__mux2i_1 --temperatures 25 --supplies 0.3,1.8 --sides -j 6 --output /tmp/ws/r1/csm --cache /tmp/ws/r1/cache.sqlite --runs /tmp/ws/r1/runs --pending /dev/null` at commit 8e3bdb8 on 2026-12-20. Its own state's figures stand in the table below it.
 
 | model | supply | cell's side state | delay | slew |
 |---|---|---|---|---|
@@ -234,10 +234,6 @@ Each model of an arc with several side states, played against the cell held in e
 | b1_a1_0_a2_1 | 1.8 V | A1_1_A2_0 | 14.27 % | 28.93 % |
 | b1_a1_1_a2_0 | 1.8 V | A1_0_A2_0 | 48.43 % | 44.97 % |
 | b1_a1_1_a2_0 | 1.8 V | A1_0_A2_1 | 37.45 % | 33.38 % |
-| s_a0_0_a1_1 | 0.3 V | | | | failed (sky130_fd_sc_hd__mux2i_1 S rise ramp 5.659e-05 s 4.237e-14 F (drawn) failed after 11 runs: did not settle by 0) |
-| s_a0_1_a1_0 | 0.3 V | | | | failed (sky130_fd_sc_hd__mux2i_1 S rise ramp 0.001693 s 3.112e-15 F (drawn) failed after 11 runs: did not settle by 5.) |
-| s_a0_0_a1_1 | 1.8 V | | | | failed (sky130_fd_sc_hd__mux2i_1 S rise ramp 8.106e-11 s 2.005e-15 F (drawn) failed after 11 runs: did not settle by 2) |
-| s_a0_1_a1_0 | 1.8 V | | | | failed (sky130_fd_sc_hd__mux2i_1 S rise ramp 5.083e-10 s 3.512e-15 F (drawn) failed after 11 runs: did not settle by 1) |
 | a0_a1_0_s_0 | 0.3 V | A1_1_S_0 | 12.49 % | 8.85 % |
 | a0_a1_1_s_0 | 0.3 V | A1_0_S_0 | 11.30 % | 17.39 % |
 | a1_a0_0_s_1 | 0.3 V | A0_1_S_1 | 13.77 % | 15.50 % |
