@@ -830,9 +830,9 @@ blend, the deck guard and the playback of the internal net held.
    * - U2
      - CI plays the two-stage cells at 0.30 V and 25 C only, so it cannot see U1.
      - high
-     - None while the CI step is over its budget line, which since has also left mux2i_1 out of CI.
-       CI fits xnor2_1 and buf_8 at 0.29 and 0.31 V only, so it delivers none of their models at
-       0.875 V, and ``etacurve csm --whole-sample`` plays the whole sample for the report.
+     - None while CI is over its budget. Since the review CI plays buf_8 alone of the two-stage
+       cells, because with xnor2_1 as well it took 59.9 minutes on 2 cores, with no margin under the
+       specification's 60, and ``etacurve csm --whole-sample`` plays the whole sample for the report.
      - ``todo:csm:two-stage-ci-sample``.
    * - U3
      - No test compares a model's internal net with the cell's. For xnor2_1's A model with B = 1, a

@@ -119,7 +119,7 @@ def report_command(arguments):
 
     cost.write(arguments.lib, arguments.output, arguments.commit, arguments.run, arguments.date, arguments.times,
                arguments.speed, arguments.speed_run, arguments.signoff, csm_summary=arguments.csm,
-               csm_signoff=arguments.csm_signoff)
+               csm_signoff=arguments.csm_signoff, csm_sweeps=arguments.csm_sweeps)
     return 0
 
 
@@ -173,9 +173,8 @@ def main(argv=None):
                      "alone, with no stack node as a state, to compare with the models that have one")
     csm.add_argument("--sides", action="store_true", help="also play each model against the cell held in the "
                      "other side states of its arc, for the report")
-    csm.add_argument("--whole-sample", action="store_true", help="play the two-stage cells at every supply of the "
-                     "CI sample, as the other cells play, where CI plays xnor2_1 and buf_8 at 0.30 V and 25 C only "
-                     "and mux2i_1 not at all")
+    csm.add_argument("--whole-sample", action="store_true", help="play the two-stage cells xnor2_1, buf_8 and "
+                     "mux2i_1 at every supply of the CI sample, as the other cells play, where CI plays buf_8 at 0.30 V and 25 C only")
     csm.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     csm.add_argument("--cache", default="build/cache/csm.sqlite")
     csm.add_argument("--runs", default="build/runs")
@@ -205,6 +204,8 @@ def main(argv=None):
                                                          "build/signoff/etacurve-hot-cold/report.json"])
     report.add_argument("--csm", default="build/csm/summary.json", help="etacurve csm's summary of the same run")
     report.add_argument("--csm-signoff", default="build/signoff/csm/report.json")
+    report.add_argument("--csm-sweeps", help="summary of the etacurve csm run whose three-voltage sweeps to price, "
+                        "where the CI run has none (default: the same run's)")
     report.add_argument("--output", default="reports/cost.md")
     report.add_argument("--commit", required=True)
     report.add_argument("--run", required=True, help="the command that made the run")

@@ -105,6 +105,29 @@ def test_csm_part_prices_each_three_voltage_sweep(tmp_path):
     text = "\n".join(csm_lines(summary, report, {"csm": 300}))
 
     assert "| xnor2_1__A_Y_positive_unate__B_1 | 25 | 4 | 278516 | 15972 | 150 | 37.5 |" in text
+    assert "These figures come from the same run." in text
+
+
+def test_csm_part_prices_the_three_voltage_sweeps_of_another_run(tmp_path):
+    from etacurve.report.cost import csm_lines
+
+    summary = tmp_path / "summary.json"
+    summary.write_text(json.dumps({"seconds": {}, "screen_seconds": {}, "records": []}))
+    other = tmp_path / "other.json"
+    other.write_text(json.dumps({
+        "command": "etacurve csm --whole-sample", "commit": "abc1234", "date": "2026-12-20", "three_voltage": [
+            {"model": "mux2i_1__S_Y_negative_unate__A0_0_A1_1", "temperature": -40, "supplies": 2,
+             "dc_points": 2 * 29 * 25 * 25, "ac_points": 2 * 3 * 11 ** 3, "seconds": 30.0}]}))
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"spec": {"seconds": 1.0}}}))
+
+    text = "\n".join(csm_lines(summary, report, {"csm": 1}, other))
+
+    assert "| mux2i_1__S_Y_negative_unate__A0_0_A1_1 | -40 | 2 | 36250 | 7986 | 30 | 15.0 |" in text
+    assert "from the run `etacurve csm --whole-sample` at commit abc1234 on 2026-12-20" in text
+    (other).write_text(json.dumps({"three_voltage": []}))
+    with pytest.raises(ReportError, match="lacks 'command'"):
+        csm_lines(summary, report, {"csm": 1}, other)
 
 
 def test_csm_part_fails_on_a_three_voltage_sweep_without_seconds(tmp_path):

@@ -255,13 +255,13 @@ def test_first_stage_without_its_output_stage_fails():
         build.joined_stages([stage_unit("first")], [None], [stage_result("first")])
 
 
-def test_ci_sample_plays_the_two_stage_cells_at_025C_and_0v30_only():
-    mux = "sky130_fd_sc_hd__mux2i_1"
-    sample = build.ci_sample([NOR, XNOR, mux], [25, -40, 125])
+def test_ci_sample_plays_buf_8_alone_of_the_two_stage_cells():
+    mux, buffer = "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__buf_8"
+    sample = build.ci_sample([NOR, XNOR, mux, buffer], [25, -40, 125])
 
     assert sample[NOR] == {25: (300, 875), -40: (425,), 125: (260,)}
-    assert sample[XNOR] == {25: (300,), -40: (), 125: ()}
-    assert sample[mux] == {25: (), -40: (), 125: ()}
+    assert sample[XNOR] == sample[mux] == {25: (), -40: (), 125: ()}
+    assert sample[buffer] == {25: (300,), -40: (), 125: ()}
     assert build.ci_sample([XNOR, mux], [25, -40], whole=True)[mux] == {25: (300, 875), -40: (425,)}
 
 

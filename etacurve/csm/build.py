@@ -22,10 +22,10 @@ CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__
 # other temperature. The glitch cases and the chains play at 0.30 and 0.875 V at 25 C.
 CI_PLAYED = {25: (300, 875), -40: (425,), 125: (260,)}
 CI_GLITCH = {25: (300, 875)}
-# CI plays xnor2_1 and buf_8 at 0.30 V and 25 C only, and mux2i_1, none of whose models passes at
-# 0.30 V, not at all, so that the CSM step keeps within the CI's time; etacurve csm --whole-sample
-# plays all three over the whole sample for the report.
-CI_TWO_STAGE_PLAYED = {"sky130_fd_sc_hd__xnor2_1": {25: (300,)}, "sky130_fd_sc_hd__buf_8": {25: (300,)},
+# Of the two-stage cells CI plays buf_8 alone, at 0.30 V and 25 C: on 2 cores the CI with xnor2_1 as
+# well took 59.9 minutes (reports/cost.md), with no margin under the specification's 60. etacurve csm
+# --whole-sample plays all three over the whole CI sample for the report.
+CI_TWO_STAGE_PLAYED = {"sky130_fd_sc_hd__xnor2_1": {}, "sky130_fd_sc_hd__buf_8": {25: (300,)},
                        "sky130_fd_sc_hd__mux2i_1": {}}
 # The chain: inv_1's model drives each of nor3_1's models, the other inputs at their side levels.
 CHAIN = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1")

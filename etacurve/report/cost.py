@@ -82,8 +82,9 @@ def table_size(kit_group, cell, entry):
     return len(arc.transition_index) + len(entry.transitions), len(arc.load_index) + len(entry.loads)
 
 
-def csm_lines(summary_path, signoff_path, steps):
-    """The current-source models' part: fit, screen and playback units, and signoff's bench rows."""
+def csm_lines(summary_path, signoff_path, steps, sweeps_path=None):
+    """The current-source models' part: fit, screen and playback units, and signoff's bench rows, with the
+    three-voltage sweeps of the same run or of the run sweeps_path summarises."""
     summary = read_json(summary_path, "csm summary")
     report = read_json(signoff_path, "signoff csm report")
     try:
@@ -106,7 +107,15 @@ def csm_lines(summary_path, signoff_path, steps):
     names = {"edges": "ramps and exponential edges", "glitch": "glitch cases", "sides": "other side states",
              "chains": "chains"}
     unit_rows = [f"| {names[kind]} | {count} | {seconds:.0f} |" for kind, (count, seconds) in kinds.items()]
-    sweeps = three_voltage_lines(summary.get("three_voltage", []), summary_path)
+    if sweeps_path:
+        other = read_json(sweeps_path, "csm summary")
+        try:
+            source = f"the run `{other['command']}` at commit {other['commit']} on {other['date']}"
+        except (KeyError, TypeError) as error:
+            raise ReportError(f"{sweeps_path} lacks {error}") from None
+        sweeps = three_voltage_lines(other.get("three_voltage", []), sweeps_path, source)
+    else:
+        sweeps = three_voltage_lines(summary.get("three_voltage", []), summary_path, "the same run")
     return [
         "## Current-source models",
         "",
@@ -128,7 +137,7 @@ def csm_lines(summary_path, signoff_path, steps):
     ]
 
 
-def three_voltage_lines(sweeps, summary_path):
+def three_voltage_lines(sweeps, summary_path, source):
     """The output stages swept over two moving gates and the output, one row per model and temperature."""
     if not sweeps:
         return []
@@ -143,6 +152,7 @@ def three_voltage_lines(sweeps, summary_path):
     return [
         "The output stages of xnor2_1 and of mux2i_1's S arc are swept over the related input, the internal net",
         "and the output: a nested DC sweep of the two gates at each output level, and AC on a coarser cube.",
+        f"These figures come from {source}.",
         "",
         "| model | temperature (C) | fitted supplies | DC points | AC points | seconds | seconds per supply |",
         "|---|---|---|---|---|---|---|",
@@ -152,7 +162,8 @@ def three_voltage_lines(sweeps, summary_path):
 
 
 def write(folder, output, commit, command, date, times, speed, speed_run, signoff_reports, cores_ci=2, cores_grid=8,
-          configs=("signoff/etacurve.toml", "signoff/etacurve-hot-cold.toml"), csm_summary=None, csm_signoff=None):
+          configs=("signoff/etacurve.toml", "signoff/etacurve-hot-cold.toml"), csm_summary=None, csm_signoff=None,
+          csm_sweeps=None):
     kit = Kit(KIT)
     projects = [load(config) for config in configs]
     sample = {(corner.name, cell) for project in projects for corner in project.corners for cell in project.cells}
@@ -292,5 +303,5 @@ def write(folder, output, commit, command, date, times, speed, speed_run, signof
         "",
     ]
     if csm_summary:
-        lines += csm_lines(csm_summary, csm_signoff, steps)
+        lines += csm_lines(csm_summary, csm_signoff, steps, csm_sweeps)
     Path(output).write_text("\n".join(lines))

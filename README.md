@@ -141,9 +141,9 @@ mux2i_1's S), that stage depends on the related input, the net and the output, s
 table3D per fitted supply for each current and capacitance, blended in V(VPWR). Its gates and its
 output run in steps of VDD / 20, and its nine capacitances sit on a cube of
 VDD / 10 steps between the rails. mux2i_1's A0 and A1 arcs keep the one-stage form, since S holds
-the internal net still. CI plays xnor2_1 and buf_8 at 0.30 V and 25 C only and leaves mux2i_1 out, to keep
-within its time, and `etacurve csm --whole-sample` plays all three at every supply of the CI sample,
-as the other cells play.
+the internal net still. Of these three CI plays buf_8 alone, at 0.30 V and 25 C, to keep within its time, and
+`etacurve csm --whole-sample` plays all three at every supply of the CI sample, as the other cells
+play.
 
 The models have known limits. In ngspice 45 the table3D model's AC gain for its y input is
 overwritten by the z one, so an AC analysis of a model is wrong, and we judge the models by
