@@ -174,7 +174,8 @@ def main(argv=None):
     csm.add_argument("--sides", action="store_true", help="also play each model against the cell held in the "
                      "other side states of its arc, for the report")
     csm.add_argument("--whole-sample", action="store_true", help="play the two-stage cells xnor2_1, buf_8 and "
-                     "mux2i_1 at every supply of the CI sample, as the other cells play, where CI plays buf_8 at 0.30 V and 25 C only")
+                     "mux2i_1 at every supply of the CI sample, as the other cells play, where CI plays buf_8 at "
+                     "0.30 V and 25 C only")
     csm.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     csm.add_argument("--cache", default="build/cache/csm.sqlite")
     csm.add_argument("--runs", default="build/runs")

@@ -103,8 +103,8 @@ that still misses the specification's 5 % or 2 ps elsewhere leaves the cell out 
 ## Current-source models
 
 `etacurve csm` builds a model per timing arc and side state at one temperature, valid over a range
-of supplies, for inv_1, nor3_1, a21oi_2, xnor2_1, buf_8 and mux2i_1. A unit of work first screens the cell at the
-grid's supplies for its functional floor and measures inv_1's slew scale at each supply it will
+of supplies, for inv_1, nor3_1, a21oi_2, xnor2_1, buf_8 and mux2i_1. A unit of work first
+screens the cell at the grid's supplies for its functional floor and measures inv_1's slew scale at each supply it will
 play. A second unit loads the cell once with every node of the arc held by a source and, at each
 fitted supply, sweeps the input and the output from -0.2 VDD to 1.2 VDD in steps of VDD / 40 with
 one nested `.dc`, reading the pull-up current from VPWR and the pull-down current into VGND. AC runs
@@ -139,11 +139,11 @@ stage has the one-stage form over the related input and the net. An output stage
 alone has it too (buf_8). Where the related pin also reaches the output stage's gates (xnor2_1, and
 mux2i_1's S), that stage depends on the related input, the net and the output, so it keeps one
 table3D per fitted supply for each current and capacitance, blended in V(VPWR). Its gates and its
-output run in steps of VDD / 20, and its nine capacitances sit on a cube of
-VDD / 10 steps between the rails. mux2i_1's A0 and A1 arcs keep the one-stage form, since S holds
-the internal net still. Of these three CI plays buf_8 alone, at 0.30 V and 25 C, to keep within its time, and
-`etacurve csm --whole-sample` plays all three at every supply of the CI sample, as the other cells
-play.
+output run in steps of VDD / 20, and its nine capacitances sit on a cube of VDD / 10 steps between
+the rails. mux2i_1's A0 and A1 arcs keep the one-stage form, since S holds
+the internal net still. Of these three CI plays buf_8 alone, at 0.30 V and 25 C, to keep within
+its time, and `etacurve csm --whole-sample` plays all three at every supply of the CI sample, as the
+other cells play.
 
 The models have known limits. In ngspice 45 the table3D model's AC gain for its y input is
 overwritten by the z one, so an AC analysis of a model is wrong, and we judge the models by
