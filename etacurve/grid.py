@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import nldm
+from . import bound, nldm
 from .arcs import cell_arcs, slowest
 
 GRID_FILE = Path(__file__).with_name("grid.toml")
@@ -15,15 +15,9 @@ GRID_FILE = Path(__file__).with_name("grid.toml")
 # Refinement aims at seven tenths of the specification's 5 % or 2 ps, leaving room for the
 # difference between our runs and signoff's. Only a miss of the specification's own bound keeps a
 # cell out.
-SHARE = 0.035
-FLOOR = 1.4e-12
-BOUND = 0.05
-BOUND_FLOOR = 2e-12
+SHARE = 0.7 * bound.SHARE
+FLOOR = 0.7 * bound.FLOOR
 NARROWEST = 1.1
-
-# A delay under a tenth of its input transition is near a zero crossing, where a share of the
-# delay means little, so its error counts as a share of the input transition instead.
-ZERO_CLASS = 0.1
 
 # Points added per cell and corner, on each axis. Each costs a row or column of every table.
 MOST_TRANSITIONS = 20
@@ -177,20 +171,17 @@ def crosses_zero(values, rows, columns):
     return min(corners) < 0 < max(corners)
 
 
-def miss(table_value, simulated):
-    """Error of a lookup against a run, in seconds, as a share of the refinement target (above 1 is a miss)."""
-    return abs(table_value - simulated) / max(SHARE * abs(simulated), FLOOR)
-
-
 def shares(lookup, simulated, slew, time_unit, is_delay):
-    """A lookup's error as shares of the refinement target and of the specification's bound, and whether
-    it was judged against the input transition; values are in the Liberty's time unit."""
+    """A lookup's error as shares of the refinement target and of the specification's bound (above 1 is a
+    miss), and whether it is in the zero-crossing class; values are in the Liberty's time unit."""
     difference = abs(lookup - simulated)
-    if is_delay and abs(simulated) < ZERO_CLASS * slew:
-        return difference / (SHARE * slew), difference / (BOUND * slew), True
-    seconds = difference * time_unit
-    return (miss(lookup * time_unit, simulated * time_unit),
-            seconds / max(BOUND * abs(simulated) * time_unit, BOUND_FLOOR), False)
+    if is_delay:
+        target = bound.delay_allowance(simulated, slew, SHARE, FLOOR / time_unit)
+        allowed = bound.delay_allowance(simulated, slew, bound.SHARE, bound.FLOOR / time_unit)
+        return difference / target, difference / allowed, bound.in_zero_class(simulated, slew)
+    target = bound.allowance(simulated, SHARE, FLOOR / time_unit)
+    allowed = bound.allowance(simulated, bound.SHARE, bound.FLOOR / time_unit)
+    return difference / target, difference / allowed, False
 
 
 def probes(index_1, index_2):
@@ -356,10 +347,12 @@ def write_report(results, points, corners, command, commit, date, path):
         "last transition, together with the fixed cases of tests/cases/between_points.toml. Where a lookup",
         f"misses {100 * SHARE:.1f} % or {FLOOR * 1e12:.1f} ps, the middle of that interval joins etacurve/grid.toml",
         f"for that cell and corner, up to {MOST_TRANSITIONS} transitions and {MOST_LOADS} loads, and the check runs",
-        "again, for a fixed number of rounds. A delay under a tenth of its input transition is judged as a share",
-        "of that transition instead. An interval in which the delay changes sign is never split, because a share",
-        f"of a delay near zero cannot converge. A lookup that still misses the specification's {100 * BOUND:.0f} % or",
-        f"{BOUND_FLOOR * 1e12:.0f} ps outside such an interval keeps the cell out of that corner's Liberty.",
+        "again, for a fixed number of rounds. A delay under a tenth of its input transition is in the zero-crossing",
+        f"class, and its error is judged as a share of that transition instead, against {10 * SHARE:.2f} % here and",
+        f"{10 * bound.SHARE:.1f} % for the specification, so that the bound does not jump at the class's edge. An interval",
+        "in which the delay changes sign is never split, because a share of a delay near zero cannot converge.",
+        f"A lookup that still misses the specification's {100 * bound.SHARE:.0f} % or {bound.FLOOR * 1e12:.0f} ps outside "
+        "such an interval keeps the cell out of that corner's Liberty.",
         "",
         "## Points added",
         "",

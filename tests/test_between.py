@@ -28,10 +28,11 @@ def test_delay_under_a_tenth_of_the_transition_counts_against_the_transition(del
     assert verdict(case(100.0), delay, delay, 1e-9)["class"] == kind
 
 
-@pytest.mark.parametrize("error, passed", [(5.0, True), (5.01, False), (-5.01, False)])
+@pytest.mark.parametrize("error, passed", [(0.5, True), (0.501, False), (-0.501, False), (-0.499, True)])
 def test_zero_crossing_error_is_a_share_of_the_input_transition(error, passed):
     result = verdict(case(100.0), 1.0 + error, 1.0, 1e-9)
 
+    assert result["error"] == pytest.approx(error / 100.0)
     assert result["passed"] is passed
 
 

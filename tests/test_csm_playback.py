@@ -38,10 +38,12 @@ def test_worst_of_no_rows_raises():
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("share, zero_class, delay_pct", [(1 - 1e-6, True, 0.5), (1 + 1e-6, False, 2.5)])
-def test_zero_crossing_class_ends_at_a_tenth_of_the_input_transition(sign, share, zero_class, delay_pct):
-    # A 200 ps input and a cell delay of about 20 ps, which is under the 40 ps of the 2 ps floor.
+@pytest.mark.parametrize("share, zero_class", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_zero_crossing_class_ends_at_a_tenth_of_the_input_transition(sign, share, zero_class):
+    # A 200 ps input and a cell delay of about 20 ps, which is under the 40 ps of the 2 ps floor, so
+    # the floor judges both sides of the class's edge.
     delay = sign * 0.1 * 200 * PS * share
+    delay_pct = 2.5
 
     figures = playback.error(point(200 * PS), edge(delay), edge(delay + PS))
 

@@ -1,7 +1,7 @@
 import pytest
 
 from etacurve import grid
-from etacurve.grid import GridError, bilinear, interval, midpoint, miss
+from etacurve.grid import GridError, bilinear, interval, midpoint, shares
 
 TRANSITIONS = [1.0, 2.0, 4.0]
 LOADS = [10.0, 20.0, 40.0, 80.0]
@@ -48,11 +48,16 @@ def test_midpoint_of_the_kit_first_interval():
     assert midpoint([1.0, 1.05], 0) is None
 
 
-def test_miss_is_a_share_of_the_bound():
-    # 3.5 % of 1 ns is the bound above the 1.4 ps floor
-    assert miss(1.035e-9, 1e-9) == pytest.approx(1.0)
-    # the floor governs short delays
-    assert miss(11.4e-12, 10e-12) == pytest.approx(1.0)
+def test_shares_of_the_target_and_of_the_bound():
+    # 3.5 % of 1 ns is the target above the 1.4 ps floor, and 5 % the bound
+    assert shares(1.035, 1.0, 0.1, 1e-9, True) == pytest.approx((1.0, 0.7, False))
+    # the floor governs short transitions
+    assert shares(0.0114, 0.010, 0.01, 1e-9, False) == pytest.approx((1.0, 0.7, False))
+
+
+def test_shares_in_the_zero_crossing_class_are_of_the_input_transition():
+    # a 1 ns run at a 100 ns input: 0.35 % of the transition is the target and 0.5 % the bound
+    assert shares(1.35, 1.0, 100.0, 1e-9, True) == pytest.approx((1.0, 0.7, True))
 
 
 def test_load_of_a_garbled_file_raises(tmp_path):
@@ -244,20 +249,20 @@ ON_TABLE = (1.0 + 3.0 + 2.0 + 5.0) / 4
 
 
 def test_near_zero_delay_far_off_in_share_but_close_in_time_is_no_miss():
-    # the run is 0.12 ns at a 1.5 ns input transition, under a tenth of it; the lookup of 0.15 ns is
-    # 25 % off the run but 2 % of the transition
-    table = measured([[0.15] * 4] * 3)
+    # the run is 0.01 ns at a 1.5 ns input transition, under a tenth of it; the lookup of 0.015 ns is
+    # 50 % off the run but 0.33 % of the transition, inside the target of 0.35 %
+    table = measured([[0.015] * 4] * 3)
     probe = grid.Probe(1.5, 15.0, (0, 1), (0, 1), "load")
 
-    found = grid.judge(probe, table, "fall", delay=0.12, transition=ON_TABLE, scale=1.0, time_unit=1e-9)
+    found = grid.judge(probe, table, "fall", delay=0.01, transition=ON_TABLE, scale=1.0, time_unit=1e-9)
 
     assert found == []
 
 
-@pytest.mark.parametrize("run, over", [(0.01, False), (0.0, True)])
-def test_near_zero_miss_keeps_the_cell_out_only_past_five_percent_of_the_transition(run, over):
-    # lookup 0.08 at a 1.5 ns transition: errors of 0.07 and 0.08 ns lie past 3.5 % of it (0.0525)
-    # and either side of 5 % (0.075)
+@pytest.mark.parametrize("run, over", [(0.073, False), (0.072, True)])
+def test_near_zero_miss_keeps_the_cell_out_only_past_half_a_percent_of_the_transition(run, over):
+    # lookup 0.08 at a 1.5 ns transition: errors of 0.007 and 0.008 ns lie past 0.35 % of it (0.00525)
+    # and either side of 0.5 % (0.0075)
     table = measured([[0.08] * 4] * 3)
     probe = grid.Probe(1.5, 15.0, (0, 1), (0, 1), "load")
 

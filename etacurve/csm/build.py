@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import grid, nldm
+from .. import bound, grid, nldm
 from ..config import read as read_config
 from ..corners import GRID_PROCESS, Corner, round_significant
 from ..kit import Kit
@@ -558,7 +558,7 @@ def judged(kind, rows):
     else:
         figures = playback.summary(rows)
         worst = max(figures["delay_error_pct"], figures["slew_error_pct"])
-    return figures, kind != "sides" and worst > 100 * playback.BOUND_SHARE
+    return figures, kind != "sides" and worst > 100 * bound.SHARE
 
 
 def collect(play_units, played_results, folder):

@@ -3,12 +3,13 @@ drives the cell on one side of a chain and its model on the other."""
 
 import numpy as np
 
+from ..bound import delay_figure, share_figure
 from ..measure import MeasureError, crossing, significant as number
 from ..nldm import SCREEN_FRACTION, Expected, ramp_share, settle
 from ..spice.ngspice import NgspiceError
 from .chain import PREVIOUS
 from .playback import (MARGIN, RETRIES, START_FRACTION, STEPS_PER_INPUT, Measurement, PlaybackError, Point, draw,
-                       delay_figure, seed_for, share_figure, threshold_levels)
+                       seed_for, threshold_levels)
 
 UPSTREAM = "sky130_fd_sc_hd__xnor2_1"
 # The full pulse starts at three upstream delays apart and doubles until the driven output passes
@@ -316,8 +317,8 @@ def compare(values):
         row["judged"] = "crossings"
         figures = []
         for index, input_time in enumerate((values["a_time"], values["b_time"])):
-            figures.append(delay_figure(values["slew"], cell["crossings"]["delay"][index] - input_time,
-                                        model["crossings"]["delay"][index] - input_time)[0])
+            figures.append(delay_figure(cell["crossings"]["delay"][index] - input_time,
+                                        model["crossings"]["delay"][index] - input_time, values["slew"])[0])
         row["delay_pct"] = max(figures)
         if cell["transitions"]:
             if not model["transitions"]:

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import decks
+from ..bound import SHARE, ZERO_CLASS, delay_figure, share_figure
 from ..arcs import evaluate
 from ..measure import MeasureError, crossing, significant as number
 from ..nldm import SCREEN_FRACTION, Expected, ramp_share, settle
@@ -18,12 +19,6 @@ from ..spice.ngspice import NgspiceError
 from ..spice.session import Session
 from .sweep import port_nodes
 
-# The specification's bound: 5 % of the delay or slew, or 2 ps where that is larger. A point whose
-# transistor-level delay is under a tenth of its input transition is judged by its output crossing
-# time as a share of the input transition, against the same 5 %.
-BOUND_SHARE = 0.05
-BOUND_FLOOR = 2e-12
-ZERO_CLASS = 0.1
 # A threshold counts as crossed only where the output passes it by at least a tenth of the supply.
 MARGIN = 0.10
 # The specification's exponential edge has a time constant of the ramp's transition over 1.4, near
@@ -187,8 +182,8 @@ class Measurement:
             values[f"{side}_transition"] = measured["transition"]
         if values["settled"]:
             # settle() sizes the step by the shorter of the two edges. A delay in the zero-crossing class is
-            # judged as a share of the input transition, so it needs no finer step than a tenth of that:
-            # resolving it to a tenth of the output transition took over 5000 steps under an exponential
+            # allowed the error of a delay of a tenth of the input transition, so it is resolved as one.
+            # Resolving it to a tenth of the output transition took over 5000 steps under an exponential
             # edge of 34 us (a21oi_2 B1 at 125 C, 0.26 V).
             least = ZERO_CLASS * self.point.slew
             spans = [(values[f"{side}_transition"], math.copysign(max(abs(values[f"{side}_delay"]), least),
@@ -198,23 +193,9 @@ class Measurement:
         return values
 
 
-def delay_figure(slew, cell_delay, model_delay):
-    """A delay's error in percent, and whether it falls in the zero-crossing class, where the error is a
-    share of the input transition."""
-    zero_class = abs(cell_delay) < ZERO_CLASS * slew
-    scale = slew if zero_class else max(abs(cell_delay), BOUND_FLOOR / BOUND_SHARE)
-    return 100 * abs(model_delay - cell_delay) / scale, zero_class
-
-
-def share_figure(cell_value, model_value):
-    """A transition's or width's error in percent of the cell's, or of 40 ps where that is larger, so
-    that the bound of 5 % meets the 2 ps floor."""
-    return 100 * abs(model_value - cell_value) / max(cell_value, BOUND_FLOOR / BOUND_SHARE)
-
-
 def error(point, cell, model):
     """The figure of one point in percent, its class, and the plain delay error beside it."""
-    delay_pct, zero_class = delay_figure(point.slew, cell["delay"], model["delay"])
+    delay_pct, zero_class = delay_figure(cell["delay"], model["delay"], point.slew)
     plain = (model["delay"] - cell["delay"]) / cell["delay"] if cell["delay"] else math.inf
     return {"zero_class": zero_class, "delay_pct": delay_pct,
             "slew_pct": share_figure(cell["transition"], model["transition"]), "delay_error_pct": 100 * plain}
@@ -442,8 +423,8 @@ def write_histogram(rows, path, title):
     bins = np.linspace(0, max(10.0, max(max(row["delay_pct"], row["slew_pct"]) for row in rows)), 41)
     axes.hist([row["delay_pct"] for row in rows], bins=bins, alpha=0.6, label="delay")
     axes.hist([row["slew_pct"] for row in rows], bins=bins, alpha=0.6, label="slew")
-    axes.axvline(100 * BOUND_SHARE, color="black", linewidth=1)
-    axes.set_xlabel("error, % (zero-crossing class: % of input transition)")
+    axes.axvline(100 * SHARE, color="black", linewidth=1)
+    axes.set_xlabel("error, % (zero-crossing class: % of a tenth of the input transition)")
     axes.set_ylabel("points")
     axes.set_title(title, fontsize=9)
     axes.legend()

@@ -6,9 +6,9 @@ import shutil
 import sys
 from pathlib import Path
 
+from ..bound import SHARE
 from ..csm.supplies import name as supply_name, temperature_name
 
-BOUND_PCT = 5.0
 FIGURES = ((25, 300), (25, 875))
 
 
@@ -121,9 +121,10 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None,
              "input transitions and loads drawn with a fixed seed inside the supply's NLDM index ranges and off "
              "their grid points, as ramps and as exponential edges. A figure is the worst error over every point: "
              "a delay or slew error as a share of the transistor-level value or of 40 ps where that is larger "
-             "(the specification's 5 % or 2 ps), and for a point whose delay is under a tenth of its input "
-             "transition, the error in output crossing time as a share of that transition. The bound is "
-             f"{BOUND_PCT:g} %.", "",
+             "(the specification's 5 % or 2 ps). A point whose delay is under a tenth of its input transition "
+             "is in the zero-crossing class, and its figure is the error in output crossing time as a share of "
+             f"a tenth of that transition, so that {100 * SHARE:g} % there is {10 * SHARE:g} % of the transition "
+             f"and the bound does not jump at the class's edge. The bound is {100 * SHARE:g} %.", "",
              "## Worst errors", "",
              "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
              "|---|---|---|---|---|---|---|---|"]

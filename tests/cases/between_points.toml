@@ -35,3 +35,17 @@ edge = "fall"
 transition = 3.4049e7
 load = 0.0073190
 # run 8.128 ms, lookup 7.638 ms (-6.0 %) at commit 6e5cf8e
+
+# Drawn at review (seed 20261220, 384 off-grid points at the four CI corners against CI's Liberty
+# at e788bc7). The delay is 0.05 of the input transition, in the zero-crossing class, and the four
+# table values around it are 10.98, 17.49, 0.60 and 10.17 ms.
+[[case]]
+name = "nor3_1-c-fall-n40-zero-class"
+cell = "sky130_fd_sc_hd__nor3_1"
+corner = "tt_n40C_0v40"
+related_pin = "C"
+output = "Y"
+edge = "fall"
+transition = 1.686e8
+load = 0.01864
+# run 8.476 ms, lookup 7.694 ms (-9.2 %, 0.46 % of the input transition) at commit e788bc7

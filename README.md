@@ -95,8 +95,11 @@ fourth load point, with a near-step input, divided by the same at tt_025C_1v80, 
 at every load and at the middle of every load interval, and compares each run with the bilinear
 lookup of the table. Where a lookup misses 3.5 % or 1.4 ps, the middle of that interval joins the
 cell's index at that corner, up to 20 transitions and 24 loads per cell and corner. A delay under a
-tenth of its input transition is judged as a share of that transition, and an interval in which the
-delay changes sign is never split, because a share of a delay near zero cannot converge. A lookup
+tenth of its input transition is in the zero-crossing class, and its error is judged as a share of
+that transition against 0.35 %, a tenth of the share used elsewhere, so that the bound does not jump
+at the class's edge. The specification's bound there is 0.5 % of the transition, and
+`etacurve check between` and the CSM playback judge the class by the same rule. An interval in which
+the delay changes sign is never split, because a share of a delay near zero cannot converge. A lookup
 that still misses the specification's 5 % or 2 ps elsewhere leaves the cell out of that corner, and
 `etacurve/grid.toml` names the miss. `reports/grid.md` lists every lookup that still misses.
 
