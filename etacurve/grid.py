@@ -289,17 +289,16 @@ def splits(entry, misses):
 
     A miss between loads and between transitions splits its load interval unless a run at the same
     transition middle on one of its two grid loads missed too, which blames the transition axis.
-    Returns the new entry and the misses that no added point answers: a delay whose sign changes
-    inside the table cell, an interval too narrow to split, or a cap already reached.
+    Returns the new entry and the misses that no added point answers: an interval too narrow to
+    split, or a cap already reached. An interval in which the delay changes sign is split like any
+    other, since the zero-crossing class allows every delay at least its share of a tenth of the input
+    transition, and that converges as the interval shrinks.
     """
     transitions, loads = set(entry.transitions), set(entry.loads)
     on_grid_loads = {(found.get("arc"), found["table"], found["rows"][0], found["columns"][0])
                      for found in misses if found["axis"] == "transition"}
     unanswered = []
     for found in sorted(misses, key=lambda item: -item["share"]):
-        if found["crosses_zero"]:
-            unanswered.append(found)
-            continue
         blamed = found["axis"] == "load" and len(found["rows"]) == 2 and any(
             (found.get("arc"), found["table"], found["rows"][0], column) in on_grid_loads for column in found["columns"])
         wanted = [("transition", found["transition_split"])]
@@ -320,17 +319,16 @@ def splits(entry, misses):
 
 
 def left_out_reason(misses):
-    """Why a cell stays out after the last round: its worst miss of the specification's bound outside an
-    interval where the delay changes sign, or empty."""
-    outside = [found for found in misses if found["over_bound"] and not found["crosses_zero"]]
+    """Why a cell stays out after the last round: its worst miss of the specification's bound, or empty."""
+    outside = [found for found in misses if found["over_bound"]]
     if not outside:
         return ""
     worst = max(outside, key=lambda item: item["share"])
     where = f"case {worst['case']}" if worst["case"] else f"{worst['axis']} axis"
     figure = (f"{100 * worst['of_transition']:+.2f} % of the input transition" if worst["near_zero"]
               else f"{100 * worst['error']:+.1f} %")
-    return (f"between-points check misses 5 % in {len(outside)} lookups; worst {worst['arc']} {worst['table']} "
-            f"at {worst['slew']:.4g} ns, {worst['load']:.4g} pF ({where}): lookup {worst['lookup']:.4g} ns "
+    return (f"between-points check misses the specification's bound in {len(outside)} lookups; "
+            f"worst {worst['arc']} {worst['table']} at {worst['slew']:.4g} ns, {worst['load']:.4g} pF ({where}): lookup {worst['lookup']:.4g} ns "
             f"against run {worst['simulated']:.4g} ns, {figure}")
 
 
@@ -349,10 +347,10 @@ def write_report(results, points, corners, command, commit, date, path):
         f"for that cell and corner, up to {MOST_TRANSITIONS} transitions and {MOST_LOADS} loads, and the check runs",
         "again, for a fixed number of rounds. A delay under a tenth of its input transition is in the zero-crossing",
         f"class, and its error is judged as a share of that transition instead, against {10 * SHARE:.2f} % here and",
-        f"{10 * bound.SHARE:.1f} % for the specification, so that the bound does not jump at the class's edge. An interval",
-        "in which the delay changes sign is never split, because a share of a delay near zero cannot converge.",
-        f"A lookup that still misses the specification's {100 * bound.SHARE:.0f} % or {bound.FLOOR * 1e12:.0f} ps outside "
-        "such an interval keeps the cell out of that corner's Liberty.",
+        f"{10 * bound.SHARE:.1f} % for the specification, so that the bound does not jump at the class's edge. Intervals",
+        "in which the delay changes sign are split like the others, because every delay is then allowed at least",
+        "that share of its transition. A lookup that still misses the specification's "
+        f"{100 * bound.SHARE:.0f} % or {bound.FLOOR * 1e12:.0f} ps keeps the cell out of that corner's Liberty.",
         "",
         "## Points added",
         "",
@@ -372,11 +370,11 @@ def write_report(results, points, corners, command, commit, date, path):
         lines += [
             "Each row is a run between grid points whose lookup misses the refinement target after the last",
             "round. The error is the lookup's, as a share of the run and as a share of the input transition.",
-            "Near zero (a delay under a tenth of the input transition) only the second means much. The last",
+            "In the zero-crossing class (a delay under a tenth of the input transition) the second is judged. The last",
             "column says whether the row misses the specification's bound by the rule that applies to it.",
             "",
             "| cell | corner | arc | table | axis | transition (ns) | load (pF) | crosses zero | run (ns) | lookup (ns) "
-            "| error | of transition | misses 5 % |",
+            "| error | of transition | misses the bound |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         ]
         for found in misses:

@@ -152,8 +152,8 @@ def test_lookup_within_the_bound_is_no_miss():
     assert grid.judge(probe, measured(TABLE), "fall", delay=lookup * 1.03, transition=lookup, scale=1.0, time_unit=1e-9) == []
 
 
-@pytest.mark.parametrize("rows, sign_row", [((0, 1), 0), ((1, 2), 2)])
-def test_interval_where_the_delay_changes_sign_is_not_split(rows, sign_row):
+@pytest.mark.parametrize("rows, sign_row, split", [((0, 1), 0, 1.5), ((1, 2), 2, 3.0)])
+def test_interval_where_the_delay_changes_sign_is_split_like_any_other(rows, sign_row, split):
     # the delay turns negative in the first or in the last transition row
     delays = [list(row) for row in TABLE]
     delays[sign_row] = [-value for value in delays[sign_row]]
@@ -166,9 +166,8 @@ def test_interval_where_the_delay_changes_sign_is_not_split(rows, sign_row):
     transition_miss = next(entry for entry in found if entry["table"] == "fall_transition")
     assert delay_miss["crosses_zero"] is True and transition_miss["crosses_zero"] is False
     entry, unanswered = grid.splits(grid.Points(), [delay_miss])
-    assert entry == grid.Points() and unanswered == [delay_miss]
-    assert grid.left_out_reason([delay_miss]) == ""
-    assert "fall_transition" in grid.left_out_reason([delay_miss, transition_miss])
+    assert entry.transitions == (split,) and unanswered == []
+    assert "cell_fall" in grid.left_out_reason([delay_miss])
 
 
 def miss_at(low, share):
