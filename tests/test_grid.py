@@ -314,3 +314,37 @@ def test_neighbour_of_another_arc_does_not_blame_the_transition_axis():
     entry, _ = grid.splits(grid.Points(), [load_probe_miss(2.0), neighbour])
 
     assert entry.loads == (30.0,)
+
+
+# nor3_1 C to Y cell_fall at tt_n40C_0v40 around the review's drawn point, in ns and pF: the table
+# cell of the CI library at 4c8a6bb and the one that refinement at 4ff28d6 left, with the run there
+DRAWN = grid.Case("nor3_1-c-fall-n40-zero-class", "sky130_fd_sc_hd__nor3_1", "tt_n40C_0v40", "C", "Y", "fall",
+                  1.686e8, 0.01864)
+DRAWN_RUN = 8.479e6
+DRAWN_SCALE = 1.71e8
+
+
+def drawn_table(index_1, index_2, delays):
+    return {"index_1": index_1, "index_2": index_2,
+            "tables": {"cell_fall": delays, "fall_transition": [[1.0819e8] * 2] * 2}}
+
+
+def test_drawn_case_before_refinement_misses_the_target_and_is_split():
+    table = drawn_table([1.47556e8, 1.83825e8], [0.01757, 0.02081], [[1.09825e7, 1.74905e7], [6.01962e5, 1.01723e7]])
+    probe = grid.case_probe(DRAWN, table["index_1"], table["index_2"])
+
+    found = grid.judge(probe, table, "fall", DRAWN_RUN, 1.0819e8, DRAWN_SCALE, 1e-9)
+
+    assert [entry["table"] for entry in found] == ["cell_fall"]
+    assert found[0]["near_zero"] and not found[0]["over_bound"]
+    assert found[0]["of_transition"] == pytest.approx(-0.00465, abs=1e-5)
+    entry, unanswered = grid.splits(grid.Points(), [{"arc": "C->Y", **found[0]}])
+    assert unanswered == []
+    assert entry.transitions == (0.969,) and entry.loads == (0.01919,)
+
+
+def test_drawn_case_after_refinement_is_within_the_target():
+    table = drawn_table([1.65699e8, 1.83825e8], [0.01757, 0.01919], [[6.34623e6, 1.06166e7], [6.03331e5, 5.71043e6]])
+    probe = grid.case_probe(DRAWN, table["index_1"], table["index_2"])
+
+    assert grid.judge(probe, table, "fall", DRAWN_RUN, 1.0819e8, DRAWN_SCALE, 1e-9) == []

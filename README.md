@@ -99,9 +99,9 @@ tenth of its input transition is in the zero-crossing class, and its error is ju
 that transition against 0.35 %, a tenth of the share used elsewhere, so that the bound does not jump
 at the class's edge. The specification's bound there is 0.5 % of the transition, and
 `etacurve check between` and the CSM playback judge the class by the same rule. An interval in which
-the delay changes sign is never split, because a share of a delay near zero cannot converge. A lookup
-that still misses the specification's 5 % or 2 ps elsewhere leaves the cell out of that corner, and
-`etacurve/grid.toml` names the miss. `reports/grid.md` lists every lookup that still misses.
+the delay changes sign is split like any other, since every delay is allowed at least 0.5 % of its
+transition. A lookup that still misses the specification's 5 % or 2 ps, or 0.5 % of the transition
+in the class, leaves the cell out of that corner, and `etacurve/grid.toml` names the miss. `reports/grid.md` lists every lookup that still misses.
 
 ## Current-source models
 
