@@ -159,7 +159,8 @@ Playback drives the model and the kit's cell with the same ramp or exponential e
 load, at four input transitions and loads drawn with a fixed seed per arc and edge inside the
 supply's NLDM index ranges and off their grid points, plus the case at the delay's zero crossing
 where one lies in the range. Each model plays in a deck of its own. A model is delivered only for
-the supply intervals whose never-fitted middle passes within 5 % or 2 ps; a miss or a playback
+the supply intervals whose never-fitted middle passes within 5 % or 2 ps, or 0.5 % of the input
+transition for a delay in the zero-crossing class (`etacurve/bound.py`); a miss or a playback
 that fails cuts it there, and `signoff/pending` must name every cut as
 `todo:csm:cut:MODEL:TEMP:SUPPLY`, which `etacurve csm` checks. signoff's bench
 (`python -m etacurve.csm.bench`) plays the delivered models again against the netlist and model
