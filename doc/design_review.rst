@@ -9,8 +9,9 @@ both axes, the fixed between-points cases and the two-part CI sample). R12 to R1
 review of the plan's current-source models, M1 to M11 were found while building them, and the V
 cases come from the review of that build. N1 to N5 were found while adding a21oi_2, the glitch cases
 and the chains, and the G cases come from the review of that change. T1 to T6 were found while
-adding the two-stage cells, and the U cases come from the review of that change. Where the part is
-not built yet, the covering entry is its row in ``signoff/pending``.
+adding the two-stage cells, and the U cases come from the review of that change. R22 and Z1 to Z4
+belong to the zero-crossing class's continuous bound, and the Y cases come from the review of that
+change. Where the part is not built yet, the covering entry is its row in ``signoff/pending``.
 
 Cases measured while planning
 -----------------------------
@@ -294,6 +295,7 @@ project, comparing runs by the step rule with runs at a tenth of the step on 208
        6.9 % and 11.9 % away from its own runs at the first landing (inv_1 and nor3_1 at
        tt_n40C_0v40), so it does not judge them by a share of the delay alone. Every such lookup
        stays listed in ``reports/grid.md`` with its error as a share of the input transition.
+       Since Z2 such intervals are split like any other.
      - signoff's arcs check at the CI corners, and ``reports/grid.md``.
    * - K4
      - A slow input against a fast output (buf_8 at 1.80 V, 1.775 ns into 0.5 fF) needed over
@@ -871,3 +873,126 @@ blend, the deck guard and the playback of the internal net held.
        not built.
      - ``tests/test_csm_stages.py``.
 
+
+The zero-crossing class made continuous
+---------------------------------------
+
+R22 is the plan review's case, with what the change did about it. Z1 to Z4 were met while making
+the change, with ``etacurve grid -j 6`` at commit 363bb3c and ``-j 5`` at 4ff28d6, and with
+``etacurve csm --whole-sample -j 4`` at 363bb3c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The class's bound of 5 % of the input transition jumped at the class's edge. A draw at
+       review found nor3_1 C to Y cell_fall at tt_n40C_0v40, 0.1686 s and 18.64 fF, looked up at
+       7.694 ms against 8.476 ms simulated (-9.2 %), judged at 0.46 % of the transition and never
+       split.
+     - high
+     - ``etacurve/bound.py`` holds the class and its bound, 0.5 % of the input transition, and
+       playback, glitch crossings, ``etacurve grid`` (0.35 % for refinement) and
+       ``etacurve check between`` call it. The point is a fixed case. Refinement split its table
+       cell, and the lookup there moved from -0.465 % to -0.085 % of the transition.
+     - ``tests/test_bound.py``, the drawn-case tests in ``tests/test_grid.py``, the case
+       ``nor3_1-c-fall-n40-zero-class`` in ``tests/cases/between_points.toml`` and
+       ``reports/grid.md``.
+   * - Z1
+     - buf_8's model at -40 C and 0.425 V missed under the new bound at its zero-crossing case, a
+       rising 0.333 s ramp into 0.5 fF where the cell's delay is 0.359 ms and the model's
+       -1.322 ms, 0.505 % of the transition. Under the old bound it passed at 3.48 %.
+     - medium
+     - The model is cut at that supply and listed with its figure.
+     - The row ``todo:csm:cut:sky130_fd_sc_hd__buf_8__A_X_positive_unate__none:n40C:0v425`` and
+       ``reports/csm.md``.
+   * - Z2
+     - With the new bound the first refinement left nor3_1 C cell_fall at tt_n40C_0v40 missing it,
+       at 71.9 ms and 7.35 fF, -0.528 % of the transition. The delay changes sign in that table
+       cell, so by K3's rule the cell was neither split nor kept out.
+     - high
+     - K3's reason is gone, since every delay is now allowed at least 0.5 % of its transition and
+       a lookup's error in that unit shrinks as the interval does. Intervals where the delay changes
+       sign are split like any other, and a miss there keeps the cell out. At 4ff28d6 no lookup
+       misses the bound (worst -0.425 % of the transition). nor3_1 at tt_n40C_0v40 reached both caps,
+       20 transitions and 24 loads.
+     - ``tests/test_grid.py`` and ``reports/grid.md``.
+   * - Z3
+     - The 2 ps floor now holds inside the class as well, so the class allows more than the old
+       5 % of the transition wherever a delay under 4 ps meets a transition under 40 ps.
+     - low
+     - None, since the floor is the specification's and keeps the bound continuous at the edge. No
+       point of the four CI libraries at 4c8a6bb is in the class at a transition under 40 ps.
+     - ``tests/test_bound.py``.
+   * - Z4
+     - Under the new bound 14 worst delay figures of the whole-sample run rose, each set by a point
+       in the class. a21oi_2 B1 with A1 = 1 and A2 = 0 at 0.30 V went from 4.08 to 17.04 %,
+       mux2i_1's S model with A0 = 0 at -40 C from 8.38 to 12.45 % and xnor2_1's A model with B = 0
+       there from 8.59 to 12.33 %, all three cut before. inv_1 at -40 C rose from 1.47 to 2.69 %.
+       Every figure outside the class came out the same as in the run at 9de3d48.
+     - low
+     - None needed, since only buf_8 (Z1) changed its verdict.
+     - ``reports/csm.md`` and ``signoff/pending``.
+
+Review of the continuous class bound
+------------------------------------
+
+A reviewer with no part in the change probed ``etacurve/bound.py`` and its callers with small
+scripts, ran every class probe inside the table cells of CI's libraries at 4c8a6bb, refined nor3_1
+at tt_n40C_0v40 alone, and played buf_8's zero-crossing case at -40 C and 0.425 V at the built
+step and at steps 10 and 100 times finer, all in a copy at commit 363bb3c. Continuity at the
+edge in both signs, zero and negative delays, the units of the grid's figures, the refusal of
+garbled inputs and the routing of every delay judgement through ``etacurve/bound.py`` held. The
+crossing case came out at 5.046, 5.046 and 5.039 on the bound's scale at the three steps, so Z1 is
+the model's and not the measurement's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - Inside table cells where the delay changes sign, four class lookups of CI's library missed
+       0.5 % of the transition, all nor3_1 C cell_fall at tt_n40C_0v40. The worst, at 165.7 ms
+       and 12.71 fF, looked up -12.215 ms against -11.177 ms run (-0.626 %), and neither split nor
+       kept the cell out.
+     - high
+     - Z2's change, made at 4ff28d6 alongside the review. The worst point is now a fixed case.
+     - The case ``nor3_1-c-fall-n40-sign-change`` and ``tests/test_grid.py``.
+   * - Y2
+     - nor3_1 at tt_n40C_0v40 now fills both caps of refinement, so a future class miss there
+       that is not answered keeps the cell out of a CI corner.
+     - medium
+     - None. The caps bound the CI lib step's cost, and no lookup misses the bound today.
+     - ``reports/grid.md`` and ``reports/cost.md``.
+   * - Y3
+     - buf_8's model at -40 C and 0.425 V flipped to a miss while the report and the pending list
+       still said it passed.
+     - high
+     - The whole sample ran again under the new bound (Z1, Z4).
+     - ``reports/csm.md`` and ``signoff/pending``.
+   * - Y4
+     - The drawn fixed case passes under both the old and the new bound (0.464 % of the
+       transition before refinement), so it does not test the change by itself.
+     - low
+     - Y1's point joins it as a fixed case, which missed before refinement under the new bound.
+       The unit tests of the bound stay the tests of the rule.
+     - ``tests/cases/between_points.toml`` and ``tests/test_between.py``.
+   * - Y5
+     - The grid report, the CSM report and the labels of ``etacurve grid`` still named the old
+       rule or a bound of 5 % beside a class figure, the floor inside the class was not written
+       down, and ``etacurve check between`` printed a class error ten times smaller than a delay
+       error at the same allowed error without saying so.
+     - low
+     - The reports were written again from runs under the new rule, the labels say "the bound",
+       README names the floor, and the check labels the class figure as a share of the transition.
+     - ``reports/grid.md``, ``reports/csm.md`` and ``tests/test_between.py``.

@@ -23,7 +23,10 @@ def test_short_delay_within_two_ps(lookup, passed):
     assert verdict(case(0.1), lookup, 0.02, 1e-9)["passed"] is passed
 
 
-@pytest.mark.parametrize("delay, kind", [(9.99, "zero crossing"), (-9.99, "zero crossing"), (10.0, "delay")])
+ZERO_CLASS = "zero crossing, share of transition"
+
+
+@pytest.mark.parametrize("delay, kind", [(9.99, ZERO_CLASS), (-9.99, ZERO_CLASS), (10.0, "delay")])
 def test_delay_under_a_tenth_of_the_transition_counts_against_the_transition(delay, kind):
     assert verdict(case(100.0), delay, delay, 1e-9)["class"] == kind
 

@@ -60,7 +60,8 @@ def verdict(case, lookup, run, time_unit, is_delay=True):
     """Error of the lookup and whether it holds the specification's bound, by grid.shares."""
     _, over, near_zero = grid.shares(lookup, run, case.transition, time_unit, is_delay)
     if near_zero:
-        return {"class": "zero crossing", "error": (lookup - run) / case.transition, "passed": over <= 1}
+        return {"class": "zero crossing, share of transition", "error": (lookup - run) / case.transition,
+                "passed": over <= 1}
     return {"class": "delay" if is_delay else "transition", "error": (lookup - run) / abs(run), "passed": over <= 1}
 
 

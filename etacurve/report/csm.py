@@ -123,7 +123,8 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None,
              "a delay or slew error as a share of the transistor-level value or of 40 ps where that is larger "
              "(the specification's 5 % or 2 ps). A point whose delay is under a tenth of its input transition "
              "is in the zero-crossing class, and its figure is the error in output crossing time as a share of "
-             f"a tenth of that transition, so that {100 * SHARE:g} % there is {10 * SHARE:g} % of the transition "
+             f"a tenth of that transition (or of 40 ps where that is larger), so that {100 * SHARE:g} % there is "
+             f"{10 * SHARE:g} % of the transition "
              f"and the bound does not jump at the class's edge. The bound is {100 * SHARE:g} %.", "",
              "## Worst errors", "",
              "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",

@@ -49,3 +49,16 @@ edge = "fall"
 transition = 1.686e8
 load = 0.01864
 # run 8.476 ms, lookup 7.694 ms (-9.2 %, 0.46 % of the input transition) at commit e788bc7
+
+# The worst lookup of that review inside a table cell where the delay changes sign, which
+# refinement never split while the class was judged at 5 % of the transition.
+[[case]]
+name = "nor3_1-c-fall-n40-sign-change"
+cell = "sky130_fd_sc_hd__nor3_1"
+corner = "tt_n40C_0v40"
+related_pin = "C"
+output = "Y"
+edge = "fall"
+transition = 1.6569e8
+load = 0.012708
+# run -11.177 ms, lookup -12.215 ms (-0.626 % of the input transition) at commit 4c8a6bb

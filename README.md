@@ -97,8 +97,8 @@ lookup of the table. Where a lookup misses 3.5 % or 1.4 ps, the middle of that i
 cell's index at that corner, up to 20 transitions and 24 loads per cell and corner. A delay under a
 tenth of its input transition is in the zero-crossing class, and its error is judged as a share of
 that transition against 0.35 %, a tenth of the share used elsewhere, so that the bound does not jump
-at the class's edge. The specification's bound there is 0.5 % of the transition, and
-`etacurve check between` and the CSM playback judge the class by the same rule. An interval in which
+at the class's edge. The specification's bound there is 0.5 % of the transition, never less than
+its 2 ps floor, and `etacurve check between` and the CSM playback judge the class by the same rule. An interval in which
 the delay changes sign is split like any other, since every delay is allowed at least 0.5 % of its
 transition. A lookup that still misses the specification's 5 % or 2 ps, or 0.5 % of the transition
 in the class, leaves the cell out of that corner, and `etacurve/grid.toml` names the miss. `reports/grid.md` lists every lookup that still misses.

@@ -2,7 +2,7 @@
 
 Written by `python -m etacurve.report.csm` from the run `etacurve csm --whole-sample -j 4 --cache /tmp/ws18/build/cache/csm.sqlite --runs /tmp/ws18/build/runs --output /tmp/ws18/build/csm --pending /tmp/ws18/nopending` at commit 363bb3c on 2026-12-20.
 
-Each model is played back against the kit's transistor netlist on the same stimulus and load, at input transitions and loads drawn with a fixed seed inside the supply's NLDM index ranges and off their grid points, as ramps and as exponential edges. A figure is the worst error over every point: a delay or slew error as a share of the transistor-level value or of 40 ps where that is larger (the specification's 5 % or 2 ps). A point whose delay is under a tenth of its input transition is in the zero-crossing class, and its figure is the error in output crossing time as a share of a tenth of that transition, so that 5 % there is 0.5 % of the transition and the bound does not jump at the class's edge. The bound is 5 %.
+Each model is played back against the kit's transistor netlist on the same stimulus and load, at input transitions and loads drawn with a fixed seed inside the supply's NLDM index ranges and off their grid points, as ramps and as exponential edges. A figure is the worst error over every point: a delay or slew error as a share of the transistor-level value or of 40 ps where that is larger (the specification's 5 % or 2 ps). A point whose delay is under a tenth of its input transition is in the zero-crossing class, and its figure is the error in output crossing time as a share of a tenth of that transition (or of 40 ps where that is larger), so that 5 % there is 0.5 % of the transition and the bound does not jump at the class's edge. The bound is 5 %.
 
 ## Worst errors
 
