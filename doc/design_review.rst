@@ -9,7 +9,7 @@ both axes, the fixed between-points cases and the two-part CI sample). R12 to R1
 review of the plan's current-source models, M1 to M11 were found while building them, and the V
 cases come from the review of that build. N1 to N5 were found while adding a21oi_2, the glitch cases
 and the chains, and the G cases come from the review of that change. T1 to T6 were found while
-adding the two-stage cells, and the U cases come from the review of that change. R22 and Z1 to Z4
+adding the two-stage cells, and the U cases come from the review of that change. R22 and Z1 to Z5
 belong to the zero-crossing class's continuous bound, and the Y cases come from the review of that
 change. Where the part is not built yet, the covering entry is its row in ``signoff/pending``.
 
@@ -877,7 +877,7 @@ blend, the deck guard and the playback of the internal net held.
 The zero-crossing class made continuous
 ---------------------------------------
 
-R22 is the plan review's case, with what the change did about it. Z1 to Z4 were met while making
+R22 is the plan review's case, with what the change did about it. Z1 to Z5 were met while making
 the change, with ``etacurve grid -j 6`` at commit 363bb3c and ``-j 5`` at 4ff28d6, and with
 ``etacurve csm --whole-sample -j 4`` at 363bb3c.
 
@@ -938,6 +938,20 @@ the change, with ``etacurve grid -j 6`` at commit 363bb3c and ``-j 5`` at 4ff28d
      - low
      - None needed, since only buf_8 (Z1) changed its verdict.
      - ``reports/csm.md`` and ``signoff/pending``.
+   * - Z5
+     - With the refined grid, signoff's arcs check at tt_n40C_0v40 chose the grid point of nor3_1
+       A to Y fall at 183.8 ms and 2.037 fF, whose table value of -2.110 ms is unchanged from
+       4c8a6bb, and ran it to -2.435 ms (-13.3 %). Its deck sets reltol=1e-3 and chgtol=1e-16
+       after the project's options. The same deck gave -2.177 ms with the project's reltol and
+       -2.110 ms with a hundredth of its step (ngspice 45, by hand in a copy of CI's build at
+       74cd3d3), so the table is right and the check is not.
+     - high
+     - The arc is withheld from the written Liberty at that corner (``etacurve/withheld.toml``)
+       and listed with a reason that starts with "tool:". signoff's liberty check notes the
+       missing arc and passes, and its arcs check passes the other 64 items. The B and C arcs,
+       which carry every fixed case at that corner, stay in.
+     - ``withheld:sky130_fd_sc_hd__nor3_1/tt_n40C_0v40/A-Y`` in ``signoff/pending``,
+       ``tests/test_liberty.py``, ``tests/test_library.py`` and ``tests/test_between.py``.
 
 Review of the continuous class bound
 ------------------------------------

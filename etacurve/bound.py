@@ -18,7 +18,8 @@ class BoundError(ValueError):
 
 
 def checked(*values):
-    if not all(isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value) for value in values):
+    if not all(isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
         raise BoundError(f"a figure needs finite numbers, not {values}")
 
 

@@ -119,7 +119,8 @@ def report_command(arguments):
 
     cost.write(arguments.lib, arguments.output, arguments.commit, arguments.run, arguments.date, arguments.times,
                arguments.speed, arguments.speed_run, arguments.signoff, csm_summary=arguments.csm,
-               csm_signoff=arguments.csm_signoff, csm_sweeps=arguments.csm_sweeps)
+               csm_signoff=arguments.csm_signoff, csm_sweeps=arguments.csm_sweeps,
+               earlier=(arguments.earlier_lib, arguments.earlier_run) if arguments.earlier_lib else None)
     return 0
 
 
@@ -207,6 +208,9 @@ def main(argv=None):
     report.add_argument("--csm-signoff", default="build/signoff/csm/report.json")
     report.add_argument("--csm-sweeps", help="summary of the etacurve csm run whose three-voltage sweeps to price, "
                         "where the CI run has none (default: the same run's)")
+    report.add_argument("--earlier-lib", help="folder of an earlier run's corner summaries, made with another "
+                        "etacurve/grid.toml, to set its units beside these")
+    report.add_argument("--earlier-run", help="the command, commit and date of that earlier run")
     report.add_argument("--output", default="reports/cost.md")
     report.add_argument("--commit", required=True)
     report.add_argument("--run", required=True, help="the command that made the run")

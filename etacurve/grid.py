@@ -328,7 +328,8 @@ def left_out_reason(misses):
     figure = (f"{100 * worst['of_transition']:+.2f} % of the input transition" if worst["near_zero"]
               else f"{100 * worst['error']:+.1f} %")
     return (f"between-points check misses the specification's bound in {len(outside)} lookups; "
-            f"worst {worst['arc']} {worst['table']} at {worst['slew']:.4g} ns, {worst['load']:.4g} pF ({where}): lookup {worst['lookup']:.4g} ns "
+            f"worst {worst['arc']} {worst['table']} at {worst['slew']:.4g} ns, {worst['load']:.4g} pF ({where}): "
+            f"lookup {worst['lookup']:.4g} ns "
             f"against run {worst['simulated']:.4g} ns, {figure}")
 
 

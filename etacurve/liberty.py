@@ -122,10 +122,10 @@ def timing_group(kit_timing, arc, template):
     return Group("timing", [], attributes, groups)
 
 
-def cell_group(kit_cell, measured, scale, kit_header, extra_templates):
+def cell_group(kit_cell, measured, scale, kit_header, extra_templates, withheld=()):
     name = measured["cell"]
     cell = Group("cell", [quoted(name)], copy_attributes(kit_cell, CELL_ATTRIBUTES))
-    written = []
+    written, skipped, found_withheld = [], [], set()
     cell.groups += [copy.deepcopy(group) for group in kit_cell.get_groups("pg_pin")]
 
     for kit_pin in kit_cell.get_groups("pin"):
@@ -152,6 +152,10 @@ def cell_group(kit_cell, measured, scale, kit_header, extra_templates):
                          and arc["timing_sense"] == sense]
                 if len(found) != 1:
                     raise LibertyError(f"{name} {related} to {pin_name} {sense}: {len(found)} measured arcs")
+                if (related, pin_name) in withheld:
+                    found_withheld.add((related, pin_name))
+                    skipped.append(found[0])
+                    continue
                 written.append(found[0])
                 template, extra = template_for(kit_header, found[0])
                 if extra is not None:
@@ -162,24 +166,31 @@ def cell_group(kit_cell, measured, scale, kit_header, extra_templates):
         if kit_pin.get("max_transition") is not None:
             pin.attributes.append(Attribute("max_transition", number(float(kit_pin["max_transition"]) * scale)))
         cell.groups.append(pin)
-    if len(written) != len(measured["arcs"]):
+    missing = set(withheld) - found_withheld
+    if missing:
+        arcs = " or ".join(f"{pin} to {output}" for pin, output in sorted(missing))
+        raise LibertyError(f"{name} has no arc from {arcs} to withhold")
+    if len(written) + len(skipped) != len(measured["arcs"]):
         raise LibertyError(f"{name}: {len(measured['arcs'])} measured arcs but {len(written)} timing groups")
     return cell
 
 
-def write(kit_header, kit_cells, corner, scale, library, share, measured_cells, left_out):
+def write(kit_header, kit_cells, corner, scale, library, share, measured_cells, left_out, withheld=None):
     """Liberty text for one corner, and the cells that could not be written.
 
     left_out maps a cell name to the reason it is written nowhere; a cell whose group cannot be
-    built joins it.
+    built joins it. withheld maps a cell name to the arcs, as (related pin, output), that its group
+    leaves out, each with its reason.
     """
+    withheld = withheld or {}
     group = header(kit_header, corner, scale, library, share)
     extra_templates = {}
     cells = []
     unwritten = {}
     for measured in measured_cells:
         try:
-            cells.append(cell_group(kit_cells[measured["cell"]], measured, scale, kit_header, extra_templates))
+            cells.append(cell_group(kit_cells[measured["cell"]], measured, scale, kit_header, extra_templates,
+                                    withheld.get(measured["cell"], {})))
         except LibertyError as error:
             unwritten[measured["cell"]] = f"not written: {error}"
     left_out = {**left_out, **unwritten}
@@ -197,5 +208,12 @@ def write(kit_header, kit_cells, corner, scale, library, share, measured_cells, 
         comment += [f"       {cell}: {reason.replace('*/', '* /')}" for cell, reason in sorted(left_out.items())]
     else:
         comment.append("     No cell was left out at this corner.")
+    written_cells = {measured["cell"] for measured in measured_cells} - set(unwritten)
+    arcs = [(cell, pin, output, reason) for cell, entries in sorted(withheld.items()) if cell in written_cells
+            for (pin, output), reason in sorted(entries.items())]
+    if arcs:
+        comment.append("     Arcs left out at this corner:")
+        comment += [f"       {cell} {pin} to {output}: {reason.replace('*/', '* /')}"
+                    for cell, pin, output, reason in arcs]
     comment[-1] += " */"
     return "\n".join(lines[:1] + comment + lines[1:]) + "\n", unwritten

@@ -2,6 +2,7 @@
 
 import json
 import sys
+import tomllib
 from dataclasses import dataclass, replace
 from functools import partial
 from pathlib import Path
@@ -20,6 +21,37 @@ SUMMARY_KEYS = ("screen", "failures", "pin_capacitance", "runs", "load_seconds",
 
 # Cells taken through the method so far. The configuration's other cells stand in signoff/pending.
 METHOD_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1")
+
+WITHHELD_FILE = Path(__file__).with_name("withheld.toml")
+
+
+class WithheldError(RuntimeError):
+    pass
+
+
+def load_withheld(path=WITHHELD_FILE):
+    """Arcs left out of the written Liberty by corner and cell, each as (related pin, output) with its reason."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise WithheldError(f"{path}: {error}") from None
+    withheld = {}
+    for entry in data.get("arc", []):
+        fields = ("cell", "corner", "related_pin", "output", "reason")
+        if not isinstance(entry, dict) or set(entry) != set(fields) or not all(
+                isinstance(entry[field], str) and entry[field] for field in fields):
+            raise WithheldError(f"{path}: each [[arc]] holds {', '.join(fields)} as text, not {entry}")
+        arcs = withheld.setdefault(entry["corner"], {}).setdefault(entry["cell"], {})
+        key = (entry["related_pin"], entry["output"])
+        if key in arcs:
+            raise WithheldError(f"{path}: {entry['cell']} {key[0]} to {key[1]} at {entry['corner']} stands twice")
+        arcs[key] = entry["reason"]
+    return withheld
+
+
+def withheld_key(cell, corner, related_pin, output):
+    """The signoff/pending key of a withheld arc."""
+    return f"withheld:{cell}/{corner}/{related_pin}-{output}"
 
 
 def by_configuration(configs, corners, cells=None):
@@ -152,6 +184,7 @@ def build(config, corners, cells, jobs, output, cache, runs):
     plan = prepare(config, corners, cells, cache, jobs, runs)
     scales, skipped, scale_runs = measure_scales(plan)
     points = grid.load()
+    withheld = load_withheld()
     units = [unit for unit in units_for(plan, scales, points)
              if not points.get((unit.cell, unit.corner.name), grid.Points()).left_out]
     print(f"etacurve lib: {len(units)} cell-corner units on {jobs} workers", file=sys.stderr)
@@ -193,8 +226,9 @@ def build(config, corners, cells, jobs, output, cache, runs):
                 left_out[cell] = refined.left_out
                 summary[cell] = {"left_out": refined.left_out}
 
+        own_withheld = withheld.get(corner.name, {})
         text, unwritten = liberty.write(plan.header, plan.kit_cells, corner, scales[corner], plan.kit.library,
-                                        share, measured, left_out)
+                                        share, measured, left_out, own_withheld)
         crashed |= bool(unwritten)
         left_out.update(unwritten)
         measured = [result for result in measured if result["cell"] not in unwritten]
@@ -202,6 +236,11 @@ def build(config, corners, cells, jobs, output, cache, runs):
             if cell in plan.cells:
                 summary[cell]["left_out"] = reason
                 print(f"etacurve lib: {corner.name} {cell} left out, {reason}", file=sys.stderr)
+        for result in measured:
+            arcs = own_withheld.get(result["cell"], {})
+            if arcs:
+                summary[result["cell"]]["withheld"] = {f"{pin}-{output}": reason
+                                                       for (pin, output), reason in sorted(arcs.items())}
         (output / f"{name}.lib").write_text(text)
         scale_run = {key: scale_runs[corner][key] for key in ("transition",) + SUMMARY_KEYS
                      if key in scale_runs[corner]}

@@ -1,7 +1,7 @@
 import pytest
 
 from etacurve import grid
-from etacurve.checks.between import CheckError, listed, verdict, written_tables
+from etacurve.checks.between import CheckError, listed, unlisted_withheld, verdict, written_tables
 
 
 def case(transition=100.0):
@@ -96,3 +96,29 @@ todo:csm:sky130_fd_sc_hd__inv_1  not built
 ])
 def test_left_out_cell_must_stand_on_the_pending_list(cell, corner, found):
     assert listed(PENDING, cell, corner) is found
+
+
+def withheld_summary(folder, corner="tt_n40C_0v40"):
+    (folder / f"etacurve__{corner}.json").write_text(
+        '{"corner": "%s", "cells": {"sky130_fd_sc_hd__nor3_1": {"left_out": null, "withheld": {"A-Y": "tool: x"}}}}'
+        % corner)
+
+
+def test_withheld_arc_listed_in_pending_passes(tmp_path):
+    withheld_summary(tmp_path)
+
+    assert unlisted_withheld(tmp_path, "withheld:sky130_fd_sc_hd__nor3_1/tt_n40C_0v40/A-Y  tool: x\n") == []
+
+
+def test_withheld_arc_missing_from_pending_is_named(tmp_path):
+    withheld_summary(tmp_path)
+
+    assert unlisted_withheld(tmp_path, "withheld:sky130_fd_sc_hd__nor3_1/tt_025C_0v30/A-Y  tool: x\n") == [
+        "withheld:sky130_fd_sc_hd__nor3_1/tt_n40C_0v40/A-Y"]
+
+
+def test_garbled_summary_fails(tmp_path):
+    (tmp_path / "etacurve__tt_n40C_0v40.json").write_text('{"corner": ')
+
+    with pytest.raises(CheckError, match="etacurve__tt_n40C_0v40.json"):
+        unlisted_withheld(tmp_path, "")

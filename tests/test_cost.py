@@ -2,6 +2,7 @@ import json
 
 import pytest
 
+from etacurve.report import cost
 from etacurve.report.cost import ReportError, planned_runs, read_times, signoff_seconds
 
 STEPS = ["start", "installed", "unit", "lib", "check", "csm", "signoff"]
@@ -143,3 +144,35 @@ def test_csm_part_fails_on_a_three_voltage_sweep_without_seconds(tmp_path):
 
     with pytest.raises(ReportError, match="three-voltage sweep lacks 'seconds'"):
         csm_lines(summary, report, {"csm": 1})
+
+
+def corner_summary(folder, runs, seconds, cell="sky130_fd_sc_hd__inv_1"):
+    folder.mkdir()
+    (folder / "etacurve__tt_025C_0v30.json").write_text(json.dumps(
+        {"corner": "tt_025C_0v30", "cells": {cell: {"runs": runs, "unit_seconds": seconds}}}))
+    return folder
+
+
+def test_earlier_units_stand_beside_these(tmp_path):
+    now = cost.read_run(corner_summary(tmp_path / "now", 573, 20.8))
+    corner_summary(tmp_path / "before", 611, 22.4)
+
+    lines = cost.earlier_lines(now, tmp_path / "before", "the run at 4c8a6bb")
+
+    assert "| sky130_fd_sc_hd__inv_1 | tt_025C_0v30 | 611 | 573 | 22.4 | 20.8 |" in lines
+    assert "| all | | 611 | 573 | 22 | 21 |" in lines
+
+
+def test_earlier_run_without_the_unit_fails(tmp_path):
+    now = cost.read_run(corner_summary(tmp_path / "now", 573, 20.8))
+    corner_summary(tmp_path / "before", 611, 22.4, cell="sky130_fd_sc_hd__nor3_1")
+
+    with pytest.raises(cost.ReportError, match="no timed unit of sky130_fd_sc_hd__inv_1"):
+        cost.earlier_lines(now, tmp_path / "before", "the run at 4c8a6bb")
+
+
+def test_earlier_run_without_a_name_fails(tmp_path):
+    now = cost.read_run(corner_summary(tmp_path / "now", 573, 20.8))
+
+    with pytest.raises(cost.ReportError, match="needs its command"):
+        cost.earlier_lines(now, corner_summary(tmp_path / "before", 611, 22.4), "")

@@ -192,3 +192,30 @@ def test_measured_arc_without_a_timing_group_leaves_the_cell_out(kit_structure):
 
     assert INVERTER in unwritten and "2 measured arcs but 1 timing groups" in unwritten[INVERTER]
     assert f'cell ("{INVERTER}")' not in text
+
+
+def nor3(offset=0.0):
+    return {"cell": NOR3, "arcs": [arc(pin, "negative_unate", offset=offset + 100.0 * number)
+                                   for number, pin in enumerate("ABC")],
+            "pin_capacitance": {pin: {"rise": 0.002, "fall": 0.002} for pin in "ABC"}}
+
+
+def test_withheld_arc_is_left_out_and_named(kit_structure):
+    header, cells = kit_structure
+    withheld = {NOR3: {("A", "Y"): "tool: a reason"}}
+
+    text, unwritten = liberty.write(header, cells, CORNER, SCALE, "sky130_fd_sc_hd", SHARE, [nor3()], {}, withheld)
+
+    assert unwritten == {}
+    assert f"{NOR3} A to Y: tool: a reason" in text
+    related = [unquoted(timing["related_pin"]) for timing in pin(parse_liberty(text), "Y").get_groups("timing")]
+    assert related == ["B", "C"]
+
+
+def test_withheld_arc_the_cell_lacks_leaves_the_cell_unwritten(kit_structure):
+    header, cells = kit_structure
+
+    _, unwritten = liberty.write(header, cells, CORNER, SCALE, "sky130_fd_sc_hd", SHARE, [nor3()], {},
+                                 {NOR3: {("D", "Y"): "a reason"}})
+
+    assert "no arc from D to Y to withhold" in unwritten[NOR3]

@@ -1,6 +1,6 @@
 import pytest
 
-from etacurve import nldm
+from etacurve import library, nldm
 from etacurve.config import ConfigError
 from etacurve.library import by_configuration, left_out_reason
 
@@ -73,3 +73,30 @@ def test_corner_or_cell_that_no_configuration_holds_is_refused(repository, monke
 
     with pytest.raises(ConfigError, match=message):
         by_configuration(CONFIGS, corners, cells)
+
+
+def test_withheld_arcs_by_corner_and_cell(tmp_path):
+    path = tmp_path / "withheld.toml"
+    path.write_text('[[arc]]\ncell = "sky130_fd_sc_hd__nor3_1"\ncorner = "tt_n40C_0v40"\nrelated_pin = "A"\n'
+                    'output = "Y"\nreason = "tool: a reason"\n')
+
+    assert library.load_withheld(path) == {"tt_n40C_0v40": {"sky130_fd_sc_hd__nor3_1": {("A", "Y"): "tool: a reason"}}}
+
+
+@pytest.mark.parametrize("text", ['[[arc]]\ncell = "x"\n', '[[arc]\n', '[[arc]]\ncell = "x"\ncorner = "y"\n'
+                                  'related_pin = "A"\noutput = "Y"\nreason = ""\n'])
+def test_garbled_withheld_file_fails(tmp_path, text):
+    path = tmp_path / "withheld.toml"
+    path.write_text(text)
+
+    with pytest.raises(library.WithheldError):
+        library.load_withheld(path)
+
+
+def test_missing_withheld_file_fails(tmp_path):
+    with pytest.raises(library.WithheldError):
+        library.load_withheld(tmp_path / "absent.toml")
+
+
+def test_committed_withheld_file_reads():
+    assert library.load_withheld()

@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from .. import grid, nldm
 from ..arcs import cell_arcs, text
 from ..corners import Corner
-from ..library import prepare
+from ..library import prepare, withheld_key
 from ..spice.pool import run_units
 
 class CheckError(RuntimeError):
@@ -75,6 +75,24 @@ def listed(pending, cell, corner):
     return False
 
 
+def unlisted_withheld(lib_folder, pending):
+    """The pending keys of arcs that a written Liberty leaves out and signoff/pending does not list."""
+    keys = {line.split(" ", 1)[0] for line in pending.splitlines() if line and not line.startswith("#")}
+    missing = []
+    for path in sorted(Path(lib_folder).glob("etacurve__*.json")):
+        try:
+            summary = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise CheckError(f"{path}: {error}") from None
+        for cell, entry in summary.get("cells", {}).items():
+            for arc in (entry or {}).get("withheld", {}):
+                related_pin, _, output = arc.partition("-")
+                key = withheld_key(cell, summary.get("corner"), related_pin, output)
+                if key not in keys:
+                    missing.append(key)
+    return missing
+
+
 def run_job(job):
     bench = nldm.Bench(job.setup, job.corner, job.cell)
     try:
@@ -105,6 +123,9 @@ def check(configs, cases_path, lib_folder, jobs, cache, runs, pending_path, stre
         pending = Path(pending_path).read_text()
     except OSError as error:
         raise CheckError(f"pending list {pending_path}: {error}") from None
+    missing = unlisted_withheld(lib_folder, pending)
+    if missing:
+        raise CheckError(f"{pending_path} lacks the rows of withheld arcs: {', '.join(missing)}")
     plans = {}
     for config in configs:
         plan = prepare(config, None, None, cache, jobs, runs)

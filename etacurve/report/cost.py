@@ -161,9 +161,39 @@ def three_voltage_lines(sweeps, summary_path, source):
     ]
 
 
+def earlier_lines(corners, folder, run):
+    """Each measured unit beside the same unit of an earlier run whose grid points differed."""
+    if not run:
+        raise ReportError(f"the earlier run in {folder} needs its command, commit and date")
+    earlier = read_run(folder)
+    rows, totals = [], [0, 0, 0.0, 0.0]
+    for corner, data in sorted(corners.items()):
+        for cell, summary in sorted(data["cells"].items()):
+            if "runs" not in summary:
+                continue
+            before = earlier.get(corner, {}).get("cells", {}).get(cell, {})
+            if "runs" not in before or "unit_seconds" not in before:
+                raise ReportError(f"{folder} has no timed unit of {cell} at {corner}")
+            rows.append(f"| {cell} | {corner} | {before['runs']} | {summary['runs']} | "
+                        f"{before['unit_seconds']:.1f} | {summary['unit_seconds']:.1f} |")
+            totals = [totals[0] + before["runs"], totals[1] + summary["runs"],
+                      totals[2] + before["unit_seconds"], totals[3] + summary["unit_seconds"]]
+    return [
+        "## Against the earlier grid points",
+        "",
+        f"The units above beside the same units of {run}, which had other points in etacurve/grid.toml.",
+        "",
+        "| cell | corner | transients before | transients now | unit before (s) | unit now (s) |",
+        "|---|---|---|---|---|---|",
+        *rows,
+        f"| all | | {totals[0]} | {totals[1]} | {totals[2]:.0f} | {totals[3]:.0f} |",
+        "",
+    ]
+
+
 def write(folder, output, commit, command, date, times, speed, speed_run, signoff_reports, cores_ci=2, cores_grid=8,
           configs=("signoff/etacurve.toml", "signoff/etacurve-hot-cold.toml"), csm_summary=None, csm_signoff=None,
-          csm_sweeps=None):
+          csm_sweeps=None, earlier=None):
     kit = Kit(KIT)
     projects = [load(config) for config in configs]
     sample = {(corner.name, cell) for project in projects for corner in project.corners for cell in project.cells}
@@ -247,6 +277,7 @@ def write(folder, output, commit, command, date, times, speed, speed_run, signof
         f"{sum(unit_seconds.values()):.0f} s, {measured_cpu / 60:.1f} CPU-minutes in all.",
         f"A model load took {min(loads):.1f} to {max(loads):.1f} s.",
         "",
+        *(earlier_lines(corners, *earlier) if earlier else []),
         "## Against one batch process per point",
         "",
         f"The same {fast['points']} points of {fast['cell']} at {fast['corner']} ran through one of our workers and",

@@ -98,10 +98,18 @@ cell's index at that corner, up to 20 transitions and 24 loads per cell and corn
 tenth of its input transition is in the zero-crossing class, and its error is judged as a share of
 that transition against 0.35 %, a tenth of the share used elsewhere, so that the bound does not jump
 at the class's edge. The specification's bound there is 0.5 % of the transition, never less than
-its 2 ps floor, and `etacurve check between` and the CSM playback judge the class by the same rule. An interval in which
-the delay changes sign is split like any other, since every delay is allowed at least 0.5 % of its
-transition. A lookup that still misses the specification's 5 % or 2 ps, or 0.5 % of the transition
-in the class, leaves the cell out of that corner, and `etacurve/grid.toml` names the miss. `reports/grid.md` lists every lookup that still misses.
+its 2 ps floor, and `etacurve check between` and the CSM playback judge the class by the same rule.
+An interval in which the delay changes sign is split like any other, since every delay is allowed at
+least 0.5 % of its transition. A lookup that still misses the specification's 5 % or 2 ps, or 0.5 %
+of the transition in the class, leaves the cell out of that corner, and `etacurve/grid.toml` names
+the miss. `reports/grid.md` lists every lookup that still misses.
+
+An arc that signoff cannot judge fairly is withheld. `etacurve/withheld.toml` names the cell, the
+corner, the arc and the reason, the written Liberty leaves that timing group out and says so in its
+opening comment, and `etacurve check between` fails unless `signoff/pending` lists it as
+`withheld:CELL/CORNER/PIN-OUTPUT`. Today nor3_1's A to Y arc at tt_n40C_0v40 is withheld, because
+signoff's arcs decks replace the project's reltol of 1e-4 with 1e-3 and then miss a near-zero fall
+delay that the same deck at a finer step agrees with.
 
 ## Current-source models
 
