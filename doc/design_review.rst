@@ -943,8 +943,8 @@ the change, with ``etacurve grid -j 6`` at commit 363bb3c and ``-j 5`` at 4ff28d
        A to Y fall at 183.8 ms and 2.037 fF, whose table value of -2.110 ms is unchanged from
        4c8a6bb, and ran it to -2.435 ms (-13.3 %). Its deck sets reltol=1e-3 and chgtol=1e-16
        after the project's options. The same deck gave -2.177 ms with the project's reltol and
-       -2.110 ms with a hundredth of its step (ngspice 45, by hand in a copy of CI's build at
-       74cd3d3), so the table is right and the check is not.
+       -2.110 ms with a hundredth of its step (ngspice 45 on copies of signoff's deck from CI's
+       build at 74cd3d3), so the table is right and the check is not.
      - high
      - The arc is withheld from the written Liberty at that corner (``etacurve/withheld.toml``)
        and listed with a reason that starts with "tool:". signoff's liberty check notes the

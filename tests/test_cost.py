@@ -161,6 +161,16 @@ def test_earlier_units_stand_beside_these(tmp_path):
 
     assert "| sky130_fd_sc_hd__inv_1 | tt_025C_0v30 | 611 | 573 | 22.4 | 20.8 |" in lines
     assert "| all | | 611 | 573 | 22 | 21 |" in lines
+    assert not any("did not change" in line for line in lines)
+
+
+def test_units_of_unchanged_transients_give_the_machine_speed(tmp_path):
+    now = cost.read_run(corner_summary(tmp_path / "now", 611, 28.0))
+    corner_summary(tmp_path / "before", 611, 22.4)
+
+    lines = cost.earlier_lines(now, tmp_path / "before", "the run at 4c8a6bb")
+
+    assert any("took 1.25 times as long" in line for line in lines)
 
 
 def test_earlier_run_without_the_unit_fails(tmp_path):

@@ -166,7 +166,7 @@ def earlier_lines(corners, folder, run):
     if not run:
         raise ReportError(f"the earlier run in {folder} needs its command, commit and date")
     earlier = read_run(folder)
-    rows, totals = [], [0, 0, 0.0, 0.0]
+    rows, totals, unchanged = [], [0, 0, 0.0, 0.0], [0.0, 0.0]
     for corner, data in sorted(corners.items()):
         for cell, summary in sorted(data["cells"].items()):
             if "runs" not in summary:
@@ -178,6 +178,10 @@ def earlier_lines(corners, folder, run):
                         f"{before['unit_seconds']:.1f} | {summary['unit_seconds']:.1f} |")
             totals = [totals[0] + before["runs"], totals[1] + summary["runs"],
                       totals[2] + before["unit_seconds"], totals[3] + summary["unit_seconds"]]
+            if before["runs"] == summary["runs"]:
+                unchanged = [unchanged[0] + before["unit_seconds"], unchanged[1] + summary["unit_seconds"]]
+    speed = ([f"Units whose transients did not change took {unchanged[1] / unchanged[0]:.2f} times as long as "
+              "before, which the machine accounts for, not the grid."] if unchanged[0] else [])
     return [
         "## Against the earlier grid points",
         "",
@@ -188,6 +192,8 @@ def earlier_lines(corners, folder, run):
         *rows,
         f"| all | | {totals[0]} | {totals[1]} | {totals[2]:.0f} | {totals[3]:.0f} |",
         "",
+        *speed,
+        *([""] if speed else []),
     ]
 
 

@@ -1,6 +1,6 @@
 # Characterisation cost
 
-These figures come from commit a3953d3, run on 2026-12-20 with `taskset -c 0,1 env HOME=$(mktemp -d) bash .ci/run, in a clean clone`.
+These figures come from commit 53fb225, run on 2026-12-20 with `taskset -c 0,1 env HOME=$(mktemp -d) bash .ci/run, in a clean clone`.
 
 ## Measured units
 
@@ -10,31 +10,49 @@ of etacurve/grid.toml. ngspice's own time is its transient analysis time summed 
 
 | cell | corner | table | transients | time points per transient | ms per transient | ngspice analysis (s) | model load (s) | unit (s) | unit over analysis |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v30 | 15 x 19 | 573 | 625 | 21.2 | 11.2 | 7.2 | 20.8 | 1.9 |
-| sky130_fd_sc_hd__nor3_1 | tt_025C_0v30 | 15 x 17 | 1551 | 556 | 32.2 | 46.4 | 10.8 | 64.1 | 1.4 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 9 x 17 | 310 | 796 | 30.5 | 9.0 | 7.9 | 18.3 | 2.0 |
-| sky130_fd_sc_hd__nor3_1 | tt_025C_1v80 | 10 x 13 | 804 | 641 | 54.9 | 42.4 | 7.9 | 54.3 | 1.3 |
-| sky130_fd_sc_hd__inv_1 | tt_125C_0v25 | 13 x 14 | 364 | 451 | 15.0 | 4.9 | 6.9 | 13.2 | 2.7 |
-| sky130_fd_sc_hd__nor3_1 | tt_125C_0v25 | 12 x 12 | 881 | 418 | 26.8 | 21.7 | 7.4 | 33.1 | 1.5 |
-| sky130_fd_sc_hd__inv_1 | tt_n40C_0v40 | 16 x 20 | 641 | 757 | 23.6 | 14.0 | 8.9 | 25.5 | 1.8 |
-| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | 25 x 30 | 4520 | 600 | 33.3 | 139.3 | 8.0 | 168.6 | 1.2 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v30 | 15 x 17 | 512 | 575 | 19.6 | 9.2 | 9.4 | 20.8 | 2.3 |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_0v30 | 15 x 16 | 1460 | 556 | 36.3 | 49.5 | 9.6 | 66.3 | 1.3 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 9 x 17 | 310 | 796 | 30.2 | 8.9 | 7.9 | 18.1 | 2.0 |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_1v80 | 10 x 13 | 804 | 641 | 53.2 | 41.1 | 7.5 | 52.5 | 1.3 |
+| sky130_fd_sc_hd__inv_1 | tt_125C_0v25 | 13 x 15 | 390 | 483 | 19.3 | 6.8 | 11.1 | 20.2 | 3.0 |
+| sky130_fd_sc_hd__nor3_1 | tt_125C_0v25 | 12 x 13 | 953 | 429 | 32.9 | 28.9 | 11.5 | 46.6 | 1.6 |
+| sky130_fd_sc_hd__inv_1 | tt_n40C_0v40 | 16 x 18 | 577 | 715 | 26.3 | 14.2 | 10.9 | 28.3 | 2.0 |
+| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | 27 x 31 | 5042 | 606 | 39.1 | 182.4 | 10.0 | 220.8 | 1.2 |
 
-The slew-scale units, one per corner, took 44 s together, and the units above 398 s, 7.4 CPU-minutes in all.
-A model load took 6.9 to 10.8 s.
+The slew-scale units, one per corner, took 49 s together, and the units above 474 s, 8.7 CPU-minutes in all.
+A model load took 7.5 to 11.5 s.
+
+## Against the earlier grid points
+
+The units above beside the same units of the same command at commit 4c8a6bb on 2026-12-20, which had other points in etacurve/grid.toml.
+
+| cell | corner | transients before | transients now | unit before (s) | unit now (s) |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v30 | 573 | 512 | 15.6 | 20.8 |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_0v30 | 1551 | 1460 | 55.2 | 66.3 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 310 | 310 | 13.7 | 18.1 |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_1v80 | 804 | 804 | 41.5 | 52.5 |
+| sky130_fd_sc_hd__inv_1 | tt_125C_0v25 | 364 | 390 | 12.8 | 20.2 |
+| sky130_fd_sc_hd__nor3_1 | tt_125C_0v25 | 881 | 953 | 29.1 | 46.6 |
+| sky130_fd_sc_hd__inv_1 | tt_n40C_0v40 | 641 | 577 | 20.6 | 28.3 |
+| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | 4520 | 5042 | 185.6 | 220.8 |
+| all | | 9644 | 10048 | 374 | 474 |
+
+Units whose transients did not change took 1.28 times as long as before, which the machine accounts for, not the grid.
 
 ## Against one batch process per point
 
 The same 20 points of sky130_fd_sc_hd__nor3_1 at tt_025C_0v30 ran through one of our workers and
 through one `ngspice -b` process per point, which parses the model library again each time. Both
 sides ran one process at a time, with the same steps, stops and ramps, while other jobs ran on the
-machine's other cores. These figures come from python -m etacurve.report.speed at commit a3953d3 on 2026-12-20.
+machine's other cores. These figures come from python -m etacurve.report.speed at commit 74cd3d3 on 2026-12-20.
 
 | figure | value |
 |---|---|
-| our worker, with its start and one model load | 9.8 s |
-| one batch process per point, summed | 140.8 s |
-| ratio | 14.4 |
-| model load in our worker | 7.1 s |
+| our worker, with its start and one model load | 11.7 s |
+| one batch process per point, summed | 138.1 s |
+| ratio | 11.8 |
+| model load in our worker | 8.2 s |
 | model load in one batch process | 7.1 s |
 | largest difference between the sides, delay and transition | 3.2e-07 |
 
@@ -45,41 +63,41 @@ Each step ends where the next begins.
 
 | step | seconds |
 |---|---|
-| installed | 51 |
-| unit | 265 |
-| lib | 343 |
-| check | 17 |
-| csm | 2421 |
-| signoff | 494 |
-| all of `make test` | 3591 |
+| installed | 50 |
+| unit | 311 |
+| lib | 414 |
+| check | 14 |
+| csm | 2315 |
+| signoff | 576 |
+| all of `make test` | 3680 |
 
-signoff's checks other than faults took 21 s and its faults 94 s.
+signoff's checks other than faults took 26 s and its faults 106 s.
 
 ## Projection
 
 We price each cell of the sample not built yet by its transients, with a time per transient that grows
-with the transistors (15.4 ms plus 3.55 ms per transistor, fitted to the
+with the transistors (15.6 ms plus 4.13 ms per transistor, fitted to the
 measured units), a table the mean size of the measured cells' at that corner, and one model load.
-dfxtp_1 gets 520 runs per corner. signoff's checks are priced at 2.6 s per cell and corner, as measured.
+dfxtp_1 gets 520 runs per corner. signoff's checks are priced at 3.2 s per cell and corner, as measured.
 
 | cell | corner | transistors | transients | projected CPU time (s) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | tt_025C_0v30 | 12 | 2700 | 165 |
-| sky130_fd_sc_hd__a21oi_2 | tt_025C_1v80 | 12 | 1500 | 95 |
-| sky130_fd_sc_hd__buf_8 | tt_025C_0v30 | 22 | 540 | 59 |
-| sky130_fd_sc_hd__buf_8 | tt_025C_1v80 | 22 | 300 | 36 |
-| sky130_fd_sc_hd__dfxtp_1 | tt_025C_0v30 | 24 | 520 | 61 |
-| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 24 | 520 | 61 |
-| sky130_fd_sc_hd__mux2i_1 | tt_025C_0v30 | 10 | 3240 | 173 |
-| sky130_fd_sc_hd__mux2i_1 | tt_025C_1v80 | 10 | 1800 | 100 |
-| sky130_fd_sc_hd__xnor2_1 | tt_025C_0v30 | 10 | 2160 | 118 |
-| sky130_fd_sc_hd__xnor2_1 | tt_025C_1v80 | 10 | 1200 | 69 |
+| sky130_fd_sc_hd__a21oi_2 | tt_025C_0v30 | 12 | 2400 | 166 |
+| sky130_fd_sc_hd__a21oi_2 | tt_025C_1v80 | 12 | 1500 | 107 |
+| sky130_fd_sc_hd__buf_8 | tt_025C_0v30 | 22 | 480 | 61 |
+| sky130_fd_sc_hd__buf_8 | tt_025C_1v80 | 22 | 300 | 42 |
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_0v30 | 24 | 520 | 69 |
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 24 | 520 | 69 |
+| sky130_fd_sc_hd__mux2i_1 | tt_025C_0v30 | 10 | 2880 | 174 |
+| sky130_fd_sc_hd__mux2i_1 | tt_025C_1v80 | 10 | 1800 | 112 |
+| sky130_fd_sc_hd__xnor2_1 | tt_025C_0v30 | 10 | 1920 | 119 |
+| sky130_fd_sc_hd__xnor2_1 | tt_025C_1v80 | 10 | 1200 | 78 |
 
 | figure | value |
 |---|---|
-| measured `make test`, 2 cores | 59.9 min |
-| projected CI with every cell of the sample, 2 cores | 68.1 min |
-| projected whole grid of 51 corners with all 7 cells, 8 cores | 62 min |
+| measured `make test`, 2 cores | 61.3 min |
+| projected CI with every cell of the sample, 2 cores | 70.2 min |
+| projected whole grid of 51 corners with all 7 cells, 8 cores | 67 min |
 
 The projected CI adds the projected cells' CPU time shared over the cores, and their signoff checks,
 to the measured run. Their planted faults rebuild from the cache, as today's do. The whole-grid
@@ -88,34 +106,31 @@ points.
 
 ## Current-source models
 
-`etacurve csm` ran 11 screen units (167 s), 18 fit units (1446 s), 59 playback units, one per model, supply and stimulus, and 12 chain units. 4 playback units failed and cut their model. The csm step of `make test` took 2421 s, and signoff's spec rows, which play the delivered models again, 389 s.
+`etacurve csm` ran 10 screen units (174 s), 15 fit units (1645 s), 51 playback units, one per model, supply and stimulus, and 12 chain units. 4 playback units failed and cut their model. The csm step of `make test` took 2315 s, and signoff's spec rows, which play the delivered models again, 458 s.
 
 | playback units | count | CPU seconds |
 |---|---|---|
-| glitch cases | 19 | 1006 |
-| ramps and exponential edges | 36 | 1543 |
-| chains | 6 | 227 |
+| glitch cases | 15 | 962 |
+| ramps and exponential edges | 32 | 1116 |
+| chains | 6 | 251 |
 
 | fit unit | seconds |
 |---|---|
-| sky130_fd_sc_hd__a21oi_2 A1, A2 at 125 C (stack-state), fitted at 0v25, 0v27 | 211 |
-| sky130_fd_sc_hd__a21oi_2 A1, A2 at 25 C (stack-state), fitted at 0v29, 0v31, 0v85, 0v90 | 376 |
-| sky130_fd_sc_hd__a21oi_2 B1 at 125 C (two-voltage), fitted at 0v25, 0v27 | 62 |
-| sky130_fd_sc_hd__a21oi_2 B1 at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 99 |
-| sky130_fd_sc_hd__buf_8 A at 25 C (first stage), fitted at 0v29, 0v31 | 18 |
-| sky130_fd_sc_hd__buf_8 A at 25 C (output stage), fitted at 0v29, 0v31 | 19 |
-| sky130_fd_sc_hd__inv_1 A at -40 C (two-voltage), fitted at 0v40, 0v45 | 11 |
-| sky130_fd_sc_hd__inv_1 A at 125 C (two-voltage), fitted at 0v25, 0v27 | 14 |
-| sky130_fd_sc_hd__inv_1 A at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 17 |
-| sky130_fd_sc_hd__nor3_1 A, B at -40 C (stack-state), fitted at 0v40, 0v45 | 133 |
-| sky130_fd_sc_hd__nor3_1 A, B at 125 C (stack-state), fitted at 0v25, 0v27 | 75 |
-| sky130_fd_sc_hd__nor3_1 A, B at 25 C (stack-state), fitted at 0v29, 0v31, 0v85, 0v90 | 196 |
-| sky130_fd_sc_hd__nor3_1 C at -40 C (two-voltage), fitted at 0v40, 0v45 | 18 |
-| sky130_fd_sc_hd__nor3_1 C at 125 C (two-voltage), fitted at 0v25, 0v27 | 21 |
-| sky130_fd_sc_hd__nor3_1 C at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 31 |
-| sky130_fd_sc_hd__xnor2_1 A at 25 C (output stage), fitted at 0v29, 0v31 | 63 |
-| sky130_fd_sc_hd__xnor2_1 A, B at 25 C (first stage), fitted at 0v29, 0v31 | 32 |
-| sky130_fd_sc_hd__xnor2_1 B at 25 C (output stage), fitted at 0v29, 0v31 | 51 |
+| sky130_fd_sc_hd__a21oi_2 A1, A2 at 125 C (stack-state), fitted at 0v25, 0v27 | 252 |
+| sky130_fd_sc_hd__a21oi_2 A1, A2 at 25 C (stack-state), fitted at 0v29, 0v31, 0v85, 0v90 | 460 |
+| sky130_fd_sc_hd__a21oi_2 B1 at 125 C (two-voltage), fitted at 0v25, 0v27 | 56 |
+| sky130_fd_sc_hd__a21oi_2 B1 at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 105 |
+| sky130_fd_sc_hd__buf_8 A at 25 C (first stage), fitted at 0v29, 0v31 | 13 |
+| sky130_fd_sc_hd__buf_8 A at 25 C (output stage), fitted at 0v29, 0v31 | 23 |
+| sky130_fd_sc_hd__inv_1 A at -40 C (two-voltage), fitted at 0v40, 0v45 | 16 |
+| sky130_fd_sc_hd__inv_1 A at 125 C (two-voltage), fitted at 0v25, 0v27 | 16 |
+| sky130_fd_sc_hd__inv_1 A at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 18 |
+| sky130_fd_sc_hd__nor3_1 A, B at -40 C (stack-state), fitted at 0v40, 0v45 | 206 |
+| sky130_fd_sc_hd__nor3_1 A, B at 125 C (stack-state), fitted at 0v25, 0v27 | 117 |
+| sky130_fd_sc_hd__nor3_1 A, B at 25 C (stack-state), fitted at 0v29, 0v31, 0v85, 0v90 | 286 |
+| sky130_fd_sc_hd__nor3_1 C at -40 C (two-voltage), fitted at 0v40, 0v45 | 25 |
+| sky130_fd_sc_hd__nor3_1 C at 125 C (two-voltage), fitted at 0v25, 0v27 | 19 |
+| sky130_fd_sc_hd__nor3_1 C at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 32 |
 
 The output stages of xnor2_1 and of mux2i_1's S arc are swept over the related input, the internal net
 and the output: a nested DC sweep of the two gates at each output level, and AC on a coarser cube.
