@@ -107,11 +107,32 @@ def selected_names(text, default):
     return [name.strip() for name in text.split(",") if name.strip()]
 
 
+def lut_command(arguments):
+    from .lut import TableError, run
+
+    try:
+        return run(arguments.full, selected_names(arguments.devices, []), arguments.jobs, arguments.cache,
+                   arguments.runs, arguments.output, arguments.pending, **this_run())
+    except TableError as error:
+        print(f"etacurve lut: {error}", file=sys.stderr)
+        return 2
+
+
 def check_command(arguments):
     from .checks import between
 
+    if arguments.kind == "lut":
+        from .checks import lut
+        from .lut import TableError
+
+        try:
+            return lut.check(arguments.full, arguments.tables, arguments.pending, arguments.jobs,
+                             arguments.cache or "build/cache", arguments.runs, output=arguments.output)
+        except (lut.LutCheckError, TableError) as error:
+            print(f"etacurve check lut: {error}", file=sys.stderr)
+            return 2
     return between.check(arguments.config or list(CI_CONFIGS), arguments.cases, arguments.lib, arguments.jobs,
-                         arguments.cache, arguments.runs, arguments.pending)
+                         arguments.cache or "build/cache/ngspice.sqlite", arguments.runs, arguments.pending)
 
 
 def report_command(arguments):
@@ -184,14 +205,34 @@ def main(argv=None):
     csm.add_argument("--pending", default="signoff/pending", help="the pending list that must name every cut")
     csm.set_defaults(function=csm_command)
 
-    checks = commands.add_parser("check", help="the project's own accuracy checks on what lib wrote")
-    checks.add_argument("kind", choices=["between"])
+    tables = commands.add_parser("lut", help="device look-up tables of the flavours and sizes the cells "
+                                 "instantiate, into build/lut")
+    tables.add_argument("--full", action="store_true", help="every device of the seven cells (default: the six "
+                        "current-source model cells' devices), each with the 5 V nfet")
+    tables.add_argument("--devices", help="comma-separated device names of the set, such as "
+                        "sky130_fd_pr__nfet_01v8__w650_l150")
+    tables.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    tables.add_argument("--cache", default="build/cache", help="folder of the stored sweeps")
+    tables.add_argument("--runs", default="build/runs")
+    tables.add_argument("--output", default="build/lut")
+    tables.add_argument("--pending", default="signoff/pending", help="the pending list whose todo:lut:left-out: "
+                        "rows keep a device's tables out of the output")
+    tables.set_defaults(function=lut_command)
+
+    checks = commands.add_parser("check", help="the project's own accuracy checks on what lib and lut wrote")
+    checks.add_argument("kind", choices=["between", "lut"], help="between: the fixed between-points cases "
+                        "against the written Liberty; lut: the device tables against direct operating points")
     checks.add_argument("--config", action="append",
                         help=f"configurations that hold the cases' corners (default: {' and '.join(CI_CONFIGS)})")
     checks.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    checks.add_argument("--cache", default="build/cache/ngspice.sqlite")
+    checks.add_argument("--cache", help="between: the cache file (default build/cache/ngspice.sqlite); lut: the "
+                        "cache folder (default build/cache)")
     checks.add_argument("--runs", default="build/runs")
     checks.add_argument("--cases", default="tests/cases/between_points.toml")
+    checks.add_argument("--tables", default="build/lut", help="lut: folder of the device tables")
+    checks.add_argument("--full", action="store_true", help="lut: every device of the seven cells, as make study "
+                        "builds them")
+    checks.add_argument("--output", default="build/lut/check.json", help="lut: every point's figures, for the report")
     checks.add_argument("--lib", default="build/lib", help="folder of the written Liberty and its summaries")
     checks.add_argument("--pending", default="signoff/pending", help="the pending list that must name a left-out cell")
     checks.set_defaults(function=check_command)

@@ -20,6 +20,7 @@ KITS = {
 }
 
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "1us": 1e-6}
+SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 CAPACITANCE_UNITS = {"pf": 1e-12, "ff": 1e-15}
 
 
@@ -73,6 +74,54 @@ class Header:
         values = {name: self.number(name) / 100.0 for name in names}
         values["slew_derate_from_library"] = self.number("slew_derate_from_library")
         return values
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, as in w=650000u."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.strip().lower())
+    if match is None:
+        raise KitError(f"unreadable SPICE value {text!r}")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
+
+
+@dataclass(frozen=True, order=True)
+class Device:
+    """A transistor flavour at one drawn size. The kit's models are binned by W and L, so each size is a
+    device of its own. Sizes are in nanometres; the netlists give them in the models' micron units."""
+
+    flavour: str
+    width_nm: int
+    length_nm: int
+
+    @property
+    def name(self):
+        return f"{self.flavour}__w{self.width_nm}_l{self.length_nm}"
+
+    @property
+    def sign(self):
+        """+1 for an nfet, -1 for a pfet, whose tables hold magnitudes."""
+        return -1 if "pfet" in self.flavour else 1
+
+    def instance(self, name, drain, gate, source, body):
+        return f"x{name} {drain} {gate} {source} {body} {self.flavour} w={self.width_nm * 1000}u l={self.length_nm * 1000}u"
+
+    def __str__(self):
+        return f"{self.flavour} W {self.width_nm / 1000:g} um, L {self.length_nm / 1000:g} um"
+
+
+def device_of(line):
+    """The flavour and size of one transistor line of a cell netlist."""
+    words = line.split()
+    parameters = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            parameters[key.lower()] = value
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) != 5 or set(parameters) != {"w", "l"}:
+        raise KitError(f"transistor line {line!r} is not four nodes, a flavour, w and l")
+    width, length = (round(spice_number(parameters[key]) * 1000) for key in ("w", "l"))
+    return Device(positional[4], width, length)
 
 
 def _skip_to_group_end(text, open_brace):
@@ -171,6 +220,10 @@ class Kit:
     def devices(self, cell):
         """The transistor lines of the cell's subcircuit."""
         return [line for line in self.netlist(cell).splitlines()[1:-1] if line[:1] in "XxMm"]
+
+    def device_sizes(self, cells):
+        """Every flavour and size the cells instantiate, sorted."""
+        return sorted({device_of(line) for cell in cells for line in self.devices(cell)})
 
     def ports(self, cell):
         return self.netlist(cell).splitlines()[0].split()[2:]
