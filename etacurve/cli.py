@@ -127,7 +127,8 @@ def check_command(arguments):
 
         try:
             return lut.check(arguments.full, arguments.tables, arguments.pending, arguments.jobs,
-                             arguments.cache or "build/cache", arguments.runs, output=arguments.output)
+                             arguments.cache or "build/cache", arguments.runs, output=arguments.output,
+                             run=this_run())
         except (lut.LutCheckError, TableError) as error:
             print(f"etacurve check lut: {error}", file=sys.stderr)
             return 2

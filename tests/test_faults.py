@@ -9,7 +9,8 @@ FAULTS = tomllib.loads((ROOT / "signoff" / "etacurve.toml").read_text()).get("fa
 
 
 def test_faults_are_listed():
-    assert {fault["name"] for fault in FAULTS} == {"swapped_rise_fall", "doubled_pulldown_length"}
+    assert {fault["name"] for fault in FAULTS} == {"swapped_rise_fall", "doubled_pulldown_length", "lut_axes_swapped",
+                                                   "lut_millivolts_as_volts"}
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=lambda fault: fault["name"])

@@ -190,7 +190,7 @@ def describe(device_name, temperature, point):
     return f"{device_name} at {temperature} C, point {point.name} (Vgs {point.vgs:g} V, Vds {point.vds:g} V)"
 
 
-def check(full, tables_folder, pending_path, jobs, cache, runs, root=".", output=None, stream=sys.stdout):
+def check(full, tables_folder, pending_path, jobs, cache, runs, root=".", output=None, run=None, stream=sys.stdout):
     """Every delivered device at every temperature; returns the exit status. A device listed as left out
     is measured from build/lut/left_out and must still miss."""
     try:
@@ -270,5 +270,5 @@ def check(full, tables_folder, pending_path, jobs, cache, runs, root=".", output
             status = 1
     if output:
         Path(output).parent.mkdir(parents=True, exist_ok=True)
-        Path(output).write_text(json.dumps({"records": records}, indent=1) + "\n")
+        Path(output).write_text(json.dumps({"run": run, "records": records}, indent=1) + "\n")
     return status
