@@ -128,6 +128,7 @@ class Sweep:
         self.loaded = False
         self.load_seconds = 0.0
         self.seconds = 0.0
+        self.simulated = 0
         self.folder = Path(unit.setup.cache) / "lut_sweeps"
         fields = {"device": str(self.device), "models": self.kit.models_path, "section": unit.setup.section,
                   "options": unit.setup.options, "temperature": unit.temperatures[0]}
@@ -185,12 +186,14 @@ class Sweep:
             with np.load(path) as data:
                 return {name: data[name] for name in data.files}
         start = time.monotonic()
+        loading = self.load_seconds
         self.command(f"option temp={temperature}")
         result = self.currents(temperature) if self.unit.kind == "currents" else self.capacitances()
+        self.simulated += 1
         for name, values in result.items():
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{self.unit} at {temperature} C: {name} holds a non-finite value")
-        self.seconds += time.monotonic() - start
+        self.seconds += time.monotonic() - start - (self.load_seconds - loading)
         self.folder.mkdir(parents=True, exist_ok=True)
         partial = path.with_suffix(".partial.npz")
         np.savez_compressed(partial, **result)
@@ -263,7 +266,8 @@ def sweep(unit):
         tables = {temperature: session.run(temperature) for temperature in unit.temperatures}
     finally:
         session.close()
-    return {"tables": tables, "load_seconds": session.load_seconds, "sweep_seconds": session.seconds}
+    return {"tables": tables, "load_seconds": session.load_seconds, "sweep_seconds": session.seconds,
+            "simulated_temperatures": session.simulated}
 
 
 def write(folder, device, temperature, axis_mv, gate_axis_mv, currents, capacitances, run):
@@ -451,8 +455,8 @@ def run(full, names, jobs, cache, runs, output, pending, command, commit, date, 
             summary["units"].append({"device": device.name, "kind": unit.kind, "points":
                                      len(unit.axis_mv) * (len(unit.gate_axis_mv) or len(unit.axis_mv)),
                                      "temperatures": len(unit.temperatures),
-                                     **{key: result[key] for key in ("load_seconds", "sweep_seconds",
-                                                                     "unit_seconds") if key in result}})
+                                     **{key: result[key] for key in ("load_seconds", "sweep_seconds", "unit_seconds",
+                                                                     "simulated_temperatures") if key in result}})
     summary["seconds"] = time.monotonic() - start
     Path(output).mkdir(parents=True, exist_ok=True)
     (Path(output) / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
