@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CI_CONFIGS := signoff/etacurve.toml signoff/etacurve-hot-cold.toml
 CSM_CONFIG := signoff/csm.toml
 
-.PHONY: study test unit lib check csm csm-full signoff grid floor clean
+.PHONY: study test unit lib check lut csm csm-full signoff grid floor clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,6 +18,8 @@ $(VENV)/installed: pyproject.toml
 # Whole grid of 51 corners, one configuration per set of cells that pass the functional screen.
 study: $(VENV)/installed
 	$(RUN) lib $(foreach config,$(wildcard signoff/etacurve-full*.toml),--config $(config)) -j $(JOBS)
+	$(RUN) lut --full -j $(JOBS)
+	$(RUN) check lut --full -j $(JOBS)
 
 # What CI runs: unit tests, the CI sample from an empty cache, our own checks and signoff on it.
 # build/ci-times gets the end of each step in seconds since the epoch, for reports/cost.md.
@@ -28,6 +30,8 @@ test:
 	rm -rf build/cache build/lib build/runs
 	$(MAKE) lib && date +"%s lib" >> build/ci-times
 	$(MAKE) check && date +"%s check" >> build/ci-times
+	rm -rf build/lut
+	$(MAKE) lut && date +"%s lut" >> build/ci-times
 	rm -rf build/csm
 	$(MAKE) csm && date +"%s csm" >> build/ci-times
 	$(MAKE) signoff && date +"%s signoff" >> build/ci-times
@@ -40,6 +44,11 @@ lib: $(VENV)/installed
 
 check: $(VENV)/installed
 	$(RUN) check between -j $(JOBS)
+
+# Device tables of the six current-source model cells' flavours and sizes and the 5 V nfet, and their check.
+lut: $(VENV)/installed
+	$(RUN) lut -j $(JOBS)
+	$(RUN) check lut -j $(JOBS)
 
 # Current-source models at the supplies the CI sample plays, into build/csm.
 csm: $(VENV)/installed

@@ -142,7 +142,8 @@ def report_command(arguments):
     cost.write(arguments.lib, arguments.output, arguments.commit, arguments.run, arguments.date, arguments.times,
                arguments.speed, arguments.speed_run, arguments.signoff, csm_summary=arguments.csm,
                csm_signoff=arguments.csm_signoff, csm_sweeps=arguments.csm_sweeps,
-               earlier=(arguments.earlier_lib, arguments.earlier_run) if arguments.earlier_lib else None)
+               earlier=(arguments.earlier_lib, arguments.earlier_run) if arguments.earlier_lib else None,
+               lut_summary=arguments.lut)
     return 0
 
 
@@ -248,6 +249,7 @@ def main(argv=None):
                                                          "build/signoff/etacurve-hot-cold/report.json"])
     report.add_argument("--csm", default="build/csm/summary.json", help="etacurve csm's summary of the same run")
     report.add_argument("--csm-signoff", default="build/signoff/csm/report.json")
+    report.add_argument("--lut", default="build/lut/summary.json", help="etacurve lut's summary of the same run")
     report.add_argument("--csm-sweeps", help="summary of the etacurve csm run whose three-voltage sweeps to price, "
                         "where the CI run has none (default: the same run's)")
     report.add_argument("--earlier-lib", help="folder of an earlier run's corner summaries, made with another "

@@ -5,7 +5,7 @@ import pytest
 from etacurve.report import cost
 from etacurve.report.cost import ReportError, planned_runs, read_times, signoff_seconds
 
-STEPS = ["start", "installed", "unit", "lib", "check", "csm", "signoff"]
+STEPS = ["start", "installed", "unit", "lib", "check", "lut", "csm", "signoff"]
 
 
 def stamps(tmp_path, names, times=None):
@@ -16,9 +16,9 @@ def stamps(tmp_path, names, times=None):
 
 
 def test_step_seconds_from_the_stamps(tmp_path):
-    seconds = read_times(stamps(tmp_path, STEPS, [100, 130, 190, 790, 800, 1100, 1300]))
+    seconds = read_times(stamps(tmp_path, STEPS, [100, 130, 190, 790, 800, 900, 1200, 1400]))
 
-    assert seconds == {"installed": 30, "unit": 60, "lib": 600, "check": 10, "csm": 300, "signoff": 200}
+    assert seconds == {"installed": 30, "unit": 60, "lib": 600, "check": 10, "lut": 100, "csm": 300, "signoff": 200}
 
 
 @pytest.mark.parametrize("names", [STEPS[:-1], STEPS[:2] + STEPS[3:] + ["unit"], ["start"]])
@@ -186,3 +186,25 @@ def test_earlier_run_without_a_name_fails(tmp_path):
 
     with pytest.raises(cost.ReportError, match="needs its command"):
         cost.earlier_lines(now, corner_summary(tmp_path / "before", 611, 22.4), "")
+
+
+def test_device_table_units_and_step(tmp_path):
+    path = tmp_path / "summary.json"
+    unit = {"device": "sky130_fd_pr__nfet_01v8__w650_l150", "kind": "currents", "points": 21025, "temperatures": 3,
+            "simulated_temperatures": 3, "load_seconds": 9.5, "sweep_seconds": 2.5, "unit_seconds": 12.0}
+    path.write_text(json.dumps({"units": [unit, unit | {"kind": "capacitances", "unit_seconds": 30.0}]}))
+
+    lines = cost.lut_lines(path, {"lut": 95})
+
+    assert "| sky130_fd_pr__nfet_01v8__w650_l150 | currents | 21025 | 3 | 3 | 9.5 | 2.5 | 12.0 |" in lines
+    assert any("took 42 CPU-seconds" in line for line in lines)
+    assert any("took 95 s" in line for line in lines)
+
+
+@pytest.mark.parametrize("content", ['{"units": [{"device": "x"}]}', '{"units": []}', "not json"])
+def test_garbled_device_table_summary_fails(tmp_path, content):
+    path = tmp_path / "summary.json"
+    path.write_text(content)
+
+    with pytest.raises(ReportError):
+        cost.lut_lines(path, {"lut": 95})

@@ -64,6 +64,8 @@ def test_every_cell_the_grid_file_leaves_out_stands_on_the_list():
 def test_no_planted_fault_targets_a_cell_the_grid_file_leaves_out():
     points = load_grid()
     for fault in tomllib.loads((PENDING.parent / "etacurve.toml").read_text())["fault"]:
+        if "fails" not in fault:
+            continue
         _, _, item = fault["fails"].partition(":")
         cell, corner = item.split("/")[:2]
         assert not points.get((cell, corner), Points()).left_out, fault["name"]

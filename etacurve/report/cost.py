@@ -14,7 +14,7 @@ from ..library import KIT
 
 # clock to Q, setup, hold and pulse width bisections of dfxtp_1 per corner, from the plan
 SEQUENTIAL_RUNS = 520
-CI_STEPS = ("installed", "unit", "lib", "check", "csm", "signoff")
+CI_STEPS = ("installed", "unit", "lib", "check", "lut", "csm", "signoff")
 SIGNOFF_CHECKS = ("logic", "liberty", "arcs", "reference", "rebuilt")
 
 
@@ -197,9 +197,39 @@ def earlier_lines(corners, folder, run):
     ]
 
 
+def lut_lines(summary_path, steps):
+    """The device tables' part: each sweep unit of `etacurve lut`, and the lut step with its check."""
+    summary = read_json(summary_path, "lut summary")
+    try:
+        units = summary["units"]
+        rows = [f"| {unit['device']} | {unit['kind']} | {unit['points']} | {unit['temperatures']} | "
+                f"{unit['simulated_temperatures']} | {unit['load_seconds']:.1f} | {unit['sweep_seconds']:.1f} | "
+                f"{unit['unit_seconds']:.1f} |" for unit in units]
+        cpu = sum(unit["unit_seconds"] for unit in units)
+        sweeps = sum(unit["sweep_seconds"] for unit in units)
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{summary_path} lacks {error}") from None
+    if not units:
+        raise ReportError(f"{summary_path} holds no sweep units")
+    return [
+        "## Device tables",
+        "",
+        "A unit is one sweep kind of one device at every temperature, in one model load. The currents come",
+        "from one nested DC sweep per temperature and the capacitances from one AC run per row of Vgs.",
+        "",
+        "| device | sweep | points per temperature | temperatures | simulated | model load (s) | sweeps (s) | unit (s) |",
+        "|---|---|---|---|---|---|---|---|",
+        *rows,
+        "",
+        f"The units took {cpu:.0f} CPU-seconds, {sweeps:.0f} of them in the sweeps. The lut step of `make test`,",
+        f"with `etacurve check lut`, took {steps['lut']} s.",
+        "",
+    ]
+
+
 def write(folder, output, commit, command, date, times, speed, speed_run, signoff_reports, cores_ci=2, cores_grid=8,
           configs=("signoff/etacurve.toml", "signoff/etacurve-hot-cold.toml"), csm_summary=None, csm_signoff=None,
-          csm_sweeps=None, earlier=None):
+          csm_sweeps=None, earlier=None, lut_summary=None):
     kit = Kit(KIT)
     projects = [load(config) for config in configs]
     sample = {(corner.name, cell) for project in projects for corner in project.corners for cell in project.cells}
@@ -339,6 +369,8 @@ def write(folder, output, commit, command, date, times, speed, speed_run, signof
         "points.",
         "",
     ]
+    if lut_summary:
+        lines += lut_lines(lut_summary, steps)
     if csm_summary:
         lines += csm_lines(csm_summary, csm_signoff, steps, csm_sweeps)
     Path(output).write_text("\n".join(lines))
