@@ -2,7 +2,8 @@
 
 etacurve characterises sky130_fd_sc_hd cells from 1.8 V down to 250 mV. It simulates the kit's own
 transistor netlists with the kit's own device models in ngspice and writes Liberty NLDM that OpenSTA
-and Yosys read. Every table value comes from our own runs. The kit's Liberty gives only the header
+and Yosys read, current-source models that ngspice plays back, and look-up tables of the devices the
+cells instantiate. Every table value comes from our own runs. The kit's Liberty gives only the header
 and the cells' structure (units, thresholds, index grids, pins, functions, arcs and areas).
 
 ## Commands
@@ -12,8 +13,8 @@ On a fresh machine these two commands do all the set-up. Both create the virtual
 
 | command | what it does |
 |---|---|
-| `make study` | characterises the whole grid of 51 corners into `build/lib` |
-| `make test` | runs the unit tests, characterises the CI sample from an empty cache, runs our own between-points check, fits and plays back the current-source models of the CI sample, and then `signoff run` on both Liberty configurations of the sample and on `signoff/csm.toml` |
+| `make study` | characterises the whole grid of 51 corners into `build/lib`, and builds and checks the device tables of every flavour and size the seven cells instantiate |
+| `make test` | runs the unit tests, characterises the CI sample from an empty cache, runs our own between-points check, builds and checks the device tables of the CI set, fits and plays back the current-source models of the CI sample, and then `signoff run` on both Liberty configurations of the sample and on `signoff/csm.toml` |
 
 The CI sample is two signoff configurations that share `signoff/common.toml`. `signoff/etacurve.toml`
 holds all seven cells at tt_025C_1v80 and tt_025C_0v30 with the planted faults, and
@@ -24,9 +25,10 @@ grid points that sets `etacurve/grid.toml`. `make floor` screens every combinati
 corners, writes `reports/floor.md` and splits the full grid into `signoff/etacurve-full*.toml`, one
 configuration per set of cells that pass the screen. `make csm` fits, writes and plays back the
 current-source models of the six CSM cells at the supplies CI plays, into `build/csm`, and
-`make csm-full` does so at every never-fitted supply for `signoff/csm-full.toml`. The command line
-behind them is `python -m etacurve` (installed as `etacurve`), with the subcommands `lib`, `grid`,
-`check`, `floor`, `csm` and `report`. For example,
+`make csm-full` does so at every never-fitted supply for `signoff/csm-full.toml`. `make lut` builds
+the device tables of the six CSM cells' flavours and sizes and of the 5 V nfet into `build/lut` and
+checks them. The command line behind them is `python -m etacurve` (installed as `etacurve`), with
+the subcommands `lib`, `grid`, `check`, `floor`, `csm`, `lut` and `report`. For example,
 
     .venv/bin/python -m etacurve lib --corners tt_025C_0v30 --cells sky130_fd_sc_hd__inv_1 -j 2
 
@@ -40,7 +42,7 @@ configuration in its opening comment as left out.
 | ngspice 45 with libngspice | every simulation, through ctypes |
 | the sky130A kit under `$PDK_ROOT` | cell netlists, device models and the Liberty structure |
 | `signoff` | the project's sign-off of the Liberty and the current-source models it builds |
-| Python 3.11 with venv, make, patch | the package, its tests and signoff's planted faults; `make` installs numpy, liberty-parser, matplotlib and pytest into `.venv` |
+| Python 3.11 with venv, make, patch | the package, its tests and signoff's planted faults; `make` installs numpy, scipy, liberty-parser, matplotlib, pytest and pytest-xdist into `.venv` |
 | ngspice's XSPICE code model `table.cm` | the table3D models that the current-source models read |
 
 signoff simulates the cells again and judges the Liberty (logic, liberty, arcs, reference, rebuilt
@@ -52,14 +54,15 @@ is not built yet.
 
 | path | contents |
 |---|---|
-| `etacurve/kit.py` | kit paths from `$PDK_ROOT`, cell netlists read verbatim, the Liberty header and cell structure |
+| `etacurve/kit.py` | kit paths from `$PDK_ROOT`, cell netlists read verbatim, device flavours and sizes, the Liberty header and cell structure |
 | `etacurve/corners.py` | the corner grid, kit-style names and the slew scale |
 | `etacurve/spice/` | libngspice through ctypes, the deck cache and the worker pool |
 | `etacurve/decks/` | SPICE deck templates |
 | `etacurve/measure.py` | threshold crossings, delay, transition and charge |
 | `etacurve/arcs.py`, `etacurve/nldm.py` | arcs and side states, the functional screen and the sweeps |
 | `etacurve/grid.py`, `etacurve/grid.toml` | transition points and loads added where lookup between points misses |
-| `etacurve/checks/` | our own accuracy checks on what `lib` wrote |
+| `etacurve/lut.py` | device tables: sweeps, the writer and the one reader |
+| `etacurve/checks/` | our own accuracy checks on what `lib` and `lut` wrote |
 | `etacurve/report/` | generators of the cost and speed figures in `reports/` |
 | `etacurve/liberty.py` | the Liberty writer |
 | `etacurve/csm/` | current-source models: supplies, DC and AC sweeps, tables, the emitter, playback, the glitch cases and chains, and signoff's benches |
@@ -200,3 +203,45 @@ the digest of the model files), so a changed netlist or option always simulates 
 
 `etacurve csm` keeps its screens and slew scales in `build/cache/csm.sqlite` and its tables in
 `build/cache/csm_tables`, keyed the same way with the axes and the AC frequency added.
+
+## Device tables
+
+`etacurve lut` reads the flavours and sizes from the cells' netlists. CI takes the six CSM cells,
+which give nfet_01v8 at W 0.65 um and pfet_01v8_hvt at W 1 um, and adds nfet_g5v0d10v5 at W 1 um,
+L 0.5 um. `--full` takes all seven cells, which add three more sizes and special_nfet_01v8 from
+dfxtp_1. Each device gets one table per temperature (-40, 25 and 125 C) in
+`build/lut/DEVICE__TEMPERATURE.npz`, for example `sky130_fd_pr__nfet_01v8__w650_l150__025C.npz`.
+
+| array | axes | unit |
+|---|---|---|
+| `vgs_mv`, `vds_mv` | 5 mV steps to 0.45 V, then 25 mV to the header's 1.80 V (50 mV to 5.0 V for the 5 V nfet) | mV |
+| `g` | [Vgs, Vds] | A |
+| `capacitance_vgs_mv` | the points of `vgs_mv` on a 25 mV grid | mV |
+| `cgg`, `cgs`, `cgd`, `cdd` | [capacitance Vgs, Vds] | F |
+
+The stored current is g = Id / (1 - exp(-Vds / vT)), whose Vds = 0 row holds vT times gds from the
+same DC sweep. Id is exponential in Vgs below threshold and linear in Vds near zero, so log g is
+smooth enough for cubic splines. A pfet's table holds magnitudes (Vsg, Vsd and the current out of the
+drain). One nested DC sweep gives each current table. The capacitances come from AC runs at 1 Hz
+with every terminal held, one run per row of Vgs, on a deck that holds two copies of the device per
+drain level. In one copy the gate is driven and the source is driven in quadrature, so the imaginary
+part of the gate current gives Cgg and its real part Cgs, because the gate conducts nothing in the
+kit's models. In the other copy the drain is driven. BSIM4 exchanges source and drain at Vds = 0,
+where the capacitances jump, so that column is taken at Vds = 1 uV, the forward limit.
+
+Every user reads the tables through `etacurve.lut.Table`, which interpolates log g and each
+capacitance with cubic splines and refuses a point outside the axes. For example,
+
+    Table("build/lut/sky130_fd_pr__nfet_01v8__w650_l150__025C.npz").current(0.3, 0.3)
+
+gives the drain current at Vgs = Vds = 0.30 V in amperes.
+
+`etacurve check lut` compares each table at nine fixed off-grid points per device with an operating
+point and AC runs of the device alone in a deck of the check's own. The points lie off both axes, in
+the first and last intervals and with Vgs and Vds far apart. The bound is 2 % or 1 pA for Id and 2 %
+for each capacitance. A miss fails the check, and a device that misses is listed in
+`signoff/pending` as `todo:lut:left-out:DEVICE` with its error, which keeps its tables out of
+`build/lut` and in `build/lut/left_out`. `etacurve lut` keeps each sweep in `build/cache/lut_sweeps`
+and the check its direct runs in `build/cache/lut.sqlite`, keyed by the deck text, the axes, the
+temperature, the ngspice version and the digest of the model files. `reports/lut.md` gives the
+check's figures for every device and the plots of each flavour.
