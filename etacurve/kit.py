@@ -219,7 +219,7 @@ class Kit:
 
     def devices(self, cell):
         """The transistor lines of the cell's subcircuit."""
-        return [line for line in self.netlist(cell).splitlines()[1:-1] if line[:1] in "XxMm"]
+        return [line for line in self.netlist(cell).splitlines()[1:-1] if line[:1] and line[0] in "XxMm"]
 
     def device_sizes(self, cells):
         """Every flavour and size the cells instantiate, sorted."""
