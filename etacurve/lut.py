@@ -27,7 +27,6 @@ CELSIUS_ZERO = 273.15
 FINE_STEP_MV = 5
 FINE_TOP_MV = 450
 COARSE_STEP_MV = 25
-CAPACITANCE_STEP_MV = 25
 HIGH_VOLTAGE = Device("sky130_fd_pr__nfet_g5v0d10v5", 1000, 500)
 HIGH_VOLTAGE_TOP_MV = 5000
 HIGH_VOLTAGE_STEP_MV = 50
@@ -88,12 +87,6 @@ def axis(top_mv, coarse_mv=COARSE_STEP_MV):
     fine = np.arange(0, FINE_TOP_MV + 1, FINE_STEP_MV)
     coarse = np.arange(FINE_TOP_MV + coarse_mv, top_mv + 1, coarse_mv)
     return np.concatenate([fine, coarse])
-
-
-def capacitance_gate_axis(axis_mv):
-    """The points of a current axis that lie on a 25 mV grid."""
-    axis_mv = np.asarray(axis_mv)
-    return axis_mv[axis_mv % CAPACITANCE_STEP_MV == 0]
 
 
 def device_axis(device, nominal_mv):
@@ -410,8 +403,9 @@ def units_for(setup, chosen, nominal_mv, temperatures):
     units = []
     for device in chosen:
         axis_mv = tuple(int(value) for value in device_axis(device, nominal_mv))
-        gate_axis_mv = tuple(int(value) for value in capacitance_gate_axis(axis_mv))
-        units.append(SweepUnit(setup, device, "capacitances", axis_mv, tuple(temperatures), gate_axis_mv))
+        # The capacitances keep the currents' 5 mV Vgs steps: at 125 C BSIM4's Cgs steps down within one
+        # 5 mV interval near Vds = 0, and a 25 mV axis missed it by 3.7 % (reports/lut.md).
+        units.append(SweepUnit(setup, device, "capacitances", axis_mv, tuple(temperatures), axis_mv))
         units.append(SweepUnit(setup, device, "currents", axis_mv, tuple(temperatures)))
     return units
 

@@ -42,7 +42,8 @@ def fake_kit(root, netlist):
 def synthetic(folder, log_g=LOG_G, temperature=25):
     """A table of the polynomials above, written by the project's writer."""
     axis_mv = lut.axis(TOP_MV)
-    gate_axis_mv = lut.capacitance_gate_axis(axis_mv)
+    # capacitances on a coarser Vgs axis of their own, which the reader allows
+    gate_axis_mv = axis_mv[axis_mv % 25 == 0]
     vgs, vds = np.meshgrid(axis_mv / 1000, axis_mv / 1000, indexing="ij")
     gate, drain = np.meshgrid(gate_axis_mv / 1000, axis_mv / 1000, indexing="ij")
     currents = {"g": np.exp(polynomial.polyval2d(vgs, vds, log_g))}
@@ -169,6 +170,23 @@ def test_capacitance_verdict_at_its_limit(side, share, within):
     assert check.capacitance_verdict(direct * (1 + side * share), direct)[1] is within
 
 
+@pytest.mark.parametrize("side", [1, -1], ids=["table above", "table below"])
+@pytest.mark.parametrize("share, within", [(0.0201, False), (0.0199, True)], ids=["2.01 %", "1.99 %"])
+def test_negative_transcapacitance_is_judged_on_its_magnitude(side, share, within):
+    direct = -14.7e-18
+    table = direct + side * share * abs(direct)
+
+    found, passed = check.capacitance_verdict(table, direct)
+
+    assert passed is within
+    assert found == pytest.approx(100 * side * share)
+
+
+def test_zero_direct_capacitance_allows_no_error():
+    assert check.capacitance_verdict(0.0, 0.0)[1] is True
+    assert check.capacitance_verdict(1e-21, 0.0)[1] is False
+
+
 @pytest.mark.parametrize("verdict", [check.current_verdict, check.capacitance_verdict])
 @pytest.mark.parametrize("value", [math.nan, math.inf, "1e-15"])
 def test_verdicts_refuse_what_is_not_a_finite_number(verdict, value):
@@ -236,7 +254,7 @@ def test_point_outside_the_axes_is_refused(tmp_path, read_back, message):
 
 def test_writer_refuses_nan(tmp_path):
     axis_mv = lut.axis(TOP_MV)
-    gate_axis_mv = lut.capacitance_gate_axis(axis_mv)
+    gate_axis_mv = axis_mv[axis_mv % 25 == 0]
     g = np.full((axis_mv.size, axis_mv.size), 1e-9)
     g[5, 5] = math.nan
     capacitances = {name: np.full((gate_axis_mv.size, axis_mv.size), 1e-16) for name in lut.CAPACITANCES}
@@ -252,7 +270,7 @@ def test_fixed_points_of_every_device(kit, repository, signoff_config):
 
     for device in devices:
         axis_mv = lut.device_axis(device, 1800)
-        gate_axis_mv = lut.capacitance_gate_axis(axis_mv)
+        gate_axis_mv = axis_mv[axis_mv % 25 == 0]
         top = axis_mv[-1]
         fixed = check.points(device, axis_mv)
         vgs = np.array([point.vgs for point in fixed]) * 1000

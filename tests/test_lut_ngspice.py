@@ -85,7 +85,7 @@ def test_zero_vds_capacitance_row_is_the_forward_limit(swept):
 
 def test_pfet_table_holds_the_current_out_of_the_drain(swept, deck, tmp_path):
     axis_mv = lut.axis(475)
-    gate_axis_mv = lut.capacitance_gate_axis(axis_mv)
+    gate_axis_mv = axis_mv[axis_mv % 25 == 0]
     # The current sweep alone is under test, so the capacitances written beside it are placeholders.
     placeholders = {name: np.full((gate_axis_mv.size, axis_mv.size), 1e-16) for name in lut.CAPACITANCES}
     table = lut.Table(lut.write(tmp_path, PFET, 25, axis_mv, gate_axis_mv, swept["currents"], placeholders, RUN))

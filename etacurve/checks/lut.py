@@ -98,13 +98,13 @@ def current_verdict(table, direct):
 
 
 def capacitance_verdict(table, direct):
+    """Error in percent of the direct value's magnitude. Cgs and Cgd may be negative (BSIM4 gives the pfets a
+    slightly negative Cgs at 125 C near Vds = 0), and a direct value of zero allows no error."""
     for value in (table, direct):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise LutCheckError(f"capacitance {value!r} is not a finite number")
-    if direct <= 0:
-        raise LutCheckError(f"direct capacitance {direct!r} is not positive")
-    share = 100.0 * (table - direct) / direct
-    return share, bool(abs(table - direct) <= CAPACITANCE_SHARE * direct)
+    share = 100.0 * (table - direct) / abs(direct) if direct else (0.0 if table == direct else math.inf)
+    return share, bool(abs(table - direct) <= CAPACITANCE_SHARE * abs(direct))
 
 
 def deck_lines(devices):
