@@ -32,15 +32,16 @@ HIGH_VOLTAGE_TOP_MV = 5000
 HIGH_VOLTAGE_STEP_MV = 50
 
 AC_FREQUENCY = 1.0
-# BSIM4 exchanges source and drain at Vds = 0 and the capacitances jump there, so the Vds = 0 row
-# holds the forward limit, from an AC run at 1 uV.
+# The Vds = 0 column of every table is taken at 1 uV, the forward limit. BSIM4 exchanges source and drain
+# at Vds = 0, where the capacitances jump, and its gds leaves out the series resistance outside the channel.
 FORWARD_VDS = 1e-6
 CAPACITANCES = ("cgg", "cgs", "cgd", "cdd")
 UNITS = {"vgs_mv": "mV", "vds_mv": "mV", "capacitance_vgs_mv": "mV", "g": "A", "thermal_voltage": "V",
          **{name: "F" for name in CAPACITANCES}}
-CONVENTION = ("g = Id / (1 - exp(-Vds / vT)), the Vds = 0 row vT * gds; for a pfet Vgs, Vds and Id are "
-              "the magnitudes Vsg, Vsd and the current out of the drain; tables are indexed [Vgs, Vds]")
-SWEEP_VERSION = "lut-sweep/1"
+CONVENTION = ("g = Id / (1 - exp(-Vds / vT)), the Vds = 0 column taken at Vds = 1 uV like the capacitances; "
+              "for a pfet Vgs, Vds and Id are the magnitudes Vsg, Vsd and the current out of the drain; tables are "
+              "indexed [Vgs, Vds]")
+SWEEP_VERSION = "lut-sweep/2"
 LEFT_OUT_PREFIX = "todo:lut:left-out:"
 
 
@@ -100,14 +101,22 @@ def devices(kit, cells):
     return kit.device_sizes(cells) + [HIGH_VOLTAGE]
 
 
-def index_level(index, axis_mv, sign):
-    """A B-source expression that maps a swept integer index onto the axis, in volts with the device's sign."""
+def index_level(index, axis_mv, sign, first=0.0):
+    """A B-source expression that maps a swept integer index onto the axis, in volts with the device's sign,
+    the first point at first volts."""
     fine_points = FINE_TOP_MV // FINE_STEP_MV
     coarse = (int(axis_mv[-1]) - FINE_TOP_MV) / (len(axis_mv) - 1 - fine_points) / 1000
     if not np.array_equal(axis(int(axis_mv[-1]), round(coarse * 1000)), np.asarray(axis_mv)):
         raise TableError("the current axis is not 5 mV steps to 0.45 V and even steps above")
-    return (f"{sign} * (v({index}) <= {fine_points} ? {FINE_STEP_MV / 1000:g} * v({index}) : "
-            f"{FINE_TOP_MV / 1000:g} + {coarse:g} * (v({index}) - {fine_points}))")
+    return (f"{sign} * (v({index}) < 0.5 ? {first:g} : (v({index}) <= {fine_points} ? "
+            f"{FINE_STEP_MV / 1000:g} * v({index}) : {FINE_TOP_MV / 1000:g} + {coarse:g} * (v({index}) - {fine_points})))")
+
+
+def levels(axis_mv):
+    """The axis in volts as the sweeps apply it, the first point at the forward limit."""
+    volts = np.asarray(axis_mv) / 1000
+    volts[0] = max(volts[0], FORWARD_VDS)
+    return volts
 
 
 class Sweep:
@@ -129,7 +138,7 @@ class Sweep:
             sign = self.device.sign
             self.deck = decks.render(
                 "lut_currents", gate_level=index_level("gate_index", self.axis_mv, sign),
-                drain_level=index_level("drain_index", self.axis_mv, sign),
+                drain_level=index_level("drain_index", self.axis_mv, sign, FORWARD_VDS),
                 device_line=self.device.instance("device", "drain", "gate", "0", "0"), **fields)
         elif unit.kind == "capacitances":
             copies, saved = self.copies()
@@ -174,6 +183,8 @@ class Sweep:
         return simulator.command(line)
 
     def run(self, temperature):
+        """The raw sweep at one temperature: branch currents as ngspice gives them, stored so that a change in
+        what is derived from them never meets a stale stored value."""
         path = self.folder / f"{self.key(temperature)}.npz"
         if path.is_file():
             with np.load(path) as data:
@@ -181,7 +192,7 @@ class Sweep:
         start = time.monotonic()
         loading = self.load_seconds
         self.command(f"option temp={temperature}")
-        result = self.currents(temperature) if self.unit.kind == "currents" else self.capacitances()
+        result = self.currents() if self.unit.kind == "currents" else self.capacitances()
         self.simulated += 1
         for name, values in result.items():
             if not np.all(np.isfinite(values)):
@@ -193,56 +204,36 @@ class Sweep:
         partial.replace(path)
         return result
 
-    def currents(self, temperature):
+    def currents(self):
         simulator = instance()
         size = self.axis_mv.size
-        gds = f"@m.xdevice.m{self.device.flavour}[gds]"
-        self.command(f"save gate drain v_drain#branch {gds}")
+        self.command("save gate drain v_drain#branch")
         self.command(f"dc v_drain_index 0 {size - 0.5} 1 v_gate_index 0 {size - 0.5} 1")
         sign = self.device.sign
         # the outer sweep is the gate's, so rows run over Vgs and columns over Vds
         gate = sign * simulator.vector("gate").reshape(size, size)
         drain = sign * simulator.vector("drain").reshape(size, size)
-        volts = self.axis_mv / 1000
-        if np.max(np.abs(gate - volts[:, None])) > 1e-9 or np.max(np.abs(drain - volts[None, :])) > 1e-9:
+        if np.max(np.abs(gate - self.axis_mv[:, None] / 1000)) > 1e-9 or \
+                np.max(np.abs(drain - levels(self.axis_mv)[None, :])) > 1e-12:
             raise TableError(f"{self.unit}: the DC sweep's biases are not the axis")
-        # v_drain's branch current flows into the device's drain
-        current = sign * simulator.vector("v_drain#branch").reshape(size, size)
-        conductance = simulator.vector(gds).reshape(size, size)[:, 0]
+        result = {"drain_branch": simulator.vector("v_drain#branch").reshape(size, size)}
         self.command("destroy all")
-        vt = thermal_voltage(temperature)
-        g = np.empty_like(current)
-        g[:, 0] = vt * conductance
-        g[:, 1:] = current[:, 1:] / -np.expm1(-volts[None, 1:] / vt)
-        low = np.argwhere(~(g > 0))
-        if low.size:
-            row, column = low[0]
-            raise TableError(f"{self.unit} at {temperature} C: g is {g[row, column]:.4g} A, not positive, at "
-                             f"Vgs {self.axis_mv[row]} mV, Vds {self.axis_mv[column]} mV")
-        return {"g": g}
+        return result
 
     def capacitances(self):
         simulator = instance()
-        omega = 2 * math.pi * AC_FREQUENCY
         rows = np.asarray(self.unit.gate_axis_mv)
         columns = self.axis_mv.size
-        result = {name: np.zeros((rows.size, columns)) for name in CAPACITANCES}
+        names = ("v_gate_sense_g", "v_gate_sense_d", "v_drain_d")
+        result = {name: np.zeros((rows.size, columns), dtype=complex) for name in names}
         for row, millivolts in enumerate(rows):
             level = self.device.sign * millivolts / 1000
             self.command(f"alter v_gate dc = {level:.9g}")
             self.command(f"alter v_gate_driven dc = {level:.9g}")
             self.command(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
-
-            # a source's branch current flows from its positive node through it, so into the device it is -i
-            def into(source):
-                return np.array([-simulator.complex_vector(f"{source}{column}#branch")[0]
-                                 for column in range(columns)]) / omega
-
-            gate = into("v_gate_sense_g")
-            result["cgg"][row] = gate.imag
-            result["cgs"][row] = gate.real
-            result["cgd"][row] = -into("v_gate_sense_d").imag
-            result["cdd"][row] = into("v_drain_d").imag
+            for name in names:
+                result[name][row] = [simulator.complex_vector(f"{name}{column}#branch")[0]
+                                     for column in range(columns)]
             self.command("destroy all")
         return result
 
@@ -250,6 +241,35 @@ class Sweep:
         if self.loaded:
             instance().remove_circuit()
             self.loaded = False
+
+
+def drain_current(device, raw):
+    """Id into the drain, or for a pfet out of it, from v_drain's branch current, which flows into the drain."""
+    return device.sign * np.asarray(raw["drain_branch"])
+
+
+def conductance(device, temperature, axis_mv, raw):
+    """g = Id / (1 - exp(-Vds / vT)). Its first column is Id at the forward limit over the same factor, which
+    is the limit at Vds = 0 of the terminal current; BSIM4's gds leaves out the series resistance outside the
+    channel and came out 1.28 times too high on nfet_01v8 at -40 C and Vgs 1.80 V."""
+    vt = thermal_voltage(temperature)
+    g = drain_current(device, raw) / -np.expm1(-levels(axis_mv)[None, :] / vt)
+    low = np.argwhere(~(g > 0))
+    if low.size:
+        row, column = low[0]
+        raise TableError(f"{device.name} at {temperature} C: g is {g[row, column]:.4g} A, not positive, at "
+                         f"Vgs {axis_mv[row]} mV, Vds {axis_mv[column]} mV")
+    return g
+
+
+def capacitances(raw):
+    """Cgg and Cgs from the gate current of the copy whose gate is driven (its source swings in quadrature),
+    Cgd and Cdd from the copy whose drain is driven."""
+    omega = 2 * math.pi * AC_FREQUENCY
+    # a source's branch current flows from its positive node through it, so into the device it is -i
+    gate = -np.asarray(raw["v_gate_sense_g"]) / omega
+    return {"cgg": gate.imag, "cgs": gate.real, "cgd": np.asarray(raw["v_gate_sense_d"]).imag / omega,
+            "cdd": -np.asarray(raw["v_drain_d"]).imag / omega}
 
 
 def sweep(unit):
@@ -264,7 +284,7 @@ def sweep(unit):
 
 
 def write(folder, device, temperature, axis_mv, gate_axis_mv, currents, capacitances, run):
-    """One device at one temperature as an .npz file."""
+    """One device at one temperature as an .npz file, from {"g": ...} and the four capacitances."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{device.name}__{temperature_name(temperature)}.npz"
@@ -364,7 +384,11 @@ class Table:
 
 
 def read(folder, device, temperature):
-    return Table(table_path(folder, device, temperature))
+    table = Table(table_path(folder, device, temperature))
+    if table.device != device.name or table.temperature != temperature:
+        raise TableError(f"{table.path} holds {table.device} at {table.temperature} C, not {device.name} at "
+                         f"{temperature} C")
+    return table
 
 
 def left_out(pending_text):
@@ -424,29 +448,40 @@ def run(full, names, jobs, cache, runs, output, pending, command, commit, date, 
             raise TableError(f"devices {', '.join(unknown)} are not in the set; it holds "
                              f"{', '.join(device.name for device in chosen)}")
         chosen = [device for device in chosen if device.name in names]
-    units = units_for(setup, chosen, nominal_mv, TEMPERATURES)
-    results = run_units(sweep, units, jobs, Path(runs) / "lut")
+    # The longest units go first, so that the 5 V nfet's capacitances do not start last.
+    units = sorted(units_for(setup, chosen, nominal_mv, TEMPERATURES),
+                   key=lambda unit: (unit.kind != "capacitances", -len(unit.axis_mv)))
+    results = dict(zip(((unit.device, unit.kind) for unit in units), run_units(sweep, units, jobs, Path(runs) / "lut")))
+    kinds = {(unit.device, unit.kind): unit for unit in units}
 
     listed = left_out(Path(pending).read_text()) if pending else set()
     the_run = {"command": command, "commit": commit, "date": date}
     status = 0
     summary = {"run": the_run, "devices": [], "units": [], "left_out": sorted(listed)}
-    for index in range(0, len(units), 2):
-        capacitance_unit, current_unit = units[index], units[index + 1]
-        capacitances, currents = results[index], results[index + 1]
-        device = current_unit.device
-        failed = [result for result in (capacitances, currents) if isinstance(result, Exception)]
+    for device in chosen:
+        current_sweep, capacitance_sweep = results[device, "currents"], results[device, "capacitances"]
+        failed = [result for result in (capacitance_sweep, current_sweep) if isinstance(result, Exception)]
         if failed:
             print(f"etacurve lut: {device.name}: {failed[0]}", file=sys.stderr)
             status = 1
             continue
+        axis_mv, gate_axis_mv = kinds[device, "currents"].axis_mv, kinds[device, "capacitances"].gate_axis_mv
+        try:
+            derived = {temperature: ({"g": conductance(device, temperature, axis_mv,
+                                                       current_sweep["tables"][temperature])},
+                                     capacitances(capacitance_sweep["tables"][temperature]))
+                       for temperature in TEMPERATURES}
+        except TableError as error:
+            print(f"etacurve lut: {error}", file=sys.stderr)
+            status = 1
+            continue
         folder = Path(output) / "left_out" if device.name in listed else Path(output)
-        for temperature in TEMPERATURES:
-            write(folder, device, temperature, current_unit.axis_mv, capacitance_unit.gate_axis_mv,
-                  currents["tables"][temperature], capacitances["tables"][temperature], the_run)
+        for temperature, (g, capacitance) in derived.items():
+            write(folder, device, temperature, axis_mv, gate_axis_mv, g, capacitance, the_run)
         summary["devices"].append(device.name)
-        for unit, result in ((capacitance_unit, capacitances), (current_unit, currents)):
-            summary["units"].append({"device": device.name, "kind": unit.kind, "points":
+        for kind, result in (("capacitances", capacitance_sweep), ("currents", current_sweep)):
+            unit = kinds[device, kind]
+            summary["units"].append({"device": device.name, "kind": kind, "points":
                                      len(unit.axis_mv) * (len(unit.gate_axis_mv) or len(unit.axis_mv)),
                                      "temperatures": len(unit.temperatures),
                                      **{key: result[key] for key in ("load_seconds", "sweep_seconds", "unit_seconds",

@@ -19,17 +19,20 @@ POINT_SEED = 20261221
 CURRENT_SHARE = 0.02
 CURRENT_FLOOR = 1e-12
 CAPACITANCE_SHARE = 0.02
-CHECK_VERSION = "lut-check/1"
+CHECK_VERSION = "lut-check/2"
 # Below 50 pA the 1 pA floor is the wider bound, so errors there are reported in amperes.
 FLOOR_CURRENT = CURRENT_FLOOR / CURRENT_SHARE
 # Where each named point lies, as bands of millivolts for Vgs and Vds; "first" and "last" take the first
-# or the last interval of that axis.
+# or the last interval of that axis. At -40 C the currents below 0.45 V are mostly under 50 pA, where the
+# 1 pA floor is the wider bound, so moderate_inversion and the strong points judge Id on its 2 %.
 BANDS = (
     ("subthreshold_1", (250, 400), (5, 450)),
     ("subthreshold_2", (250, 400), (5, 450)),
     ("subthreshold_3", (250, 400), (5, 450)),
     ("both_coarse", ("quarter", "top"), ("quarter", "top")),
     ("first_vds", (250, 450), "first"),
+    ("first_vds_strong", ("three_quarters", "top"), "first"),
+    ("moderate_inversion", (450, 700), (5, 450)),
     ("last_vgs", "last", (5, 450)),
     ("last_vds", (250, 450), "last"),
     ("far_apart", (250, 400), ("three_quarters", "top")),
@@ -127,7 +130,6 @@ def direct(unit):
     cache = Cache(Path(unit.setup.cache) / "lut.sqlite")
     simulator = instance()
     loaded = False
-    omega = 2 * math.pi * lut.AC_FREQUENCY
     found = {}
     try:
         for number, device in enumerate(unit.devices):
@@ -140,9 +142,9 @@ def direct(unit):
                         if not loaded:
                             simulator.load(deck)
                             loaded = True
-                        values = measure(simulator, number, device, temperature, point, omega)
+                        values = measure(simulator, number, device, temperature, point)
                         cache.put(key, values)
-                    found[device.name, temperature, point.name] = values
+                    found[device.name, temperature, point.name] = derived(device, values)
     finally:
         if loaded:
             simulator.remove_circuit()
@@ -150,29 +152,38 @@ def direct(unit):
     return found
 
 
-def measure(simulator, number, device, temperature, point, omega):
+def measure(simulator, number, device, temperature, point):
+    """Branch currents as ngspice gives them, so that the cache holds no value derived from them."""
     sign = device.sign
     simulator.command(f"option temp={temperature}")
     simulator.command(f"alter v_gate_{number} dc = {sign * point.vgs:.9g}")
     simulator.command(f"alter v_drain_{number} dc = {sign * point.vds:.9g}")
     simulator.command("op")
-    # the drain source's branch current flows out of the device's drain
-    values = {"id": -sign * float(simulator.vector(f"v_drain_{number}#branch")[0])}
+    raw = {"drain": float(simulator.vector(f"v_drain_{number}#branch")[0]), "ac": {}}
     simulator.command("destroy all")
-    into = {}
     for terminal in ("gate", "drain", "source"):
         source = f"v_{terminal}_{number}"
         simulator.command(f"alter @{source}[acmag] = 1")
         simulator.command(f"ac lin 1 {lut.AC_FREQUENCY:g} {lut.AC_FREQUENCY:g}")
-        into[terminal] = {held: -simulator.complex_vector(f"v_{held}_{number}#branch")[0].imag / omega
-                          for held in ("gate", "drain")}
+        raw["ac"][terminal] = {}
+        for held in ("gate", "drain"):
+            current = simulator.complex_vector(f"v_{held}_{number}#branch")[0]
+            raw["ac"][terminal][held] = [float(current.real), float(current.imag)]
         simulator.command("destroy all")
         simulator.command(f"alter @{source}[acmag] = 0")
-    values.update(cgg=into["gate"]["gate"], cgd=-into["drain"]["gate"], cdd=into["drain"]["drain"],
-                  cgs=-into["source"]["gate"])
     simulator.command(f"alter v_gate_{number} dc = 0")
     simulator.command(f"alter v_drain_{number} dc = 0")
-    return values
+    return raw
+
+
+def derived(device, raw):
+    """Id (a magnitude for a pfet) and Cgg, Cgs, Cgd and Cdd, each driven terminal in an AC run of its own."""
+    omega = 2 * math.pi * lut.AC_FREQUENCY
+    # a source's branch current flows from its positive node through it, so into the device it is -i
+    into = {terminal: {held: -imaginary / omega for held, (_, imaginary) in currents.items()}
+            for terminal, currents in raw["ac"].items()}
+    return {"id": -device.sign * raw["drain"], "cgg": into["gate"]["gate"], "cgd": -into["drain"]["gate"],
+            "cdd": into["drain"]["drain"], "cgs": -into["source"]["gate"]}
 
 
 def compare(table, point, measured):
