@@ -128,7 +128,7 @@ def check_command(arguments):
         try:
             return lut.check(arguments.full, arguments.tables, arguments.pending, arguments.jobs,
                              arguments.cache or "build/cache", arguments.runs, output=arguments.output,
-                             run=this_run())
+                             run=this_run(), cases_path=arguments.points)
         except (lut.LutCheckError, TableError) as error:
             print(f"etacurve check lut: {error}", file=sys.stderr)
             return 2
@@ -137,13 +137,32 @@ def check_command(arguments):
 
 
 def report_command(arguments):
+    if arguments.kind == "lut":
+        return lut_report_command(arguments)
     from .report import cost
 
-    cost.write(arguments.lib, arguments.output, arguments.commit, arguments.run, arguments.date, arguments.times,
-               arguments.speed, arguments.speed_run, arguments.signoff, csm_summary=arguments.csm,
+    missing = [option for option in ("speed_run", "commit", "run", "date") if getattr(arguments, option) is None]
+    if missing:
+        print(f"etacurve report cost: needs {', '.join('--' + option.replace('_', '-') for option in missing)}",
+              file=sys.stderr)
+        return 2
+    cost.write(arguments.lib, arguments.output or "reports/cost.md", arguments.commit, arguments.run, arguments.date,
+               arguments.times, arguments.speed, arguments.speed_run, arguments.signoff, csm_summary=arguments.csm,
                csm_signoff=arguments.csm_signoff, csm_sweeps=arguments.csm_sweeps,
                earlier=(arguments.earlier_lib, arguments.earlier_run) if arguments.earlier_lib else None,
                lut_summary=arguments.lut)
+    return 0
+
+
+def lut_report_command(arguments):
+    from .lut import TableError
+    from .report import lut
+
+    try:
+        lut.write(lut.read_build(arguments.tables), arguments.output or "reports/lut.md", arguments.figures, this_run())
+    except (lut.ReportError, TableError) as error:
+        print(f"etacurve report lut: {error}", file=sys.stderr)
+        return 2
     return 0
 
 
@@ -232,6 +251,8 @@ def main(argv=None):
     checks.add_argument("--runs", default="build/runs")
     checks.add_argument("--cases", default="tests/cases/between_points.toml")
     checks.add_argument("--tables", default="build/lut", help="lut: folder of the device tables")
+    checks.add_argument("--points", default="tests/cases/lut_points.toml", help="lut: fixed points found in "
+                        "review, beside the seeded ones")
     checks.add_argument("--full", action="store_true", help="lut: every device of the seven cells, as make study "
                         "builds them")
     checks.add_argument("--output", default="build/lut/check.json", help="lut: every point's figures, for the report")
@@ -239,26 +260,29 @@ def main(argv=None):
     checks.add_argument("--pending", default="signoff/pending", help="the pending list that must name a left-out cell")
     checks.set_defaults(function=check_command)
 
-    report = commands.add_parser("report", help="write reports/cost.md from a run's corner summaries")
-    report.add_argument("kind", choices=["cost"])
-    report.add_argument("--lib", default="build/lib", help="folder of the run's etacurve__CORNER.json files")
-    report.add_argument("--times", default="build/ci-times", help="the step stamps that make test wrote")
-    report.add_argument("--speed", default="build/speed.json", help="figures of python -m etacurve.report.speed")
-    report.add_argument("--speed-run", required=True, help="the command, commit and date that made the speed figures")
+    report = commands.add_parser("report", help="write reports/cost.md from a run's corner summaries, or "
+                                 "reports/lut.md from the device tables and their check")
+    report.add_argument("kind", choices=["cost", "lut"])
+    report.add_argument("--lib", default="build/lib", help="cost: folder of the run's etacurve__CORNER.json files")
+    report.add_argument("--times", default="build/ci-times", help="cost: the step stamps that make test wrote")
+    report.add_argument("--speed", default="build/speed.json", help="cost: figures of python -m etacurve.report.speed")
+    report.add_argument("--speed-run", help="cost, required: the command, commit and date that made the speed figures")
     report.add_argument("--signoff", nargs="+", default=["build/signoff/etacurve/report.json",
                                                          "build/signoff/etacurve-hot-cold/report.json"])
     report.add_argument("--csm", default="build/csm/summary.json", help="etacurve csm's summary of the same run")
     report.add_argument("--csm-signoff", default="build/signoff/csm/report.json")
-    report.add_argument("--lut", default="build/lut/summary.json", help="etacurve lut's summary of the same run")
+    report.add_argument("--lut", default="build/lut/summary.json", help="cost: etacurve lut's summary of the same run")
     report.add_argument("--csm-sweeps", help="summary of the etacurve csm run whose three-voltage sweeps to price, "
                         "where the CI run has none (default: the same run's)")
     report.add_argument("--earlier-lib", help="folder of an earlier run's corner summaries, made with another "
                         "etacurve/grid.toml, to set its units beside these")
     report.add_argument("--earlier-run", help="the command, commit and date of that earlier run")
-    report.add_argument("--output", default="reports/cost.md")
-    report.add_argument("--commit", required=True)
-    report.add_argument("--run", required=True, help="the command that made the run")
-    report.add_argument("--date", required=True)
+    report.add_argument("--output", help="the report (default reports/cost.md or reports/lut.md)")
+    report.add_argument("--commit", help="cost, required")
+    report.add_argument("--run", help="cost, required: the command that made the run")
+    report.add_argument("--date", help="cost, required")
+    report.add_argument("--tables", default="build/lut", help="lut: folder of the tables, summary.json and check.json")
+    report.add_argument("--figures", default="reports/lut", help="lut: folder of the figures")
     report.set_defaults(function=report_command)
 
     arguments = parser.parse_args(argv)

@@ -300,3 +300,29 @@ def test_left_out_reads_only_its_own_rows():
 
     assert lut.left_out(pending) == {"sky130_fd_pr__special_nfet_01v8__w360_l150",
                                      "sky130_fd_pr__nfet_g5v0d10v5__w1000_l500"}
+
+
+def test_fixed_points_of_the_review_are_read(repository):
+    cases = check.load_cases(repository / "tests" / "cases" / "lut_points.toml")
+
+    assert {point.name for _, _, point in cases} >= {"pfet_w1000_cgs_ridge", "nfet_w650_strong_first_interval"}
+    assert all(temperature in lut.TEMPERATURES for _, temperature, _ in cases)
+
+
+@pytest.mark.parametrize("text, match", [
+    ('[[point]]\nname = "a"\ndevice = "x"\ntemperature = 25\nvgs = 0.3\nreason = "r"\n', "vds"),
+    ('[[point]]\nname = "a"\ndevice = "x"\ntemperature = 30\nvgs = 0.3\nvds = 0.1\nreason = "r"\n', "30 C"),
+    ('[[point]]\nname = "a"\ndevice = "x"\ntemperature = 25\nvgs = "high"\nvds = 0.1\nreason = "r"\n', "high"),
+    ('[[point]\nname = "a"\n', "lut_points"),
+])
+def test_garbled_fixed_points_fail(tmp_path, text, match):
+    path = tmp_path / "lut_points.toml"
+    path.write_text(text)
+
+    with pytest.raises(LutCheckError, match=match):
+        check.load_cases(path)
+
+
+def test_missing_fixed_points_file_fails(tmp_path):
+    with pytest.raises(LutCheckError, match="absent.toml"):
+        check.load_cases(tmp_path / "absent.toml")

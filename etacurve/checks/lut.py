@@ -3,6 +3,7 @@
 import json
 import math
 import sys
+import tomllib
 import zlib
 from dataclasses import dataclass
 from pathlib import Path
@@ -58,10 +59,33 @@ class DirectUnit:
     setup: lut.Setup
     devices: tuple
     temperatures: tuple
-    points: tuple  # per device, a tuple of Point
+    points: tuple  # per device, a tuple of (temperature, Point)
 
     def __str__(self):
         return f"direct operating points of {len(self.devices)} devices"
+
+
+def load_cases(path):
+    """Fixed points found in review, each for one device at one temperature, beside the seeded ones."""
+    try:
+        entries = tomllib.loads(Path(path).read_text()).get("point", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LutCheckError(f"fixed points {path}: {error}") from None
+    cases = []
+    for entry in entries:
+        try:
+            name, device, temperature = str(entry["name"]), str(entry["device"]), int(entry["temperature"])
+            vgs, vds = float(entry["vgs"]), float(entry["vds"])
+            str(entry["reason"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise LutCheckError(f"{path}: a point lacks or garbles {error}") from None
+        if temperature not in lut.TEMPERATURES or not (math.isfinite(vgs) and math.isfinite(vds)):
+            raise LutCheckError(f"{path}: point {name} is at {temperature} C, {vgs} V, {vds} V, off the tables")
+        cases.append((device, temperature, Point(name, vgs, vds)))
+    names = [point.name for _, _, point in cases]
+    if len(set(names)) != len(names):
+        raise LutCheckError(f"{path}: two points share a name")
+    return cases
 
 
 def interval(axis_mv, band, rng):
@@ -133,18 +157,17 @@ def direct(unit):
     found = {}
     try:
         for number, device in enumerate(unit.devices):
-            for temperature in unit.temperatures:
-                for point in unit.points[number]:
-                    key = point_key(CHECK_VERSION, deck, device.name, temperature, point.vgs, point.vds,
-                                    lut.AC_FREQUENCY, simulator.version, digest)
-                    values = cache.get(key)
-                    if values is None:
-                        if not loaded:
-                            simulator.load(deck)
-                            loaded = True
-                        values = measure(simulator, number, device, temperature, point)
-                        cache.put(key, values)
-                    found[device.name, temperature, point.name] = derived(device, values)
+            for temperature, point in unit.points[number]:
+                key = point_key(CHECK_VERSION, deck, device.name, temperature, point.vgs, point.vds,
+                                lut.AC_FREQUENCY, simulator.version, digest)
+                values = cache.get(key)
+                if values is None:
+                    if not loaded:
+                        simulator.load(deck)
+                        loaded = True
+                    values = measure(simulator, number, device, temperature, point)
+                    cache.put(key, values)
+                found[device.name, temperature, point.name] = derived(device, values)
     finally:
         if loaded:
             simulator.remove_circuit()
@@ -201,7 +224,8 @@ def describe(device_name, temperature, point):
     return f"{device_name} at {temperature} C, point {point.name} (Vgs {point.vgs:g} V, Vds {point.vds:g} V)"
 
 
-def check(full, tables_folder, pending_path, jobs, cache, runs, root=".", output=None, run=None, stream=sys.stdout):
+def check(full, tables_folder, pending_path, jobs, cache, runs, root=".", output=None, run=None, stream=sys.stdout,
+          cases_path="tests/cases/lut_points.toml"):
     """Every delivered device at every temperature; returns the exit status. A device listed as left out
     is measured from build/lut/left_out and must still miss."""
     try:
@@ -226,7 +250,17 @@ def check(full, tables_folder, pending_path, jobs, cache, runs, root=".", output
             raise LutCheckError(f"{device.name} is listed as left out but lut wrote its tables")
         for temperature in lut.TEMPERATURES:
             tables[device.name, temperature] = lut.read(folder, device, temperature)
-    fixed = tuple(points(device, lut.device_axis(device, nominal_mv)) for device in chosen)
+    cases = load_cases(Path(root) / cases_path)
+    known = {device.name for device in lut.device_set(kit, True, root)}
+    for device_name, _, point in cases:
+        if device_name not in known:
+            raise LutCheckError(f"fixed point {point.name} names {device_name}, which no cell instantiates")
+        if device_name not in {device.name for device in chosen}:
+            print(f"fixed point {point.name}: {device_name} is not in this set", file=stream)
+    fixed = tuple(tuple((temperature, point) for temperature in lut.TEMPERATURES
+                        for point in points(device, lut.device_axis(device, nominal_mv))) +
+                  tuple((temperature, point) for name, temperature, point in cases if name == device.name)
+                  for device in chosen)
     unit = DirectUnit(setup, tuple(chosen), lut.TEMPERATURES, fixed)
     [found] = run_units(direct, [unit], jobs, Path(runs) / "lut_check")
     if isinstance(found, Exception):
@@ -240,7 +274,7 @@ def check(full, tables_folder, pending_path, jobs, cache, runs, root=".", output
             table = tables[device.name, temperature]
             worst = {}
             missed = []
-            for point in device_points:
+            for point in (point for at, point in device_points if at == temperature):
                 for quantity, value, reference, share, within in compare(table, point,
                                                                          found[device.name, temperature, point.name]):
                     records.append({"device": device.name, "temperature": temperature, "point": point.name,

@@ -216,18 +216,19 @@ dfxtp_1. Each device gets one table per temperature (-40, 25 and 125 C) in
 |---|---|---|
 | `vgs_mv`, `vds_mv` | 5 mV steps to 0.45 V, then 25 mV to the header's 1.80 V (50 mV to 5.0 V for the 5 V nfet) | mV |
 | `g` | [Vgs, Vds] | A |
-| `capacitance_vgs_mv` | the points of `vgs_mv` on a 25 mV grid | mV |
+| `capacitance_vgs_mv` | the same points as `vgs_mv` | mV |
 | `cgg`, `cgs`, `cgd`, `cdd` | [capacitance Vgs, Vds] | F |
 
-The stored current is g = Id / (1 - exp(-Vds / vT)), whose Vds = 0 row holds vT times gds from the
-same DC sweep. Id is exponential in Vgs below threshold and linear in Vds near zero, so log g is
+The stored current is g = Id / (1 - exp(-Vds / vT)). Id is exponential in Vgs below threshold and linear in Vds near zero, so log g is
 smooth enough for cubic splines. A pfet's table holds magnitudes (Vsg, Vsd and the current out of the
 drain). One nested DC sweep gives each current table. The capacitances come from AC runs at 1 Hz
 with every terminal held, one run per row of Vgs, on a deck that holds two copies of the device per
 drain level. In one copy the gate is driven and the source is driven in quadrature, so the imaginary
 part of the gate current gives Cgg and its real part Cgs, because the gate conducts nothing in the
-kit's models. In the other copy the drain is driven. BSIM4 exchanges source and drain at Vds = 0,
-where the capacitances jump, so that column is taken at Vds = 1 uV, the forward limit.
+kit's models. In the other copy the drain is driven. The Vds = 0 column of every table is taken at
+Vds = 1 uV, the forward limit. BSIM4 exchanges source and drain at Vds = 0, where the capacitances
+jump, and its gds, which the plan first named for that column, leaves out the series resistance
+outside the channel (1.28 times too high on nfet_01v8 at -40 C and Vgs 1.80 V).
 
 Every user reads the tables through `etacurve.lut.Table`, which interpolates log g and each
 capacitance with cubic splines and refuses a point outside the axes. For example,
@@ -236,9 +237,10 @@ capacitance with cubic splines and refuses a point outside the axes. For example
 
 gives the drain current at Vgs = Vds = 0.30 V in amperes.
 
-`etacurve check lut` compares each table at nine fixed off-grid points per device with an operating
+`etacurve check lut` compares each table at eleven fixed off-grid points per device with an operating
 point and AC runs of the device alone in a deck of the check's own. The points lie off both axes, in
-the first and last intervals and with Vgs and Vds far apart. The bound is 2 % or 1 pA for Id and 2 %
+the first and last intervals, with Vgs and Vds far apart, and in moderate and strong inversion, where
+the currents are large enough for their 2 % to rule. The bound is 2 % or 1 pA for Id and 2 %
 for each capacitance. A miss fails the check, and a device that misses is listed in
 `signoff/pending` as `todo:lut:left-out:DEVICE` with its error, which keeps its tables out of
 `build/lut` and in `build/lut/left_out`. `etacurve lut` keeps each sweep in `build/cache/lut_sweeps`
