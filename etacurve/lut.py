@@ -475,8 +475,10 @@ def run(full, names, jobs, cache, runs, output, pending, command, commit, date, 
             print(f"etacurve lut: {error}", file=sys.stderr)
             status = 1
             continue
-        folder = Path(output) / "left_out" if device.name in listed else Path(output)
+        folder, other = (Path(output) / "left_out", Path(output)) if device.name in listed else \
+            (Path(output), Path(output) / "left_out")
         for temperature, (g, capacitance) in derived.items():
+            table_path(other, device, temperature).unlink(missing_ok=True)
             write(folder, device, temperature, axis_mv, gate_axis_mv, g, capacitance, the_run)
         summary["devices"].append(device.name)
         for kind, result in (("capacitances", capacitance_sweep), ("currents", current_sweep)):
