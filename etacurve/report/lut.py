@@ -280,10 +280,12 @@ def cost_lines(summary):
 
 
 def plotted(build):
-    """The device of each flavour drawn in the figures: the largest width of the delivered sizes."""
+    """The device of each flavour drawn in the figures: the largest width of the delivered sizes, or of the
+    left-out sizes where none is delivered, since a device is left out for a miss at one temperature."""
     chosen = {}
-    for flavour, members in flavours(delivered(build["summary"])).items():
-        chosen[flavour] = max(members, key=lambda device: (device.width_nm, -device.length_nm))
+    for names in (build["summary"]["devices"], delivered(build["summary"])):
+        for flavour, members in flavours(names).items():
+            chosen[flavour] = max(members, key=lambda device: (device.width_nm, -device.length_nm))
     return chosen
 
 
@@ -356,10 +358,11 @@ def figure_lines(build, output, figures):
                          f"voltage rises up to {vgs:g} V, so its gm/Id is negative there.")
     if notes:
         lines += [" ".join(notes), ""]
-    missing = sorted(set(flavours(build["summary"]["devices"])) - set(chosen))
-    if missing:
-        lines += [f"No size of {', '.join(short(flavour) for flavour in missing)} is delivered, so these "
-                  "flavours have no figure.", ""]
+    left_out = sorted(short(device.name) for device in chosen.values()
+                      if device.name in build["summary"]["left_out"])
+    if left_out:
+        lines += [f"The figures of {', '.join(left_out)} come from tables that are left out of the delivered ones "
+                  "for the misses listed above.", ""]
     return lines
 
 
@@ -415,9 +418,10 @@ def delivered(summary):
 
 
 def axis_study(build):
-    """The 25 mV comparison on every delivered table, with the table's Vgs rows and those of the 25 mV grid."""
+    """The 25 mV comparison on every table, left out or not, with the table's Vgs rows and those of the 25 mV
+    grid."""
     study = []
-    for name in delivered(build["summary"]):
+    for name in build["summary"]["devices"]:
         for temperature in lut.TEMPERATURES:
             table = build["tables"][name, temperature]
             gate_mv = millivolts(table.capacitance_vgs)
@@ -437,7 +441,7 @@ def axis_study(build):
 def study_lines(study, source):
     off_grid = sorted({entry["rows"] - entry["grid_rows"] for entry in study})
     lines = ["The tables hold the capacitances on the currents' Vgs axis, with its 5 mV steps up to 0.45 V. This "
-             "section measures on the stored tables what a 25 mV axis would lose. For each delivered table we fit "
+             "section measures on the stored tables what a 25 mV axis would lose. For each table we fit "
              "each capacitance with a cubic spline, as `Table` does, through the stored Vgs points on the 25 mV grid "
              f"and every Vds point. We then compare the spline with the stored values at the "
              f"{' or '.join(str(count) for count in off_grid)} Vgs {'point' if off_grid == [1] else 'points'} off "
