@@ -11,7 +11,8 @@ cases come from the review of that build. N1 to N5 were found while adding a21oi
 and the chains, and the G cases come from the review of that change. T1 to T6 were found while
 adding the two-stage cells, and the U cases come from the review of that change. R22 and Z1 to Z5
 belong to the zero-crossing class's continuous bound, and the Y cases come from the review of that
-change. Where the part is not built yet, the covering entry is its row in ``signoff/pending``.
+change. R3, R11, R20, R21 and H1 to H5 belong to the device tables, and the L cases come from the
+review of that part. Where the part is not built yet, the covering entry is its row in ``signoff/pending``.
 
 Cases measured while planning
 -----------------------------
@@ -77,7 +78,7 @@ First review
      - The device-table transform is 0/0 on the Vds = 0 row.
      - high
      - The first row holds vT times gds, and non-finite values are errors.
-     - Not built: ``todo:lut:*``.
+     - See the section on device tables below.
    * - R4
      - The counter's example start state switches nothing, and STA's worst path may be false.
      - high
@@ -126,7 +127,7 @@ First review
      - The flip-flop widens the device-table set to nine devices.
      - medium
      - Tables for the two devices of the six CSM cells and nfet_g5v0d10v5.
-     - Not built: ``todo:lut:*``.
+     - See the section on device tables below.
 
 Second review
 -------------
@@ -1010,3 +1011,171 @@ the model's and not the measurement's.
      - The reports were written again from runs under the new rule, the labels say "the bound",
        README names the floor, and the check labels the class figure as a share of the transition.
      - ``reports/grid.md``, ``reports/csm.md`` and ``tests/test_between.py``.
+
+Device tables
+-------------
+
+R3, R11, R20 and R21 are the plan reviews' cases, with what the build did about each. H1 to H6 were
+met while building, each shown by a short ngspice run on the working tree before commit 2133808 or
+by a full build, ``etacurve lut --full`` and ``etacurve check lut --full``, whose latest run
+``reports/lut.md`` names. The L cases come from the review of the build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3
+     - The transform g = Id / (1 - exp(-Vds / vT)) is 0/0 on the Vds = 0 column, and a spline
+       through one NaN node is NaN along its line.
+     - high
+     - The column holds Id at Vds = 1 uV over the same factor, which is the limit of the terminal
+       current. The plan named vT times BSIM4's gds, which L1 showed wrong. The sweep, the writer
+       and the reader refuse a non-finite or non-positive g, and the check has points in the
+       first Vds interval.
+     - ``tests/test_lut.py`` (the Vds = 0 column, NaN tables), the points ``first_vds`` and
+       ``first_vds_strong`` of ``etacurve check lut`` and the fixed point
+       ``nfet_w650_strong_first_interval``.
+   * - R11
+     - The flip-flop widens the device set to nine devices.
+     - medium
+     - The flavours and sizes are read from the netlists. CI takes the six CSM cells' two devices
+       and nfet_g5v0d10v5, and ``make study`` all nine.
+     - ``tests/test_lut.py`` (a netlist with an added flavour) and ``reports/lut.md``.
+   * - R20
+     - BSIM4 exchanges source and drain at Vds = 0, so the capacitances jump there.
+     - high
+     - The capacitances use the current table's Vds axis, and their Vds = 0 column is an AC run at
+       Vds = 1 uV. pfet_01v8_hvt (W 1 um) at -40 C and Vsg 0.30 V stores Cdd 0.3366 fF there,
+       against 0.2438 fF from an AC run at Vsd = 0.
+     - ``tests/test_lut_ngspice.py``, the forward-limit test, against the check's AC at 1 uV.
+   * - R21
+     - Two AC runs per capacitance point would take about 13 minutes on 2 cores for nine devices.
+     - medium
+     - One AC run per row of Vgs on a deck holding two copies of the device per drain level (H1).
+       The capacitances keep the currents' 5 mV Vgs steps (H6).
+     - The lut step's units in ``reports/cost.md``.
+   * - H1
+     - Three copies per drain level, one for each driven terminal, took 15 s per table and
+       temperature for a 1.8 V device on 73 Vgs rows of 435 devices.
+     - medium
+     - The source of the gate-driven copy swings in quadrature with the gate, so the gate
+       current's real part is omega Cgs, because the kit's models give the gate no conductance
+       (igcmod and igbmod are 0). Two copies took 7.5 s on the same rows. On pfet_01v8_hvt at
+       -40 C the quadrature Cgs matched a separately driven source to 1e-12 relative at Vsg 0,
+       0.3, 0.7 and 1.8 V and Vsd from 1 uV to 1.8 V.
+     - ``etacurve check lut`` drives each terminal in its own AC run, and
+       ``tests/test_lut_ngspice.py`` checks the check's AC against ramp charges per flavour.
+   * - H2
+     - A second deck loaded in one process took 27 s and a third 42 s, against 12 s for the first.
+     - medium
+     - Each sweep unit runs in a fresh worker and loads once, setting every temperature with
+       ``option temp``, which gave the same currents to every printed digit as ``.temp`` at load
+       (pfet_01v8_hvt at 125 and -40 C). The check holds every device in one deck of its own.
+     - The lut step's units in ``reports/cost.md``.
+   * - H4
+     - The Liberty writer's planted fault on the netlist reader no longer applied without an
+       offset once ``etacurve/kit.py`` read device sizes.
+     - low
+     - The patch was cut again at its new line numbers.
+     - ``tests/test_faults.py``.
+   * - H5
+     - A blank line inside a subcircuit counted as a transistor, since an empty prefix is in any
+       string, and device parsing failed on it.
+     - low
+     - ``Kit.devices`` takes only lines that start with X or M.
+     - ``tests/test_lut.py``, the blank-line test.
+   * - H6
+     - With the capacitances on the 25 mV points of the Vgs axis, as the plan allowed where a
+       comparison with 5 mV steps matched, pfet_01v8_hvt (W 1 um) at 125 C missed its Cgs by
+       -3.7 % at Vsg 0.345 V and Vsd 5 mV against a sweep with 5 mV steps. BSIM4's Cgs steps by
+       0.2 to 0.8 aF within one 5 mV interval near Vds = 0 at 125 C, and the step moves about
+       40 mV in Vgs per 5 mV of Vds. The check's seeded points did not land on it.
+     - high
+     - The capacitances keep the currents' Vgs axis, 5 mV steps up to 0.45 V. The report measures
+       what a 25 mV axis would lose on every stored table (four pfet tables at 125 C over 2 %,
+       up to +4.1 %).
+     - ``reports/lut.md``, the axis study.
+
+Review of the device tables
+---------------------------
+
+A reviewer with no part in the build compared stored tables with dense grids of direct operating
+points and AC runs of decks of its own (129,600 current points per device and temperature for
+nfet_01v8 W 0.65 um and pfet_01v8_hvt W 1 um, and the first Vds interval on 0.5 mV steps),
+applied both planted faults and a swapped pair of tables to copies, patched the derivation of
+stored sweeps, and timed the CI set on one core, all at commit ab47fe4. Currents away from
+Vds = 0, the quadrature Cgs, the 1 uV capacitance column, the pfet magnitudes, ``option temp``,
+the cache keys' response to options, models and ngspice version, and the refusal of missing or
+transposed tables held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The Vds = 0 column held vT times BSIM4's gds, which leaves out the series resistance of
+       nrd = nrs = 0.14 / W squares outside the channel. nfet_01v8 (W 0.65 um) at -40 C and Vgs
+       1.80 V stored 2.276e-5 A against the limit 1.774e-5 A, so at Vds 1 mV the table gave
+       1.040 uA against 0.882 uA (+17.9 %). 1123 of 3240 points of the first Vds interval missed
+       at -40 C, and the check's first_vds point at Vgs 0.25 to 0.45 V did not see it.
+     - high
+     - The column is Id at Vds = 1 uV over its factor (R3). A seeded point in the first Vds
+       interval at the top quarter of Vgs and the review's point join the check.
+     - ``first_vds_strong`` and ``nfet_w650_strong_first_interval`` in ``etacurve check lut``,
+       which give +0.002 % or less.
+   * - L2
+     - At -40 C most seeded points carry under 50 pA, where the 1 pA floor is the wider bound,
+       so Id was judged on its 2 % at few points, and the millivolts-as-volts fault was caught
+       there only through Cgg.
+     - medium
+     - The points ``moderate_inversion`` (Vgs 0.45 to 0.70 V) and ``first_vds_strong`` join the
+       seeded ones. pfet_01v8_hvt still carries under 50 pA at moderate_inversion at -40 C.
+     - ``etacurve check lut`` and its figures in ``reports/lut.md``.
+   * - L3
+     - pfet_01v8_hvt's Cgs at 125 C rises from below zero at Vsd = 0 along a ridge finer than the
+       tables' steps. On a grid of Vsg 0 to 0.5875 V and Vsd 0.5 to 12.5 mV, W 1 um misses 2 % at
+       39 of 528 points (-12.1 % at Vsg 0.3125 V, Vsd 1.5 mV, 7.10 aF against 8.08 aF), and the
+       other three sizes miss in the same way (-15.3 %, +11.0 % and +13.7 %). A direct value
+       of zero or below made the capacitance verdict raise.
+     - medium
+     - The four pfet_01v8_hvt sizes are left out of the written tables and stand in
+       ``signoff/pending`` with these figures. Each size's worst point is a fixed point of the
+       check. The verdict judges a signed transcapacitance on its magnitude. A relative bound
+       cannot hold where Cgs crosses zero, whatever the steps, so passing needs finer steps near
+       Vds = 0 and a rule for transcapacitances near zero, which is a change to the plan.
+     - ``tests/cases/lut_points.toml`` and the rows ``todo:lut:left-out:*``.
+   * - L4
+     - Stored sweeps held derived values under a key that left out the code deriving them, so a
+       changed derivation met stale tables in ``make study`` and in the fault copies.
+     - medium
+     - The stored sweeps and the check's cache hold branch currents as ngspice gives them, and g
+       and the capacitances are derived when the tables are written.
+     - ``tests/test_lut.py`` and ``tests/test_lut_ngspice.py`` derive from raw sweeps.
+   * - L5
+     - Neither the reader nor the check compared a table's stored device and temperature with
+       the file asked for, and two swapped files of nearby sizes were caught only by 2.01 %.
+     - low
+     - ``lut.read`` refuses a table whose device or temperature differs from the request.
+     - ``tests/test_lut.py``.
+   * - L6
+     - A leftover ``etacurve/kit.py.orig`` from a patch run was committed.
+     - low
+     - Removed, and the patch script keeps no backup.
+     - The commit that removed it.
+   * - L7
+     - The CI set took 2 min 27.5 s on one core, the 5 V nfet's capacitances started fifth, and
+       the CI total was already over the specification's 60 minutes.
+     - low
+     - The longest units start first. The measured CI stands in ``reports/cost.md`` and the row
+       ``todo:ci:time``.
+     - ``reports/cost.md``.

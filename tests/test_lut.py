@@ -326,3 +326,12 @@ def test_garbled_fixed_points_fail(tmp_path, text, match):
 def test_missing_fixed_points_file_fails(tmp_path):
     with pytest.raises(LutCheckError, match="absent.toml"):
         check.load_cases(tmp_path / "absent.toml")
+
+
+def test_a_table_under_another_devices_name_is_refused(tmp_path):
+    written = synthetic(tmp_path)
+    other = Device("sky130_fd_pr__nfet_01v8", 640, 150)
+    written.rename(lut.table_path(tmp_path, other, 25))
+
+    with pytest.raises(TableError, match="not sky130_fd_pr__nfet_01v8__w640_l150 at 25 C"):
+        lut.read(tmp_path, other, 25)

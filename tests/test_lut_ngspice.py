@@ -42,7 +42,8 @@ def swept(repository, tmp_path_factory):
     points = []
     for device, vgs, vds in RAMPED.values():
         extra = forward + (check.Point("exchanged", 0.30, 0.0),) if device == PFET else ()
-        points.append((check.Point("ramped", vgs, vds),) + extra)
+        points.append(tuple((temperature, point) for temperature in (-40, 25)
+                            for point in (check.Point("ramped", vgs, vds),) + extra))
     units = [
         lut.SweepUnit(setup, PFET, "capacitances", (0, 5, 10), (-40,), SWEPT_GATE_MV),
         lut.SweepUnit(setup, PFET, "currents", tuple(int(value) for value in lut.axis(475)), (25,)),
@@ -54,7 +55,9 @@ def swept(repository, tmp_path_factory):
 
     for result in (capacitances, currents, direct):
         assert not isinstance(result, Exception), result
-    return {"setup": setup, "capacitances": capacitances["tables"][-40], "currents": currents["tables"][25],
+    # the sweeps store branch currents, from which the writer's callers derive the tables
+    return {"setup": setup, "capacitances": lut.capacitances(capacitances["tables"][-40]),
+            "currents": {"g": lut.conductance(PFET, 25, lut.axis(475), currents["tables"][25])},
             "direct": direct["points"]}
 
 
