@@ -16,6 +16,7 @@ from .kit import Device, Kit
 from .spice.cache import point_key
 from .spice.ngspice import instance
 from .spice.pool import run_units
+from .spice.session import Session, SimulationSetup as Setup
 
 KIT = "sky130A"
 SECTION = "tt"
@@ -47,15 +48,6 @@ LEFT_OUT_PREFIX = "todo:lut:left-out:"
 
 class TableError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Setup:
-    kit: str
-    pdk_root: str
-    section: str
-    options: str
-    cache: str
 
 
 @dataclass(frozen=True)
@@ -127,8 +119,6 @@ class Sweep:
         self.kit = Kit(unit.setup.kit, unit.setup.pdk_root)
         self.device = unit.device
         self.axis_mv = np.asarray(unit.axis_mv)
-        self.loaded = False
-        self.load_seconds = 0.0
         self.seconds = 0.0
         self.simulated = 0
         self.folder = Path(unit.setup.cache) / "lut_sweeps"
@@ -146,6 +136,7 @@ class Sweep:
         else:
             raise TableError(f"unknown sweep kind {unit.kind!r}")
         self.digest = self.kit.model_digest(unit.setup.section)
+        self.session = Session(self.deck, None, self.digest)
 
     def copies(self):
         """Per drain level, one copy with its gate driven and one with its drain driven, each gate through a
@@ -173,14 +164,12 @@ class Sweep:
         return point_key(SWEEP_VERSION, self.deck, self.unit.kind, self.unit.axis_mv, self.unit.gate_axis_mv,
                          temperature, AC_FREQUENCY, FORWARD_VDS, instance().version, self.digest)
 
+    @property
+    def load_seconds(self):
+        return self.session.load_seconds
+
     def command(self, line):
-        simulator = instance()
-        if not self.loaded:
-            start = time.monotonic()
-            simulator.load(self.deck)
-            self.load_seconds += time.monotonic() - start
-            self.loaded = True
-        return simulator.command(line)
+        return self.session.load().command(line)
 
     def run(self, temperature):
         """The raw sweep at one temperature: branch currents as ngspice gives them, stored so that a change in
@@ -238,9 +227,9 @@ class Sweep:
         return result
 
     def close(self):
-        if self.loaded:
+        if self.session.loaded:
             instance().remove_circuit()
-            self.loaded = False
+            self.session.loaded = False
 
 
 def drain_current(device, raw):

@@ -14,7 +14,7 @@ from .kit import Kit
 from .measure import MeasureError, charge, delay, significant as number, transition
 from .spice.cache import Cache
 from .spice.ngspice import NgspiceError
-from .spice.session import Session
+from .spice.session import Session, SimulationSetup
 
 SCREEN_FRACTION = 0.10
 CELL_RETRIES = 10
@@ -59,14 +59,9 @@ class CharacterisationError(RuntimeError):
 
 
 @dataclass
-class Setup:
-    """What every worker needs to rebuild the kit, the cache and the decks."""
+class Setup(SimulationSetup):
+    """The kit, cache and decks of SimulationSetup, with the Liberty header's thresholds and units."""
 
-    kit: str
-    pdk_root: str
-    section: str
-    options: str
-    cache: str
     thresholds: dict
     time_unit: float
     capacitance_unit: float

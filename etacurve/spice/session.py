@@ -2,12 +2,24 @@
 
 import re
 import time
+from dataclasses import dataclass
 
 from .cache import point_key
 from .ngspice import NgspiceError, instance
 
 USAGE = {"analysis_seconds": ("trantime", "Transient analysis time"),
          "timepoints": ("tranpoints", "Transient timepoints")}
+
+
+@dataclass
+class SimulationSetup:
+    """What every worker needs to rebuild the kit, the cache and the decks."""
+
+    kit: str
+    pdk_root: str
+    section: str
+    options: str
+    cache: str
 
 
 class Session:
@@ -34,12 +46,7 @@ class Session:
         if cached is not None:
             return cached
 
-        simulator = instance()
-        if not self.loaded:
-            start = time.monotonic()
-            simulator.load(self.deck)
-            self.load_seconds += time.monotonic() - start
-            self.loaded = True
+        simulator = self.load()
         start = time.monotonic()
         for line in alters:
             simulator.command(line, self.tolerate)
@@ -50,6 +57,16 @@ class Session:
         self.cache.put(key, values)
         simulator.command("destroy all")
         return values
+
+    def load(self):
+        """The simulator with this deck loaded, which happens the first time only."""
+        simulator = instance()
+        if not self.loaded:
+            start = time.monotonic()
+            simulator.load(self.deck)
+            self.load_seconds += time.monotonic() - start
+            self.loaded = True
+        return simulator
 
     def usage(self):
         """ngspice's own count of transient time and time points over every run of the loaded deck."""
