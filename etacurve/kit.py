@@ -103,7 +103,8 @@ class Device:
         return -1 if "pfet" in self.flavour else 1
 
     def instance(self, name, drain, gate, source, body):
-        return f"x{name} {drain} {gate} {source} {body} {self.flavour} w={self.width_nm * 1000}u l={self.length_nm * 1000}u"
+        return (f"x{name} {drain} {gate} {source} {body} {self.flavour} w={self.width_nm * 1000}u "
+                f"l={self.length_nm * 1000}u")
 
     def __str__(self):
         return f"{self.flavour} W {self.width_nm / 1000:g} um, L {self.length_nm / 1000:g} um"

@@ -101,7 +101,8 @@ def index_level(index, axis_mv, sign, first=0.0):
     if not np.array_equal(axis(int(axis_mv[-1]), round(coarse * 1000)), np.asarray(axis_mv)):
         raise TableError("the current axis is not 5 mV steps to 0.45 V and even steps above")
     return (f"{sign} * (v({index}) < 0.5 ? {first:g} : (v({index}) <= {fine_points} ? "
-            f"{FINE_STEP_MV / 1000:g} * v({index}) : {FINE_TOP_MV / 1000:g} + {coarse:g} * (v({index}) - {fine_points})))")
+            f"{FINE_STEP_MV / 1000:g} * v({index}) : "
+            f"{FINE_TOP_MV / 1000:g} + {coarse:g} * (v({index}) - {fine_points})))")
 
 
 def levels(axis_mv):

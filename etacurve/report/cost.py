@@ -217,7 +217,8 @@ def lut_lines(summary_path, steps):
         "A unit is one sweep kind of one device at every temperature, in one model load. The currents come",
         "from one nested DC sweep per temperature and the capacitances from one AC run per row of Vgs.",
         "",
-        "| device | sweep | points per temperature | temperatures | simulated | model load (s) | sweeps (s) | unit (s) |",
+        "| device | sweep | points per temperature | temperatures | simulated | model load (s) | sweeps (s) "
+        "| unit (s) |",
         "|---|---|---|---|---|---|---|---|",
         *rows,
         "",

@@ -512,9 +512,10 @@ def write(build, output, figures, run):
              "",
              "Each table holds one flavour and size at one temperature. Over Vgs and Vds it stores "
              "g = Id / (1 - exp(-Vds / vT)) and the capacitances Cgg, Cgs, Cgd and Cdd from AC runs at 1 Hz, with "
-             "the Vds = 0 column of each taken at 1 uV, the forward limit. A pfet's table holds the magnitudes Vsg, Vsd and the current out of the "
-             "drain. Every figure here reads the tables through `Table`, which interpolates log g and each "
-             "capacitance with cubic splines, except the axis study at the end, which fits splines of its own.", "",
+             "the Vds = 0 column of each taken at 1 uV, the forward limit. A pfet's table holds the magnitudes "
+             "Vsg, Vsd and the current out of the drain. Every figure here reads the tables through `Table`, which "
+             "interpolates log g and each capacitance with cubic splines, except the axis study at the end, which "
+             "fits splines of its own.", "",
              "## The tables", ""]
     lines += table_lines(build)
     lines += ["", "Device names in the other tables drop the sky130_fd_pr__ prefix, and their w and l are in "
@@ -523,9 +524,10 @@ def write(build, output, figures, run):
     lines += ["",
               "## Check off the grid", "",
               "`etacurve check lut` compares each table with an operating point and AC runs of the device alone at "
-              f"{len(BANDS)} fixed points off both axes. The bound is 2 % or 1 pA for Id, whichever is wider, and 2 % for "
-              "each capacitance. Below 50 pA the 1 pA floor is the wider bound, so there the table gives the "
-              "largest Id error in fA. Each figure names the point where it occurs.", ""]
+              f"{len(BANDS)} seeded points off both axes and at the fixed points of tests/cases/lut_points.toml, "
+              "found in review. The bound is 2 % or 1 pA for Id, whichever is wider, and 2 % for each capacitance. "
+              "Below 50 pA the 1 pA floor is the wider bound, so there the table gives the largest Id error in fA. "
+              "Each figure names the point where it occurs.", ""]
     lines += check_lines(build)
     lines += ["", "## Sweep cost", "",
               "Seconds of ngspice per device over its three temperatures. The load column sums the model loads of "
