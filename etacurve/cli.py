@@ -24,11 +24,9 @@ def lib_command(arguments):
     from .library import build, by_configuration
 
     settings = common(arguments)
-    status = 0
-    for config, corners, cells in by_configuration(settings.pop("config") or list(CI_CONFIGS), settings.pop("corners"),
-                                                   settings.pop("cells")):
-        status = max(status, build(config=config, corners=corners, cells=cells, output=arguments.output, **settings))
-    return status
+    selections = by_configuration(settings.pop("config") or list(CI_CONFIGS), settings.pop("corners"),
+                                  settings.pop("cells"))
+    return build(list(selections), output=arguments.output, **settings)
 
 
 def commit():

@@ -180,16 +180,39 @@ def left_out_reason(result):
     return None
 
 
-def build(config, corners, cells, jobs, output, cache, runs):
-    plan = prepare(config, corners, cells, cache, jobs, runs)
-    scales, skipped, scale_runs = measure_scales(plan)
+def expected_cost(kit, unit):
+    """A rank of a unit's run time: its transistors times its added transition points and loads."""
+    return len(kit.devices(unit.cell)) * (1 + len(unit.extra_transitions)) * (1 + len(unit.extra_loads))
+
+
+def build(selections, jobs, output, cache, runs):
+    """Every configuration's cells in one pool, the longest units first, so that a core never waits alone on
+    one long unit of the configuration before the next; selections holds (config, corners, cells)."""
     points = grid.load()
     withheld = load_withheld()
-    units = [unit for unit in units_for(plan, scales, points)
-             if not points.get((unit.cell, unit.corner.name), grid.Points()).left_out]
-    print(f"etacurve lib: {len(units)} cell-corner units on {jobs} workers", file=sys.stderr)
-    results = run_units(nldm.characterise, units, jobs, runs)
+    planned = []
+    for config, corners, cells in selections:
+        plan = prepare(config, corners, cells, cache, jobs, runs)
+        scales, skipped, scale_runs = measure_scales(plan)
+        units = [unit for unit in units_for(plan, scales, points)
+                 if not points.get((unit.cell, unit.corner.name), grid.Points()).left_out]
+        planned.append((plan, scales, skipped, scale_runs, units))
+    everything = [(plan.kit, unit) for plan, *_, units in planned for unit in units]
+    order = sorted(range(len(everything)), key=lambda index: -expected_cost(*everything[index]))
+    print(f"etacurve lib: {len(everything)} cell-corner units on {jobs} workers", file=sys.stderr)
+    ordered = run_units(nldm.characterise, [everything[index][1] for index in order], jobs, runs)
+    results = [None] * len(everything)
+    for index, result in zip(order, ordered):
+        results[index] = result
 
+    status = 0
+    for plan, scales, skipped, scale_runs, units in planned:
+        own, results = results[:len(units)], results[len(units):]
+        status = max(status, write_corners(plan, scales, skipped, scale_runs, units, own, output, points, withheld))
+    return status
+
+
+def write_corners(plan, scales, skipped, scale_runs, units, results, output, points, withheld):
     share = nldm.ramp_share(plan.setup.thresholds)
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)

@@ -2,7 +2,8 @@ import pytest
 
 from etacurve import library, nldm
 from etacurve.config import ConfigError
-from etacurve.library import by_configuration, left_out_reason
+from etacurve.corners import Corner
+from etacurve.library import by_configuration, expected_cost, left_out_reason
 
 
 def screen(share):
@@ -100,3 +101,21 @@ def test_missing_withheld_file_fails(tmp_path):
 
 def test_committed_withheld_file_reads():
     assert library.load_withheld()
+
+
+class Transistors:
+    def devices(self, cell):
+        return ["x"] * {"sky130_fd_sc_hd__inv_1": 2, "sky130_fd_sc_hd__nor3_1": 6}[cell]
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_the_unit_with_more_transistors_and_points_ranks_first(first):
+    corner = Corner.parse("tt_n40C_0v40")
+    small = nldm.Unit(None, corner, "sky130_fd_sc_hd__inv_1", extra_transitions=(1.0, 2.0), extra_loads=(1.0,))
+    large = nldm.Unit(None, corner, "sky130_fd_sc_hd__nor3_1", extra_transitions=(1.0, 2.0), extra_loads=(1.0,))
+    units = [small, large] if first == 0 else [large, small]
+
+    ranked = sorted(units, key=lambda unit: -expected_cost(Transistors(), unit))
+
+    assert ranked == [large, small]
+    assert expected_cost(Transistors(), large) == 6 * 3 * 2

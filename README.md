@@ -219,8 +219,8 @@ dfxtp_1. Each device gets one table per temperature (-40, 25 and 125 C) in
 | `capacitance_vgs_mv` | the same points as `vgs_mv` | mV |
 | `cgg`, `cgs`, `cgd`, `cdd` | [capacitance Vgs, Vds] | F |
 
-The stored current is g = Id / (1 - exp(-Vds / vT)). Id is exponential in Vgs below threshold and linear in Vds near zero, so log g is
-smooth enough for cubic splines. A pfet's table holds magnitudes (Vsg, Vsd and the current out of the
+The stored current is g = Id / (1 - exp(-Vds / vT)). Id is exponential in Vgs below threshold and
+linear in Vds near zero, so log g is smooth enough for cubic splines. A pfet's table holds magnitudes (Vsg, Vsd and the current out of the
 drain). One nested DC sweep gives each current table. The capacitances come from AC runs at 1 Hz
 with every terminal held, one run per row of Vgs, on a deck that holds two copies of the device per
 drain level. In one copy the gate is driven and the source is driven in quadrature, so the imaginary
@@ -237,13 +237,15 @@ capacitance with cubic splines and refuses a point outside the axes. For example
 
 gives the drain current at Vgs = Vds = 0.30 V in amperes.
 
-`etacurve check lut` compares each table at eleven fixed off-grid points per device with an operating
-point and AC runs of the device alone in a deck of the check's own. The points lie off both axes, in
-the first and last intervals, with Vgs and Vds far apart, and in moderate and strong inversion, where
-the currents are large enough for their 2 % to rule. The bound is 2 % or 1 pA for Id and 2 %
-for each capacitance. A miss fails the check, and a device that misses is listed in
-`signoff/pending` as `todo:lut:left-out:DEVICE` with its error, which keeps its tables out of
-`build/lut` and in `build/lut/left_out`. `etacurve lut` keeps each sweep in `build/cache/lut_sweeps`
-and the check its direct runs in `build/cache/lut.sqlite`, keyed by the deck text, the axes, the
-temperature, the ngspice version and the digest of the model files. `reports/lut.md` gives the
+`etacurve check lut` compares each table with an operating point and AC runs of the device alone in
+a deck of the check's own, at eleven seeded off-grid points per device and at the fixed points of
+`tests/cases/lut_points.toml`, found in review. The seeded points lie off both axes, in the first and
+last intervals, with Vgs and Vds far apart, and in moderate and strong inversion, where the currents
+are large enough for their 2 % to rule. The bound is 2 % or 1 pA for Id and 2 % for each
+capacitance. A miss fails the check, and a device that misses is listed in `signoff/pending` as
+`todo:lut:left-out:DEVICE` with its error, which keeps its tables out of `build/lut` and in
+`build/lut/left_out`. Today the four pfet_01v8_hvt sizes stand there, because their Cgs at 125 C
+misses in the first Vds interval. `etacurve lut` keeps the branch currents of each sweep in
+`build/cache/lut_sweeps` and the check those of its direct runs in `build/cache/lut.sqlite`, keyed
+by the deck text, the axes, the temperature, the ngspice version and the digest of the model files. `reports/lut.md` gives the
 check's figures for every device and the plots of each flavour.
