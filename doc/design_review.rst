@@ -1176,6 +1176,7 @@ transposed tables held.
      - The CI set took 2 min 27.5 s on one core, the 5 V nfet's capacitances started fifth, and
        the CI total was already over the specification's 60 minutes.
      - low
-     - The longest units start first. The measured CI stands in ``reports/cost.md`` and the row
-       ``todo:ci:time``.
+     - The longest units start first, in ``etacurve lut`` and, across both configurations of the CI
+       sample in one pool, in ``etacurve lib``. CI at 9d4fb89 took 60.8 minutes, with the lut step
+       at 151 s, and stands in the row ``todo:ci:time`` until the CI budget's savings are built.
      - ``reports/cost.md``.
