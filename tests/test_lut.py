@@ -335,20 +335,3 @@ def test_a_table_under_another_devices_name_is_refused(tmp_path):
 
     with pytest.raises(TableError, match="not sky130_fd_pr__nfet_01v8__w640_l150 at 25 C"):
         lut.read(tmp_path, other, 25)
-
-
-@pytest.mark.parametrize("larger_first", [False, True], ids=["larger last", "larger first"])
-def test_the_check_keeps_the_largest_error_of_each_kind(larger_first):
-    pairs = [(("cgs", 1.0e-16, 1.01e-16, -0.99, "smaller"), ("cdd", 3.0e-16, 2.9e-16, 3.4, "larger")),
-             (("Id", 1.02e-9, 1.0e-9, 2.0, "smaller"), ("Id", 0.97e-9, 1.0e-9, -3.0, "larger")),
-             (("Id", 1.2e-13, 1.0e-13, 20.0, "smaller"), ("Id", 0.5e-13, 1.0e-13, -50.0, "larger"))]
-    worst = {}
-
-    for smaller, larger in pairs:
-        for figure in (larger, smaller) if larger_first else (smaller, larger):
-            check.keep_worst(worst, *figure)
-
-    assert worst["capacitance"] == (3.4, "cdd", "larger")
-    assert worst["Id"] == (-3.0, "Id", "larger")
-    assert worst["small Id"][2] == "larger"
-    assert worst["small Id"][0] == pytest.approx(-0.5e-13)

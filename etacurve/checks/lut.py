@@ -220,19 +220,6 @@ def compare(table, point, measured):
     return rows
 
 
-def keep_worst(worst, quantity, value, reference, share, point_name):
-    """Keep in worst, per kind, the figure of largest magnitude: a capacitance's error in percent, Id's in
-    percent from 50 pA up and in amperes below, where the 1 pA floor rules."""
-    if quantity != "Id":
-        kind, figure = "capacitance", share
-    elif abs(reference) >= FLOOR_CURRENT:
-        kind, figure = "Id", share
-    else:
-        kind, figure = "small Id", value - reference
-    if kind not in worst or abs(figure) > abs(worst[kind][0]):
-        worst[kind] = (figure, quantity, point_name)
-
-
 def describe(device_name, temperature, point):
     return f"{device_name} at {temperature} C, point {point.name} (Vgs {point.vgs:g} V, Vds {point.vds:g} V)"
 
@@ -293,7 +280,14 @@ def check(full, tables_folder, pending_path, jobs, cache, runs, root=".", output
                     records.append({"device": device.name, "temperature": temperature, "point": point.name,
                                     "vgs": point.vgs, "vds": point.vds, "quantity": quantity, "table": value,
                                     "direct": reference, "error_pct": share, "within": within})
-                    keep_worst(worst, quantity, value, reference, share, point.name)
+                    if quantity != "Id":
+                        kind, figure = "capacitance", share
+                    elif abs(reference) >= FLOOR_CURRENT:
+                        kind, figure = "Id", share
+                    else:
+                        kind, figure = "small Id", value - reference
+                    if kind not in worst or abs(figure) > abs(worst[kind][0]):
+                        worst[kind] = (figure, quantity, point.name)
                     if not within:
                         unit_name = "A" if quantity == "Id" else "F"
                         bound = "2 % or 1 pA" if quantity == "Id" else "2 %"
