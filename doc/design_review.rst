@@ -1177,6 +1177,7 @@ transposed tables held.
        the CI total was already over the specification's 60 minutes.
      - low
      - The longest units start first, in ``etacurve lut`` and, across both configurations of the CI
-       sample in one pool, in ``etacurve lib``. CI at 9d4fb89 took 60.8 minutes, with the lut step
-       at 151 s, and stands in the row ``todo:ci:time`` until the CI budget's savings are built.
+       sample in one pool, in ``etacurve lib``. CI took 60.8 minutes at 9d4fb89 and 70.3 at 4931082,
+       whose csm step ran 2616 s against 2120 s with the same code, with the lut step at 151 and
+       174 s. The time stands in the row ``todo:ci:time`` until the CI budget's savings are built.
      - ``reports/cost.md``.

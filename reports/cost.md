@@ -1,6 +1,6 @@
 # Characterisation cost
 
-These figures come from commit 53fb225, run on 2026-12-20 with `taskset -c 0,1 env HOME=$(mktemp -d) bash .ci/run, in a clean clone`.
+These figures come from commit 4931082, run on 2026-12-21 with `taskset -c 0,1 env HOME=$(mktemp -d) bash .ci/run, in a clean clone`.
 
 ## Measured units
 
@@ -10,35 +10,17 @@ of etacurve/grid.toml. ngspice's own time is its transient analysis time summed 
 
 | cell | corner | table | transients | time points per transient | ms per transient | ngspice analysis (s) | model load (s) | unit (s) | unit over analysis |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v30 | 15 x 17 | 512 | 575 | 19.6 | 9.2 | 9.4 | 20.8 | 2.3 |
-| sky130_fd_sc_hd__nor3_1 | tt_025C_0v30 | 15 x 16 | 1460 | 556 | 36.3 | 49.5 | 9.6 | 66.3 | 1.3 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 9 x 17 | 310 | 796 | 30.2 | 8.9 | 7.9 | 18.1 | 2.0 |
-| sky130_fd_sc_hd__nor3_1 | tt_025C_1v80 | 10 x 13 | 804 | 641 | 53.2 | 41.1 | 7.5 | 52.5 | 1.3 |
-| sky130_fd_sc_hd__inv_1 | tt_125C_0v25 | 13 x 15 | 390 | 483 | 19.3 | 6.8 | 11.1 | 20.2 | 3.0 |
-| sky130_fd_sc_hd__nor3_1 | tt_125C_0v25 | 12 x 13 | 953 | 429 | 32.9 | 28.9 | 11.5 | 46.6 | 1.6 |
-| sky130_fd_sc_hd__inv_1 | tt_n40C_0v40 | 16 x 18 | 577 | 715 | 26.3 | 14.2 | 10.9 | 28.3 | 2.0 |
-| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | 27 x 31 | 5042 | 606 | 39.1 | 182.4 | 10.0 | 220.8 | 1.2 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v30 | 15 x 17 | 512 | 575 | 24.3 | 11.4 | 12.4 | 26.7 | 2.3 |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_0v30 | 15 x 16 | 1460 | 556 | 46.6 | 63.4 | 12.4 | 86.2 | 1.4 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 9 x 17 | 310 | 796 | 31.7 | 9.3 | 12.5 | 23.5 | 2.5 |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_1v80 | 10 x 13 | 804 | 641 | 66.7 | 51.5 | 12.2 | 69.2 | 1.3 |
+| sky130_fd_sc_hd__inv_1 | tt_125C_0v25 | 13 x 15 | 390 | 483 | 18.2 | 6.4 | 13.3 | 22.0 | 3.4 |
+| sky130_fd_sc_hd__nor3_1 | tt_125C_0v25 | 12 x 13 | 953 | 429 | 37.7 | 33.1 | 13.1 | 53.1 | 1.6 |
+| sky130_fd_sc_hd__inv_1 | tt_n40C_0v40 | 16 x 18 | 577 | 715 | 27.8 | 14.9 | 11.2 | 29.2 | 2.0 |
+| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | 27 x 31 | 5042 | 606 | 49.4 | 231.7 | 11.4 | 278.8 | 1.2 |
 
-The slew-scale units, one per corner, took 49 s together, and the units above 474 s, 8.7 CPU-minutes in all.
-A model load took 7.5 to 11.5 s.
-
-## Against the earlier grid points
-
-The units above beside the same units of the same command at commit 4c8a6bb on 2026-12-20, which had other points in etacurve/grid.toml.
-
-| cell | corner | transients before | transients now | unit before (s) | unit now (s) |
-|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v30 | 573 | 512 | 15.6 | 20.8 |
-| sky130_fd_sc_hd__nor3_1 | tt_025C_0v30 | 1551 | 1460 | 55.2 | 66.3 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 310 | 310 | 13.7 | 18.1 |
-| sky130_fd_sc_hd__nor3_1 | tt_025C_1v80 | 804 | 804 | 41.5 | 52.5 |
-| sky130_fd_sc_hd__inv_1 | tt_125C_0v25 | 364 | 390 | 12.8 | 20.2 |
-| sky130_fd_sc_hd__nor3_1 | tt_125C_0v25 | 881 | 953 | 29.1 | 46.6 |
-| sky130_fd_sc_hd__inv_1 | tt_n40C_0v40 | 641 | 577 | 20.6 | 28.3 |
-| sky130_fd_sc_hd__nor3_1 | tt_n40C_0v40 | 4520 | 5042 | 185.6 | 220.8 |
-| all | | 9644 | 10048 | 374 | 474 |
-
-Units whose transients did not change took 1.28 times as long as before, which the machine accounts for, not the grid.
+The slew-scale units, one per corner, took 55 s together, and the units above 589 s, 10.7 CPU-minutes in all.
+A model load took 11.2 to 13.3 s.
 
 ## Against one batch process per point
 
@@ -63,74 +45,92 @@ Each step ends where the next begins.
 
 | step | seconds |
 |---|---|
-| installed | 50 |
-| unit | 311 |
-| lib | 414 |
-| check | 14 |
-| csm | 2315 |
-| signoff | 576 |
-| all of `make test` | 3680 |
+| installed | 71 |
+| unit | 310 |
+| lib | 342 |
+| check | 21 |
+| lut | 174 |
+| csm | 2616 |
+| signoff | 686 |
+| all of `make test` | 4220 |
 
-signoff's checks other than faults took 26 s and its faults 106 s.
+signoff's checks other than faults took 28 s and its faults 132 s.
 
 ## Projection
 
 We price each cell of the sample not built yet by its transients, with a time per transient that grows
-with the transistors (15.6 ms plus 4.13 ms per transistor, fitted to the
+with the transistors (13.2 ms plus 6.15 ms per transistor, fitted to the
 measured units), a table the mean size of the measured cells' at that corner, and one model load.
-dfxtp_1 gets 520 runs per corner. signoff's checks are priced at 3.2 s per cell and corner, as measured.
+dfxtp_1 gets 520 runs per corner. signoff's checks are priced at 3.5 s per cell and corner, as measured.
 
 | cell | corner | transistors | transients | projected CPU time (s) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | tt_025C_0v30 | 12 | 2400 | 166 |
-| sky130_fd_sc_hd__a21oi_2 | tt_025C_1v80 | 12 | 1500 | 107 |
-| sky130_fd_sc_hd__buf_8 | tt_025C_0v30 | 22 | 480 | 61 |
-| sky130_fd_sc_hd__buf_8 | tt_025C_1v80 | 22 | 300 | 42 |
-| sky130_fd_sc_hd__dfxtp_1 | tt_025C_0v30 | 24 | 520 | 69 |
-| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 24 | 520 | 69 |
-| sky130_fd_sc_hd__mux2i_1 | tt_025C_0v30 | 10 | 2880 | 174 |
-| sky130_fd_sc_hd__mux2i_1 | tt_025C_1v80 | 10 | 1800 | 112 |
-| sky130_fd_sc_hd__xnor2_1 | tt_025C_0v30 | 10 | 1920 | 119 |
-| sky130_fd_sc_hd__xnor2_1 | tt_025C_1v80 | 10 | 1200 | 78 |
+| sky130_fd_sc_hd__a21oi_2 | tt_025C_0v30 | 12 | 2400 | 221 |
+| sky130_fd_sc_hd__a21oi_2 | tt_025C_1v80 | 12 | 1500 | 143 |
+| sky130_fd_sc_hd__buf_8 | tt_025C_0v30 | 22 | 480 | 84 |
+| sky130_fd_sc_hd__buf_8 | tt_025C_1v80 | 22 | 300 | 57 |
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_0v30 | 24 | 520 | 96 |
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 24 | 520 | 96 |
+| sky130_fd_sc_hd__mux2i_1 | tt_025C_0v30 | 10 | 2880 | 227 |
+| sky130_fd_sc_hd__mux2i_1 | tt_025C_1v80 | 10 | 1800 | 147 |
+| sky130_fd_sc_hd__xnor2_1 | tt_025C_0v30 | 10 | 1920 | 156 |
+| sky130_fd_sc_hd__xnor2_1 | tt_025C_1v80 | 10 | 1200 | 102 |
 
 | figure | value |
 |---|---|
-| measured `make test`, 2 cores | 61.3 min |
-| projected CI with every cell of the sample, 2 cores | 70.2 min |
-| projected whole grid of 51 corners with all 7 cells, 8 cores | 67 min |
+| measured `make test`, 2 cores | 70.3 min |
+| projected CI with every cell of the sample, 2 cores | 82.0 min |
+| projected whole grid of 51 corners with all 7 cells, 8 cores | 88 min |
 
 The projected CI adds the projected cells' CPU time shared over the cores, and their signoff checks,
 to the measured run. Their planted faults rebuild from the cache, as today's do. The whole-grid
 figure prices every corner as the mean of the measured corners, with the same number of added
 points.
 
+## Device tables
+
+A unit is one sweep kind of one device at every temperature, in one model load. The currents come
+from one nested DC sweep per temperature and the capacitances from one AC run per row of Vgs.
+
+| device | sweep | points per temperature | temperatures | simulated | model load (s) | sweeps (s) | unit (s) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8__w650_l150 | capacitances | 21025 | 3 | 3 | 13.3 | 54.2 | 68.0 |
+| sky130_fd_pr__nfet_01v8__w650_l150 | currents | 21025 | 3 | 3 | 7.8 | 1.7 | 9.7 |
+| sky130_fd_pr__pfet_01v8_hvt__w1000_l150 | capacitances | 21025 | 3 | 3 | 11.0 | 48.4 | 59.9 |
+| sky130_fd_pr__pfet_01v8_hvt__w1000_l150 | currents | 21025 | 3 | 3 | 12.8 | 1.9 | 14.9 |
+| sky130_fd_pr__nfet_g5v0d10v5__w1000_l500 | capacitances | 33124 | 3 | 3 | 14.2 | 96.1 | 110.8 |
+| sky130_fd_pr__nfet_g5v0d10v5__w1000_l500 | currents | 33124 | 3 | 3 | 7.4 | 2.8 | 10.4 |
+
+The units took 274 CPU-seconds, 205 of them in the sweeps. The lut step of `make test`,
+with `etacurve check lut`, took 174 s.
+
 ## Current-source models
 
-`etacurve csm` ran 10 screen units (174 s), 15 fit units (1645 s), 51 playback units, one per model, supply and stimulus, and 12 chain units. 4 playback units failed and cut their model. The csm step of `make test` took 2315 s, and signoff's spec rows, which play the delivered models again, 458 s.
+`etacurve csm` ran 10 screen units (164 s), 15 fit units (1631 s), 51 playback units, one per model, supply and stimulus, and 12 chain units. 4 playback units failed and cut their model. The csm step of `make test` took 2616 s, and signoff's spec rows, which play the delivered models again, 540 s.
 
 | playback units | count | CPU seconds |
 |---|---|---|
-| glitch cases | 15 | 962 |
-| ramps and exponential edges | 32 | 1116 |
-| chains | 6 | 251 |
+| glitch cases | 15 | 985 |
+| ramps and exponential edges | 32 | 1519 |
+| chains | 6 | 338 |
 
 | fit unit | seconds |
 |---|---|
-| sky130_fd_sc_hd__a21oi_2 A1, A2 at 125 C (stack-state), fitted at 0v25, 0v27 | 252 |
-| sky130_fd_sc_hd__a21oi_2 A1, A2 at 25 C (stack-state), fitted at 0v29, 0v31, 0v85, 0v90 | 460 |
-| sky130_fd_sc_hd__a21oi_2 B1 at 125 C (two-voltage), fitted at 0v25, 0v27 | 56 |
-| sky130_fd_sc_hd__a21oi_2 B1 at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 105 |
-| sky130_fd_sc_hd__buf_8 A at 25 C (first stage), fitted at 0v29, 0v31 | 13 |
-| sky130_fd_sc_hd__buf_8 A at 25 C (output stage), fitted at 0v29, 0v31 | 23 |
+| sky130_fd_sc_hd__a21oi_2 A1, A2 at 125 C (stack-state), fitted at 0v25, 0v27 | 225 |
+| sky130_fd_sc_hd__a21oi_2 A1, A2 at 25 C (stack-state), fitted at 0v29, 0v31, 0v85, 0v90 | 437 |
+| sky130_fd_sc_hd__a21oi_2 B1 at 125 C (two-voltage), fitted at 0v25, 0v27 | 65 |
+| sky130_fd_sc_hd__a21oi_2 B1 at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 130 |
+| sky130_fd_sc_hd__buf_8 A at 25 C (first stage), fitted at 0v29, 0v31 | 23 |
+| sky130_fd_sc_hd__buf_8 A at 25 C (output stage), fitted at 0v29, 0v31 | 30 |
 | sky130_fd_sc_hd__inv_1 A at -40 C (two-voltage), fitted at 0v40, 0v45 | 16 |
-| sky130_fd_sc_hd__inv_1 A at 125 C (two-voltage), fitted at 0v25, 0v27 | 16 |
-| sky130_fd_sc_hd__inv_1 A at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 18 |
-| sky130_fd_sc_hd__nor3_1 A, B at -40 C (stack-state), fitted at 0v40, 0v45 | 206 |
-| sky130_fd_sc_hd__nor3_1 A, B at 125 C (stack-state), fitted at 0v25, 0v27 | 117 |
-| sky130_fd_sc_hd__nor3_1 A, B at 25 C (stack-state), fitted at 0v29, 0v31, 0v85, 0v90 | 286 |
-| sky130_fd_sc_hd__nor3_1 C at -40 C (two-voltage), fitted at 0v40, 0v45 | 25 |
-| sky130_fd_sc_hd__nor3_1 C at 125 C (two-voltage), fitted at 0v25, 0v27 | 19 |
-| sky130_fd_sc_hd__nor3_1 C at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 32 |
+| sky130_fd_sc_hd__inv_1 A at 125 C (two-voltage), fitted at 0v25, 0v27 | 15 |
+| sky130_fd_sc_hd__inv_1 A at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 21 |
+| sky130_fd_sc_hd__nor3_1 A, B at -40 C (stack-state), fitted at 0v40, 0v45 | 207 |
+| sky130_fd_sc_hd__nor3_1 A, B at 125 C (stack-state), fitted at 0v25, 0v27 | 110 |
+| sky130_fd_sc_hd__nor3_1 A, B at 25 C (stack-state), fitted at 0v29, 0v31, 0v85, 0v90 | 276 |
+| sky130_fd_sc_hd__nor3_1 C at -40 C (two-voltage), fitted at 0v40, 0v45 | 23 |
+| sky130_fd_sc_hd__nor3_1 C at 125 C (two-voltage), fitted at 0v25, 0v27 | 22 |
+| sky130_fd_sc_hd__nor3_1 C at 25 C (two-voltage), fitted at 0v29, 0v31, 0v85, 0v90 | 33 |
 
 The output stages of xnor2_1 and of mux2i_1's S arc are swept over the related input, the internal net
 and the output: a nested DC sweep of the two gates at each output level, and AC on a coarser cube.
