@@ -1,5 +1,6 @@
-* etacurve device table of ${device}: capacitances from AC at 1 Hz, one copy of the device per
-* drain level and driven terminal, so that one AC run gives a whole row of the table
+* etacurve device table of ${device}: capacitances from AC at 1 Hz, two copies of the device per
+* drain level, one with its gate driven and its source in quadrature, one with its drain driven,
+* so that one AC run gives a whole row of the table
 .lib ${models} ${section}
 .option ${options}
 .temp ${temperature}
