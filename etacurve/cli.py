@@ -211,7 +211,7 @@ def main(argv=None):
     csm.add_argument("--full", action="store_true", help="fit every supply from each floor and play every "
                      "never-fitted supply")
     csm.add_argument("--two-voltage", action="store_true", help="fit every arc over its input and output "
-                     "alone, with no stack node as a state, to compare with the models that have one")
+                     "alone, with no internal node as a state, to compare with the models that have them")
     csm.add_argument("--sides", action="store_true", help="also play each model against the cell held in the "
                      "other side states of its arc, for the report")
     csm.add_argument("--whole-sample", action="store_true", help="play the two-stage cells xnor2_1, buf_8 and "

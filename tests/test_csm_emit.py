@@ -236,24 +236,3 @@ def test_zero_drop_at_a_table_edge_is_refused():
     # the rail row takes the mean of its two neighbours, and at the edge of an axis one is missing
     with pytest.raises(ModelError, match="lacks a neighbour"):
         emit.divided(np.array([5.0, 1.0, 2.0]), np.array([0.0, 0.1, 0.2]), 0.0257, axis=0)
-
-
-def test_emitting_a_stack_model_twice_writes_the_same_tables(tmp_path):
-    # the build emits each model again after its cuts, from the same measured tables
-    stack_axis = emit.STACK_AXIS[:, None, None]
-    measured = {}
-    for mv in (290, 310):
-        volts = mv / 1000
-        shape = (emit.STACK_AXIS.size, AXIS.size, AXIS.size)
-        measured[mv] = {"pull_up": np.broadcast_to(1e-9 * volts * (1.2 - stack_axis), shape).copy(),
-                        "pull_down": np.broadcast_to(2e-9 * volts * (VOUT + 0.3), shape).copy(),
-                        "stack_current": np.broadcast_to(1e-9 * (stack_axis - VOUT) - 1e-9 * volts * (1.2 - stack_axis),
-                                                         shape).copy(),
-                        **{key: 1e-15 * FLAT for key in emit.STACK_CAPACITANCES}}
-    arc = ArcState("A", "Y", "negative_unate", (("B", 0),))
-    first = emit.emit_stack(tmp_path / "first", CELL, PORTS, arc, 25, measured, [(290, 310)], "stack_node")
-    second = emit.emit_stack(tmp_path / "second", CELL, PORTS, arc, 25, measured, [(290, 310)], "stack_node")
-
-    for key in ("up", "down", "link"):
-        assert read(first.parent / f"{NAME}.{key}.0v29.table").values == \
-            pytest.approx(read(second.parent / f"{NAME}.{key}.0v29.table").values, rel=1e-12)

@@ -101,7 +101,7 @@ def test_opening_lines_name_the_internal_net(model_path):
     model = emit.load(model_path)
 
     assert model.internal == "a_47_47#"
-    assert model.stack is None
+    assert model.states == ()
     assert model.side == {"B": 1}
     assert model.valid_mv == [(290, 310), (850, 900)]
 

@@ -11,7 +11,8 @@ from ..config import read as read_config
 from ..corners import GRID_PROCESS, Corner, round_significant
 from ..kit import Kit
 from ..spice.pool import run_units
-from . import chain, emit, glitch, playback, sweep
+from . import chain, device_model, devices, emit, glitch, playback, sweep
+from .states import find as find_states
 from .supplies import NOMINAL_MV, around, fitted, intervals, name as supply_name, playable, temperature_name
 
 KIT = "sky130A"
@@ -53,11 +54,12 @@ class PlayUnit:
     ranges: dict  # related pin: playback.Ranges
     header: str = None  # signoff's model header and netlist, for its bench
     netlist: str = None
-    kind: str = "edges"  # edges, glitch, or sides (the model against the cell in its arc's other side states)
+    kind: str = "edges"  # edges, glitch, sides (the model against the cell in its other side states) or states
     fractions: dict = None  # the glitch cases' separations as etacurve csm found them, for signoff's bench
 
     def __str__(self):
-        what = {"edges": "playback", "glitch": "glitch", "sides": "other side states of"}[self.kind]
+        what = {"edges": "playback", "glitch": "glitch", "sides": "other side states of",
+                "states": "states of"}[self.kind]
         return f"{what} {self.cell} {self.model} at {self.temperature} C and {self.mv / 1000:g} V"
 
 
@@ -80,6 +82,30 @@ class ChainUnit:
 
     def __str__(self):
         return f"chain {self.name} at {self.temperature} C and {self.mv / 1000:g} V"
+
+
+@dataclass(frozen=True)
+class Played:
+    """One model of a cell at one supply, with the header, netlist and digest of the kit side it plays against."""
+
+    cell: str
+    view: dict
+    model: emit.Model
+    mv: int
+    temperature: int
+    ranges: dict  # related pin: playback.Ranges
+    setup: nldm.Setup
+    header: str
+    netlist: str
+    reference: str
+
+    @property
+    def key(self):
+        return model_key(self.model.related_pin, self.model.side.items())
+
+    @property
+    def vdd(self):
+        return self.mv / 1000
 
 
 def ci_sample(cells, temperatures, whole=False):
@@ -159,20 +185,21 @@ def models_in(folder, cell, temperature):
     return {model_key(model.related_pin, model.side.items()): model for model in (emit.load(path) for path in found)}
 
 
-def model_bench(cell, view, model, mv, temperature, setup, header, netlist, reference):
-    """One model and the kit's cell in a deck of their own, with the model's key."""
-    key = model_key(model.related_pin, model.side.items())
-    bench = playback.Playback(cell, view["ports"], view["inputs"], view["output"], view["function"], {key: model},
-                              mv / 1000, temperature, dict(setup.thresholds), header, netlist, setup.cache,
-                              playback.digest([model], reference))
-    return key, bench
+def model_bench(played):
+    """One model and the kit's cell in a deck of their own."""
+    view = played.view
+    return playback.Playback(played.cell, view["ports"], view["inputs"], view["output"], view["function"],
+                             {played.key: played.model}, played.vdd, played.temperature,
+                             dict(played.setup.thresholds), played.header, played.netlist, played.setup.cache,
+                             playback.digest([played.model], played.reference))
 
 
-def play_model(cell, view, model, mv, temperature, ranges, setup, header, netlist, reference):
+def play_model(played):
     """Every point of one model at one supply in a deck of its own; returns the rows."""
-    key, bench = model_bench(cell, view, model, mv, temperature, setup, header, netlist, reference)
+    bench = model_bench(played)
     try:
-        points = playback.points_for(bench, {key: ranges[model.related_pin]}, temperature, mv)
+        points = playback.points_for(bench, {played.key: played.ranges[played.model.related_pin]},
+                                     played.temperature, played.mv)
         return playback.play_all(bench, points)
     finally:
         bench.close()
@@ -192,14 +219,15 @@ def reference_side(unit, kit, cells, own):
             Path(unit.header).read_text() + Path(unit.netlist).read_text() + others)
 
 
-def play_sides(cell, view, model, mv, temperature, ranges, setup, header, netlist, reference, others):
+def play_sides(played, others):
     """The drawn points of one model with the cell held in each of the other side states of its arc."""
-    key, bench = model_bench(cell, view, model, mv, temperature, setup, header, netlist, reference)
+    bench = model_bench(played)
     rows = []
     try:
         for other in others:
-            for point in playback.points_for(bench, {key: ranges[model.related_pin]}, temperature, mv, crossing=False):
-                rows.append({"model": key, "cell_side": "_".join(f"{pin}_{level}" for pin, level in other),
+            for point in playback.points_for(bench, {played.key: played.ranges[played.model.related_pin]},
+                                             played.temperature, played.mv, crossing=False):
+                rows.append({"model": played.key, "cell_side": "_".join(f"{pin}_{level}" for pin, level in other),
                              "input_rising": point.input_rising, "shape": point.shape, "slew": point.slew,
                              "load": point.load, **playback.played_row(point, bench.play(point, dict(other)))})
     finally:
@@ -207,15 +235,16 @@ def play_sides(cell, view, model, mv, temperature, ranges, setup, header, netlis
     return rows
 
 
-def glitch_chain(kit, cell, model, mv, temperature, setup, header, netlist, reference, sides=("cell", "model")):
+def glitch_chain(kit, played, sides=("cell", "model")):
     """The kit's xnor2_1 driving one model's related pin, its other inputs at the model's side levels."""
     upstream = sweep.cell_view(kit, glitch.UPSTREAM)
-    view = sweep.cell_view(kit, cell)
+    model = played.model
     stages = [chain.stage(upstream, glitch.UPSTREAM, (("A", "a"), ("B", "b"))),
-              chain.stage(view, cell, tuple(model.side.items()) + ((model.related_pin, chain.PREVIOUS),), model)]
-    return chain.Chain(chain_name(((glitch.UPSTREAM, "ab"), (cell, model_key(model.related_pin, model.side.items())))),
-                       stages, mv / 1000, temperature, dict(setup.thresholds), header, netlist, setup.cache,
-                       playback.digest([model], reference), sides)
+              chain.stage(played.view, played.cell, tuple(model.side.items()) + ((model.related_pin, chain.PREVIOUS),),
+                          model)]
+    return chain.Chain(chain_name(((glitch.UPSTREAM, "ab"), (played.cell, played.key))), stages, played.vdd,
+                       played.temperature, dict(played.setup.thresholds), played.header, played.netlist,
+                       played.setup.cache, playback.digest([model], played.reference), sides)
 
 
 def read_fractions(path):
@@ -258,10 +287,11 @@ def play(unit):
     model = models_in(unit.folder, unit.cell, unit.temperature)[unit.model]
     result = {"cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv, "model": unit.model,
               "kind": unit.kind}
+    cells = (glitch.UPSTREAM, unit.cell) if unit.kind == "glitch" else (unit.cell,)
+    subject = Played(unit.cell, view, model, unit.mv, unit.temperature, unit.ranges, unit.setup,
+                     *reference_side(unit, kit, cells, unit.cell))
     if unit.kind == "glitch":
-        header, netlist, reference = reference_side(unit, kit, (glitch.UPSTREAM, unit.cell), unit.cell)
-        played, search = (glitch_chain(kit, unit.cell, model, unit.mv, unit.temperature, unit.setup, header, netlist,
-                                       reference, sides) for sides in (("cell", "model"), ("cell",)))
+        played, search = (glitch_chain(kit, subject, sides) for sides in (("cell", "model"), ("cell",)))
         try:
             result["rows"] = glitch.play_glitch(played, search, unit.ranges[model.related_pin], unit.temperature,
                                                 unit.mv, unit.model, unit.fractions)
@@ -269,15 +299,33 @@ def play(unit):
             played.close()
             search.close()
         return result
-    header, netlist, reference = reference_side(unit, kit, (unit.cell,), unit.cell)
     if unit.kind == "sides":
         others = other_sides(sweep.arc_states(kit, unit.cell), model.related_pin, model.timing_sense, model.side)
-        result["rows"] = play_sides(unit.cell, view, model, unit.mv, unit.temperature, unit.ranges, unit.setup,
-                                    header, netlist, reference, others)
+        result["rows"] = play_sides(subject, others)
         return result
-    result["rows"] = play_model(unit.cell, view, model, unit.mv, unit.temperature, unit.ranges, unit.setup, header,
-                                netlist, reference)
+    if unit.kind == "states":
+        result["rows"] = play_states(subject)
+        return result
+    result["rows"] = play_model(subject)
     return result
+
+
+def play_states(played):
+    """The first drawn ramp of each input edge, with every state of the model against the same net of the cell."""
+    bench = model_bench(played)
+    rows = []
+    try:
+        points = playback.points_for(bench, {played.key: played.ranges[played.model.related_pin]},
+                                     played.temperature, played.mv, crossing=False)
+        for input_rising in (True, False):
+            point = next(point for point in points if point.input_rising == input_rising and point.shape == "ramp")
+            measured = bench.play(point, states=True)
+            for net, share in sorted(measured["states"].items()):
+                rows.append({"model": played.key, "input_rising": input_rising, "slew": point.slew,
+                             "load": point.load, "net": net, "state_error_pct": 100 * share})
+    finally:
+        bench.close()
+    return rows
 
 
 def other_sides(states, related_pin, timing_sense, side):
@@ -388,12 +436,66 @@ def joined_stages(fits, plans, tables):
     return tuple(list(items) for items in zip(*kept)) if kept else ([], [], [])
 
 
-def write_model(folder, cell, ports, arc, temperature, per_supply, valid, stack, internal=None):
+def write_model(folder, cell, ports, arc, temperature, per_supply, valid, internal=None, states=None):
     if internal:
         return emit.emit_two_stage(folder, cell, ports, arc, temperature, per_supply, valid, internal)
-    if stack:
-        return emit.emit_stack(folder, cell, ports, arc, temperature, per_supply, valid, stack)
+    if states:
+        return device_model.emit_devices(folder, cell, ports, arc, temperature, states, per_supply, valid)
     return emit.emit(folder, cell, ports, arc, temperature, per_supply, valid)
+
+
+def fit_any(unit):
+    return devices.fit_group(unit) if isinstance(unit, devices.GroupUnit) else sweep.fit(unit)
+
+
+def group_units(fits, kit):
+    """The device-state units' groups as units of their own, a group that several arcs or temperatures share
+    run once over all their supplies; and for each device-state unit, its arcs' states and the units of their
+    groups."""
+    found, plans = {}, {}
+    for position, unit in enumerate(fits):
+        if not unit.states:
+            continue
+        view = sweep.cell_view(kit, unit.cell)
+        netlist = kit.netlist(unit.cell)
+        points = {(unit.temperature, mv) for mv in unit.supplies_mv}
+        for arc in sweep.arc_states(kit, unit.cell):
+            if not unit.takes(arc):
+                continue
+            states = find_states(unit.cell, netlist, view["ports"], view["output"], arc.related_pin, arc.side)
+            used = {}
+            for group in states.groups:
+                identity = devices.group_unit(unit.setup, unit.cell, states, group, ()).identity
+                found.setdefault(identity, (unit.setup, states, group, set()))[3].update(points)
+                used[group.name] = identity
+            plans.setdefault(position, {})[arc] = (states, used)
+    identities = list(found)
+    units = [devices.group_unit(setup, identity[0], states, group, points)
+             for identity, (setup, states, group, points) in found.items()]
+    where = {identity: index for index, identity in enumerate(identities)}
+    return units, {position: {arc: (states, {name: where[identity] for name, identity in used.items()})
+                              for arc, (states, used) in arcs.items()} for position, arcs in plans.items()}
+
+
+def device_results(fits, tables, plans, group_results, group_list):
+    """Each device-state unit's result from its groups' tables: per arc, per fitted supply, per group. A group
+    group's seconds at a model's supplies count in every model that uses it; stored tables count nothing."""
+    failed = [(unit, result) for unit, result in zip(group_list, group_results) if isinstance(result, Exception)]
+    if failed:
+        raise CsmError(f"{failed[0][0]} failed: {failed[0][1]}")
+    for position, arcs in plans.items():
+        unit = fits[position]
+        result = {"cell": unit.cell, "temperature": unit.temperature, "tables": {}, "states": {},
+                  "device_seconds": {}}
+        for arc, (states, used) in arcs.items():
+            result["states"][arc] = states
+            result["tables"][arc] = {mv: {name: group_results[index]["tables"][(unit.temperature, mv)]
+                                          for name, index in used.items()} for mv in unit.supplies_mv}
+            result["device_seconds"][f"{arc.model_name(unit.cell)} {unit.temperature}"] = sum(
+                group_results[index]["point_seconds"].get((unit.temperature, mv), 0.0)
+                for index in set(used.values()) for mv in unit.supplies_mv)
+        tables[position] = result
+    return tables
 
 
 def passing_ranges(floor, played, misses_by_mv):
@@ -471,15 +573,20 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     for item in below_floor:
         print(f"etacurve csm: {item['cell']} at {item['temperature']} C and {item['mv'] / 1000:g} V is "
               f"{item['reason']}", file=sys.stderr)
-    # the stack-state units and the output stages take longest, so they start first
-    order = sorted(range(len(fits)), key=lambda index: (not fits[index].stack, fits[index].stage != "output"))
+    # the output stages take longest, so they start first, and each device group is a short unit of its own
+    order = sorted(range(len(fits)), key=lambda index: fits[index].stage != "output")
     fits, plans = [fits[index] for index in order], [plans[index] for index in order]
-    print(f"etacurve csm: {len(fits)} fit units on {jobs} workers", file=sys.stderr)
-    tables = run_units(sweep.fit, fits, jobs, runs)
+    groups, group_plans = group_units(fits, kit)
+    swept = [unit for unit in fits if not unit.states]
+    print(f"etacurve csm: {len(swept)} fit units and {len(groups)} device groups on {jobs} workers", file=sys.stderr)
+    results = run_units(fit_any, swept + groups, jobs, runs)
+    swept_results = iter(results[:len(swept)])
+    tables = [None if unit.states else next(swept_results) for unit in fits]
     failed = [(unit, result) for unit, result in zip(fits, tables) if isinstance(result, Exception)]
     if failed:
         raise CsmError(f"{failed[0][0]} failed: {failed[0][1]}")
-    fit_seconds = {str(unit): result.get("unit_seconds") for unit, result in zip(fits, tables)}
+    tables = device_results(fits, tables, group_plans, results[len(swept):], groups)
+    fit_seconds = {str(unit): result.get("unit_seconds") for unit, result in zip(swept + groups, results)}
     fits, plans, tables = joined_stages(fits, plans, tables)
 
     # only this run's cells and temperatures are rebuilt; other cells' models and scales stay
@@ -504,7 +611,7 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
             valid = [(low, high) for low, high in passing_ranges(plan["floor_mv"], plan["played_mv"], {})
                      if low in per_supply]
             write_model(model_folder(folder, unit.temperature), unit.cell, view["ports"], arc, unit.temperature,
-                        per_supply, valid, result["stack"], result.get("internal", {}).get(arc))
+                        per_supply, valid, result.get("internal", {}).get(arc), result.get("states", {}).get(arc))
         states = sweep.arc_states(kit, unit.cell)
         for mv in plan["played_mv"]:
             scale = round_significant(plan["scales"][mv] / reference)
@@ -517,6 +624,8 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
                     kinds.append("glitch")
                 if sides and other_sides(states, arc.related_pin, arc.timing_sense, dict(arc.side)):
                     kinds.append("sides")
+                if arc in result.get("states", {}):
+                    kinds.append("states")
                 for kind in kinds:
                     play_units.append(PlayUnit(setup, unit.cell, unit.temperature, mv, str(folder.resolve()), key,
                                                ranges, kind=kind))
@@ -524,7 +633,7 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     ranges_path.write_text(json.dumps({"reference_transition": reference, "scales": scales}, indent=1) + "\n")
 
     # the longest kinds go first, so that no long unit starts last while the other workers stand idle
-    play_units.sort(key=lambda unit: ("glitch", "sides", "edges").index(unit.kind))
+    play_units.sort(key=lambda unit: ("glitch", "sides", "edges", "states").index(unit.kind))
     print(f"etacurve csm: {len(play_units)} playback units on {jobs} workers", file=sys.stderr)
     played_results = run_units(play, play_units, jobs, runs)
     records, misses = collect(play_units, played_results, folder)
@@ -550,8 +659,14 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
 
 
 def judged(kind, rows):
-    """The figures of one unit's rows (edges, glitch, sides or chain) and whether they miss the bound;
+    """The figures of one unit's rows (edges, glitch, sides, states or chain) and whether they miss the bound;
     the other side states' rows are reported and judge nothing."""
+    if kind == "states":
+        if not rows:
+            raise CsmError("a model with states gave no state rows")
+        worst = max(rows, key=lambda row: row["state_error_pct"])
+        figures = {"state_error_pct": worst["state_error_pct"], "worst_state": worst["net"], "points": len(rows)}
+        return figures, worst["state_error_pct"] > 100 * playback.STATE_SHARE
     if kind == "glitch":
         figures = glitch.summary(rows)
         worst = max(figures[name] for name in figures if name.endswith("_error_pct"))
@@ -576,7 +691,7 @@ def collect(play_units, played_results, folder):
                 misses.setdefault(key, {})[unit.mv] = True
             continue
         figures, missed = judged(unit.kind, result["rows"])
-        suffix = {"edges": "", "glitch": "_glitch", "sides": "_sides"}[unit.kind]
+        suffix = {"edges": "", "glitch": "_glitch", "sides": "_sides", "states": "_states"}[unit.kind]
         name = f"{unit.cell}__{temperature_name(unit.temperature)}_{supply_name(unit.mv)}{suffix}"
         rows_by_file.setdefault(name, []).extend(result["rows"])
         if unit.kind != "sides":
@@ -590,7 +705,7 @@ def collect(play_units, played_results, folder):
                         **{name: value for name, value in figures.items() if not name.startswith("worst_")}})
     for name, rows in sorted(rows_by_file.items()):
         playback.write_csv(rows, folder / "playback" / f"{name}.csv")
-        if not name.endswith(("_glitch", "_sides")):
+        if not name.endswith(("_glitch", "_sides", "_states")):
             cell, rest = name.rsplit("__", 1)
             playback.write_histogram(rows, folder / "playback" / f"{name}.png", f"{cell} at {rest.replace('_', ', ')}")
     return records, misses
@@ -661,7 +776,7 @@ def emit_delivered(fits, plans, tables, misses, folder, kit):
                 stale.unlink()
             if valid:
                 write_model(path.parent, unit.cell, view["ports"], arc, unit.temperature, per_supply, valid,
-                            result["stack"], result.get("internal", {}).get(arc))
+                            result.get("internal", {}).get(arc), result.get("states", {}).get(arc))
     return cuts
 
 
@@ -670,7 +785,10 @@ def finish(records, chain_records, cuts, play_units, fits, plans, tables, folder
     """Write the summary and check that the pending list names every cut and no stale one."""
     summary = {"command": command, "commit": commit, "date": date,
                "floors": {f"{plan['cell']} {plan['temperature']}": plan["floor_mv"] for plan in plans},
-               "stack": {unit.cell: result["stack"] for unit, result in zip(fits, tables) if result["stack"]},
+               "states": {arc.model_name(unit.cell): states.text() for unit, result in zip(fits, tables)
+                          for arc, states in result.get("states", {}).items()},
+               "device_seconds": {model: seconds for result in tables
+                                  for model, seconds in result.get("device_seconds", {}).items()},
                "seconds": fit_seconds if fit_seconds is not None else
                {str(unit): result.get("unit_seconds") for unit, result in zip(fits, tables)},
                "three_voltage": [{"model": model, "temperature": unit.temperature, **cost}

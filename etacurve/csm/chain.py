@@ -15,10 +15,11 @@ from ..spice.session import Session
 from .playback import (EXPONENTIAL_SHARE, RETRIES, START_FRACTION, STEPS_PER_INPUT, DRAWS, Measurement,
                        PlaybackError, Point, check_model, draw, edge_duration, input_sources, played_row,
                        seed_for, source_alters)
+from .stages import state_node
 from .sweep import port_nodes
 
-# As in playback, only the singular-matrix warning on a model's own output or stack node is let through.
-TOLERATED = re.compile(r"^Warning: singular matrix:\s+check node (csm_n\d+|x_model_\d+\.(stack|internal))\s*$")
+# As in playback, only the singular-matrix warning on a model's own output, internal net or state is let through.
+TOLERATED = re.compile(r"^Warning: singular matrix:\s+check node (csm_n\d+|x_model_\d+\.(internal|state_[a-z0-9_]+))\s*$")
 PREVIOUS = "previous"
 
 
@@ -107,9 +108,13 @@ class Chain:
         half = f"{number(self.vdd / 2):g}"
         guesses = [f"v(csm_n{index})={half}" for index, item in enumerate(self.stages)
                    if item.model is not None and modelled]
-        for state in ("stack", "internal"):
-            guesses += [f"v(x_model_{index}.{state})={half}" for index, item in enumerate(self.stages)
-                        if item.model is not None and getattr(item.model, state) and modelled]
+        if modelled:
+            for index, item in enumerate(self.stages):
+                if item.model is None:
+                    continue
+                nodes = (["internal"] if item.model.internal else []) + [
+                    state_node(state.split("=")[0]) for state in item.model.states]
+                guesses += [f"v(x_model_{index}.{node})={half}" for node in nodes]
         return decks.render(
             "csm_chain", name=self.name, vdd=f"{number(self.vdd):g}", temperature=self.temperature, header=header,
             netlist=netlist, models="\n".join(f".include {path}" for path in models), sources="\n".join(sources),

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import decks
-from .sweep import AXIS, CAPACITANCE_AXIS, CUBE_AXIS, GATE_AXIS, OUTPUT_AXIS, STACK_AXIS
+from .sweep import AXIS, CAPACITANCE_AXIS, CUBE_AXIS, GATE_AXIS, OUTPUT_AXIS
 from .supplies import name as supply_name
 from .tables import Table, TableError, asinh_scale, read, to_asinh
 
@@ -90,10 +90,14 @@ def current_expression(scale, table, limit, drop, vt):
     from the held node voltages, so that past the table's range the current keeps its edge value: with
     the actual drop, a stack node below the range met a rail factor of 1e9 times a quotient of the
     wrong sign, and nor3_1's model at 0.90 V rested its stack node at -0.54 V."""
+    return f"{scale} * {clamped_sinh(table, limit)} * (1 - exp(min(-({drop}) / {vt:.6e}, {EXPONENT_LIMIT})))"
+
+
+def clamped_sinh(table, limit):
+    """sinh of a table's node voltage, turning into its tangent past the limit."""
     value = f"v({table})"
-    sinh = (f"(sinh(max(min({value}, {limit}), -{limit})) + cosh({limit}) * (max({value} - {limit}, 0) + "
+    return (f"(sinh(max(min({value}, {limit}), -{limit})) + cosh({limit}) * (max({value} - {limit}, 0) + "
             f"min({value} + {limit}, 0)))")
-    return f"{scale} * {sinh} * (1 - exp(min(-({drop}) / {vt:.6e}, {EXPONENT_LIMIT})))"
 
 
 def inside_rails():
@@ -142,20 +146,6 @@ def valid_text(ranges):
                      for low, high in ranges)
 
 
-STACK_CAPACITANCES = ("caa", "cay", "cas", "cya", "cyy", "cys", "csa", "csy", "css")
-# The link current from the stack node towards the output is divided by the rail factor of the drop
-# between the two. Leakage into the well can still give the quotient either sign near a zero drop, so
-# its asinh scale sits at its median inside the rails over the fitted supplies, where asinh is linear
-# enough to carry a sign change between grid points.
-STACK_SCALE_PERCENTILE = 50
-
-
-def inside_cube():
-    inside = (AXIS > 0) & (AXIS < 1)
-    stack = (STACK_AXIS > 0) & (STACK_AXIS < 1)
-    return stack[:, None, None] & inside[None, :, None] & inside[None, None, :]
-
-
 def weight(supplies, index, vdd="v(s_vdd)"):
     """A hat function of the supply that is 1 at one fitted supply and 0 at its neighbours."""
     volts = [mv / 1000 for mv in supplies]
@@ -170,84 +160,6 @@ def weight(supplies, index, vdd="v(s_vdd)"):
     return f"max(0, min({parts[0]}, {parts[1]}))"
 
 
-def emit_stack(folder, cell, ports, arc, temperature, per_supply, valid, stack):
-    """Write a model whose stack node is a state: one table3D per fitted supply for each static current,
-    blended in the supply, and capacitance tables over the input, the output and the supply."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    name = arc.model_name(cell)
-    supplies = sorted(per_supply)
-    ranges = checked_ranges(name, per_supply, valid)
-
-    # The output takes the pull-down current less the link current, which leaves the stack node towards
-    # the output. Tabulating the link itself keeps the output's current from being the small difference
-    # of two large interpolated ones, whose slope then had the wrong sign and stalled Newton at 0.90 V.
-    # the caller's tables stay as measured, since each emission of a model starts from them
-    per_supply = {mv: dict(per_supply[mv]) for mv in supplies}
-    for mv in supplies:
-        per_supply[mv]["link_current"] = np.asarray(per_supply[mv]["pull_up"]) + \
-            np.asarray(per_supply[mv]["stack_current"])
-    vt = thermal_voltage(temperature)
-    level = STACK_AXIS[:, None, None]
-    output = AXIS[None, :, None]
-    drops = {"pull_up": lambda vdd: vdd * (1 - level), "pull_down": lambda vdd: vdd * output,
-             "link_current": lambda vdd: vdd * (level - output)}
-    for mv in supplies:
-        for key, drop in drops.items():
-            per_supply[mv][key] = divided(per_supply[mv][key], drop(mv / 1000), vt, axis=0 if key == "pull_up" else 1)
-    stacked = {key: np.stack([np.asarray(per_supply[mv][key]) for mv in supplies])
-               for key in ("pull_up", "pull_down", "link_current")}
-    inside = np.broadcast_to(inside_cube(), stacked["pull_up"].shape)
-    scales = current_scales(stacked, inside)
-    scales["link"] = float(np.percentile(np.abs(stacked["link_current"][inside]), STACK_SCALE_PERCENTILE))
-    if not scales["link"] > 0:
-        raise ModelError(f"{name}: no current links the stack node to the output inside the rails")
-
-    static, models, limits = [], [], {}
-    sources = {"up": "pull_up", "down": "pull_down", "link": "link_current"}
-    for key, source in sources.items():
-        limits[key] = 0.0
-        for index, mv in enumerate(supplies):
-            table = Table(AXIS, AXIS, STACK_AXIS, to_asinh(per_supply[mv][source], scales[key]))
-            limits[key] = max(limits[key], float(np.abs(table.values).max()) + 1)
-            path = folder / f"{name}.{key}.{supply_name(mv)}.table"
-            table.write(path, f"{name} {key} at {mv / 1000:g} V over Vin, Vout and the stack node: written by "
-                              f"etacurve csm")
-            static.append(f"a_{key}_{index} s_in s_out s_level %v(t_{key}_{index}) {name}__{key}_{index}")
-            models.append(f'.model {name}__{key}_{index} table3d (order=2 file="{path}")')
-    weights = [f"b_weight_{index} w_{index} 0 v = {weight(supplies, index)}" for index in range(len(supplies))]
-    blends = [f"b_{key} t_{key} 0 v = " + " + ".join(f"v(w_{index}) * v(t_{key}_{index})"
-                                                     for index in range(len(supplies))) for key in sources]
-
-    z = np.array(supplies) / 1000
-    capacitance = []
-    for key in STACK_CAPACITANCES:
-        values = np.stack([np.asarray(per_supply[mv][key]) for mv in supplies]) / CAPACITANCE_UNIT
-        path = folder / f"{name}.{key}.table"
-        Table(CAPACITANCE_AXIS, CAPACITANCE_AXIS, z, values).write(path, f"{name} {key} in fF: written by etacurve csm")
-        capacitance.append(f"a_{key} s_in s_out s_vdd %v(t_{key}) {name}__{key}")
-        models.append(f'.model {name}__{key} table3d (order=2 file="{path}")')
-
-    text = decks.render(
-        "csm_stack_model", name=name, cell=cell, related_pin=arc.related_pin, output=arc.output,
-        timing_sense=arc.timing_sense, temperature=temperature, stack=stack,
-        side_text=", ".join(f"{pin} = {'VPWR' if level else 'VGND'}" for pin, level in arc.side) or "(none)",
-        side_levels=" ".join(f"{pin}={level}" for pin, level in arc.side) or "none",
-        valid_text=valid_text(ranges), valid_mv=" ".join(f"{low}-{high}" for low, high in ranges),
-        ports=" ".join(ports), static_tables="\n".join(static + models[:len(static)]), weights="\n".join(weights),
-        blends="\n".join(blends), capacitance_tables="\n".join(capacitance + models[len(static):]),
-        up_current=current_expression(f"{scales['up']:.6e}", "t_up", f"{limits['up']:.4g}",
-                                      f"v(s_vdd) * (1 - {held('s_level', STACK_AXIS)})", vt),
-        down_current=current_expression(f"{scales['down']:.6e}", "t_down", f"{limits['down']:.4g}",
-                                        f"v(s_vdd) * {held('s_out', AXIS)}", vt),
-        link_current=current_expression(f"{scales['link']:.6e}", "t_link", f"{limits['link']:.4g}",
-                                        f"v(s_vdd) * ({held('s_level', STACK_AXIS)} - {held('s_out', AXIS)})", vt),
-    )
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    return path
-
-
 @dataclass
 class Model:
     """An emitted subcircuit as the playback reads it back from its opening lines."""
@@ -260,8 +172,8 @@ class Model:
     valid_mv: list
     side: dict
     temperature: int
-    stack: str = None
     internal: str = None
+    states: tuple = ()  # the device-level model's internal nodes, each as the stage's nets joined by =
 
     def covers(self, mv):
         return any(low <= mv <= high for low, high in self.valid_mv)
@@ -429,7 +341,7 @@ def emit_two_stage(folder, cell, ports, arc, temperature, per_supply, valid, int
     return path
 
 
-FIELD = re.compile(r"^\* (arc|valid-supplies-mV|side-inputs|temperature-C|stack-node|internal-net): (.*)$")
+FIELD = re.compile(r"^\* (arc|valid-supplies-mV|side-inputs|temperature-C|internal-net|states): (.*)$")
 
 
 def load(path):
@@ -463,4 +375,4 @@ def load(path):
         except TableError as error:
             raise ModelError(f"{path}: {error}") from None
     return Model(path, lines[0][2:].strip(), related_pin, output, timing_sense, valid, side, temperature,
-                 fields.get("stack-node"), fields.get("internal-net"))
+                 fields.get("internal-net"), tuple(fields.get("states", "").split()))

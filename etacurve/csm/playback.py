@@ -17,6 +17,7 @@ from ..nldm import SCREEN_FRACTION, Expected, ramp_share, settle
 from ..spice.cache import Cache
 from ..spice.ngspice import NgspiceError
 from ..spice.session import Session
+from .stages import state_node
 from .sweep import port_nodes
 
 # A threshold counts as crossed only where the output passes it by at least a tenth of the supply.
@@ -36,11 +37,11 @@ PWL_FAR = 1e6
 EXP_FAR = 1e6
 
 
-# An operating point with a model's output or stack node at 0 V has no pivot in that node's row until
+# An operating point with a model's output or state at 0 V has no pivot in that node's row until
 # the table models have loaded their derivatives, so ngspice warns and completes it by gmin stepping.
 # Only that warning, on a model's node and before a completed gmin stepping, is let through.
 TOLERATED = re.compile(r"^Warning: singular matrix:\s+check node "
-                       r"(out_(?!cell\b)[a-z0-9_]+|x_[a-z0-9_]+\.(stack|internal))\s*$")
+                       r"(out_(?!cell\b)[a-z0-9_]+|x_[a-z0-9_]+\.(internal|state_[a-z0-9_]+))\s*$")
 
 
 class PlaybackError(RuntimeError):
@@ -150,8 +151,25 @@ def output_edge(time, vin, vout, vdd, point, output_rising, thresholds, start):
     return {"delay": output_time - input_time, "transition": span / thresholds["slew_derate_from_library"]}
 
 
+# Each state of a model stays within 2 % of the supply of the same net of the kit's cell over a whole
+# transient, which checks that the states are right and not merely that the output is.
+STATE_SHARE = 0.02
+
+
+def state_errors(simulator, states, vdd):
+    """The largest difference over the run between each state of a model and the same net of the cell, as a
+    share of the supply. states holds (net, cell vector, model vector)."""
+    errors = {}
+    for net, cell, model in states:
+        difference = np.abs(simulator.vector(cell) - simulator.vector(model))
+        if difference.size == 0 or not np.all(np.isfinite(difference)):
+            raise PlaybackError(f"no finite waveform of {net} in the cell and the model")
+        errors[net] = float(difference.max()) / vdd
+    return errors
+
+
 class Measurement:
-    def __init__(self, point, nodes, vdd, output_rising, thresholds, start, stop):
+    def __init__(self, point, nodes, vdd, output_rising, thresholds, start, stop, states=()):
         self.point = point
         self.nodes = nodes
         self.vdd = vdd
@@ -159,8 +177,9 @@ class Measurement:
         self.thresholds = thresholds
         self.start = start
         self.stop = stop
+        self.states = tuple(states)
         self.key = "csm-playback/2:" + repr((asdict(point), nodes, vdd, output_rising, sorted(thresholds.items()),
-                                             start, stop, MARGIN, SCREEN_FRACTION))
+                                             start, stop, MARGIN, SCREEN_FRACTION) + ((self.states,) if states else ()))
 
     def __call__(self, simulator):
         time = simulator.vector("time")
@@ -168,6 +187,8 @@ class Measurement:
             raise NgspiceError(f"transient stopped at {time[-1]:.6g} s of {self.stop:.6g} s")
         vin = simulator.vector(self.nodes["input"])
         values = {"settled": True}
+        if self.states:
+            values["states"] = state_errors(simulator, self.states, self.vdd)
         target = self.vdd if self.output_rising else 0.0
         for side in ("cell", "model"):
             vout = simulator.vector(self.nodes[side])
@@ -280,12 +301,13 @@ class Playback:
             instances="\n".join(instances), nodesets=self.nodesets())
 
     def nodesets(self):
-        """Each model's output, stack node and internal net at half the supply as the operating point's
+        """Each model's output, internal net and states at half the supply as the operating point's
         first guess."""
         half = f"{number(self.vdd / 2):g}"
         guesses = [f"v(out_{key})={half}" for key in self.models]
-        guesses += [f"v(x_{key}.stack)={half}" for key, model in self.models.items() if model.stack]
         guesses += [f"v(x_{key}.internal)={half}" for key, model in self.models.items() if model.internal]
+        guesses += [f"v(x_{key}.{state_node(state.split('=')[0])})={half}" for key, model in self.models.items()
+                    for state in model.states]
         return ".nodeset " + " ".join(guesses)
 
     def alters(self, point, side):
@@ -303,9 +325,15 @@ class Playback:
         alters.append(f"alter c_{point.model} = {number(point.load)}")
         return alters, start, edge
 
-    def play(self, point, side=None):
+    def state_vectors(self, key):
+        """Each net of each state of a model, with the vectors of that net in the cell and in the model."""
+        return tuple((net, f"x_cell.{net.lower()}", f"x_{key}.{state_node(state.split('=')[0])}")
+                     for state in self.models[key].states for net in state.split("="))
+
+    def play(self, point, side=None, states=False):
         """Both outputs of one point, with the step fitted to the faster of the two edges. side holds the
-        cell's side-input levels where they are not the model's own."""
+        cell's side-input levels where they are not the model's own; with states, each state's largest
+        difference from the cell's node comes back as well."""
         model = self.models[point.model]
         side = model.side if side is None else side
         state = {**side, point.related_pin: int(point.input_rising)}
@@ -316,7 +344,8 @@ class Playback:
         def run(step, stop):
             step = number(min(step, point.slew / STEPS_PER_INPUT))
             alters, _, _ = self.alters(point, side)
-            measurement = Measurement(point, nodes, self.vdd, output_rising, self.thresholds, start, stop)
+            measurement = Measurement(point, nodes, self.vdd, output_rising, self.thresholds, start, stop,
+                                      self.state_vectors(point.model) if states else ())
             values = self.session.run(alters, f"tran {step} {stop} 0 {step}", measurement)
             return values
 
@@ -326,7 +355,10 @@ class Playback:
             raise NgspiceError(f"{self.cell} {point.label()}: {error}") from None
         cell = {"delay": values["cell_delay"], "transition": values["cell_transition"]}
         model_values = {"delay": values["model_delay"], "transition": values["model_transition"]}
-        return {"cell": cell, "model": model_values, "output_rising": output_rising, "runs": values["attempts"]}
+        played = {"cell": cell, "model": model_values, "output_rising": output_rising, "runs": values["attempts"]}
+        if states:
+            played["states"] = values["states"]
+        return played
 
     def zero_crossing(self, model_key, related_pin, input_rising, load, ranges):
         """The input transition at which the cell's delay crosses zero at this load, or None inside the range."""

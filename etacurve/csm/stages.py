@@ -63,6 +63,11 @@ def node_name(net):
     return "".join(character if character.isalnum() or character == "_" else "_" for character in net.lower())
 
 
+def state_node(net):
+    """The node a device-level model gives an internal net of the cell that is one of its states."""
+    return f"state_{node_name(net)}"
+
+
 def devices(netlist):
     """The transistors of a subcircuit, each with its four terminals."""
     lines = netlist.splitlines()

@@ -34,8 +34,6 @@ HIGHEST = 48
 AXIS = np.arange(LOWEST, HIGHEST + 1) / STEPS_PER_SUPPLY
 # Capacitances are tabulated between the rails and held beyond them, which halves the AC runs.
 CAPACITANCE_AXIS = AXIS[(AXIS >= 0) & (AXIS <= 1)]
-# A stack node rests between the rails, so its axis runs from -0.1 VDD to 1.1 VDD in steps of VDD / 20.
-STACK_AXIS = np.arange(-2, 23) / 20
 # A stage driven by two moving gates, the related pin and the internal net, keeps both gates on steps of
 # VDD / 20 from -0.1 VDD to 1.1 VDD, its output on steps of VDD / 20 over the full range and its
 # capacitances on a cube of VDD / 10 steps between the rails. Finer steps moved no playback figure of
@@ -87,81 +85,70 @@ class FloorUnit:
         return f"screen and slew scale of {self.cell} at {self.temperature} C"
 
 
-# Arcs whose model holds the pull-up stack node nearest the output as a state, where the switching
-# pfet lies away from the output. At 0.30 V and 25 C the two-voltage models missed in delay by 8.95 %
-# for nor3_1 A, 6.75 % for B and 11.5 % for a21oi_2 A1, and the stack-state ones kept within 0.7 %
-# (reports/csm.md). a21oi_2 A2 misses in both forms (7.5 % and 7.0 % in slew), and at 125 C only its
-# stack-state model passes.
-STACK_ARCS = {"sky130_fd_sc_hd__nor3_1": ("A", "B"), "sky130_fd_sc_hd__a21oi_2": ("A1", "A2")}
+# Arcs whose model holds every internal node of the output stage as a state, each device group with tables
+# of its own, with the side states they hold them for (None for every one). Their two-voltage models
+# missed: nor3_1 A by 8.95 % in delay at 0.30 V and 25 C, all three nor3_1 arcs by 9.3 to 11.3 % at
+# 0.425 V and -40 C, a21oi_2 A1 by 11.5 % at 0.30 V, and a21oi_2 A2 and B1 with A1 = 1 and A2 = 0 at every
+# supply (reports/csm.md). a21oi_2's other B1 side states pass with two voltages and stay so.
+STATE_ARCS = {"sky130_fd_sc_hd__nor3_1": {"A": None, "B": None, "C": None},
+              "sky130_fd_sc_hd__a21oi_2": {"A1": None, "A2": None, "B1": (("A1", 1), ("A2", 0))}}
+
+
+def holds_states(cell, arc):
+    """Whether the model of an arc and side state holds the internal nodes of its output stage."""
+    pins = STATE_ARCS.get(cell, {})
+    return arc.related_pin in pins and pins[arc.related_pin] in (None, tuple(arc.side))
 
 
 @dataclass(frozen=True)
 class FitUnit:
-    """The tables of some arcs of one cell at one temperature and the given fitted supplies, with the
-    stack node as a state or without."""
+    """The tables of some arcs of one cell at one temperature and the given fitted supplies: two-voltage,
+    a stage of a two-stage arc, or with the internal nodes as states, whose device groups build.py runs as
+    units of their own."""
 
     setup: Setup
     cell: str
     temperature: int
     supplies_mv: tuple
     related_pins: tuple
-    stack: bool = False
+    states: bool = False
     stage: str = None  # first or output, for the two-stage arcs
+    every_arc: bool = False  # a two-voltage unit that takes the arcs with states as well
 
     def __str__(self):
-        form = "stack-state" if self.stack else f"{self.stage} stage" if self.stage else "two-voltage"
+        form = "device-state" if self.states else f"{self.stage} stage" if self.stage else "two-voltage"
         return (f"{self.cell} {', '.join(self.related_pins)} at {self.temperature} C ({form}), fitted at "
                 f"{', '.join(supply_name(mv) for mv in self.supplies_mv)}")
 
+    def takes(self, arc):
+        if arc.related_pin not in self.related_pins:
+            return False
+        return self.states == holds_states(self.cell, arc) or (self.every_arc and not self.states)
+
 
 def fit_units(setup, cell, temperature, supplies_mv, two_voltage=False):
-    """One unit for the arcs with a stack state, one for the first stages of the two-stage arcs and one
-    for each of their output stages, whose sweeps take longest, and one for the others, each in its own
-    process: libngspice loads the models more slowly each time it loads them again in one process."""
+    """One unit for the arcs with states, one for the first stages of the two-stage arcs and one for each of
+    their output stages, whose sweeps take longest, and one for the others, each in its own process:
+    libngspice loads the models more slowly each time it loads them again in one process."""
     kit = Kit(setup.kit, setup.pdk_root)
     view = cell_view(kit, cell)
-    pins = tuple(dict.fromkeys(arc.related_pin for arc in arc_states(kit, cell)))
+    arcs = arc_states(kit, cell)
+    pins = tuple(dict.fromkeys(arc.related_pin for arc in arcs))
     staged = tuple(pin for pin in pins
                    if stage_path(cell, kit.netlist(cell), view["ports"], view["output"], pin).first is not None)
-    stacked = () if two_voltage else tuple(pin for pin in pins if pin in STACK_ARCS.get(cell, ()))
-    plain = tuple(pin for pin in pins if pin not in stacked and pin not in staged)
+    stateful = () if two_voltage else tuple(dict.fromkeys(arc.related_pin for arc in arcs if holds_states(cell, arc)))
+    plain = tuple(pin for pin in pins if pin not in staged and (two_voltage or any(
+        arc.related_pin == pin and not holds_states(cell, arc) for arc in arcs)))
     units = []
-    if stacked:
-        units.append(FitUnit(setup, cell, temperature, supplies_mv, stacked, True))
+    if stateful:
+        units.append(FitUnit(setup, cell, temperature, supplies_mv, stateful, True))
     if staged:
         units.append(FitUnit(setup, cell, temperature, supplies_mv, staged, stage="first"))
     for pin in staged:
         units.append(FitUnit(setup, cell, temperature, supplies_mv, (pin,), stage="output"))
     if plain:
-        units.append(FitUnit(setup, cell, temperature, supplies_mv, plain, False))
+        units.append(FitUnit(setup, cell, temperature, supplies_mv, plain, every_arc=two_voltage))
     return units
-
-
-def stack_node(netlist, ports, output):
-    """The internal node of the pull-up stack nearest the output, or None for a cell without one.
-
-    A pfet with one channel terminal on the output and the other on an internal node marks it.
-    """
-    found = set()
-    for line in netlist.splitlines()[1:-1]:
-        words = line.split()
-        if len(words) < 6 or words[0][0] not in "Xx" or "pfet" not in words[5]:
-            continue
-        drain, source = words[1], words[3]
-        for near, far in ((drain, source), (source, drain)):
-            if near == output and far not in ports:
-                found.add(far)
-    if len(found) > 1:
-        raise SweepError(f"the pull-up network has {len(found)} internal nodes next to the output: {sorted(found)}")
-    return found.pop() if found else None
-
-
-def exposed(netlist, node):
-    """The cell's subcircuit renamed with an internal node added as its last port, so a source can hold it."""
-    lines = netlist.splitlines()
-    head = lines[0].split()
-    head[1] = f"{head[1]}__exposed"
-    return "\n".join([" ".join(head + [node])] + lines[1:])
 
 
 def arc_states(kit, cell):
@@ -329,19 +316,15 @@ class FreeDeck(Deck):
 
 
 class HeldDeck(Deck):
-    """One copy of the cell, or of one of its stages, with every input, the output and any stack node
-    held by a source, each in series with an AC source: DC sweeps read the currents and AC runs the
+    """One copy of the cell, or of one of its stages, with every input and the output held by a source, each in series with an AC source: DC sweeps read the currents and AC runs the
     capacitances."""
 
-    def __init__(self, setup, cell, temperature, stack=False, stage=None):
+    def __init__(self, setup, cell, temperature, stage=None):
         super().__init__(setup, cell, temperature)
         self.stage = stage
         if stage is not None:
             self.netlist, self.ports, self.inputs, self.output = (stage.subcircuit(), stage.ports, list(stage.gates),
                                                                   stage.output)
-        self.stack = stack_node(self.netlist, self.ports, self.output) if stack else None
-        if stack and self.stack is None:
-            raise SweepError(f"{cell} has no pull-up stack node next to its output")
         nodes = port_nodes(self.ports, "vpwr", "vgnd", lambda port: f"{node_name(port)}_held")
         drives = [f"v_ac_{node_name(pin)} {node_name(pin)}_held bias_{node_name(pin)} dc 0 ac 0"
                   for pin in self.inputs]
@@ -349,16 +332,11 @@ class HeldDeck(Deck):
         bias = [f"v_bias_{node_name(pin)} bias_{node_name(pin)} 0 0" for pin in self.inputs]
         bias.append("v_bias_out bias_out 0 0")
         netlist = self.netlist
-        if self.stack:
-            bias.append("v_bias_stack bias_stack 0 0")
-            drives.append("v_ac_stack stack_held bias_stack dc 0 ac 0")
-            nodes += " stack_held"
-            netlist += "\n" + exposed(self.netlist, self.stack)
         self.deck = decks.render(
             "csm_held", cell=cell, temperature=temperature, models=self.kit.models_path, section=setup.section,
             netlist=netlist, options=setup.options, vdd=f"{NOMINAL_MV / 1000:.4g}", bias="\n".join(bias),
             drives="\n".join(drives), ports=nodes,
-            instance=stage.name if stage is not None else f"{cell}__exposed" if self.stack else cell)
+            instance=stage.name if stage is not None else cell)
         self.tables_folder = Path(setup.cache).parent / "csm_tables"
 
     def supply(self, vdd):
@@ -407,7 +385,7 @@ class HeldDeck(Deck):
         """Static currents and the capacitance matrix of one arc over the grid at one supply, every
         current read where a source holds its node."""
         key = self.key("tables", arc.related_pin, arc.output, arc.side, vdd, AXIS.tolist(),
-                       CAPACITANCE_AXIS.tolist(), STACK_AXIS.tolist() if self.stack else None, AC_FREQUENCY)
+                       CAPACITANCE_AXIS.tolist(), AC_FREQUENCY)
         cached = self.stored(key)
         if cached is not None:
             return cached
@@ -418,39 +396,20 @@ class HeldDeck(Deck):
         result = {}
 
         # a source's branch current flows from its positive node through it, so what it delivers is -i
-        if self.stack:
-            shape = (STACK_AXIS.size, AXIS.size, AXIS.size)
-            for name in ("pull_up", "pull_down", "stack_current"):
-                result[name] = np.zeros(shape)
-            for k, level in enumerate(STACK_AXIS * vdd):
-                self.command(f"alter v_bias_stack dc = {number(level)}")
-                read = self.sweep_grid(arc, vdd)
-                result["pull_up"][k] = read("v_vpwr#branch", -1.0)
-                result["pull_down"][k] = read("v_vgnd#branch")
-                result["stack_current"][k] = read("v_ac_stack#branch", -1.0)
-                self.command("destroy all")
-            result["stack_level"] = resting_level(result["stack_current"])
-        else:
-            read = self.sweep_grid(arc, vdd)
-            result["pull_up"] = read("v_vpwr#branch", -1.0)
-            result["pull_down"] = read("v_vgnd#branch")
-            self.command("destroy all")
+        read = self.sweep_grid(arc, vdd)
+        result["pull_up"] = read("v_vpwr#branch", -1.0)
+        result["pull_down"] = read("v_vgnd#branch")
+        self.command("destroy all")
 
         sources = {"a": f"v_ac_{node_name(arc.related_pin)}", "y": "v_ac_out"}
-        if self.stack:
-            sources["s"] = "v_ac_stack"
         size = CAPACITANCE_AXIS.size
         for held in sources:
             for driven in sources:
                 result[f"c{held}{driven}"] = np.zeros((size, size))
-        offset = -LOWEST
         for j, vout in enumerate(CAPACITANCE_AXIS * vdd):
             self.command(f"alter v_bias_out dc = {number(vout)}")
             for i, vin in enumerate(CAPACITANCE_AXIS * vdd):
                 self.command(f"alter v_bias_{node_name(arc.related_pin)} dc = {number(vin)}")
-                if self.stack:
-                    level = result["stack_level"][j + offset, i + offset]
-                    self.command(f"alter v_bias_stack dc = {number(level * vdd)}")
                 self.capacitances(sources, result, (j, i))
         return self.finished(key, result, start, arc, vdd)
 
@@ -516,26 +475,6 @@ class HeldDeck(Deck):
         return self.finished(key, result, start, arc, vdd)
 
 
-def resting_level(stack_current):
-    """Where the held stack node's current crosses zero along the stack axis, at each input and output
-    point, as a share of the supply; the nearest end of the axis where it never crosses."""
-    _, rows, columns = stack_current.shape
-    level = np.zeros((rows, columns))
-    for j in range(rows):
-        for i in range(columns):
-            current = stack_current[:, j, i]
-            signs = np.sign(current)
-            change = np.nonzero(signs[:-1] * signs[1:] <= 0)[0]
-            if change.size:
-                k = int(change[0])
-                low, high = current[k], current[k + 1]
-                share = 0.0 if high == low else low / (low - high)
-                level[j, i] = STACK_AXIS[k] + share * (STACK_AXIS[k + 1] - STACK_AXIS[k])
-            else:
-                level[j, i] = STACK_AXIS[0] if current[0] < 0 else STACK_AXIS[-1]
-    return level
-
-
 def screen_and_scale(unit):
     """Floor of one cell at one temperature, the supplies it will play there and inv_1's slew at each.
 
@@ -567,14 +506,15 @@ def fit(unit):
     """Tables of every arc and side state of one cell at one temperature and its fitted supplies."""
     if unit.stage:
         return fit_stages(unit)
-    deck = HeldDeck(unit.setup, unit.cell, unit.temperature, unit.stack)
+    if unit.states:
+        raise SweepError(f"{unit}: the device groups of a device-state unit run as units of their own")
+    deck = HeldDeck(unit.setup, unit.cell, unit.temperature)
     try:
         tables = {arc: {mv: deck.measure(arc, mv / 1000) for mv in unit.supplies_mv}
-                  for arc in arc_states(deck.kit, unit.cell) if arc.related_pin in unit.related_pins}
+                  for arc in arc_states(deck.kit, unit.cell) if unit.takes(arc)}
     finally:
         deck.close()
-    return {"cell": unit.cell, "temperature": unit.temperature, "stack": deck.stack, "tables": tables,
-            "seconds": deck.seconds}
+    return {"cell": unit.cell, "temperature": unit.temperature, "tables": tables, "seconds": deck.seconds}
 
 
 def stage_arcs(path, arc):
@@ -634,5 +574,5 @@ def fit_stages(unit):
         finally:
             deck.close()
         seconds += deck.seconds
-    return {"cell": unit.cell, "temperature": unit.temperature, "stack": None, "internal": internal,
+    return {"cell": unit.cell, "temperature": unit.temperature, "internal": internal,
             "tables": tables, "seconds": seconds, "three_voltage": costs}

@@ -105,7 +105,7 @@ def csm_lines(summary_path, signoff_path, steps, sweeps_path=None):
     if chains:
         kinds["chains"] = (len(chains), sum(record["unit_seconds"] for record in chains))
     names = {"edges": "ramps and exponential edges", "glitch": "glitch cases", "sides": "other side states",
-             "chains": "chains"}
+             "states": "states against the cell's nets", "chains": "chains"}
     unit_rows = [f"| {names[kind]} | {count} | {seconds:.0f} |" for kind, (count, seconds) in kinds.items()]
     if sweeps_path:
         other = read_json(sweeps_path, "csm summary")
@@ -133,7 +133,28 @@ def csm_lines(summary_path, signoff_path, steps, sweeps_path=None):
         "|---|---|",
         *rows,
         "",
+        *device_lines(summary),
         *sweeps,
+    ]
+
+
+def device_lines(summary):
+    """Each device-state model's share of its device groups' runs, without the model loads."""
+    costs = summary.get("device_seconds", {})
+    if not costs:
+        return []
+    groups = [name for name in summary["seconds"] if " over " in name]
+    return [
+        f"The device-state models' groups ran as {len(groups)} units of their own, each loading the models once "
+        f"for every temperature ({sum(summary['seconds'][name] for name in groups):.0f} s with the loads, within "
+        f"the fit units above). Each model's groups took these seconds of ngspice runs at its fitted supplies, a "
+        f"group that two models share counted in both:",
+        "",
+        "| model | temperature | seconds |",
+        "|---|---|---|",
+        *(f"| {key.rsplit(' ', 1)[0].replace('sky130_fd_sc_hd__', '')} | {key.rsplit(' ', 1)[1]} C | {seconds:.1f} |"
+          for key, seconds in sorted(costs.items())),
+        "",
     ]
 
 

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from ..bound import SHARE
+from ..csm.playback import STATE_SHARE
 from ..csm.supplies import name as supply_name, temperature_name
 
 FIGURES = ((25, 300), (25, 875))
@@ -95,6 +96,17 @@ def chain_rows(summary):
     return found
 
 
+def state_rows(summary):
+    return record_rows(summary, "states", 2, lambda record: f"{record['state_error_pct']:.2f} % | "
+                       f"{record['points']}")
+
+
+def device_cost_rows(summary):
+    return [f"| {key.rsplit(' ', 1)[0].replace('sky130_fd_sc_hd__', '')} | {key.rsplit(' ', 1)[1]} C | "
+            f"{seconds:.1f} s | {summary['states'].get(key.rsplit(' ', 1)[0], '')} |"
+            for key, seconds in sorted(summary.get("device_seconds", {}).items())]
+
+
 def side_rows(summary):
     found = []
     for record in summary["records"]:
@@ -113,7 +125,7 @@ def run_line(summary):
     return f"`{summary['command']}` at commit {summary['commit']} on {summary['date']}"
 
 
-def write(summary_path, output, figures, two_voltage_path=None, stack_path=None, sides_path=None):
+def write(summary_path, output, figures, two_voltage_path=None, delivered_path=None, sides_path=None):
     summary = read(summary_path)
     lines = ["# Current-source models", "",
              f"Written by `python -m etacurve.report.csm` from the run {run_line(summary)}.", "",
@@ -130,11 +142,32 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None,
              "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
              "|---|---|---|---|---|---|---|---|"]
     lines += rows(summary)
-    lines += ["", "The model column names the related pin and the side-input levels. nor3_1's A and B models and "
-              "a21oi_2's A1 and A2 models hold the pull-up stack node nearest the output as a state. xnor2_1's "
+    lines += ["", "The model column names the related pin and the side-input levels. nor3_1's A and B models, "
+              "a21oi_2's A1 and A2 models and its B1 model with A1 = 1 and A2 = 0 hold every internal node of the "
+              "output stage as a state, each device group with tables of its own. xnor2_1's "
               "models, buf_8's and mux2i_1's S models are two stages joined at the cell's internal net, and the "
               "output stages of xnor2_1 and of mux2i_1's S arc depend on the related input as well. Every other "
               "model holds the input and the output alone.", ""]
+    states = state_rows(summary)
+    if states:
+        lines += ["## States", "",
+                  "Each model with states plays the first drawn ramp of each input edge once more, and each state's "
+                  "voltage is compared with the same net of the kit's cell over the whole transient. The figure is "
+                  f"the largest difference as a share of the supply, against {100 * STATE_SHARE:g} %. A miss cuts "
+                  "the model at that supply as a playback miss does.", "",
+                  "| cell | model | temperature | supply | largest difference | nets compared | verdict |",
+                  "|---|---|---|---|---|---|---|"]
+        lines += states
+        lines.append("")
+    costs = device_cost_rows(summary)
+    if costs:
+        lines += ["## Fit cost of the device tables", "",
+                  "The seconds of ngspice runs that tabulate each model's device groups at its fitted supplies, "
+                  "without the model loads; a group that two models share counts in both, and a table found "
+                  "stored counts nothing.", "",
+                  "| model | temperature | seconds | states |", "|---|---|---|---|"]
+        lines += costs
+        lines.append("")
     glitches = glitch_rows(summary)
     if glitches:
         lines += ["## Glitch cases", "",
@@ -195,7 +228,7 @@ def write(summary_path, output, figures, two_voltage_path=None, stack_path=None,
         lines += glitch_table(other)
         lines.append("")
     comparisons = [(two_voltage_path, "The two-voltage models", "models that hold the input and the output alone"),
-                   (stack_path, "The delivered forms at other supplies", "the models as delivered")]
+                   (delivered_path, "The delivered forms at other supplies", "the models as delivered")]
     for path, heading, what in comparisons:
         if not path:
             continue
@@ -229,13 +262,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m etacurve.report.csm")
     parser.add_argument("--summary", default="build/csm/summary.json")
     parser.add_argument("--two-voltage", help="summary.json of a run with --two-voltage, for the comparison")
-    parser.add_argument("--stack", help="summary.json of a run of the delivered forms at other supplies")
+    parser.add_argument("--delivered", help="summary.json of a run of the delivered forms at other supplies")
     parser.add_argument("--sides", help="summary.json of a run with --sides, for the table of side states")
     parser.add_argument("--output", default="reports/csm.md")
     parser.add_argument("--figures", default="reports/csm")
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.summary, arguments.output, arguments.figures, arguments.two_voltage, arguments.stack,
+        write(arguments.summary, arguments.output, arguments.figures, arguments.two_voltage, arguments.delivered,
               arguments.sides)
     except ReportError as error:
         print(f"etacurve report csm: {error}", file=sys.stderr)

@@ -137,9 +137,24 @@ read these tables over (Vin / VDD, Vout / VDD, VDD) from files beside the subcir
 multiply them back by the factor of the drop into currents on VPWR, VGND and the output. Past a
 table's range the drop is held at the range's edge, as table3D holds its inputs. The capacitive
 currents are the tabulated capacitances times the rates of change that unit capacitors sense.
-nor3_1's A and B models and a21oi_2's A1 and A2 models also hold the pull-up stack node next to the
-output as a state, with one table3D per fitted supply over the input, the output and that node,
-blended in the supply. A circuit holding a model needs `.option pivrel=1e-15`.
+A circuit holding a model needs `.option pivrel=1e-15`.
+
+Stacked arcs need more than the input and the output. nor3_1's three arcs, a21oi_2's A1 and A2 and its
+B1 arc with A1 = 1 and A2 = 0 hold every internal node of the output's stage as a state of the model
+(`* states:` in its opening lines, for example `a_109_297# a_193_297#` for nor3_1). We read the nodes
+from the kit's netlist for each arc and side state (`etacurve/csm/states.py`), and two nodes that
+exchanging them maps the stage onto itself are one state, as a21oi_2's twin pull-down nodes
+`a_114_47#=a_285_47#` are. Devices in parallel on the same nets form a group, and each group sits in a
+deck of its own, written from the kit's lines, with its gate, its two channel terminals and its body
+each held by a source (`etacurve/csm/devices.py`). The deck sweeps the group's moving terminals, never
+more than three, with nested `.dc` runs, and AC runs give its capacitances among them. One model load
+serves every temperature, as in the device look-up tables. From the two channel terminals' currents
+we keep the channel current, half their difference, as asinh(g / I0) with g over the rail factor of
+the drop between them, and the body current, their sum. B-sources sum the groups' currents at each
+node of the model, so no table holds a node's net current. A group with two moving terminals has one
+table3D over them and the supply, and one with three has a table3D per fitted supply, blended in the
+supply. Each such model plays once more with each state compared with the same net of the kit's cell
+over a whole transient, within 2 % of the supply.
 
 xnor2_1's A and B arcs, buf_8's A arc and mux2i_1's S arc pass through two stages. We read the
 stages from the kit's netlist: devices whose channels share a net other than a rail form one stage,
@@ -162,9 +177,8 @@ other cells play.
 The models have known limits. In ngspice 45 the table3D model's AC gain for its y input is
 overwritten by the z one, so an AC analysis of a model is wrong, and we judge the models by
 transients only. The static currents follow the subcircuit's own VPWR as it moves, but every
-capacitive current returns to VGND, so the cell's capacitive coupling to VPWR is not modelled. Only
-the pull-up stack node can be a state, so a21oi_2's A2 model and its B1 model with A1 = 1 and A2 = 0,
-whose pull-down stack nodes float, miss at 25 C and are cut there.
+capacitive current returns to VGND, so the cell's capacitive coupling to VPWR is not modelled. The
+two-stage cells' models hold no internal node of a stage as a state yet.
 
 Playback drives the model and the kit's cell with the same ramp or exponential edge into the same
 load, at four input transitions and loads drawn with a fixed seed per arc and edge inside the
