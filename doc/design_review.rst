@@ -12,7 +12,9 @@ and the chains, and the G cases come from the review of that change. T1 to T6 we
 adding the two-stage cells, and the U cases come from the review of that change. R22 and Z1 to Z5
 belong to the zero-crossing class's continuous bound, and the Y cases come from the review of that
 change. R3, R11, R20, R21 and H1 to H5 belong to the device tables, and the L cases come from the
-review of that part. Where the part is not built yet, the covering entry is its row in ``signoff/pending``.
+review of that part. R17 to R19 and D1 to D8 belong to the device-state models of the stacked arcs,
+and the W cases come from the review of that change. Where the part is not built yet, the covering
+entry is its row in ``signoff/pending``.
 
 Cases measured while planning
 -----------------------------
@@ -1181,3 +1183,114 @@ transposed tables held.
        whose csm step ran 2616 s against 2120 s with the same code, with the lut step at 151 and
        174 s. The time stands in the row ``todo:ci:time`` until the CI budget's savings are built.
      - ``reports/cost.md``.
+
+
+Device-state models
+-------------------
+
+R17 to R19 are the plan review's cases, with what the build did about each. D1 to D8 were met while
+building the device-state models of nor3_1 and a21oi_2. The run named W below is ``etacurve csm
+--cells sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__a21oi_2 -j 7`` on the working tree before commit
+07f1b22 on 2026-12-21, with every side state of a21oi_2's B1 arc given states. The run named S is
+``etacurve csm --whole-sample -j 5`` at commit 07f1b22 on 2026-12-21, from which ``reports/csm.md``
+comes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - A node's net current crosses zero inside the rails, where asinh on the grid carries a tenth
+       of it.
+     - high
+     - Each group of devices in parallel on the same nets has its own tables, and B-sources sum the
+       groups' currents at each node. The channel current, half the difference of the two channel
+       terminals' currents, keeps the sign of the drop between them and is stored as asinh of g =
+       I / (1 - exp(-drop / vT)). A group whose g is not positive strictly inside the rails fails
+       the model.
+     - ``tests/test_csm_device_model.py`` (a wrong sign at one point fails),
+       ``tests/test_csm_devices_ngspice.py`` (nor3_1's X5 table against an operating point of the
+       kit's cell at one off-grid bias, within 0.02 %), and the states check of run S.
+   * - R18
+     - Capacitances of a node with every node held cost hours of AC.
+     - high
+     - Each group's capacitances are tabulated over its own moving terminals only, 41 by 41 AC points
+       per driven terminal for two terminals and an 11-point cube for three.
+     - The fit cost per model in ``reports/csm.md`` from run S.
+   * - R19
+     - "At most three varying voltages per node" is false, and a rule that tied some nodes to a
+       rail judged which nodes move.
+     - high
+     - Every internal node of the output's stage is a state for every arc and side state that
+       holds states, with no judgment of which nodes are tied. Nodes that an exchange of nets maps
+       onto themselves are one state (a21oi_2's a_114_47# and a_285_47#). A device never has more
+       than three moving terminals, and a fourth, or a body off its rail, fails with the device's
+       line.
+     - ``tests/test_csm_states.py`` over every arc and side state of nor3_1, a21oi_2 and xnor2_1.
+   * - D1
+     - Whether the internal nodes cause nor3_1's misses at 0.425 V and -40 C was not known.
+     - high
+     - Measured in run W. With states nor3_1 A, B and C missed by at most 1.96 % in delay and 1.74 %
+       in slew at 0.425 V and -40 C, where the two-voltage C model missed by 9.34 % and 10.41 %
+       in the same run and the stack-state A and B models by 11.2 % and 12.0 %. The nodes are the
+       cause, and C holds states as well.
+     - Run W and ``reports/csm.md`` from run S.
+   * - D2
+     - Loading the kit's models took 11.4 s for a group's deck, where its sweeps at one supply took
+       1.4 s (57 by 57 DC points and 41 by 41 AC points for each of two terminals, nor3_1's X2 at
+       0.30 V and 25 C), so a unit per group and temperature spent most of its time loading.
+     - medium
+     - A group shared by several arcs or temperatures is one unit over all its supplies, each
+       temperature set by ``option temp`` after one load, as the device look-up tables do. Run W
+       went from 58 group units to 24.
+     - ``reports/cost.md``.
+   * - D3
+     - The blend of a three-terminal group's per-supply tables took the B-source name of its
+       channel current, and ngspice refused every model holding such a group ("device already
+       exists"): nor3_1 B, a21oi_2 A1 and B1 with A1 = 1 and A2 = 0 failed every playback in run W.
+     - high
+     - The blends are named ``b_blend_*``.
+     - ``tests/test_csm_device_model.py`` checks that every element name of a model is unique, and
+       fails with the old name.
+   * - D4
+     - Where both channel terminals move, the zero drop lies on the diagonal, and its ends at the
+       corners of the grid have a neighbour on one side only.
+     - medium
+     - The quotient at a zero drop takes the mean of the neighbours it has along the axis.
+     - ``tests/test_csm_device_model.py``.
+   * - D5
+     - A channel terminal's current holds the junction current to the body as well, so neither
+       terminal's current keeps one sign.
+     - medium
+     - The body current, the sum of the two terminals' currents, has a table of its own, and each
+       terminal takes half of it with the channel current. Both terminal currents come back
+       exactly at grid points. The kit's devices carry only w and l, so their junctions are alike
+       and the channel current is zero at a zero drop.
+     - ``tests/test_csm_device_model.py`` (grid points) and ``tests/test_csm_devices_ngspice.py``.
+   * - D6
+     - States do not mend the glitch cases near the output's threshold at 0.875 V: nor3_1 C's glitch
+       delay went from 7.32 % to 8.57 % with states in run W, and a21oi_2's B1 models missed by up
+       to 10.2 % in glitch width in either form.
+     - medium
+     - None yet. The models stay cut at 0.875 V and stand in ``signoff/pending``.
+     - ``todo:csm:glitch-near-threshold``.
+   * - D7
+     - In run W a21oi_2's B1 model with A1 = 1 and A2 = 0 held a_114_47# 3.63 % of the supply away
+       from the cell's on a rising B1 ramp of 8.0 ns into 9.8 fF at 0.875 V, while its output
+       passed within 0.43 % in delay and 1.86 % in slew.
+     - medium
+     - The states check cuts the model at that supply as a playback miss does. The model is cut
+       there by its glitch cases too, and the cause is not measured yet.
+     - The states check of run S and ``signoff/pending``.
+   * - D8
+     - A device-state model holds 30 to 65 table3D instances where a two-voltage model holds six, and
+       plays more slowly.
+     - medium
+     - None yet. The fits cost about half of the stack-state fits they replace.
+     - ``reports/cost.md`` and ``todo:ci:time``.
+

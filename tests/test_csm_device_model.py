@@ -135,6 +135,10 @@ def test_the_model_names_its_states_and_every_table_parses(states, tmp_path):
     assert model.related_pin == "B"
     text = path.read_text()
     assert "state_a_109_297_" in text and "state_a_193_297_" in text
+    # ngspice refuses a subcircuit that names two elements alike
+    names = [line.split()[0].lower() for line in lines if line and line[0] in "abcev"]
+    assert len(names) == len(set(names))
+    assert any(name.startswith("a_x5_c_gate_first_") for name in names)
 
 
 def test_tables_for_other_groups_fail(states, tmp_path):

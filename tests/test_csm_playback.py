@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from etacurve.csm import playback, supplies
-from etacurve.csm.playback import PlaybackError, Point
+from etacurve.csm.playback import PlaybackError, Point, state_errors
 from etacurve.csm.supplies import SupplyError
 from etacurve.measure import MeasureError
 
@@ -238,3 +238,20 @@ def test_source_alters_hold_ramp_and_refuse_an_unknown_shape():
         "alter @v_a[pwl] = [ 0 0 1e-09 0 3e-09 0.3 1e+06 0.3 ]"
     with pytest.raises(PlaybackError, match="unknown stimulus shape 'step'"):
         playback.source_alters("a", ("step", 0.0, 0.3, 1e-9, 2e-9))
+
+
+def test_state_errors_take_the_largest_difference_over_the_run():
+    waveforms = Waveforms({name: np.array(values) for name, values in {
+        "x_cell.a": [0.0, 0.10, 0.30], "x_m.state_a": [0.0, 0.105, 0.30],
+        "x_cell.b": [0.2, 0.2, 0.2], "x_m.state_b": [0.2, 0.17, 0.2]}.items()})
+    errors = state_errors(waveforms, (("a", "x_cell.a", "x_m.state_a"), ("b", "x_cell.b", "x_m.state_b")),
+                                   0.3)
+    assert errors == pytest.approx({"a": 0.005 / 0.3, "b": 0.03 / 0.3})
+
+
+def test_a_missing_or_broken_state_waveform_fails():
+    with pytest.raises(KeyError):
+        state_errors(Waveforms({"x_cell.a": np.array([0.0])}), (("a", "x_cell.a", "x_m.state_a"),), 0.3)
+    with pytest.raises(PlaybackError, match="no finite waveform of a"):
+        state_errors(Waveforms({"x_cell.a": np.array([0.0, np.nan]), "x_m.state_a": np.array([0.0, 0.0])}),
+                              (("a", "x_cell.a", "x_m.state_a"),), 0.3)

@@ -25,6 +25,14 @@ def fitted(repository, tmp_path_factory):
     return {"setup": setup, "internal": result["internal"][arc], "tables": per_supply[1800]}
 
 
+def exposed(netlist, node):
+    """The cell's subcircuit renamed with an internal node added as its last port, so a source can hold it."""
+    lines = netlist.splitlines()
+    head = lines[0].split()
+    head[1] = f"{head[1]}__exposed"
+    return "\n".join([" ".join(head + [node])] + lines[1:])
+
+
 def whole_cell_currents(setup, vin, vinternal, vout):
     """Supply and ground currents of the kit's whole buf_8 with its input, internal net and output held."""
     kit = Kit(setup.kit, setup.pdk_root)
@@ -32,7 +40,7 @@ def whole_cell_currents(setup, vin, vinternal, vout):
     deck = f"""* buf_8 with its internal net held
 .lib {kit.models_path} {setup.section}
 {netlist}
-{sweep.exposed(netlist, 'a_27_47#')}
+{exposed(netlist, 'a_27_47#')}
 .option {setup.options}
 .temp 25
 v_vpwr vpwr 0 {VDD}

@@ -125,3 +125,27 @@ def test_the_state_arcs_are_the_plans(kit):
         (PREFIX + "nor3_1", "C", (("A", 0), ("B", 0))),
         (PREFIX + "a21oi_2", "A1", (("A2", 1), ("B1", 0))), (PREFIX + "a21oi_2", "A2", (("A1", 1), ("B1", 0))),
         (PREFIX + "a21oi_2", "B1", (("A1", 1), ("A2", 0)))}
+
+
+def state_rows(*errors):
+    return [{"net": f"n{index}", "state_error_pct": value} for index, value in enumerate(errors)]
+
+
+def test_a_state_just_past_two_percent_misses():
+    figures, missed = build.judged("states", state_rows(0.5, 2.01))
+    assert missed and figures["state_error_pct"] == 2.01 and figures["worst_state"] == "n1"
+
+
+def test_a_state_just_inside_two_percent_passes():
+    assert not build.judged("states", state_rows(1.99, 0.5))[1]
+
+
+def test_the_worst_state_is_picked_in_either_order():
+    assert build.judged("states", state_rows(3.0, 1.0))[0]["worst_state"] == "n0"
+    assert build.judged("states", state_rows(1.0, 3.0))[0]["worst_state"] == "n1"
+
+
+def test_no_state_rows_fail():
+    with pytest.raises(build.CsmError, match="no state rows"):
+        build.judged("states", [])
+
