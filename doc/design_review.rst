@@ -12,7 +12,7 @@ and the chains, and the G cases come from the review of that change. T1 to T6 we
 adding the two-stage cells, and the U cases come from the review of that change. R22 and Z1 to Z5
 belong to the zero-crossing class's continuous bound, and the Y cases come from the review of that
 change. R3, R11, R20, R21 and H1 to H5 belong to the device tables, and the L cases come from the
-review of that part. R17 to R19 and D1 to D8 belong to the device-state models of the stacked arcs,
+review of that part. R17 to R19 and D1 to D9 belong to the device-state models of the stacked arcs,
 and the W cases come from the review of that change. Where the part is not built yet, the covering
 entry is its row in ``signoff/pending``.
 
@@ -1188,10 +1188,11 @@ transposed tables held.
 Device-state models
 -------------------
 
-R17 to R19 are the plan review's cases, with what the build did about each. D1 to D8 were met while
-building the device-state models of nor3_1 and a21oi_2. The run named W below is ``etacurve csm
+R17 to R19 are the plan review's cases, with what the build did about each. D1 to D9 were met while
+building the device-state models of nor3_1 and a21oi_2. The runs named W below are ``etacurve csm
 --cells sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__a21oi_2 -j 7`` on the working tree before commit
-07f1b22 on 2026-12-21, with every side state of a21oi_2's B1 arc given states. The run named S is
+07f1b22 on 2026-12-21, first with nor3_1 A and B and a21oi_2 A1, A2 and B1 with A1 = 1 and A2 = 0
+holding states, then with nor3_1 C and every side state of a21oi_2's B1 arc as well. The run named S is
 ``etacurve csm --whole-sample -j 5`` at commit 07f1b22 on 2026-12-21, from which ``reports/csm.md``
 comes.
 
@@ -1235,10 +1236,10 @@ comes.
    * - D1
      - Whether the internal nodes cause nor3_1's misses at 0.425 V and -40 C was not known.
      - high
-     - Measured in run W. With states nor3_1 A, B and C missed by at most 1.96 % in delay and 1.74 %
-       in slew at 0.425 V and -40 C, where the two-voltage C model missed by 9.34 % and 10.41 %
-       in the same run and the stack-state A and B models by 11.2 % and 12.0 %. The nodes are the
-       cause, and C holds states as well.
+     - Measured in runs W. With states nor3_1 A, B and C missed by at most 1.96 % in delay and 1.74 %
+       in slew at 0.425 V and -40 C, where the two-voltage C model missed by 9.34 % and 10.41 % in
+       the first run and the stack-state A and B models by 11.2 % and 12.0 % before this change. The
+       nodes are the cause, and C holds states as well.
      - Run W and ``reports/csm.md`` from run S.
    * - D2
      - Loading the kit's models took 11.4 s for a group's deck, where its sweeps at one supply took
@@ -1274,13 +1275,13 @@ comes.
      - ``tests/test_csm_device_model.py`` (grid points) and ``tests/test_csm_devices_ngspice.py``.
    * - D6
      - States do not mend the glitch cases near the output's threshold at 0.875 V: nor3_1 C's glitch
-       delay went from 7.32 % to 8.57 % with states in run W, and a21oi_2's B1 models missed by up
+       delay went from 7.32 % in the first run W to 8.57 % with states in the second, and a21oi_2's B1 models missed by up
        to 10.2 % in glitch width in either form.
      - medium
      - None yet. The models stay cut at 0.875 V and stand in ``signoff/pending``.
      - ``todo:csm:glitch-near-threshold``.
    * - D7
-     - In run W a21oi_2's B1 model with A1 = 1 and A2 = 0 held a_114_47# 3.63 % of the supply away
+     - In runs W and S a21oi_2's B1 model with A1 = 1 and A2 = 0 held a_114_47# 3.63 % of the supply away
        from the cell's on a rising B1 ramp of 8.0 ns into 9.8 fF at 0.875 V, while its output
        passed within 0.43 % in delay and 1.86 % in slew.
      - medium
@@ -1289,8 +1290,16 @@ comes.
      - The states check of run S and ``signoff/pending``.
    * - D8
      - A device-state model holds 30 to 65 table3D instances where a two-voltage model holds six, and
-       plays more slowly.
+       plays more slowly. In run S a21oi_2's two-voltage B1 models with A1 = 0 played their points at
+       0.30 V and 25 C in 29 and 31 s, and its three device-state models in 70 to 191 s.
      - medium
-     - None yet. The fits cost about half of the stack-state fits they replace.
+     - None yet. The 24 group units of run S took 500 s with their loads, where the stack-state units
+       they replace took 1255 s in the CI run at 4931082 (``reports/cost.md``).
      - ``reports/cost.md`` and ``todo:ci:time``.
-
+   * - D9
+     - In run S inv_1's model driving nor3_1 C's model missed the chain's slew by 8.27 % (delay
+       3.26 %) at 0.425 V and -40 C, where C's model alone passed within 1.11 % and 1.59 % and
+       inv_1's within 2.69 % and 1.64 %. The chains into A and B passed within 2.6 %.
+     - medium
+     - None yet. The chain cuts C's model at 0.425 V and -40 C, and the cause is not measured.
+     - ``todo:csm:chain-c-cold`` and the cut row in ``signoff/pending``.

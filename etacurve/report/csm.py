@@ -142,7 +142,7 @@ def write(summary_path, output, figures, two_voltage_path=None, delivered_path=N
              "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
              "|---|---|---|---|---|---|---|---|"]
     lines += rows(summary)
-    lines += ["", "The model column names the related pin and the side-input levels. nor3_1's A and B models, "
+    lines += ["", "The model column names the related pin and the side-input levels. nor3_1's three models, "
               "a21oi_2's A1 and A2 models and its B1 model with A1 = 1 and A2 = 0 hold every internal node of the "
               "output stage as a state, each device group with tables of its own. xnor2_1's "
               "models, buf_8's and mux2i_1's S models are two stages joined at the cell's internal net, and the "
@@ -155,7 +155,7 @@ def write(summary_path, output, figures, two_voltage_path=None, delivered_path=N
                   "voltage is compared with the same net of the kit's cell over the whole transient. The figure is "
                   f"the largest difference as a share of the supply, against {100 * STATE_SHARE:g} %. A miss cuts "
                   "the model at that supply as a playback miss does.", "",
-                  "| cell | model | temperature | supply | largest difference | nets compared | verdict |",
+                  "| cell | model | temperature | supply | largest difference | nets times edges | verdict |",
                   "|---|---|---|---|---|---|---|"]
         lines += states
         lines.append("")

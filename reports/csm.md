@@ -1,6 +1,6 @@
 # Current-source models
 
-Written by `python -m etacurve.report.csm` from the run `etacurve csm --whole-sample -j 4 --cache /tmp/ws18/build/cache/csm.sqlite --runs /tmp/ws18/build/runs --output /tmp/ws18/build/csm --pending /tmp/ws18/nopending` at commit 363bb3c on 2026-12-20.
+Written by `python -m etacurve.report.csm` from the run `etacurve csm --whole-sample -j 5 --cache /tmp/ws/build/cache/csm.sqlite --runs /tmp/ws/build/runs --output /tmp/ws/build/csm --pending /tmp/ws/nopending` at commit 07f1b22 on 2026-12-21.
 
 Each model is played back against the kit's transistor netlist on the same stimulus and load, at input transitions and loads drawn with a fixed seed inside the supply's NLDM index ranges and off their grid points, as ramps and as exponential edges. A figure is the worst error over every point: a delay or slew error as a share of the transistor-level value or of 40 ps where that is larger (the specification's 5 % or 2 ps). A point whose delay is under a tenth of its input transition is in the zero-crossing class, and its figure is the error in output crossing time as a share of a tenth of that transition (or of 40 ps where that is larger), so that 5 % there is 0.5 % of the transition and the bound does not jump at the class's edge. The bound is 5 %.
 
@@ -8,20 +8,6 @@ Each model is played back against the kit's transistor netlist on the same stimu
 
 | cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |
 |---|---|---|---|---|---|---|---|
-| nor3_1 | a_b_0_c_0 | -40 C | 0.425 V | 11.19 % | 11.96 % | 16 (0) | misses |
-| nor3_1 | b_a_0_c_0 | -40 C | 0.425 V | 11.35 % | 11.98 % | 17 (5) | misses |
-| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 0.66 % | 0.33 % | 17 (1) | passes |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.58 % | 0.17 % | 17 (1) | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | 25.75 % | 9.58 % | 16 (0) | misses |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | 15.55 % | 2.59 % | 16 (0) | misses |
-| nor3_1 | a_b_0_c_0 | 125 C | 0.26 V | 1.17 % | 0.53 % | 16 (2) | passes |
-| nor3_1 | b_a_0_c_0 | 125 C | 0.26 V | 0.47 % | 1.67 % | 16 (0) | passes |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.51 % | 0.42 % | 17 (3) | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 2.81 % | 6.99 % | 17 (1) | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | 25.11 % | 2.91 % | 16 (0) | misses |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | 6.64 % | 11.63 % | 16 (0) | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 125 C | 0.26 V | 0.68 % | 2.77 % | 17 (1) | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 125 C | 0.26 V | 4.70 % | 4.26 % | 17 (1) | passes |
 | xnor2_1 | a_b_0 | -40 C | 0.425 V | 12.33 % | 9.63 % | 17 (1) | misses |
 | xnor2_1 | a_b_1 | -40 C | 0.425 V | 3.85 % | 4.36 % | 16 (0) | passes |
 | xnor2_1 | b_a_0 | -40 C | 0.425 V | 8.55 % | 9.61 % | 17 (1) | misses |
@@ -54,19 +40,33 @@ Each model is played back against the kit's transistor netlist on the same stimu
 | inv_1 | a_none | 25 C | 0.3 V | 0.07 % | 0.02 % | 17 (1) | passes |
 | inv_1 | a_none | 25 C | 0.875 V | 1.23 % | 1.40 % | 16 (0) | passes |
 | inv_1 | a_none | 125 C | 0.26 V | 0.14 % | 0.17 % | 17 (5) | passes |
-| nor3_1 | c_a_0_b_0 | -40 C | 0.425 V | 9.34 % | 10.41 % | 17 (3) | misses |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.30 % | 0.23 % | 17 (2) | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 0.89 % | 1.40 % | 16 (0) | passes |
-| nor3_1 | c_a_0_b_0 | 125 C | 0.26 V | 0.26 % | 0.15 % | 16 (2) | passes |
+| nor3_1 | a_b_0_c_0 | -40 C | 0.425 V | 0.77 % | 1.74 % | 16 (0) | passes |
+| nor3_1 | b_a_0_c_0 | -40 C | 0.425 V | 1.96 % | 1.58 % | 17 (5) | passes |
+| nor3_1 | c_a_0_b_0 | -40 C | 0.425 V | 1.11 % | 1.59 % | 17 (3) | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 0.15 % | 0.17 % | 17 (1) | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.13 % | 0.15 % | 17 (1) | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.28 % | 0.33 % | 17 (2) | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | 1.39 % | 1.40 % | 16 (0) | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | 1.40 % | 2.04 % | 16 (0) | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 1.07 % | 1.55 % | 16 (0) | passes |
+| nor3_1 | a_b_0_c_0 | 125 C | 0.26 V | 0.14 % | 0.16 % | 16 (2) | passes |
+| nor3_1 | b_a_0_c_0 | 125 C | 0.26 V | 0.17 % | 0.34 % | 16 (0) | passes |
+| nor3_1 | c_a_0_b_0 | 125 C | 0.26 V | 0.30 % | 0.18 % | 16 (2) | passes |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.34 % | 0.12 % | 17 (3) | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 0.09 % | 0.12 % | 17 (1) | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 0.06 % | 0.06 % | 17 (1) | passes |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | 1.28 % | 3.07 % | 16 (0) | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | 1.33 % | 2.44 % | 16 (0) | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 0.43 % | 1.86 % | 16 (0) | passes |
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.42 % | 0.15 % | 17 (1) | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.52 % | 0.32 % | 17 (1) | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 17.04 % | 6.01 % | 17 (1) | misses |
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.875 V | 0.75 % | 1.55 % | 16 (0) | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.875 V | 0.76 % | 1.28 % | 16 (0) | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 7.76 % | 26.83 % | 16 (0) | misses |
+| a21oi_2 | a1_a2_1_b1_0 | 125 C | 0.26 V | 0.81 % | 0.28 % | 17 (1) | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 125 C | 0.26 V | 0.45 % | 0.31 % | 17 (1) | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 125 C | 0.26 V | 0.20 % | 0.22 % | 17 (1) | passes |
 | a21oi_2 | b1_a1_0_a2_0 | 125 C | 0.26 V | 2.43 % | 1.70 % | 17 (3) | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 125 C | 0.26 V | 0.16 % | 0.12 % | 17 (1) | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 125 C | 0.26 V | 4.42 % | 3.10 % | 17 (1) | passes |
 | mux2i_1 | a0_a1_0_s_0 | -40 C | 0.425 V | 9.96 % | 10.12 % | 16 (0) | misses |
 | mux2i_1 | a0_a1_1_s_0 | -40 C | 0.425 V | 9.77 % | 12.22 % | 17 (4) | misses |
 | mux2i_1 | a1_a0_0_s_1 | -40 C | 0.425 V | 8.13 % | 10.12 % | 16 (0) | misses |
@@ -84,7 +84,57 @@ Each model is played back against the kit's transistor netlist on the same stimu
 | mux2i_1 | a1_a0_0_s_1 | 125 C | 0.26 V | 5.22 % | 4.31 % | 17 (3) | misses |
 | mux2i_1 | a1_a0_1_s_1 | 125 C | 0.26 V | 10.10 % | 2.57 % | 16 (0) | misses |
 
-The model column names the related pin and the side-input levels. nor3_1's A and B models and a21oi_2's A1 and A2 models hold the pull-up stack node nearest the output as a state. xnor2_1's models, buf_8's and mux2i_1's S models are two stages joined at the cell's internal net, and the output stages of xnor2_1 and of mux2i_1's S arc depend on the related input as well. Every other model holds the input and the output alone.
+The model column names the related pin and the side-input levels. nor3_1's three models, a21oi_2's A1 and A2 models and its B1 model with A1 = 1 and A2 = 0 hold every internal node of the output stage as a state, each device group with tables of its own. xnor2_1's models, buf_8's and mux2i_1's S models are two stages joined at the cell's internal net, and the output stages of xnor2_1 and of mux2i_1's S arc depend on the related input as well. Every other model holds the input and the output alone.
+
+## States
+
+Each model with states plays the first drawn ramp of each input edge once more, and each state's voltage is compared with the same net of the kit's cell over the whole transient. The figure is the largest difference as a share of the supply, against 2 %. A miss cuts the model at that supply as a playback miss does.
+
+| cell | model | temperature | supply | largest difference | nets times edges | verdict |
+|---|---|---|---|---|---|---|
+| nor3_1 | a_b_0_c_0 | -40 C | 0.425 V | 0.17 % | 4 | passes |
+| nor3_1 | b_a_0_c_0 | -40 C | 0.425 V | 0.16 % | 4 | passes |
+| nor3_1 | c_a_0_b_0 | -40 C | 0.425 V | 0.17 % | 4 | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 0.10 % | 4 | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.04 % | 4 | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.12 % | 4 | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | 0.56 % | 4 | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | 0.60 % | 4 | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 0.29 % | 4 | passes |
+| nor3_1 | a_b_0_c_0 | 125 C | 0.26 V | 0.04 % | 4 | passes |
+| nor3_1 | b_a_0_c_0 | 125 C | 0.26 V | 0.09 % | 4 | passes |
+| nor3_1 | c_a_0_b_0 | 125 C | 0.26 V | 0.11 % | 4 | passes |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.06 % | 6 | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 0.07 % | 6 | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 0.05 % | 6 | passes |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | 0.38 % | 6 | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | 0.37 % | 6 | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 3.63 % | 6 | misses |
+| a21oi_2 | a1_a2_1_b1_0 | 125 C | 0.26 V | 0.06 % | 6 | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 125 C | 0.26 V | 0.04 % | 6 | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 125 C | 0.26 V | 0.12 % | 6 | passes |
+
+## Fit cost of the device tables
+
+The seconds of ngspice runs that tabulate each model's device groups at its fitted supplies, without the model loads; a group that two models share counts in both, and a table found stored counts nothing.
+
+| model | temperature | seconds | states |
+|---|---|---|---|
+| a21oi_2__A1_Y_negative_unate__A2_1_B1_0 | 125 C | 18.4 s | a_114_47#=a_285_47# a_27_297# |
+| a21oi_2__A1_Y_negative_unate__A2_1_B1_0 | 25 C | 43.2 s | a_114_47#=a_285_47# a_27_297# |
+| a21oi_2__A2_Y_negative_unate__A1_1_B1_0 | 125 C | 15.3 s | a_114_47#=a_285_47# a_27_297# |
+| a21oi_2__A2_Y_negative_unate__A1_1_B1_0 | 25 C | 35.4 s | a_114_47#=a_285_47# a_27_297# |
+| a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 125 C | 18.8 s | a_114_47#=a_285_47# a_27_297# |
+| a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 25 C | 43.1 s | a_114_47#=a_285_47# a_27_297# |
+| nor3_1__A_Y_negative_unate__B_0_C_0 | -40 C | 12.2 s | a_109_297# a_193_297# |
+| nor3_1__A_Y_negative_unate__B_0_C_0 | 125 C | 11.6 s | a_109_297# a_193_297# |
+| nor3_1__A_Y_negative_unate__B_0_C_0 | 25 C | 23.8 s | a_109_297# a_193_297# |
+| nor3_1__B_Y_negative_unate__A_0_C_0 | -40 C | 15.8 s | a_109_297# a_193_297# |
+| nor3_1__B_Y_negative_unate__A_0_C_0 | 125 C | 13.9 s | a_109_297# a_193_297# |
+| nor3_1__B_Y_negative_unate__A_0_C_0 | 25 C | 29.5 s | a_109_297# a_193_297# |
+| nor3_1__C_Y_negative_unate__A_0_B_0 | -40 C | 15.2 s | a_109_297# a_193_297# |
+| nor3_1__C_Y_negative_unate__A_0_B_0 | 125 C | 14.8 s | a_109_297# a_193_297# |
+| nor3_1__C_Y_negative_unate__A_0_B_0 | 25 C | 30.2 s | a_109_297# a_193_297# |
 
 ## Glitch cases
 
@@ -92,14 +142,6 @@ The kit's xnor2_1 drives each model's related pin on one side and the cell's on 
 
 | cell | model | temperature | supply | delay | slew | peak | width | verdict |
 |---|---|---|---|---|---|---|---|---|
-| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 3.09 % | 0.67 % | 1.00 % | 2.91 % | passes |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 1.85 % | 0.35 % | 1.42 % | 2.13 % | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.68 % | 0.17 % | 0.85 % | 0.64 % | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 3.91 % | 7.94 % | 4.77 % | 3.90 % | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
 | xnor2_1 | a_b_0 | 25 C | 0.3 V | 5.53 % | 5.67 % | 6.38 % | 6.31 % | misses |
 | xnor2_1 | a_b_1 | 25 C | 0.3 V | 2.36 % | 1.51 % | 3.46 % | 4.47 % | passes |
 | xnor2_1 | a_b_0 | 25 C | 0.875 V | 17.08 % | 25.36 % | 15.71 % | 10.88 % | misses |
@@ -116,14 +158,22 @@ The kit's xnor2_1 drives each model's related pin on one side and the cell's on 
 | mux2i_1 | s_a0_1_a1_0 | 25 C | 0.875 V | 21.03 % | 19.19 % | 26.30 % | 18.26 % | misses |
 | inv_1 | a_none | 25 C | 0.3 V | 0.04 % | 0.13 % | 0.03 % | 0.06 % | passes |
 | inv_1 | a_none | 25 C | 0.875 V | 1.14 % | 1.05 % | 2.17 % | 2.10 % | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.69 % | 0.12 % | 0.82 % | 1.12 % | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 7.32 % | 1.47 % | 4.35 % | 7.39 % | misses |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 0.09 % | 0.17 % | 0.06 % | 0.03 % | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.11 % | 0.12 % | 0.05 % | 0.06 % | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.03 % | 0.17 % | 0.02 % | 0.10 % | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | 2.19 % | 1.41 % | 1.41 % | 2.48 % | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | 3.54 % | 1.67 % | 2.67 % | 3.87 % | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 8.57 % | 1.93 % | 5.58 % | 8.11 % | misses |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.13 % | 0.07 % | 0.11 % | 0.11 % | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 0.10 % | 0.15 % | 0.12 % | 0.17 % | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 0.07 % | 0.09 % | 0.11 % | 0.19 % | passes |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | 2.33 % | 1.38 % | 3.53 % | 3.55 % | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | 2.38 % | 2.08 % | 3.00 % | 2.91 % | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 4.89 % | 1.50 % | 6.29 % | 7.89 % | misses |
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.39 % | 0.49 % | 0.36 % | 0.12 % | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.27 % | 0.23 % | 0.37 % | 0.40 % | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 6.24 % | 7.56 % | 3.16 % | 6.29 % | misses |
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.875 V | 4.82 % | 1.70 % | 5.57 % | 6.79 % | misses |
 | a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.875 V | 4.67 % | 1.18 % | 8.13 % | 10.20 % | misses |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 8.90 % | 26.18 % | 6.34 % | 21.04 % | misses |
 | mux2i_1 | a0_a1_0_s_0 | 25 C | 0.3 V | 3.13 % | 10.49 % | 2.82 % | 8.54 % | misses |
 | mux2i_1 | a0_a1_1_s_0 | 25 C | 0.3 V | | | | | glitch failed (low full pulse: the model's pulse does not pass both slew thresholds where the cell's does) |
 | mux2i_1 | a1_a0_0_s_1 | 25 C | 0.3 V | 3.12 % | 12.75 % | 3.22 % | 9.43 % | misses |
@@ -139,18 +189,18 @@ inv_1's model drives the related pin of each of nor3_1's models, which drives th
 
 | chain | temperature | supply | delay | slew | points | verdict |
 |---|---|---|---|---|---|---|
-| inv_1_a_none-nor3_1_a_b_0_c_0 | -40 C | 0.425 V | | | | not played: a model of the chain is cut at this supply |
-| inv_1_a_none-nor3_1_b_a_0_c_0 | -40 C | 0.425 V | | | | not played: a model of the chain is cut at this supply |
-| inv_1_a_none-nor3_1_c_a_0_b_0 | -40 C | 0.425 V | | | | not played: a model of the chain is cut at this supply |
-| inv_1_a_none-nor3_1_a_b_0_c_0 | 25 C | 0.3 V | 1.04 % | 0.43 % | 16 | passes |
-| inv_1_a_none-nor3_1_b_a_0_c_0 | 25 C | 0.3 V | 1.52 % | 0.13 % | 16 | passes |
-| inv_1_a_none-nor3_1_c_a_0_b_0 | 25 C | 0.3 V | 0.33 % | 0.21 % | 16 | passes |
-| inv_1_a_none-nor3_1_a_b_0_c_0 | 25 C | 0.875 V | | | | not played: a model of the chain is cut at this supply |
-| inv_1_a_none-nor3_1_b_a_0_c_0 | 25 C | 0.875 V | | | | not played: a model of the chain is cut at this supply |
+| inv_1_a_none-nor3_1_a_b_0_c_0 | -40 C | 0.425 V | 1.39 % | 1.95 % | 16 | passes |
+| inv_1_a_none-nor3_1_b_a_0_c_0 | -40 C | 0.425 V | 2.59 % | 1.96 % | 16 | passes |
+| inv_1_a_none-nor3_1_c_a_0_b_0 | -40 C | 0.425 V | 3.26 % | 8.27 % | 16 | misses |
+| inv_1_a_none-nor3_1_a_b_0_c_0 | 25 C | 0.3 V | 0.14 % | 0.16 % | 16 | passes |
+| inv_1_a_none-nor3_1_b_a_0_c_0 | 25 C | 0.3 V | 0.07 % | 0.14 % | 16 | passes |
+| inv_1_a_none-nor3_1_c_a_0_b_0 | 25 C | 0.3 V | 0.06 % | 0.20 % | 16 | passes |
+| inv_1_a_none-nor3_1_a_b_0_c_0 | 25 C | 0.875 V | 1.35 % | 1.99 % | 16 | passes |
+| inv_1_a_none-nor3_1_b_a_0_c_0 | 25 C | 0.875 V | 1.21 % | 2.58 % | 16 | passes |
 | inv_1_a_none-nor3_1_c_a_0_b_0 | 25 C | 0.875 V | | | | not played: a model of the chain is cut at this supply |
-| inv_1_a_none-nor3_1_a_b_0_c_0 | 125 C | 0.26 V | 0.50 % | 3.09 % | 16 | passes |
-| inv_1_a_none-nor3_1_b_a_0_c_0 | 125 C | 0.26 V | 0.55 % | 0.97 % | 16 | passes |
-| inv_1_a_none-nor3_1_c_a_0_b_0 | 125 C | 0.26 V | 0.11 % | 0.99 % | 16 | passes |
+| inv_1_a_none-nor3_1_a_b_0_c_0 | 125 C | 0.26 V | 0.15 % | 0.22 % | 16 | passes |
+| inv_1_a_none-nor3_1_b_a_0_c_0 | 125 C | 0.26 V | 0.10 % | 0.12 % | 16 | passes |
+| inv_1_a_none-nor3_1_c_a_0_b_0 | 125 C | 0.26 V | 0.14 % | 0.41 % | 16 | passes |
 
 ## Supplies below a cell's floor
 
@@ -166,13 +216,6 @@ A model is delivered only for the supply intervals whose never-fitted middle pas
 
 | model | temperature | played supply |
 |---|---|---|
-| sky130_fd_sc_hd__nor3_1__A_Y_negative_unate__B_0_C_0 | -40 C | 0.425 V |
-| sky130_fd_sc_hd__nor3_1__B_Y_negative_unate__A_0_C_0 | -40 C | 0.425 V |
-| sky130_fd_sc_hd__nor3_1__A_Y_negative_unate__B_0_C_0 | 25 C | 0.875 V |
-| sky130_fd_sc_hd__nor3_1__B_Y_negative_unate__A_0_C_0 | 25 C | 0.875 V |
-| sky130_fd_sc_hd__a21oi_2__A1_Y_negative_unate__A2_1_B1_0 | 25 C | 0.875 V |
-| sky130_fd_sc_hd__a21oi_2__A2_Y_negative_unate__A1_1_B1_0 | 25 C | 0.3 V |
-| sky130_fd_sc_hd__a21oi_2__A2_Y_negative_unate__A1_1_B1_0 | 25 C | 0.875 V |
 | sky130_fd_sc_hd__xnor2_1__A_Y_negative_unate__B_0 | -40 C | 0.425 V |
 | sky130_fd_sc_hd__xnor2_1__B_Y_negative_unate__A_0 | -40 C | 0.425 V |
 | sky130_fd_sc_hd__xnor2_1__B_Y_positive_unate__A_1 | -40 C | 0.425 V |
@@ -196,10 +239,9 @@ A model is delivered only for the supply intervals whose never-fitted middle pas
 | sky130_fd_sc_hd__mux2i_1__S_Y_positive_unate__A0_1_A1_0 | 125 C | 0.26 V |
 | sky130_fd_sc_hd__nor3_1__C_Y_negative_unate__A_0_B_0 | -40 C | 0.425 V |
 | sky130_fd_sc_hd__nor3_1__C_Y_negative_unate__A_0_B_0 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 25 C | 0.875 V |
 | sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_0_A2_0 | 25 C | 0.875 V |
 | sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_0_A2_1 | 25 C | 0.875 V |
-| sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 25 C | 0.3 V |
-| sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 25 C | 0.875 V |
 | sky130_fd_sc_hd__mux2i_1__A0_Y_negative_unate__A1_0_S_0 | -40 C | 0.425 V |
 | sky130_fd_sc_hd__mux2i_1__A0_Y_negative_unate__A1_1_S_0 | -40 C | 0.425 V |
 | sky130_fd_sc_hd__mux2i_1__A1_Y_negative_unate__A0_0_S_1 | -40 C | 0.425 V |
@@ -216,137 +258,6 @@ A model is delivered only for the supply intervals whose never-fitted middle pas
 | sky130_fd_sc_hd__mux2i_1__A0_Y_negative_unate__A1_1_S_0 | 125 C | 0.26 V |
 | sky130_fd_sc_hd__mux2i_1__A1_Y_negative_unate__A0_0_S_1 | 125 C | 0.26 V |
 | sky130_fd_sc_hd__mux2i_1__A1_Y_negative_unate__A0_1_S_1 | 125 C | 0.26 V |
-
-## One side state's model in another
-
-Each model of an arc with several side states, played against the cell held in each other side state of the arc, on the same draws, from the run `etacurve csm --cells sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__a21oi_2,sky130_fd_sc_hd__mux2i_1 --temperatures 25 --supplies 0.3,1.8 --sides -j 4 --output /tmp/ws18/r1/csm --cache /tmp/ws18/r1/cache.sqlite --runs /tmp/ws18/r1/runs --pending /dev/null` at commit 4ff28d6 on 2026-12-20. Its own state's figures stand in the table below it.
-
-| model | supply | cell's side state | delay | slew |
-|---|---|---|---|---|
-| b1_a1_0_a2_0 | 0.3 V | A1_0_A2_1 | 26.35 % | 26.91 % |
-| b1_a1_0_a2_0 | 0.3 V | A1_1_A2_0 | 31.73 % | 36.26 % |
-| b1_a1_0_a2_1 | 0.3 V | A1_0_A2_0 | 34.23 % | 37.72 % |
-| b1_a1_0_a2_1 | 0.3 V | A1_1_A2_0 | 22.06 % | 21.29 % |
-| b1_a1_1_a2_0 | 0.3 V | A1_0_A2_0 | 70.37 % | 75.28 % |
-| b1_a1_1_a2_0 | 0.3 V | A1_0_A2_1 | 29.83 % | 27.71 % |
-| b1_a1_0_a2_0 | 1.8 V | A1_0_A2_1 | 25.93 % | 26.52 % |
-| b1_a1_0_a2_0 | 1.8 V | A1_1_A2_0 | 34.20 % | 32.18 % |
-| b1_a1_0_a2_1 | 1.8 V | A1_0_A2_0 | 27.78 % | 34.80 % |
-| b1_a1_0_a2_1 | 1.8 V | A1_1_A2_0 | 14.27 % | 28.93 % |
-| b1_a1_1_a2_0 | 1.8 V | A1_0_A2_0 | 48.43 % | 44.97 % |
-| b1_a1_1_a2_0 | 1.8 V | A1_0_A2_1 | 37.45 % | 33.38 % |
-| a0_a1_0_s_0 | 0.3 V | A1_1_S_0 | 12.49 % | 8.85 % |
-| a0_a1_1_s_0 | 0.3 V | A1_0_S_0 | 11.30 % | 17.39 % |
-| a1_a0_0_s_1 | 0.3 V | A0_1_S_1 | 42.87 % | 15.50 % |
-| a1_a0_1_s_1 | 0.3 V | A0_0_S_1 | 14.27 % | 18.41 % |
-| a0_a1_0_s_0 | 1.8 V | A1_1_S_0 | 63.64 % | 28.24 % |
-| a0_a1_1_s_0 | 1.8 V | A1_0_S_0 | 26.05 % | 25.27 % |
-| a1_a0_0_s_1 | 1.8 V | A0_1_S_1 | 34.92 % | 33.10 % |
-| a1_a0_1_s_1 | 1.8 V | A0_0_S_1 | 11.66 % | 9.54 % |
-
-| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |
-|---|---|---|---|---|---|---|---|
-| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 0.66 % | 0.33 % | 17 (1) | passes |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.58 % | 0.17 % | 17 (1) | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 1.8 V | 26.53 % | 20.70 % | 16 (0) | misses |
-| nor3_1 | b_a_0_c_0 | 25 C | 1.8 V | 20.17 % | 1.48 % | 16 (0) | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.51 % | 0.42 % | 17 (3) | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 2.81 % | 6.99 % | 17 (1) | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 1.8 V | 17.81 % | 2.42 % | 16 (2) | misses |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 1.8 V | 14.02 % | 6.76 % | 16 (0) | misses |
-| mux2i_1 | s_a0_0_a1_1 | 25 C | 0.3 V | 2.76 % | 6.09 % | 17 (3) | misses |
-| mux2i_1 | s_a0_1_a1_0 | 25 C | 0.3 V | 1.89 % | 4.71 % | 16 (0) | passes |
-| mux2i_1 | s_a0_0_a1_1 | 25 C | 1.8 V | 6.08 % | 8.17 % | 16 (0) | misses |
-| mux2i_1 | s_a0_1_a1_0 | 25 C | 1.8 V | 3.97 % | 6.79 % | 16 (0) | misses |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.30 % | 0.23 % | 17 (2) | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 1.8 V | 1.38 % | 3.09 % | 17 (1) | passes |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.42 % | 0.15 % | 17 (1) | passes |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.52 % | 0.32 % | 17 (1) | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 17.04 % | 6.01 % | 17 (1) | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 1.8 V | 0.87 % | 0.43 % | 17 (1) | passes |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 1.8 V | 0.44 % | 0.34 % | 17 (3) | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 1.8 V | 20.17 % | 11.55 % | 17 (3) | misses |
-| mux2i_1 | a0_a1_0_s_0 | 25 C | 0.3 V | 7.77 % | 8.12 % | 17 (1) | misses |
-| mux2i_1 | a0_a1_1_s_0 | 25 C | 0.3 V | 9.59 % | 5.28 % | 17 (1) | misses |
-| mux2i_1 | a1_a0_0_s_1 | 25 C | 0.3 V | 8.47 % | 5.56 % | 17 (3) | misses |
-| mux2i_1 | a1_a0_1_s_1 | 25 C | 0.3 V | 9.54 % | 6.02 % | 17 (1) | misses |
-| mux2i_1 | a0_a1_0_s_0 | 25 C | 1.8 V | 7.80 % | 11.93 % | 16 (0) | misses |
-| mux2i_1 | a0_a1_1_s_0 | 25 C | 1.8 V | 18.26 % | 5.40 % | 17 (1) | misses |
-| mux2i_1 | a1_a0_0_s_1 | 25 C | 1.8 V | 9.35 % | 7.59 % | 16 (0) | misses |
-| mux2i_1 | a1_a0_1_s_1 | 25 C | 1.8 V | 13.78 % | 2.88 % | 17 (1) | misses |
-
-| cell | model | temperature | supply | glitch delay | glitch slew | peak | width | verdict |
-|---|---|---|---|---|---|---|---|---|
-| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 3.09 % | 0.67 % | 1.00 % | 2.91 % | passes |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 1.85 % | 0.35 % | 1.41 % | 2.13 % | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 1.8 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
-| nor3_1 | b_a_0_c_0 | 25 C | 1.8 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.68 % | 0.17 % | 0.85 % | 0.64 % | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 3.91 % | 7.94 % | 4.77 % | 3.90 % | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 1.8 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 1.8 V | | | | | glitch failed (low clearing pulse: the model's pulse does not pass the output threshold by the margin where the cell's does) |
-| mux2i_1 | s_a0_0_a1_1 | 25 C | 0.3 V | 3.41 % | 5.24 % | 6.22 % | 4.60 % | misses |
-| mux2i_1 | s_a0_1_a1_0 | 25 C | 0.3 V | 4.57 % | 4.94 % | 7.04 % | 8.13 % | misses |
-| mux2i_1 | s_a0_0_a1_1 | 25 C | 1.8 V | 5.51 % | 11.42 % | 8.99 % | 7.17 % | misses |
-| mux2i_1 | s_a0_1_a1_0 | 25 C | 1.8 V | 6.52 % | 9.03 % | 8.88 % | 1.34 % | misses |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.69 % | 0.12 % | 0.82 % | 1.12 % | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 1.8 V | 13.87 % | 5.78 % | 12.11 % | 12.16 % | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.39 % | 0.49 % | 0.36 % | 0.12 % | passes |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.27 % | 0.23 % | 0.37 % | 0.40 % | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 6.24 % | 7.56 % | 3.16 % | 6.29 % | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 1.8 V | 4.39 % | 1.93 % | 7.70 % | 4.88 % | misses |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 1.8 V | 4.79 % | 3.38 % | 5.92 % | 3.29 % | misses |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 1.8 V | 8.90 % | 15.34 % | 1.51 % | 21.44 % | misses |
-| mux2i_1 | a0_a1_0_s_0 | 25 C | 0.3 V | 3.13 % | 10.49 % | 2.82 % | 8.54 % | misses |
-| mux2i_1 | a0_a1_1_s_0 | 25 C | 0.3 V | | | | | glitch failed (low full pulse: the model's pulse does not pass both slew thresholds where the cell's does) |
-| mux2i_1 | a1_a0_0_s_1 | 25 C | 0.3 V | 3.12 % | 12.75 % | 3.22 % | 9.43 % | misses |
-| mux2i_1 | a1_a0_1_s_1 | 25 C | 0.3 V | | | | | glitch failed (low full pulse: the model's pulse does not pass both slew thresholds where the cell's does) |
-| mux2i_1 | a0_a1_0_s_0 | 25 C | 1.8 V | 5.61 % | 11.45 % | 3.97 % | 16.86 % | misses |
-| mux2i_1 | a0_a1_1_s_0 | 25 C | 1.8 V | 10.73 % | 11.56 % | 1.54 % | 24.66 % | misses |
-| mux2i_1 | a1_a0_0_s_1 | 25 C | 1.8 V | 5.21 % | 9.97 % | 4.42 % | 10.17 % | misses |
-| mux2i_1 | a1_a0_1_s_1 | 25 C | 1.8 V | 9.14 % | 9.76 % | 1.35 % | 18.36 % | misses |
-
-## The two-voltage models
-
-The same playback of models that hold the input and the output alone, from the run `etacurve csm --two-voltage --cells sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__a21oi_2 --temperatures 25 --supplies 0.3,1.8 -j 3 --output /tmp/ws18/r2/csm --cache /tmp/ws18/r2/cache.sqlite --runs /tmp/ws18/r2/runs --pending /dev/null` at commit 4ff28d6 on 2026-12-20.
-
-| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |
-|---|---|---|---|---|---|---|---|
-| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 8.95 % | 3.47 % | 17 (1) | misses |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 6.75 % | 1.75 % | 17 (1) | misses |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.30 % | 0.23 % | 17 (2) | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 1.8 V | 22.18 % | 18.54 % | 16 (0) | misses |
-| nor3_1 | b_a_0_c_0 | 25 C | 1.8 V | 6.85 % | 3.68 % | 16 (0) | misses |
-| nor3_1 | c_a_0_b_0 | 25 C | 1.8 V | 1.38 % | 3.09 % | 17 (1) | passes |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 11.52 % | 8.27 % | 17 (3) | misses |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 6.83 % | 7.49 % | 17 (1) | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.42 % | 0.15 % | 17 (1) | passes |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.52 % | 0.32 % | 17 (1) | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 17.04 % | 6.01 % | 17 (1) | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 1.8 V | 16.37 % | 10.02 % | 16 (2) | misses |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 1.8 V | 7.84 % | 9.00 % | 16 (0) | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 1.8 V | 0.87 % | 0.43 % | 17 (1) | passes |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 1.8 V | 0.44 % | 0.34 % | 17 (3) | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 1.8 V | 20.17 % | 11.55 % | 17 (3) | misses |
-
-| cell | model | temperature | supply | glitch delay | glitch slew | peak | width | verdict |
-|---|---|---|---|---|---|---|---|---|
-| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 8.67 % | 3.16 % | 8.61 % | 11.20 % | misses |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 4.12 % | 1.75 % | 5.18 % | 6.41 % | misses |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.69 % | 0.12 % | 0.82 % | 1.12 % | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 1.8 V | 16.96 % | 8.52 % | 21.67 % | 34.99 % | misses |
-| nor3_1 | b_a_0_c_0 | 25 C | 1.8 V | 8.00 % | 3.19 % | 15.65 % | 19.78 % | misses |
-| nor3_1 | c_a_0_b_0 | 25 C | 1.8 V | 13.87 % | 5.78 % | 12.11 % | 12.16 % | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 6.28 % | 1.15 % | 8.78 % | 13.46 % | misses |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 5.54 % | 7.87 % | 8.78 % | 8.59 % | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.39 % | 0.49 % | 0.36 % | 0.12 % | passes |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.27 % | 0.23 % | 0.37 % | 0.40 % | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 6.24 % | 7.56 % | 3.16 % | 6.29 % | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 1.8 V | 14.61 % | 8.23 % | 19.77 % | 47.45 % | misses |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 1.8 V | 9.69 % | 14.46 % | 16.13 % | 12.52 % | misses |
-| a21oi_2 | b1_a1_0_a2_0 | 25 C | 1.8 V | 4.39 % | 1.93 % | 7.70 % | 4.88 % | misses |
-| a21oi_2 | b1_a1_0_a2_1 | 25 C | 1.8 V | 4.79 % | 3.38 % | 5.92 % | 3.29 % | misses |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 1.8 V | 8.90 % | 15.34 % | 1.51 % | 21.44 % | misses |
 
 ## Functional floors
 
