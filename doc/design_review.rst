@@ -488,13 +488,15 @@ while building ``etacurve csm`` for inv_1 and nor3_1, each shown by a short ngsp
      - With the rail factor of M7 and the held drop of N2 the operating point is found. The
        stack-state models then miss in delay above threshold (nor3_1 A by 31.6 % at 0.90 V, with
        its slew within 1.9 %) and are cut there.
-     - ``todo:csm:stack-above-threshold`` and the cut rows in ``signoff/pending``.
+     - The stack-state models gave way to the device-state models (R17 to R19, D1), which pass at
+       0.875 V in ``reports/csm.md``.
    * - M10
      - With the output current formed as the pull-down current less the supply and stack-source
        currents, two large interpolated currents nearly cancel and the slope had the wrong sign.
      - medium
-     - The link current from the stack node towards the output is tabulated instead.
-     - ``etacurve/csm/emit.py`` (emit_stack).
+     - The link current from the stack node towards the output was tabulated instead. The
+       device-state models sum one-signed channel currents at each node and hold no net current.
+     - R17.
    * - M11
      - With every model of a cell in one deck, one model's failed operating point stopped the
        playback of the others.
@@ -637,16 +639,17 @@ ngspice run at 25 C.
      - high
      - The factor takes its drop from the node voltages held to the table's range, as table3D
        holds its inputs, and the model then rests its stack node at 0.262 V. Its delay still misses
-       by 31.6 % at 0.90 V, because a falling input drives the stack node to -0.14 V
-       (``todo:csm:stack-above-threshold``).
+       by 31.6 % at 0.90 V, because a falling input drives the stack node to -0.14 V. The
+       device-state models hold both pull-up nodes and pass at 0.875 V (D1).
      - A transient of the model and the cell at 0.90 V, 25 C, printing both stack nodes.
    * - N3
      - a21oi_2's A2 model and its B1 model with A1 = 1 and A2 = 0 miss at 25 C (A2 by 7.0 % in slew
        at 0.30 V), because their nfet stack nodes a_114_47# and a_285_47# float and are no state of
        the model.
      - high
-     - None yet. They are cut where they miss.
-     - ``todo:csm:pull-down-stack`` and the cut rows in ``signoff/pending``.
+     - Both models hold the pull-down node as a state in the device-state form (R19) and pass at
+       every supply CI plays, except B1 with A1 = 1 and A2 = 0 at 0.875 V (D6, D7).
+     - ``reports/csm.md`` and the cut rows in ``signoff/pending``.
    * - N4
      - a21oi_2 fails the screen at every grid supply up to 0.40 V at -40 C, so no fitted supply of
        the CI sample lies above its floor there.
@@ -1275,8 +1278,8 @@ comes.
      - ``tests/test_csm_device_model.py`` (grid points) and ``tests/test_csm_devices_ngspice.py``.
    * - D6
      - States do not mend the glitch cases near the output's threshold at 0.875 V: nor3_1 C's glitch
-       delay went from 7.32 % in the first run W to 8.57 % with states in the second, and a21oi_2's B1 models missed by up
-       to 10.2 % in glitch width in either form.
+       delay went from 7.32 % in the first run W to 8.57 % with states in the second, and
+       a21oi_2's B1 models missed by up to 10.2 % in glitch width in either form.
      - medium
      - None yet. The models stay cut at 0.875 V and stand in ``signoff/pending``.
      - ``todo:csm:glitch-near-threshold``.

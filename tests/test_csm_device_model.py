@@ -66,6 +66,15 @@ def raw_tables(states, group, g_scale=1e-9):
     return per_supply
 
 
+def stage_tables(states):
+    """Every group's synthetic tables, by fitted supply and group, as the build hands them to the emitter."""
+    per_supply = {mv: {} for mv in SUPPLIES}
+    for group in states.groups:
+        for mv, raw in raw_tables(states, group).items():
+            per_supply[mv][group.name] = raw
+    return per_supply
+
+
 @pytest.mark.parametrize("name, point", [
     ("x4", {"second": 0.4123, "first": 0.6789}),
     ("x4", {"second": 0.99, "first": 0.991}),
@@ -122,10 +131,7 @@ def test_zero_drop_takes_its_neighbours_even_at_the_axis_ends():
 
 def test_the_model_names_its_states_and_every_table_parses(states, tmp_path):
     arc, ports, found = states
-    per_supply = {mv: {} for mv in SUPPLIES}
-    for group in found.groups:
-        for mv, raw in raw_tables(found, group).items():
-            per_supply[mv][group.name] = raw
+    per_supply = stage_tables(found)
     path = emit_devices(tmp_path, CELL, ports, arc, TEMPERATURE, found, per_supply, [(290, 310)])
     lines = path.read_text().splitlines()
     assert "* states: a_109_297# a_193_297#" in lines[:16]
@@ -151,10 +157,7 @@ def test_tables_for_other_groups_fail(states, tmp_path):
 def test_emitting_twice_writes_the_same_tables(states, tmp_path):
     # the build emits each model again after its cuts, from the same measured tables
     arc, ports, found = states
-    per_supply = {mv: {} for mv in SUPPLIES}
-    for group in found.groups:
-        for mv, raw in raw_tables(found, group).items():
-            per_supply[mv][group.name] = raw
+    per_supply = stage_tables(found)
     first = emit_devices(tmp_path / "first", CELL, ports, arc, TEMPERATURE, found, per_supply, [(290, 310)])
     second = emit_devices(tmp_path / "second", CELL, ports, arc, TEMPERATURE, found, per_supply, [(290, 310)])
     names = sorted(path.name for path in first.parent.glob("*.table"))

@@ -121,6 +121,13 @@ def side_rows(summary):
     return found
 
 
+def section(heading, text, columns, rows):
+    """A heading, its paragraph and a table, or nothing where there are no rows."""
+    if not rows:
+        return []
+    return [f"## {heading}", "", text, "", "| " + " | ".join(columns) + " |", "|" + "---|" * len(columns), *rows, ""]
+
+
 def run_line(summary):
     return f"`{summary['command']}` at commit {summary['commit']} on {summary['date']}"
 
@@ -148,26 +155,16 @@ def write(summary_path, output, figures, two_voltage_path=None, delivered_path=N
               "models, buf_8's and mux2i_1's S models are two stages joined at the cell's internal net, and the "
               "output stages of xnor2_1 and of mux2i_1's S arc depend on the related input as well. Every other "
               "model holds the input and the output alone.", ""]
-    states = state_rows(summary)
-    if states:
-        lines += ["## States", "",
-                  "Each model with states plays the first drawn ramp of each input edge once more, and each state's "
-                  "voltage is compared with the same net of the kit's cell over the whole transient. The figure is "
-                  f"the largest difference as a share of the supply, against {100 * STATE_SHARE:g} %. A miss cuts "
-                  "the model at that supply as a playback miss does.", "",
-                  "| cell | model | temperature | supply | largest difference | nets times edges | verdict |",
-                  "|---|---|---|---|---|---|---|"]
-        lines += states
-        lines.append("")
-    costs = device_cost_rows(summary)
-    if costs:
-        lines += ["## Fit cost of the device tables", "",
-                  "The seconds of ngspice runs that tabulate each model's device groups at its fitted supplies, "
-                  "without the model loads; a group that two models share counts in both, and a table found "
-                  "stored counts nothing.", "",
-                  "| model | temperature | seconds | states |", "|---|---|---|---|"]
-        lines += costs
-        lines.append("")
+    lines += section("States", "Each model with states plays the first drawn ramp of each input edge once more, and "
+                     "each state's voltage is compared with the same net of the kit's cell over the whole transient. "
+                     f"The figure is the largest difference as a share of the supply, against {100 * STATE_SHARE:g} %. "
+                     "A miss cuts the model at that supply as a playback miss does.",
+                     ("cell", "model", "temperature", "supply", "largest difference", "nets times edges", "verdict"),
+                     state_rows(summary))
+    lines += section("Fit cost of the device tables", "The seconds of ngspice runs that tabulate each model's device "
+                     "groups at its fitted supplies, without the model loads; a group that two models share counts "
+                     "in both, and a table found stored counts nothing.", ("model", "temperature", "seconds", "states"),
+                     device_cost_rows(summary))
     glitches = glitch_rows(summary)
     if glitches:
         lines += ["## Glitch cases", "",
