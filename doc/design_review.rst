@@ -1286,11 +1286,13 @@ comes.
    * - D7
      - In runs W and S a21oi_2's B1 model with A1 = 1 and A2 = 0 held a_114_47# 3.63 % of the supply away
        from the cell's on a rising B1 ramp of 8.0 ns into 9.8 fF at 0.875 V, while its output
-       passed within 0.43 % in delay and 1.86 % in slew.
+       passed within 0.43 % in delay and 1.86 % in slew. Played again from run S's tables, the
+       model's node falls from 0.6 to 0.1 V 12 to 14 ps after the cell's, which falls at up to
+       2.46 V/ns once the output pulls it down, so a lag of 13 ps is 32 mV.
      - medium
-     - The states check cuts the model at that supply as a playback miss does. The model is cut
-       there by its glitch cases too, and the cause is not measured yet.
-     - The states check of run S and ``signoff/pending``.
+     - The states check cuts the model at that supply as a playback miss does, and its 2 % stands.
+       The model is cut there by its glitch cases too.
+     - The states check of run S and ``todo:csm:pull-down-state``.
    * - D8
      - A device-state model holds 30 to 65 table3D instances where a two-voltage model holds six, and
        plays more slowly. In run S a21oi_2's two-voltage B1 models with A1 = 0 played their points at
@@ -1302,7 +1304,11 @@ comes.
    * - D9
      - In run S inv_1's model driving nor3_1 C's model missed the chain's slew by 8.27 % (delay
        3.26 %) at 0.425 V and -40 C, where C's model alone passed within 1.11 % and 1.59 % and
-       inv_1's within 2.69 % and 1.64 %. The chains into A and B passed within 2.6 %.
+       inv_1's within 2.69 % and 1.64 %. The chains into A and B passed within 2.6 %. We played the
+       worst point (a falling exponential edge of 94 ms into 5.9 fF) with ``etacurve.csm.chain``
+       on run S's tables, one stage at a time played by the kit's cell on the model side. The kit's
+       inv_1 driving C's model gave 0.05 % in delay and 2.88 % in slew, and inv_1's model driving
+       the kit's nor3_1 3.30 % and 5.69 %, so the miss is inv_1's model's.
      - medium
-     - None yet. The chain cuts C's model at 0.425 V and -40 C, and the cause is not measured.
+     - None yet. The chain cuts C's model at 0.425 V and -40 C, as a chain cuts its last model.
      - ``todo:csm:chain-c-cold`` and the cut row in ``signoff/pending``.
