@@ -115,18 +115,24 @@ def test_channel_current_of_the_wrong_sign_inside_the_rails_fails(states):
     _, _, found = states
     group = group_named(found, "x4")
     raw = raw_tables(found, group)
-    raw[290]["first"][30, 31], raw[290]["second"][30, 31] = raw[290]["second"][30, 31], raw[290]["first"][30, 31]
+    raw[290]["first"][30, 34], raw[290]["second"][30, 34] = raw[290]["second"][30, 34], raw[290]["first"][30, 34]
     with pytest.raises(ModelError, match="g is not positive at 1 points"):
         GroupTables(found, group, raw, TEMPERATURE)
 
 
-def test_zero_drop_takes_its_neighbours_even_at_the_axis_ends():
-    drop = np.array([[0.0, 0.1], [-0.1, 0.0]])
-    current = np.array([[0.0, 2.0], [-3.0, 0.0]])
-    found = conductance(current, drop, 0.025, 0)
-    assert np.all(np.isfinite(found))
-    assert found[0, 0] == pytest.approx(current[1, 0] / -np.expm1(0.1 / 0.025))
-    assert found[1, 1] == pytest.approx(current[0, 1] / -np.expm1(-0.1 / 0.025))
+def test_zero_drop_takes_the_limit_of_a_linear_channel_inside_and_at_the_axis_ends():
+    vt = 0.0257
+    limit = 2 * vt * 3e-6
+    # zero drop inside the axis, at its start and at its end
+    drop = np.array([[-0.1, 0.0, -0.2], [0.0, 0.1, -0.1], [0.1, 0.2, 0.0]])
+    found = conductance(3e-6 * drop, drop, vt, 0)
+    assert found[1, 0] == pytest.approx(limit, rel=1e-12)
+    assert found[0, 1] == pytest.approx(limit, rel=1e-12)
+    assert found[2, 2] == pytest.approx(limit, rel=1e-12)
+    assert found[2, 0] == pytest.approx(3e-6 * 0.1 / np.tanh(0.1 / (2 * vt)), rel=1e-12)
+    across = conductance(3e-6 * drop.T, drop.T, vt, 1)
+    assert across[0, 1] == pytest.approx(limit, rel=1e-12) and across[2, 2] == pytest.approx(limit, rel=1e-12)
+
 
 
 def test_the_model_names_its_states_and_every_table_parses(states, tmp_path):
@@ -164,3 +170,50 @@ def test_emitting_twice_writes_the_same_tables(states, tmp_path):
     assert names == sorted(path.name for path in second.parent.glob("*.table"))
     for name in names:
         assert (first.parent / name).read_text() == (second.parent / name).read_text()
+
+
+def linear_channel(states, group, supplies, siemens=2e-5):
+    """Branch currents of a channel that conducts siemens at every bias, with a small body current and flat
+    capacitances."""
+    roles = [role for role, _ in group.varying]
+    fixed = dict(fixed_shares(states, group))
+    per_supply = {}
+    for mv in supplies:
+        points = grids(current_axes(len(roles)))
+        shares = {role: points[roles.index(role)] if role in roles else fixed[role] for role in ("first", "second")}
+        channel = siemens * (mv / 1000) * (shares["first"] - shares["second"])
+        body = 1e-15 * (1 + sum(points))
+        per_supply[mv] = {"first": np.broadcast_to(channel + body / 2, points[0].shape).copy(),
+                          "second": np.broadcast_to(-channel + body / 2, points[0].shape).copy(),
+                          **{f"c_{held}_{driven}": np.full(tuple(axis.size for axis in capacitance_axes(len(roles))),
+                                                           1e-15) for held in roles for driven in roles}}
+    return per_supply
+
+
+@pytest.fixture(scope="module")
+def stack_pfet():
+    kit = Kit("sky130A")
+    view = sweep.cell_view(kit, CELL)
+    arc = next(arc for arc in sweep.arc_states(kit, CELL) if arc.related_pin == "A")
+    found = find(CELL, kit.netlist(CELL), view["ports"], view["output"], "A", arc.side)
+    return found, group_named(found, "x5")
+
+
+@pytest.mark.parametrize("second", [0.5123, 0.5391, 0.5588, 0.5743, 0.5867])
+def test_a_channel_through_forty_thermal_voltages_keeps_its_current(stack_pfet, second):
+    # at -40 C and 1.8 V the drop of -0.80 V is 40 vT, where a rail factor held at exp(40) kinked ln g
+    found, group = stack_pfet
+    tables = GroupTables(found, group, linear_channel(found, group, (1750, 1800)), -40)
+    shares = {"first": 0.1123, "second": second}
+    first, other = tables.currents(shares, 1.8)
+    expected = 2e-5 * 1.8 * (shares["first"] - shares["second"])
+    assert abs((first - other) / 2 - expected) <= 0.02 * abs(expected)
+
+
+def test_a_channel_half_a_step_from_zero_drop_keeps_its_current(stack_pfet):
+    found, group = stack_pfet
+    tables = GroupTables(found, group, linear_channel(found, group, (875, 900)), 25)
+    shares = {"first": 0.5 + 1 / 80, "second": 0.5}
+    first, other = tables.currents(shares, 0.875)
+    expected = 2e-5 * 0.875 / 80
+    assert abs((first - other) / 2 - expected) <= 0.02 * expected

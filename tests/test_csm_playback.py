@@ -255,3 +255,20 @@ def test_a_missing_or_broken_state_waveform_fails():
     with pytest.raises(PlaybackError, match="no finite waveform of a"):
         state_errors(Waveforms({"x_cell.a": np.array([0.0, np.nan]), "x_m.state_a": np.array([0.0, 0.0])}),
                               (("a", "x_cell.a", "x_m.state_a"),), 0.3)
+
+
+def test_a_played_row_keeps_the_worst_state_in_either_order():
+    point = Point("a", "A", True, "ramp", 1e-9, 1e-15)
+    edges = {"output_rising": False, "cell": {"delay": 1e-9, "transition": 1e-9},
+             "model": {"delay": 1e-9, "transition": 1e-9}}
+    for states, net in (({"n1": 0.03, "n2": 0.01}, "n1"), ({"n1": 0.01, "n2": 0.03}, "n2")):
+        row = playback.played_row(point, {**edges, "states": states})
+        assert row["state_net"] == net and row["state_error_pct"] == pytest.approx(3.0)
+    assert "state_error_pct" not in playback.played_row(point, edges)
+
+
+def test_rows_with_and_without_states_share_one_file(tmp_path):
+    rows = [{"model": "a", "delay_pct": 1.0}, {"model": "b", "delay_pct": 2.0, "state_error_pct": 0.5}]
+    playback.write_csv(rows, tmp_path / "rows.csv")
+    lines = (tmp_path / "rows.csv").read_text().splitlines()
+    assert lines == ["model,delay_pct,state_error_pct", "a,1.0,", "b,2.0,0.5"]

@@ -1,6 +1,7 @@
 import pytest
 
 from etacurve.csm import build, sweep
+from etacurve.csm.playback import PlaybackError
 from etacurve.csm.states import StateError, find
 from etacurve.kit import Kit
 
@@ -128,24 +129,30 @@ def test_the_state_arcs_are_the_plans(kit):
 
 
 def state_rows(*errors):
-    return [{"net": f"n{index}", "state_error_pct": value} for index, value in enumerate(errors)]
+    return [{"delay_pct": 1.0, "slew_pct": 1.0, "zero_class": False, "state_error_pct": value, "state_net": f"n{index}"}
+            for index, value in enumerate(errors)]
 
 
 def test_a_state_just_past_two_percent_misses():
-    figures, missed = build.judged("states", state_rows(0.5, 2.01))
-    assert missed and figures["state_error_pct"] == 2.01 and figures["worst_state"] == "n1"
+    figures, missed = build.judged("edges", state_rows(0.5, 2.01))
+    assert missed and figures["state_error_pct"] == 2.01 and figures["worst_state_point"]["state_net"] == "n1"
 
 
 def test_a_state_just_inside_two_percent_passes():
-    assert not build.judged("states", state_rows(1.99, 0.5))[1]
+    assert not build.judged("edges", state_rows(1.99, 0.5))[1]
 
 
 def test_the_worst_state_is_picked_in_either_order():
-    assert build.judged("states", state_rows(3.0, 1.0))[0]["worst_state"] == "n0"
-    assert build.judged("states", state_rows(1.0, 3.0))[0]["worst_state"] == "n1"
+    assert build.judged("edges", state_rows(3.0, 1.0))[0]["worst_state_point"]["state_net"] == "n0"
+    assert build.judged("edges", state_rows(1.0, 3.0))[0]["worst_state_point"]["state_net"] == "n1"
 
 
-def test_no_state_rows_fail():
-    with pytest.raises(build.CsmError, match="no state rows"):
-        build.judged("states", [])
+def test_a_model_without_states_is_judged_on_delay_and_slew_alone():
+    rows = [{"delay_pct": 4.9, "slew_pct": 1.0, "zero_class": False}]
+    figures, missed = build.judged("edges", rows)
+    assert not missed and "state_error_pct" not in figures
 
+
+def test_no_played_point_fails():
+    with pytest.raises(PlaybackError, match="no point was played"):
+        build.judged("edges", [])

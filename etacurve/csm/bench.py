@@ -133,6 +133,8 @@ def main(argv=None):
     figures = playback.summary(rows)
     print(f"delay_error_pct = {figures['delay_error_pct']:.4g}")
     print(f"slew_error_pct = {figures['slew_error_pct']:.4g}")
+    if "state_error_pct" in figures:
+        print(f"state_error_pct = {figures['state_error_pct']:.4g}")
     print(f"points = {figures['points']}")
     print(f"models_missing = {len(missing)}")
     return 0

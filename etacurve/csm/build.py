@@ -54,12 +54,11 @@ class PlayUnit:
     ranges: dict  # related pin: playback.Ranges
     header: str = None  # signoff's model header and netlist, for its bench
     netlist: str = None
-    kind: str = "edges"  # edges, glitch, sides (the model against the cell in its other side states) or states
+    kind: str = "edges"  # edges, glitch, or sides (the model against the cell in its arc's other side states)
     fractions: dict = None  # the glitch cases' separations as etacurve csm found them, for signoff's bench
 
     def __str__(self):
-        what = {"edges": "playback", "glitch": "glitch", "sides": "other side states of",
-                "states": "states of"}[self.kind]
+        what = {"edges": "playback", "glitch": "glitch", "sides": "other side states of"}[self.kind]
         return f"{what} {self.cell} {self.model} at {self.temperature} C and {self.mv / 1000:g} V"
 
 
@@ -303,29 +302,8 @@ def play(unit):
         others = other_sides(sweep.arc_states(kit, unit.cell), model.related_pin, model.timing_sense, model.side)
         result["rows"] = play_sides(subject, others)
         return result
-    if unit.kind == "states":
-        result["rows"] = play_states(subject)
-        return result
     result["rows"] = play_model(subject)
     return result
-
-
-def play_states(played):
-    """The first drawn ramp of each input edge, with every state of the model against the same net of the cell."""
-    bench = model_bench(played)
-    rows = []
-    try:
-        points = playback.points_for(bench, {played.key: played.ranges[played.model.related_pin]},
-                                     played.temperature, played.mv, crossing=False)
-        for input_rising in (True, False):
-            point = next(point for point in points if point.input_rising == input_rising and point.shape == "ramp")
-            measured = bench.play(point, states=True)
-            for net, share in sorted(measured["states"].items()):
-                rows.append({"model": played.key, "input_rising": input_rising, "slew": point.slew,
-                             "load": point.load, "net": net, "state_error_pct": 100 * share})
-    finally:
-        bench.close()
-    return rows
 
 
 def other_sides(states, related_pin, timing_sense, side):
@@ -624,8 +602,6 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
                     kinds.append("glitch")
                 if sides and other_sides(states, arc.related_pin, arc.timing_sense, dict(arc.side)):
                     kinds.append("sides")
-                if arc in result.get("states", {}):
-                    kinds.append("states")
                 for kind in kinds:
                     play_units.append(PlayUnit(setup, unit.cell, unit.temperature, mv, str(folder.resolve()), key,
                                                ranges, kind=kind))
@@ -633,7 +609,7 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     ranges_path.write_text(json.dumps({"reference_transition": reference, "scales": scales}, indent=1) + "\n")
 
     # the longest kinds go first, so that no long unit starts last while the other workers stand idle
-    play_units.sort(key=lambda unit: ("glitch", "sides", "edges", "states").index(unit.kind))
+    play_units.sort(key=lambda unit: ("glitch", "sides", "edges").index(unit.kind))
     print(f"etacurve csm: {len(play_units)} playback units on {jobs} workers", file=sys.stderr)
     played_results = run_units(play, play_units, jobs, runs)
     records, misses = collect(play_units, played_results, folder)
@@ -659,21 +635,17 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
 
 
 def judged(kind, rows):
-    """The figures of one unit's rows (edges, glitch, sides, states or chain) and whether they miss the bound;
-    the other side states' rows are reported and judge nothing."""
-    if kind == "states":
-        if not rows:
-            raise CsmError("a model with states gave no state rows")
-        worst = max(rows, key=lambda row: row["state_error_pct"])
-        figures = {"state_error_pct": worst["state_error_pct"], "worst_state": worst["net"], "points": len(rows)}
-        return figures, worst["state_error_pct"] > 100 * playback.STATE_SHARE
+    """The figures of one unit's rows (edges, glitch, sides or chain) and whether they miss a bound: the
+    specification's in delay, slew or glitch figures, and for a model with states the states check's. The
+    other side states' rows are reported and judge nothing."""
     if kind == "glitch":
         figures = glitch.summary(rows)
         worst = max(figures[name] for name in figures if name.endswith("_error_pct"))
-    else:
-        figures = playback.summary(rows)
-        worst = max(figures["delay_error_pct"], figures["slew_error_pct"])
-    return figures, kind != "sides" and worst > 100 * bound.SHARE
+        return figures, worst > 100 * bound.SHARE
+    figures = playback.summary(rows)
+    worst = max(figures["delay_error_pct"], figures["slew_error_pct"])
+    states = figures.get("state_error_pct", 0.0) > 100 * playback.STATE_SHARE
+    return figures, kind != "sides" and (worst > 100 * bound.SHARE or states)
 
 
 def collect(play_units, played_results, folder):
@@ -691,7 +663,7 @@ def collect(play_units, played_results, folder):
                 misses.setdefault(key, {})[unit.mv] = True
             continue
         figures, missed = judged(unit.kind, result["rows"])
-        suffix = {"edges": "", "glitch": "_glitch", "sides": "_sides", "states": "_states"}[unit.kind]
+        suffix = {"edges": "", "glitch": "_glitch", "sides": "_sides"}[unit.kind]
         name = f"{unit.cell}__{temperature_name(unit.temperature)}_{supply_name(unit.mv)}{suffix}"
         rows_by_file.setdefault(name, []).extend(result["rows"])
         if unit.kind != "sides":
@@ -705,7 +677,7 @@ def collect(play_units, played_results, folder):
                         **{name: value for name, value in figures.items() if not name.startswith("worst_")}})
     for name, rows in sorted(rows_by_file.items()):
         playback.write_csv(rows, folder / "playback" / f"{name}.csv")
-        if not name.endswith(("_glitch", "_sides", "_states")):
+        if not name.endswith(("_glitch", "_sides")):
             cell, rest = name.rsplit("__", 1)
             playback.write_histogram(rows, folder / "playback" / f"{name}.png", f"{cell} at {rest.replace('_', ', ')}")
     return records, misses

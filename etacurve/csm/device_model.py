@@ -6,8 +6,8 @@ import numpy as np
 
 from .. import decks
 from .devices import capacitance_axes, current_axes, fixed_shares
-from .emit import (CAPACITANCE_UNIT, Blend, ModelError, checked_ranges, clamped_sinh, current_expression,
-                   header_fields, held, thermal_voltage, weight)
+from .emit import (CAPACITANCE_UNIT, Blend, ModelError, checked_ranges, clamped_sinh, header_fields, held,
+                   thermal_voltage, weight)
 from .stages import RAILS, node_name, state_node
 from .supplies import name as supply_name
 from .tables import Table, to_asinh
@@ -18,22 +18,43 @@ SCALE_SHARE = 0.1
 CONSTANT_AXIS = np.array([0.0, 1.0])
 
 
+def channel_factor(drop, vt):
+    """tanh(drop / 2 vT): odd and bounded, so g = I / tanh(drop / 2 vT) stays smooth for either orientation
+    of a channel. 1 - exp(-drop / vT) grows without bound for a negative drop, and held at an exponent
+    of 40 it kinked ln g inside one grid step and made nor3_1's B and C models fail at -40 C and 1.775 V."""
+    return np.tanh(np.asarray(drop, dtype=float) / (2 * vt))
+
+
 def conductance(current, drop, vt, axis):
-    """current / (1 - exp(-drop / vT)). Where the drop is zero the quotient is 0 / 0, and there it takes the
-    mean of its neighbours along the axis, one of them at the axis's ends."""
+    """current / tanh(drop / 2 vT). Where the drop is zero the quotient is 0 / 0, and there it takes its
+    limit 2 vT dI / d(drop) from the neighbours along the axis, from the one it has at the axis's ends."""
+    current = np.asarray(current, dtype=float)
     drop = np.broadcast_to(drop, current.shape)
     zero = np.abs(drop) <= 1e-9 * float(np.abs(drop).max())
-    quotient = np.where(zero, np.nan, current / np.where(zero, 1.0, -np.expm1(np.minimum(-drop / vt, 40))))
-    moved = np.moveaxis(quotient, axis, 0)
-    before = np.concatenate([np.full_like(moved[:1], np.nan), moved[:-1]])
-    after = np.concatenate([moved[1:], np.full_like(moved[:1], np.nan)])
-    count = np.isfinite(before).astype(float) + np.isfinite(after)
-    total = np.nan_to_num(before) + np.nan_to_num(after)
-    neighbours = np.moveaxis(np.where(count > 0, total / np.maximum(count, 1), np.nan), 0, axis)
-    filled = np.where(zero, neighbours, quotient)
+    quotient = np.where(zero, np.nan, current / np.where(zero, 1.0, channel_factor(drop, vt)))
+    moved_current, moved_drop = (np.moveaxis(values, axis, 0) for values in (current, drop))
+
+    def shifted(values, step):
+        edge = np.full_like(values[:1], np.nan)
+        return np.concatenate([edge, values[:-1]]) if step < 0 else np.concatenate([values[1:], edge])
+
+    before_current, after_current = shifted(moved_current, -1), shifted(moved_current, 1)
+    before_drop, after_drop = shifted(moved_drop, -1), shifted(moved_drop, 1)
+    upper_current = np.where(np.isfinite(after_current), after_current, moved_current)
+    upper_drop = np.where(np.isfinite(after_drop), after_drop, moved_drop)
+    lower_current = np.where(np.isfinite(before_current), before_current, moved_current)
+    lower_drop = np.where(np.isfinite(before_drop), before_drop, moved_drop)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = (upper_current - lower_current) / (upper_drop - lower_drop)
+    filled = np.where(zero, np.moveaxis(2 * vt * slope, 0, axis), quotient)
     if not np.all(np.isfinite(filled)):
-        raise ModelError("a channel current divided by its rail factor holds a non-finite value")
+        raise ModelError("a channel current divided by tanh(drop / 2 vT) holds a non-finite value")
     return filled
+
+
+def channel_expression(scale, table, limit, drop, vt):
+    """The B-source text of a channel current: sinh of its table value times I0 and tanh(drop / 2 vT)."""
+    return f"{scale} * {clamped_sinh(table, limit)} * tanh(({drop}) / {2 * vt:.6e})"
 
 
 class GroupTables:
@@ -42,7 +63,7 @@ class GroupTables:
 
     The current into the group at its first channel terminal is Ich + Ib / 2 and at its second -Ich + Ib / 2:
     Ich, the channel current from first to second, keeps the sign of the drop across the channel, and Ib
-    leaves through the body. Ich is stored as asinh(g / I0) with g = Ich / (1 - exp(-drop / vT)).
+    leaves through the body. Ich is stored as asinh(g / I0) with g = Ich / tanh(drop / 2 vT).
     """
 
     def __init__(self, states, group, per_supply, temperature):
@@ -133,8 +154,7 @@ class GroupTables:
                 axis = self.current_axes[self.roles.index(role)]
                 held_share[role] = min(max(shares[role], axis[0]), axis[-1])
         drop = vdd * (held_share["first"] - held_share["second"])
-        channel = (self.scales["channel"] * np.sinh(self.lookup("channel", shares, vdd)) *
-                   -np.expm1(min(-drop / self.vt, 40)))
+        channel = self.scales["channel"] * np.sinh(self.lookup("channel", shares, vdd)) * channel_factor(drop, self.vt)
         body = self.scales["body"] * np.sinh(self.lookup("body", shares, vdd))
         return channel + body / 2, -channel + body / 2
 
@@ -194,7 +214,7 @@ def emit_devices(folder, cell, ports, arc, temperature, states, per_supply, vali
 
         limits = {key: f"{float(np.abs(derived.values[key]).max()) + 1:.4g}" for key in ("channel", "body")}
         first, second = node(group.first), node(group.second)
-        currents.append(f"b_{group_name}_channel {first} {second} i = " + current_expression(
+        currents.append(f"b_{group_name}_channel {first} {second} i = " + channel_expression(
             f"{derived.scales['channel']:.6e}", f"t_{group_name}_channel", limits["channel"],
             f"v(s_vdd) * ({share('first')} - {share('second')})", vt))
         body = f"{derived.scales['body'] / 2:.6e} * {clamped_sinh(f't_{group_name}_body', limits['body'])}"

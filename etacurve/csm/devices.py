@@ -9,6 +9,7 @@ import numpy as np
 
 from .. import decks
 from ..kit import Kit, device_of
+from ..lut import FORWARD_VDS
 from ..measure import significant as number
 from ..spice.cache import point_key
 from ..spice.ngspice import instance
@@ -16,7 +17,7 @@ from ..spice.session import Session
 from .stages import RAILS
 from .sweep import AC_FREQUENCY, AXIS, CAPACITANCE_AXIS, CUBE_AXIS, GATE_AXIS
 
-VERSION = "csm-devices/1"
+VERSION = "csm-devices/2"
 ROLES = ("gate", "first", "second")
 HIGH_RAILS = ("VPWR", "VPB")
 
@@ -92,8 +93,8 @@ class GroupDeck:
             lines.append(device_of(line).instance(f"_{index}", nodes[drain], nodes["gate"], nodes[source],
                                                   nodes["body"]))
         self.deck = decks.render("csm_devices", cell=unit.cell, group=", ".join(line.split()[0] for line in unit.lines),
-                                 temperature=unit.points[0][0], models=kit.models_path, section=unit.setup.section,
-                                 options=unit.setup.options, devices="\n".join(lines))
+                                 models=kit.models_path, section=unit.setup.section, options=unit.setup.options,
+                                 devices="\n".join(lines))
         self.digest = kit.model_digest(unit.setup.section)
         self.session = Session(self.deck, None, self.digest)
         self.folder = Path(unit.setup.cache).parent / "csm_device_tables"
@@ -185,8 +186,16 @@ class GroupDeck:
         omega = 2 * math.pi * AC_FREQUENCY
         result = {f"c_{held}_{driven}": np.zeros(tuple(axis.size for axis in axes))
                   for held in varying for driven in varying}
+        fixed = dict(self.unit.fixed)
         for index in np.ndindex(*(axis.size for axis in axes)):
-            self.hold({role: axis[position] * vdd for role, axis, position in zip(varying, axes, index)})
+            volts = {role: axis[position] * vdd for role, axis, position in zip(varying, axes, index)}
+            first, second = (volts[role] if role in volts else fixed[role] * vdd for role in ("first", "second"))
+            # BSIM4 exchanges source and drain at a zero drop, where the capacitances jump, so a moving channel
+            # terminal is taken 1 uV inside the rails there, as the device look-up tables take Vds = 0
+            if abs(first - second) < FORWARD_VDS / 2:
+                nudged = "second" if "second" in volts else "first"
+                volts[nudged] += -FORWARD_VDS if volts[nudged] > vdd / 2 else FORWARD_VDS
+            self.hold(volts)
             for driven in varying:
                 self.command(f"alter @v_{driven}[acmag] = 1")
                 self.command(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")

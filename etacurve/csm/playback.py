@@ -418,29 +418,42 @@ def points_for(playback, ranges, temperature, mv, crossing=True):
 
 
 def played_row(point, played):
-    """The measured values of one played point and its figures."""
-    return {"output_rising": played["output_rising"], "cell_delay": played["cell"]["delay"],
-            "model_delay": played["model"]["delay"], "cell_transition": played["cell"]["transition"],
-            "model_transition": played["model"]["transition"], **error(point, played["cell"], played["model"])}
+    """The measured values of one played point and its figures, with its worst state where it has states."""
+    row = {"output_rising": played["output_rising"], "cell_delay": played["cell"]["delay"],
+           "model_delay": played["model"]["delay"], "cell_transition": played["cell"]["transition"],
+           "model_transition": played["model"]["transition"], **error(point, played["cell"], played["model"])}
+    if "states" in played:
+        net, share = max(played["states"].items(), key=lambda item: item[1])
+        row.update({"state_error_pct": 100 * share, "state_net": net})
+    return row
 
 
 def play_all(playback, points):
-    return [{**asdict(point), **played_row(point, playback.play(point))} for point in points]
+    """Every point, and each state of a model that has states compared over the same transient."""
+    return [{**asdict(point), **played_row(point, playback.play(point, states=bool(playback.models[point.model].states)))}
+            for point in points]
 
 
 def summary(rows):
     delay = worst(rows, "delay_pct")
     slew = worst(rows, "slew_pct")
-    return {"delay_error_pct": delay["delay_pct"], "slew_error_pct": slew["slew_pct"], "points": len(rows),
-            "zero_class_points": sum(row["zero_class"] for row in rows), "worst_delay_point": delay,
-            "worst_slew_point": slew}
+    figures = {"delay_error_pct": delay["delay_pct"], "slew_error_pct": slew["slew_pct"], "points": len(rows),
+               "zero_class_points": sum(row["zero_class"] for row in rows), "worst_delay_point": delay,
+               "worst_slew_point": slew}
+    with_states = [row for row in rows if "state_error_pct" in row]
+    if with_states:
+        state = worst(with_states, "state_error_pct")
+        figures.update({"state_error_pct": state["state_error_pct"], "worst_state_point": state})
+    return figures
 
 
 def write_csv(rows, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    # models with states add columns that the others leave empty
+    fields = list(dict.fromkeys(field for row in rows for field in row))
     with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer = csv.DictWriter(handle, fieldnames=fields, restval="")
         writer.writeheader()
         writer.writerows(rows)
 

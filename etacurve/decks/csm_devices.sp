@@ -1,7 +1,7 @@
-* etacurve CSM device table of ${cell} ${group} at ${temperature} C, each terminal held by a source
+* etacurve CSM device table of ${cell} ${group}, each terminal held by a source and every temperature set
+* by option temp
 .lib ${models} ${section}
 .option ${options}
-.temp ${temperature}
 v_gate n_gate 0 dc 0 ac 0
 v_first n_first 0 dc 0 ac 0
 v_second n_second 0 dc 0 ac 0

@@ -105,7 +105,7 @@ def csm_lines(summary_path, signoff_path, steps, sweeps_path=None):
     if chains:
         kinds["chains"] = (len(chains), sum(record["unit_seconds"] for record in chains))
     names = {"edges": "ramps and exponential edges", "glitch": "glitch cases", "sides": "other side states",
-             "states": "states against the cell's nets", "chains": "chains"}
+             "chains": "chains"}
     unit_rows = [f"| {names[kind]} | {count} | {seconds:.0f} |" for kind, (count, seconds) in kinds.items()]
     if sweeps_path:
         other = read_json(sweeps_path, "csm summary")

@@ -97,8 +97,15 @@ def chain_rows(summary):
 
 
 def state_rows(summary):
-    return record_rows(summary, "states", 2, lambda record: f"{record['state_error_pct']:.2f} % | "
-                       f"{record['points']}")
+    """The states check of each model that has states, from its playback records."""
+    found = []
+    for record in summary["records"]:
+        if record.get("kind", "edges") != "edges" or "state_error_pct" not in record:
+            continue
+        verdict = "misses" if record["state_error_pct"] > 100 * STATE_SHARE else "passes"
+        found.append(f"| {short(record['cell'])} | {record['model']} | {record['temperature']} C | "
+                     f"{volts(record['mv'])} | {record['state_error_pct']:.2f} % | {verdict} |")
+    return found
 
 
 def device_cost_rows(summary):
@@ -155,12 +162,11 @@ def write(summary_path, output, figures, two_voltage_path=None, delivered_path=N
               "models, buf_8's and mux2i_1's S models are two stages joined at the cell's internal net, and the "
               "output stages of xnor2_1 and of mux2i_1's S arc depend on the related input as well. Every other "
               "model holds the input and the output alone.", ""]
-    lines += section("States", "Each model with states plays the first drawn ramp of each input edge once more, and "
-                     "each state's voltage is compared with the same net of the kit's cell over the whole transient. "
-                     f"The figure is the largest difference as a share of the supply, against {100 * STATE_SHARE:g} %. "
-                     "A miss cuts the model at that supply as a playback miss does.",
-                     ("cell", "model", "temperature", "supply", "largest difference", "nets times edges", "verdict"),
-                     state_rows(summary))
+    lines += section("States", "At every point a model with states plays, each state's voltage is compared with the "
+                     "same net of the kit's cell over the whole transient. The figure is the largest difference over "
+                     f"the model's points as a share of the supply, against {100 * STATE_SHARE:g} %. A miss cuts the "
+                     "model at that supply as a playback miss does.",
+                     ("cell", "model", "temperature", "supply", "largest difference", "verdict"), state_rows(summary))
     lines += section("Fit cost of the device tables", "The seconds of ngspice runs that tabulate each model's device "
                      "groups at its fitted supplies, without the model loads; a group that two models share counts "
                      "in both, and a table found stored counts nothing.", ("model", "temperature", "seconds", "states"),
