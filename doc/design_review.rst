@@ -1215,7 +1215,7 @@ comes.
      - Each group of devices in parallel on the same nets has its own tables, and B-sources sum the
        groups' currents at each node. The channel current, half the difference of the two channel
        terminals' currents, keeps the sign of the drop between them and is stored as asinh of g =
-       I / (1 - exp(-drop / vT)). A group whose g is not positive strictly inside the rails fails
+       I / tanh(drop / 2vT) (W1). A group whose g is not positive strictly inside the rails fails
        the model.
      - ``tests/test_csm_device_model.py`` (a wrong sign at one point fails),
        ``tests/test_csm_devices_ngspice.py`` (nor3_1's X5 table against an operating point of the
@@ -1265,7 +1265,8 @@ comes.
      - Where both channel terminals move, the zero drop lies on the diagonal, and its ends at the
        corners of the grid have a neighbour on one side only.
      - medium
-     - The quotient at a zero drop takes the mean of the neighbours it has along the axis.
+     - The quotient at a zero drop takes its limit from the slope of the current between the
+       neighbours it has along the axis (W4).
      - ``tests/test_csm_device_model.py``.
    * - D5
      - A channel terminal's current holds the junction current to the body as well, so neither
@@ -1312,3 +1313,83 @@ comes.
      - medium
      - None yet. The chain cuts C's model at 0.425 V and -40 C, as a chain cuts its last model.
      - ``todo:csm:chain-c-cold`` and the cut row in ``signoff/pending``.
+
+
+Review of the device-state models
+---------------------------------
+
+A reviewer with no part in the change tried to break it in a copy of the project at commit 07f1b22,
+with three pinned ``etacurve csm`` runs (a21oi_2 at 25 C and 0.875 V, nor3_1 at 25 C and 0.875 V,
+and nor3_1 at -40 C and 1.775 V), models emitted again from the same tables with variants of the
+channel factor, and decks of the kit's own lines. Every group's g was positive and its body current
+one-signed inside the rails at -40 and 125 C and 1.75 and 1.80 V. A unit loaded at 25 C and moved
+to 125 C by ``option temp`` gave the tables of a unit loaded at 125 C. On grid points the models'
+total capacitance at a_114_47#, a_27_297# and Y equalled a kit AC run, with the twin nodes counted
+once, and the three-terminal cube stayed within 0.0033 fF of a sweep in VDD / 40 steps. Crossed
+gates kept two states, and the blend across supplies played at 0.875 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The channel factor 1 - exp(-drop / vT), held at an exponent of 40, kinked ln g at a drop of
+       -40 vT (0.80 V at -40 C), which every group whose first net lies below its second meets.
+       nor3_1's B and C models failed their operating point at -40 C and 1.775 V, the X0 group
+       carried up to 29.7 % too much current near V(Y) = 0.80 V there, and nor3_1 B held
+       a_109_297# 2.28 % of the supply away at 25 C and 1.775 V.
+     - high
+     - g = I / tanh(drop / 2vT), odd and bounded, in the tables, the Python lookup and the
+       B-sources. With it the reviewer's models passed at -40 C and 1.775 V (delay 1.21 %, slew
+       1.45 %, states 1.21 %), and nothing moved for the worse at 0.875 V.
+     - ``tests/test_csm_device_model.py`` (a linear channel through 40 vT at -40 C and 1.8 V within
+       2 %, which the old factor misses by up to 30 %). No never-fitted supply above 1.0 V is in CI
+       yet.
+   * - W2
+     - a21oi_2 B1's 3.6 % state miss at 0.875 V is the output's lag, not a wrong state: the
+       model's output trails by 12 ps, and a_114_47# falls 8.6 times as fast as Y. With the model's
+       output forced onto the cell's the state came within 0.52 %.
+     - medium
+     - None to the check. It stays free-running, so that a state is judged with the output the
+       model makes, and the model stays cut at 0.875 V with this reason.
+     - ``todo:csm:pull-down-state``.
+   * - W3
+     - At a zero drop BSIM4's choice of source and drain made a group's capacitances arbitrary: at
+       a_27_297# the model held 3.524 fF where the kit gives 4.206 fF 1 uV off the rail.
+     - low
+     - A moving channel terminal is taken 1 uV inside the rails at a zero drop, as the device
+       look-up tables take Vds = 0 (``FORWARD_VDS``). The reviewer's playback moved by at most
+       0.3 %.
+     - Run S2 below.
+   * - W4
+     - The mean of the neighbours at a zero drop overstated g there by up to 39 % at -40 C and
+       1.8 V, and a linear channel's current half a step away by 2.2 % at 0.875 V.
+     - low
+     - The zero drop takes 2vT dI / d(drop) from the neighbours' slope.
+     - ``tests/test_csm_device_model.py`` (half a step from zero drop at 0.875 V within 2 %, which
+       the old fill misses).
+   * - W5
+     - The states check played two points per model.
+     - low
+     - Every point a model with states plays compares its states over the same transient, at no
+       extra simulation, and signoff's bench prints ``state_error_pct``, which rows of
+       ``signoff/csm.toml`` bound at 2 %.
+     - ``tests/test_csm_playback.py`` and ``tests/test_csm_states.py`` (the worst state in both
+       orders, 2.01 % misses and 1.99 % passes), ``signoff/csm.toml``.
+   * - W6
+     - A group's stored tables were keyed on its deck, whose ``.temp`` was the unit's lowest
+       temperature, so the same point was simulated again when the unit's temperatures changed.
+     - low
+     - The deck holds no ``.temp``, and ``option temp`` sets every temperature.
+     - ``tests/test_csm_device_model.py``.
+   * - W7
+     - The device-state models of nor3_1 C and a21oi_2 B1 still miss the glitch cases at 0.875 V.
+     - low
+     - None yet (D6).
+     - ``todo:csm:glitch-near-threshold``.
+

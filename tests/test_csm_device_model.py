@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from etacurve.csm import emit, sweep
+from etacurve.csm import build, emit, sweep
 from etacurve.csm.device_model import GroupTables, conductance, emit_devices
-from etacurve.csm.devices import capacitance_axes, current_axes, fixed_shares
+from etacurve.csm.devices import GroupDeck, capacitance_axes, current_axes, fixed_shares, group_unit
 from etacurve.csm.emit import ModelError, thermal_voltage
 from etacurve.csm.states import find
 from etacurve.kit import Kit
@@ -217,3 +217,12 @@ def test_a_channel_half_a_step_from_zero_drop_keeps_its_current(stack_pfet):
     first, other = tables.currents(shares, 0.875)
     expected = 2e-5 * 0.875 / 80
     assert abs((first - other) / 2 - expected) <= 0.02 * expected
+
+
+def test_a_groups_stored_tables_do_not_hang_on_the_units_other_temperatures(stack_pfet, tmp_path):
+    found, group = stack_pfet
+    setup = build.setup_for(tmp_path / "csm.sqlite")
+    alone = GroupDeck(group_unit(setup, CELL, found, group, [(25, 900)]))
+    shared = GroupDeck(group_unit(setup, CELL, found, group, [(-40, 400), (25, 900)]))
+    assert alone.key(25, 0.9) == shared.key(25, 0.9)
+    assert alone.key(25, 0.9) != alone.key(125, 0.9)

@@ -147,14 +147,16 @@ exchanging them maps the stage onto itself are one state, as a21oi_2's twin pull
 `a_114_47#=a_285_47#` are. Devices in parallel on the same nets form a group, and each group sits in a
 deck of its own, written from the kit's lines, with its gate, its two channel terminals and its body
 each held by a source (`etacurve/csm/devices.py`). The deck sweeps the group's moving terminals, never
-more than three, with nested `.dc` runs, and AC runs give its capacitances among them. One model load
-serves every temperature, as in the device look-up tables. From the two channel terminals' currents
-we keep the channel current, half their difference, as asinh(g / I0) with g over the rail factor of
-the drop between them, and the body current, their sum. B-sources sum the groups' currents at each
+more than three, with nested `.dc` runs, and AC runs give its capacitances among them, a zero drop
+taken 1 uV inside the rails as in the device look-up tables. One model load serves every temperature,
+as there too. From the two channel terminals' currents we keep the channel current, half their
+difference, as asinh(g / I0) with g = I / tanh(drop / 2vT) of the drop between them, which stays smooth
+whichever way the channel is oriented, and the body current, their sum. B-sources sum the groups' currents at each
 node of the model, so no table holds a node's net current. A group with two moving terminals has one
 table3D over them and the supply, and one with three has a table3D per fitted supply, blended in the
-supply. Each such model plays once more with each state compared with the same net of the kit's cell
-over a whole transient, within 2 % of the supply.
+supply. At every point such a model plays, each state is compared with the same net of the kit's cell
+over the whole transient, within 2 % of the supply, and signoff's bench prints the worst as
+`state_error_pct`.
 
 xnor2_1's A and B arcs, buf_8's A arc and mux2i_1's S arc pass through two stages. We read the
 stages from the kit's netlist: devices whose channels share a net other than a rail form one stage,
