@@ -1196,8 +1196,9 @@ building the device-state models of nor3_1 and a21oi_2. The runs named W below a
 --cells sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__a21oi_2 -j 7`` on the working tree before commit
 07f1b22 on 2026-12-21, first with nor3_1 A and B and a21oi_2 A1, A2 and B1 with A1 = 1 and A2 = 0
 holding states, then with nor3_1 C and every side state of a21oi_2's B1 arc as well. The run named S is
-``etacurve csm --whole-sample -j 5`` at commit 07f1b22 on 2026-12-21, from which ``reports/csm.md``
-comes.
+``etacurve csm --whole-sample -j 5`` at commit 07f1b22 on 2026-12-21, and the run named S2 is
+``etacurve csm --whole-sample -j 6`` at commit dd29e8c on 2026-12-21, after the review's fixes, from
+which ``reports/csm.md`` comes.
 
 .. list-table::
    :header-rows: 1
@@ -1289,7 +1290,8 @@ comes.
        from the cell's on a rising B1 ramp of 8.0 ns into 9.8 fF at 0.875 V, while its output
        passed within 0.43 % in delay and 1.86 % in slew. Played again from run S's tables, the
        model's node falls from 0.6 to 0.1 V 12 to 14 ps after the cell's, which falls at up to
-       2.46 V/ns once the output pulls it down, so a lag of 13 ps is 32 mV.
+       2.46 V/ns once the output pulls it down, so a lag of 13 ps is 32 mV. Judged at every point
+       in run S2, the node came up to 5.21 % away.
      - medium
      - The states check cuts the model at that supply as a playback miss does, and its 2 % stands.
        The model is cut there by its glitch cases too.
@@ -1364,8 +1366,10 @@ gates kept two states, and the blend across supplies played at 0.875 V.
      - low
      - A moving channel terminal is taken 1 uV inside the rails at a zero drop, as the device
        look-up tables take Vds = 0 (``FORWARD_VDS``). The reviewer's playback moved by at most
-       0.3 %.
-     - Run S2 below.
+       0.3 %. In run S2 a21oi_2 A2's glitch peak at 0.875 V went from 3.00 % to 5.24 %, and
+       5.22 % in a run of ours at bacf867 with the earlier channel factor put back, so the
+       change of the capacitances moved it, and A2 joins the glitch cases near the threshold.
+     - Run S2 and ``todo:csm:glitch-near-threshold``.
    * - W4
      - The mean of the neighbours at a zero drop overstated g there by up to 39 % at -40 C and
        1.8 V, and a linear channel's current half a step away by 2.2 % at 0.875 V.

@@ -1,6 +1,6 @@
 # Current-source models
 
-Written by `python -m etacurve.report.csm` from the run `etacurve csm --whole-sample -j 5 --cache /tmp/ws/build/cache/csm.sqlite --runs /tmp/ws/build/runs --output /tmp/ws/build/csm --pending /tmp/ws/nopending` at commit 07f1b22 on 2026-12-21.
+Written by `python -m etacurve.report.csm` from the run `etacurve csm --whole-sample -j 6 --cache /tmp/ws/build/cache/csm.sqlite --runs /tmp/ws/build/runs --output /tmp/ws/build/csm --pending /tmp/ws/nopending` at commit dd29e8c on 2026-12-21.
 
 Each model is played back against the kit's transistor netlist on the same stimulus and load, at input transitions and loads drawn with a fixed seed inside the supply's NLDM index ranges and off their grid points, as ramps and as exponential edges. A figure is the worst error over every point: a delay or slew error as a share of the transistor-level value or of 40 ps where that is larger (the specification's 5 % or 2 ps). A point whose delay is under a tenth of its input transition is in the zero-crossing class, and its figure is the error in output crossing time as a share of a tenth of that transition (or of 40 ps where that is larger), so that 5 % there is 0.5 % of the transition and the bound does not jump at the class's edge. The bound is 5 %.
 
@@ -40,31 +40,31 @@ Each model is played back against the kit's transistor netlist on the same stimu
 | inv_1 | a_none | 25 C | 0.3 V | 0.07 % | 0.02 % | 17 (1) | passes |
 | inv_1 | a_none | 25 C | 0.875 V | 1.23 % | 1.40 % | 16 (0) | passes |
 | inv_1 | a_none | 125 C | 0.26 V | 0.14 % | 0.17 % | 17 (5) | passes |
-| nor3_1 | a_b_0_c_0 | -40 C | 0.425 V | 0.77 % | 1.74 % | 16 (0) | passes |
-| nor3_1 | b_a_0_c_0 | -40 C | 0.425 V | 1.96 % | 1.58 % | 17 (5) | passes |
-| nor3_1 | c_a_0_b_0 | -40 C | 0.425 V | 1.11 % | 1.59 % | 17 (3) | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 0.15 % | 0.17 % | 17 (1) | passes |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.13 % | 0.15 % | 17 (1) | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.28 % | 0.33 % | 17 (2) | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | 1.39 % | 1.40 % | 16 (0) | passes |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | 1.40 % | 2.04 % | 16 (0) | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 1.07 % | 1.55 % | 16 (0) | passes |
-| nor3_1 | a_b_0_c_0 | 125 C | 0.26 V | 0.14 % | 0.16 % | 16 (2) | passes |
-| nor3_1 | b_a_0_c_0 | 125 C | 0.26 V | 0.17 % | 0.34 % | 16 (0) | passes |
-| nor3_1 | c_a_0_b_0 | 125 C | 0.26 V | 0.30 % | 0.18 % | 16 (2) | passes |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.34 % | 0.12 % | 17 (3) | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 0.09 % | 0.12 % | 17 (1) | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 0.06 % | 0.06 % | 17 (1) | passes |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | 1.28 % | 3.07 % | 16 (0) | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | 1.33 % | 2.44 % | 16 (0) | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 0.43 % | 1.86 % | 16 (0) | passes |
+| nor3_1 | a_b_0_c_0 | -40 C | 0.425 V | 1.23 % | 1.93 % | 16 (0) | passes |
+| nor3_1 | b_a_0_c_0 | -40 C | 0.425 V | 2.20 % | 1.50 % | 17 (5) | passes |
+| nor3_1 | c_a_0_b_0 | -40 C | 0.425 V | 1.43 % | 1.66 % | 17 (3) | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 0.14 % | 0.21 % | 17 (1) | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.18 % | 0.20 % | 17 (1) | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.28 % | 0.37 % | 17 (2) | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | 0.90 % | 1.39 % | 16 (0) | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | 0.91 % | 2.31 % | 16 (0) | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 0.51 % | 1.40 % | 16 (0) | passes |
+| nor3_1 | a_b_0_c_0 | 125 C | 0.26 V | 0.36 % | 0.45 % | 16 (2) | passes |
+| nor3_1 | b_a_0_c_0 | 125 C | 0.26 V | 0.44 % | 0.77 % | 16 (0) | passes |
+| nor3_1 | c_a_0_b_0 | 125 C | 0.26 V | 0.27 % | 0.34 % | 16 (2) | passes |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.28 % | 0.14 % | 17 (3) | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 0.14 % | 0.10 % | 17 (1) | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 0.15 % | 0.07 % | 17 (1) | passes |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | 0.89 % | 3.23 % | 16 (0) | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | 0.89 % | 2.93 % | 16 (0) | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 0.44 % | 1.14 % | 16 (0) | misses |
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.42 % | 0.15 % | 17 (1) | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.52 % | 0.32 % | 17 (1) | passes |
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.875 V | 0.75 % | 1.55 % | 16 (0) | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.875 V | 0.76 % | 1.28 % | 16 (0) | passes |
-| a21oi_2 | a1_a2_1_b1_0 | 125 C | 0.26 V | 0.81 % | 0.28 % | 17 (1) | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 125 C | 0.26 V | 0.45 % | 0.31 % | 17 (1) | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 125 C | 0.26 V | 0.20 % | 0.22 % | 17 (1) | passes |
+| a21oi_2 | a1_a2_1_b1_0 | 125 C | 0.26 V | 0.31 % | 0.43 % | 17 (1) | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 125 C | 0.26 V | 0.28 % | 0.31 % | 17 (1) | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 125 C | 0.26 V | 0.34 % | 0.29 % | 17 (1) | passes |
 | a21oi_2 | b1_a1_0_a2_0 | 125 C | 0.26 V | 2.43 % | 1.70 % | 17 (3) | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 125 C | 0.26 V | 0.16 % | 0.12 % | 17 (1) | passes |
 | mux2i_1 | a0_a1_0_s_0 | -40 C | 0.425 V | 9.96 % | 10.12 % | 16 (0) | misses |
@@ -88,31 +88,31 @@ The model column names the related pin and the side-input levels. nor3_1's three
 
 ## States
 
-Each model with states plays the first drawn ramp of each input edge once more, and each state's voltage is compared with the same net of the kit's cell over the whole transient. The figure is the largest difference as a share of the supply, against 2 %. A miss cuts the model at that supply as a playback miss does.
+At every point a model with states plays, each state's voltage is compared with the same net of the kit's cell over the whole transient. The figure is the largest difference over the model's points as a share of the supply, against 2 %. A miss cuts the model at that supply as a playback miss does.
 
-| cell | model | temperature | supply | largest difference | nets times edges | verdict |
-|---|---|---|---|---|---|---|
-| nor3_1 | a_b_0_c_0 | -40 C | 0.425 V | 0.17 % | 4 | passes |
-| nor3_1 | b_a_0_c_0 | -40 C | 0.425 V | 0.16 % | 4 | passes |
-| nor3_1 | c_a_0_b_0 | -40 C | 0.425 V | 0.17 % | 4 | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 0.10 % | 4 | passes |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.04 % | 4 | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.12 % | 4 | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | 0.56 % | 4 | passes |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | 0.60 % | 4 | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 0.29 % | 4 | passes |
-| nor3_1 | a_b_0_c_0 | 125 C | 0.26 V | 0.04 % | 4 | passes |
-| nor3_1 | b_a_0_c_0 | 125 C | 0.26 V | 0.09 % | 4 | passes |
-| nor3_1 | c_a_0_b_0 | 125 C | 0.26 V | 0.11 % | 4 | passes |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.06 % | 6 | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 0.07 % | 6 | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 0.05 % | 6 | passes |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | 0.38 % | 6 | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | 0.37 % | 6 | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 3.63 % | 6 | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 125 C | 0.26 V | 0.06 % | 6 | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 125 C | 0.26 V | 0.04 % | 6 | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 125 C | 0.26 V | 0.12 % | 6 | passes |
+| cell | model | temperature | supply | largest difference | verdict |
+|---|---|---|---|---|---|
+| nor3_1 | a_b_0_c_0 | -40 C | 0.425 V | 0.31 % | passes |
+| nor3_1 | b_a_0_c_0 | -40 C | 0.425 V | 0.76 % | passes |
+| nor3_1 | c_a_0_b_0 | -40 C | 0.425 V | 0.33 % | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 0.35 % | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.28 % | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.24 % | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | 1.43 % | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | 1.14 % | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 0.70 % | passes |
+| nor3_1 | a_b_0_c_0 | 125 C | 0.26 V | 0.31 % | passes |
+| nor3_1 | b_a_0_c_0 | 125 C | 0.26 V | 0.54 % | passes |
+| nor3_1 | c_a_0_b_0 | 125 C | 0.26 V | 0.23 % | passes |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.67 % | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 0.22 % | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 0.34 % | passes |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | 1.48 % | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | 1.76 % | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 5.21 % | misses |
+| a21oi_2 | a1_a2_1_b1_0 | 125 C | 0.26 V | 1.18 % | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 125 C | 0.26 V | 0.24 % | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 125 C | 0.26 V | 0.15 % | passes |
 
 ## Fit cost of the device tables
 
@@ -120,21 +120,21 @@ The seconds of ngspice runs that tabulate each model's device groups at its fitt
 
 | model | temperature | seconds | states |
 |---|---|---|---|
-| a21oi_2__A1_Y_negative_unate__A2_1_B1_0 | 125 C | 18.4 s | a_114_47#=a_285_47# a_27_297# |
-| a21oi_2__A1_Y_negative_unate__A2_1_B1_0 | 25 C | 43.2 s | a_114_47#=a_285_47# a_27_297# |
-| a21oi_2__A2_Y_negative_unate__A1_1_B1_0 | 125 C | 15.3 s | a_114_47#=a_285_47# a_27_297# |
+| a21oi_2__A1_Y_negative_unate__A2_1_B1_0 | 125 C | 22.2 s | a_114_47#=a_285_47# a_27_297# |
+| a21oi_2__A1_Y_negative_unate__A2_1_B1_0 | 25 C | 44.6 s | a_114_47#=a_285_47# a_27_297# |
+| a21oi_2__A2_Y_negative_unate__A1_1_B1_0 | 125 C | 18.0 s | a_114_47#=a_285_47# a_27_297# |
 | a21oi_2__A2_Y_negative_unate__A1_1_B1_0 | 25 C | 35.4 s | a_114_47#=a_285_47# a_27_297# |
-| a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 125 C | 18.8 s | a_114_47#=a_285_47# a_27_297# |
-| a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 25 C | 43.1 s | a_114_47#=a_285_47# a_27_297# |
-| nor3_1__A_Y_negative_unate__B_0_C_0 | -40 C | 12.2 s | a_109_297# a_193_297# |
-| nor3_1__A_Y_negative_unate__B_0_C_0 | 125 C | 11.6 s | a_109_297# a_193_297# |
-| nor3_1__A_Y_negative_unate__B_0_C_0 | 25 C | 23.8 s | a_109_297# a_193_297# |
-| nor3_1__B_Y_negative_unate__A_0_C_0 | -40 C | 15.8 s | a_109_297# a_193_297# |
-| nor3_1__B_Y_negative_unate__A_0_C_0 | 125 C | 13.9 s | a_109_297# a_193_297# |
-| nor3_1__B_Y_negative_unate__A_0_C_0 | 25 C | 29.5 s | a_109_297# a_193_297# |
-| nor3_1__C_Y_negative_unate__A_0_B_0 | -40 C | 15.2 s | a_109_297# a_193_297# |
-| nor3_1__C_Y_negative_unate__A_0_B_0 | 125 C | 14.8 s | a_109_297# a_193_297# |
-| nor3_1__C_Y_negative_unate__A_0_B_0 | 25 C | 30.2 s | a_109_297# a_193_297# |
+| a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 125 C | 21.1 s | a_114_47#=a_285_47# a_27_297# |
+| a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 25 C | 40.7 s | a_114_47#=a_285_47# a_27_297# |
+| nor3_1__A_Y_negative_unate__B_0_C_0 | -40 C | 14.5 s | a_109_297# a_193_297# |
+| nor3_1__A_Y_negative_unate__B_0_C_0 | 125 C | 13.1 s | a_109_297# a_193_297# |
+| nor3_1__A_Y_negative_unate__B_0_C_0 | 25 C | 29.8 s | a_109_297# a_193_297# |
+| nor3_1__B_Y_negative_unate__A_0_C_0 | -40 C | 17.2 s | a_109_297# a_193_297# |
+| nor3_1__B_Y_negative_unate__A_0_C_0 | 125 C | 17.9 s | a_109_297# a_193_297# |
+| nor3_1__B_Y_negative_unate__A_0_C_0 | 25 C | 38.9 s | a_109_297# a_193_297# |
+| nor3_1__C_Y_negative_unate__A_0_B_0 | -40 C | 18.1 s | a_109_297# a_193_297# |
+| nor3_1__C_Y_negative_unate__A_0_B_0 | 125 C | 17.3 s | a_109_297# a_193_297# |
+| nor3_1__C_Y_negative_unate__A_0_B_0 | 25 C | 38.5 s | a_109_297# a_193_297# |
 
 ## Glitch cases
 
@@ -158,18 +158,18 @@ The kit's xnor2_1 drives each model's related pin on one side and the cell's on 
 | mux2i_1 | s_a0_1_a1_0 | 25 C | 0.875 V | 21.03 % | 19.19 % | 26.30 % | 18.26 % | misses |
 | inv_1 | a_none | 25 C | 0.3 V | 0.04 % | 0.13 % | 0.03 % | 0.06 % | passes |
 | inv_1 | a_none | 25 C | 0.875 V | 1.14 % | 1.05 % | 2.17 % | 2.10 % | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 0.09 % | 0.17 % | 0.06 % | 0.03 % | passes |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.11 % | 0.12 % | 0.05 % | 0.06 % | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.03 % | 0.17 % | 0.02 % | 0.10 % | passes |
-| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | 2.19 % | 1.41 % | 1.41 % | 2.48 % | passes |
-| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | 3.54 % | 1.67 % | 2.67 % | 3.87 % | passes |
-| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 8.57 % | 1.93 % | 5.58 % | 8.11 % | misses |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.13 % | 0.07 % | 0.11 % | 0.11 % | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 0.10 % | 0.15 % | 0.12 % | 0.17 % | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 0.07 % | 0.09 % | 0.11 % | 0.19 % | passes |
-| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | 2.33 % | 1.38 % | 3.53 % | 3.55 % | passes |
-| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | 2.38 % | 2.08 % | 3.00 % | 2.91 % | passes |
-| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 4.89 % | 1.50 % | 6.29 % | 7.89 % | misses |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.3 V | 0.15 % | 0.13 % | 0.12 % | 0.10 % | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.3 V | 0.20 % | 0.13 % | 0.17 % | 0.07 % | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 0.23 % | 0.08 % | 0.14 % | 0.13 % | passes |
+| nor3_1 | a_b_0_c_0 | 25 C | 0.875 V | 2.59 % | 2.10 % | 1.97 % | 3.02 % | passes |
+| nor3_1 | b_a_0_c_0 | 25 C | 0.875 V | 1.80 % | 1.02 % | 1.70 % | 1.50 % | passes |
+| nor3_1 | c_a_0_b_0 | 25 C | 0.875 V | 6.13 % | 0.91 % | 3.75 % | 5.37 % | misses |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.3 V | 0.13 % | 0.05 % | 0.12 % | 0.08 % | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.3 V | 0.09 % | 0.08 % | 0.10 % | 0.07 % | passes |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.3 V | 0.05 % | 0.07 % | 0.07 % | 0.09 % | passes |
+| a21oi_2 | a1_a2_1_b1_0 | 25 C | 0.875 V | 2.82 % | 1.71 % | 4.43 % | 4.25 % | passes |
+| a21oi_2 | a2_a1_1_b1_0 | 25 C | 0.875 V | 4.01 % | 2.67 % | 5.24 % | 4.49 % | misses |
+| a21oi_2 | b1_a1_1_a2_0 | 25 C | 0.875 V | 3.09 % | 0.91 % | 3.82 % | 4.49 % | passes |
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.3 V | 0.39 % | 0.49 % | 0.36 % | 0.12 % | passes |
 | a21oi_2 | b1_a1_0_a2_1 | 25 C | 0.3 V | 0.27 % | 0.23 % | 0.37 % | 0.40 % | passes |
 | a21oi_2 | b1_a1_0_a2_0 | 25 C | 0.875 V | 4.82 % | 1.70 % | 5.57 % | 6.79 % | misses |
@@ -189,18 +189,18 @@ inv_1's model drives the related pin of each of nor3_1's models, which drives th
 
 | chain | temperature | supply | delay | slew | points | verdict |
 |---|---|---|---|---|---|---|
-| inv_1_a_none-nor3_1_a_b_0_c_0 | -40 C | 0.425 V | 1.39 % | 1.95 % | 16 | passes |
-| inv_1_a_none-nor3_1_b_a_0_c_0 | -40 C | 0.425 V | 2.59 % | 1.96 % | 16 | passes |
-| inv_1_a_none-nor3_1_c_a_0_b_0 | -40 C | 0.425 V | 3.26 % | 8.27 % | 16 | misses |
-| inv_1_a_none-nor3_1_a_b_0_c_0 | 25 C | 0.3 V | 0.14 % | 0.16 % | 16 | passes |
-| inv_1_a_none-nor3_1_b_a_0_c_0 | 25 C | 0.3 V | 0.07 % | 0.14 % | 16 | passes |
-| inv_1_a_none-nor3_1_c_a_0_b_0 | 25 C | 0.3 V | 0.06 % | 0.20 % | 16 | passes |
-| inv_1_a_none-nor3_1_a_b_0_c_0 | 25 C | 0.875 V | 1.35 % | 1.99 % | 16 | passes |
-| inv_1_a_none-nor3_1_b_a_0_c_0 | 25 C | 0.875 V | 1.21 % | 2.58 % | 16 | passes |
+| inv_1_a_none-nor3_1_a_b_0_c_0 | -40 C | 0.425 V | 1.39 % | 1.90 % | 16 | passes |
+| inv_1_a_none-nor3_1_b_a_0_c_0 | -40 C | 0.425 V | 3.09 % | 1.93 % | 16 | passes |
+| inv_1_a_none-nor3_1_c_a_0_b_0 | -40 C | 0.425 V | 3.26 % | 8.53 % | 16 | misses |
+| inv_1_a_none-nor3_1_a_b_0_c_0 | 25 C | 0.3 V | 0.07 % | 0.23 % | 16 | passes |
+| inv_1_a_none-nor3_1_b_a_0_c_0 | 25 C | 0.3 V | 0.11 % | 0.17 % | 16 | passes |
+| inv_1_a_none-nor3_1_c_a_0_b_0 | 25 C | 0.3 V | 0.08 % | 0.12 % | 16 | passes |
+| inv_1_a_none-nor3_1_a_b_0_c_0 | 25 C | 0.875 V | 0.80 % | 2.29 % | 16 | passes |
+| inv_1_a_none-nor3_1_b_a_0_c_0 | 25 C | 0.875 V | 0.83 % | 2.03 % | 16 | passes |
 | inv_1_a_none-nor3_1_c_a_0_b_0 | 25 C | 0.875 V | | | | not played: a model of the chain is cut at this supply |
-| inv_1_a_none-nor3_1_a_b_0_c_0 | 125 C | 0.26 V | 0.15 % | 0.22 % | 16 | passes |
-| inv_1_a_none-nor3_1_b_a_0_c_0 | 125 C | 0.26 V | 0.10 % | 0.12 % | 16 | passes |
-| inv_1_a_none-nor3_1_c_a_0_b_0 | 125 C | 0.26 V | 0.14 % | 0.41 % | 16 | passes |
+| inv_1_a_none-nor3_1_a_b_0_c_0 | 125 C | 0.26 V | 0.23 % | 0.22 % | 16 | passes |
+| inv_1_a_none-nor3_1_b_a_0_c_0 | 125 C | 0.26 V | 0.37 % | 0.12 % | 16 | passes |
+| inv_1_a_none-nor3_1_c_a_0_b_0 | 125 C | 0.26 V | 0.77 % | 0.68 % | 16 | passes |
 
 ## Supplies below a cell's floor
 
@@ -239,6 +239,7 @@ A model is delivered only for the supply intervals whose never-fitted middle pas
 | sky130_fd_sc_hd__mux2i_1__S_Y_positive_unate__A0_1_A1_0 | 125 C | 0.26 V |
 | sky130_fd_sc_hd__nor3_1__C_Y_negative_unate__A_0_B_0 | -40 C | 0.425 V |
 | sky130_fd_sc_hd__nor3_1__C_Y_negative_unate__A_0_B_0 | 25 C | 0.875 V |
+| sky130_fd_sc_hd__a21oi_2__A2_Y_negative_unate__A1_1_B1_0 | 25 C | 0.875 V |
 | sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_1_A2_0 | 25 C | 0.875 V |
 | sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_0_A2_0 | 25 C | 0.875 V |
 | sky130_fd_sc_hd__a21oi_2__B1_Y_negative_unate__A1_0_A2_1 | 25 C | 0.875 V |
