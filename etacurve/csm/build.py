@@ -447,17 +447,16 @@ def group_units(fits, kit):
                 found.setdefault(identity, (unit.setup, states, group, set()))[3].update(points)
                 used[group.name] = identity
             plans.setdefault(position, {})[arc] = (states, used)
-    identities = list(found)
     units = [devices.group_unit(setup, identity[0], states, group, points)
              for identity, (setup, states, group, points) in found.items()]
-    where = {identity: index for index, identity in enumerate(identities)}
+    where = {identity: index for index, identity in enumerate(found)}
     return units, {position: {arc: (states, {name: where[identity] for name, identity in used.items()})
                               for arc, (states, used) in arcs.items()} for position, arcs in plans.items()}
 
 
 def device_results(fits, tables, plans, group_results, group_list):
-    """Each device-state unit's result from its groups' tables: per arc, per fitted supply, per group. A group
-    group's seconds at a model's supplies count in every model that uses it; stored tables count nothing."""
+    """Each device-state unit's result from its groups' tables: per arc, per fitted supply, per group. A group's
+    seconds at a model's supplies count in every model that uses it, and stored tables count nothing."""
     failed = [(unit, result) for unit, result in zip(group_list, group_results) if isinstance(result, Exception)]
     if failed:
         raise CsmError(f"{failed[0][0]} failed: {failed[0][1]}")

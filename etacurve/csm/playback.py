@@ -430,8 +430,11 @@ def played_row(point, played):
 
 def play_all(playback, points):
     """Every point, and each state of a model that has states compared over the same transient."""
-    return [{**asdict(point), **played_row(point, playback.play(point, states=bool(playback.models[point.model].states)))}
-            for point in points]
+    rows = []
+    for point in points:
+        played = playback.play(point, states=bool(playback.models[point.model].states))
+        rows.append({**asdict(point), **played_row(point, played)})
+    return rows
 
 
 def summary(rows):
