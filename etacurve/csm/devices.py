@@ -15,7 +15,7 @@ from ..spice.cache import point_key
 from ..spice.ngspice import instance
 from ..spice.session import Session
 from .stages import RAILS
-from .sweep import AC_FREQUENCY, AXIS, CAPACITANCE_AXIS, CUBE_AXIS, GATE_AXIS
+from .sweep import AC_FREQUENCY, AXIS, CAPACITANCE_AXIS, CUBE_AXIS, GATE_AXIS, store_arrays, stored_arrays
 
 VERSION = "csm-devices/2"
 ROLES = ("gate", "first", "second")
@@ -119,9 +119,9 @@ class GroupDeck:
         moving terminals over the capacitance axes, at one temperature and supply; stored as ngspice gives
         them."""
         path = self.folder / f"{self.key(temperature, vdd)}.npz"
-        if path.is_file():
-            with np.load(path) as data:
-                return {name: data[name] for name in data.files}
+        cached = stored_arrays(path)
+        if cached is not None:
+            return cached
         start = time.monotonic()
         loading = self.session.load_seconds
         self.command(f"option temp={temperature}")
@@ -131,10 +131,7 @@ class GroupDeck:
         for name, values in result.items():
             if not np.all(np.isfinite(values)):
                 raise DeviceError(f"{self.unit} at {temperature} C and {vdd:g} V: {name} holds a non-finite value")
-        self.folder.mkdir(parents=True, exist_ok=True)
-        partial = path.with_suffix(".partial.npz")
-        np.savez_compressed(partial, **result)
-        partial.replace(path)
+        store_arrays(path, result)
         self.simulated += 1
         self.seconds[(temperature, round(vdd * 1000))] = time.monotonic() - start - (self.session.load_seconds - loading)
         return result

@@ -187,6 +187,24 @@ def port_nodes(ports, supply, ground, signal):
     return " ".join(nodes)
 
 
+def stored_arrays(path):
+    """The arrays stored at path, or None where nothing is stored yet."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    with np.load(path) as data:
+        return {name: data[name] for name in data.files}
+
+
+def store_arrays(path, arrays):
+    """Store arrays at path, written beside it first so that a stopped run leaves no half-written file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial.npz")
+    np.savez_compressed(partial, **arrays)
+    partial.replace(path)
+
+
 class Deck:
     """A deck of one cell at one temperature, loaded once, with points applied by alter."""
 
@@ -343,17 +361,10 @@ class HeldDeck(Deck):
         self.command(f"alter v_vpwr dc = {number(vdd)}")
 
     def stored(self, key):
-        path = self.tables_folder / f"{key}.npz"
-        if not path.is_file():
-            return None
-        with np.load(path) as data:
-            return {name: data[name] for name in data.files}
+        return stored_arrays(self.tables_folder / f"{key}.npz")
 
     def store(self, key, result):
-        self.tables_folder.mkdir(parents=True, exist_ok=True)
-        partial = self.tables_folder / f"{key}.partial.npz"
-        np.savez_compressed(partial, **result)
-        partial.replace(self.tables_folder / f"{key}.npz")
+        store_arrays(self.tables_folder / f"{key}.npz", result)
 
     def sweep_grid(self, arc, vdd, second=None, axes=(AXIS, AXIS)):
         """One nested DC sweep of the related input and of the output, or of the second moving gate where
