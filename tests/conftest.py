@@ -3,11 +3,20 @@ from pathlib import Path
 import pytest
 
 from etacurve.kit import Kit
+from etacurve.spice import session
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 
 # Cells whose kit Liberty groups the writer and arc tests read.
 STRUCTURE_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__xnor2_1")
+
+
+@pytest.fixture(autouse=True)
+def no_deck_loaded():
+    # A test that fails with a session loaded would otherwise stop every later test of its worker from loading.
+    session._loaded = None
+    yield
+    session._loaded = None
 
 
 @pytest.fixture(scope="session")

@@ -77,6 +77,12 @@ class Recorder:
     def command(self, text, tolerate=None):
         if text.startswith("tran"):
             self.analyses += 1
+        if text.startswith("rusage"):
+            return ["Transient analysis time = 0", "Transient timepoints = 0"]
+        return []
+
+    def remove_circuit(self):
+        pass
 
 
 class Settled:
@@ -91,10 +97,12 @@ def test_session_runs_only_what_the_cache_misses(kit, cache, monkeypatch):
     monkeypatch.setattr(session, "instance", lambda: simulator)
     netlist = kit.netlist(INVERTER)
 
-    Session(inverter_deck(kit, netlist), cache, "models").run(ALTERS, ANALYSIS, Settled())
-    Session(inverter_deck(kit, netlist), cache, "models").run(ALTERS, ANALYSIS, Settled())
+    for _ in range(2):
+        with Session(inverter_deck(kit, netlist), cache, "models") as first:
+            first.run(ALTERS, ANALYSIS, Settled())
     assert (simulator.loads, simulator.analyses) == (1, 1)
 
     edited = netlist.replace("l=150000u", "l=150001u", 1)
-    Session(inverter_deck(kit, edited), cache, "models").run(ALTERS, ANALYSIS, Settled())
+    with Session(inverter_deck(kit, edited), cache, "models") as second:
+        second.run(ALTERS, ANALYSIS, Settled())
     assert (simulator.loads, simulator.analyses) == (2, 2)

@@ -208,3 +208,20 @@ def test_garbled_device_table_summary_fails(tmp_path, content):
 
     with pytest.raises(ReportError):
         cost.lut_lines(path, {"lut": 95})
+
+
+def test_budget_rows_hold_each_step_and_the_total():
+    steps = {"installed": 60, "unit": 240, "lib": 300, "check": 60, "lut": 120, "csm": 1200, "signoff": 660}
+
+    lines = cost.budget_lines(steps, {"lib": 120, "signoff": 60})
+    rows = {line.split(" | ")[0].lstrip("| "): line for line in lines if line.startswith("| ")}
+
+    assert rows["unit tests"] == "| unit tests | 3 | 4.0 | +1.0 | 4.0 |"
+    assert rows["sample characterisation and the between-points check"].endswith("| 12 | 6.0 | -6.0 | 8.0 |")
+    assert rows["counter, STA, SDF and path runs"] == "| counter, STA, SDF and path runs | 4 | not built | not built | 4.0 |"
+    assert rows["total"] == "| total | 50 | 44.0 | -6.0 | 51.0 |"
+
+
+def test_budget_without_a_step_fails():
+    with pytest.raises(cost.ReportError, match="no step csm"):
+        cost.budget_lines({"installed": 60, "unit": 240, "lib": 300, "check": 60, "lut": 120, "signoff": 660}, {})

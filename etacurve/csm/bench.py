@@ -8,6 +8,8 @@ from pathlib import Path
 from ..kit import Kit, KitError
 from ..measure import MeasureError
 from ..nldm import CharacterisationError
+from ..spice.cache import CacheError
+from ..spice.deck_text import DeckTextError
 from ..spice.ngspice import NgspiceError
 from ..spice.pool import run_units
 from . import build, glitch, playback, sweep
@@ -31,11 +33,30 @@ def scale_of(folder, cell, temperature, mv):
                                      f"{mv} mV; etacurve csm did not play that supply") from None
 
 
-FAILURES = (build.CsmError, sweep.SweepError, playback.PlaybackError, ModelError, KitError, CharacterisationError,
+FAILURES = (build.CsmError, CacheError, DeckTextError, sweep.SweepError, playback.PlaybackError, ModelError, KitError, CharacterisationError,
             NgspiceError, MeasureError, StageError, OSError, ValueError)
 
 
-def chains(arguments, setup, kit, temperature, mv, scale, header, netlist, folder):
+def reference_cache(path):
+    """etacurve csm's cache, where the kit cell's runs are found when their deck is the same; without it
+    every run is simulated."""
+    if not Path(path).is_file():
+        print(f"csm bench: no cache at {path}, so the kit cell's runs are simulated", file=sys.stderr)
+        return None
+    return str(Path(path).resolve())
+
+
+def print_counts(results):
+    """How many of the kit cell's runs came from etacurve csm's cache, and how many runs were simulated."""
+    counts = {}
+    for result in results:
+        for name, value in result.get("counts", {}).items():
+            counts[name] = counts.get(name, 0) + value
+    print(f"csm bench: kit cell runs found {counts.get('cell_found', 0)}, simulated {counts.get('cell_simulated', 0)}; "
+          f"model runs simulated {counts.get('model_simulated', 0)}", file=sys.stderr)
+
+
+def chains(arguments, setup, kit, temperature, mv, scale, header, netlist, folder, cache):
     """inv_1's model driving each model of the cell; a chain whose models are not both delivered is
     counted as missing and plays nothing."""
     first, last = build.CHAIN
@@ -48,7 +69,7 @@ def chains(arguments, setup, kit, temperature, mv, scale, header, netlist, folde
     last_ranges = build.ranges_for(sweep.cell_view(kit, last), scale, setup, last, temperature, mv)
     units = [build.ChainUnit(setup, temperature, mv, str(Path(arguments.models).resolve()),
                              ((first, first_arc.related_pin, first_arc.side), (last, arc.related_pin, arc.side)),
-                             (first_ranges, last_ranges[arc.related_pin]), str(header), str(netlist))
+                             (first_ranges, last_ranges[arc.related_pin]), str(header), str(netlist), cache)
              for arc in sweep.arc_states(kit, last)]
     results = run_units(build.play_chain, units, 1, folder / "runs")
     missing = [result for result in results if isinstance(result, build.NotDelivered)]
@@ -58,6 +79,7 @@ def chains(arguments, setup, kit, temperature, mv, scale, header, netlist, folde
     if failed:
         raise playback.PlaybackError(str(failed[0]))
     rows = [row for result in results if not isinstance(result, Exception) for row in result["rows"]]
+    print_counts([result for result in results if not isinstance(result, Exception)])
     if rows:
         playback.write_csv(rows, folder / "chains.csv")
         figures = playback.summary(rows)
@@ -71,6 +93,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m etacurve.csm.bench")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--models", default="build/csm", help="the folder etacurve csm wrote")
+    parser.add_argument("--cache", default="build/cache/csm.sqlite", help="the cache etacurve csm wrote")
     kind = parser.add_mutually_exclusive_group()
     kind.add_argument("--glitch", action="store_true", help="the glitch cases of the cell's delivered models")
     kind.add_argument("--chain", action="store_true", help="inv_1's model driving each of the cell's models")
@@ -100,7 +123,8 @@ def main(argv=None):
             return 0
         scale = scale_of(arguments.models, arguments.cell, temperature, mv)
         if arguments.chain:
-            return chains(arguments, setup, kit, temperature, mv, scale, header, netlist, folder)
+            return chains(arguments, setup, kit, temperature, mv, scale, header, netlist, folder,
+                          reference_cache(arguments.cache))
         ranges = build.ranges_for(view, scale, setup, arguments.cell, temperature, mv)
         # each model plays in a fresh process of its own, as etacurve csm played it
         kind = "glitch" if arguments.glitch else "edges"
@@ -113,13 +137,15 @@ def main(argv=None):
             except KeyError as error:
                 raise playback.PlaybackError(f"{arguments.models}/glitch.json has no glitch cases for {error} of "
                                              f"{arguments.cell} at {temperature} C and {mv} mV") from None
+        cache = reference_cache(arguments.cache)
         units = [build.PlayUnit(setup, arguments.cell, temperature, mv, str(Path(arguments.models).resolve()), key,
-                                ranges, str(header), str(netlist), kind, fractions[key]) for key in models]
+                                ranges, str(header), str(netlist), kind, fractions[key], cache) for key in models]
         results = run_units(build.play, units, 1, folder / "runs")
         failed = [result for result in results if isinstance(result, Exception)]
         if failed:
             raise playback.PlaybackError(str(failed[0]))
         rows = [row for result in results for row in result["rows"]]
+        print_counts(results)
         if arguments.glitch:
             playback.write_csv(rows, folder / "glitch.csv")
             for name, value in glitch.summary(rows).items():

@@ -56,6 +56,7 @@ class PlayUnit:
     netlist: str = None
     kind: str = "edges"  # edges, glitch, or sides (the model against the cell in its arc's other side states)
     fractions: dict = None  # the glitch cases' separations as etacurve csm found them, for signoff's bench
+    reference_cache: str = None  # etacurve csm's cache, where signoff's bench finds the kit cell's runs
 
     def __str__(self):
         what = {"edges": "playback", "glitch": "glitch", "sides": "other side states of"}[self.kind]
@@ -74,6 +75,7 @@ class ChainUnit:
     ranges: tuple  # playback.Ranges of the first stage's related pin and of the last stage's
     header: str = None
     netlist: str = None
+    reference_cache: str = None
 
     @property
     def name(self):
@@ -97,6 +99,7 @@ class Played:
     header: str
     netlist: str
     reference: str
+    store: playback.Store
 
     @property
     def key(self):
@@ -171,8 +174,21 @@ def read_ranges(path):
     return data
 
 
-def playback_header(setup, kit, temperature):
-    return f".lib {kit.models_path} {setup.section}\n.option {setup.options}\n.temp {temperature}"
+# ngspice's seed, fixed. signoff gives its bench the kit's models, the options with the seed, the
+# temperature and the supply as parameter vdd, and our header gives the same lines, so that the cell's
+# deck read in is the same text in both and signoff's bench finds our runs of it.
+SEED = 1
+
+
+def playback_header(setup, kit, temperature, mv):
+    return (f".lib {kit.models_path} {setup.section}\n.option seed={SEED} {setup.options}\n.temp {temperature}\n"
+            f".param vdd={mv / 1000:g}")
+
+
+def store_for(unit):
+    """etacurve csm keeps both sides in its cache; signoff's bench, given a header, reads the cell's runs
+    from etacurve csm's cache as well and plays every model run again."""
+    return playback.Store(unit.setup.cache, unit.reference_cache, bench=unit.header is not None)
 
 
 def model_folder(folder, temperature):
@@ -189,30 +205,32 @@ def model_bench(played):
     view = played.view
     return playback.Playback(played.cell, view["ports"], view["inputs"], view["output"], view["function"],
                              {played.key: played.model}, played.vdd, played.temperature,
-                             dict(played.setup.thresholds), played.header, played.netlist, played.setup.cache,
-                             playback.digest([played.model], played.reference))
+                             dict(played.setup.thresholds), played.header, played.netlist, played.store,
+                             playback.digest([played.model], played.reference), played.setup.options)
 
 
 def play_model(played):
-    """Every point of one model at one supply in a deck of its own; returns the rows."""
+    """Every point of one model at one supply in a deck of its own; returns the rows and the counts of
+    runs found and simulated."""
     bench = model_bench(played)
     try:
         points = playback.points_for(bench, {played.key: played.ranges[played.model.related_pin]},
                                      played.temperature, played.mv)
-        return playback.play_all(bench, points)
+        rows = playback.play_all(bench, points)
     finally:
         bench.close()
+    return rows, bench.counts
 
 
 def reference_side(unit, kit, cells, own):
     """The header, the netlist of the given cells and the digest of the kit side: ours, or the files
     signoff hands its bench. signoff's netlist holds only the bench's own cell, so any other cell of a
-    chain comes from the kit's files through etacurve.kit. A cell named twice, as xnor2_1 is in its own
-    glitch cases, is written once."""
-    cells = tuple(dict.fromkeys(cells))
-    others = "\n".join(kit.netlist(cell) for cell in cells if cell != own)
+    chain comes from the kit's files through etacurve.kit, after the own cell in both. A cell named
+    twice, as xnor2_1 is in its own glitch cases, is written once."""
+    others = "\n".join(kit.netlist(cell) for cell in dict.fromkeys(cells) if cell != own)
     if unit.header is None:
-        return (playback_header(unit.setup, kit, unit.temperature), "\n".join(kit.netlist(cell) for cell in cells),
+        netlist = "\n".join(part for part in (kit.netlist(own), others) if part)
+        return (playback_header(unit.setup, kit, unit.temperature, unit.mv), netlist,
                 kit.model_digest(unit.setup.section))
     return (f".include {unit.header}", f".include {unit.netlist}\n{others}",
             Path(unit.header).read_text() + Path(unit.netlist).read_text() + others)
@@ -221,20 +239,19 @@ def reference_side(unit, kit, cells, own):
 def play_sides(played, others):
     """The drawn points of one model with the cell held in each of the other side states of its arc."""
     bench = model_bench(played)
-    rows = []
     try:
-        for other in others:
-            for point in playback.points_for(bench, {played.key: played.ranges[played.model.related_pin]},
-                                             played.temperature, played.mv, crossing=False):
-                rows.append({"model": played.key, "cell_side": "_".join(f"{pin}_{level}" for pin, level in other),
-                             "input_rising": point.input_rising, "shape": point.shape, "slew": point.slew,
-                             "load": point.load, **playback.played_row(point, bench.play(point, dict(other)))})
+        pairs = [(other, point) for other in others
+                 for point in playback.points_for(bench, {played.key: played.ranges[played.model.related_pin]},
+                                                  played.temperature, played.mv, crossing=False)]
+        results = bench.play_points([point for _, point in pairs], [dict(other) for other, _ in pairs])
     finally:
         bench.close()
-    return rows
+    return bench.counts, [{"model": played.key, "cell_side": "_".join(f"{pin}_{level}" for pin, level in other),
+             "input_rising": point.input_rising, "shape": point.shape, "slew": point.slew, "load": point.load,
+             **playback.played_row(point, result)} for (other, point), result in zip(pairs, results)]
 
 
-def glitch_chain(kit, played, sides=("cell", "model")):
+def glitch_chain(kit, played, sides):
     """The kit's xnor2_1 driving one model's related pin, its other inputs at the model's side levels."""
     upstream = sweep.cell_view(kit, glitch.UPSTREAM)
     model = played.model
@@ -243,7 +260,7 @@ def glitch_chain(kit, played, sides=("cell", "model")):
                           model)]
     return chain.Chain(chain_name(((glitch.UPSTREAM, "ab"), (played.cell, played.key))), stages, played.vdd,
                        played.temperature, dict(played.setup.thresholds), played.header, played.netlist,
-                       played.setup.cache, playback.digest([model], played.reference), sides)
+                       played.store, playback.digest([model], played.reference), sides, played.setup.options)
 
 
 def read_fractions(path):
@@ -288,21 +305,22 @@ def play(unit):
               "kind": unit.kind}
     cells = (glitch.UPSTREAM, unit.cell) if unit.kind == "glitch" else (unit.cell,)
     subject = Played(unit.cell, view, model, unit.mv, unit.temperature, unit.ranges, unit.setup,
-                     *reference_side(unit, kit, cells, unit.cell))
+                     *reference_side(unit, kit, cells, unit.cell), store_for(unit))
     if unit.kind == "glitch":
-        played, search = (glitch_chain(kit, subject, sides) for sides in (("cell", "model"), ("cell",)))
+        played, search = (glitch_chain(kit, subject, sides) for sides in (("model",), ("cell",)))
         try:
             result["rows"] = glitch.play_glitch(played, search, unit.ranges[model.related_pin], unit.temperature,
                                                 unit.mv, unit.model, unit.fractions)
         finally:
             played.close()
             search.close()
+        result["counts"] = {**search.counts, **played.counts}
         return result
     if unit.kind == "sides":
         others = other_sides(sweep.arc_states(kit, unit.cell), model.related_pin, model.timing_sense, model.side)
-        result["rows"] = play_sides(subject, others)
+        result["counts"], result["rows"] = play_sides(subject, others)
         return result
-    result["rows"] = play_model(subject)
+    result["rows"], result["counts"] = play_model(subject)
     return result
 
 
@@ -340,14 +358,17 @@ def play_chain(unit):
         view = sweep.cell_view(kit, cell)
         related = "a" if index == 0 else chain.PREVIOUS
         stages.append(chain.stage(view, cell, tuple(model.side.items()) + ((model.related_pin, related),), model))
-    played = chain.Chain(unit.name, stages, unit.mv / 1000, unit.temperature, dict(unit.setup.thresholds), header,
-                         netlist, unit.setup.cache, playback.digest(models, reference))
+    sides = [chain.Chain(unit.name, stages, unit.mv / 1000, unit.temperature, dict(unit.setup.thresholds), header,
+                         netlist, store_for(unit), playback.digest(models, reference), (side,), unit.setup.options)
+             for side in ("cell", "model")]
     try:
-        points = chain.chain_points(played, "a", unit.ranges[0], unit.ranges[1], unit.temperature, unit.mv)
-        rows = chain.play_chain(played, points)
+        points = chain.chain_points(sides[0], "a", unit.ranges[0], unit.ranges[1], unit.temperature, unit.mv)
+        rows = chain.play_chain(*sides, points)
     finally:
-        played.close()
-    return {"chain": unit.name, "temperature": unit.temperature, "mv": unit.mv, "rows": rows}
+        for item in sides:
+            item.close()
+    counts = {**sides[0].counts, **sides[1].counts}
+    return {"chain": unit.name, "temperature": unit.temperature, "mv": unit.mv, "rows": rows, "counts": counts}
 
 
 CUT_PREFIX = "todo:csm:cut:"

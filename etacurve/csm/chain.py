@@ -9,12 +9,12 @@ from .. import decks
 from ..arcs import evaluate
 from ..measure import significant as number
 from ..nldm import Expected, settle
-from ..spice.cache import Cache
+from ..spice.deck_text import read_in
 from ..spice.ngspice import NgspiceError
 from ..spice.session import Session
 from .playback import (EXPONENTIAL_SHARE, RETRIES, START_FRACTION, STEPS_PER_INPUT, DRAWS, Measurement,
                        PlaybackError, Point, check_model, draw, edge_duration, input_sources, played_row,
-                       seed_for, source_alters)
+                       seed_for, source_alters, store_of, count)
 from .stages import state_node
 from .sweep import port_nodes
 
@@ -45,11 +45,13 @@ def stage(view, cell, pins, model=None):
 
 
 class Chain:
-    """Both sides of a chain in one deck: the kit's cells on one side, and on the other the same chain
-    with each stage that has a model played by it. The sides share only the ideal primary sources."""
+    """One side of a chain, or both in one deck: the kit's cells on one side, and on the other the same
+    chain with each stage that has a model played by it. The sides share only the ideal primary sources.
+    The cell side's runs are kept under its deck as ngspice reads it, and a model side with no kit cell
+    in it leaves the kit's models out."""
 
-    def __init__(self, name, stages, vdd, temperature, thresholds, header, netlist, cache_path, digest,
-                 sides=("cell", "model")):
+    def __init__(self, name, stages, vdd, temperature, thresholds, header, netlist, store, digest,
+                 sides=("cell", "model"), options=""):
         self.name = name
         self.sides = tuple(sides)
         self.stages = list(stages)
@@ -73,8 +75,16 @@ class Chain:
                                         f"feeds {pin} from {sources.get(pin)!r}")
         self.primaries = sorted({source for item in self.stages for _, source in item.pins
                                  if isinstance(source, str) and source != PREVIOUS})
+        self.counts = {}
+        store = store_of(store)
+        if self.sides == ("cell",):
+            self.deck = self.render(header, netlist)
+            self.session = Session(self.deck, store.cell(), "", tolerate=TOLERATED, keyed=read_in(self.deck))
+            return
+        if self.sides == ("model",) and all(item.model is not None for item in self.stages):
+            header, netlist = f".option {options}\n.temp {temperature}", ""
         self.deck = self.render(header, netlist)
-        self.session = Session(self.deck, Cache(cache_path), digest, tolerate=TOLERATED)
+        self.session = Session(self.deck, store.model(), digest, tolerate=TOLERATED)
 
     def output_node(self, side, index):
         if side == "model" and self.stages[index].model is not None:
@@ -164,7 +174,7 @@ class Chain:
         length = edge if point.shape == "ramp" else point.slew / EXPONENTIAL_SHARE
         edges = {**levels, point.related_pin: (point.shape, first, second, start, length)}
         alters = self.edges(edges, point.load)
-        nodes = {"input": f"in_{point.related_pin}", "cell": self.last("cell"), "model": self.last("model")}
+        nodes = {"input": f"in_{point.related_pin}", **{side: self.last(side) for side in self.sides}}
 
         def run(step, stop):
             step = number(min(step, point.slew / STEPS_PER_INPUT))
@@ -175,13 +185,16 @@ class Chain:
             values = settle(run, start, edge, Expected(point.slew), RETRIES, f"{self.name} {point.label()}")
         except NgspiceError as failure:
             raise NgspiceError(f"{self.name} {point.label()}: {failure}") from None
-        return {"cell": {"delay": values["cell_delay"], "transition": values["cell_transition"]},
-                "model": {"delay": values["model_delay"], "transition": values["model_transition"]},
-                "output_rising": bool(after)}
+        played = {side: {"delay": values[f"{side}_delay"], "transition": values[f"{side}_transition"]}
+                  for side in self.sides}
+        return {**played, "output_rising": bool(after)}
 
     def close(self):
-        self.session.close()
-        self.session.cache.close()
+        if self.session is not None:
+            self.session.close()
+            self.session.cache.close()
+            count(self.counts, "cell" if self.sides == ("cell",) else "model", self.session)
+            self.session = None
 
 
 def chain_points(chain, primary, first_ranges, last_ranges, temperature, mv):
@@ -198,6 +211,11 @@ def chain_points(chain, primary, first_ranges, last_ranges, temperature, mv):
     return points
 
 
-def play_chain(chain, points):
-    return [{"chain": chain.name, "input_rising": point.input_rising, "shape": point.shape, "slew": point.slew,
-             "load": point.load, **played_row(point, chain.play(point))} for point in points]
+def play_chain(cells, models, points):
+    """Every point on the cell side's chain, which is then closed, and then on the model side's."""
+    played = [cells.play(point) for point in points]
+    cells.close()
+    for point, item in zip(points, played):
+        item.update(models.play(point))
+    return [{"chain": models.name, "input_rising": point.input_rising, "shape": point.shape, "slew": point.slew,
+             "load": point.load, **played_row(point, item)} for point, item in zip(points, played)]

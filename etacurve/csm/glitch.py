@@ -152,7 +152,7 @@ class Glitch:
     """The glitch cases of one driven model on a chain whose first stage is the kit's xnor2_1 on both
     sides. pulse is 'low' where the upstream output dips from VPWR (A and B rise) and 'high' where it
     rises from VGND (A rises, B falls). The upstream delay and the search for separations run on search,
-    the same chain with its cell side alone, and only the chosen separations play both sides."""
+    the same chain with its cell side alone, and chain, its model side alone, plays the chosen separations."""
 
     def __init__(self, chain, slew, load, search=None):
         for item in (chain, search or chain):
@@ -182,6 +182,8 @@ class Glitch:
 
     def upstream_delay(self, pulse_kind):
         """The kit xnor2_1's delay from A's edge with B held, as the unit of separation."""
+        if pulse_kind in self.delays:
+            return self.delays[pulse_kind]
         first_b, _ = self.levels(pulse_kind)
         point = Point(self.search.name, "a", True, "ramp", self.slew, self.load, "upstream")
         upstream = self.search.output_node("cell", 0)
@@ -206,12 +208,23 @@ class Glitch:
         return delay
 
     def run(self, pulse_kind, separation, both=False):
-        """The cell side, or both sides, with B's edge the given time after A's."""
-        found = self.played if both else self.runs
+        """The cell side with B's edge the given time after A's, or both sides: the cell's run of search
+        and the model's run of chain, each a transient of its own."""
         key = (pulse_kind, separation)
-        if key in found:
-            return found[key]
-        chain = self.chain if both else self.search
+        if not both:
+            if key not in self.runs:
+                self.runs[key] = self.side_run(self.search, pulse_kind, separation)
+            return self.runs[key]
+        if key not in self.played:
+            cell = self.run(pulse_kind, separation)
+            model = self.side_run(self.chain, pulse_kind, separation)
+            played = {name: value for name, value in cell.items() if name in CELL_VALUES}
+            played.update({name: value for name, value in model.items() if name in MODEL_VALUES})
+            played["model_inputs"] = (model["a_time"], model["b_time"])
+            self.played[key] = played
+        return self.played[key]
+
+    def side_run(self, chain, pulse_kind, separation):
         first_b, up = self.levels(pulse_kind)
         vdd = chain.vdd
         b_edge = ("ramp", first_b * vdd, (1 - first_b) * vdd, number(self.start + separation), self.edge)
@@ -230,7 +243,6 @@ class Glitch:
         values = settle(run, self.start, separation + self.edge, expected, RETRIES,
                         f"{chain.name} {pulse_kind} pulse {separation:.4g} s apart")
         values["up"] = up
-        found[key] = values
         return values
 
     def fractions(self, pulse_kind, delay):
@@ -289,6 +301,8 @@ class Glitch:
 
 
 CASES = ("full", "clearing", "below")
+CELL_VALUES = ("a_time", "b_time", "up", "cell", "cell_peak", "cell_failure")
+MODEL_VALUES = ("model", "model_peak", "model_failure")
 
 
 def compare(values):
@@ -316,9 +330,10 @@ def compare(values):
                                 "cell's does")
         row["judged"] = "crossings"
         figures = []
-        for index, input_time in enumerate((values["a_time"], values["b_time"])):
-            figures.append(delay_figure(cell["crossings"]["delay"][index] - input_time,
-                                        model["crossings"]["delay"][index] - input_time, values["slew"])[0])
+        cell_inputs = (values["a_time"], values["b_time"])
+        for index, model_input in enumerate(values.get("model_inputs", cell_inputs)):
+            figures.append(delay_figure(cell["crossings"]["delay"][index] - cell_inputs[index],
+                                        model["crossings"]["delay"][index] - model_input, values["slew"])[0])
         row["delay_pct"] = max(figures)
         if cell["transitions"]:
             if not model["transitions"]:
@@ -335,9 +350,19 @@ def play_glitch(chain, search, ranges, temperature, mv, key, fractions=None):
     slew = draw(rng, ranges.transitions[0], ranges.transitions[1], ranges.transitions, 1)[0]
     load = draw(rng, ranges.loads[0], ranges.loads[1], ranges.loads, 1)[0]
     glitch = Glitch(chain, slew, load, search)
+
+    # the cell's runs of every case first, so that the cell's deck is closed before the model's loads
+    chosen = {}
+    for pulse_kind in ("low", "high"):
+        delay = glitch.upstream_delay(pulse_kind)
+        chosen[pulse_kind] = (fractions or {}).get(pulse_kind) or glitch.fractions(pulse_kind, delay)
+        for name in CASES:
+            glitch.run(pulse_kind, number(chosen[pulse_kind][name] * delay))
+    glitch.search.close()
+
     rows = []
     for pulse_kind in ("low", "high"):
-        for name, fraction, delay, values in glitch.cases(pulse_kind, (fractions or {}).get(pulse_kind)):
+        for name, fraction, delay, values in glitch.cases(pulse_kind, chosen[pulse_kind]):
             try:
                 figures = compare({**values, "slew": slew})
             except PlaybackError as failure:

@@ -14,7 +14,8 @@ from ..bound import SHARE, ZERO_CLASS, delay_figure, share_figure
 from ..arcs import evaluate
 from ..measure import MeasureError, crossing, significant as number
 from ..nldm import SCREEN_FRACTION, Expected, ramp_share, settle
-from ..spice.cache import Cache
+from ..spice.cache import Cache, Layered, Uncached
+from ..spice.deck_text import read_in
 from ..spice.ngspice import NgspiceError
 from ..spice.session import Session
 from .stages import state_node
@@ -34,6 +35,9 @@ RETRIES = 10
 STEPS_PER_INPUT = 10
 START_FRACTION = 0.1
 PWL_FAR = 1e6
+# The models' output rows hold only their currents' small derivatives, which ngspice's default
+# relative pivot threshold of 1e-3 rejects at the operating point.
+PIVOTS = ".option pivrel=1e-15"
 EXP_FAR = 1e6
 
 
@@ -169,9 +173,12 @@ def state_errors(simulator, states, vdd):
 
 
 class Measurement:
+    """The output of each side in nodes, cell or model or both, and the states where they are given."""
+
     def __init__(self, point, nodes, vdd, output_rising, thresholds, start, stop, states=()):
         self.point = point
         self.nodes = nodes
+        self.sides = tuple(side for side in ("cell", "model") if side in nodes)
         self.vdd = vdd
         self.output_rising = output_rising
         self.thresholds = thresholds
@@ -190,7 +197,7 @@ class Measurement:
         if self.states:
             values["states"] = state_errors(simulator, self.states, self.vdd)
         target = self.vdd if self.output_rising else 0.0
-        for side in ("cell", "model"):
+        for side in self.sides:
             vout = simulator.vector(self.nodes[side])
             values[f"{side}_end"] = float(vout[-1])
             if abs(vout[-1] - target) > SCREEN_FRACTION * self.vdd:
@@ -209,7 +216,7 @@ class Measurement:
             least = ZERO_CLASS * self.point.slew
             spans = [(values[f"{side}_transition"], math.copysign(max(abs(values[f"{side}_delay"]), least),
                                                                    values[f"{side}_delay"]))
-                     for side in ("cell", "model")]
+                     for side in self.sides]
             values["transition"], values["delay"] = min(spans, key=lambda pair: min(pair[0], max(abs(pair[1]), 0.1 * pair[0])))
         return values
 
@@ -264,11 +271,42 @@ class Ranges:
         return self.loads[0], self.loads[-1]
 
 
+@dataclass(frozen=True)
+class Store:
+    """Where each side's runs are kept. etacurve csm keeps both sides in its cache. signoff's bench reads
+    the kit cell's runs from etacurve csm's cache (reference) before its own, and simulates every run of
+    a model again."""
+
+    path: str
+    reference: str = None
+    bench: bool = False
+
+    def cell(self):
+        own = Cache(self.path)
+        return Layered(Cache(self.reference, read_only=True), own) if self.reference else own
+
+    def model(self):
+        return Uncached() if self.bench else Cache(self.path)
+
+
+def count(counts, side, session):
+    """Runs of one side found in a cache and simulated, added up over its sessions."""
+    counts[f"{side}_found"] = counts.get(f"{side}_found", 0) + session.cache.hits
+    counts[f"{side}_simulated"] = counts.get(f"{side}_simulated", 0) + session.runs
+
+
+def store_of(store):
+    return store if isinstance(store, Store) else Store(str(store))
+
+
 class Playback:
-    """One cell at one supply and temperature with every arc model of it, loaded once."""
+    """One cell at one supply and temperature with every arc model of it. The kit's cell and the models
+    play in decks of their own, the cell's first, so that the cell's runs are the same deck wherever its
+    files lie. A model with states plays in one deck with the cell, since its states are compared with
+    the cell's nets over the same transient."""
 
     def __init__(self, cell, ports, inputs, output, function, models, vdd, temperature, thresholds, header, netlist,
-                 cache_path, digest):
+                 store, digest, options=""):
         self.cell = cell
         self.ports = ports
         self.inputs = inputs
@@ -280,25 +318,48 @@ class Playback:
         self.thresholds = thresholds
         for model in models.values():
             check_model(model, vdd, temperature)
-        self.deck = self.render(header, netlist)
-        self.session = Session(self.deck, Cache(cache_path), digest, tolerate=TOLERATED)
+        self.store = store_of(store)
+        self.joint = any(model.states for model in models.values())
+        self.deck = self.render(header, netlist, ("cell", "model"))
+        self.cell_deck = self.render(header, netlist, ("cell",))
+        self.model_deck = self.render(f".option {options}\n.temp {temperature}", "", ("model",))
+        self.digest = digest
+        self.sessions = {}
+        self.counts = {}
+
+    def session(self, kind):
+        """The session of the cell's deck, the models' deck or the joint deck, made when first used."""
+        if kind not in self.sessions:
+            if kind == "cell":
+                self.sessions[kind] = Session(self.cell_deck, self.store.cell(), "", tolerate=TOLERATED,
+                                              keyed=read_in(self.cell_deck))
+            else:
+                deck = self.deck if kind == "joint" else self.model_deck
+                self.sessions[kind] = Session(deck, self.store.model(), self.digest, tolerate=TOLERATED)
+        return self.sessions[kind]
 
     def instance_ports(self, key, supply):
         output = f"out_{key}" if key else "out_cell"
         return port_nodes(self.ports, supply, "0",
                           lambda port: output if port == self.output else f"in_{port.lower()}")
 
-    def render(self, header, netlist):
+    def render(self, header, netlist, sides):
         sources = input_sources(pin.lower() for pin in self.inputs)
+        supplies = [f"v_vpwr_{side} vpwr_{side} 0 {number(self.vdd):g}" for side in sides]
         instances = []
-        for key, model in self.models.items():
-            instances.append(f"x_{key} {self.instance_ports(key, 'vpwr_model')} {model.name}")
-            instances.append(f"c_{key} out_{key} 0 1e-15")
+        if "cell" in sides:
+            instances += [f"x_cell {self.instance_ports(None, 'vpwr_cell')} {self.cell}", "c_cell out_cell 0 1e-15"]
+        if "model" in sides:
+            for key, model in self.models.items():
+                instances.append(f"x_{key} {self.instance_ports(key, 'vpwr_model')} {model.name}")
+                instances.append(f"c_{key} out_{key} 0 1e-15")
+        models = [f".include {model.path}" for model in self.models.values()] if "model" in sides else []
         return decks.render(
             "csm_playback", cell=self.cell, vdd=f"{number(self.vdd):g}", temperature=self.temperature, header=header,
-            netlist=netlist, models="\n".join(f".include {model.path}" for model in self.models.values()),
-            sources="\n".join(sources), cell_ports=self.instance_ports(None, "vpwr_cell"),
-            instances="\n".join(instances), nodesets=self.nodesets())
+            netlist=netlist if "cell" in sides else "", models="\n".join(models),
+            pivots=PIVOTS if "model" in sides else "", supplies="\n".join(supplies),
+            sources="\n".join(sources), instances="\n".join(instances),
+            nodesets=self.nodesets() if "model" in sides else "")
 
     def nodesets(self):
         """Each model's output, internal net and states at half the supply as the operating point's
@@ -310,7 +371,7 @@ class Playback:
                     for state in model.states]
         return ".nodeset " + " ".join(guesses)
 
-    def alters(self, point, side):
+    def alters(self, point, side, sides):
         alters = []
         for pin in self.inputs:
             if pin == point.related_pin:
@@ -321,8 +382,10 @@ class Playback:
         first, second = (0.0, self.vdd) if point.input_rising else (self.vdd, 0.0)
         length = edge if point.shape == "ramp" else point.slew / EXPONENTIAL_SHARE
         alters += source_alters(point.related_pin.lower(), (point.shape, first, second, start, length))
-        alters.append(f"alter c_cell = {number(point.load)}")
-        alters.append(f"alter c_{point.model} = {number(point.load)}")
+        if "cell" in sides:
+            alters.append(f"alter c_cell = {number(point.load)}")
+        if "model" in sides:
+            alters.append(f"alter c_{point.model} = {number(point.load)}")
         return alters, start, edge
 
     def state_vectors(self, key):
@@ -330,43 +393,72 @@ class Playback:
         return tuple((net, f"x_cell.{net.lower()}", f"x_{key}.{state_node(state.split('=')[0])}")
                      for state in self.models[key].states for net in state.split("="))
 
-    def play(self, point, side=None, states=False):
-        """Both outputs of one point, with the step fitted to the faster of the two edges. side holds the
-        cell's side-input levels where they are not the model's own; with states, each state's largest
-        difference from the cell's node comes back as well."""
+    def run(self, point, kind, side=None, states=False):
+        """The measured values of one point on the cell's deck, the models' deck or the joint deck, with the
+        step fitted to the faster of the edges it holds. side holds the cell's side-input levels where
+        they are not the model's own."""
         model = self.models[point.model]
         side = model.side if side is None else side
         state = {**side, point.related_pin: int(point.input_rising)}
         output_rising = evaluate(self.function, state)
-        _, start, edge = self.alters(point, side)
-        nodes = {"input": f"in_{point.related_pin.lower()}", "cell": "out_cell", "model": f"out_{point.model}"}
+        sides = {"cell": ("cell",), "model": ("model",), "joint": ("cell", "model")}[kind]
+        alters, start, edge = self.alters(point, side if "cell" in sides else model.side, sides)
+        nodes = {"input": f"in_{point.related_pin.lower()}"}
+        nodes.update({name: "out_cell" if name == "cell" else f"out_{point.model}" for name in sides})
+        session = self.session(kind)
 
         def run(step, stop):
             step = number(min(step, point.slew / STEPS_PER_INPUT))
-            alters, _, _ = self.alters(point, side)
             measurement = Measurement(point, nodes, self.vdd, output_rising, self.thresholds, start, stop,
                                       self.state_vectors(point.model) if states else ())
-            values = self.session.run(alters, f"tran {step} {stop} 0 {step}", measurement)
-            return values
+            return session.run(alters, f"tran {step} {stop} 0 {step}", measurement)
 
         try:
             values = settle(run, start, edge, Expected(point.slew), RETRIES, f"{self.cell} {point.label()}")
         except NgspiceError as error:
             raise NgspiceError(f"{self.cell} {point.label()}: {error}") from None
-        cell = {"delay": values["cell_delay"], "transition": values["cell_transition"]}
-        model_values = {"delay": values["model_delay"], "transition": values["model_transition"]}
-        played = {"cell": cell, "model": model_values, "output_rising": output_rising, "runs": values["attempts"]}
-        if states:
-            played["states"] = values["states"]
+        values["output_rising"] = output_rising
+        return values
+
+    def play(self, point, side=None, states=False):
+        """Both outputs of one point. Without a joint deck the cell's deck is closed before the models'
+        deck loads, so a caller with many points gives them all to play_points."""
+        return self.play_points([point], [side], states)[0]
+
+    def play_points(self, points, sides=None, states=False):
+        """Both outputs of each point: every cell run, then every model run, or each point on the joint
+        deck. sides holds, point by point, the cell's side-input levels where they are not the model's
+        own. With states, each state's largest difference from the cell's node comes back as well."""
+        sides = sides or [None] * len(points)
+        if self.joint:
+            found = [self.run(point, "joint", side, states) for point, side in zip(points, sides)]
+            cells = models = found
+        else:
+            cells = [self.run(point, "cell", side) for point, side in zip(points, sides)]
+            self.close_session("cell")
+            models = [self.run(point, "model") for point in points]
+        played = []
+        for point, cell, model in zip(points, cells, models):
+            item = {"cell": {"delay": cell["cell_delay"], "transition": cell["cell_transition"]},
+                    "model": {"delay": model["model_delay"], "transition": model["model_transition"]},
+                    "output_rising": cell["output_rising"],
+                    "runs": cell["attempts"] + (0 if model is cell else model["attempts"])}
+            if states:
+                item["states"] = model["states"]
+            played.append(item)
         return played
+
+    def cell_delay(self, point):
+        """The cell's delay alone, from the joint deck where the models play with the cell."""
+        values = self.run(point, "joint" if self.joint else "cell")
+        return values["cell_delay"]
 
     def zero_crossing(self, model_key, related_pin, input_rising, load, ranges):
         """The input transition at which the cell's delay crosses zero at this load, or None inside the range."""
         low, high = ranges.transition_range
 
         def delay(slew):
-            point = Point(model_key, related_pin, input_rising, "ramp", number(slew), load, "crossing")
-            return self.play(point)["cell"]["delay"]
+            return self.cell_delay(Point(model_key, related_pin, input_rising, "ramp", number(slew), load, "crossing"))
 
         at_low, at_high = delay(low), delay(high)
         if (at_low > 0) == (at_high > 0):
@@ -380,9 +472,16 @@ class Playback:
                 high, at_high = middle, at_middle
         return number(math.sqrt(low * high))
 
+    def close_session(self, kind):
+        session = self.sessions.pop(kind, None)
+        if session is not None:
+            session.close()
+            session.cache.close()
+            count(self.counts, "cell" if kind == "cell" else "model", session)
+
     def close(self):
-        self.session.close()
-        self.session.cache.close()
+        for kind in list(self.sessions):
+            self.close_session(kind)
 
 
 def digest(models, model_digest):
@@ -430,11 +529,9 @@ def played_row(point, played):
 
 def play_all(playback, points):
     """Every point, and each state of a model that has states compared over the same transient."""
-    rows = []
-    for point in points:
-        played = playback.play(point, states=bool(playback.models[point.model].states))
-        rows.append({**asdict(point), **played_row(point, played)})
-    return rows
+    states = any(playback.models[point.model].states for point in points)
+    return [{**asdict(point), **played_row(point, played)}
+            for point, played in zip(points, playback.play_points(points, states=states))]
 
 
 def summary(rows):

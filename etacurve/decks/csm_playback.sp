@@ -2,14 +2,9 @@
 ${header}
 ${netlist}
 ${models}
-* The models' output rows hold only their currents' small derivatives, which ngspice's default
-* relative pivot threshold of 1e-3 rejects at the operating point.
-.option pivrel=1e-15
-v_vpwr_cell vpwr_cell 0 ${vdd}
-v_vpwr_model vpwr_model 0 ${vdd}
+${pivots}
+${supplies}
 ${sources}
-x_cell ${cell_ports} ${cell}
-c_cell out_cell 0 1e-15
 ${instances}
 ${nodesets}
 .end

@@ -16,6 +16,15 @@ from ..library import KIT
 SEQUENTIAL_RUNS = 520
 CI_STEPS = ("installed", "unit", "lib", "check", "lut", "csm", "signoff")
 SIGNOFF_CHECKS = ("logic", "liberty", "arcs", "reference", "rebuilt")
+# The plan's budget per CI step on 2 cores ("CI and budgets"), in minutes, with the make steps it holds.
+BUDGET = (("install", ("installed",), 1), ("unit tests", ("unit",), 3),
+          ("sample characterisation and the between-points check", ("lib", "check"), 12),
+          ("device tables of three devices and their check", ("lut",), 3),
+          ("CSM fits, playback, glitch cases and chains of the CI sample", ("csm",), 15),
+          ("counter, STA, SDF and path runs", (), 4),
+          ("signoff run on every configuration, with its faults", ("signoff",), 10))
+BUDGET_TOTAL = 50
+SPECIFICATION_MINUTES = 60
 
 
 class ReportError(RuntimeError):
@@ -249,6 +258,39 @@ def lut_lines(summary_path, steps):
     ]
 
 
+def budget_lines(steps, added):
+    """One row per budget step: its measured minutes, and with the parts not built yet, which added gives
+    in seconds per make step where they are priced, and at the step's budget where nothing of it is built."""
+    missing = [name for name in CI_STEPS if name not in steps]
+    if missing:
+        raise ReportError(f"the CI times have no step {', '.join(missing)}")
+    rows, measured_total, projected_total = [], 0.0, 0.0
+    for name, parts, budget in BUDGET:
+        measured = sum(steps[part] for part in parts) / 60
+        projected = measured + sum(added.get(part, 0.0) for part in parts) / 60 if parts else budget
+        measured_total += measured
+        projected_total += projected
+        over = f"{measured - budget:+.1f}" if parts else "not built"
+        rows.append(f"| {name} | {budget} | {measured:.1f} | {over} | {projected:.1f} |" if parts else
+                    f"| {name} | {budget} | not built | {over} | {projected:.1f} |")
+    rows.append(f"| total | {BUDGET_TOTAL} | {measured_total:.1f} | {measured_total - BUDGET_TOTAL:+.1f} | "
+                f"{projected_total:.1f} |")
+    return [
+        "## Against the plan's budget",
+        "",
+        "Each row is a budget step of the plan's \"CI and budgets\", measured on the run above. The last column",
+        "adds the parts not built yet: the Liberty cells of the sample, priced as in the projection below, and",
+        "the counter's step at its budget.",
+        "",
+        "| step on 2 cores | budget (min) | measured (min) | over budget (min) | with the parts not built yet (min) |",
+        "|---|---|---|---|---|",
+        *rows,
+        "",
+        f"The specification gives CI {SPECIFICATION_MINUTES} minutes, and the plan's budget is {BUDGET_TOTAL}.",
+        "",
+    ]
+
+
 def write(folder, output, commit, command, date, times, speed, speed_run, signoff_reports, cores_ci=2, cores_grid=8,
           configs=("signoff/etacurve.toml", "signoff/etacurve-hot-cold.toml"), csm_summary=None, csm_signoff=None,
           csm_sweeps=None, earlier=None, lut_summary=None):
@@ -365,6 +407,7 @@ def write(folder, output, commit, command, date, times, speed, speed_run, signof
         "",
         f"signoff's checks other than faults took {sum(checked):.0f} s and its faults {sum(faults):.0f} s.",
         "",
+        *budget_lines(steps, {"lib": projected_cpu / cores_ci, "signoff": projected_signoff}),
         "## Projection",
         "",
         f"We price each cell of the sample not built yet by its transients, with a time per transient that grows",

@@ -22,9 +22,18 @@ class SimulationSetup:
     cache: str
 
 
+# ngspice runs alter and tran on the circuit loaded last, so a session whose circuit is not that one
+# would run another deck's points. Only one session is loaded at a time.
+_loaded = None
+
+
 class Session:
-    def __init__(self, deck, cache, model_digest, tolerate=None):
+    """keyed, where given, stands for the deck in the cache key: the deck as ngspice reads it, so that
+    the same circuit from files in other places finds the same points."""
+
+    def __init__(self, deck, cache, model_digest, tolerate=None, keyed=None):
         self.deck = deck
+        self.keyed = deck if keyed is None else keyed
         self.tolerate = tolerate
         self.cache = cache
         self.model_digest = model_digest
@@ -37,7 +46,7 @@ class Session:
 
     def key(self, alters, analysis, measurement):
         return point_key(
-            self.deck, list(alters), analysis, measurement.key, instance().version, self.model_digest
+            self.keyed, list(alters), analysis, measurement.key, instance().version, self.model_digest
         )
 
     def run(self, alters, analysis, measurement):
@@ -47,6 +56,8 @@ class Session:
             return cached
 
         simulator = self.load()
+        if _loaded is not self:
+            raise NgspiceError("another deck was loaded after this one and is still loaded")
         start = time.monotonic()
         for line in alters:
             simulator.command(line, self.tolerate)
@@ -60,12 +71,17 @@ class Session:
 
     def load(self):
         """The simulator with this deck loaded, which happens the first time only."""
+        global _loaded
         simulator = instance()
         if not self.loaded:
+            # the table decks remove their circuit themselves and clear loaded
+            if _loaded is not None and _loaded.loaded:
+                raise NgspiceError("a deck is still loaded, so this one cannot load until it is closed")
             start = time.monotonic()
             simulator.load(self.deck)
             self.load_seconds += time.monotonic() - start
             self.loaded = True
+            _loaded = self
         return simulator
 
     def usage(self):
@@ -81,11 +97,13 @@ class Session:
         return found
 
     def close(self):
+        global _loaded
         if self.loaded:
             usage = self.usage()
             self.analysis_seconds = usage["analysis_seconds"]
             self.timepoints = int(usage["timepoints"])
             self.loaded = False
+            _loaded = None
             instance().remove_circuit()
 
     def __enter__(self):

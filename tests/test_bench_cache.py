@@ -1,0 +1,222 @@
+import sqlite3
+from pathlib import Path
+
+import pytest
+
+from etacurve.csm import build, playback, sweep
+from etacurve.csm.emit import Model
+from etacurve.spice import session
+from etacurve.spice.cache import Cache, CacheError
+from etacurve.spice.deck_text import DeckTextError, read_in
+
+NOR = "sky130_fd_sc_hd__nor3_1"
+KEY = "a_b_0_c_0"
+ALTERS = ["alter c_cell = 1e-15"]
+ANALYSIS = "tran 1e-09 1e-06 0 1e-09"
+REPOSITORY = Path(__file__).resolve().parent.parent
+
+
+class Recorder:
+    """Stands in for libngspice and counts the decks loaded and the transients run."""
+
+    def __init__(self, version="ngspice-45"):
+        self.version = version
+        self.loads = []
+        self.analyses = 0
+
+    def load(self, deck):
+        self.loads.append(deck)
+
+    def command(self, text, tolerate=None):
+        if text.startswith("tran"):
+            self.analyses += 1
+        if text.startswith("rusage"):
+            return ["Transient analysis time = 0", "Transient timepoints = 0"]
+        return []
+
+    def remove_circuit(self):
+        pass
+
+
+class Settled:
+    key = "settled/1"
+
+    def __call__(self, simulator):
+        return {"settled": True}
+
+
+@pytest.fixture
+def simulator(monkeypatch):
+    recorder = Recorder()
+    monkeypatch.setattr(session, "instance", lambda: recorder)
+    return recorder
+
+
+def nor_model(tmp_path):
+    path = tmp_path / "model.sp"
+    path.write_text(f".subckt {NOR}__A_Y A B C VGND VNB VPB VPWR Y\n.ends\n")
+    return Model(path, f"{NOR}__A_Y", "A", "Y", "negative_unate", [(290, 310)], {"B": 0, "C": 0}, 25)
+
+
+def bench_of(kit, tmp_path, header, netlist, store):
+    view = sweep.cell_view(kit, NOR)
+    setup = build.setup_for(tmp_path / "unused.sqlite", REPOSITORY)
+    return playback.Playback(NOR, view["ports"], view["inputs"], view["output"], view["function"],
+                             {KEY: nor_model(tmp_path)}, 0.3, 25, dict(setup.thresholds), header, netlist, store,
+                             "models", setup.options)
+
+
+def build_side(kit, tmp_path, repository):
+    """The cell's deck as etacurve csm writes it, from the kit's files."""
+    setup = build.setup_for(tmp_path / "build.sqlite", repository)
+    unit = build.PlayUnit(setup, NOR, 25, 300, str(tmp_path), KEY, {})
+    header, netlist, _ = build.reference_side(unit, kit, (NOR,), NOR)
+    return header, netlist
+
+
+def signoff_side(tmp_path, fixtures, edit=None):
+    """The header and netlist signoff handed its nor3_1 bench at 0.30 V and 25 C, as files of its own."""
+    folder = tmp_path / "signoff"
+    folder.mkdir(exist_ok=True)
+    text = (fixtures / "cells.spice").read_text()
+    if edit:
+        text = edit(text)
+    (folder / "header.spice").write_text((fixtures / "header.spice").read_text())
+    (folder / "cells.spice").write_text(text)
+    return f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}"
+
+
+@pytest.fixture
+def fixtures(repository):
+    return repository / "tests" / "fixtures" / "signoff_bench"
+
+
+def play_both(bench):
+    bench.session("cell").run(ALTERS, ANALYSIS, Settled())
+    bench.close_session("cell")
+    bench.session("model").run(ALTERS, ANALYSIS, Settled())
+    bench.close()
+    return bench.counts
+
+
+def made_by_the_build(kit, tmp_path, repository):
+    header, netlist = build_side(kit, tmp_path, repository)
+    bench = bench_of(kit, tmp_path, header, netlist, playback.Store(str(tmp_path / "build.sqlite")))
+    return play_both(bench)
+
+
+def test_the_signoff_header_and_netlist_read_in_as_ours(kit, tmp_path, repository, fixtures):
+    ours = build_side(kit, tmp_path, repository)
+    theirs = signoff_side(tmp_path, fixtures)
+
+    assert read_in("\n".join(ours)) == read_in("\n".join(theirs))
+
+
+def test_bench_finds_the_cell_run_and_simulates_the_model(kit, tmp_path, repository, fixtures, simulator):
+    assert made_by_the_build(kit, tmp_path, repository) == {"cell_found": 0, "cell_simulated": 1,
+                                                           "model_found": 0, "model_simulated": 1}
+
+    store = playback.Store(str(tmp_path / "bench.sqlite"), str(tmp_path / "build.sqlite"), bench=True)
+    counts = play_both(bench_of(kit, tmp_path, *signoff_side(tmp_path, fixtures), store))
+
+    assert counts == {"cell_found": 1, "cell_simulated": 0, "model_found": 0, "model_simulated": 1}
+    assert simulator.analyses == 3
+
+
+def test_one_character_of_the_netlist_misses(kit, tmp_path, repository, fixtures, simulator):
+    made_by_the_build(kit, tmp_path, repository)
+    edited = signoff_side(tmp_path, fixtures, lambda text: text.replace("l=150000u", "l=150001u", 1))
+
+    store = playback.Store(str(tmp_path / "bench.sqlite"), str(tmp_path / "build.sqlite"), bench=True)
+    counts = play_both(bench_of(kit, tmp_path, *edited, store))
+
+    assert counts == {"cell_found": 0, "cell_simulated": 1, "model_found": 0, "model_simulated": 1}
+    assert simulator.analyses == 4
+
+
+def test_a_comment_of_the_netlist_still_finds_the_run(kit, tmp_path, repository, fixtures, simulator):
+    made_by_the_build(kit, tmp_path, repository)
+    renamed = signoff_side(tmp_path, fixtures, lambda text: text.replace("bench nor3_1", "bench nor3_1_glitch"))
+
+    store = playback.Store(str(tmp_path / "bench.sqlite"), str(tmp_path / "build.sqlite"), bench=True)
+
+    assert play_both(bench_of(kit, tmp_path, *renamed, store))["cell_found"] == 1
+
+
+def test_another_ngspice_version_misses(kit, tmp_path, repository, fixtures, simulator):
+    made_by_the_build(kit, tmp_path, repository)
+    simulator.version = "ngspice-44"
+
+    store = playback.Store(str(tmp_path / "bench.sqlite"), str(tmp_path / "build.sqlite"), bench=True)
+    counts = play_both(bench_of(kit, tmp_path, *signoff_side(tmp_path, fixtures), store))
+
+    assert counts["cell_found"] == 0 and counts["cell_simulated"] == 1
+
+
+def test_garbled_cache_file_fails_naming_it(kit, tmp_path, fixtures, simulator):
+    garbled = tmp_path / "build.sqlite"
+    garbled.write_bytes(b"not an sqlite file at all " * 100)
+    store = playback.Store(str(tmp_path / "bench.sqlite"), str(garbled), bench=True)
+    bench = bench_of(kit, tmp_path, *signoff_side(tmp_path, fixtures), store)
+
+    with pytest.raises(CacheError, match=f"{garbled} is not a cache etacurve wrote"):
+        bench.session("cell")
+
+
+def test_garbled_cache_entry_fails_naming_the_file(tmp_path):
+    path = tmp_path / "build.sqlite"
+    Cache(path).close()
+    connection = sqlite3.connect(path)
+    connection.execute("insert into point (key, value) values ('k', '{not json')")
+    connection.commit()
+    connection.close()
+
+    with pytest.raises(CacheError, match=f"{path} is not a cache etacurve wrote"):
+        Cache(path, read_only=True).get("k")
+
+
+def test_a_read_only_cache_is_never_written(tmp_path):
+    path = tmp_path / "build.sqlite"
+    Cache(path).close()
+
+    with pytest.raises(CacheError, match="is only read"):
+        Cache(path, read_only=True).put("k", {"delay": 1.0})
+
+
+def test_a_read_only_cache_must_exist(tmp_path):
+    with pytest.raises(CacheError, match="no cache at"):
+        Cache(tmp_path / "absent.sqlite", read_only=True)
+
+
+def test_a_second_deck_cannot_load_while_one_is_loaded(simulator):
+    first = session.Session("* first", Cache.__new__(Cache), "models")
+    second = session.Session("* second", Cache.__new__(Cache), "models")
+    first.load()
+
+    with pytest.raises(session.NgspiceError, match="a deck is still loaded"):
+        second.load()
+    first.close()
+    second.load()
+    second.close()
+
+    assert simulator.loads == ["* first", "* second"]
+
+
+def test_read_in_follows_includes_and_library_sections(tmp_path):
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models" / "fet.spice").write_text("* fet models\n.model n nmos level=1\n")
+    (tmp_path / "models" / "all.lib").write_text(
+        ".lib ff\n.param fast=1\n.endl ff\n.lib tt\n.param typical=1\n.include fet.spice\n.endl tt\n")
+    deck = (f"* title\n.lib {tmp_path / 'models' / 'all.lib'} tt\n\n.subckt x a b\nr1 a b 1k\n"
+            f".ends x\n  v1 a 0 1\n")
+
+    assert read_in(deck) == ".param typical=1\n.model n nmos level=1\n.subckt x a b\nr1 a b 1k\n.ends\nv1 a 0 1"
+
+
+def test_read_in_of_a_missing_file_or_section_fails(tmp_path):
+    (tmp_path / "all.lib").write_text(".lib tt\n.param typical=1\n.endl tt\n")
+
+    with pytest.raises(DeckTextError, match="cannot read .*absent.spice"):
+        read_in(f".include {tmp_path / 'absent.spice'}")
+    with pytest.raises(DeckTextError, match="has no section ss"):
+        read_in(f".lib {tmp_path / 'all.lib'} ss")
