@@ -63,7 +63,7 @@ def bench_of(kit, tmp_path, header, netlist, store):
     setup = build.setup_for(tmp_path / "unused.sqlite", REPOSITORY)
     return playback.Playback(NOR, view["ports"], view["inputs"], view["output"], view["function"],
                              {KEY: nor_model(tmp_path)}, 0.3, 25, dict(setup.thresholds), header, netlist, store,
-                             "models", setup.options)
+                             "models")
 
 
 def build_side(kit, tmp_path, repository):
@@ -220,3 +220,51 @@ def test_read_in_of_a_missing_file_or_section_fails(tmp_path):
         read_in(f".include {tmp_path / 'absent.spice'}")
     with pytest.raises(DeckTextError, match="has no section ss"):
         read_in(f".lib {tmp_path / 'all.lib'} ss")
+
+
+@pytest.mark.parametrize("line", [".include {path} $ a note", '.include "{path}" ; a note', ".incl {path}",
+                                  ".INCLUDE '{path}'"])
+def test_read_in_reads_each_spelling_of_an_include(tmp_path, line):
+    path = tmp_path / "r.spice"
+    path.write_text("r1 a b 1k\n")
+
+    assert read_in(line.format(path=path)) == "r1 a b 1k"
+
+
+def test_read_in_finds_a_relative_include_in_the_working_folder_first(tmp_path, monkeypatch):
+    # ngspice reads sub/b.spice's r.spice from the working folder where one lies there
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "b.spice").write_text(".include r.spice\n")
+    (tmp_path / "sub" / "r.spice").write_text("r1 a b 8k\n")
+    (tmp_path / "r.spice").write_text("r1 a b 1k\n")
+    monkeypatch.chdir(tmp_path)
+
+    assert read_in(f".include {tmp_path / 'sub' / 'b.spice'}") == "r1 a b 1k"
+    (tmp_path / "r.spice").unlink()
+    assert read_in(f".include {tmp_path / 'sub' / 'b.spice'}") == "r1 a b 8k"
+
+
+def test_read_in_sees_a_nested_file_change(tmp_path):
+    (tmp_path / "inner.spice").write_text("r1 a b 1k\n")
+    (tmp_path / "outer.spice").write_text(f".include {tmp_path / 'inner.spice'}\n")
+    before = read_in(f".include {tmp_path / 'outer.spice'}")
+
+    (tmp_path / "inner.spice").write_text("r1 a b 9k\n")
+
+    assert (before, read_in(f".include {tmp_path / 'outer.spice'}")) == ("r1 a b 1k", "r1 a b 9k")
+
+
+def test_an_include_line_that_cannot_be_read_fails(tmp_path):
+    with pytest.raises(DeckTextError, match="cannot read the include line"):
+        read_in(".include")
+
+
+def test_the_model_deck_takes_the_options_and_temperature_of_the_header(kit, tmp_path, fixtures, simulator):
+    header, netlist = signoff_side(tmp_path, fixtures)
+    (tmp_path / "signoff" / "header.spice").write_text(
+        (fixtures / "header.spice").read_text().replace("reltol=1e-4", "reltol=1e-6"))
+
+    bench = bench_of(kit, tmp_path, header, netlist, playback.Store(str(tmp_path / "bench.sqlite")))
+
+    assert ".option seed=1 gmin=1e-15 reltol=1e-6 chgtol=1e-20\n.temp 25" in bench.model_deck
+    assert "libs.tech" not in bench.model_deck and "header.spice" not in bench.model_deck

@@ -275,3 +275,23 @@ def test_other_side_states_keep_to_the_same_sense():
     assert build.other_sides(mux, "S", "negative_unate", {"A0": 0, "A1": 1}) == []
     assert build.other_sides(mux, "A0", "negative_unate", {"A1": 0, "S": 0}) == [(("A1", 1), ("S", 0))]
     assert len(build.other_sides(aoi, "B1", "negative_unate", {"A1": 0, "A2": 0})) == 2
+
+
+def test_crossings_merge_and_read_back(tmp_path):
+    record = {"cell": NOR, "temperature": 25, "mv": 300,
+              "rows": [{"model": "a_b_0_c_0", "case": "crossing", "input_rising": True, "slew": 2.5e-9}]}
+
+    build.write_crossings(tmp_path, [record], [NOR], [25])
+
+    assert build.read_crossings(tmp_path / "crossings.json") == {
+        NOR: {"25": {"300": {"a_b_0_c_0": {"rise": 2.5e-9, "fall": None}}}}}
+
+
+@pytest.mark.parametrize("text", ['{"c": {"25": {"300": {"m": {"rise": -1e-9, "fall": null}}}}}',
+                                  '{"c": {"25": {"300": {"m": {"rise": 1e-9}}}}}', "{not json"])
+def test_garbled_crossings_fail(tmp_path, text):
+    path = tmp_path / "crossings.json"
+    path.write_text(text)
+
+    with pytest.raises(build.CsmError, match="crossings.json is not as etacurve csm writes it"):
+        build.read_crossings(path)

@@ -53,7 +53,8 @@ def print_counts(results):
         for name, value in result.get("counts", {}).items():
             counts[name] = counts.get(name, 0) + value
     print(f"csm bench: kit cell runs found {counts.get('cell_found', 0)}, simulated {counts.get('cell_simulated', 0)}; "
-          f"model runs simulated {counts.get('model_simulated', 0)}", file=sys.stderr)
+          f"model runs simulated {counts.get('model_simulated', 0)}; runs of the cell and a model with states "
+          f"together simulated {counts.get('joint_simulated', 0)}", file=sys.stderr)
 
 
 def chains(arguments, setup, kit, temperature, mv, scale, header, netlist, folder, cache):
@@ -137,9 +138,19 @@ def main(argv=None):
             except KeyError as error:
                 raise playback.PlaybackError(f"{arguments.models}/glitch.json has no glitch cases for {error} of "
                                              f"{arguments.cell} at {temperature} C and {mv} mV") from None
+        crossings = {key: None for key in models}
+        if not arguments.glitch:
+            # and the zero-crossing cases at the input transitions etacurve csm found
+            found = build.read_crossings(Path(arguments.models) / "crossings.json")
+            try:
+                crossings = {key: found[arguments.cell][str(temperature)][str(mv)][key] for key in models}
+            except KeyError as error:
+                raise playback.PlaybackError(f"{arguments.models}/crossings.json has no zero crossings for {error} "
+                                             f"of {arguments.cell} at {temperature} C and {mv} mV") from None
         cache = reference_cache(arguments.cache)
         units = [build.PlayUnit(setup, arguments.cell, temperature, mv, str(Path(arguments.models).resolve()), key,
-                                ranges, str(header), str(netlist), kind, fractions[key], cache) for key in models]
+                                ranges, str(header), str(netlist), kind, fractions[key], cache, crossings[key])
+                 for key in models]
         results = run_units(build.play, units, 1, folder / "runs")
         failed = [result for result in results if isinstance(result, Exception)]
         if failed:

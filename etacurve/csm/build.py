@@ -56,7 +56,8 @@ class PlayUnit:
     netlist: str = None
     kind: str = "edges"  # edges, glitch, or sides (the model against the cell in its arc's other side states)
     fractions: dict = None  # the glitch cases' separations as etacurve csm found them, for signoff's bench
-    reference_cache: str = None  # etacurve csm's cache, where signoff's bench finds the kit cell's runs
+    reference_cache: str = None
+    crossings: dict = None  # the zero crossings as etacurve csm found them, for signoff's bench  # etacurve csm's cache, where signoff's bench finds the kit cell's runs
 
     def __str__(self):
         what = {"edges": "playback", "glitch": "glitch", "sides": "other side states of"}[self.kind]
@@ -206,16 +207,17 @@ def model_bench(played):
     return playback.Playback(played.cell, view["ports"], view["inputs"], view["output"], view["function"],
                              {played.key: played.model}, played.vdd, played.temperature,
                              dict(played.setup.thresholds), played.header, played.netlist, played.store,
-                             playback.digest([played.model], played.reference), played.setup.options)
+                             playback.digest([played.model], played.reference))
 
 
-def play_model(played):
+def play_model(played, crossings=None):
     """Every point of one model at one supply in a deck of its own; returns the rows and the counts of
     runs found and simulated."""
     bench = model_bench(played)
     try:
         points = playback.points_for(bench, {played.key: played.ranges[played.model.related_pin]},
-                                     played.temperature, played.mv)
+                                     played.temperature, played.mv,
+                                     crossings=None if crossings is None else {played.key: crossings})
         rows = playback.play_all(bench, points)
     finally:
         bench.close()
@@ -260,7 +262,7 @@ def glitch_chain(kit, played, sides):
                           model)]
     return chain.Chain(chain_name(((glitch.UPSTREAM, "ab"), (played.cell, played.key))), stages, played.vdd,
                        played.temperature, dict(played.setup.thresholds), played.header, played.netlist,
-                       played.store, playback.digest([model], played.reference), sides, played.setup.options)
+                       played.store, playback.digest([model], played.reference), sides)
 
 
 def read_fractions(path):
@@ -279,6 +281,37 @@ def read_fractions(path):
     except (AttributeError, TypeError, ValueError) as error:
         raise CsmError(f"{path} is not as etacurve csm writes it: {error}") from None
     return data
+
+
+def read_crossings(path):
+    """crossings.json as etacurve csm wrote it: each model's crossing slew by input edge, or null."""
+    try:
+        data = json.loads(Path(path).read_text())
+        for cell in data.values():
+            for temperature in cell.values():
+                for supply in temperature.values():
+                    for model in supply.values():
+                        if set(model) != {"rise", "fall"} or not all(
+                                value is None or (isinstance(value, float) and value > 0) for value in model.values()):
+                            raise ValueError(f"crossings {model!r}")
+    except OSError as error:
+        raise CsmError(f"cannot read {path}: {error}") from None
+    except (AttributeError, TypeError, ValueError) as error:
+        raise CsmError(f"{path} is not as etacurve csm writes it: {error}") from None
+    return data
+
+
+def write_crossings(folder, records, cells, temperatures):
+    """Merge this run's zero crossings into crossings.json, replacing its own cells and temperatures."""
+    path = Path(folder) / "crossings.json"
+    data = read_crossings(path) if path.is_file() else {}
+    for cell in cells:
+        for temperature in temperatures:
+            data.get(cell, {}).pop(str(temperature), None)
+    for record in records:
+        (data.setdefault(record["cell"], {}).setdefault(str(record["temperature"]), {})
+         .setdefault(str(record["mv"]), {})).update(playback.crossings_of(record["rows"]))
+    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
 def write_fractions(folder, records, cells, temperatures):
@@ -320,7 +353,7 @@ def play(unit):
         others = other_sides(sweep.arc_states(kit, unit.cell), model.related_pin, model.timing_sense, model.side)
         result["counts"], result["rows"] = play_sides(subject, others)
         return result
-    result["rows"], result["counts"] = play_model(subject)
+    result["rows"], result["counts"] = play_model(subject, unit.crossings)
     return result
 
 
@@ -359,7 +392,7 @@ def play_chain(unit):
         related = "a" if index == 0 else chain.PREVIOUS
         stages.append(chain.stage(view, cell, tuple(model.side.items()) + ((model.related_pin, related),), model))
     sides = [chain.Chain(unit.name, stages, unit.mv / 1000, unit.temperature, dict(unit.setup.thresholds), header,
-                         netlist, store_for(unit), playback.digest(models, reference), (side,), unit.setup.options)
+                         netlist, store_for(unit), playback.digest(models, reference), (side,))
              for side in ("cell", "model")]
     try:
         points = chain.chain_points(sides[0], "a", unit.ranges[0], unit.ranges[1], unit.temperature, unit.mv)
@@ -636,6 +669,9 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     write_fractions(folder, [{**result, "cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv}
                              for unit, result in zip(play_units, played_results)
                              if unit.kind == "glitch" and not isinstance(result, Exception)], cells, temperatures)
+    write_crossings(folder, [{**result, "cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv}
+                             for unit, result in zip(play_units, played_results)
+                             if unit.kind == "edges" and not isinstance(result, Exception)], cells, temperatures)
     emit_delivered(fits, plans, tables, misses, folder, kit)
 
     chain_units = chains_for(fits, plans, scales, setup, folder, kit)

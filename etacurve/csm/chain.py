@@ -9,7 +9,7 @@ from .. import decks
 from ..arcs import evaluate
 from ..measure import significant as number
 from ..nldm import Expected, settle
-from ..spice.deck_text import read_in
+from ..spice.deck_text import read_in, settings
 from ..spice.ngspice import NgspiceError
 from ..spice.session import Session
 from .playback import (EXPONENTIAL_SHARE, RETRIES, START_FRACTION, STEPS_PER_INPUT, DRAWS, Measurement,
@@ -51,7 +51,7 @@ class Chain:
     in it leaves the kit's models out."""
 
     def __init__(self, name, stages, vdd, temperature, thresholds, header, netlist, store, digest,
-                 sides=("cell", "model"), options=""):
+                 sides=("cell", "model")):
         self.name = name
         self.sides = tuple(sides)
         self.stages = list(stages)
@@ -82,7 +82,7 @@ class Chain:
             self.session = Session(self.deck, store.cell(), "", tolerate=TOLERATED, keyed=read_in(self.deck))
             return
         if self.sides == ("model",) and all(item.model is not None for item in self.stages):
-            header, netlist = f".option {options}\n.temp {temperature}", ""
+            header, netlist = settings(header), ""
         self.deck = self.render(header, netlist)
         self.session = Session(self.deck, store.model(), digest, tolerate=TOLERATED)
 
@@ -157,6 +157,8 @@ class Chain:
         return alters
 
     def run(self, alters, step, stop, measurement):
+        if self.session is None:
+            raise PlaybackError(f"{self.name}: its deck is closed, so it runs nothing more")
         return self.session.run(alters, f"tran {step} {stop} 0 {step}", measurement)
 
     def play(self, point, held=None):

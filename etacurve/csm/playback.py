@@ -15,7 +15,7 @@ from ..arcs import evaluate
 from ..measure import MeasureError, crossing, significant as number
 from ..nldm import SCREEN_FRACTION, Expected, ramp_share, settle
 from ..spice.cache import Cache, Layered, Uncached
-from ..spice.deck_text import read_in
+from ..spice.deck_text import read_in, settings
 from ..spice.ngspice import NgspiceError
 from ..spice.session import Session
 from .stages import state_node
@@ -306,7 +306,7 @@ class Playback:
     the cell's nets over the same transient."""
 
     def __init__(self, cell, ports, inputs, output, function, models, vdd, temperature, thresholds, header, netlist,
-                 store, digest, options=""):
+                 store, digest):
         self.cell = cell
         self.ports = ports
         self.inputs = inputs
@@ -322,7 +322,7 @@ class Playback:
         self.joint = any(model.states for model in models.values())
         self.deck = self.render(header, netlist, ("cell", "model"))
         self.cell_deck = self.render(header, netlist, ("cell",))
-        self.model_deck = self.render(f".option {options}\n.temp {temperature}", "", ("model",))
+        self.model_deck = self.render(settings(header), "", ("model",))
         self.digest = digest
         self.sessions = {}
         self.counts = {}
@@ -477,11 +477,17 @@ class Playback:
         if session is not None:
             session.close()
             session.cache.close()
-            count(self.counts, "cell" if kind == "cell" else "model", session)
+            count(self.counts, kind, session)
 
     def close(self):
+        failures = []
         for kind in list(self.sessions):
-            self.close_session(kind)
+            try:
+                self.close_session(kind)
+            except Exception as error:
+                failures.append(error)
+        if failures:
+            raise failures[0]
 
 
 def digest(models, model_digest):
@@ -495,9 +501,11 @@ def digest(models, model_digest):
     return text.hexdigest()
 
 
-def points_for(playback, ranges, temperature, mv, crossing=True):
+def points_for(playback, ranges, temperature, mv, crossing=True, crossings=None):
     """Seeded draws for every arc model and input edge, ramps and exponential edges alike, and the
-    case at each zero crossing inside the range. ranges holds the Ranges of each model key."""
+    case at each zero crossing inside the range. ranges holds the Ranges of each model key. crossings,
+    where given, holds each model's crossing slew by input edge (rise, fall; None where the delay does
+    not cross zero) as etacurve csm found it, in place of the search."""
     points = []
     for key, model in playback.models.items():
         related_pin = model.related_pin
@@ -506,14 +514,36 @@ def points_for(playback, ranges, temperature, mv, crossing=True):
             rng = np.random.default_rng(seed_for(playback.cell, key, temperature, mv, input_rising))
             slews = draw(rng, *own.transition_range, own.transitions, DRAWS)
             loads = draw(rng, *own.load_range, own.loads, DRAWS)
-            crossing_slew = playback.zero_crossing(key, related_pin, input_rising, own.loads[0], own) \
-                if crossing else None
+            if crossings is not None:
+                crossing_slew = given_crossing(crossings, key, input_rising)
+            elif crossing:
+                crossing_slew = playback.zero_crossing(key, related_pin, input_rising, own.loads[0], own)
+            else:
+                crossing_slew = None
             for slew, load in zip(slews, loads):
                 for shape in ("ramp", "exponential"):
                     points.append(Point(key, related_pin, input_rising, shape, slew, load))
             if crossing_slew is not None:
                 points.append(Point(key, related_pin, input_rising, "ramp", crossing_slew, own.loads[0], "crossing"))
     return points
+
+
+def given_crossing(crossings, key, input_rising):
+    edge = "rise" if input_rising else "fall"
+    try:
+        return crossings[key][edge]
+    except KeyError:
+        raise PlaybackError(f"no zero crossing is given for {key} {edge}") from None
+
+
+def crossings_of(rows):
+    """Each model's crossing slew by input edge from its played rows, None where it has none."""
+    found = {}
+    for row in rows:
+        edges = found.setdefault(row["model"], {"rise": None, "fall": None})
+        if row["case"] == "crossing":
+            edges["rise" if row["input_rising"] else "fall"] = row["slew"]
+    return found
 
 
 def played_row(point, played):

@@ -36,6 +36,8 @@ class Cache:
             self._connection.execute("pragma journal_mode=wal")
             self._connection.execute("create table if not exists point (key text primary key, value text not null)")
             self._connection.commit()
+        except sqlite3.OperationalError as error:
+            raise CacheError(f"{self.path} cannot be opened as a cache: {error}") from None
         except sqlite3.DatabaseError as error:
             raise CacheError(f"{self.path} is not a cache etacurve wrote: {error}") from None
 

@@ -99,12 +99,14 @@ class Session:
     def close(self):
         global _loaded
         if self.loaded:
-            usage = self.usage()
-            self.analysis_seconds = usage["analysis_seconds"]
-            self.timepoints = int(usage["timepoints"])
-            self.loaded = False
-            _loaded = None
-            instance().remove_circuit()
+            try:
+                usage = self.usage()
+                self.analysis_seconds = usage["analysis_seconds"]
+                self.timepoints = int(usage["timepoints"])
+            finally:
+                self.loaded = False
+                _loaded = None
+                instance().remove_circuit()
 
     def __enter__(self):
         return self

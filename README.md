@@ -197,6 +197,19 @@ supply. A models row holds that number to 0, and where models are cut it stands 
 `signoff/pending`, so signoff reads OPEN until they pass. `reports/csm.md` gives the figures of a
 named run.
 
+The kit's cell and the models play in decks of their own, one transient each, with the step fitted
+to that side's edge. The cell's deck holds the kit's models, the options with ngspice's seed fixed at
+1, the temperature and `.param vdd`, the lines signoff gives a bench, so that the cell's deck is the
+same circuit in `etacurve csm` and in signoff's bench. Its runs are cached under the deck as ngspice
+reads it: every `.include` and `.lib` section read in, comment and blank lines left out, and the name
+after `.ends` dropped (`etacurve/spice/deck_text.py`). signoff's bench therefore finds the kit cell's
+runs in `build/cache/csm.sqlite` exactly when the netlist and header it is handed read in as ours,
+and simulates them otherwise. It never takes a model's run from a cache, and prints how many cell runs
+it found and how many runs it simulated. A model with states plays on one deck with the cell, because
+its states are compared with the cell's nets over the same transient, so signoff's bench simulates
+both sides of those runs. The bench plays the zero-crossing cases at the input transitions that
+`etacurve csm` found and wrote into `build/csm/crossings.json`, as it plays the glitch separations.
+
 Two more stimuli play at 0.30 and 0.875 V at 25 C. In the glitch cases the kit's xnor2_1 drives each
 model's related pin on one side and the cell's on the other, its inputs switching a fraction of its
 own delay apart, so that the model's input capacitance loads the upstream gate as the cell's does.
