@@ -268,3 +268,23 @@ def test_the_model_deck_takes_the_options_and_temperature_of_the_header(kit, tmp
 
     assert ".option seed=1 gmin=1e-15 reltol=1e-6 chgtol=1e-20\n.temp 25" in bench.model_deck
     assert "libs.tech" not in bench.model_deck and "header.spice" not in bench.model_deck
+
+
+class Silent(Recorder):
+    """A simulator whose usage report is empty, so that closing a session fails."""
+
+    def command(self, text, tolerate=None):
+        return [] if text.startswith("rusage") else super().command(text, tolerate)
+
+
+def test_a_close_that_fails_still_frees_the_deck(monkeypatch):
+    simulator = Silent()
+    monkeypatch.setattr(session, "instance", lambda: simulator)
+    first = session.Session("* first", Cache.__new__(Cache), "models")
+    first.load()
+
+    with pytest.raises(session.NgspiceError, match="printed no"):
+        first.close()
+    session.Session("* second", Cache.__new__(Cache), "models").load()
+
+    assert simulator.loads == ["* first", "* second"]

@@ -134,3 +134,26 @@ def test_chain_outputs_follow_each_stage(tmp_path, kit):
 def test_stage_without_a_source_for_an_input_fails(kit):
     with pytest.raises(playback.PlaybackError, match="no source for B"):
         chain.stage(sweep.cell_view(kit, NOR), NOR, (("A", 0), ("C", "a")))
+
+
+def test_a_closed_chain_runs_nothing_more(tmp_path, kit):
+    inverter = emit.load(emitted(tmp_path, INV, kit.ports(INV), ArcState("A", "Y", "negative_unate", ())))
+    stages = [chain.stage(sweep.cell_view(kit, INV), INV, (("A", "a"),), inverter)]
+    played = chain.Chain("test", stages, 0.3, 25, {}, "", "", tmp_path / "cache.sqlite", "digest", ("model",))
+    played.close()
+
+    with pytest.raises(playback.PlaybackError, match="test: its deck is closed"):
+        played.run([], 1e-9, 1e-6, None)
+
+
+def test_a_model_side_without_kit_cells_leaves_the_kit_models_out(tmp_path, kit):
+    inverter = emit.load(emitted(tmp_path, INV, kit.ports(INV), ArcState("A", "Y", "negative_unate", ())))
+    stages = [chain.stage(sweep.cell_view(kit, INV), INV, (("A", "a"),), inverter)]
+    header = f".lib {kit.models_path} tt\n.option seed=1 gmin=1e-15\n.temp 25"
+
+    played = chain.Chain("test", stages, 0.3, 25, {}, header, kit.netlist(INV), tmp_path / "cache.sqlite", "digest",
+                         ("model",))
+    played.close()
+
+    assert ".option seed=1 gmin=1e-15\n.temp 25" in played.deck
+    assert ".lib" not in played.deck and ".subckt" not in played.deck.split(".include")[0]

@@ -34,16 +34,12 @@ def fitted(repository, tmp_path_factory):
     return {"setup": setup, "kit": kit, "tables": per_supply[1800], "model": path}
 
 
-@pytest.fixture(scope="module")
-def held(cases, fitted):
-    """The kit's inv_1 with its input and output held by sources, in a deck of our own."""
-    kit = fitted["kit"]
-    simulator = instance()
-    simulator.load(Template((cases / "inv_1_held.sp").read_text()).substitute(
-        models=kit.models_path, netlist=kit.netlist(INVERTER), options=fitted["setup"].options, vdd=VDD,
-        vin=0, vout=0))
-    yield simulator
-    simulator.remove_circuit()
+
+
+# Operating points of the direct runs and the AC runs, in shares of the supply
+DIRECT_POINTS = ((0.5, 0.75), (0.7875 / VDD, 0.9 / VDD))
+AC_POINTS = ((0.5, 0.5), (0.0, 0.25), (1.0, 0.75))
+REST_LEVELS = (0.0, VDD)
 
 
 def direct(simulator, vin, vout):
@@ -54,15 +50,6 @@ def direct(simulator, vin, vout):
     currents = -float(simulator.vector("v_vpwr#branch")[0]), float(simulator.vector("v_vgnd#branch")[0])
     simulator.command("destroy all")
     return currents
-
-
-def test_table_currents_match_a_direct_operating_point(fitted, held):
-    i, j = AXIS.index(0.5), AXIS.index(0.75)
-
-    pull_up, pull_down = direct(held, 0.5 * VDD, 0.75 * VDD)
-
-    assert fitted["tables"]["pull_up"][j, i] == pytest.approx(pull_up, rel=1e-6)
-    assert fitted["tables"]["pull_down"][j, i] == pytest.approx(pull_down, rel=1e-6)
 
 
 def charge_capacitance(simulator, vout, step=1e-3):
@@ -80,16 +67,11 @@ def charge_capacitance(simulator, vout, step=1e-3):
     return (charges[1] - charges[0]) / (2 * step)
 
 
-# The fit's AC runs at 1 Hz and these at 1 MHz, where inv_1, with no internal node, is still
-# quasi-static.
-@pytest.mark.parametrize("vin, vout", [(0.5, 0.5), (0.0, 0.25), (1.0, 0.75)])
-def test_stored_capacitances_match_an_ac_run(fitted, held, vin, vout):
-    capacitance_axis = list(sweep.CAPACITANCE_AXIS)
-    i, j = capacitance_axis.index(vin), capacitance_axis.index(vout)
-    stored = emit.capacitances({name: fitted["tables"][name][j, i] for name in ("caa", "cay", "cya", "cyy")})
-    simulator = held
-    simulator.command(f"alter v_in dc = {vin * VDD}")
-    simulator.command(f"alter v_out dc = {vout * VDD}")
+def ac_terms(simulator, vin, vout):
+    """Each held source's capacitance and its coupling to the other, in fF, from AC at 1 MHz, and the
+    plain sum of the output's terminal charges."""
+    simulator.command(f"alter v_in dc = {vin}")
+    simulator.command(f"alter v_out dc = {vout}")
     omega = 2 * math.pi * 1e6
     terms = {}
     for source, other in (("v_in", "v_out"), ("v_out", "v_in")):
@@ -99,7 +81,71 @@ def test_stored_capacitances_match_an_ac_run(fitted, held, vin, vout):
         terms[f"{other} per {source}"] = -simulator.complex_vector(f"{other}#branch")[0].imag / omega / 1e-15
         simulator.command("destroy all")
         simulator.command(f"alter @{source}[acmag] = 0")
-    summed = charge_capacitance(simulator, vout * VDD) / 1e-15
+    terms["summed"] = charge_capacitance(simulator, vout) / 1e-15
+    return terms
+
+
+def kit_side(job):
+    """The kit's inv_1 held by sources, or inv_1 beside its model at rest. Each deck loads in a worker of
+    its own, since a second model load in one libngspice takes about three times as long as the first."""
+    kind, deck = job
+    simulator = instance()
+    simulator.load(deck)
+    try:
+        if kind == "held":
+            return {"direct": {point: direct(simulator, point[0] * VDD, point[1] * VDD) for point in DIRECT_POINTS},
+                    "ac": {point: ac_terms(simulator, point[0] * VDD, point[1] * VDD) for point in AC_POINTS}}
+        rests = {}
+        for vin in REST_LEVELS:
+            simulator.command(f"alter v_in dc = {vin}")
+            simulator.command("op", re.compile(r"^Warning: singular matrix:\s+check node out_model\s*$"))
+            rests[vin] = float(simulator.vector("out_cell")[0]), float(simulator.vector("out_model")[0])
+            simulator.command("destroy all")
+        return rests
+    finally:
+        simulator.remove_circuit()
+
+
+@pytest.fixture(scope="module")
+def measured(cases, fitted, tmp_path_factory):
+    kit = fitted["kit"]
+    held = Template((cases / "inv_1_held.sp").read_text()).substitute(
+        models=kit.models_path, netlist=kit.netlist(INVERTER), options=fitted["setup"].options, vdd=VDD,
+        vin=0, vout=0)
+    ports = " ".join({"A": "in", "Y": "{out}", "VGND": "0", "VNB": "0"}.get(port, "vpwr") for port in kit.ports(INVERTER))
+    rest = "\n".join([
+        "* inv_1 and its model at rest", f".lib {kit.models_path} tt", f".option {fitted['setup'].options}", ".temp 25",
+        kit.netlist(INVERTER), f".include {fitted['model']}", ".option pivrel=1e-15", f"v_vpwr vpwr 0 {VDD}",
+        "v_in in 0 0", f"x_cell {ports.format(out='out_cell')} {INVERTER}",
+        f"x_model {ports.format(out='out_model')} {emit.load(fitted['model']).name}", ".end"])
+
+    results = run_units(kit_side, [("held", held), ("rest", rest)], 2, tmp_path_factory.mktemp("kit") / "runs",
+                        describe=lambda job: job[0])
+
+    failed = [result for result in results if isinstance(result, Exception)]
+    assert not failed, failed
+    return {"held": results[0], "rest": results[1]}
+
+
+def test_table_currents_match_a_direct_operating_point(fitted, measured):
+    i, j = AXIS.index(0.5), AXIS.index(0.75)
+
+    pull_up, pull_down = measured["held"]["direct"][DIRECT_POINTS[0]]
+
+    assert fitted["tables"]["pull_up"][j, i] == pytest.approx(pull_up, rel=1e-6)
+    assert fitted["tables"]["pull_down"][j, i] == pytest.approx(pull_down, rel=1e-6)
+
+
+# The fit's AC runs at 1 Hz and these at 1 MHz, where inv_1, with no internal node, is still
+# quasi-static.
+@pytest.mark.parametrize("vin, vout", AC_POINTS)
+def test_stored_capacitances_match_an_ac_run(fitted, measured, vin, vout):
+    capacitance_axis = list(sweep.CAPACITANCE_AXIS)
+    i, j = capacitance_axis.index(vin), capacitance_axis.index(vout)
+    stored = emit.capacitances({name: fitted["tables"][name][j, i] for name in ("caa", "cay", "cya", "cyy")})
+
+    terms = measured["held"]["ac"][(vin, vout)]
+    summed = terms["summed"]
 
     assert stored["ci"] + stored["cm"] == pytest.approx(terms["v_in"], rel=0.02)
     assert stored["co"] + stored["cm"] == pytest.approx(terms["v_out"], rel=0.02)
@@ -111,7 +157,7 @@ def test_stored_capacitances_match_an_ac_run(fitted, held, vin, vout):
         assert abs(summed) < 0.5 * terms["v_out"] or abs(summed) > 2 * terms["v_out"]
 
 
-def test_model_current_at_the_switching_point(fitted, held):
+def test_model_current_at_the_switching_point(fitted, measured):
     vin, vout = 0.7875, 0.9
     table = {name: read(fitted["model"].with_suffix(f".{name}.table")) for name in ("up", "down")}
     text = fitted["model"].read_text()
@@ -122,7 +168,7 @@ def test_model_current_at_the_switching_point(fitted, held):
                             emit.rail_factor(drops[name], emit.thermal_voltage(25)))
                 for name in ("up", "down")}
 
-    pull_up, pull_down = direct(held, vin, vout)
+    pull_up, pull_down = measured["held"]["direct"][DIRECT_POINTS[1]]
 
     print(f"switching point: pull-up {modelled['up']:.6e} A against {pull_up:.6e} A, pull-down "
           f"{modelled['down']:.6e} A against {pull_down:.6e} A")
@@ -130,25 +176,12 @@ def test_model_current_at_the_switching_point(fitted, held):
     assert modelled["down"] == pytest.approx(pull_down, rel=0.02)
 
 
-@pytest.mark.parametrize("vin", [0.0, VDD])
-def test_model_rests_where_the_cell_rests(fitted, vin):
+@pytest.mark.parametrize("vin", REST_LEVELS)
+def test_model_rests_where_the_cell_rests(measured, vin):
     # Before the currents were divided by the rail factor, the models rested 1 to 3 % of the supply
     # off the cell's levels at 0.30 V. This runs at 1.80 V, the module's fitted supplies, and its
     # bound of 0.1 % of the supply was not tried on the earlier models.
-    kit = fitted["kit"]
-    ports = " ".join({"A": "in", "Y": "{out}", "VGND": "0", "VNB": "0"}.get(port, "vpwr") for port in kit.ports(INVERTER))
-    deck = "\n".join([
-        "* inv_1 and its model at rest", f".lib {kit.models_path} tt", f".option {fitted['setup'].options}", ".temp 25",
-        kit.netlist(INVERTER), f".include {fitted['model']}", ".option pivrel=1e-15", f"v_vpwr vpwr 0 {VDD}",
-        f"v_in in 0 {vin}", f"x_cell {ports.format(out='out_cell')} {INVERTER}",
-        f"x_model {ports.format(out='out_model')} {emit.load(fitted['model']).name}", ".end"])
-    simulator = instance()
-    simulator.load(deck)
-    try:
-        simulator.command("op", re.compile(r"^Warning: singular matrix:\s+check node out_model\s*$"))
-        cell, model = float(simulator.vector("out_cell")[0]), float(simulator.vector("out_model")[0])
-    finally:
-        simulator.remove_circuit()
+    cell, model = measured["rest"][vin]
 
     print(f"Vin {vin} V: cell rests at {cell:.6f} V, model at {model:.6f} V")
     assert abs(model - cell) < 1e-3 * VDD

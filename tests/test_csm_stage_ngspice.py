@@ -18,7 +18,7 @@ def fitted(repository, tmp_path_factory):
     folder = tmp_path_factory.mktemp("stages")
     setup = build.setup_for(folder / "cache" / "csm.sqlite", repository)
     units = [sweep.FitUnit(setup, BUFFER, 25, SUPPLIES_MV, ("A",), stage=stage) for stage in ("first", "output")]
-    results = run_units(sweep.fit, units, 1, folder / "runs")
+    results = run_units(sweep.fit, units, 2, folder / "runs")
     assert not any(isinstance(result, Exception) for result in results), results
     _, _, [result] = build.joined_stages(units, [None, None], results)
     arc, per_supply = next(iter(result["tables"].items()))
@@ -33,8 +33,11 @@ def exposed(netlist, node):
     return "\n".join([" ".join(head + [node])] + lines[1:])
 
 
-def whole_cell_currents(setup, vin, vinternal, vout):
-    """Supply and ground currents of the kit's whole buf_8 with its input, internal net and output held."""
+def whole_cell_currents(job):
+    """Supply and ground currents of the kit's whole buf_8 with its input, internal net and output held,
+    in a worker of its own, since a second model load in one libngspice takes about three times as
+    long as the first."""
+    setup, vin, vinternal, vout = job
     kit = Kit(setup.kit, setup.pdk_root)
     netlist = kit.netlist(BUFFER)
     deck = f"""* buf_8 with its internal net held
@@ -64,12 +67,17 @@ def test_buffer_internal_net_comes_from_the_netlist(fitted):
     assert fitted["internal"] == "a_27_47#"
 
 
-def test_two_stage_tables_sum_to_the_whole_cell(fitted):
+def test_two_stage_tables_sum_to_the_whole_cell(fitted, tmp_path):
     # one off-centre grid point, where the first stage and the output stage both conduct in part
     i, j, k = list(AXIS).index(0.45), list(AXIS).index(0.625), list(AXIS).index(0.375)
     first = fitted["tables"]["first"]["tables"]
     last = fitted["tables"]["output"]["tables"]
-    up, down = whole_cell_currents(fitted["setup"], AXIS[i] * VDD, AXIS[j] * VDD, AXIS[k] * VDD)
+
+    [result] = run_units(whole_cell_currents, [(fitted["setup"], AXIS[i] * VDD, AXIS[j] * VDD, AXIS[k] * VDD)], 1,
+                         tmp_path / "runs", describe=lambda job: "buf_8 held")
+
+    assert not isinstance(result, Exception), result
+    up, down = result
 
     # the first stage sweeps A against the internal net, the output stage the net against X
     assert first["pull_up"][j, i] + last["pull_up"][k, j] == pytest.approx(up, rel=1e-3)

@@ -28,13 +28,36 @@ RUN = {"command": "pytest tests/test_lut_ngspice.py", "commit": None, "date": No
 
 
 def work(unit):
+    if isinstance(unit, str):
+        return deck_values(unit)
     if isinstance(unit, check.DirectUnit):
         return {"points": check.direct(unit)}
     return lut.sweep(unit)
 
 
+def deck_values(text):
+    """The pfet's current out of its drain and each device's ramp charges, from our own deck."""
+    simulator = instance()
+    simulator.load(text)
+    try:
+        # source and body at 0.5 V
+        simulator.command("alter v_gate_pfet dc = 0.2")
+        simulator.command("alter v_drain_pfet dc = 0.3")
+        simulator.command("op")
+        out_of_drain = float(simulator.vector("v_drain_pfet#branch")[0])
+        simulator.command("destroy all")
+
+        ramps = {}
+        for label in RAMPED:
+            hold(simulator, label)
+            ramps[label] = {terminal: ramp_charges(simulator, label, terminal) for terminal in ("gate", "drain")}
+        return {"out_of_drain": out_of_drain, "ramps": ramps}
+    finally:
+        simulator.remove_circuit()
+
+
 @pytest.fixture(scope="module")
-def swept(repository, tmp_path_factory):
+def swept(repository, cases, tmp_path_factory):
     folder = tmp_path_factory.mktemp("lut")
     setup = lut.setup_for(folder / "cache", repository)
     forward = tuple(check.Point(f"forward_{millivolts}", millivolts / 1000, lut.FORWARD_VDS)
@@ -44,31 +67,26 @@ def swept(repository, tmp_path_factory):
         extra = forward + (check.Point("exchanged", 0.30, 0.0),) if device == PFET else ()
         points.append(tuple((temperature, point) for temperature in (-40, 25)
                             for point in (check.Point("ramped", vgs, vds),) + extra))
+    deck = Template((cases / "lut_devices.sp").read_text()).substitute(
+        models=Kit().models_path, options=setup.options, low=-RAMP_STEP / 2, high=RAMP_STEP / 2, ramp_time=RAMP_TIME)
     units = [
         lut.SweepUnit(setup, PFET, "capacitances", (0, 5, 10), (-40,), SWEPT_GATE_MV),
         lut.SweepUnit(setup, PFET, "currents", tuple(int(value) for value in lut.axis(475)), (25,)),
         check.DirectUnit(setup, tuple(device for device, _, _ in RAMPED.values()), (-40, 25), tuple(points)),
+        deck,
     ]
 
-    # Every unit loads the models in a worker of its own, so that this process loads them once, for our deck.
-    capacitances, currents, direct = run_units(work, units, 3, folder / "runs")
+    # Every unit loads the models in a worker of its own, since a second model load in one libngspice
+    # takes about three times as long as the first.
+    capacitances, currents, direct, own = run_units(work, units, 4, folder / "runs",
+                                                    describe=lambda unit: "our deck" if isinstance(unit, str) else str(unit))
 
-    for result in (capacitances, currents, direct):
+    for result in (capacitances, currents, direct, own):
         assert not isinstance(result, Exception), result
     # the sweeps store branch currents, from which the writer's callers derive the tables
     return {"setup": setup, "capacitances": lut.capacitances(capacitances["tables"][-40]),
             "currents": {"g": lut.conductance(PFET, 25, lut.axis(475), currents["tables"][25])},
-            "direct": direct["points"]}
-
-
-@pytest.fixture(scope="module")
-def deck(cases, swept):
-    simulator = instance()
-    simulator.load(Template((cases / "lut_devices.sp").read_text()).substitute(
-        models=Kit().models_path, options=swept["setup"].options, low=-RAMP_STEP / 2, high=RAMP_STEP / 2,
-        ramp_time=RAMP_TIME))
-    yield simulator
-    simulator.remove_circuit()
+            "direct": direct["points"], "deck": own}
 
 
 def test_zero_vds_capacitance_row_is_the_forward_limit(swept):
@@ -86,19 +104,14 @@ def test_zero_vds_capacitance_row_is_the_forward_limit(swept):
     assert abs(forward - exchanged) > 0.1 * exchanged
 
 
-def test_pfet_table_holds_the_current_out_of_the_drain(swept, deck, tmp_path):
+def test_pfet_table_holds_the_current_out_of_the_drain(swept, tmp_path):
     axis_mv = lut.axis(475)
     gate_axis_mv = axis_mv[axis_mv % 25 == 0]
     # The current sweep alone is under test, so the capacitances written beside it are placeholders.
     placeholders = {name: np.full((gate_axis_mv.size, axis_mv.size), 1e-16) for name in lut.CAPACITANCES}
     table = lut.Table(lut.write(tmp_path, PFET, 25, axis_mv, gate_axis_mv, swept["currents"], placeholders, RUN))
 
-    # source and body at 0.5 V
-    deck.command("alter v_gate_pfet dc = 0.2")
-    deck.command("alter v_drain_pfet dc = 0.3")
-    deck.command("op")
-    out_of_drain = float(deck.vector("v_drain_pfet#branch")[0])
-    deck.command("destroy all")
+    out_of_drain = swept["deck"]["out_of_drain"]
 
     tabulated = float(table.current(0.30, 0.20))
     print(f"pfet at Vsg 0.30 V, Vsd 0.20 V: {tabulated:.9e} A in the table, {out_of_drain:.9e} A out of the drain")
@@ -135,12 +148,11 @@ def within(value, reference):
 
 
 @pytest.mark.parametrize("label", list(RAMPED))
-def test_ac_capacitances_match_the_charge_of_a_ramp(swept, deck, label):
+def test_ac_capacitances_match_the_charge_of_a_ramp(swept, label):
     device, vgs, vds = RAMPED[label]
-    hold(deck, label)
 
-    gate_ramp = ramp_charges(deck, label, "gate")
-    drain_ramp = ramp_charges(deck, label, "drain")
+    gate_ramp = swept["deck"]["ramps"][label]["gate"]
+    drain_ramp = swept["deck"]["ramps"][label]["drain"]
 
     ramped = {"cgg": gate_ramp["gate"], "cgd": -drain_ramp["gate"], "cdd": drain_ramp["drain"]}
     direct = swept["direct"][device.name, 25, "ramped"]

@@ -63,13 +63,33 @@ def test_slew_scale_agrees_with_an_independent_run(repository, cases, tmp_path, 
     assert scale == pytest.approx(batch_scale, rel=0.10)
 
 
+def never_settled(unit):
+    """The error of an edge whose run is far too short to settle, with no retry."""
+    bench = nldm.Bench(unit.setup, unit.corner, nldm.SCALE_CELL)
+    try:
+        bench.edge("A", "Y", {}, True, 0.01e-9, 0.0095206e-12, nldm.Expected(1e-15), retries=0)
+    except nldm.CharacterisationError as error:
+        return str(error)
+    finally:
+        bench.close()
+    return None
+
+
 def test_edge_that_never_settles_raises(repository, tmp_path, monkeypatch):
     plan = prepare(repository, tmp_path, monkeypatch, NOMINAL)
-    bench = nldm.Bench(plan.setup, Corner.parse(NOMINAL), nldm.SCALE_CELL)
 
+    [error] = run_units(never_settled, [nldm.Unit(plan.setup, Corner.parse(NOMINAL), nldm.SCALE_CELL)], 1,
+                        tmp_path / "runs")
+
+    assert isinstance(error, str) and "did not settle" in error, error
+
+
+def pin_charges(unit):
+    """The charge the input source delivers on each edge of inv_1 A."""
+    bench = nldm.Bench(unit.setup, unit.corner, nldm.SCALE_CELL)
     try:
-        with pytest.raises(nldm.CharacterisationError, match="did not settle"):
-            bench.edge("A", "Y", {}, True, 0.01e-9, 0.0095206e-12, nldm.Expected(1e-15), retries=0)
+        return {edge: bench.edge("A", "Y", {}, edge == "rise", 0.01e-9, 0.0005e-12, nldm.Expected(1e-11),
+                                 retries=4)["charge"] for edge in ("rise", "fall")}
     finally:
         bench.close()
 
@@ -83,16 +103,15 @@ def test_pin_charge_agrees_with_an_independent_run(repository, cases, tmp_path, 
     (folder / "inv_1_charge.sp").write_text(deck)
     shutil.copy(cases / "spiceinit", folder / ".spiceinit")
 
+    # our run in a worker of its own, since a second model load in one libngspice takes about three
+    # times as long as the first
     with subprocess.Popen([shutil.which("ngspice"), "-b", "inv_1_charge.sp"], cwd=folder, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as batch:
-        bench = nldm.Bench(plan.setup, Corner.parse(NOMINAL), nldm.SCALE_CELL)
-        try:
-            measured = {edge: bench.edge("A", "Y", {}, edge == "rise", 0.01e-9, 0.0005e-12, nldm.Expected(1e-11),
-                                         retries=4)["charge"] for edge in ("rise", "fall")}
-        finally:
-            bench.close()
+        [measured] = run_units(pin_charges, [nldm.Unit(plan.setup, Corner.parse(NOMINAL), nldm.SCALE_CELL)], 1,
+                               tmp_path / "runs")
         output, _ = batch.communicate(timeout=600)
 
+    assert not isinstance(measured, Exception), measured
     assert batch.returncode == 0, output
     printed = {name: float(value) for name, value in re.findall(r"^(charge_\w+) = (\S+)$", output, re.MULTILINE)}
     # the source's branch current flows into its positive node from outside, so the delivered charge is its negative
