@@ -13,7 +13,8 @@ adding the two-stage cells, and the U cases come from the review of that change.
 belong to the zero-crossing class's continuous bound, and the Y cases come from the review of that
 change. R3, R11, R20, R21 and H1 to H5 belong to the device tables, and the L cases come from the
 review of that part. R17 to R19 and D1 to D9 belong to the device-state models of the stacked arcs,
-and the W cases come from the review of that change. Where the part is not built yet, the covering
+and the W cases come from the review of that change. The B cases come from the review of signoff's
+benches taking the kit cell's runs from the cache. Where the part is not built yet, the covering
 entry is its row in ``signoff/pending``.
 
 Cases measured while planning
@@ -1396,4 +1397,116 @@ gates kept two states, and the blend across supplies played at 0.875 V.
      - low
      - None yet (D6).
      - ``todo:csm:glitch-near-threshold``.
+
+
+Signoff's benches and the kit cell's cache
+------------------------------------------
+
+The plan's "CI and budgets" asks signoff's CSM benches to take the transistor-level side of each run
+from the deck-keyed cache when its deck, netlist included, is the same as the build's, and to
+simulate the model side every time. Before this change the cell and the model played in one deck
+and one transient, so no run of the cell alone existed to find. We now play the kit's cell and the
+models in decks of their own, the cell's first, then the cell's deck closes and the models' deck
+loads, which holds no kit models. One deck is loaded at a time in a worker, which the session
+enforces, because ngspice runs alter and tran on the circuit loaded last. Chains and glitch cases
+split the same way, and a glitch case takes its cell run from the search that found it.
+
+The cell's deck is keyed by its text as ngspice reads it (``etacurve/spice/deck_text.py``), so a
+header of ``.include`` lines and our ``.lib`` line give the same key when they read in the same
+files. Our header gives the lines signoff gives a bench: the kit's models, the options with
+ngspice's seed fixed at 1, the temperature and ``.param vdd``. signoff's netlist differs from the
+kit's in its comment lines and in the name after ``.ends``, which ngspice ignores (an ``.ends`` with a
+wrong name runs in ngspice 45). The bench reads etacurve csm's cache and never writes it, keeps its
+own misses in its run folder, and never reads a model's run from any cache.
+
+A model with states still plays on one deck with the cell, because its states are compared with the
+cell's nets over the same transient and the cache holds numbers, not waveforms. For those models
+the bench simulates both sides, and the saving comes from the zero-crossing search instead. The
+search runs once per cell and supply on the cell's deck alone in a unit of its own, and the bench
+plays the crossing cases at the input transitions etacurve csm wrote into
+``build/csm/crossings.json``, as it plays the glitch separations it wrote into ``glitch.json``.
+
+We ran ``etacurve csm --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nor3_1 --temperatures 25
+--supplies 0.3 -j 4`` at commit b40ce43 and then the inv_1, nor3_1, nor3_1 glitch and chain benches
+with the header and netlist signoff had handed its benches in the CI at dd1806a. The benches found
+every cell run in the cache (36 for inv_1, 40 for the glitch cases, 81 for the chains), simulated
+every model run, and gave the build's rows exactly. Against the joint deck of the CI at dd1806a the
+split moved inv_1's cell delays at 0.30 V by at most 1.2e-4 of their value, and the zero-crossing
+case's by 1.4 %, which is 1.3e-5 of that point's input transition. The model side did not move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - An include that ngspice reads but the key kept as a plain line (``.include f $ note``, a
+       quoted path with a comment, ``.incl f``) left the file out of the key, so a changed file
+       was a false hit.
+     - high
+     - Inline comments are dropped before a line is read, every ``.inc`` spelling and quoted paths
+       are read in, and an include or library line that cannot be read fails.
+     - ``tests/test_bench_cache.py`` (each spelling, and a bare ``.include``).
+   * - B2
+     - A relative include inside an included file was read beside that file, where ngspice 45
+       looks in the working folder first, so the key stood for files that were not simulated.
+     - high
+     - A relative path is looked up in the working folder first, then beside the file that names
+       it.
+     - ``tests/test_bench_cache.py`` (the working folder's file first, the neighbour's without it).
+   * - B3
+     - A file that ngspice finds in the working folder or under ``~`` failed the key.
+     - medium
+     - The same lookup, with ``~`` expanded.
+     - The working folder as in B2. No test gives a ``~`` path.
+   * - B4
+     - The key's file cache held an included file's expansion, so a changed nested file kept its
+       old text within one process.
+     - medium
+     - No file is cached; every file is read each time a deck is keyed.
+     - ``tests/test_bench_cache.py`` (a nested file changed).
+   * - B5
+     - A file rewritten at the same size and time stamp kept its old text.
+     - low
+     - The same as B4.
+     - As B4.
+   * - B6
+     - The same deck spelled otherwise (``.OPTION``, ``vdd=0.30``, a continuation line) misses.
+     - medium
+     - None. A miss simulates, which gives the right figure at the old cost, and a looser reading
+       could make a false hit. The bench prints the cell runs it found and simulated.
+     - The bench's count line in signoff's command logs of each CI.
+   * - B7
+     - The models' deck took our options and the bench's temperature, not the header's.
+     - medium
+     - The models' deck takes the ``.option`` and ``.temp`` lines of the header and of the files it
+       includes directly.
+     - ``tests/test_bench_cache.py`` (a header with another reltol).
+   * - B8
+     - A read-only cache in a folder the bench cannot write gave "is not a cache etacurve wrote".
+     - medium
+     - The message says the file cannot be opened as a cache. The bench still fails, since a cache
+       it cannot read is not skipped.
+     - No test; CI runs as one user.
+   * - B9
+     - A session whose close failed while reading ngspice's usage left the one-deck guard set, and
+       a playback stopped closing at its first failure.
+     - low
+     - The close frees the deck in a finally, and a playback closes every session before raising.
+     - ``tests/test_bench_cache.py`` (a close that fails).
+   * - B10
+     - The runs of the joint deck were counted as the model's.
+     - low
+     - They are counted and printed on their own.
+     - The bench's count line.
+   * - B11
+     - No figure compared a split run with a joint one, and a glitch case whose cell run was missing
+       after the search closed would have failed without a clear message.
+     - low
+     - The comparison above, and a closed chain raises a playback error that names it.
+     - The runs above, ``tests/test_csm_chain.py`` (a closed chain).
 

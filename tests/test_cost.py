@@ -66,12 +66,14 @@ def test_csm_part_prices_screens_fits_and_playback(tmp_path):
         "seconds": {"inv_1 fit": 12.0, "nor3_1 fit": 80.0}, "screen_seconds": {"inv_1": 9.0},
         "records": [{"unit_seconds": 20.0}, {"unit_seconds": 30.0, "kind": "glitch"},
                     {"unit_seconds": 5.0, "kind": "edges"}, {"failed": "no operating point"}],
-        "chains": [{"unit_seconds": 7.0}, {"failed": "no model", "missing": True}]}))
+        "chains": [{"unit_seconds": 7.0}, {"failed": "no model", "missing": True}],
+        "crossing_seconds": {"zero crossings of inv_1": 4.0, "zero crossings of nor3_1": 6.0}}))
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"checks": {"spec": {"seconds": 140.0}}}))
 
     text = "\n".join(csm_lines(summary, report, {"csm": 300}))
 
+    assert "| zero-crossing searches, one per cell and supply | 2 | 10 |" in text
     assert "1 screen units (9 s), 2 fit units (92 s), 4 playback units" in text
     assert "and 2 chain units. 1 playback units failed" in text
     assert "| ramps and exponential edges | 2 | 25 |" in text

@@ -295,3 +295,25 @@ def test_garbled_crossings_fail(tmp_path, text):
 
     with pytest.raises(build.CsmError, match="crossings.json is not as etacurve csm writes it"):
         build.read_crossings(path)
+
+
+def test_edges_units_take_the_crossings_of_their_cell_and_supply(tmp_path, monkeypatch):
+    searched = []
+
+    def fake_run_units(function, units, jobs, runs):
+        searched.extend(units)
+        return [{"crossings": {"a_b_0_c_0": {"rise": 2.5e-9, "fall": None}}, "unit_seconds": 1.0} if unit.mv == 300
+                else build.CsmError("no operating point") for unit in units]
+
+    monkeypatch.setattr(build, "run_units", fake_run_units)
+    units = [build.PlayUnit(None, NOR, 25, 300, str(tmp_path), "a_b_0_c_0", {}, kind="glitch"),
+             build.PlayUnit(None, NOR, 25, 300, str(tmp_path), "a_b_0_c_0", {}),
+             build.PlayUnit(None, NOR, 25, 875, str(tmp_path), "a_b_0_c_0", {})]
+
+    ready, failed, seconds = build.with_crossings(units, 2, tmp_path, None, tmp_path)
+
+    assert [(unit.cell, unit.mv) for unit in searched] == [(NOR, 300), (NOR, 875)]
+    assert [(index, unit.kind, unit.crossings) for index, unit in ready] == [
+        (0, "glitch", None), (1, "edges", {"rise": 2.5e-9, "fall": None})]
+    assert list(failed) == [2] and "no operating point" in str(failed[2])
+    assert list(seconds.values()) == [1.0]

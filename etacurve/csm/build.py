@@ -3,7 +3,7 @@
 import json
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import bound, grid, nldm
@@ -62,6 +62,24 @@ class PlayUnit:
     def __str__(self):
         what = {"edges": "playback", "glitch": "glitch", "sides": "other side states of"}[self.kind]
         return f"{what} {self.cell} {self.model} at {self.temperature} C and {self.mv / 1000:g} V"
+
+
+@dataclass(frozen=True)
+class CrossingUnit:
+    """The zero crossings of every model of a cell at one supply, searched on the kit cell's deck alone, so
+    that a model that plays on one deck with the cell does not play through the search as well."""
+
+    setup: nldm.Setup
+    cell: str
+    temperature: int
+    mv: int
+    folder: str
+    ranges: dict  # related pin: playback.Ranges
+    header: str = None
+    reference_cache: str = None
+
+    def __str__(self):
+        return f"zero crossings of {self.cell} at {self.temperature} C and {self.mv / 1000:g} V"
 
 
 @dataclass(frozen=True)
@@ -355,6 +373,50 @@ def play(unit):
         return result
     result["rows"], result["counts"] = play_model(subject, unit.crossings)
     return result
+
+
+def find_crossings(unit):
+    """Each model's zero crossing by input edge, None where its delay does not cross zero in the range."""
+    kit = Kit(unit.setup.kit, unit.setup.pdk_root)
+    view = sweep.cell_view(kit, unit.cell)
+    models = models_in(unit.folder, unit.cell, unit.temperature)
+    header, netlist, reference = reference_side(unit, kit, (unit.cell,), unit.cell)
+    bench = playback.Playback(unit.cell, view["ports"], view["inputs"], view["output"], view["function"], models,
+                              unit.mv / 1000, unit.temperature, dict(unit.setup.thresholds), header, netlist,
+                              store_for(unit), playback.digest(list(models.values()), reference))
+    try:
+        found = {}
+        for key, model in models.items():
+            ranges = unit.ranges[model.related_pin]
+            found[key] = {edge: bench.zero_crossing(key, model.related_pin, edge == "rise", ranges.loads[0], ranges,
+                                                    kind="cell") for edge in ("rise", "fall")}
+    finally:
+        bench.close()
+    return {"crossings": found}
+
+
+def with_crossings(play_units, jobs, runs, setup, folder):
+    """The edges units with the zero crossings of their cell and supply, searched in one unit per cell and
+    supply; an edges unit whose search failed keeps the failure as its result and does not play."""
+    keys = sorted({(unit.cell, unit.temperature, unit.mv) for unit in play_units if unit.kind == "edges"})
+    ranges = {(unit.cell, unit.temperature, unit.mv): unit.ranges for unit in play_units}
+    units = [CrossingUnit(setup, cell, temperature, mv, str(Path(folder).resolve()), ranges[cell, temperature, mv])
+             for cell, temperature, mv in keys]
+    print(f"etacurve csm: {len(units)} zero-crossing units on {jobs} workers", file=sys.stderr)
+    searched = run_units(find_crossings, units, jobs, runs)
+    seconds = {str(unit): result.get("unit_seconds") for unit, result in zip(units, searched)
+               if not isinstance(result, Exception)}
+    found = dict(zip(keys, searched))
+    ready, failed = [], {}
+    for index, unit in enumerate(play_units):
+        result = found.get((unit.cell, unit.temperature, unit.mv)) if unit.kind == "edges" else None
+        if isinstance(result, Exception):
+            failed[index] = result
+        elif result is not None:
+            ready.append((index, replace(unit, crossings=result["crossings"][unit.model])))
+        else:
+            ready.append((index, unit))
+    return ready, failed, seconds
 
 
 def other_sides(states, related_pin, timing_sense, side):
@@ -663,8 +725,11 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
 
     # the longest kinds go first, so that no long unit starts last while the other workers stand idle
     play_units.sort(key=lambda unit: ("glitch", "sides", "edges").index(unit.kind))
-    print(f"etacurve csm: {len(play_units)} playback units on {jobs} workers", file=sys.stderr)
-    played_results = run_units(play, play_units, jobs, runs)
+    ready, failed, crossing_seconds = with_crossings(play_units, jobs, runs, setup, folder)
+    print(f"etacurve csm: {len(ready)} playback units on {jobs} workers", file=sys.stderr)
+    results = dict(zip([index for index, _ in ready], run_units(play, [unit for _, unit in ready], jobs, runs)))
+    played_results = [failed[index] if index in failed else results[index] for index in range(len(play_units))]
+    play_units = [unit for _, unit in sorted(ready + [(index, play_units[index]) for index in failed])]
     records, misses = collect(play_units, played_results, folder)
     write_fractions(folder, [{**result, "cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv}
                              for unit, result in zip(play_units, played_results)
@@ -682,7 +747,7 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
 
     screen_seconds = {str(unit): result.get("unit_seconds") for unit, result in zip(screens, floors)}
     status = finish(records, chain_records, cuts, play_units, fits, plans, tables, folder, command, commit, date,
-                    pending, screen_seconds, left_out, below_floor, fit_seconds)
+                    pending, screen_seconds, left_out, below_floor, fit_seconds, crossing_seconds)
     if left_out or not play_units:
         print(f"etacurve csm: {len(left_out)} requested supplies left out and {len(play_units)} playback units",
               file=sys.stderr)
@@ -809,7 +874,8 @@ def emit_delivered(fits, plans, tables, misses, folder, kit):
 
 
 def finish(records, chain_records, cuts, play_units, fits, plans, tables, folder, command, commit, date,
-           pending="signoff/pending", screen_seconds=None, left_out=(), below_floor=(), fit_seconds=None):
+           pending="signoff/pending", screen_seconds=None, left_out=(), below_floor=(), fit_seconds=None,
+           crossing_seconds=None):
     """Write the summary and check that the pending list names every cut and no stale one."""
     summary = {"command": command, "commit": commit, "date": date,
                "floors": {f"{plan['cell']} {plan['temperature']}": plan["floor_mv"] for plan in plans},
@@ -822,7 +888,7 @@ def finish(records, chain_records, cuts, play_units, fits, plans, tables, folder
                "three_voltage": [{"model": model, "temperature": unit.temperature, **cost}
                                  for unit, result in zip(fits, tables)
                                  for model, cost in sorted(result.get("three_voltage", {}).items())],
-               "screen_seconds": screen_seconds,
+               "screen_seconds": screen_seconds, "crossing_seconds": crossing_seconds or {},
                "records": records, "chains": chain_records, "cuts": cuts, "left_out": list(left_out),
                "below_floor": list(below_floor)}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")

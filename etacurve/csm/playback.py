@@ -448,17 +448,19 @@ class Playback:
             played.append(item)
         return played
 
-    def cell_delay(self, point):
-        """The cell's delay alone, from the joint deck where the models play with the cell."""
-        values = self.run(point, "joint" if self.joint else "cell")
+    def cell_delay(self, point, kind=None):
+        """The cell's delay alone, from the joint deck where the models play with the cell unless kind names
+        the cell's deck."""
+        values = self.run(point, kind or ("joint" if self.joint else "cell"))
         return values["cell_delay"]
 
-    def zero_crossing(self, model_key, related_pin, input_rising, load, ranges):
+    def zero_crossing(self, model_key, related_pin, input_rising, load, ranges, kind=None):
         """The input transition at which the cell's delay crosses zero at this load, or None inside the range."""
         low, high = ranges.transition_range
 
         def delay(slew):
-            return self.cell_delay(Point(model_key, related_pin, input_rising, "ramp", number(slew), load, "crossing"))
+            return self.cell_delay(Point(model_key, related_pin, input_rising, "ramp", number(slew), load, "crossing"),
+                                   kind)
 
         at_low, at_high = delay(low), delay(high)
         if (at_low > 0) == (at_high > 0):

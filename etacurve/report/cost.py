@@ -113,8 +113,11 @@ def csm_lines(summary_path, signoff_path, steps, sweeps_path=None):
     chains = [record for record in summary.get("chains", []) if "failed" not in record]
     if chains:
         kinds["chains"] = (len(chains), sum(record["unit_seconds"] for record in chains))
+    crossings = summary.get("crossing_seconds") or {}
+    if crossings:
+        kinds["crossings"] = (len(crossings), sum(crossings.values()))
     names = {"edges": "ramps and exponential edges", "glitch": "glitch cases", "sides": "other side states",
-             "chains": "chains"}
+             "chains": "chains", "crossings": "zero-crossing searches, one per cell and supply"}
     unit_rows = [f"| {names[kind]} | {count} | {seconds:.0f} |" for kind, (count, seconds) in kinds.items()]
     if sweeps_path:
         other = read_json(sweeps_path, "csm summary")
