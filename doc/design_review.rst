@@ -14,7 +14,8 @@ belong to the zero-crossing class's continuous bound, and the Y cases come from 
 change. R3, R11, R20, R21 and H1 to H5 belong to the device tables, and the L cases come from the
 review of that part. R17 to R19 and D1 to D9 belong to the device-state models of the stacked arcs,
 and the W cases come from the review of that change. The B cases come from the review of signoff's
-benches taking the kit cell's runs from the cache. Where the part is not built yet, the covering
+benches taking the kit cell's runs from the cache, and the Q cases from the review of the zero-crossing
+search on the cell's deck. Where the part is not built yet, the covering
 entry is its row in ``signoff/pending``.
 
 Cases measured while planning
@@ -1421,10 +1422,11 @@ own misses in its run folder, and never reads a model's run from any cache.
 
 A model with states still plays on one deck with the cell, because its states are compared with the
 cell's nets over the same transient and the cache holds numbers, not waveforms. For those models
-the bench simulates both sides, and the saving comes from the zero-crossing search instead. The
-search runs once per cell and supply on the cell's deck alone in a unit of its own, and the bench
-plays the crossing cases at the input transitions etacurve csm wrote into
-``build/csm/crossings.json``, as it plays the glitch separations it wrote into ``glitch.json``.
+the bench simulates both sides, and the saving comes from the zero-crossing search instead. Every
+search runs on the cell's deck alone. etacurve csm runs them first in one unit per cell and supply,
+after the glitch units and before the edges units, so that the edges units and the bench find them
+in the cache and a model with states no longer plays through its search. The bench searches again
+wherever its netlist differs from ours, so a changed netlist moves its crossing case as before.
 
 We ran ``etacurve csm --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nor3_1 --temperatures 25
 --supplies 0.3 -j 4`` at commit b40ce43 and then the inv_1, nor3_1, nor3_1 glitch and chain benches
@@ -1509,4 +1511,86 @@ case's by 1.4 %, which is 1.3e-5 of that point's input transition. The model sid
      - low
      - The comparison above, and a closed chain raises a playback error that names it.
      - The runs above, ``tests/test_csm_chain.py`` (a closed chain).
+
+
+Review of the zero-crossing search on the cell's deck
+-----------------------------------------------------
+
+A second reviewer with no part in the change read commits b40ce43 and cf9fc05, in which the bench
+played the crossing cases at the input transitions that etacurve csm had written into
+``build/csm/crossings.json``, and tried fakes against them. The design above is the one after the
+fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A netlist that moves the crossing was played at the build's input transition, where the
+       cell's delay no longer crosses zero, and a crossing the build did not find was never played,
+       so a changed netlist could pass where a search would have missed.
+     - high
+     - The bench searches again on the cell's deck. With our netlist every run of the search is
+       found in the cache, and crossings.json is gone.
+     - ``tests/test_csm_playback.py`` (the search asks for the cell's deck), ``tests/test_bench_cache.py``
+       (a changed netlist misses).
+   * - Q2
+     - One model's failed search failed every edges unit of its cell and supply, with that model's
+       message.
+     - medium
+     - A failed search is kept as that model's, printed, and its edges unit searches again and
+       is cut by its own failure.
+     - ``tests/test_csm_build.py`` (one failing model of two).
+   * - Q3
+     - The results could go out of step with the units.
+     - none
+     - None needed. The searches now run in the same pool as the playback units.
+     - ``tests/test_csm_build.py`` (one search per cell and supply).
+   * - Q4
+     - The search checked every model of the cell against the supply, so one that does not cover it
+       would fail the rest.
+     - low
+     - The search takes only the models that cover its supply.
+     - Reading of ``find_crossings``.
+   * - Q5
+     - The search stage ran before every playback unit, so the glitch units waited behind it.
+     - medium
+     - The searches run in the playback units' pool after the glitch units and before the edges
+       units. An edges unit that starts before its search has finished searches again, with the
+       same figures.
+     - The csm step of the CI run in ``reports/cost.md``.
+   * - Q6
+     - A garbled crossings.json or glitch.json left by an earlier run failed only after every unit
+       had played.
+     - medium
+     - crossings.json is gone, and etacurve csm reads glitch.json before its first unit.
+     - ``tests/test_csm_build.py`` (a garbled glitch.json and no unit run).
+   * - Q7
+     - crossings.json accepted an infinite input transition.
+     - low
+     - crossings.json is gone.
+     - None needed.
+   * - Q8
+     - Keys that collide, stale entries and a missing model.
+     - none
+     - None found.
+     - None needed.
+   * - Q9
+     - The crossings of models with states came from the cell's deck where they had come from the
+       joint deck, which was not measured.
+     - low
+     - In ``etacurve csm --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nor3_1 --temperatures 25
+       --supplies 0.3`` at commit cf9fc05 the three nor3_1 crossings came out as at b40ce43, 2.85021,
+       2.48527 and 2.00387 ms.
+     - That run.
+   * - Q10
+     - Two field comments ran together, and a missing entry's message named the cell twice.
+     - low
+     - The comments are split, and the entries are gone.
+     - None needed.
 

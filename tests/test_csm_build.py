@@ -1,8 +1,9 @@
 import json
+from types import SimpleNamespace
 
 import pytest
 
-from etacurve.csm import build, sweep
+from etacurve.csm import build, playback, sweep
 from etacurve.csm.build import cut_key, passing_ranges, unlisted
 from etacurve.report import csm as csm_report
 
@@ -277,43 +278,56 @@ def test_other_side_states_keep_to_the_same_sense():
     assert len(build.other_sides(aoi, "B1", "negative_unate", {"A1": 0, "A2": 0})) == 2
 
 
-def test_crossings_merge_and_read_back(tmp_path):
-    record = {"cell": NOR, "temperature": 25, "mv": 300,
-              "rows": [{"model": "a_b_0_c_0", "case": "crossing", "input_rising": True, "slew": 2.5e-9}]}
 
-    build.write_crossings(tmp_path, [record], [NOR], [25])
+def test_a_crossing_unit_for_each_cell_and_supply_that_plays_edges(tmp_path):
+    units = [build.PlayUnit(None, NOR, 25, 300, str(tmp_path), "a_b_0_c_0", {"A": 1}, kind="glitch"),
+             build.PlayUnit(None, NOR, 25, 300, str(tmp_path), "a_b_0_c_0", {"A": 1}),
+             build.PlayUnit(None, NOR, 25, 300, str(tmp_path), "b_a_0_c_0", {"A": 1}),
+             build.PlayUnit(None, NOR, 25, 875, str(tmp_path), "a_b_0_c_0", {"A": 2}, kind="glitch")]
 
-    assert build.read_crossings(tmp_path / "crossings.json") == {
-        NOR: {"25": {"300": {"a_b_0_c_0": {"rise": 2.5e-9, "fall": None}}}}}
+    searches = build.crossing_units(units, None, tmp_path)
 
-
-@pytest.mark.parametrize("text", ['{"c": {"25": {"300": {"m": {"rise": -1e-9, "fall": null}}}}}',
-                                  '{"c": {"25": {"300": {"m": {"rise": 1e-9}}}}}', "{not json"])
-def test_garbled_crossings_fail(tmp_path, text):
-    path = tmp_path / "crossings.json"
-    path.write_text(text)
-
-    with pytest.raises(build.CsmError, match="crossings.json is not as etacurve csm writes it"):
-        build.read_crossings(path)
+    assert [(unit.cell, unit.temperature, unit.mv, unit.ranges) for unit in searches] == [(NOR, 25, 300, {"A": 1})]
 
 
-def test_edges_units_take_the_crossings_of_their_cell_and_supply(tmp_path, monkeypatch):
-    searched = []
+def test_one_models_failed_search_stays_its_own(tmp_path, monkeypatch, capsys):
+    class Failing:
+        def __init__(self, cell, ports, inputs, output, function, models, *rest):
+            self.models = models
 
-    def fake_run_units(function, units, jobs, runs):
-        searched.extend(units)
-        return [{"crossings": {"a_b_0_c_0": {"rise": 2.5e-9, "fall": None}}, "unit_seconds": 1.0} if unit.mv == 300
-                else build.CsmError("no operating point") for unit in units]
+        def zero_crossing(self, key, *arguments, kind=None):
+            if key == "c_a_0_b_0":
+                raise playback.PlaybackError("no operating point")
+            return None
 
-    monkeypatch.setattr(build, "run_units", fake_run_units)
-    units = [build.PlayUnit(None, NOR, 25, 300, str(tmp_path), "a_b_0_c_0", {}, kind="glitch"),
-             build.PlayUnit(None, NOR, 25, 300, str(tmp_path), "a_b_0_c_0", {}),
-             build.PlayUnit(None, NOR, 25, 875, str(tmp_path), "a_b_0_c_0", {})]
+        def close(self):
+            pass
 
-    ready, failed, seconds = build.with_crossings(units, 2, tmp_path, None, tmp_path)
+    models = {key: SimpleNamespace(related_pin=key[0].upper(), covers=lambda mv: True)
+              for key in ("a_b_0_c_0", "c_a_0_b_0")}
+    monkeypatch.setattr(build, "models_in", lambda folder, cell, temperature: models)
+    monkeypatch.setattr(build.playback, "Playback", Failing)
+    monkeypatch.setattr(build.playback, "digest", lambda models, reference: "digest")
+    setup = build.setup_for(tmp_path / "cache.sqlite")
+    ranges = playback.Ranges(transitions=(1e-9, 8e-9), loads=(1e-15, 8e-15))
+    unit = build.CrossingUnit(setup, NOR, 25, 300, str(tmp_path), {"A": ranges, "C": ranges})
 
-    assert [(unit.cell, unit.mv) for unit in searched] == [(NOR, 300), (NOR, 875)]
-    assert [(index, unit.kind, unit.crossings) for index, unit in ready] == [
-        (0, "glitch", None), (1, "edges", {"rise": 2.5e-9, "fall": None})]
-    assert list(failed) == [2] and "no operating point" in str(failed[2])
-    assert list(seconds.values()) == [1.0]
+    found = build.find_crossings(unit)["crossings"]
+
+    assert found["a_b_0_c_0"] == {"rise": None, "fall": None}
+    assert found["c_a_0_b_0"] == "PlaybackError: no operating point"
+    build.searched_seconds([unit], [{"crossings": found, "unit_seconds": 2.0}])
+    assert "failed for c_a_0_b_0: PlaybackError: no operating point" in capsys.readouterr().err
+
+
+def test_a_garbled_glitch_file_fails_before_any_unit(tmp_path, monkeypatch, repository):
+    (tmp_path / "glitch.json").write_text("{not json")
+
+    def no_units(*arguments, **keywords):
+        raise AssertionError("a unit ran")
+
+    monkeypatch.setattr(build, "run_units", no_units)
+
+    with pytest.raises(build.CsmError, match="glitch.json is not as etacurve csm writes it"):
+        build.run([NOR], [25], None, 1, tmp_path / "cache.sqlite", tmp_path / "runs", tmp_path, "etacurve csm",
+                  "commit", "date", root=repository)

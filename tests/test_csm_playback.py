@@ -276,37 +276,28 @@ def test_rows_with_and_without_states_share_one_file(tmp_path):
     assert lines == ["model,delay_pct,state_error_pct", "a,1.0,", "b,2.0,0.5"]
 
 
-class NoSearch:
-    """A playback whose zero-crossing search must not run."""
+
+class CellSearch:
+    """A playback that records the deck each zero-crossing search asks for."""
 
     cell = "sky130_fd_sc_hd__inv_1"
     models = {"a_none": SimpleNamespace(related_pin="A")}
 
-    def zero_crossing(self, *arguments):
-        raise AssertionError("the zero crossing was searched for")
+    def __init__(self):
+        self.kinds = []
+
+    def zero_crossing(self, key, related_pin, input_rising, load, ranges, kind=None):
+        self.kinds.append(kind)
+        return 3.3e-9 if input_rising else None
 
 
-def test_given_crossings_stand_in_for_the_search():
+def test_the_crossing_is_searched_on_the_cell_deck():
     ranges = {"a_none": playback.Ranges(transitions=(1e-9, 2e-9, 4e-9, 8e-9), loads=(1e-15, 2e-15, 4e-15, 8e-15))}
+    search = CellSearch()
 
-    points = playback.points_for(NoSearch(), ranges, 25, 300, crossings={"a_none": {"rise": 3.3e-9, "fall": None}})
+    points = playback.points_for(search, ranges, 25, 300)
 
     crossing = [point for point in points if point.case == "crossing"]
     assert [(point.input_rising, point.slew, point.load) for point in crossing] == [(True, 3.3e-9, 1e-15)]
+    assert search.kinds == ["cell", "cell"]
     assert len(points) == 4 * playback.DRAWS + 1
-
-
-def test_a_model_without_given_crossings_fails():
-    ranges = {"a_none": playback.Ranges(transitions=(1e-9, 8e-9), loads=(1e-15, 8e-15))}
-
-    with pytest.raises(playback.PlaybackError, match="no zero crossing is given for a_none rise"):
-        playback.points_for(NoSearch(), ranges, 25, 300, crossings={"b_none": {"rise": None, "fall": None}})
-
-
-def test_crossings_come_from_the_rows_of_each_model():
-    rows = [{"model": "a_none", "case": "drawn", "input_rising": True, "slew": 1e-9},
-            {"model": "a_none", "case": "crossing", "input_rising": False, "slew": 2.5e-9},
-            {"model": "b_none", "case": "drawn", "input_rising": False, "slew": 1e-9}]
-
-    assert playback.crossings_of(rows) == {"a_none": {"rise": None, "fall": 2.5e-9},
-                                           "b_none": {"rise": None, "fall": None}}

@@ -138,19 +138,9 @@ def main(argv=None):
             except KeyError as error:
                 raise playback.PlaybackError(f"{arguments.models}/glitch.json has no glitch cases for {error} of "
                                              f"{arguments.cell} at {temperature} C and {mv} mV") from None
-        crossings = {key: None for key in models}
-        if not arguments.glitch:
-            # and the zero-crossing cases at the input transitions etacurve csm found
-            found = build.read_crossings(Path(arguments.models) / "crossings.json")
-            try:
-                crossings = {key: found[arguments.cell][str(temperature)][str(mv)][key] for key in models}
-            except KeyError as error:
-                raise playback.PlaybackError(f"{arguments.models}/crossings.json has no zero crossings for {error} "
-                                             f"of {arguments.cell} at {temperature} C and {mv} mV") from None
         cache = reference_cache(arguments.cache)
         units = [build.PlayUnit(setup, arguments.cell, temperature, mv, str(Path(arguments.models).resolve()), key,
-                                ranges, str(header), str(netlist), kind, fractions[key], cache, crossings[key])
-                 for key in models]
+                                ranges, str(header), str(netlist), kind, fractions[key], cache) for key in models]
         results = run_units(build.play, units, 1, folder / "runs")
         failed = [result for result in results if isinstance(result, Exception)]
         if failed:

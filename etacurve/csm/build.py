@@ -3,13 +3,15 @@
 import json
 import re
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import bound, grid, nldm
 from ..config import read as read_config
 from ..corners import GRID_PROCESS, Corner, round_significant
 from ..kit import Kit
+from ..measure import MeasureError
+from ..spice.ngspice import NgspiceError
 from ..spice.pool import run_units
 from . import chain, device_model, devices, emit, glitch, playback, sweep
 from .states import find as find_states
@@ -36,6 +38,10 @@ class CsmError(RuntimeError):
     pass
 
 
+# what a zero-crossing search raises when its simulation fails
+SEARCH_FAILURES = (NgspiceError, nldm.CharacterisationError, MeasureError, playback.PlaybackError)
+
+
 class NotDelivered(RuntimeError):
     pass
 
@@ -56,8 +62,7 @@ class PlayUnit:
     netlist: str = None
     kind: str = "edges"  # edges, glitch, or sides (the model against the cell in its arc's other side states)
     fractions: dict = None  # the glitch cases' separations as etacurve csm found them, for signoff's bench
-    reference_cache: str = None
-    crossings: dict = None  # the zero crossings as etacurve csm found them, for signoff's bench  # etacurve csm's cache, where signoff's bench finds the kit cell's runs
+    reference_cache: str = None  # etacurve csm's cache, where signoff's bench finds the kit cell's runs
 
     def __str__(self):
         what = {"edges": "playback", "glitch": "glitch", "sides": "other side states of"}[self.kind]
@@ -66,8 +71,9 @@ class PlayUnit:
 
 @dataclass(frozen=True)
 class CrossingUnit:
-    """The zero crossings of every model of a cell at one supply, searched on the kit cell's deck alone, so
-    that a model that plays on one deck with the cell does not play through the search as well."""
+    """The zero-crossing searches of every model of a cell at one supply on the kit cell's deck alone, which
+    fill the cache before the playback units search again, so that a model that plays on one deck with
+    the cell does not play through the search, and its unit loads the kit's models once."""
 
     setup: nldm.Setup
     cell: str
@@ -228,14 +234,13 @@ def model_bench(played):
                              playback.digest([played.model], played.reference))
 
 
-def play_model(played, crossings=None):
+def play_model(played):
     """Every point of one model at one supply in a deck of its own; returns the rows and the counts of
     runs found and simulated."""
     bench = model_bench(played)
     try:
         points = playback.points_for(bench, {played.key: played.ranges[played.model.related_pin]},
-                                     played.temperature, played.mv,
-                                     crossings=None if crossings is None else {played.key: crossings})
+                                     played.temperature, played.mv)
         rows = playback.play_all(bench, points)
     finally:
         bench.close()
@@ -301,37 +306,6 @@ def read_fractions(path):
     return data
 
 
-def read_crossings(path):
-    """crossings.json as etacurve csm wrote it: each model's crossing slew by input edge, or null."""
-    try:
-        data = json.loads(Path(path).read_text())
-        for cell in data.values():
-            for temperature in cell.values():
-                for supply in temperature.values():
-                    for model in supply.values():
-                        if set(model) != {"rise", "fall"} or not all(
-                                value is None or (isinstance(value, float) and value > 0) for value in model.values()):
-                            raise ValueError(f"crossings {model!r}")
-    except OSError as error:
-        raise CsmError(f"cannot read {path}: {error}") from None
-    except (AttributeError, TypeError, ValueError) as error:
-        raise CsmError(f"{path} is not as etacurve csm writes it: {error}") from None
-    return data
-
-
-def write_crossings(folder, records, cells, temperatures):
-    """Merge this run's zero crossings into crossings.json, replacing its own cells and temperatures."""
-    path = Path(folder) / "crossings.json"
-    data = read_crossings(path) if path.is_file() else {}
-    for cell in cells:
-        for temperature in temperatures:
-            data.get(cell, {}).pop(str(temperature), None)
-    for record in records:
-        (data.setdefault(record["cell"], {}).setdefault(str(record["temperature"]), {})
-         .setdefault(str(record["mv"]), {})).update(playback.crossings_of(record["rows"]))
-    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-
-
 def write_fractions(folder, records, cells, temperatures):
     """Merge this run's glitch separations into glitch.json, replacing its own cells and temperatures."""
     path = Path(folder) / "glitch.json"
@@ -371,52 +345,61 @@ def play(unit):
         others = other_sides(sweep.arc_states(kit, unit.cell), model.related_pin, model.timing_sense, model.side)
         result["counts"], result["rows"] = play_sides(subject, others)
         return result
-    result["rows"], result["counts"] = play_model(subject, unit.crossings)
+    result["rows"], result["counts"] = play_model(subject)
     return result
 
 
 def find_crossings(unit):
-    """Each model's zero crossing by input edge, None where its delay does not cross zero in the range."""
+    """Each model's zero-crossing search by input edge, None where its delay does not cross zero in the
+    range. A search that fails is kept as that model's failure, which its playback unit meets again."""
     kit = Kit(unit.setup.kit, unit.setup.pdk_root)
     view = sweep.cell_view(kit, unit.cell)
-    models = models_in(unit.folder, unit.cell, unit.temperature)
+    models = {key: model for key, model in models_in(unit.folder, unit.cell, unit.temperature).items()
+              if model.covers(unit.mv)}
     header, netlist, reference = reference_side(unit, kit, (unit.cell,), unit.cell)
+
+    # one cell deck for every model, since a second load of the kit's models in one worker is slow
     bench = playback.Playback(unit.cell, view["ports"], view["inputs"], view["output"], view["function"], models,
                               unit.mv / 1000, unit.temperature, dict(unit.setup.thresholds), header, netlist,
                               store_for(unit), playback.digest(list(models.values()), reference))
+    found = {}
     try:
-        found = {}
         for key, model in models.items():
             ranges = unit.ranges[model.related_pin]
-            found[key] = {edge: bench.zero_crossing(key, model.related_pin, edge == "rise", ranges.loads[0], ranges,
-                                                    kind="cell") for edge in ("rise", "fall")}
+            try:
+                found[key] = {edge: bench.zero_crossing(key, model.related_pin, edge == "rise", ranges.loads[0],
+                                                        ranges, kind="cell") for edge in ("rise", "fall")}
+            except SEARCH_FAILURES as error:
+                found[key] = f"{type(error).__name__}: {error}"
     finally:
         bench.close()
     return {"crossings": found}
 
 
-def with_crossings(play_units, jobs, runs, setup, folder):
-    """The edges units with the zero crossings of their cell and supply, searched in one unit per cell and
-    supply; an edges unit whose search failed keeps the failure as its result and does not play."""
-    keys = sorted({(unit.cell, unit.temperature, unit.mv) for unit in play_units if unit.kind == "edges"})
-    ranges = {(unit.cell, unit.temperature, unit.mv): unit.ranges for unit in play_units}
-    units = [CrossingUnit(setup, cell, temperature, mv, str(Path(folder).resolve()), ranges[cell, temperature, mv])
-             for cell, temperature, mv in keys]
-    print(f"etacurve csm: {len(units)} zero-crossing units on {jobs} workers", file=sys.stderr)
-    searched = run_units(find_crossings, units, jobs, runs)
-    seconds = {str(unit): result.get("unit_seconds") for unit, result in zip(units, searched)
-               if not isinstance(result, Exception)}
-    found = dict(zip(keys, searched))
-    ready, failed = [], {}
-    for index, unit in enumerate(play_units):
-        result = found.get((unit.cell, unit.temperature, unit.mv)) if unit.kind == "edges" else None
+def search_or_play(unit):
+    return find_crossings(unit) if isinstance(unit, CrossingUnit) else play(unit)
+
+
+def crossing_units(play_units, setup, folder):
+    """One zero-crossing unit for each cell, temperature and supply that an edges unit plays."""
+    ranges = {(unit.cell, unit.temperature, unit.mv): unit.ranges for unit in play_units if unit.kind == "edges"}
+    return [CrossingUnit(setup, cell, temperature, mv, str(Path(folder).resolve()), ranges[cell, temperature, mv])
+            for cell, temperature, mv in sorted(ranges)]
+
+
+def searched_seconds(searches, results):
+    """Each zero-crossing unit's seconds; a search that failed is printed, and its playback unit meets the
+    failure again and is cut by it."""
+    seconds = {}
+    for unit, result in zip(searches, results):
         if isinstance(result, Exception):
-            failed[index] = result
-        elif result is not None:
-            ready.append((index, replace(unit, crossings=result["crossings"][unit.model])))
-        else:
-            ready.append((index, unit))
-    return ready, failed, seconds
+            print(f"etacurve csm: {unit} failed: {result}", file=sys.stderr)
+            continue
+        for key, found in result["crossings"].items():
+            if isinstance(found, str):
+                print(f"etacurve csm: {unit} failed for {key}: {found}", file=sys.stderr)
+        seconds[str(unit)] = result.get("unit_seconds")
+    return seconds
 
 
 def other_sides(states, related_pin, timing_sense, side):
@@ -619,6 +602,10 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
     kit = Kit(KIT)
     folder = Path(folder)
     reference_temperature = 25
+
+    # a garbled glitch.json of an earlier run fails now, not after every unit has played
+    if (folder / "glitch.json").is_file():
+        read_fractions(folder / "glitch.json")
     runs = Path(runs) / "csm"
 
     screens = []
@@ -725,18 +712,20 @@ def run(cells, temperatures, played, jobs, cache, runs, folder, command, commit,
 
     # the longest kinds go first, so that no long unit starts last while the other workers stand idle
     play_units.sort(key=lambda unit: ("glitch", "sides", "edges").index(unit.kind))
-    ready, failed, crossing_seconds = with_crossings(play_units, jobs, runs, setup, folder)
-    print(f"etacurve csm: {len(ready)} playback units on {jobs} workers", file=sys.stderr)
-    results = dict(zip([index for index, _ in ready], run_units(play, [unit for _, unit in ready], jobs, runs)))
-    played_results = [failed[index] if index in failed else results[index] for index in range(len(play_units))]
-    play_units = [unit for _, unit in sorted(ready + [(index, play_units[index]) for index in failed])]
+    # the zero-crossing searches start after the glitch units and before every edges unit, so that the
+    # edges units mostly find them in the cache
+    searches = crossing_units(play_units, setup, folder)
+    glitches = sum(unit.kind == "glitch" for unit in play_units)
+    print(f"etacurve csm: {len(searches)} zero-crossing units and {len(play_units)} playback units on {jobs} workers",
+          file=sys.stderr)
+    results = run_units(search_or_play, play_units[:glitches] + searches + play_units[glitches:], jobs, runs)
+    searched = results[glitches:glitches + len(searches)]
+    played_results = results[:glitches] + results[glitches + len(searches):]
+    crossing_seconds = searched_seconds(searches, searched)
     records, misses = collect(play_units, played_results, folder)
     write_fractions(folder, [{**result, "cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv}
                              for unit, result in zip(play_units, played_results)
                              if unit.kind == "glitch" and not isinstance(result, Exception)], cells, temperatures)
-    write_crossings(folder, [{**result, "cell": unit.cell, "temperature": unit.temperature, "mv": unit.mv}
-                             for unit, result in zip(play_units, played_results)
-                             if unit.kind == "edges" and not isinstance(result, Exception)], cells, temperatures)
     emit_delivered(fits, plans, tables, misses, folder, kit)
 
     chain_units = chains_for(fits, plans, scales, setup, folder, kit)

@@ -431,6 +431,7 @@ class Playback:
         own. With states, each state's largest difference from the cell's node comes back as well."""
         sides = sides or [None] * len(points)
         if self.joint:
+            self.close_session("cell")
             found = [self.run(point, "joint", side, states) for point, side in zip(points, sides)]
             cells = models = found
         else:
@@ -503,11 +504,11 @@ def digest(models, model_digest):
     return text.hexdigest()
 
 
-def points_for(playback, ranges, temperature, mv, crossing=True, crossings=None):
+def points_for(playback, ranges, temperature, mv, crossing=True):
     """Seeded draws for every arc model and input edge, ramps and exponential edges alike, and the
-    case at each zero crossing inside the range. ranges holds the Ranges of each model key. crossings,
-    where given, holds each model's crossing slew by input edge (rise, fall; None where the delay does
-    not cross zero) as etacurve csm found it, in place of the search."""
+    case at each zero crossing inside the range. ranges holds the Ranges of each model key. The
+    crossing is searched on the cell's deck alone, whose runs etacurve csm has cached for signoff's
+    bench, and that deck closes before any model plays."""
     points = []
     for key, model in playback.models.items():
         related_pin = model.related_pin
@@ -516,36 +517,14 @@ def points_for(playback, ranges, temperature, mv, crossing=True, crossings=None)
             rng = np.random.default_rng(seed_for(playback.cell, key, temperature, mv, input_rising))
             slews = draw(rng, *own.transition_range, own.transitions, DRAWS)
             loads = draw(rng, *own.load_range, own.loads, DRAWS)
-            if crossings is not None:
-                crossing_slew = given_crossing(crossings, key, input_rising)
-            elif crossing:
-                crossing_slew = playback.zero_crossing(key, related_pin, input_rising, own.loads[0], own)
-            else:
-                crossing_slew = None
+            crossing_slew = playback.zero_crossing(key, related_pin, input_rising, own.loads[0], own, kind="cell") \
+                if crossing else None
             for slew, load in zip(slews, loads):
                 for shape in ("ramp", "exponential"):
                     points.append(Point(key, related_pin, input_rising, shape, slew, load))
             if crossing_slew is not None:
                 points.append(Point(key, related_pin, input_rising, "ramp", crossing_slew, own.loads[0], "crossing"))
     return points
-
-
-def given_crossing(crossings, key, input_rising):
-    edge = "rise" if input_rising else "fall"
-    try:
-        return crossings[key][edge]
-    except KeyError:
-        raise PlaybackError(f"no zero crossing is given for {key} {edge}") from None
-
-
-def crossings_of(rows):
-    """Each model's crossing slew by input edge from its played rows, None where it has none."""
-    found = {}
-    for row in rows:
-        edges = found.setdefault(row["model"], {"rise": None, "fall": None})
-        if row["case"] == "crossing":
-            edges["rise" if row["input_rising"] else "fall"] = row["slew"]
-    return found
 
 
 def played_row(point, played):

@@ -207,8 +207,9 @@ runs in `build/cache/csm.sqlite` exactly when the netlist and header it is hande
 and simulates them otherwise. It never takes a model's run from a cache, and prints how many cell runs
 it found and how many runs it simulated. A model with states plays on one deck with the cell, because
 its states are compared with the cell's nets over the same transient, so signoff's bench simulates
-both sides of those runs. The bench plays the zero-crossing cases at the input transitions that
-`etacurve csm` found and wrote into `build/csm/crossings.json`, as it plays the glitch separations.
+both sides of those runs. The search for each zero crossing runs on the cell's deck alone, first in
+one unit per cell and supply of `etacurve csm`, so that the playback units and signoff's bench find
+its runs in the cache and search again only where the netlist differs.
 
 Two more stimuli play at 0.30 and 0.875 V at 25 C. In the glitch cases the kit's xnor2_1 drives each
 model's related pin on one side and the cell's on the other, its inputs switching a fraction of its
