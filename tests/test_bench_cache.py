@@ -8,41 +8,13 @@ from etacurve.csm.emit import Model
 from etacurve.spice import session
 from etacurve.spice.cache import Cache, CacheError
 from etacurve.spice.deck_text import DeckTextError, read_in
+from simulators import Recorder, Settled
 
 NOR = "sky130_fd_sc_hd__nor3_1"
 KEY = "a_b_0_c_0"
 ALTERS = ["alter c_cell = 1e-15"]
 ANALYSIS = "tran 1e-09 1e-06 0 1e-09"
 REPOSITORY = Path(__file__).resolve().parent.parent
-
-
-class Recorder:
-    """Stands in for libngspice and counts the decks loaded and the transients run."""
-
-    def __init__(self, version="ngspice-45"):
-        self.version = version
-        self.loads = []
-        self.analyses = 0
-
-    def load(self, deck):
-        self.loads.append(deck)
-
-    def command(self, text, tolerate=None):
-        if text.startswith("tran"):
-            self.analyses += 1
-        if text.startswith("rusage"):
-            return ["Transient analysis time = 0", "Transient timepoints = 0"]
-        return []
-
-    def remove_circuit(self):
-        pass
-
-
-class Settled:
-    key = "settled/1"
-
-    def __call__(self, simulator):
-        return {"settled": True}
 
 
 @pytest.fixture

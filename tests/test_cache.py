@@ -4,6 +4,7 @@ from etacurve import decks
 from etacurve.spice import session
 from etacurve.spice.cache import Cache, point_key
 from etacurve.spice.session import Session
+from simulators import Recorder, Settled
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
 ALTERS = ["alter @v_a[pulse] = [ 0 1.8 1.667e-12 1.667e-11 1.667e-11 1e+06 2e+06 ]", "alter c_y = 9.52062e-15"]
@@ -62,36 +63,6 @@ def test_put_and_get_round_trip(tmp_path, cache):
     reopened.close()
 
 
-class Recorder:
-    """Stands in for libngspice and counts what reaches it."""
-
-    version = "ngspice-45"
-
-    def __init__(self):
-        self.loads = 0
-        self.analyses = 0
-
-    def load(self, deck):
-        self.loads += 1
-
-    def command(self, text, tolerate=None):
-        if text.startswith("tran"):
-            self.analyses += 1
-        if text.startswith("rusage"):
-            return ["Transient analysis time = 0", "Transient timepoints = 0"]
-        return []
-
-    def remove_circuit(self):
-        pass
-
-
-class Settled:
-    key = "settled/1"
-
-    def __call__(self, simulator):
-        return {"settled": True}
-
-
 def test_session_runs_only_what_the_cache_misses(kit, cache, monkeypatch):
     simulator = Recorder()
     monkeypatch.setattr(session, "instance", lambda: simulator)
@@ -100,9 +71,9 @@ def test_session_runs_only_what_the_cache_misses(kit, cache, monkeypatch):
     for _ in range(2):
         with Session(inverter_deck(kit, netlist), cache, "models") as first:
             first.run(ALTERS, ANALYSIS, Settled())
-    assert (simulator.loads, simulator.analyses) == (1, 1)
+    assert (len(simulator.loads), simulator.analyses) == (1, 1)
 
     edited = netlist.replace("l=150000u", "l=150001u", 1)
     with Session(inverter_deck(kit, edited), cache, "models") as second:
         second.run(ALTERS, ANALYSIS, Settled())
-    assert (simulator.loads, simulator.analyses) == (2, 2)
+    assert (len(simulator.loads), simulator.analyses) == (2, 2)
