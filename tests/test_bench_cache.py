@@ -1,10 +1,12 @@
 import sqlite3
 from pathlib import Path
+from string import Template
 
 import pytest
 
 from etacurve.csm import build, playback, sweep
 from etacurve.csm.emit import Model
+from etacurve.kit import Kit
 from etacurve.spice import session
 from etacurve.spice.cache import Cache, CacheError
 from etacurve.spice.deck_text import DeckTextError, read_in
@@ -46,6 +48,12 @@ def build_side(kit, tmp_path, repository):
     return header, netlist
 
 
+def signoff_header(fixtures):
+    """The header signoff handed its nor3_1 bench at 0.30 V and 25 C, whose PDK root the fixture holds as
+    ${pdk_root}."""
+    return Template((fixtures / "header.spice").read_text()).substitute(pdk_root=Kit().root.parent)
+
+
 def signoff_side(tmp_path, fixtures, edit=None):
     """The header and netlist signoff handed its nor3_1 bench at 0.30 V and 25 C, as files of its own."""
     folder = tmp_path / "signoff"
@@ -53,7 +61,7 @@ def signoff_side(tmp_path, fixtures, edit=None):
     text = (fixtures / "cells.spice").read_text()
     if edit:
         text = edit(text)
-    (folder / "header.spice").write_text((fixtures / "header.spice").read_text())
+    (folder / "header.spice").write_text(signoff_header(fixtures))
     (folder / "cells.spice").write_text(text)
     return f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}"
 
@@ -233,8 +241,7 @@ def test_an_include_line_that_cannot_be_read_fails(tmp_path):
 
 def test_the_model_deck_takes_the_options_and_temperature_of_the_header(kit, tmp_path, fixtures, simulator):
     header, netlist = signoff_side(tmp_path, fixtures)
-    (tmp_path / "signoff" / "header.spice").write_text(
-        (fixtures / "header.spice").read_text().replace("reltol=1e-4", "reltol=1e-6"))
+    (tmp_path / "signoff" / "header.spice").write_text(signoff_header(fixtures).replace("reltol=1e-4", "reltol=1e-6"))
 
     bench = bench_of(kit, tmp_path, header, netlist, playback.Store(str(tmp_path / "bench.sqlite")))
 
