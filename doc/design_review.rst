@@ -1436,6 +1436,31 @@ every model run, and gave the build's rows exactly. Against the joint deck of th
 split moved inv_1's cell delays at 0.30 V by at most 1.2e-4 of their value, and the zero-crossing
 case's by 1.4 %, which is 1.3e-5 of that point's input transition. The model side did not move.
 
+The 2-core CI (``taskset -c 0,1 env HOME=$(mktemp -d) bash .ci/run`` in a clean clone, the run of
+``reports/cost.md``) gives these seconds per step before the change, at commit dd1806a, and after it,
+at 2d9ea4c, on 2026-12-21. The unit step also lost the second and third model loads that the
+ngspice tests made in one process. In the run after, every cell run of signoff's benches came from
+the cache, and the runs of the models with states were simulated on the joint deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - dd1806a (s)
+     - 2d9ea4c (s)
+   * - unit
+     - 322
+     - 229
+   * - csm
+     - 3120
+     - 2699
+   * - signoff, of it the CSM rows
+     - 1567, 1401
+     - 1081, 942
+   * - all of ``make test``
+     - 5562
+     - 4527
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
