@@ -295,7 +295,7 @@ def test_one_models_failed_search_stays_its_own(tmp_path, monkeypatch, capsys):
         def __init__(self, cell, ports, inputs, output, function, models, *rest):
             self.models = models
 
-        def zero_crossing(self, key, *arguments, kind=None):
+        def zero_crossing(self, key, *arguments):
             if key == "c_a_0_b_0":
                 raise playback.PlaybackError("no operating point")
             return None

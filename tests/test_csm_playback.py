@@ -278,20 +278,20 @@ def test_rows_with_and_without_states_share_one_file(tmp_path):
 
 
 class CellSearch:
-    """A playback that records the deck each zero-crossing search asks for."""
+    """A playback that records each zero-crossing search."""
 
     cell = "sky130_fd_sc_hd__inv_1"
     models = {"a_none": SimpleNamespace(related_pin="A")}
 
     def __init__(self):
-        self.kinds = []
+        self.searched = []
 
-    def zero_crossing(self, key, related_pin, input_rising, load, ranges, kind=None):
-        self.kinds.append(kind)
+    def zero_crossing(self, key, related_pin, input_rising, load, ranges):
+        self.searched.append((key, input_rising))
         return 3.3e-9 if input_rising else None
 
 
-def test_the_crossing_is_searched_on_the_cell_deck():
+def test_the_crossing_case_plays_where_the_search_found_it():
     ranges = {"a_none": playback.Ranges(transitions=(1e-9, 2e-9, 4e-9, 8e-9), loads=(1e-15, 2e-15, 4e-15, 8e-15))}
     search = CellSearch()
 
@@ -299,5 +299,23 @@ def test_the_crossing_is_searched_on_the_cell_deck():
 
     crossing = [point for point in points if point.case == "crossing"]
     assert [(point.input_rising, point.slew, point.load) for point in crossing] == [(True, 3.3e-9, 1e-15)]
-    assert search.kinds == ["cell", "cell"]
+    assert search.searched == [("a_none", True), ("a_none", False)]
     assert len(points) == 4 * playback.DRAWS + 1
+
+
+def test_the_zero_crossing_is_searched_on_the_cell_deck_alone():
+    # the cell's delay falls through zero at an input transition of 2 ns
+    item = object.__new__(playback.Playback)
+    decks = []
+
+    def run(point, kind, side=None, states=False):
+        decks.append(kind)
+        return {"cell_delay": 2e-9 - point.slew}
+
+    item.run = run
+    ranges = playback.Ranges(transitions=(1e-9, 8e-9), loads=(1e-15, 8e-15))
+
+    found = item.zero_crossing("a_none", "A", True, 1e-15, ranges)
+
+    assert found == pytest.approx(2e-9, rel=0.1)
+    assert decks == ["cell"] * (2 + playback.CROSSING_STEPS)

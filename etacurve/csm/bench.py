@@ -33,8 +33,8 @@ def scale_of(folder, cell, temperature, mv):
                                      f"{mv} mV; etacurve csm did not play that supply") from None
 
 
-FAILURES = (build.CsmError, CacheError, DeckTextError, sweep.SweepError, playback.PlaybackError, ModelError, KitError, CharacterisationError,
-            NgspiceError, MeasureError, StageError, OSError, ValueError)
+FAILURES = (build.CsmError, CacheError, DeckTextError, sweep.SweepError, playback.PlaybackError, ModelError, KitError,
+            CharacterisationError, NgspiceError, MeasureError, StageError, OSError, ValueError)
 
 
 def reference_cache(path):

@@ -368,7 +368,7 @@ def find_crossings(unit):
             ranges = unit.ranges[model.related_pin]
             try:
                 found[key] = {edge: bench.zero_crossing(key, model.related_pin, edge == "rise", ranges.loads[0],
-                                                        ranges, kind="cell") for edge in ("rise", "fall")}
+                                                        ranges) for edge in ("rise", "fall")}
             except SEARCH_FAILURES as error:
                 found[key] = f"{type(error).__name__}: {error}"
     finally:

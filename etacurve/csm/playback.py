@@ -449,19 +449,14 @@ class Playback:
             played.append(item)
         return played
 
-    def cell_delay(self, point, kind=None):
-        """The cell's delay alone, from the joint deck where the models play with the cell unless kind names
-        the cell's deck."""
-        values = self.run(point, kind or ("joint" if self.joint else "cell"))
-        return values["cell_delay"]
-
-    def zero_crossing(self, model_key, related_pin, input_rising, load, ranges, kind=None):
-        """The input transition at which the cell's delay crosses zero at this load, or None inside the range."""
+    def zero_crossing(self, model_key, related_pin, input_rising, load, ranges):
+        """The input transition at which the cell's delay crosses zero at this load, or None inside the
+        range, searched on the cell's deck alone."""
         low, high = ranges.transition_range
 
         def delay(slew):
-            return self.cell_delay(Point(model_key, related_pin, input_rising, "ramp", number(slew), load, "crossing"),
-                                   kind)
+            point = Point(model_key, related_pin, input_rising, "ramp", number(slew), load, "crossing")
+            return self.run(point, "cell")["cell_delay"]
 
         at_low, at_high = delay(low), delay(high)
         if (at_low > 0) == (at_high > 0):
@@ -517,7 +512,7 @@ def points_for(playback, ranges, temperature, mv, crossing=True):
             rng = np.random.default_rng(seed_for(playback.cell, key, temperature, mv, input_rising))
             slews = draw(rng, *own.transition_range, own.transitions, DRAWS)
             loads = draw(rng, *own.load_range, own.loads, DRAWS)
-            crossing_slew = playback.zero_crossing(key, related_pin, input_rising, own.loads[0], own, kind="cell") \
+            crossing_slew = playback.zero_crossing(key, related_pin, input_rising, own.loads[0], own) \
                 if crossing else None
             for slew, load in zip(slews, loads):
                 for shape in ("ramp", "exponential"):
