@@ -1438,7 +1438,7 @@ case's by 1.4 %, which is 1.3e-5 of that point's input transition. The model sid
 
 The 2-core CI (``taskset -c 0,1 env HOME=$(mktemp -d) bash .ci/run`` in a clean clone, the run of
 ``reports/cost.md``) gives these seconds per step before the change, at commit dd1806a, and after it,
-at 2d9ea4c, on 2026-12-21. The unit step also lost the second and third model loads that the
+at 48c0f66, on 2026-12-21. The unit step also lost the second and third model loads that the
 ngspice tests made in one process. In the run after, every cell run of signoff's benches came from
 the cache, and the runs of the models with states were simulated on the joint deck.
 
@@ -1447,19 +1447,19 @@ the cache, and the runs of the models with states were simulated on the joint de
 
    * - Step
      - dd1806a (s)
-     - 2d9ea4c (s)
+     - 48c0f66 (s)
    * - unit
      - 322
-     - 229
+     - 177
    * - csm
      - 3120
-     - 2699
+     - 2600
    * - signoff, of it the CSM rows
      - 1567, 1401
-     - 1081, 942
+     - 1053, 906
    * - all of ``make test``
      - 5562
-     - 4527
+     - 4326
 
 .. list-table::
    :header-rows: 1

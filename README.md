@@ -16,7 +16,7 @@ On a fresh machine these two commands do all the set-up. Both create the virtual
 | `make study` | characterises the whole grid of 51 corners into `build/lib`, and builds and checks the device tables of every flavour and size the seven cells instantiate |
 | `make test` | runs the unit tests, characterises the CI sample from an empty cache, runs our own between-points check, builds and checks the device tables of the CI set, fits and plays back the current-source models of the CI sample, and then `signoff run` on both Liberty configurations of the sample and on `signoff/csm.toml` |
 
-On 2 cores `make test` took 75.5 minutes at commit 2d9ea4c, over the specification's 60. `reports/cost.md`
+On 2 cores `make test` took 72.1 minutes at commit 48c0f66, over the specification's 60. `reports/cost.md`
 gives each step against its budget, and `signoff/pending` holds the row `todo:ci:time`.
 
 The CI sample is two signoff configurations that share `signoff/common.toml`. `signoff/etacurve.toml`
