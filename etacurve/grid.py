@@ -111,6 +111,12 @@ def save(points, path=GRID_FILE):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def seeded(points, keys):
+    """The points a refinement run starts from for each (cell, corner) key: those the grid file holds,
+    without its reason to leave the cell out, which the run judges again."""
+    return {key: Points(points.get(key, Points()).transitions, points.get(key, Points()).loads) for key in keys}
+
+
 def quoted(text):
     return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
@@ -171,17 +177,13 @@ def crosses_zero(values, rows, columns):
     return min(corners) < 0 < max(corners)
 
 
-def shares(lookup, simulated, slew, time_unit, is_delay):
-    """A lookup's error as shares of the refinement target and of the specification's bound (above 1 is a
-    miss), and whether it is in the zero-crossing class; values are in the Liberty's time unit."""
+def shares(lookup, simulated, time_unit):
+    """A lookup's error as shares of the refinement target and of the specification's bound, above 1 for a
+    miss; values are in the Liberty's time unit."""
     difference = abs(lookup - simulated)
-    if is_delay:
-        target = bound.delay_allowance(simulated, slew, SHARE, FLOOR / time_unit)
-        allowed = bound.delay_allowance(simulated, slew, bound.SHARE, bound.FLOOR / time_unit)
-        return difference / target, difference / allowed, bound.in_zero_class(simulated, slew)
     target = bound.allowance(simulated, SHARE, FLOOR / time_unit)
     allowed = bound.allowance(simulated, bound.SHARE, bound.FLOOR / time_unit)
-    return difference / target, difference / allowed, False
+    return difference / target, difference / allowed
 
 
 def probes(index_1, index_2):
@@ -215,16 +217,16 @@ def judge(probe, measured, edge, delay, transition, scale, time_unit):
     found = []
     for table, simulated in ((delay_table, delay), (f"{edge}_transition", transition)):
         lookup = bilinear(index_1, index_2, measured["tables"][table], probe.slew, probe.load)
-        share, over, near_zero = shares(lookup, simulated, probe.slew, time_unit, table == delay_table)
+        share, over = shares(lookup, simulated, time_unit)
         if share <= 1:
             continue
         relative = [value / scale for value in index_1]
         found.append({
             "table": table, "axis": probe.axis, "case": probe.case, "slew": probe.slew, "load": probe.load,
-            "share": share, "over_bound": over > 1, "near_zero": near_zero, "lookup": lookup, "simulated": simulated,
+            "share": share, "over": over, "over_bound": over > 1, "lookup": lookup, "simulated": simulated,
+            "allowed": bound.allowance(simulated, bound.SHARE, bound.FLOOR / time_unit),
             "rows": probe.rows, "columns": probe.columns,
             "error": (lookup - simulated) / abs(simulated) if simulated else math.inf,
-            "of_transition": (lookup - simulated) / probe.slew,
             "crosses_zero": zero and table == delay_table,
             "low": relative[probe.rows[0]], "high": relative[probe.rows[-1]],
             "transition_split": midpoint(relative, probe.rows[0]) if len(probe.rows) == 2
@@ -291,8 +293,7 @@ def splits(entry, misses):
     transition middle on one of its two grid loads missed too, which blames the transition axis.
     Returns the new entry and the misses that no added point answers: an interval too narrow to
     split, or a cap already reached. An interval in which the delay changes sign is split like any
-    other, since the zero-crossing class allows every delay at least its share of a tenth of the input
-    transition, and that converges as the interval shrinks.
+    other, though near the crossing the bound falls to the floor and a cap may be reached first.
     """
     transitions, loads = set(entry.transitions), set(entry.loads)
     on_grid_loads = {(found.get("arc"), found["table"], found["rows"][0], found["columns"][0])
@@ -325,12 +326,11 @@ def left_out_reason(misses):
         return ""
     worst = max(outside, key=lambda item: item["share"])
     where = f"case {worst['case']}" if worst["case"] else f"{worst['axis']} axis"
-    figure = (f"{100 * worst['of_transition']:+.2f} % of the input transition" if worst["near_zero"]
-              else f"{100 * worst['error']:+.1f} %")
     return (f"between-points check misses the specification's bound in {len(outside)} lookups; "
             f"worst {worst['arc']} {worst['table']} at {worst['slew']:.4g} ns, {worst['load']:.4g} pF ({where}): "
-            f"lookup {worst['lookup']:.4g} ns "
-            f"against run {worst['simulated']:.4g} ns, {figure}")
+            f"lookup {worst['lookup']:.4g} ns against run {worst['simulated']:.4g} ns, "
+            f"{abs(worst['lookup'] - worst['simulated']):.3g} ns off where {worst['allowed']:.3g} ns is allowed "
+            f"({worst['over']:.3g} times the bound)")
 
 
 def write_report(results, points, corners, command, commit, date, path):
@@ -344,14 +344,12 @@ def write_report(results, points, corners, command, commit, date, path):
         "of the table we wrote. The runs sit at the middle of every transition interval at every load, and",
         "at the middle of every load interval both at the middle of every transition interval and at the",
         "last transition, together with the fixed cases of tests/cases/between_points.toml. Where a lookup",
-        f"misses {100 * SHARE:.1f} % or {FLOOR * 1e12:.1f} ps, the middle of that interval joins etacurve/grid.toml",
-        f"for that cell and corner, up to {MOST_TRANSITIONS} transitions and {MOST_LOADS} loads, and the check runs",
-        "again, for a fixed number of rounds. A delay under a tenth of its input transition is in the zero-crossing",
-        f"class, and its error is judged as a share of that transition instead, against {10 * SHARE:.2f} % here and",
-        f"{10 * bound.SHARE:.1f} % for the specification, so that the bound does not jump at the class's edge. Intervals",
-        "in which the delay changes sign are split like the others, because every delay is then allowed at least",
-        "that share of its transition. A lookup that still misses the specification's "
-        f"{100 * bound.SHARE:.0f} % or {bound.FLOOR * 1e12:.0f} ps keeps the cell out of that corner's Liberty.",
+        f"misses {100 * SHARE:.1f} % or {FLOOR * 1e12:.1f} ps, whichever is larger, the middle of that interval joins",
+        f"etacurve/grid.toml for that cell and corner, up to {MOST_TRANSITIONS} transitions and {MOST_LOADS} loads, and the",
+        "check runs again, for a fixed number of rounds. Every delay is judged this way, so near a zero",
+        "crossing, where a slow input makes the delay change sign, a lookup is allowed the floor alone. A lookup",
+        f"that still misses the specification's {100 * bound.SHARE:.0f} % or {bound.FLOOR * 1e12:.0f} ps keeps the cell out of that",
+        "corner's Liberty.",
         "",
         "## Points added",
         "",
@@ -370,12 +368,11 @@ def write_report(results, points, corners, command, commit, date, path):
     else:
         lines += [
             "Each row is a run between grid points whose lookup misses the refinement target after the last",
-            "round. The error is the lookup's, as a share of the run and as a share of the input transition.",
-            "In the zero-crossing class (a delay under a tenth of the input transition) the second is judged. The last",
-            "column says whether the row misses the specification's bound by the rule that applies to it.",
+            "round. The error is the lookup's as a share of the run, and the allowed error is the specification's",
+            f"{100 * bound.SHARE:.0f} % of the run or {bound.FLOOR * 1e12:.0f} ps. A table cell crosses zero where its four values have both signs.",
             "",
             "| cell | corner | arc | table | axis | transition (ns) | load (pF) | crosses zero | run (ns) | lookup (ns) "
-            "| error | of transition | misses the bound |",
+            "| error | allowed (ns) | misses the bound |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         ]
         for found in misses:
@@ -383,7 +380,7 @@ def write_report(results, points, corners, command, commit, date, path):
                 f"| {found['cell']} | {found['corner']} | {found['arc']} | {found['table']} | "
                 f"{found['case'] or found['axis']} | {found['slew']:.5g} | {found['load']:.5g} | "
                 f"{'yes' if found['crosses_zero'] else 'no'} | {found['simulated']:.5g} | {found['lookup']:.5g} | "
-                f"{100 * found['error']:+.2f} % | {100 * found['of_transition']:+.3f} % | "
+                f"{100 * found['error']:+.2f} % | {found['allowed']:.3g} | "
                 f"{'yes' if found['over_bound'] else 'no'} |")
     cases = [case | {"cell": result["cell"], "corner": result["corner"]} for result in results
              for case in result["cases"]]

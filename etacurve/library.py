@@ -276,8 +276,9 @@ def write_corners(plan, scales, skipped, scale_runs, units, results, output, poi
 
 
 def refine(configs, corners, cells, jobs, cache, runs, rounds, cases, report, command, commit, date):
-    """Refine the index of every cell and corner of the configurations from the kit's own, for a fixed
-    number of rounds, the last of which only checks; then rewrite the grid file and its report.
+    """Refine the index of every cell and corner of the configurations from the points the grid file
+    already adds to the kit's own, for a fixed number of rounds, the last of which only checks; then
+    rewrite the grid file and its report. A point once added stays, so a table that holds keeps its rows.
     Nothing is written before the last round, so a run that stops early leaves the file as it was."""
     fixed = grid.load_cases(cases)
     points = grid.load()
@@ -289,8 +290,7 @@ def refine(configs, corners, cells, jobs, cache, runs, rounds, cases, report, co
             raise nldm.CharacterisationError(f"{corner.name} cannot be refined, {reason}")
         units += units_for(plan, scales, {})
         names += [corner.name for corner in plan.corners]
-    for unit in units:
-        points[unit.cell, unit.corner.name] = grid.Points()
+    points.update(grid.seeded(points, [(unit.cell, unit.corner.name) for unit in units]))
 
     for round_number in range(1, rounds + 1):
         units = [replace(unit, extra_transitions=points[unit.cell, unit.corner.name].transitions,

@@ -4,39 +4,32 @@ from etacurve import grid
 from etacurve.checks.between import CheckError, listed, unlisted_withheld, verdict, written_tables
 
 
-def case(transition=100.0):
-    return grid.Case("x", "sky130_fd_sc_hd__inv_1", "tt_n40C_0v40", "A", "Y", "fall", transition, 0.01)
-
-
 @pytest.mark.parametrize("lookup, passed", [(10.5, True), (10.51, False), (9.5, True), (9.49, False)])
-def test_delay_within_five_percent(lookup, passed):
-    # the delay is 10 ns, above a tenth of the 50 ns input transition
-    result = verdict(case(50.0), lookup, 10.0, 1e-9)
+def test_within_five_percent(lookup, passed):
+    result = verdict(lookup, 10.0, 1e-9)
 
-    assert result["class"] == "delay"
+    assert result["allowed"] == pytest.approx(0.5)
     assert result["passed"] is passed
 
 
 @pytest.mark.parametrize("lookup, passed", [(0.0219, True), (0.0221, False), (0.0181, True), (0.0179, False)])
-def test_short_delay_within_two_ps(lookup, passed):
+def test_short_value_within_two_ps(lookup, passed):
     # 5 % of 0.02 ns is 1 ps, so the 2 ps floor governs
-    assert verdict(case(0.1), lookup, 0.02, 1e-9)["passed"] is passed
+    assert verdict(lookup, 0.02, 1e-9)["passed"] is passed
 
 
-ZERO_CLASS = "zero crossing, share of transition"
+@pytest.mark.parametrize("lookup, passed", [(-0.7677, True), (-0.8485, False), (-0.8483, True), (-0.7675, False)])
+def test_delay_near_zero_crossing_is_held_to_five_percent(lookup, passed):
+    # the run is -0.808 ns; 40.4 ps is allowed whatever the input transition
+    result = verdict(lookup, -0.808, 1e-9)
 
-
-@pytest.mark.parametrize("delay, kind", [(9.99, ZERO_CLASS), (-9.99, ZERO_CLASS), (10.0, "delay")])
-def test_delay_under_a_tenth_of_the_transition_counts_against_the_transition(delay, kind):
-    assert verdict(case(100.0), delay, delay, 1e-9)["class"] == kind
-
-
-@pytest.mark.parametrize("error, passed", [(0.5, True), (0.501, False), (-0.501, False), (-0.499, True)])
-def test_zero_crossing_error_is_a_share_of_the_input_transition(error, passed):
-    result = verdict(case(100.0), 1.0 + error, 1.0, 1e-9)
-
-    assert result["error"] == pytest.approx(error / 100.0)
+    assert result["error"] == pytest.approx((lookup + 0.808) / 0.808)
     assert result["passed"] is passed
+
+
+def test_zero_run_is_held_to_the_floor():
+    assert verdict(0.0019, 0.0, 1e-9)["passed"] is True
+    assert verdict(0.0021, 0.0, 1e-9)["passed"] is False
 
 
 def test_tables_are_read_from_a_written_library(cases):
@@ -70,15 +63,6 @@ def test_garbled_library_raises(tmp_path, cases):
 def test_missing_library_raises(tmp_path):
     with pytest.raises(CheckError):
         written_tables(tmp_path / "absent.lib", "sky130_fd_sc_hd__inv_1", "A", "Y")
-
-
-@pytest.mark.parametrize("lookup, passed", [(10.5, True), (10.51, False)])
-def test_transition_within_five_percent_even_when_short_against_the_input(lookup, passed):
-    # a transition has no zero-crossing class, however short it is against the 500 ns input
-    result = verdict(case(500.0), lookup, 10.0, 1e-9, is_delay=False)
-
-    assert result["class"] == "transition"
-    assert result["passed"] is passed
 
 
 PENDING = """# a comment naming sky130_fd_sc_hd__nor3_1/tt_n40C_0v40/present

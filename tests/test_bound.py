@@ -2,58 +2,43 @@ import math
 
 import pytest
 
-from etacurve import bound
-from etacurve.bound import BoundError, allowance, delay_allowance, delay_figure, in_zero_class, share_figure
+from etacurve.bound import BoundError, allowance, share_figure
 
 PS = 1e-12
 NS = 1e-9
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_allowed_error_is_continuous_at_the_class_edge(sign):
-    # a 1 ns input and delays a hair either side of 100 ps, each missing by the same 4.9 ps
-    inside, outside = sign * 100 * PS * (1 - 1e-9), sign * 100 * PS * (1 + 1e-9)
+@pytest.mark.parametrize("miss, passes", [(0.0499, True), (0.0501, False)])
+def test_bound_is_five_percent_of_the_reference(miss, passes):
+    pct = share_figure(1 * NS, (1 + miss) * NS)
 
-    inside_pct, inside_class = delay_figure(inside, inside + 4.9 * PS, NS)
-    outside_pct, outside_class = delay_figure(outside, outside + 4.9 * PS, NS)
-
-    assert (inside_class, outside_class) == (True, False)
-    assert delay_allowance(inside, NS) == pytest.approx(delay_allowance(outside, NS), rel=1e-8)
-    assert inside_pct == pytest.approx(4.9, rel=1e-6)
-    assert outside_pct == pytest.approx(4.9, rel=1e-6)
+    assert pct == pytest.approx(100 * miss, rel=1e-9)
+    assert (pct <= 5) is passes
 
 
-@pytest.mark.parametrize("miss, passes", [(0.499, True), (0.501, False)])
-def test_class_bound_is_half_a_percent_of_the_input_transition(miss, passes):
-    # a 1 ns delay at a 100 ns input, missing by just under and just over 0.5 ns
-    pct, zero_class = delay_figure(1 * NS, (1 + miss) * NS, 100 * NS)
+@pytest.mark.parametrize("miss, passes", [(1.99 * PS, True), (2.01 * PS, False)])
+def test_a_delay_near_zero_is_allowed_the_floor_alone(miss, passes):
+    # a 1 ps delay, as near a zero crossing, however long its input transition
+    pct = share_figure(-1 * PS, -1 * PS + miss)
 
-    assert zero_class
-    assert pct == pytest.approx(10 * miss, rel=1e-9)
-    assert (pct <= 100 * bound.SHARE) is passes
+    assert (pct <= 5) is passes
 
 
 def test_drawn_case_of_the_review_by_hand():
-    # nor3_1 C cell_fall at tt_n40C_0v40: 8.476 ms run, 7.694 ms lookup, 0.1686 s input transition;
-    # 0.782 ms is 0.464 % of the transition, 4.64 on the bound's scale
-    pct, zero_class = delay_figure(8.476e-3, 7.694e-3, 0.1686)
-
-    assert zero_class
-    assert pct == pytest.approx(100 * 0.782e-3 / 0.01686, rel=1e-9)
+    # nor3_1 C cell_fall at tt_n40C_0v40: 8.476 ms run, 7.694 ms lookup, 0.782 ms off, 9.23 % of the run
+    assert share_figure(8.476e-3, 7.694e-3) == pytest.approx(100 * 0.782 / 8.476, rel=1e-9)
 
 
-@pytest.mark.parametrize("delay, transition, allowed", [
-    # the delay above a tenth of the transition, and below it
-    (300 * PS, 1 * NS, 15 * PS), (50 * PS, 1 * NS, 5 * PS),
-    # the floor above the share of either
-    (30 * PS, 100 * PS, 2 * PS), (3 * PS, 300 * PS, 2 * PS)])
-def test_delay_allowance_takes_the_greatest_term(delay, transition, allowed):
-    assert delay_allowance(delay, transition) == pytest.approx(allowed)
-    assert delay_allowance(-delay, transition) == pytest.approx(allowed)
+def test_sign_change_case_of_the_issue_by_hand():
+    # nor3_1 B cell_fall at tt_025C_0v30: -808 ns run, -3152 ns lookup; 2344 ns off where 40.4 ns is
+    # allowed, 58 times the bound
+    assert share_figure(-808e-9, -3152e-9) / 5 == pytest.approx(2344 / 40.4, rel=1e-9)
 
 
-@pytest.mark.parametrize("value, allowed", [(100 * PS, 5 * PS), (20 * PS, 2 * PS)])
-def test_allowance_of_a_transition_meets_the_floor(value, allowed):
+@pytest.mark.parametrize("value, allowed", [
+    # the share above the floor, the floor above the share, and a negative delay
+    (100 * PS, 5 * PS), (20 * PS, 2 * PS), (-300 * PS, 15 * PS), (0.0, 2 * PS)])
+def test_allowance_takes_the_greater_term(value, allowed):
     assert allowance(value) == pytest.approx(allowed)
 
 
@@ -62,20 +47,18 @@ def test_share_figure_is_the_same_either_side_of_the_reference():
     assert share_figure(100 * PS, 96 * PS) == pytest.approx(4.0)
 
 
-def test_transition_has_no_class_however_short_against_the_input():
-    assert share_figure(10 * PS, 12.1 * PS) == pytest.approx(5.25)
+def test_floor_in_another_unit():
+    # in ns, the floor is 0.002
+    assert allowance(0.01, floor=0.002) == pytest.approx(0.002)
 
 
 @pytest.mark.parametrize("arguments", [
-    (math.nan, 1 * PS, 1 * NS), (1 * PS, math.inf, 1 * NS), (1 * PS, 1 * PS, 0.0), (1 * PS, 1 * PS, -1 * NS),
-    (None, 1 * PS, 1 * NS), ("1e-12", 1 * PS, 1 * NS)])
+    (math.nan, 1 * PS), (1 * PS, math.inf), (None, 1 * PS), ("1e-12", 1 * PS), (1 * PS, True)])
 def test_garbled_input_fails(arguments):
     with pytest.raises(BoundError):
-        delay_figure(*arguments)
+        share_figure(*arguments)
 
 
-def test_garbled_share_input_fails():
+def test_garbled_allowance_input_fails():
     with pytest.raises(BoundError):
-        share_figure(math.nan, 1 * PS)
-    with pytest.raises(BoundError):
-        in_zero_class(1 * PS, math.nan)
+        allowance(math.nan)

@@ -1,5 +1,6 @@
 import json
 from types import SimpleNamespace
+from typing import NamedTuple
 
 import pytest
 
@@ -45,6 +46,56 @@ def test_a_commented_row_lists_nothing():
     assert missing == [cut_key(MODEL_A, 25, 300)]
 
 
+class Arc(NamedTuple):
+    related_pin: str
+    side: tuple
+    name: str
+
+    def model_name(self, cell):
+        return self.name
+
+
+def crossing_records():
+    arc_a = Arc("A", (("B", 0), ("C", 0)), MODEL_A)
+    arc_c = Arc("C", (("A", 0), ("B", 0)), MODEL_C)
+    fits = [SimpleNamespace(cell=NOR, temperature=25)]
+    tables = [{"tables": {arc_a: {}, arc_c: {}}}]
+    records = [
+        {"cell": NOR, "temperature": 25, "mv": 300, "model": build.model_key("A", arc_a.side), "kind": "edges",
+         "crossing_delay_error_pct": 5.01},
+        {"cell": NOR, "temperature": 25, "mv": 300, "model": build.model_key("C", arc_c.side), "kind": "edges",
+         "crossing_delay_error_pct": 4.99},
+        {"cell": NOR, "temperature": 25, "mv": 875, "model": build.model_key("A", arc_a.side), "kind": "edges"},
+        {"cell": NOR, "temperature": 25, "mv": 300, "model": build.model_key("C", arc_c.side), "kind": "glitch",
+         "crossing_delay_error_pct": 50.0},
+    ]
+    return records, fits, tables
+
+
+def test_a_crossing_case_just_past_the_bound_must_stand_in_the_pending_list():
+    records, fits, tables = crossing_records()
+
+    misses = build.crossing_misses(records, fits, tables)
+
+    assert misses == [{"model": MODEL_A, "temperature": 25, "mv": 300, "delay_error_pct": 5.01}]
+    row = cut_key(MODEL_A, 25, 300, build.CROSSING_PREFIX)
+    assert row == f"todo:csm:crossing:{MODEL_A}:025C:0v30"
+    assert unlisted(misses, {(NOR, 25, 300)}, "", build.CROSSING_PREFIX) == ([row], [])
+    assert unlisted(misses, {(NOR, 25, 300)}, f"{row}  delay 5.01 %\n", build.CROSSING_PREFIX) == ([], [])
+
+
+def test_a_listed_crossing_case_that_passes_is_stale_and_is_no_cut():
+    row = cut_key(MODEL_C, 25, 300, build.CROSSING_PREFIX)
+
+    assert unlisted([], {(NOR, 25, 300)}, f"{row}  delay 6 %\n", build.CROSSING_PREFIX) == ([], [row])
+    assert unlisted([], {(NOR, 25, 300)}, f"{row}  delay 6 %\n") == ([], [])
+
+
+def test_a_misspelled_crossing_row_is_refused():
+    with pytest.raises(build.CsmError, match="todo:csm:crossing:MODEL:TEMP:SUPPLY"):
+        build.pending_cuts(f"todo:csm:crossing:{MODEL_A}:25C:0v30  delay 6 %\n", build.CROSSING_PREFIX)
+
+
 def test_valid_ranges_hold_the_intervals_whose_middle_passed():
     played = [300, 875, 900]
 
@@ -71,7 +122,8 @@ def summary(tmp_path, records, cuts=()):
 
 
 RECORD = {"cell": NOR, "temperature": 25, "mv": 300, "model": "c_a_0_b_0", "missed": False,
-          "delay_error_pct": 1.62, "slew_error_pct": 1.54, "points": 17, "zero_class_points": 1}
+          "delay_error_pct": 1.62, "slew_error_pct": 1.54, "points": 17, "crossing_points": 1,
+          "crossing_delay_error_pct": 7.5}
 
 
 def test_report_names_its_run_and_copies_the_histograms(tmp_path):
@@ -81,7 +133,7 @@ def test_report_names_its_run_and_copies_the_histograms(tmp_path):
 
     text = (tmp_path / "csm.md").read_text()
     assert "`etacurve csm` at commit abc1234 on 2026-12-20" in text
-    assert "| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 1.62 % | 1.54 % | 17 (1) | passes |" in text
+    assert "| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 1.62 % | 1.54 % | 7.50 % | 17 (1) | passes |" in text
     assert (tmp_path / "figures" / f"{NOR}__025C_0v875.png").is_file()
 
 
@@ -94,6 +146,14 @@ def test_report_fails_without_a_histogram_or_a_key(tmp_path):
 
     path.write_text(json.dumps({"command": "etacurve csm"}))
     with pytest.raises(csm_report.ReportError, match="has no"):
+        csm_report.write(path, tmp_path / "csm.md", tmp_path / "figures")
+
+
+def test_report_of_a_summary_without_the_crossing_count_fails_plainly(tmp_path):
+    record = {key: value for key, value in RECORD.items() if key != "crossing_points"}
+    path = summary(tmp_path, [record])
+
+    with pytest.raises(csm_report.ReportError, match="crossing_points"):
         csm_report.write(path, tmp_path / "csm.md", tmp_path / "figures")
 
 

@@ -40,17 +40,48 @@ def test_worst_of_no_rows_raises():
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("share, zero_class", [(1 - 1e-6, True), (1 + 1e-6, False)])
-def test_zero_crossing_class_ends_at_a_tenth_of_the_input_transition(sign, share, zero_class):
-    # A 200 ps input and a cell delay of about 20 ps, which is under the 40 ps of the 2 ps floor, so
-    # the floor judges both sides of the class's edge.
-    delay = sign * 0.1 * 200 * PS * share
-    delay_pct = 2.5
+@pytest.mark.parametrize("miss, pct", [(1.9 * PS, 4.75), (2.1 * PS, 5.25)])
+def test_delay_near_zero_is_held_to_the_floor(sign, miss, pct):
+    # a cell delay of 1 ps, however long the input: 2 ps is allowed
+    figures = playback.error(edge(sign * PS), edge(sign * PS + miss))
 
-    figures = playback.error(point(200 * PS), edge(delay), edge(delay + PS))
+    assert figures["delay_pct"] == pytest.approx(pct)
 
-    assert figures["zero_class"] is zero_class
-    assert figures["delay_pct"] == pytest.approx(delay_pct, rel=1e-5)
+
+def test_crossing_case_by_hand():
+    # inv_1 at -40 C and 0.425 V: cell +37.11 us, model -76.15 us at the crossing of a 41.72 ms ramp;
+    # 5 % of the cell's delay allows 1.856 us, so 113.26 us is 305 % on the bound's scale
+    figures = playback.error(edge(37.11e-6), edge(-76.15e-6))
+
+    assert figures["delay_pct"] == pytest.approx(5 * 113.26 / 1.8555, rel=1e-4)
+
+
+def played(case, delay_pct, slew_pct):
+    return {"case": case, "delay_pct": delay_pct, "slew_pct": slew_pct}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_case_delay_stands_apart_from_the_drawn_points(order):
+    rows = [played("drawn", 2.0, 1.0), played("crossing", 305.0, 4.0), played("drawn", 3.0, 0.5),
+            played("crossing", 8.0, 1.0)][::order]
+
+    figures = playback.summary(rows)
+
+    assert figures["delay_error_pct"] == 3.0
+    assert figures["crossing_delay_error_pct"] == 305.0
+    assert figures["slew_error_pct"] == 4.0
+    assert (figures["points"], figures["crossing_points"]) == (4, 2)
+
+
+def test_rows_without_a_crossing_case_have_no_crossing_figure():
+    figures = playback.summary([played("drawn", 2.0, 1.0)])
+
+    assert "crossing_delay_error_pct" not in figures and figures["crossing_points"] == 0
+
+
+def test_crossing_cases_alone_have_no_delay_figure():
+    with pytest.raises(PlaybackError, match="no point was played"):
+        playback.summary([played("crossing", 1.0, 1.0)])
 
 
 @pytest.mark.parametrize("cell_delay, miss, pct", [
@@ -59,15 +90,14 @@ def test_two_picosecond_floor(cell_delay, miss, pct):
     cell = edge(cell_delay, transition=cell_delay)
     model = edge(cell_delay + miss, transition=cell_delay - miss)
 
-    figures = playback.error(point(100 * PS), cell, model)
+    figures = playback.error(cell, model)
 
-    assert figures["zero_class"] is False
     assert figures["delay_pct"] == pytest.approx(pct)
     assert figures["slew_pct"] == pytest.approx(pct)
 
 
 def test_plain_relative_error_above_the_floor():
-    figures = playback.error(point(200 * PS), edge(100 * PS, 80 * PS), edge(97 * PS, 84 * PS))
+    figures = playback.error(edge(100 * PS, 80 * PS), edge(97 * PS, 84 * PS))
 
     assert figures["delay_pct"] == pytest.approx(3.0)
     assert figures["delay_error_pct"] == pytest.approx(-3.0)
@@ -219,9 +249,9 @@ class Waveforms:
 
 
 @pytest.mark.parametrize("input_slew, expected_delay", [(1.0 * NS, 0.1 * NS), (0.1 * NS, 0.05 * NS)])
-def test_step_of_a_zero_crossing_delay_follows_the_input_transition(thresholds, input_slew, expected_delay):
+def test_step_of_a_short_delay_follows_the_input_transition(thresholds, input_slew, expected_delay):
     # input at 50 % at 0.15 ns, output at 50 % at 0.20 ns: a delay of 50 ps, which under a 1 ns input
-    # transition is in the zero-crossing class and needs steps no finer than a tenth of that transition
+    # transition is stepped no finer than a delay of a tenth of that transition
     vin = VDD - ramp(0.1 * NS, 1.0)
     vout = np.clip((TIME - 0.17 * NS) / (0.06 * NS), 0.0, 1.0) * VDD
     slow = Point("a_none", "A", False, "ramp", input_slew, 5e-15)

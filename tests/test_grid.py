@@ -50,14 +50,14 @@ def test_midpoint_of_the_kit_first_interval():
 
 def test_shares_of_the_target_and_of_the_bound():
     # 3.5 % of 1 ns is the target above the 1.4 ps floor, and 5 % the bound
-    assert shares(1.035, 1.0, 0.1, 1e-9, True) == pytest.approx((1.0, 0.7, False))
-    # the floor governs short transitions
-    assert shares(0.0114, 0.010, 0.01, 1e-9, False) == pytest.approx((1.0, 0.7, False))
+    assert shares(1.035, 1.0, 1e-9) == pytest.approx((1.0, 0.7))
+    # the floor governs short values
+    assert shares(0.0114, 0.010, 1e-9) == pytest.approx((1.0, 0.7))
 
 
-def test_shares_in_the_zero_crossing_class_are_of_the_input_transition():
-    # a 1 ns run at a 100 ns input: 0.35 % of the transition is the target and 0.5 % the bound
-    assert shares(1.35, 1.0, 100.0, 1e-9, True) == pytest.approx((1.0, 0.7, True))
+def test_shares_of_a_delay_near_zero_are_of_the_floor():
+    # a 1 ps run at any input transition: 2 ps is allowed, so 3 ps off is 1.5 times the bound
+    assert shares(0.004, 0.001, 1e-9) == pytest.approx((3 / 1.4, 1.5))
 
 
 def test_load_of_a_garbled_file_raises(tmp_path):
@@ -100,6 +100,16 @@ def test_save_then_load_round_trips(tmp_path):
     grid.save(points, path)
 
     assert grid.load(path) == points
+
+
+def test_refinement_starts_from_the_points_already_added():
+    held = {("inv_1", "tt_025C_0v30"): grid.Points((0.4, 0.2), (0.01,), "misses by 9 times the bound"),
+            ("inv_1", "tt_025C_1v80"): grid.Points((0.5,), ())}
+
+    start = grid.seeded(held, [("inv_1", "tt_025C_0v30"), ("nor3_1", "tt_025C_0v30")])
+
+    assert start == {("inv_1", "tt_025C_0v30"): grid.Points((0.4, 0.2), (0.01,)),
+                     ("nor3_1", "tt_025C_0v30"): grid.Points()}
 
 
 def test_shipped_grid_file_loads():
@@ -171,7 +181,7 @@ def test_interval_where_the_delay_changes_sign_is_split_like_any_other(rows, sig
 
 
 def miss_at(low, share):
-    return {"crosses_zero": False, "share": share, "over_bound": True, "near_zero": False, "of_transition": 0.01,
+    return {"crosses_zero": False, "share": share, "over": share, "over_bound": True, "allowed": 0.05,
             "transition_split": low + 0.05, "load_split": None, "rows": (0, 1), "columns": (0,),
             "arc": "A->Y", "table": "cell_fall", "axis": "transition", "case": "", "slew": low, "load": 0.01,
             "lookup": 1.0, "simulated": 1.0 + share / 10, "error": share / 10}
@@ -211,7 +221,8 @@ def test_cases_file_of_the_project_loads(cases):
     loaded = grid.load_cases(cases / "between_points.toml")
 
     assert {case.cell for case in loaded} == {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor3_1"}
-    assert all(case.corner == "tt_n40C_0v40" and case.edge == "fall" for case in loaded)
+    assert {case.corner for case in loaded} == {"tt_n40C_0v40", "tt_025C_0v30"}
+    assert all(case.edge == "fall" for case in loaded)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -247,29 +258,19 @@ def test_short_delays_are_judged_against_the_floor_in_the_liberty_unit(run, miss
 ON_TABLE = (1.0 + 3.0 + 2.0 + 5.0) / 4
 
 
-def test_near_zero_delay_far_off_in_share_but_close_in_time_is_no_miss():
-    # the run is 0.01 ns at a 1.5 ns input transition, under a tenth of it; the lookup of 0.015 ns is
-    # 50 % off the run but 0.33 % of the transition, inside the target of 0.35 %
-    table = measured([[0.015] * 4] * 3)
-    probe = grid.Probe(1.5, 15.0, (0, 1), (0, 1), "load")
-
-    found = grid.judge(probe, table, "fall", delay=0.01, transition=ON_TABLE, scale=1.0, time_unit=1e-9)
-
-    assert found == []
-
-
-@pytest.mark.parametrize("run, over", [(0.073, False), (0.072, True)])
-def test_near_zero_miss_keeps_the_cell_out_only_past_half_a_percent_of_the_transition(run, over):
-    # lookup 0.08 at a 1.5 ns transition: errors of 0.007 and 0.008 ns lie past 0.35 % of it (0.00525)
-    # and either side of 0.5 % (0.0075)
-    table = measured([[0.08] * 4] * 3)
+@pytest.mark.parametrize("run, missed", [(0.0203, False), (0.0196, True)])
+def test_delay_near_zero_is_allowed_the_floor_alone(run, missed):
+    # runs 0.0203 and 0.0196 ns against a lookup of 0.0222 ns, 1.9 and 2.6 ps away, at a 1.5 ns input
+    # transition, where 0.5 % of the transition would have allowed 7.5 ps
+    table = measured([[0.0222] * 4] * 3)
     probe = grid.Probe(1.5, 15.0, (0, 1), (0, 1), "load")
 
     found = [{"arc": "A->Y", **entry} for entry in
              grid.judge(probe, table, "fall", delay=run, transition=ON_TABLE, scale=1.0, time_unit=1e-9)]
 
-    assert [entry["near_zero"] for entry in found] == [True]
-    assert bool(grid.left_out_reason(found)) is over
+    assert [entry["table"] for entry in found] == ["cell_fall"]
+    assert found[0]["allowed"] == pytest.approx(0.002)
+    assert bool(grid.left_out_reason(found)) is missed
 
 
 @pytest.mark.parametrize("run, over", [(104.1, False), (106.0, True)])
@@ -324,20 +325,20 @@ DRAWN_RUN = 8.479e6
 DRAWN_SCALE = 1.71e8
 
 
-def drawn_table(index_1, index_2, delays):
+def drawn_table(index_1, index_2, delays, transition=1.0819e8):
     return {"index_1": index_1, "index_2": index_2,
-            "tables": {"cell_fall": delays, "fall_transition": [[1.0819e8] * 2] * 2}}
+            "tables": {"cell_fall": delays, "fall_transition": [[transition] * 2] * 2}}
 
 
-def test_drawn_case_before_refinement_misses_the_target_and_is_split():
+def test_drawn_case_before_refinement_misses_the_bound_and_is_split():
     table = drawn_table([1.47556e8, 1.83825e8], [0.01757, 0.02081], [[1.09825e7, 1.74905e7], [6.01962e5, 1.01723e7]])
     probe = grid.case_probe(DRAWN, table["index_1"], table["index_2"])
 
     found = grid.judge(probe, table, "fall", DRAWN_RUN, 1.0819e8, DRAWN_SCALE, 1e-9)
 
+    # the lookup is 7.695 ms against the run's 8.479 ms, 9.2 % off
     assert [entry["table"] for entry in found] == ["cell_fall"]
-    assert found[0]["near_zero"] and not found[0]["over_bound"]
-    assert found[0]["of_transition"] == pytest.approx(-0.00465, abs=1e-5)
+    assert found[0]["over_bound"] and found[0]["error"] == pytest.approx(-0.0925, abs=5e-4)
     entry, unanswered = grid.splits(grid.Points(), [{"arc": "C->Y", **found[0]}])
     assert unanswered == []
     assert entry.transitions == (0.969,) and entry.loads == (0.01919,)
@@ -348,3 +349,28 @@ def test_drawn_case_after_refinement_is_within_the_target():
     probe = grid.case_probe(DRAWN, table["index_1"], table["index_2"])
 
     assert grid.judge(probe, table, "fall", DRAWN_RUN, 1.0819e8, DRAWN_SCALE, 1e-9) == []
+
+
+# nor3_1 B to Y cell_fall at tt_025C_0v30 in ns and pF: the table cell of the library at c2a9210 that
+# holds the case of the same name, whose four values change sign, and the run at its middle
+SIGN_CHANGE_SCALE = 3.13e6
+SIGN_CHANGE = grid.Case("nor3_1-b-fall-0v30-sign-change", "sky130_fd_sc_hd__nor3_1", "tt_025C_0v30", "B", "Y",
+                        "fall", 3.03282e6, 0.00093873)
+
+
+def test_sign_change_case_misses_by_the_lookup_of_its_four_values():
+    # the run's fall transition, 748.4 us, stands in the transition table so that only the delay misses
+    table = drawn_table([2.70088e6, 3.36475e6], [0.0007925, 0.00108496],
+                        [[22280.0, 69170.0], [-79340.0, -24720.0]], transition=7.4836e5)
+    probe = grid.case_probe(SIGN_CHANGE, table["index_1"], table["index_2"])
+
+    found = grid.judge(probe, table, "fall", -808.0, 7.4836e5, SIGN_CHANGE_SCALE, 1e-9)
+
+    # near the middle the lookup is near the mean of the four, -3152.5 ns, about 2345 ns off where
+    # 40.4 ns is allowed
+    assert [entry["table"] for entry in found] == ["cell_fall"]
+    assert found[0]["lookup"] == pytest.approx(-3152.5, rel=1e-3)
+    assert found[0]["allowed"] == pytest.approx(40.4)
+    assert found[0]["over"] == pytest.approx(2345 / 40.4, rel=1e-3)
+    assert found[0]["crosses_zero"]
+    assert "(58.1 times the bound)" in grid.left_out_reason([{"arc": "B->Y", **found[0]}])

@@ -1,6 +1,7 @@
 """The fixed between-points cases against the Liberty just written, to the specification's bound."""
 
 import json
+import math
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
@@ -9,7 +10,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import grid, nldm
+from .. import bound, grid, nldm
 from ..arcs import cell_arcs, text
 from ..corners import Corner
 from ..library import prepare, withheld_key
@@ -56,13 +57,12 @@ def written_tables(path, cell, related_pin, output):
     raise CheckError(f"{path}: {cell} has no arc from {related_pin} to {output}")
 
 
-def verdict(case, lookup, run, time_unit, is_delay=True):
-    """Error of the lookup and whether it holds the specification's bound, by grid.shares."""
-    _, over, near_zero = grid.shares(lookup, run, case.transition, time_unit, is_delay)
-    if near_zero:
-        return {"class": "zero crossing, share of transition", "error": (lookup - run) / case.transition,
-                "passed": over <= 1}
-    return {"class": "delay" if is_delay else "transition", "error": (lookup - run) / abs(run), "passed": over <= 1}
+def verdict(lookup, run, time_unit):
+    """Error of the lookup as a share of the run, the error allowed, and whether it holds the
+    specification's bound, by grid.shares."""
+    _, over = grid.shares(lookup, run, time_unit)
+    return {"error": (lookup - run) / abs(run) if run else math.inf,
+            "allowed": bound.allowance(run, bound.SHARE, bound.FLOOR / time_unit), "passed": over <= 1}
 
 
 def listed(pending, cell, corner):
@@ -105,12 +105,11 @@ def run_job(job):
             measured = job.tables[case.name]
             probe = grid.case_probe(case, measured["index_1"], measured["index_2"])
             delay, transition = grid.run_probe(bench, arc, case.edge == "rise", probe, measured, job.setup)
-            for table, run, is_delay in ((f"cell_{case.edge}", delay, True),
-                                         (f"{case.edge}_transition", transition, False)):
+            for table, run in ((f"cell_{case.edge}", delay), (f"{case.edge}_transition", transition)):
                 lookup = grid.bilinear(measured["index_1"], measured["index_2"], measured["tables"][table],
                                        case.transition, case.load)
                 rows.append({"case": case.name, "table": table, "run": run, "lookup": lookup,
-                             **verdict(case, lookup, run, job.setup.time_unit, is_delay)})
+                             **verdict(lookup, run, job.setup.time_unit)})
         return rows
     finally:
         bench.close()
@@ -158,7 +157,7 @@ def check(configs, cases_path, lib_folder, jobs, cache, runs, pending_path, stre
     results = run_units(run_job, work, jobs, runs, describe=lambda job: f"between-points cases {job.cell} "
                                                                          f"{job.corner.name}")
     status = 0
-    print("| case | table | run (ns) | lookup (ns) | class | error | verdict |", file=stream)
+    print("| case | table | run (ns) | lookup (ns) | error | allowed (ns) | verdict |", file=stream)
     print("|---|---|---|---|---|---|---|", file=stream)
     for job, rows in zip(work, results):
         if isinstance(rows, Exception):
@@ -167,8 +166,9 @@ def check(configs, cases_path, lib_folder, jobs, cache, runs, pending_path, stre
             continue
         for row in rows:
             status |= 0 if row["passed"] else 1
-            print(f"| {row['case']} | {row['table']} | {row['run']:.6g} | {row['lookup']:.6g} | {row['class']} | "
-                  f"{100 * row['error']:+.2f} % | {'pass' if row['passed'] else 'MISS'} |", file=stream)
+            print(f"| {row['case']} | {row['table']} | {row['run']:.6g} | {row['lookup']:.6g} | "
+                  f"{100 * row['error']:+.2f} % | {row['allowed']:.3g} | {'pass' if row['passed'] else 'MISS'} |",
+                  file=stream)
     for case, reason in left_out:
         print(f"| {case.name} | | | | | | {case.cell} left out at {case.corner} and listed: {reason} |", file=stream)
     return status

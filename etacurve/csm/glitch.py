@@ -3,7 +3,7 @@ drives the cell on one side of a chain and its model on the other."""
 
 import numpy as np
 
-from ..bound import delay_figure, share_figure
+from ..bound import share_figure
 from ..measure import MeasureError, crossing, significant as number
 from ..nldm import SCREEN_FRACTION, Expected, ramp_share, settle
 from ..spice.ngspice import NgspiceError
@@ -332,8 +332,8 @@ def compare(values):
         figures = []
         cell_inputs = (values["a_time"], values["b_time"])
         for index, model_input in enumerate(values.get("model_inputs", cell_inputs)):
-            figures.append(delay_figure(cell["crossings"]["delay"][index] - cell_inputs[index],
-                                        model["crossings"]["delay"][index] - model_input, values["slew"])[0])
+            figures.append(share_figure(cell["crossings"]["delay"][index] - cell_inputs[index],
+                                        model["crossings"]["delay"][index] - model_input))
         row["delay_pct"] = max(figures)
         if cell["transitions"]:
             if not model["transitions"]:
@@ -364,7 +364,7 @@ def play_glitch(chain, search, ranges, temperature, mv, key, fractions=None):
     for pulse_kind in ("low", "high"):
         for name, fraction, delay, values in glitch.cases(pulse_kind, chosen[pulse_kind]):
             try:
-                figures = compare({**values, "slew": slew})
+                figures = compare(values)
             except PlaybackError as failure:
                 raise PlaybackError(f"{chain.name} {pulse_kind} {name} pulse: {failure}") from None
             rows.append({"model": key, "pulse": pulse_kind, "case": name, "fraction": fraction,

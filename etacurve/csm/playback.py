@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import decks
-from ..bound import SHARE, ZERO_CLASS, delay_figure, share_figure
+from ..bound import SHARE, share_figure
 from ..arcs import evaluate
 from ..measure import MeasureError, crossing, significant as number
 from ..nldm import SCREEN_FRACTION, Expected, ramp_share, settle
@@ -39,6 +39,8 @@ PWL_FAR = 1e6
 # relative pivot threshold of 1e-3 rejects at the operating point.
 PIVOTS = ".option pivrel=1e-15"
 EXP_FAR = 1e6
+# A delay is resolved in time at least as finely as a delay of this share of its input transition.
+RESOLVED_SHARE = 0.1
 
 
 # An operating point with a model's output or state at 0 V has no pivot in that node's row until
@@ -209,11 +211,11 @@ class Measurement:
             values[f"{side}_delay"] = measured["delay"]
             values[f"{side}_transition"] = measured["transition"]
         if values["settled"]:
-            # settle() sizes the step by the shorter of the two edges. A delay in the zero-crossing class is
-            # allowed the error of a delay of a tenth of the input transition, so it is resolved as one.
-            # Resolving it to a tenth of the output transition took over 5000 steps under an exponential
-            # edge of 34 us (a21oi_2 B1 at 125 C, 0.26 V).
-            least = ZERO_CLASS * self.point.slew
+            # settle() sizes the step by the shorter of the two edges. A delay shorter than a tenth of the
+            # input transition is stepped as one of that length, because resolving it to a tenth of the
+            # output transition took over 5000 steps under an exponential edge of 34 us (a21oi_2 B1 at
+            # 125 C, 0.26 V).
+            least = RESOLVED_SHARE * self.point.slew
             spans = [(values[f"{side}_transition"], math.copysign(max(abs(values[f"{side}_delay"]), least),
                                                                    values[f"{side}_delay"]))
                      for side in self.sides]
@@ -221,12 +223,11 @@ class Measurement:
         return values
 
 
-def error(point, cell, model):
-    """The figure of one point in percent, its class, and the plain delay error beside it."""
-    delay_pct, zero_class = delay_figure(cell["delay"], model["delay"], point.slew)
-    plain = (model["delay"] - cell["delay"]) / cell["delay"] if cell["delay"] else math.inf
-    return {"zero_class": zero_class, "delay_pct": delay_pct,
-            "slew_pct": share_figure(cell["transition"], model["transition"]), "delay_error_pct": 100 * plain}
+def error(cell, model):
+    """The figures of one point in percent, and the signed delay error beside them."""
+    signed = (model["delay"] - cell["delay"]) / cell["delay"] if cell["delay"] else math.inf
+    return {"delay_pct": share_figure(cell["delay"], model["delay"]),
+            "slew_pct": share_figure(cell["transition"], model["transition"]), "delay_error_pct": 100 * signed}
 
 
 def worst(rows, key):
@@ -526,7 +527,7 @@ def played_row(point, played):
     """The measured values of one played point and its figures, with its worst state where it has states."""
     row = {"output_rising": played["output_rising"], "cell_delay": played["cell"]["delay"],
            "model_delay": played["model"]["delay"], "cell_transition": played["cell"]["transition"],
-           "model_transition": played["model"]["transition"], **error(point, played["cell"], played["model"])}
+           "model_transition": played["model"]["transition"], **error(played["cell"], played["model"])}
     if "states" in played:
         net, share = max(played["states"].items(), key=lambda item: item[1])
         row.update({"state_error_pct": 100 * share, "state_net": net})
@@ -541,11 +542,17 @@ def play_all(playback, points):
 
 
 def summary(rows):
-    delay = worst(rows, "delay_pct")
+    """The worst figures of a set of played points. The delay of the case at a zero crossing is held to
+    the same bound, but reported apart from the drawn points' delays, because that case is placed where
+    the delay is nearly zero and its miss stands in signoff/pending without cutting the model."""
+    drawn = [row for row in rows if row.get("case") != "crossing"]
+    delay = worst(drawn, "delay_pct")
     slew = worst(rows, "slew_pct")
     figures = {"delay_error_pct": delay["delay_pct"], "slew_error_pct": slew["slew_pct"], "points": len(rows),
-               "zero_class_points": sum(row["zero_class"] for row in rows), "worst_delay_point": delay,
-               "worst_slew_point": slew}
+               "crossing_points": len(rows) - len(drawn), "worst_delay_point": delay, "worst_slew_point": slew}
+    if len(drawn) < len(rows):
+        crossing = worst((row for row in rows if row.get("case") == "crossing"), "delay_pct")
+        figures.update({"crossing_delay_error_pct": crossing["delay_pct"], "worst_crossing_point": crossing})
     with_states = [row for row in rows if "state_error_pct" in row]
     if with_states:
         state = worst(with_states, "state_error_pct")
@@ -571,11 +578,12 @@ def write_histogram(rows, path, title):
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(5, 3))
-    bins = np.linspace(0, max(10.0, max(max(row["delay_pct"], row["slew_pct"]) for row in rows)), 41)
-    axes.hist([row["delay_pct"] for row in rows], bins=bins, alpha=0.6, label="delay")
+    drawn = [row for row in rows if row.get("case") != "crossing"]
+    bins = np.linspace(0, max(10.0, max(row["slew_pct"] for row in rows), max(row["delay_pct"] for row in drawn)), 41)
+    axes.hist([row["delay_pct"] for row in drawn], bins=bins, alpha=0.6, label="delay")
     axes.hist([row["slew_pct"] for row in rows], bins=bins, alpha=0.6, label="slew")
     axes.axvline(100 * SHARE, color="black", linewidth=1)
-    axes.set_xlabel("error, % (zero-crossing class: % of a tenth of the input transition)")
+    axes.set_xlabel("error, % of the cell's value or of 40 ps")
     axes.set_ylabel("points")
     axes.set_title(title, fontsize=9)
     axes.legend()

@@ -11,6 +11,8 @@ from ..csm.playback import STATE_SHARE
 from ..csm.supplies import name as supply_name, temperature_name
 
 FIGURES = ((25, 300), (25, 875))
+EDGES_HEAD = ["| cell | model | temperature | supply | delay | slew | crossing case's delay | points (crossing cases) | "
+              "verdict |", "|---|---|---|---|---|---|---|---|---|"]
 
 
 class ReportError(RuntimeError):
@@ -62,9 +64,18 @@ def record_rows(summary, kind, columns, figures):
     return found
 
 
+def edges_figures(record):
+    try:
+        crossing = record.get("crossing_delay_error_pct")
+        return (f"{record['delay_error_pct']:.2f} % | {record['slew_error_pct']:.2f} % | "
+                f"{'none' if crossing is None else f'{crossing:.2f} %'} | "
+                f"{record['points']} ({record['crossing_points']})")
+    except KeyError as error:
+        raise ReportError(f"a playback record of {record.get('cell')} has no {error}") from None
+
+
 def rows(summary):
-    return record_rows(summary, "edges", 3, lambda record: f"{record['delay_error_pct']:.2f} % | "
-                       f"{record['slew_error_pct']:.2f} % | {record['points']} ({record['zero_class_points']})")
+    return record_rows(summary, "edges", 4, edges_figures)
 
 
 def glitch_rows(summary):
@@ -147,14 +158,13 @@ def write(summary_path, output, figures, two_voltage_path=None, delivered_path=N
              "input transitions and loads drawn with a fixed seed inside the supply's NLDM index ranges and off "
              "their grid points, as ramps and as exponential edges. A figure is the worst error over every point: "
              "a delay or slew error as a share of the transistor-level value or of 40 ps where that is larger "
-             "(the specification's 5 % or 2 ps). A point whose delay is under a tenth of its input transition "
-             "is in the zero-crossing class, and its figure is the error in output crossing time as a share of "
-             f"a tenth of that transition (or of 40 ps where that is larger), so that {100 * SHARE:g} % there is "
-             f"{10 * SHARE:g} % of the transition "
-             f"and the bound does not jump at the class's edge. The bound is {100 * SHARE:g} %.", "",
+             "(the specification's 5 % or 2 ps), so that a delay near zero is allowed 2 ps. Where a ramp's delay "
+             "crosses zero inside the range, the case at the crossing is played as well. Its delay is held to "
+             "the same bound and given in a column of its own, and a miss there stands in signoff/pending as a "
+             "todo:csm:crossing row without cutting the model. The points column counts the crossing cases "
+             f"beside all points. The bound is {100 * SHARE:g} %.", "",
              "## Worst errors", "",
-             "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
-             "|---|---|---|---|---|---|---|---|"]
+             *EDGES_HEAD]
     lines += rows(summary)
     lines += ["", "The model column names the related pin and the side-input levels. nor3_1's three models, "
               "a21oi_2's A1 and A2 models and its B1 model with A1 = 1 and A2 = 0 hold every internal node of the "
@@ -225,8 +235,7 @@ def write(summary_path, output, figures, two_voltage_path=None, delivered_path=N
                   f"stand in the table below it.", "",
                   "| model | supply | cell's side state | delay | slew |", "|---|---|---|---|---|"]
         lines += side_rows(other)
-        lines += ["", "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
-                  "|---|---|---|---|---|---|---|---|"]
+        lines += ["", *EDGES_HEAD]
         lines += rows(other)
         lines += glitch_table(other)
         lines.append("")
@@ -238,8 +247,7 @@ def write(summary_path, output, figures, two_voltage_path=None, delivered_path=N
         other = read(path)
         lines += [f"## {heading}", "",
                   f"The same playback of {what}, from the run {run_line(other)}.", "",
-                  "| cell | model | temperature | supply | delay | slew | points (zero-crossing class) | verdict |",
-                  "|---|---|---|---|---|---|---|---|"]
+                  *EDGES_HEAD]
         lines += rows(other)
         lines += glitch_table(other)
         lines.append("")

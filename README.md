@@ -99,16 +99,14 @@ fourth load point, with a near-step input, divided by the same at tt_025C_1v80, 
 
 `etacurve grid` runs every arc between grid points, at the middle of every transition interval
 at every load and at the middle of every load interval, and compares each run with the bilinear
-lookup of the table. Where a lookup misses 3.5 % or 1.4 ps, the middle of that interval joins the
-cell's index at that corner, up to 20 transitions and 24 loads per cell and corner. A delay under a
-tenth of its input transition is in the zero-crossing class, and its error is judged as a share of
-that transition against 0.35 %, a tenth of the share used elsewhere, so that the bound does not jump
-at the class's edge. The specification's bound there is 0.5 % of the transition, never less than
-its 2 ps floor, and `etacurve check between` and the CSM playback judge the class by the same rule.
-An interval in which the delay changes sign is split like any other, since every delay is allowed at
-least 0.5 % of its transition. A lookup that still misses the specification's 5 % or 2 ps, or 0.5 %
-of the transition in the class, leaves the cell out of that corner, and `etacurve/grid.toml` names
-the miss. `reports/grid.md` lists every lookup that still misses.
+lookup of the table. Where a lookup misses 3.5 % or 1.4 ps, whichever is larger, the middle of that
+interval joins the cell's index at that corner, up to 20 transitions and 24 loads per cell and corner.
+Points once added stay, so a table that holds keeps its rows. Every delay and transition is judged
+by the specification's 5 % or 2 ps, in `etacurve grid`, in `etacurve check between` and in signoff
+alike. Near a zero crossing, where a slow input makes a delay change sign inside the table, that
+leaves a lookup the 2 ps floor alone. A lookup that still misses the specification's bound leaves the
+cell out of that corner, `etacurve/grid.toml` names the miss, and `signoff/pending` lists the cell
+with its measured error. `reports/grid.md` lists every lookup that still misses.
 
 An arc that signoff cannot judge fairly is withheld. `etacurve/withheld.toml` names the cell, the
 corner, the arc and the reason, the written Liberty leaves that timing group out and says so in its
@@ -189,9 +187,11 @@ Playback drives the model and the kit's cell with the same ramp or exponential e
 load, at four input transitions and loads drawn with a fixed seed per arc and edge inside the
 supply's NLDM index ranges and off their grid points, plus the case at the delay's zero crossing
 where one lies in the range. Each model plays in a deck of its own. A model is delivered only for
-the supply intervals whose never-fitted middle passes within 5 % or 2 ps, or 0.5 % of the input
-transition for a delay in the zero-crossing class (`etacurve/bound.py`); a miss or a playback
-that fails cuts it there, and `signoff/pending` must name every cut as
+the supply intervals whose never-fitted middle passes within the specification's 5 % or 2 ps
+(`etacurve/bound.py`). The one exception is the case at the zero crossing, whose delay is nearly
+zero by construction. Its delay error counts against 0.5 % of its input transition, and
+`signoff/pending` holds that as `todo:csm:crossing-case`. A miss or a playback that fails cuts the
+model there, and `signoff/pending` must name every cut as
 `todo:csm:cut:MODEL:TEMP:SUPPLY`, which `etacurve csm` checks. signoff's bench
 (`python -m etacurve.csm.bench`) plays the delivered models again against the netlist and model
 header signoff hands it, and prints the worst delay and slew errors that the rows of
