@@ -367,21 +367,26 @@ def write_report(results, points, corners, command, commit, date, path):
         lines.append("After the last round no lookup missed.")
     else:
         lines += [
-            "Each row is a run between grid points whose lookup misses the refinement target after the last",
-            "round. The error is the lookup's as a share of the run, and the allowed error is the specification's",
-            f"{100 * bound.SHARE:.0f} % of the run or {bound.FLOOR * 1e12:.0f} ps. A table cell crosses zero where its four values have both signs.",
+            "Each row counts the runs between grid points of one table whose lookup still misses the refinement",
+            "target after the last round, and those of them that miss the specification's "
+            f"{100 * bound.SHARE:.0f} % of the run or {bound.FLOOR * 1e12:.0f} ps.",
+            "It gives the worst of them, with the error allowed there. A table cell crosses zero where its four",
+            "values have both signs.",
             "",
-            "| cell | corner | arc | table | axis | transition (ns) | load (pF) | crosses zero | run (ns) | lookup (ns) "
-            "| error | allowed (ns) | misses the bound |",
+            "| cell | corner | arc | table | target missed | bound missed | in cells that cross zero | worst at "
+            "transition (ns) | load (pF) | run (ns) | lookup (ns) | allowed (ns) | times the bound |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         ]
+        grouped = {}
         for found in misses:
+            grouped.setdefault((found["cell"], found["corner"], found["arc"], found["table"]), []).append(found)
+        for (cell, corner, arc, table), found in grouped.items():
+            worst = max(found, key=lambda item: item["over"])
             lines.append(
-                f"| {found['cell']} | {found['corner']} | {found['arc']} | {found['table']} | "
-                f"{found['case'] or found['axis']} | {found['slew']:.5g} | {found['load']:.5g} | "
-                f"{'yes' if found['crosses_zero'] else 'no'} | {found['simulated']:.5g} | {found['lookup']:.5g} | "
-                f"{100 * found['error']:+.2f} % | {found['allowed']:.3g} | "
-                f"{'yes' if found['over_bound'] else 'no'} |")
+                f"| {cell} | {corner} | {arc} | {table} | {len(found)} | "
+                f"{sum(item['over_bound'] for item in found)} | {sum(item['crosses_zero'] for item in found)} | "
+                f"{worst['slew']:.5g} | {worst['load']:.5g} | {worst['simulated']:.5g} | {worst['lookup']:.5g} | "
+                f"{worst['allowed']:.3g} | {worst['over']:.3g} |")
     cases = [case | {"cell": result["cell"], "corner": result["corner"]} for result in results
              for case in result["cases"]]
     lines += ["", "## Fixed cases", ""]

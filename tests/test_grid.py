@@ -374,3 +374,17 @@ def test_sign_change_case_misses_by_the_lookup_of_its_four_values():
     assert found[0]["over"] == pytest.approx(2345 / 40.4, rel=1e-3)
     assert found[0]["crosses_zero"]
     assert "(58.1 times the bound)" in grid.left_out_reason([{"arc": "B->Y", **found[0]}])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_counts_each_table_and_gives_its_worst_lookup(tmp_path, order):
+    near = {**miss_at(1.0, 1.2), "over": 0.84, "over_bound": False, "slew": 1.5}
+    far = {**miss_at(2.0, 3.0), "over": 2.1, "crosses_zero": True, "slew": 3.0, "lookup": 1.3, "simulated": 1.0}
+    results = [{"cell": "inv_1", "corner": "tt_025C_0v30", "misses": [near, far][::order], "cases": []}]
+    path = tmp_path / "grid.md"
+
+    grid.write_report(results, {}, ["tt_025C_0v30"], "etacurve grid", "abc1234", "2026-12-22", path)
+
+    text = path.read_text()
+    assert "`etacurve grid` at commit abc1234 on 2026-12-22" in text
+    assert "| inv_1 | tt_025C_0v30 | A->Y | cell_fall | 2 | 1 | 1 | 3 | 0.01 | 1 | 1.3 | 0.05 | 2.1 |" in text

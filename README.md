@@ -104,9 +104,12 @@ interval joins the cell's index at that corner, up to 20 transitions and 24 load
 Points once added stay, so a table that holds keeps its rows. Every delay and transition is judged
 by the specification's 5 % or 2 ps, in `etacurve grid`, in `etacurve check between` and in signoff
 alike. Near a zero crossing, where a slow input makes a delay change sign inside the table, that
-leaves a lookup the 2 ps floor alone. A lookup that still misses the specification's bound leaves the
+leaves a lookup the 2 ps floor alone. No table meets that at a point close enough to the crossing,
+so whether such a cell holds at a corner depends on where the runs between grid points fall. A
+lookup that still misses the specification's bound leaves the
 cell out of that corner, `etacurve/grid.toml` names the miss, and `signoff/pending` lists the cell
-with its measured error. `reports/grid.md` lists every lookup that still misses.
+with its measured error. `reports/grid.md` gives, for each table, how many lookups still miss and the
+worst of them.
 
 An arc that signoff cannot judge fairly is withheld. `etacurve/withheld.toml` names the cell, the
 corner, the arc and the reason, the written Liberty leaves that timing group out and says so in its
