@@ -15,8 +15,9 @@ change. R3, R11, R20, R21 and H1 to H5 belong to the device tables, and the L ca
 review of that part. R17 to R19 and D1 to D9 belong to the device-state models of the stacked arcs,
 and the W cases come from the review of that change. The B cases come from the review of signoff's
 benches taking the kit cell's runs from the cache, and the Q cases from the review of the zero-crossing
-search on the cell's deck. Where the part is not built yet, the covering
-entry is its row in ``signoff/pending``.
+search on the cell's deck. Z6 is the class's own fault, and the E cases come from the review of its
+repair, which judges every delay by the specification's bound. Where the part is not built yet, the
+covering entry is its row in ``signoff/pending``.
 
 Cases measured while planning
 -----------------------------
@@ -1619,3 +1620,101 @@ fixes.
      - The comments are split, and the entries are gone.
      - None needed.
 
+
+The specification's bound for every delay
+-----------------------------------------
+
+Z6 is the fault that ended the zero-crossing class. A reviewer with no part in the repair then read
+it at commit c2a9210 with the change applied, ran the unit tests and five short ngspice cases of
+``etacurve check between``, and judged the playback rows of an ``etacurve csm`` run at c2a9210 again
+by the new rule. No model was built or played in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z6
+     - The class passed nor3_1 B fall at tt_025C_0v30, 3.03282 ms and 0.93873 fF, looked up 2344 ns
+       off a -808 ns run.
+     - high
+     - Every delay is judged by 5 % or 2 ps.
+     - Case nor3_1-b-fall-0v30-sign-change.
+   * - E1
+     - Against the committed grid the new case missed, so ``etacurve check between`` failed, and
+       ``signoff/pending`` held no row for a cell that the new rule leaves out.
+     - high
+     - ``etacurve grid -j 4`` at 8e4afd0 refined from the committed grid. The case holds against
+       its refined table (run -807.8 ns), and the cells left out stand in ``signoff/pending``.
+     - ``make check`` in CI, ``tests/test_pending.py`` (every cell the grid file leaves out is
+       listed).
+   * - E2
+     - No table meets 2 ps at a point close enough to a zero crossing, so whether a cell holds at
+       such a corner depends on where the runs between grid points fall. For nor3_1 B fall at
+       0.93873 fF in the sample library of c2a9210, a run at 3.02733 ms gave +4.06 ns where the
+       lookup gave -2344 ns.
+     - high
+     - None in the design. The specification's bound holds at every point, and its wider figure is
+       one for a class of arcs, never a point's. The README says so, and a cell that misses is left
+       out and listed with its error.
+     - ``reports/grid.md``, ``signoff/pending``.
+   * - E3
+     - The code named a pending row for the crossing case that ``signoff/pending`` did not hold.
+     - high
+     - The crossing case's own rule is gone (E4). Each crossing case that misses stands as a
+       ``todo:csm:crossing`` row, which ``etacurve csm`` checks as it checks cuts.
+     - ``tests/test_csm_build.py`` (a case just past the bound must be listed, and a listed one that
+       passes is stale).
+   * - E4
+     - The crossing case kept 0.5 % of its input transition, a wider bound for one point, and its
+       figure went into the delay that signoff bounds: inv_1 at -40 C read 2.72 % where that case is
+       305 % of the specification's bound.
+     - high
+     - Every point is held to 5 % or 2 ps. The drawn points give the delay that signoff bounds, and
+       the crossing case's delay is reported apart. A miss there is listed and cuts nothing, as a
+       fixed case that fails stays in.
+     - ``tests/test_csm_playback.py`` (the crossing case stands apart, rows in both orders).
+   * - E5
+     - Judged again by the new rule, a drawn point of a21oi_2's B1 model with A1 = 0 and A2 = 0 at
+       125 C and 0.26 V went from 0.45 % to 16.5 %, which cuts the model with no row listed.
+     - high
+     - The cut stands in ``signoff/pending`` with the figures of the CSM run at 643a305.
+     - ``etacurve csm`` in CI, which fails on an unlisted cut.
+   * - E6
+     - Refinement now starts from the grid file, where nor3_1 at tt_n40C_0v40 already stood at both
+       caps, so no point could be added.
+     - medium
+     - None. With caps of 40 transitions and 48 loads nor3_1 still missed there, by 180 times the
+       bound, and a cell that misses at its caps is left out and listed.
+     - ``signoff/pending``.
+   * - E7
+     - ``python -m etacurve.report.csm`` crashed with a KeyError on a summary written before the
+       change.
+     - medium
+     - It fails with a ReportError that names the missing figure.
+     - ``tests/test_csm_build.py`` (a summary without the crossing count).
+   * - E8
+     - The crossing case's figure took a NaN or a transition of zero without complaint.
+     - low
+     - That figure is gone, and the plain figure checks both of its inputs.
+     - ``tests/test_bound.py`` (garbled inputs).
+   * - E9
+     - ``reports/grid.md`` and ``reports/csm.md`` described the class, and the README named pending
+       rows that were not written yet.
+     - low
+     - ``reports/grid.md`` and the README are rewritten from the runs above. ``reports/csm.md`` stays
+       the record of its named run at dd29e8c, which judged by the class, until its runs are made
+       again.
+     - ``todo:report:csm`` in ``signoff/pending``.
+   * - E10
+     - No test covered where refinement starts, the crossing count, rows in both orders, the
+       crossing rows or the pending keys that code and README name, and the sign-change test
+       borrowed another case's transition and scale.
+     - low
+     - Tests added for all but the named keys, whose one instance (E3) is gone. The sign-change test
+       takes its own run's transition and its corner's slew scale.
+     - ``tests/test_grid.py``, ``tests/test_csm_playback.py``, ``tests/test_csm_build.py``.

@@ -68,6 +68,7 @@ def test_missing_library_raises(tmp_path):
 PENDING = """# a comment naming sky130_fd_sc_hd__nor3_1/tt_n40C_0v40/present
 etacurve-hot-cold:liberty:sky130_fd_sc_hd__nor3_1/tt_n40C_0v40/present  misses 9.4 %
 etacurve:liberty:sky130_fd_sc_hd__a21oi_2/*/present  not characterised yet
+etacurve:liberty:tt_025C_0v30/present  no cell holds: sky130_fd_sc_hd__nor3_1 misses by 14.9 times
 todo:csm:sky130_fd_sc_hd__inv_1  not built
 """
 
@@ -77,6 +78,9 @@ todo:csm:sky130_fd_sc_hd__inv_1  not built
     ("sky130_fd_sc_hd__nor3_1", "tt_125C_0v25", False),
     ("sky130_fd_sc_hd__a21oi_2", "tt_025C_0v30", True),
     ("sky130_fd_sc_hd__inv_1", "tt_n40C_0v40", False),
+    # a row of the whole corner lists the cells its reason names, and no other
+    ("sky130_fd_sc_hd__nor3_1", "tt_025C_0v30", True),
+    ("sky130_fd_sc_hd__inv_1", "tt_025C_0v30", False),
 ])
 def test_left_out_cell_must_stand_on_the_pending_list(cell, corner, found):
     assert listed(PENDING, cell, corner) is found

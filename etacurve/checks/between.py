@@ -66,11 +66,14 @@ def verdict(lookup, run, time_unit):
 
 
 def listed(pending, cell, corner):
-    """Whether a row of the pending list holds cell at corner as not present, under any configuration."""
+    """Whether a row of the pending list holds cell at corner as not present, under any configuration:
+    a row of the cell, or a row of the whole corner whose reason names the cell."""
     for line in pending.splitlines():
-        key = line.split(" ", 1)[0]
+        key, _, reason = line.partition(" ")
         name, _, item = key.partition(":liberty:")
-        if name and not line.startswith("#") and fnmatch(f"{cell}/{corner}/present", item):
+        if not name or line.startswith("#"):
+            continue
+        if fnmatch(f"{cell}/{corner}/present", item) or (item == f"{corner}/present" and cell in reason):
             return True
     return False
 

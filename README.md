@@ -21,7 +21,9 @@ gives each step against its budget, and `signoff/pending` holds the row `todo:ci
 
 The CI sample is two signoff configurations that share `signoff/common.toml`. `signoff/etacurve.toml`
 holds all seven cells at tt_025C_1v80 and tt_025C_0v30 with the planted faults, and
-`signoff/etacurve-hot-cold.toml` holds inv_1 and nor3_1 at tt_125C_0v25 and tt_n40C_0v40.
+`signoff/etacurve-hot-cold.toml` holds inv_1 and nor3_1 at tt_125C_0v25 and tt_n40C_0v40. At
+tt_025C_0v30 and tt_n40C_0v40 no cell holds the bound between grid points yet, so `etacurve lib`
+writes their libraries with no cell, and the configurations name no library there.
 `make lib` characterises the sample alone, `make check` runs the fixed cases of
 `tests/cases/between_points.toml` against what it wrote, and `make grid` reruns the check between
 grid points that sets `etacurve/grid.toml`. `make floor` screens every combinational cell at all 51
@@ -33,9 +35,9 @@ the device tables of the six CSM cells' flavours and sizes and of the 5 V nfet i
 checks them. The command line behind them is `python -m etacurve` (installed as `etacurve`), with
 the subcommands `lib`, `grid`, `check`, `floor`, `csm`, `lut` and `report`. For example,
 
-    .venv/bin/python -m etacurve lib --corners tt_025C_0v30 --cells sky130_fd_sc_hd__inv_1 -j 2
+    .venv/bin/python -m etacurve lib --corners tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1 -j 2
 
-writes `build/lib/etacurve__tt_025C_0v30.lib` with inv_1 alone and names the other cells of the
+writes `build/lib/etacurve__tt_025C_1v80.lib` with inv_1 alone and names the other cells of the
 configuration in its opening comment as left out.
 
 ## Tools the project needs
@@ -191,11 +193,13 @@ load, at four input transitions and loads drawn with a fixed seed per arc and ed
 supply's NLDM index ranges and off their grid points, plus the case at the delay's zero crossing
 where one lies in the range. Each model plays in a deck of its own. A model is delivered only for
 the supply intervals whose never-fitted middle passes within the specification's 5 % or 2 ps
-(`etacurve/bound.py`). The one exception is the case at the zero crossing, whose delay is nearly
-zero by construction. Its delay error counts against 0.5 % of its input transition, and
-`signoff/pending` holds that as `todo:csm:crossing-case`. A miss or a playback that fails cuts the
-model there, and `signoff/pending` must name every cut as
-`todo:csm:cut:MODEL:TEMP:SUPPLY`, which `etacurve csm` checks. signoff's bench
+(`etacurve/bound.py`), in delay at every drawn point and in slew at every point. A miss or a playback that fails cuts the model there,
+and `signoff/pending` must name every cut as `todo:csm:cut:MODEL:TEMP:SUPPLY`, which `etacurve csm`
+checks. The case at the zero crossing is held to the same bound, but its delay is nearly zero by
+construction, so 2 ps there lies below any model's error and the cell's own step error. It is
+reported apart as a fixed case, and where it misses it stands in `signoff/pending` as
+`todo:csm:crossing:MODEL:TEMP:SUPPLY` with its error and cuts nothing. `etacurve csm` checks those
+rows as it checks cuts. signoff's bench
 (`python -m etacurve.csm.bench`) plays the delivered models again against the netlist and model
 header signoff hands it, and prints the worst delay and slew errors that the rows of
 `signoff/csm.toml` bound, with the number of the cell's arcs that have no delivered model at that

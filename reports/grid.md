@@ -1,6 +1,6 @@
 # Lookup between grid points
 
-Written by `etacurve grid -j 4 --rounds 1` at commit ab6732d with uncommitted changes on 2026-12-22, at the corners tt_025C_1v80, tt_025C_0v30, tt_125C_0v25, tt_n40C_0v40.
+Written by `etacurve grid -j 4 --rounds 1` at commit 643a305 on 2026-12-22, at the corners tt_025C_1v80, tt_025C_0v30, tt_125C_0v25, tt_n40C_0v40.
 
 At every corner we run each arc between grid points and compare the run with the bilinear lookup
 of the table we wrote. The runs sit at the middle of every transition interval at every load, and
