@@ -3,8 +3,10 @@
 etacurve characterises sky130_fd_sc_hd cells from 1.8 V down to 250 mV. It simulates the kit's own
 transistor netlists with the kit's own device models in ngspice and writes Liberty NLDM that OpenSTA
 and Yosys read, current-source models that ngspice plays back, and look-up tables of the devices the
-cells instantiate. Every table value comes from our own runs. The kit's Liberty gives only the header
-and the cells' structure (units, thresholds, index grids, pins, functions, arcs and areas).
+cells instantiate. These netlists carry no layout parasitics, so the tables and pin capacitances
+describe the cells without diffusion and wiring capacitance, and laid-out cells are slower than the
+tables say. Every table value comes from our own runs. The kit's Liberty gives only the header and
+the cells' structure (units, thresholds, index grids, pins, functions, arcs and areas).
 
 ## Commands
 
