@@ -1,6 +1,5 @@
 import json
 from types import SimpleNamespace
-from typing import NamedTuple
 
 import pytest
 
@@ -44,56 +43,6 @@ def test_a_commented_row_lists_nothing():
     missing, _ = unlisted(cuts, {(NOR, 25, 300)}, f"# {cut_key(MODEL_A, 25, 300)}  old\n")
 
     assert missing == [cut_key(MODEL_A, 25, 300)]
-
-
-class Arc(NamedTuple):
-    related_pin: str
-    side: tuple
-    name: str
-
-    def model_name(self, cell):
-        return self.name
-
-
-def crossing_records():
-    arc_a = Arc("A", (("B", 0), ("C", 0)), MODEL_A)
-    arc_c = Arc("C", (("A", 0), ("B", 0)), MODEL_C)
-    fits = [SimpleNamespace(cell=NOR, temperature=25)]
-    tables = [{"tables": {arc_a: {}, arc_c: {}}}]
-    records = [
-        {"cell": NOR, "temperature": 25, "mv": 300, "model": build.model_key("A", arc_a.side), "kind": "edges",
-         "crossing_delay_error_pct": 5.01},
-        {"cell": NOR, "temperature": 25, "mv": 300, "model": build.model_key("C", arc_c.side), "kind": "edges",
-         "crossing_delay_error_pct": 4.99},
-        {"cell": NOR, "temperature": 25, "mv": 875, "model": build.model_key("A", arc_a.side), "kind": "edges"},
-        {"cell": NOR, "temperature": 25, "mv": 300, "model": build.model_key("C", arc_c.side), "kind": "glitch",
-         "crossing_delay_error_pct": 50.0},
-    ]
-    return records, fits, tables
-
-
-def test_a_crossing_case_just_past_the_bound_must_stand_in_the_pending_list():
-    records, fits, tables = crossing_records()
-
-    misses = build.crossing_misses(records, fits, tables)
-
-    assert misses == [{"model": MODEL_A, "temperature": 25, "mv": 300, "delay_error_pct": 5.01}]
-    row = cut_key(MODEL_A, 25, 300, build.CROSSING_PREFIX)
-    assert row == f"todo:csm:crossing:{MODEL_A}:025C:0v30"
-    assert unlisted(misses, {(NOR, 25, 300)}, "", build.CROSSING_PREFIX) == ([row], [])
-    assert unlisted(misses, {(NOR, 25, 300)}, f"{row}  delay 5.01 %\n", build.CROSSING_PREFIX) == ([], [])
-
-
-def test_a_listed_crossing_case_that_passes_is_stale_and_is_no_cut():
-    row = cut_key(MODEL_C, 25, 300, build.CROSSING_PREFIX)
-
-    assert unlisted([], {(NOR, 25, 300)}, f"{row}  delay 6 %\n", build.CROSSING_PREFIX) == ([], [row])
-    assert unlisted([], {(NOR, 25, 300)}, f"{row}  delay 6 %\n") == ([], [])
-
-
-def test_a_misspelled_crossing_row_is_refused():
-    with pytest.raises(build.CsmError, match="todo:csm:crossing:MODEL:TEMP:SUPPLY"):
-        build.pending_cuts(f"todo:csm:crossing:{MODEL_A}:25C:0v30  delay 6 %\n", build.CROSSING_PREFIX)
 
 
 def test_valid_ranges_hold_the_intervals_whose_middle_passed():

@@ -61,27 +61,31 @@ def played(case, delay_pct, slew_pct):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_crossing_case_delay_stands_apart_from_the_drawn_points(order):
+def test_crossing_case_counts_in_the_worst_delay_and_is_given_again(order):
     rows = [played("drawn", 2.0, 1.0), played("crossing", 305.0, 4.0), played("drawn", 3.0, 0.5),
             played("crossing", 8.0, 1.0)][::order]
 
     figures = playback.summary(rows)
 
-    assert figures["delay_error_pct"] == 3.0
+    assert figures["delay_error_pct"] == 305.0
     assert figures["crossing_delay_error_pct"] == 305.0
     assert figures["slew_error_pct"] == 4.0
     assert (figures["points"], figures["crossing_points"]) == (4, 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drawn_delay_worse_than_the_crossing_case_is_the_worst(order):
+    rows = [played("drawn", 5.01, 1.0), played("crossing", 4.99, 1.0)][::order]
+
+    figures = playback.summary(rows)
+
+    assert (figures["delay_error_pct"], figures["crossing_delay_error_pct"]) == (5.01, 4.99)
 
 
 def test_rows_without_a_crossing_case_have_no_crossing_figure():
     figures = playback.summary([played("drawn", 2.0, 1.0)])
 
     assert "crossing_delay_error_pct" not in figures and figures["crossing_points"] == 0
-
-
-def test_crossing_cases_alone_have_no_delay_figure():
-    with pytest.raises(PlaybackError, match="no point was played"):
-        playback.summary([played("crossing", 1.0, 1.0)])
 
 
 @pytest.mark.parametrize("cell_delay, miss, pct", [

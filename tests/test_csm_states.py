@@ -129,7 +129,7 @@ def test_the_state_arcs_are_the_plans(kit):
 
 
 def state_rows(*errors):
-    return [{"delay_pct": 1.0, "slew_pct": 1.0, "zero_class": False, "state_error_pct": value, "state_net": f"n{index}"}
+    return [{"delay_pct": 1.0, "slew_pct": 1.0, "state_error_pct": value, "state_net": f"n{index}"}
             for index, value in enumerate(errors)]
 
 
@@ -148,7 +148,7 @@ def test_the_worst_state_is_picked_in_either_order():
 
 
 def test_a_model_without_states_is_judged_on_delay_and_slew_alone():
-    rows = [{"delay_pct": 4.9, "slew_pct": 1.0, "zero_class": False}]
+    rows = [{"delay_pct": 4.9, "slew_pct": 1.0}]
     figures, missed = build.judged("edges", rows)
     assert not missed and "state_error_pct" not in figures
 

@@ -160,10 +160,6 @@ def main(argv=None):
     figures = playback.summary(rows)
     print(f"delay_error_pct = {figures['delay_error_pct']:.4g}")
     print(f"slew_error_pct = {figures['slew_error_pct']:.4g}")
-    if "crossing_delay_error_pct" in figures:
-        # the crossing cases' misses stand in signoff/pending as todo:csm:crossing rows
-        print(f"csm bench: worst delay error of the crossing cases {figures['crossing_delay_error_pct']:.4g} %",
-              file=sys.stderr)
     if "state_error_pct" in figures:
         print(f"state_error_pct = {figures['state_error_pct']:.4g}")
     print(f"points = {figures['points']}")

@@ -450,42 +450,38 @@ def play_chain(unit):
 
 
 CUT_PREFIX = "todo:csm:cut:"
-# the case at a zero crossing that misses the bound, which stands listed and cuts nothing
-CROSSING_PREFIX = "todo:csm:crossing:"
 
 
-def cut_key(model, temperature, mv, prefix=CUT_PREFIX):
-    return f"{prefix}{model}:{temperature_name(temperature)}:{supply_name(mv)}"
+def cut_key(model, temperature, mv):
+    return f"{CUT_PREFIX}{model}:{temperature_name(temperature)}:{supply_name(mv)}"
 
 
-MODEL_ROW = r"(sky130_fd_sc_hd__\w+?__\w+?__\w+):(n\d{2}C|\d{3}C):(\dv\d\d[1-9]?)$"
+CUT_ROW = re.compile(r"^todo:csm:cut:(sky130_fd_sc_hd__\w+?__\w+?__\w+):(n\d{2}C|\d{3}C):(\dv\d\d[1-9]?)$")
 
 
-def pending_cuts(text, prefix=CUT_PREFIX):
-    """The rows of the pending list under prefix, by key; a row under the prefix that is not spelled as a
-    model key is an error, so that a misspelled row cannot stand for a cut or a crossing miss."""
-    pattern = re.compile("^" + re.escape(prefix) + MODEL_ROW)
+def pending_cuts(text):
+    """The cut rows of the pending list, by key; a row under the cut prefix that is not spelled as a cut
+    key is an error, so that a misspelled row cannot stand for a cut."""
     keys = set()
     for line in text.splitlines():
         if line.startswith("#"):
             continue
         key = line.split(None, 1)[0] if line.strip() else ""
-        if key.startswith(prefix):
-            if not pattern.match(key):
-                raise CsmError(f"pending row {key!r} is not spelled {prefix}MODEL:TEMP:SUPPLY")
+        if key.startswith(CUT_PREFIX):
+            if not CUT_ROW.match(key):
+                raise CsmError(f"pending row {key!r} is not spelled todo:csm:cut:MODEL:TEMP:SUPPLY")
             keys.add(key)
     return keys
 
 
-def unlisted(cuts, played, pending_text, prefix=CUT_PREFIX):
-    """Cuts (or crossing misses) this run made that the pending list lacks, and rows under prefix for a
-    cell, temperature and supply this run played that it did not make. played holds (cell, temperature,
-    mV) triples."""
-    made = {cut_key(cut["model"], cut["temperature"], cut["mv"], prefix) for cut in cuts}
-    rows = pending_cuts(pending_text, prefix)
+def unlisted(cuts, played, pending_text):
+    """Cuts this run made that the pending list lacks, and cut rows for a cell, temperature and supply
+    this run played that it did not cut. played holds (cell, temperature, mV) triples."""
+    made = {cut_key(cut["model"], cut["temperature"], cut["mv"]) for cut in cuts}
+    rows = pending_cuts(pending_text)
     stale = []
     for row in sorted(rows - made):
-        model, temperature, supply = row[len(prefix):].rsplit(":", 2)
+        model, temperature, supply = row[len(CUT_PREFIX):].rsplit(":", 2)
         if any(model.startswith(f"{cell}__") and temperature == temperature_name(degrees) and supply == supply_name(mv)
                for cell, degrees, mv in played):
             stale.append(row)
@@ -869,8 +865,7 @@ def emit_delivered(fits, plans, tables, misses, folder, kit):
 def finish(records, chain_records, cuts, play_units, fits, plans, tables, folder, command, commit, date,
            pending="signoff/pending", screen_seconds=None, left_out=(), below_floor=(), fit_seconds=None,
            crossing_seconds=None):
-    """Write the summary and check that the pending list names every cut and every crossing case that
-    misses, and no stale row of either."""
+    """Write the summary and check that the pending list names every cut and no stale one."""
     summary = {"command": command, "commit": commit, "date": date,
                "floors": {f"{plan['cell']} {plan['temperature']}": plan["floor_mv"] for plan in plans},
                "states": {arc.model_name(unit.cell): states.text() for unit, result in zip(fits, tables)
@@ -889,27 +884,10 @@ def finish(records, chain_records, cuts, play_units, fits, plans, tables, folder
     for cut in cuts:
         print(f"etacurve csm: cut {cut['model']} at {cut['temperature']} C around {cut['mv'] / 1000:g} V",
               file=sys.stderr)
-    played = {(unit.cell, unit.temperature, unit.mv) for unit in play_units}
-    text = Path(pending).read_text() if Path(pending).is_file() else ""
-    crossings = crossing_misses(records, fits, tables)
-    for miss in crossings:
-        print(f"etacurve csm: the crossing case of {miss['model']} at {miss['temperature']} C and "
-              f"{miss['mv'] / 1000:g} V misses by {miss['delay_error_pct']:.3g} %", file=sys.stderr)
-    missing, stale = unlisted(cuts, played, text)
-    missing_crossings, stale_crossings = unlisted(crossings, played, text, CROSSING_PREFIX)
-    for row in missing + missing_crossings:
+    missing, stale = unlisted(cuts, {(unit.cell, unit.temperature, unit.mv) for unit in play_units},
+                              Path(pending).read_text() if Path(pending).is_file() else "")
+    for row in missing:
         print(f"etacurve csm: {pending} lacks the row {row}", file=sys.stderr)
-    for row in stale + stale_crossings:
-        print(f"etacurve csm: {pending} holds {row}, which this run did not find", file=sys.stderr)
-    return 1 if missing or stale or missing_crossings or stale_crossings else 0
-
-
-def crossing_misses(records, fits, tables):
-    """The edges records whose case at the zero crossing misses the bound, by model name."""
-    names = {(unit.cell, unit.temperature, model_key(arc.related_pin, arc.side)): arc.model_name(unit.cell)
-             for unit, result in zip(fits, tables) for arc in result["tables"]}
-    return [{"model": names[record["cell"], record["temperature"], record["model"]],
-             "temperature": record["temperature"], "mv": record["mv"],
-             "delay_error_pct": record["crossing_delay_error_pct"]}
-            for record in records if record.get("kind", "edges") == "edges"
-            and record.get("crossing_delay_error_pct", 0.0) > 100 * bound.SHARE]
+    for row in stale:
+        print(f"etacurve csm: {pending} holds {row}, which this run did not cut", file=sys.stderr)
+    return 1 if missing or stale else 0

@@ -542,17 +542,15 @@ def play_all(playback, points):
 
 
 def summary(rows):
-    """The worst figures of a set of played points. The delay of the case at a zero crossing is held to
-    the same bound, but reported apart from the drawn points' delays, because that case is placed where
-    the delay is nearly zero and its miss stands in signoff/pending without cutting the model."""
-    drawn = [row for row in rows if row.get("case") != "crossing"]
-    delay = worst(drawn, "delay_pct")
+    """The worst figures of a set of played points, each held to the same bound. The case at a zero
+    crossing is counted and its delay figure given beside the worst, for the report."""
+    delay = worst(rows, "delay_pct")
     slew = worst(rows, "slew_pct")
+    crossing = [row for row in rows if row.get("case") == "crossing"]
     figures = {"delay_error_pct": delay["delay_pct"], "slew_error_pct": slew["slew_pct"], "points": len(rows),
-               "crossing_points": len(rows) - len(drawn), "worst_delay_point": delay, "worst_slew_point": slew}
-    if len(drawn) < len(rows):
-        crossing = worst((row for row in rows if row.get("case") == "crossing"), "delay_pct")
-        figures.update({"crossing_delay_error_pct": crossing["delay_pct"], "worst_crossing_point": crossing})
+               "crossing_points": len(crossing), "worst_delay_point": delay, "worst_slew_point": slew}
+    if crossing:
+        figures["crossing_delay_error_pct"] = worst(crossing, "delay_pct")["delay_pct"]
     with_states = [row for row in rows if "state_error_pct" in row]
     if with_states:
         state = worst(with_states, "state_error_pct")
@@ -578,9 +576,8 @@ def write_histogram(rows, path, title):
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(5, 3))
-    drawn = [row for row in rows if row.get("case") != "crossing"]
-    bins = np.linspace(0, max(10.0, max(row["slew_pct"] for row in rows), max(row["delay_pct"] for row in drawn)), 41)
-    axes.hist([row["delay_pct"] for row in drawn], bins=bins, alpha=0.6, label="delay")
+    bins = np.linspace(0, max(10.0, max(max(row["delay_pct"], row["slew_pct"]) for row in rows)), 41)
+    axes.hist([row["delay_pct"] for row in rows], bins=bins, alpha=0.6, label="delay")
     axes.hist([row["slew_pct"] for row in rows], bins=bins, alpha=0.6, label="slew")
     axes.axvline(100 * SHARE, color="black", linewidth=1)
     axes.set_xlabel("error, % of the cell's value or of 40 ps")

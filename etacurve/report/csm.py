@@ -159,10 +159,9 @@ def write(summary_path, output, figures, two_voltage_path=None, delivered_path=N
              "their grid points, as ramps and as exponential edges. A figure is the worst error over every point: "
              "a delay or slew error as a share of the transistor-level value or of 40 ps where that is larger "
              "(the specification's 5 % or 2 ps), so that a delay near zero is allowed 2 ps. Where a ramp's delay "
-             "crosses zero inside the range, the case at the crossing is played as well. Its delay is held to "
-             "the same bound and given in a column of its own, and a miss there stands in signoff/pending as a "
-             "todo:csm:crossing row without cutting the model. The points column counts the crossing cases "
-             f"beside all points. The bound is {100 * SHARE:g} %.", "",
+             "crosses zero inside the range, the case at the crossing is played as well and held to the same "
+             "bound. Its delay figure is given again in a column of its own, and the points column counts the "
+             f"crossing cases beside all points. The bound is {100 * SHARE:g} %.", "",
              "## Worst errors", "",
              *EDGES_HEAD]
     lines += rows(summary)
