@@ -1627,7 +1627,10 @@ The specification's bound for every delay
 Z6 is the fault that ended the zero-crossing class. A reviewer with no part in the repair then read
 it at commit c2a9210 with the change applied, ran the unit tests and five short ngspice cases of
 ``etacurve check between``, and judged the playback rows of an ``etacurve csm`` run at c2a9210 again
-by the new rule. No model was built or played in that review.
+by the new rule (E1 to E10). In that version the crossing case kept 0.5 % of its input transition.
+A second reviewer read the version of de2f107, in which that case was held to the bound but reported
+apart and listed without cutting, and checked ``signoff/pending`` against the rows of the
+``etacurve csm`` run at 643a305 (F1 to F12). Neither review built or played a model.
 
 .. list-table::
    :header-rows: 1
@@ -1650,8 +1653,8 @@ by the new rule. No model was built or played in that review.
      - high
      - ``etacurve grid -j 4`` at 8e4afd0 refined from the committed grid. The case holds against
        its refined table (run -807.8 ns), and the cells left out stand in ``signoff/pending``.
-     - ``make check`` in CI, ``tests/test_pending.py`` (every cell the grid file leaves out is
-       listed).
+     - The fixed cases of ``reports/grid.md``, ``tests/test_pending.py`` (every cell the grid file
+       leaves out is listed).
    * - E2
      - No table meets 2 ps at a point close enough to a zero crossing, so whether a cell holds at
        such a corner depends on where the runs between grid points fall. For nor3_1 B fall at
@@ -1665,24 +1668,22 @@ by the new rule. No model was built or played in that review.
    * - E3
      - The code named a pending row for the crossing case that ``signoff/pending`` did not hold.
      - high
-     - The crossing case's own rule is gone (E4). Each crossing case that misses stands as a
-       ``todo:csm:crossing`` row, which ``etacurve csm`` checks as it checks cuts.
-     - ``tests/test_csm_build.py`` (a case just past the bound must be listed, and a listed one that
-       passes is stale).
+     - The crossing case's own rule is gone (E4, F1), and no row names it.
+     - None needed.
    * - E4
      - The crossing case kept 0.5 % of its input transition, a wider bound for one point, and its
        figure went into the delay that signoff bounds: inv_1 at -40 C read 2.72 % where that case is
        305 % of the specification's bound.
      - high
-     - Every point is held to 5 % or 2 ps. The drawn points give the delay that signoff bounds, and
-       the crossing case's delay is reported apart. A miss there is listed and cuts nothing, as a
-       fixed case that fails stays in.
-     - ``tests/test_csm_playback.py`` (the crossing case stands apart, rows in both orders).
+     - Every point is held to 5 % or 2 ps, the crossing case included, and its delay counts in the
+       figure that signoff bounds (F1 has the step between).
+     - ``tests/test_csm_playback.py`` (the crossing case counts in the worst delay, rows in both
+       orders).
    * - E5
      - Judged again by the new rule, a drawn point of a21oi_2's B1 model with A1 = 0 and A2 = 0 at
        125 C and 0.26 V went from 0.45 % to 16.5 %, which cuts the model with no row listed.
      - high
-     - The cut stands in ``signoff/pending`` with the figures of the CSM run at 643a305.
+     - The cut stands in ``signoff/pending`` with the figures of the CSM run at 2c67649.
      - ``etacurve csm`` in CI, which fails on an unlisted cut.
    * - E6
      - Refinement now starts from the grid file, where nor3_1 at tt_n40C_0v40 already stood at both
@@ -1718,3 +1719,82 @@ by the new rule. No model was built or played in that review.
      - Tests added for all but the named keys, whose one instance (E3) is gone. The sign-change test
        takes its own run's transition and its corner's slew scale.
      - ``tests/test_grid.py``, ``tests/test_csm_playback.py``, ``tests/test_csm_build.py``.
+   * - F1
+     - signoff could not see the crossing case. Its delay stood apart from the figure that signoff
+       bounds, so ``inv_1_delay_n40C`` passed at 1.47 % where that case missed by 305 %, a wider
+       bound for one point kept off CI by a ``todo:`` row.
+     - high
+     - The crossing case counts like every point and cuts the model where it misses. Its figure is
+       given again in the report. A cell with no model left at a supply has no accuracy row there,
+       and its models row stands in ``signoff/pending`` with the cut models' errors.
+     - ``tests/test_csm_build.py`` (a crossing case just past the bound cuts), ``etacurve csm`` and
+       signoff in CI.
+   * - F2
+     - The reason given for the exception did not hold. The crossing cases' delays run from 1.02 ns
+       to 37.1 us, where 5 % allows 51 ps to 1.86 us, so the 2 ps floor applies at none of them.
+     - medium
+     - The exception and its reason are gone (F1). The README gives the delay as a thousandth of
+       the input transition or less.
+     - None needed.
+   * - F3
+     - A delay under a tenth of its input transition is stepped as one of a tenth, so at such a delay
+       the step is far coarser than 5 % of it (84 to 168 ns against 4.5 ns allowed for a21oi_2's B1
+       model at 125 C). A step fitted to 0.002 of the transition moved inv_1's crossing case at
+       0.30 V from 6.77 % to 5.34 %.
+     - medium
+     - None yet. A model near the bound at such a delay may pass or fail on the step, and this stands
+       in ``signoff/pending`` as ``todo:csm:short-delay-step``.
+     - ``todo:csm:short-delay-step``.
+   * - F4
+     - ``make check`` simulates nothing, since every fixed case lies on a cell left out at its
+       corner.
+     - medium
+     - None. The cases stay and run again when their cells come back, and ``etacurve grid`` runs them
+       each time (``reports/grid.md``).
+     - ``reports/grid.md`` (fixed cases).
+   * - F5
+     - ``signoff/etacurve-full.toml`` and ``etacurve-full-without-a21oi_2.toml`` still expect inv_1
+       and nor3_1 at the corners where the CI sample leaves them out.
+     - medium
+     - Rows for those cells and corners under both configurations.
+     - ``signoff/pending``.
+   * - F6
+     - A corner row counted as listing any cell whose name it held as a substring.
+     - low
+     - The cell's whole name must stand in the reason.
+     - ``tests/test_between.py`` (a shorter name inside a longer one).
+   * - F7
+     - A misspelled ``todo:csm:crossing`` prefix was ignored.
+     - low
+     - Those rows are gone (F1).
+     - None needed.
+   * - F8
+     - A crossing case whose run failed cut the model, while one that missed by 374 % cut nothing.
+     - low
+     - Both cut now (F1).
+     - ``tests/test_csm_build.py``.
+   * - F9
+     - A comment said every model with a crossing row was delivered, though one was cut.
+     - low
+     - The rows and the comment are gone (F1).
+     - None needed.
+   * - F10
+     - The report said "passes" beside a crossing case that missed by 305 %.
+     - low
+     - That model is now cut, so its row says "misses".
+     - ``tests/test_csm_build.py`` (a crossing case just past the bound cuts).
+   * - F11
+     - The ``withheld:`` row of nor3_1 at tt_n40C_0v40 has nothing under it while the cell is out
+       whole, and nothing checks for stale withheld rows.
+     - low
+     - None. The row keeps signoff's own fault at that corner on record and says that the cell is out
+       whole.
+     - ``signoff/pending``.
+   * - F12
+     - Tests were missing for a crossing miss against a drawn one, the crossing rows, a substring in
+       a corner row and a NaN crossing figure, and ``tests/test_csm_states.py`` still used the
+       class's key.
+     - low
+     - Tests added for the first and the third. The crossing rows are gone, the plain figure refuses
+       a NaN, and the old key is out of the states tests.
+     - ``tests/test_csm_build.py``, ``tests/test_between.py``, ``tests/test_bound.py``.

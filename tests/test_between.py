@@ -81,6 +81,8 @@ todo:csm:sky130_fd_sc_hd__inv_1  not built
     # a row of the whole corner lists the cells its reason names, and no other
     ("sky130_fd_sc_hd__nor3_1", "tt_025C_0v30", True),
     ("sky130_fd_sc_hd__inv_1", "tt_025C_0v30", False),
+    # a name inside a longer name is not the cell's
+    ("sky130_fd_sc_hd__nor3", "tt_025C_0v30", False),
 ])
 def test_left_out_cell_must_stand_on_the_pending_list(cell, corner, found):
     assert listed(PENDING, cell, corner) is found

@@ -45,6 +45,16 @@ def test_a_commented_row_lists_nothing():
     assert missing == [cut_key(MODEL_A, 25, 300)]
 
 
+@pytest.mark.parametrize("crossing, missed", [(4.99, False), (5.01, True)])
+def test_a_crossing_case_past_the_bound_cuts_like_a_drawn_point(crossing, missed):
+    rows = [{"case": "drawn", "delay_pct": 1.0, "slew_pct": 1.0},
+            {"case": "crossing", "delay_pct": crossing, "slew_pct": 1.0}]
+
+    figures, cut = build.judged("edges", rows)
+
+    assert cut is missed and figures["crossing_delay_error_pct"] == crossing
+
+
 def test_valid_ranges_hold_the_intervals_whose_middle_passed():
     played = [300, 875, 900]
 

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
@@ -73,7 +74,8 @@ def listed(pending, cell, corner):
         name, _, item = key.partition(":liberty:")
         if not name or line.startswith("#"):
             continue
-        if fnmatch(f"{cell}/{corner}/present", item) or (item == f"{corner}/present" and cell in reason):
+        named = re.search(rf"(?<!\w){re.escape(cell)}(?!\w)", reason)
+        if fnmatch(f"{cell}/{corner}/present", item) or (item == f"{corner}/present" and named):
             return True
     return False
 

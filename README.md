@@ -194,19 +194,19 @@ Playback drives the model and the kit's cell with the same ramp or exponential e
 load, at four input transitions and loads drawn with a fixed seed per arc and edge inside the
 supply's NLDM index ranges and off their grid points, plus the case at the delay's zero crossing
 where one lies in the range. Each model plays in a deck of its own. A model is delivered only for
-the supply intervals whose never-fitted middle passes within the specification's 5 % or 2 ps
-(`etacurve/bound.py`), in delay at every drawn point and in slew at every point. A miss or a playback that fails cuts the model there,
-and `signoff/pending` must name every cut as `todo:csm:cut:MODEL:TEMP:SUPPLY`, which `etacurve csm`
-checks. The case at the zero crossing is held to the same bound, but its delay is nearly zero by
-construction, so 2 ps there lies below any model's error and the cell's own step error. It is
-reported apart as a fixed case, and where it misses it stands in `signoff/pending` as
-`todo:csm:crossing:MODEL:TEMP:SUPPLY` with its error and cuts nothing. `etacurve csm` checks those
-rows as it checks cuts. signoff's bench
+the supply intervals whose never-fitted middle passes within the specification's 5 % or 2 ps at
+every point, the case at the zero crossing included (`etacurve/bound.py`). That case's delay is
+a thousandth of its input transition or less, so 5 % of it asks more of a model than any drawn point,
+and it cuts inv_1's model at every subthreshold supply of the CI sample. A miss or a playback that
+fails cuts the model there, and `signoff/pending` must name every cut as
+`todo:csm:cut:MODEL:TEMP:SUPPLY`, which `etacurve csm` checks. signoff's bench
 (`python -m etacurve.csm.bench`) plays the delivered models again against the netlist and model
 header signoff hands it, and prints the worst delay and slew errors that the rows of
 `signoff/csm.toml` bound, with the number of the cell's arcs that have no delivered model at that
-supply. A models row holds that number to 0, and where models are cut it stands in
-`signoff/pending`, so signoff reads OPEN until they pass. `reports/csm.md` gives the figures of a
+supply. A models row holds that number to 0 at every supply, and where models are cut it stands in
+`signoff/pending`, so signoff reads OPEN until they pass. The delay, slew, states, glitch and chain
+rows name only the supplies where the cell has a model delivered, as rows name only the corners where
+a cell works. `reports/csm.md` gives the figures of a
 named run.
 
 The kit's cell and the models play in decks of their own, one transient each, with the step fitted
