@@ -18,8 +18,10 @@ On a fresh machine these two commands do all the set-up. Both create the virtual
 | `make study` | characterises the whole grid of 51 corners into `build/lib`, and builds and checks the device tables of every flavour and size the seven cells instantiate |
 | `make test` | runs the unit tests, characterises the CI sample from an empty cache, runs our own between-points check, builds and checks the device tables of the CI set, fits and plays back the current-source models of the CI sample, and then `signoff run` on both Liberty configurations of the sample and on `signoff/csm.toml` |
 
-On 2 cores `make test` took 72.1 minutes at commit 48c0f66, over the specification's 60. `reports/cost.md`
-gives each step against its budget, and `signoff/pending` holds the row `todo:ci:time`.
+On 2 cores `make test` took 29.5 minutes at commit 4bb0916 (`taskset -c 0,1 env HOME=$(mktemp -d)
+bash .ci/run` in a clean clone, 2026-12-22), within the specification's 60, with its csm step over
+its budget line. `reports/cost.md` gives each step of the run at 48c0f66 against its budget, and
+`signoff/pending` holds the row `todo:ci:time`.
 
 The CI sample is two signoff configurations that share `signoff/common.toml`. `signoff/etacurve.toml`
 holds all seven cells at tt_025C_1v80 and tt_025C_0v30 with the planted faults, and
@@ -27,7 +29,8 @@ holds all seven cells at tt_025C_1v80 and tt_025C_0v30 with the planted faults, 
 tt_025C_0v30 and tt_n40C_0v40 no cell holds the bound between grid points yet, so `etacurve lib`
 writes their libraries with no cell, and the configurations name no library there.
 `make lib` characterises the sample alone, `make check` runs the fixed cases of
-`tests/cases/between_points.toml` against what it wrote, and `make grid` reruns the check between
+`tests/cases/between_points.toml` against what it wrote (each case lies on a cell that is left out
+at its corner for now, so the check lists them as left out), and `make grid` reruns the check between
 grid points that sets `etacurve/grid.toml`. `make floor` screens every combinational cell at all 51
 corners, writes `reports/floor.md` and splits the full grid into `signoff/etacurve-full*.toml`, one
 configuration per set of cells that pass the screen. `make csm` fits, writes and plays back the
@@ -110,10 +113,9 @@ by the specification's 5 % or 2 ps, in `etacurve grid`, in `etacurve check betwe
 alike. Near a zero crossing, where a slow input makes a delay change sign inside the table, that
 leaves a lookup the 2 ps floor alone. No table meets that at a point close enough to the crossing,
 so whether such a cell holds at a corner depends on where the runs between grid points fall. A
-lookup that still misses the specification's bound leaves the
-cell out of that corner, `etacurve/grid.toml` names the miss, and `signoff/pending` lists the cell
-with its measured error. `reports/grid.md` gives, for each table, how many lookups still miss and the
-worst of them.
+lookup that still misses the specification's bound leaves the cell out of that corner,
+`etacurve/grid.toml` names the miss, and `signoff/pending` lists the cell with its measured error.
+`reports/grid.md` gives, for each table, how many lookups still miss and the worst of them.
 
 An arc that signoff cannot judge fairly is withheld. `etacurve/withheld.toml` names the cell, the
 corner, the arc and the reason, the written Liberty leaves that timing group out and says so in its
