@@ -82,7 +82,7 @@ def summary(tmp_path, records, cuts=()):
 
 RECORD = {"cell": NOR, "temperature": 25, "mv": 300, "model": "c_a_0_b_0", "missed": False,
           "delay_error_pct": 1.62, "slew_error_pct": 1.54, "points": 17, "crossing_points": 1,
-          "crossing_delay_error_pct": 7.5}
+          "crossing_delay_error_pct": 1.2}
 
 
 def test_report_names_its_run_and_copies_the_histograms(tmp_path):
@@ -92,7 +92,7 @@ def test_report_names_its_run_and_copies_the_histograms(tmp_path):
 
     text = (tmp_path / "csm.md").read_text()
     assert "`etacurve csm` at commit abc1234 on 2026-12-20" in text
-    assert "| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 1.62 % | 1.54 % | 7.50 % | 17 (1) | passes |" in text
+    assert "| nor3_1 | c_a_0_b_0 | 25 C | 0.3 V | 1.62 % | 1.54 % | 1.20 % | 17 (1) | passes |" in text
     assert (tmp_path / "figures" / f"{NOR}__025C_0v875.png").is_file()
 
 
